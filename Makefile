@@ -1,0 +1,55 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+SIGNOFF ?= signoff
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists venv lane channel test pytest review signoff plots clean
+
+all: netlists
+
+# python tools for benches and tests
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# leaf schematics to SPICE, with wire loads
+netlists: $(NETLISTS)
+build/netlists/%.spice: cells/%.sch scripts/netlist.py xschemrc
+	$(PYTHON) scripts/netlist.py $< $@
+
+# the whole lane at the typical corner
+lane: netlists venv
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
+
+channel: venv
+	$(SIGNOFF) sim signoff/lane.toml channel --corner tt
+
+# measurement code and netlist tests
+pytest: venv netlists
+	$(VPY) -m pytest -q tests
+
+# design review benches at tt
+review: netlists venv
+	$(SIGNOFF) sim signoff/lane.toml mux --corner tt
+	$(SIGNOFF) sim signoff/lane.toml slicer_cal --corner tt
+	$(SIGNOFF) sim signoff/lane.toml rxclk --corner tt
+
+signoff: netlists venv
+	$(SIGNOFF) lock
+	$(SIGNOFF) run signoff/lane.toml
+
+test: pytest review signoff
+
+plots: venv
+	$(VPY) scripts/plot_channel.py doc/img/channel_loss.png
+
+clean:
+	rm -rf build

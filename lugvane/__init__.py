@@ -1,0 +1,1 @@
+"""Benches and measurements of the Lugvane lane."""

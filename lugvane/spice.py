@@ -1,0 +1,101 @@
+"""Run ngspice decks for command benches and refuse any run that went wrong."""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+# ngspice can abort a transient and still exit 0, so the log is read too
+FATAL = [
+    re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"run simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"fatal", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_files():
+    """Header and cell netlist that signoff wrote for this corner."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not os.path.isfile(header):
+        raise SimulationError("SIGNOFF_HEADER is not set or names no file")
+    if not netlist or not os.path.isfile(netlist):
+        raise SimulationError("SIGNOFF_NETLIST is not set or names no file")
+    return header, netlist
+
+
+def work_dir():
+    path = os.environ.get("SIGNOFF_DIR") or os.path.join("build", "bench")
+    os.makedirs(path, exist_ok=True)
+    return os.path.abspath(path)
+
+
+def corner_param(name, default=None):
+    value = os.environ.get("SIGNOFF_" + name.upper())
+    if value is None or value == "":
+        if default is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+        return default
+    return value
+
+
+def check_log(text):
+    for pattern in FATAL:
+        match = pattern.search(text)
+        if match:
+            line_start = text.rfind("\n", 0, match.start()) + 1
+            line_end = text.find("\n", match.end())
+            raise SimulationError("ngspice: " + text[line_start:line_end if line_end > 0 else None].strip())
+
+
+def run(deck_text, name, directory=None, timeout=3600):
+    """Write the deck, run ngspice in batch on one thread and return its log."""
+    directory = directory or work_dir()
+    deck = os.path.join(directory, name + ".sp")
+    log = os.path.join(directory, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True,
+                          text=True, timeout=timeout)
+    text = proc.stdout + proc.stderr
+    with open(log, "w") as handle:
+        handle.write(text)
+    if proc.returncode != 0:
+        raise SimulationError(f"ngspice exited {proc.returncode}; see {log}")
+    check_log(text)
+    return text
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file: time followed by one value each.
+
+    wrdata writes a scale column before every vector, so a file of n vectors has 2n columns.
+    """
+    if not os.path.isfile(path):
+        raise SimulationError(f"no data file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    result = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        result[column] = data[:, 2 * index + 1]
+    return result
+
+
+def measures(text):
+    """Values that the deck printed as 'name = number'."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
