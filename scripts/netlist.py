@@ -25,12 +25,8 @@ def device_nodes(line):
     if kind in "RCLDV":
         return fields[1:3]
     if kind == "X":
-        nodes = []
-        for field in fields[1:-1]:
-            if "=" in field:
-                break
-            nodes.append(field)
-        return nodes
+        plain = [field for field in fields[1:] if "=" not in field]
+        return plain[:-1]
     raise ValueError(f"element kind {kind} is not expected in a leaf cell: {line}")
 
 
@@ -58,12 +54,12 @@ def add_wire_loads(text, cell):
             out.append(line)
             continue
         for node in device_nodes(stripped):
-            if node not in nets:
+            if node.lower() not in (net.lower() for net in nets):
                 nets.append(node)
         out.append(line)
     if ports is None:
         raise ValueError(f"{cell}: no .subckt line in the netlist")
-    devices = [l for l in out if l and l[0].upper() in "MRCX"]
+    devices = [l for l in out if l.strip() and l.strip()[0].upper() in "MRCX"]
     if not devices:
         raise ValueError(f"{cell}: the netlist holds no device")
     out.append("* wire load on every net")
