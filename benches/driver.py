@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+"""Transmit driver bench: absorber on, off and frozen, a long hold, and the common mode."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lugvane import measure, prbs, spice, stimulus  # noqa: E402
+
+UI = 62.5e-12
+CLOCK = 2 * UI
+EDGE = 10e-12
+QUIET = 0.6e-9
+LEAD_BITS = 8
+PATTERN_BITS = 127
+HOLD = 20e-9
+RUN_BITS = 8
+MAIN_SLICES = 4
+VCM_BITS = 48
+MIN_TOGGLES = 3
+TMAX = 2.5e-12
+TMAX_HOLD = 5e-12
+
+# tt reference for the common-mode shift, written over the corner's own header lines
+TT_MODELS = "7nm_TT.pm"
+TT_TEMP = 25
+TT_PARAMS = {"vdd": "0.7", "rscale": "1.0", "cscale": "1.0"}
+
+PROBES = ["v(vdd)", "v(vb2)", "v(vcm)", "v(outp)", "v(outn)", "v(xabs.select1)",
+          "v(xabs.select2)", "i(vdrv)", "i(vbias)"]
+COLUMNS = ["vdd", "vb2", "vcm", "outp", "outn", "select1", "select2", "i_drv", "i_bias"]
+
+
+def multiplied_slice(netlist_text, copies=MAIN_SLICES):
+    """drv_slice as `copies` slices in parallel, with every element of the subckt multiplied.
+
+    The four main slices share every net, which makes this the same circuit at the cost of one
+    slice. ngspice ignores an m on the X line for the kit's OSDI devices, so we multiply each element.
+    """
+    match = re.search(r"(?ims)^\.subckt\s+drv_slice\s.*?^\.ends\b[^\n]*", netlist_text)
+    if not match:
+        raise spice.SimulationError("the netlist holds no drv_slice subckt")
+    lines = []
+    elements = 0
+    for line in match.group(0).splitlines():
+        stripped = line.strip()
+        if stripped.lower().startswith(".subckt"):
+            line = re.sub(r"(?i)\bdrv_slice\b", f"drv_slice_x{copies}", line, count=1)
+        elif stripped.lower().startswith(".ends"):
+            line = f".ends drv_slice_x{copies}"
+        elif stripped and stripped[0].upper() in "MNCR":
+            if re.search(r"\sm=", line):
+                line, count = re.subn(r"(\s)m=1\b", rf"\g<1>m={copies}", line)
+                if count != 1:
+                    raise spice.SimulationError(f"unexpected multiplier in: {stripped}")
+            else:
+                line = f"{line} m={copies}"
+            elements += 1
+        elif stripped and not stripped.startswith("*") and not stripped.startswith("+"):
+            raise spice.SimulationError(f"unexpected line in drv_slice: {stripped}")
+        lines.append(line)
+    if elements == 0:
+        raise spice.SimulationError("drv_slice holds no element")
+    return "\n".join(lines) + "\n"
+
+
+def tt_header(text):
+    """The corner's header rewritten for the typical corner, wire loads untouched."""
+    out, count = re.subn(r"7nm_(TT|SS|FF)\.pm", TT_MODELS, text)
+    if count != 1:
+        raise spice.SimulationError(f"header names {count} model files, expected 1")
+    out, count = re.subn(r"(?im)^\.temp\s+\S+", f".temp {TT_TEMP}", out)
+    if count != 1:
+        raise spice.SimulationError(f"header holds {count} .temp lines, expected 1")
+    for name, value in TT_PARAMS.items():
+        out, count = re.subn(rf"(?im)^(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}", out)
+        if count != 1:
+            raise spice.SimulationError(f"header sets {name} {count} times, expected once")
+    return out
+
+
+# measurements
+
+def settled_level(time, wave, t_start, t_stop):
+    """Mean of a waveform over a quiet window."""
+    time, wave = measure._trace(time, wave)
+    t_start, t_stop = measure._window(time, t_start, t_stop)
+    inside = (time >= t_start) & (time <= t_stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two samples in the window")
+    grid = time[inside]
+    return float(np.trapezoid(wave[inside], grid) / (grid[-1] - grid[0]))
+
+
+def peak_excursion(time, wave, reference, t_start, t_stop):
+    """Largest distance of the waveform from `reference`, either way, inside the window."""
+    time, wave = measure._trace(time, wave)
+    t_start, t_stop = measure._window(time, t_start, t_stop)
+    reference = measure._number("reference", reference)
+    inside = (time >= t_start) & (time <= t_stop)
+    if not np.any(inside):
+        raise ValueError("no sample in the window")
+    return float(np.max(np.abs(wave[inside] - reference)))
+
+
+def excursion_ratio(on, off):
+    on = measure._number("on", on)
+    off = measure._number("off", off)
+    if off <= 0 or on < 0:
+        raise ValueError(f"excursions must be positive, got {on} and {off}")
+    return on / off
+
+
+def rising_edges(time, wave, level, t_start, t_stop):
+    """Count of rising crossings of `level` inside the window."""
+    time, wave = measure._trace(time, wave)
+    t_start, t_stop = measure._window(time, t_start, t_stop)
+    edges = measure.crossings(time, wave, level, 1)
+    return int(np.count_nonzero((edges >= t_start) & (edges <= t_stop)))
+
+
+def output_delay(time, vdiff, edge_time, t_stop):
+    """Time from a data edge to the first zero crossing of the differential output after it."""
+    edges = measure.crossings(time, vdiff, 0.0, 0)
+    edges = edges[(edges > edge_time) & (edges < t_stop)]
+    if edges.size == 0:
+        raise ValueError("the output does not cross zero after the data edge")
+    return float(edges[0] - edge_time)
+
+
+def first_edge(bits):
+    """Index of the first bit that differs from the one before it."""
+    bits = measure._bits("bits", bits)
+    changes = np.flatnonzero(np.diff(bits)) + 1
+    if changes.size == 0:
+        raise ValueError("the pattern holds no edge")
+    return int(changes[0])
+
+
+def bit_levels(time, wave, first_bit, count, delay):
+    """Wave at the centre of each of `count` bits from `first_bit`, shifted by the driver delay."""
+    time, wave = measure._trace(time, wave)
+    instants = first_bit + (np.arange(count) + 0.5) * UI + delay
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError("a bit centre lies outside the waveform")
+    return np.interp(instants, time, wave)
+
+
+# stimulus and deck
+
+def bits_prbs():
+    pattern = prbs.prbs7(PATTERN_BITS)
+    lead = prbs.prbs7(LEAD_BITS, seed=0x35)
+    return np.concatenate((np.zeros(1, dtype=np.int8), lead, pattern, pattern[:1]))
+
+
+def bits_hold():
+    hold_bits = int(round(HOLD / UI))
+    runs = [(0, 1), (1, RUN_BITS), (0, RUN_BITS), (1, hold_bits), (0, RUN_BITS), (1, RUN_BITS)]
+    return np.concatenate([np.full(length, level, dtype=np.int8) for level, length in runs])
+
+
+def data_sources(name, bits, t0, vdd):
+    """Two PWL sources into kit inverters, so the slice sees complementary CMOS with real edges."""
+    true = stimulus.pwl_nrz(bits, UI, EDGE, vdd, 0.0, t0)
+    complement = stimulus.pwl_nrz(bits, UI, EDGE, 0.0, vdd, t0)
+    return [
+        f"v{name}p {name}p_in 0 {true}",
+        f"x{name}p 0 vdd_in {name}p_in {name}p INVx4_ASAP7_75t_L",
+        f"v{name}n {name}n_in 0 {complement}",
+        f"x{name}n 0 vdd_in {name}n_in {name}n INVx4_ASAP7_75t_L",
+    ]
+
+
+def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file):
+    t0 = QUIET - UI
+    post_bits = 1 - np.concatenate((bits[:1], bits[:-1]))
+    lines = [
+        "* driver bench",
+        header_line,
+        f".include {netlist}",
+        f".include {main_tap}",
+        f".include {os.path.join(ROOT, 'spice', 'channel.sp')}",
+        "",
+        "* supplies and references",
+        "vdrv vdd 0 {vdd}",
+        "vbias vdd_bias 0 {vdd}",
+        "vin vdd_in 0 {vdd}",
+        "iref vdd_bias iref 20u",
+        "vref vref 0 0.35",
+        "",
+        "* data, post tap and clock through kit inverters",
+    ]
+    lines += data_sources("main", bits, t0, vdd)
+    lines += data_sources("post", post_bits, t0, vdd)
+    if clock:
+        lines.append("vck ck_in 0 " + stimulus.pwl_clock(CLOCK, 0.5, EDGE, vdd, 0.0, QUIET, stop))
+    else:
+        lines.append("vck ck_in 0 {vdd}")
+    lines.append("xck 0 vdd_in ck_in ck INVx4_ASAP7_75t_L")
+    code = ["vdd" if (post_code >> bit) & 1 else "0" for bit in (2, 1, 0)]
+    en = "vdd_bias" if enable else "0"
+    lines += [
+        "",
+        "* main tap of four slices, post tap of one",
+        f"xmain mainp mainn vdd vdd vdd vb2 vbn outp outn vdd 0 drv_slice_x{MAIN_SLICES}",
+        f"xpost postp postn {' '.join(code)} vb2 vbn outp outn vdd 0 drv_slice",
+        "xbias iref vref vcm vb2 vb2_rep vbn isense_p isense_n vdd_bias 0 drv_bias",
+        f"xabs isense_p isense_n vb2 vb2_rep ck {en} vdd_bias 0 absorber",
+        "xterm outp outn vcm drv_term",
+        "",
+        "* channel and far-end termination",
+        "xline outp outn farp farn channel",
+        "rfarp farp farcm {50*rscale}",
+        "rfarn farn farcm {50*rscale}",
+        "cfarcm farcm 0 {200f*cscale}",
+        "",
+        "* the toggle starts with capacitor 1 joined",
+        ".ic v(xabs.slave)=0",
+        ".option method=gear",
+        f".tran 1p {stop:.6g} 0 {tmax:.3g}",
+        ".control",
+        "run",
+        f"wrdata {data_file} {' '.join(PROBES)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, corner, bits, post_code, enable, clock, tmax):
+    header_line, netlist, main_tap, vdd = corner
+    stop = QUIET - UI + bits.size * UI
+    data_file = os.path.join(spice.work_dir(), name + ".dat")
+    if os.path.exists(data_file):
+        os.remove(data_file)
+    text = deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file)
+    spice.run(text, name)
+    return spice.read_wrdata(data_file, COLUMNS)
+
+
+def prbs_case(name, corner, enable, clock, pattern_bits=PATTERN_BITS):
+    """One PRBS7 run with the full post tap; figures over the pattern after its lead-in."""
+    bits = bits_prbs()[:1 + LEAD_BITS + pattern_bits]
+    data = simulate(name, corner, bits, 7, enable, clock, TMAX)
+    time = data["time"]
+    first = QUIET - UI
+    start = first + (1 + LEAD_BITS) * UI
+    stop = start + pattern_bits * UI
+    settled = settled_level(time, data["vb2"], QUIET - 0.3e-9, QUIET - 0.05e-9)
+    vdiff = data["outp"] - data["outn"]
+    edge = first + first_edge(bits) * UI
+    delay = output_delay(time, vdiff, edge, edge + 2 * UI)
+    outp = bit_levels(time, data["outp"], start, pattern_bits - 1, delay)
+    outn = bit_levels(time, data["outn"], start, pattern_bits - 1, delay)
+    vdd = settled_level(time, data["vdd"], start, stop)
+    return {
+        "excursion": peak_excursion(time, data["vb2"], settled, start, stop),
+        "vb2": settled,
+        "joins_c1": rising_edges(time, data["select1"], vdd / 2, start, stop),
+        "joins_c2": rising_edges(time, data["select2"], vdd / 2, start, stop),
+        "vcm": settled_level(time, data["vcm"], start, start + VCM_BITS * UI),
+        "headroom_p": vdd - float(np.max(np.maximum(outp, outn))),
+        "headroom_n": float(np.min(np.minimum(outp, outn))),
+        "power": measure.power_mw(time, [data["vdd"], data["vdd"]], [data["i_drv"], data["i_bias"]],
+                                  start, stop),
+        "bias_power": measure.power_mw(time, [data["vdd"]], [data["i_bias"]], start, stop),
+        "delay": delay,
+    }
+
+
+def hold_case(corner):
+    """Main tap alone: 8-bit runs, a long hold with dp high, then 8-bit runs again."""
+    bits = bits_hold()
+    data = simulate("hold", corner, bits, 0, True, False, TMAX_HOLD)
+    time = data["time"]
+    vdiff = data["outp"] - data["outn"]
+    first = QUIET - UI
+    hold_bits = int(round(HOLD / UI))
+
+    def run_end(bit_index):
+        # mean over the last two bits of a run, after the edge has settled
+        end = first + (bit_index + 1) * UI
+        return settled_level(time, vdiff, end - 2 * UI, end)
+
+    before_high = run_end(RUN_BITS)
+    before_low = run_end(2 * RUN_BITS)
+    hold_high = run_end(2 * RUN_BITS + hold_bits)
+    after_low = run_end(3 * RUN_BITS + hold_bits)
+    after_high = run_end(4 * RUN_BITS + hold_bits)
+    return {
+        "swing": before_high - before_low,
+        "hold_swing": hold_high - after_low,
+        "after_swing": after_high - after_low,
+    }
+
+
+def main():
+    header, netlist = spice.corner_files()
+    with open(header) as handle:
+        header_text = handle.read()
+    with open(netlist) as handle:
+        main_tap = os.path.join(spice.work_dir(), "drv_slice_main.spice")
+        with open(main_tap, "w") as out:
+            out.write(multiplied_slice(handle.read()))
+    corner = (f".include {header}", netlist, main_tap, float(spice.corner_param("vdd")))
+
+    on = prbs_case("absorber_on", corner, True, True)
+    off = prbs_case("absorber_off", corner, False, True)
+    frozen = prbs_case("absorber_frozen", corner, True, False)
+    hold = hold_case(corner)
+
+    if spice.corner_param("corner") == "tt":
+        reference = on["vcm"]
+    else:
+        tt_path = os.path.join(spice.work_dir(), "header_tt.spice")
+        with open(tt_path, "w") as handle:
+            handle.write(tt_header(header_text))
+        typical = (f".include {tt_path}", netlist, main_tap, float(TT_PARAMS["vdd"]))
+        reference = prbs_case("reference_tt", typical, True, True, VCM_BITS)["vcm"]
+
+    figures = {
+        "absorber_ratio": excursion_ratio(on["excursion"], off["excursion"]),
+        "absorber_ratio_frozen": excursion_ratio(frozen["excursion"], off["excursion"]),
+        "absorber_joins_c1": on["joins_c1"],
+        "absorber_joins_c2": on["joins_c2"],
+        "absorber_resets_c1": on["joins_c2"],
+        "absorber_resets_c2": on["joins_c1"],
+        "vb2_excursion_on_mv": on["excursion"] * 1e3,
+        "vb2_excursion_off_mv": off["excursion"] * 1e3,
+        "vb2_excursion_frozen_mv": frozen["excursion"] * 1e3,
+        "vb2_mv": on["vb2"] * 1e3,
+        "vcm_mv": on["vcm"] * 1e3,
+        "vcm_shift_mv": abs(on["vcm"] - reference) * 1e3,
+        "swing_mv": hold["swing"] * 1e3,
+        "hold_swing_mv": hold["hold_swing"] * 1e3,
+        "after_hold_swing_mv": hold["after_swing"] * 1e3,
+        "headroom_p_mv": on["headroom_p"] * 1e3,
+        "headroom_n_mv": on["headroom_n"] * 1e3,
+        "driver_power_mw": on["power"],
+        "bias_power_mw": on["bias_power"],
+        "driver_delay_ps": on["delay"] * 1e12,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    if min(on["joins_c1"], on["joins_c2"]) < MIN_TOGGLES:
+        print(f"absorber toggled too rarely: {on['joins_c1']} and {on['joins_c2']} joins", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"driver bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Whole lane at one corner: PRBS7 at 16 Gb/s through pads and channel."""
+
+import os
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lugvane import measure, prbs, spice, stimulus  # noqa: E402
+
+UI = 62.5e-12
+CLOCK = 2 * UI
+PHASE_PERIOD = 8 * UI
+SETTLE_BITS = 50
+PATTERN_BITS = 127
+LATENCY_BITS = 32
+EDGE = 12e-12
+START = 1.0e-9
+
+SUPPLIES = {
+    "serialiser": "vser",
+    "driver": "vdrv",
+    "receiver": "vrxd",
+    "receive_clock": "vrxc",
+}
+
+
+def load_trims(corner):
+    with open(os.path.join(ROOT, "benches", "lane_trims.toml"), "rb") as handle:
+        table = tomllib.load(handle)
+    if "codes" not in table:
+        raise spice.SimulationError("lane_trims.toml has no [codes] table")
+    codes = dict(table["codes"])
+    codes.update(table.get(corner, {}))
+    return codes, table.get("timing", {})
+
+
+def code_bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise spice.SimulationError(f"code {value} does not fit {width} bits")
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def tie_lines(name, bits):
+    """Static code inputs, tied to the IP's own rails as the register block's outputs would be."""
+    lines = []
+    for index, bit in enumerate(bits):
+        rail = "vdd_ser" if bit else "0"
+        lines.append(f"rtie_{name}{index} {name}{len(bits) - 1 - index} {rail} 1")
+    return lines
+
+
+def stream_bits(sequence, stream):
+    """Bits of one 2 Gb/s stream: even serialiser streams 0..3, odd ones 4..7."""
+    parity = stream // 4
+    slot = stream % 4
+    return sequence[2 * slot + parity::8]
+
+
+def build_deck(header, netlist, vdd, codes, timing, sequence, stop):
+    low, high = vdd, 0.0  # every source feeds an inverter, so it is written inverted
+    clock_start = START
+    phase_start = clock_start + float(timing.get("phase_offset_ps", 0.0)) * 1e-12
+    stream_start = phase_start + float(timing.get("stream_offset_ps", 250.0)) * 1e-12
+    lines = [
+        "* Lugvane lane bench",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    for level in ("channel", "tx_data", "tx_clock", "rx_data", "rx_clock", "lane"):
+        lines.append(f".include {os.path.join(ROOT, 'spice', level + '.sp')}")
+    for extra in os.environ.get("LANE_SCAFFOLD", "").split():
+        lines.append(f".include {os.path.abspath(extra)}")
+    lines += [
+        "",
+        "* supplies",
+        "vbench vb 0 {vdd}",
+        "vser vdd_ser 0 {vdd}",
+        "vdrv vdd_drv 0 {vdd}",
+        "vrxd vdd_rxd 0 {vdd}",
+        "vrxc vdd_rxc 0 {vdd}",
+        "",
+        "* references at the boundary",
+        "iref_d vb iref_data 20u",
+        "iref_c vb iref_clock 20u",
+        "vref vref 0 0.35",
+        "",
+        "* quadrature 8 GHz clocks at 45% and 2 GHz phases at 48%",
+    ]
+    lines.append(f"vcki cki_src 0 {stimulus.pwl_clock(CLOCK, 0.45, EDGE, low, high, clock_start, stop)}")
+    lines.append(f"vckq ckq_src 0 {stimulus.pwl_clock(CLOCK, 0.45, EDGE, low, high, clock_start + UI / 2, stop)}")
+    lines.append("xinv_cki 0 vb cki_src cki INVx4_ASAP7_75t_L")
+    lines.append("xinv_ckq 0 vb ckq_src ckq INVx4_ASAP7_75t_L")
+    for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
+        start = phase_start + index * 2 * UI
+        lines.append(f"v{phase} {phase}_src 0 {stimulus.pwl_clock(PHASE_PERIOD, 0.48, EDGE, low, high, start, stop)}")
+        lines.append(f"xinv_{phase} 0 vb {phase}_src {phase} INVx4_ASAP7_75t_L")
+    lines += ["", "* eight 2 Gb/s streams"]
+    for stream in range(8):
+        bits = stream_bits(sequence, stream)
+        offset = (stream % 4) * 2 * UI
+        source = stimulus.pwl_nrz(bits, PHASE_PERIOD, EDGE, low, high, t0=stream_start + offset)
+        lines.append(f"vd{stream} d{stream}_src 0 {source}")
+        lines.append(f"xinv_d{stream} 0 vb d{stream}_src d{stream} INVx4_ASAP7_75t_L")
+    lines += ["", "* trim codes"]
+    lines += tie_lines("dccd", code_bits(codes["dcc_data"], 5))
+    lines += tie_lines("dccc", code_bits(codes["dcc_clock"], 5))
+    lines += tie_lines("post", code_bits(codes["post"], 3))
+    lines += tie_lines("dsk", code_bits(codes["deskew"], 5))
+    lines += tie_lines("rise", code_bits(codes["slicer_rise"], 6))
+    lines += tie_lines("fall", code_bits(codes["slicer_fall"], 6))
+    lines.append("rtie_en en vdd_ser 1")
+    lines.append("rtie_cal cal 0 1")
+    lines += [
+        "",
+        "* lane, channels and the deserialiser's inputs",
+        "xlane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 cki ckq",
+        "+ dccd4 dccd3 dccd2 dccd1 dccd0 dccc4 dccc3 dccc2 dccc1 dccc0 post2 post1 post0",
+        "+ dsk4 dsk3 dsk2 dsk1 dsk0 rise5 rise4 rise3 rise2 rise1 rise0 fall5 fall4 fall3 fall2 fall1 fall0",
+        "+ cal en iref_data iref_clock vref",
+        "+ txdp txdn txcp txcn rxdp rxdn rxcp rxcn dout_even dout_odd",
+        "+ vdd_ser vdd_drv vdd_rxd vdd_rxc 0 lane",
+        "xchd txdp txdn rxdp rxdn channel",
+        "xchc txcp txcn rxcp rxcn channel",
+        "xload_even 0 vb dout_even load_even INVx2_ASAP7_75t_L",
+        "xload_odd 0 vb dout_odd load_odd INVx2_ASAP7_75t_L",
+        "",
+        f".tran {timing.get('step_ps', 1.0)}p {stop * 1e12:.1f}p",
+        ".option method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata lane_waves.txt v(rxdp) v(rxdn) v(dout_even) v(dout_odd) v(xlane.ck) v(xlane.ckb)"
+        " i(vser) i(vdrv) i(vrxd) i(vrxc)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_waves(path):
+    if not os.path.isfile(path):
+        raise spice.SimulationError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 100:
+        raise spice.SimulationError(f"{path}: {data.shape} does not match its header {names}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def decisions(time, vdd, clock, output, delay):
+    """Slicer decisions read a fixed time after each rising clock edge."""
+    edges = measure.crossings(time, clock, vdd / 2, +1)
+    edges = edges[edges + delay < time[-1]]
+    return edges, measure.sample(time, output, edges + delay, vdd / 2)
+
+
+def main():
+    header, netlist = spice.corner_files()
+    corner = spice.corner_param("corner")
+    vdd = float(spice.corner_param("vdd"))
+    codes, timing = load_trims(corner)
+
+    total_bits = SETTLE_BITS + PATTERN_BITS + LATENCY_BITS + 8
+    total_bits += (-total_bits) % 8
+    sequence = prbs.prbs7(total_bits)
+    stop = START + float(timing.get("stream_offset_ps", 250.0)) * 1e-12 + total_bits * UI
+
+    deck = build_deck(header, netlist, vdd, codes, timing, sequence, stop)
+    spice.run(deck, "lane")
+    waves = read_waves(os.path.join(spice.work_dir(), "lane_waves.txt"))
+    for name, value in analyse(waves, sequence, vdd, timing).items():
+        print(f"{name} = {value}")
+
+
+def analyse(waves, sequence, vdd, timing):
+    time = waves["time"]
+    figures = {}
+
+    # bits compared after settling
+    read_delay = float(timing.get("read_delay_ps", 90.0)) * 1e-12
+    even_edges, even_bits = decisions(time, vdd, waves["v(xlane.ck)"], waves["v(dout_even)"], read_delay)
+    odd_edges, odd_bits = decisions(time, vdd, waves["v(xlane.ckb)"], waves["v(dout_odd)"], read_delay)
+    edges = np.concatenate([even_edges, odd_edges])
+    order = np.argsort(edges, kind="stable")
+    received = np.concatenate([even_bits, odd_bits])[order]
+    edges = edges[order]
+    settle_time = START + SETTLE_BITS * UI
+    late = edges > settle_time
+    if not late.any():
+        raise spice.SimulationError("no slicer decision after settling")
+    settled = received[late]
+    first = int(round((edges[late][0] - START) / UI))
+    window = settled[: PATTERN_BITS + LATENCY_BITS]
+    if len(window) < PATTERN_BITS + LATENCY_BITS:
+        raise spice.SimulationError(f"only {len(window)} decisions after settling")
+    result = measure.compare_bits(sequence[first:], window, LATENCY_BITS)
+    if result["compared"] < PATTERN_BITS:
+        raise spice.SimulationError(f"only {result['compared']} bits compared")
+    figures["prbs_errors"] = result["errors"]
+    figures["prbs_bits"] = result["compared"]
+    figures["latency_bits"] = result["shift"]
+
+    # eye at the slicer input
+    vdiff = waves["v(rxdp)"] - waves["v(rxdn)"]
+    t_first = measure.align(time, vdiff, sequence, UI, START, START + LATENCY_BITS * UI)
+    eye = measure.eye(time, vdiff, sequence[SETTLE_BITS:], UI, t_first + SETTLE_BITS * UI)
+    figures["eye_height_mv"] = round(eye["height"] * 1e3, 2)
+    figures["eye_width_ui"] = round(eye["width_ui"], 3)
+
+    # energy and block power over the compared stretch
+    t_start, t_stop = settle_time, time[-1]
+    currents = [waves[f"i({source})"] for source in SUPPLIES.values()]
+    energy = measure.energy_pj_per_bit(time, [vdd] * len(currents), currents, t_start, t_stop, 1 / UI)
+    figures["energy_pj"] = round(energy, 4)
+    for block, source in SUPPLIES.items():
+        power = measure.power_mw(time, [vdd], [waves[f"i({source})"]], t_start, t_stop)
+        figures[f"power_{block}_mw"] = round(power, 3)
+    return figures
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        sys.exit(f"lane: {error}")

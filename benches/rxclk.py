@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+"""Receive clock testbench: forwarded clock through the channel, cml2cmos and deskew at every code."""
+
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lugvane import measure, spice, stimulus  # noqa: E402
+
+PERIOD = 125e-12
+UI = PERIOD / 2
+TARGET = 2 * UI
+EYE_HALF = 21e-12
+CODES = 32
+BITS = 5
+
+SOURCE_EDGE = 15e-12
+CODE_EDGE = 10e-12
+MAX_STEP = "1p"
+FIRST_EDGE = 100e-12
+
+# Every code is held for four periods. One rising and one falling input edge are read,
+# starting half a period after the code changes, so that each of them reaches the slicer
+# clocks before the next code arrives even at the longest delay.
+SETTLE = 1.5e-9
+HOLD = 4 * PERIOD
+READ_FROM = PERIOD / 2
+READ = PERIOD
+STOP = SETTLE + CODES * HOLD + PERIOD / 2
+
+# far-end source per side: two kit inverters in parallel, series resistor, pull to vref
+VREF = 0.35
+SOURCE_SERIES = 75
+SOURCE_TO_VREF = 240
+
+# A segment may not take longer than this, or its edges could pair with the wrong clock cycle.
+SEGMENT_LIMIT = 0.8 * PERIOD
+
+# edge chains from the receive pads to each slicer clock: (net, rising)
+CHAINS = {
+    "ck": [("cmos", True), ("xdly.ck_2b", False), ("xdly.ck_4b", False),
+           ("xdly.ck_6b", False), ("ck", True)],
+    "ckb": [("cmosb", True), ("xdly.ckb_2b", False), ("xdly.ckb_4b", False),
+            ("xdly.ckb_6b", False), ("ckb", True)],
+}
+PROBES = ["rxp", "rxn", "cmos", "cmosb", "ck", "ckb",
+          "xdly.ck_2b", "xdly.ck_4b", "xdly.ck_6b",
+          "xdly.ckb_2b", "xdly.ckb_4b", "xdly.ckb_6b"]
+CURRENT = "i(vrx)"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# measurements
+
+def first_after(edges, instant, limit):
+    """First edge after `instant`, which must come within `limit`."""
+    later = edges[edges > instant]
+    if later.size == 0:
+        raise BenchError(f"no edge after {instant * 1e12:.1f} ps")
+    if later[0] - instant > limit:
+        raise BenchError(f"next edge is {(later[0] - instant) * 1e12:.1f} ps after "
+                         f"{instant * 1e12:.1f} ps, beyond {limit * 1e12:.1f} ps")
+    return later[0]
+
+
+def follow(starts, chain_edges, limit=SEGMENT_LIMIT):
+    """End time of each start edge after it has passed every net of the chain in turn.
+
+    chain_edges holds the edge times of each net, already of the right polarity.
+    Each segment is short enough to pair its edges without ambiguity, and the
+    segment delays add up to the whole path delay.
+    """
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0:
+        raise BenchError("no start edge in the window")
+    if not chain_edges:
+        raise BenchError("the chain is empty")
+    ends = []
+    for start in starts:
+        instant = start
+        for edges in chain_edges:
+            instant = first_after(np.asarray(edges, dtype=float), instant, limit)
+        ends.append(instant)
+    return np.array(ends)
+
+
+def high_time_error(rises, falls, period=PERIOD):
+    """Largest distance of a high time from half a period, for the given rising edges."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size == 0:
+        raise BenchError("no rising edge for the high time")
+    return max(abs(first_after(falls, rise, period) - rise - period / 2) for rise in rises)
+
+
+def spacing_error(rises, other_rises, period=PERIOD):
+    """Largest distance from half a period between each rise and the next rise of the other clock."""
+    rises = np.asarray(rises, dtype=float)
+    other_rises = np.asarray(other_rises, dtype=float)
+    if rises.size == 0:
+        raise BenchError("no rising edge for the spacing")
+    return max(abs(first_after(other_rises, rise, period) - rise - period / 2) for rise in rises)
+
+
+def steps(delays):
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2:
+        raise BenchError("steps need the delay at two codes or more")
+    if not np.all(np.isfinite(delays)):
+        raise BenchError("a delay in the code table is not finite")
+    return np.diff(delays)
+
+
+def backward_codes(delays):
+    """Codes whose delay is shorter than the code below them."""
+    return [int(code) + 1 for code in np.flatnonzero(steps(delays) < 0)]
+
+
+def window_margin(delays, target=TARGET, half=EYE_HALF):
+    """How far the code range reaches past the training window on its shorter side."""
+    delays = np.asarray(delays, dtype=float)
+    steps(delays)
+    return min((target - half) - delays[0], delays[-1] - (target + half))
+
+
+def nearest_code(delays, target=TARGET):
+    delays = np.asarray(delays, dtype=float)
+    steps(delays)
+    return int(np.argmin(np.abs(delays - target)))
+
+
+def swing(wave):
+    wave = np.asarray(wave, dtype=float)
+    if wave.size < 2:
+        raise BenchError("no waveform for the swing")
+    return float(wave.max() - wave.min())
+
+
+# deck
+
+def code_pwl(bit, vdd):
+    # the kit inverter inverts, so each source carries the complement
+    points = [(0.0, vdd)]
+    level = vdd
+    for code in range(CODES):
+        wanted = 0.0 if (code >> bit) & 1 else vdd
+        if wanted != level:
+            edge = SETTLE + code * HOLD - 2 * CODE_EDGE
+            points += [(edge, level), (edge + CODE_EDGE, wanted)]
+            level = wanted
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def clock_from_middle(low, high, vdd):
+    """Clock source that idles at mid-supply before its first edge.
+
+    Both sides of the line then rest at the common mode at the operating point,
+    so the coupling capacitors of cml2cmos start at their running charge.
+    """
+    text = stimulus.pwl_clock(PERIOD, 0.5, SOURCE_EDGE, low, high, FIRST_EDGE, STOP)
+    numbers = text[4:-1].split()
+    if len(numbers) < 4:
+        raise BenchError("the clock source has no edge")
+    numbers[1] = f"{vdd / 2:.6g}"
+    return "PWL(0 " + f"{vdd / 2:.6g} " + " ".join(numbers) + ")"
+
+
+def deck(header, netlist, vdd, data_file):
+    clock = clock_from_middle(0.0, vdd, vdd)
+    clock_bar = clock_from_middle(vdd, 0.0, vdd)
+    lines = [
+        "* receive clock bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'spice', 'channel.sp')}",
+        "",
+        "* supplies and reference",
+        "vbench vdd 0 {vdd}",
+        "vrx vdd_rx 0 {vdd}",
+        f"vref vref 0 {VREF}",
+        "",
+        "* far-end clock source",
+        f"vclkp clkp_src 0 {clock}",
+        f"vclkn clkn_src 0 {clock_bar}",
+    ]
+    for side in "pn":
+        lines += [
+            f"xclk{side}1 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
+            f"xclk{side}2 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
+            f"rseries{side} clk{side}_inv tx{side} {{{SOURCE_SERIES}*rscale}}",
+            f"rref{side} tx{side} vref {{{SOURCE_TO_VREF}*rscale}}",
+        ]
+    lines += [
+        "",
+        "* channel, receive termination, clock path",
+        "xline txp txn rxp rxn channel",
+        "xterm rxp rxn rxcm 0 rx_term",
+        "xbuf rxp rxn cmos cmosb vdd_rx 0 cml2cmos",
+        "xdly cmos cmosb code4 code3 code2 code1 code0 ck ckb vdd_rx 0 deskew",
+        "",
+        "* code inputs",
+    ]
+    for bit in range(BITS - 1, -1, -1):
+        lines += [f"vcode{bit} code{bit}_src 0 {code_pwl(bit, vdd)}",
+                  f"xcode{bit} 0 vdd code{bit}_src code{bit} INVx4_ASAP7_75t_L"]
+    lines += [
+        "",
+        "* one slicer on each clock, inputs parked at the reference",
+        "xrise vref vref vref ck 0 0 0 0 0 0 0 qrise qriseb vdd 0 sa_slicer",
+        "xfall vref vref vref ckb 0 0 0 0 0 0 0 qfall qfallb vdd 0 sa_slicer",
+        "",
+        "* The AC-coupled front end sits at its trip point at DC, so the operating point",
+        "* starts from one clock state to keep the deskew chains off their trip points.",
+        ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)=0 v(xbuf.zn)={vdd}",
+        ".option method=gear",
+        f".tran 0.5p {STOP:.6g} 0 {MAX_STEP}",
+        ".control",
+        "run",
+        f"wrdata {data_file} " + " ".join(f"v({probe})" for probe in PROBES) + f" {CURRENT}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# analysis
+
+def analyse(data, vdd):
+    missing = [name for name in ["time"] + PROBES + [CURRENT] if name not in data]
+    if missing:
+        raise BenchError("no waveform for " + ", ".join(missing))
+    time = data["time"]
+    level = vdd / 2
+    diff = data["rxp"] - data["rxn"]
+    input_rises = measure.crossings(time, diff, 0.0, 1)
+    input_falls = measure.crossings(time, diff, 0.0, -1)
+
+    def edges(net, rising):
+        return measure.crossings(time, data[net], level, 1 if rising else -1)
+
+    chains = {name: [edges(net, rising) for net, rising in chain] for name, chain in CHAINS.items()}
+    falls = {net: edges(net, False) for net in ("ck", "ckb", "cmos", "cmosb")}
+    ckb_rises = edges("ckb", True)
+
+    delays, buffer_delays, duty, buffer_duty, power = [], [], [], [], []
+    for code in range(CODES):
+        start = SETTLE + code * HOLD + READ_FROM
+        stop = start + READ
+        rises = input_rises[(input_rises >= start) & (input_rises < stop)]
+        lows = input_falls[(input_falls >= start) & (input_falls < stop)]
+        ck = follow(rises, chains["ck"])
+        ckb = follow(lows, chains["ckb"])
+        delays.append(0.5 * (np.mean(ck - rises) + np.mean(ckb - lows)))
+        cmos = follow(rises, chains["ck"][:1])
+        cmosb = follow(lows, chains["ckb"][:1])
+        buffer_delays.append(0.5 * (np.mean(cmos - rises) + np.mean(cmosb - lows)))
+        duty.append(max(high_time_error(ck, falls["ck"]), high_time_error(ckb, falls["ckb"]),
+                        spacing_error(ck, ckb_rises)))
+        buffer_duty.append(max(high_time_error(cmos, falls["cmos"]), high_time_error(cmosb, falls["cmosb"])))
+        try:
+            power.append(measure.power_mw(time, [vdd], [data[CURRENT]], start, start + 2 * PERIOD))
+        except ValueError as error:
+            raise BenchError(f"power at code {code}: {error}") from None
+
+    read = (time >= SETTLE) & (time < SETTLE + HOLD)
+    return {
+        "delays": np.array(delays),
+        "buffer_delay": float(np.mean(buffer_delays)),
+        "duty": max(duty),
+        "buffer_duty": max(buffer_duty),
+        "power": np.array(power),
+        "input_swing": swing(diff[read]),
+    }
+
+
+def main():
+    header, netlist = spice.corner_files()
+    vdd = float(spice.corner_param("vdd"))
+    directory = spice.work_dir()
+    data_file = os.path.join(directory, "rxclk.dat")
+    spice.run(deck(header, netlist, vdd, data_file), "rxclk", directory)
+    columns = PROBES + [CURRENT]
+    data = spice.read_wrdata(data_file, columns)
+    result = analyse(data, vdd)
+
+    delays = result["delays"]
+    step = steps(delays)
+    trained = nearest_code(delays)
+    figures = {
+        "delay_code0_ps": delays[0] * 1e12,
+        "delay_code31_ps": delays[-1] * 1e12,
+        "range_ps": (delays[-1] - delays[0]) * 1e12,
+        "step_max_ps": step.max() * 1e12,
+        "step_min_ps": step.min() * 1e12,
+        "duty_error_ps": result["duty"] * 1e12,
+        "rxclk_power_mw": result["power"][trained],
+        "trained_code": trained,
+        "window_margin_ps": window_margin(delays) * 1e12,
+        "cml2cmos_delay_ps": result["buffer_delay"] * 1e12,
+        "cml2cmos_duty_error_ps": result["buffer_duty"] * 1e12,
+        "input_swing_mv": result["input_swing"] * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    for code, (delay, power) in enumerate(zip(delays, result["power"])):
+        print(f"# code {code:2d}: {delay * 1e12:7.2f} ps, {power:.3f} mW")
+
+    backward = backward_codes(delays)
+    if backward:
+        raise BenchError("delay runs backwards at code " + ", ".join(map(str, backward)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice.SimulationError, ValueError) as error:
+        print(f"rxclk: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,26 @@
+* Lugvane transmit data lane
+.subckt tx_data d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 cki
++ dcc4 dcc3 dcc2 dcc1 dcc0 post2 post1 post0 iref vref en outp outn vdd_ser vdd_drv vss
+
+* quarter-rate serialisers
+xeven d0 d1 d2 d3 ck0 ck90 ck180 ck270 even evenb vdd_ser vss tx_mux4
+xodd d4 d5 d6 d7 ck0 ck90 ck180 ck270 odd oddb vdd_ser vss tx_mux4
+
+* corrector and final muxes
+xdcc cki dcc4 dcc3 dcc2 dcc1 dcc0 ck ckb vdd_ser vss dcc
+xmain even odd ck ckb q qb vdd_ser vss tx_mux2
+xpost odd even ck ckb pq pqb vdd_ser vss tx_mux2
+xdet q qb ck0 det vdd_ser vss duty_det
+
+* main tap of four slices, post tap of one
+xmain0 q qb vdd_drv vdd_drv vdd_drv vb2 vbn outp outn vdd_drv vss drv_slice
+xmain1 q qb vdd_drv vdd_drv vdd_drv vb2 vbn outp outn vdd_drv vss drv_slice
+xmain2 q qb vdd_drv vdd_drv vdd_drv vb2 vbn outp outn vdd_drv vss drv_slice
+xmain3 q qb vdd_drv vdd_drv vdd_drv vb2 vbn outp outn vdd_drv vss drv_slice
+xtap pqb pq post2 post1 post0 vb2 vbn outp outn vdd_drv vss drv_slice
+
+* bias, absorber, back termination
+xbias iref vref vcm vb2 vb2_rep vbn isense_p isense_n vdd_drv vss drv_bias
+xabs isense_p isense_n vb2 vb2_rep ck en vdd_drv vss absorber
+xterm outp outn vcm drv_term
+.ends tx_data

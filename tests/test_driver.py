@@ -1,0 +1,171 @@
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("driver_bench", os.path.join(ROOT, "benches", "driver.py"))
+driver = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(driver)
+
+SS_HEADER = """* ss
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1
+.temp 125
+.param vdd=0.665
+.param rscale=0.8
+.param cscale=1.1
+.param cw=0.15f
+.param cw_drv=0.3f
+"""
+
+SLICE = """* drv_slice
+.subckt drv_slice dp dn post2 post1 post0 vb2 vbn outp outn vdd vss
+NM1 dp_b dp vdd vdd pmos_lvt l=20n nfin=2 m=1
+C1 a b {0.8f*cscale} m=1
+Cwire_dp dp 0 {cw_drv}
+.ends drv_slice
+.subckt other a
+NM1 a a 0 0 nmos_lvt l=20n nfin=1 m=1
+.ends other
+"""
+
+
+def square(time, period, t0=0.0):
+    return np.where(((time - t0) % period) < period / 2, 1.0, 0.0)
+
+
+# typical header
+
+def test_tt_header_rewrites_corner_and_keeps_wire_loads():
+    text = driver.tt_header(SS_HEADER)
+    assert "7nm_TT.pm" in text and "7nm_SS.pm" not in text
+    assert ".temp 25" in text
+    assert ".param vdd=0.7" in text
+    assert ".param rscale=1.0" in text
+    assert ".param cscale=1.0" in text
+    assert ".param cw_drv=0.3f" in text
+
+
+@pytest.mark.parametrize("drop", [".temp 125\n", ".param rscale=0.8\n", "/opt/pdk/asap7/models/ngspice/7nm_SS.pm"])
+def test_tt_header_refuses_a_garbled_header(drop):
+    with pytest.raises(driver.spice.SimulationError):
+        driver.tt_header(SS_HEADER.replace(drop, ""))
+
+
+# main tap
+
+def test_multiplied_slice_scales_every_element():
+    text = driver.multiplied_slice(SLICE, 4)
+    assert text.splitlines()[0].startswith(".subckt drv_slice_x4 dp dn")
+    assert "nfin=2 m=4" in text
+    assert "{0.8f*cscale} m=4" in text
+    assert "Cwire_dp dp 0 {cw_drv} m=4" in text
+    assert text.strip().endswith(".ends drv_slice_x4")
+    assert "other" not in text
+
+
+def test_multiplied_slice_needs_the_subckt():
+    with pytest.raises(driver.spice.SimulationError):
+        driver.multiplied_slice(SLICE.replace("drv_slice", "drv_bias"), 4)
+
+
+def test_multiplied_slice_refuses_an_odd_multiplier():
+    with pytest.raises(driver.spice.SimulationError):
+        driver.multiplied_slice(SLICE.replace("nfin=2 m=1", "nfin=2 m=3"), 4)
+
+
+# excursion
+
+@pytest.mark.parametrize("first, second, expected", [(0.005, -0.008, 0.008), (-0.008, 0.005, 0.008),
+                                                     (0.009, -0.002, 0.009)])
+def test_peak_excursion_either_way(first, second, expected):
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.full(time.size, 0.3)
+    wave[300] += first
+    wave[600] += second
+    assert driver.peak_excursion(time, wave, 0.3, 0.1e-9, 0.9e-9) == pytest.approx(expected)
+
+
+def test_peak_excursion_ignores_the_outside_of_the_window():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.full(time.size, 0.3)
+    wave[50] += 0.05
+    wave[500] += 0.004
+    assert driver.peak_excursion(time, wave, 0.3, 0.1e-9, 0.9e-9) == pytest.approx(0.004)
+
+
+def test_peak_excursion_refuses_a_missing_wave():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        driver.peak_excursion(time, None, 0.3, 0.1e-9, 0.9e-9)
+    with pytest.raises(ValueError):
+        driver.peak_excursion(time, np.full(time.size, np.nan), 0.3, 0.1e-9, 0.9e-9)
+
+
+def test_excursion_ratio_is_on_over_off():
+    assert driver.excursion_ratio(0.002, 0.008) == pytest.approx(0.25)
+    assert driver.excursion_ratio(0.008, 0.002) == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        driver.excursion_ratio(0.002, 0.0)
+
+
+# levels, edges and delay
+
+def test_settled_level_is_the_window_mean():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = 0.2 + 0.1 * time / 1e-9
+    assert driver.settled_level(time, wave, 0.2e-9, 0.6e-9) == pytest.approx(0.24)
+
+
+def test_settled_level_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        driver.settled_level(time, np.zeros(11), 0.5e-9, 2e-9)
+
+
+def test_rising_edges_counts_inside_the_window():
+    time = np.linspace(0, 1e-9, 10001)
+    wave = 0.7 * square(time, 0.2e-9, 0.05e-9)
+    assert driver.rising_edges(time, wave, 0.35, 0.0, 1e-9) == 5
+    assert driver.rising_edges(time, wave, 0.35, 0.3e-9, 0.7e-9) == 2
+    assert driver.rising_edges(time, 0.7 - wave, 0.35, 0.3e-9, 0.7e-9) == 2
+
+
+def test_rising_edges_refuses_garbled_time():
+    time = np.linspace(0, 1e-9, 11)
+    time[5] = time[4]
+    with pytest.raises(ValueError):
+        driver.rising_edges(time, np.zeros(11), 0.35, 0.0, 1e-9)
+
+
+def test_output_delay_and_bit_levels():
+    time = np.linspace(0, 1e-9, 10001)
+    first = 0.1e-9
+    edge = first + 2 * driver.UI
+    vdiff = np.where(time < edge + 30e-12, -0.1, 0.1)
+    assert driver.output_delay(time, vdiff, edge, 0.5e-9) == pytest.approx(30e-12, abs=0.2e-12)
+    with pytest.raises(ValueError):
+        driver.output_delay(time, np.full(time.size, -0.1), edge, 0.5e-9)
+    levels = driver.bit_levels(time, vdiff, first, 4, 30e-12)
+    assert list(np.sign(levels)) == [-1, -1, 1, 1]
+    centres = driver.bit_levels(time, time, first, 3, 30e-12)
+    assert centres == pytest.approx(first + 30e-12 + (np.arange(3) + 0.5) * driver.UI)
+
+
+def test_hold_pattern_holds_dp_high_for_the_whole_stretch():
+    bits = driver.bits_hold()
+    hold_bits = int(round(driver.HOLD / driver.UI))
+    start = 1 + 2 * driver.RUN_BITS
+    assert np.all(bits[start:start + hold_bits] == 1)
+    assert bits[start - 1] == 0 and bits[start + hold_bits] == 0
+
+
+def test_first_edge_finds_the_first_change():
+    assert driver.first_edge([0, 0, 1, 1, 0]) == 2
+    assert driver.first_edge([1, 0, 0]) == 1
+    with pytest.raises(ValueError):
+        driver.first_edge([1, 1, 1])
+    with pytest.raises(ValueError):
+        driver.first_edge([0, 2, 1])

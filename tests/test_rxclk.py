@@ -1,0 +1,155 @@
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("rxclk_bench", os.path.join(ROOT, "benches", "rxclk.py"))
+rxclk = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(rxclk)
+
+T = rxclk.PERIOD
+PS = 1e-12
+VDD = 0.7
+
+
+# synthetic waveforms
+
+def square(time, rises, falls, low=0.0, high=VDD, edge=4 * PS):
+    """Clock with linear edges centred on the given instants, low before the first rise."""
+    events = sorted([(t, high) for t in rises] + [(t, low) for t in falls])
+    points_t, points_v = [time[0]], [low]
+    for instant, value in events:
+        points_t += [instant - edge / 2, instant + edge / 2]
+        points_v += [points_v[-1], value]
+    return np.interp(time, points_t, points_v)
+
+
+def bench_data(delay_of_code, ck_high=T / 2, skew=0.0):
+    """Waveforms as the bench would read them, for a path delay that follows the code.
+
+    The input is a differential sine. Each chain net lags the input by its share of
+    the delay, and the nets listed as falling carry the inverted clock.
+    """
+    time = np.arange(0.0, rxclk.STOP, 0.25 * PS)
+    start = rxclk.FIRST_EDGE
+    phase = 2 * np.pi * (time - start) / T
+    data = {"time": time, "rxp": 0.35 + 0.035 * np.sin(phase), "rxn": 0.35 - 0.035 * np.sin(phase)}
+    rises = start + T * np.arange(int(rxclk.STOP / T) + 2)
+    lows = rises + T / 2
+
+    def code_at(instant):
+        return int(np.clip((instant - rxclk.SETTLE) // rxclk.HOLD, 0, rxclk.CODES - 1))
+
+    shares = [0.2, 0.2, 0.2, 0.2, 0.2]
+    for name, extra_skew in (("ck", 0.0), ("ckb", skew)):
+        source = rises if name == "ck" else lows
+        for index, (net, rising) in enumerate(rxclk.CHAINS[name]):
+            lag = np.array([delay_of_code(code_at(t)) * sum(shares[:index + 1]) for t in source])
+            if index == len(rxclk.CHAINS[name]) - 1:
+                lag = lag + extra_skew
+            high = ck_high if net == "ck" else T / 2
+            up = source + lag
+            down = up + high
+            if rising:
+                data[net] = square(time, up, down)
+            else:
+                data[net] = square(time, up, down, low=VDD, high=0.0)
+    for net in ("xdly.ck_2b", "xdly.ck_4b", "xdly.ck_6b", "xdly.ckb_2b", "xdly.ckb_4b", "xdly.ckb_6b"):
+        assert net in data
+    data[rxclk.CURRENT] = np.full(time.size, -1e-3)
+    return data
+
+
+# edge pairing
+
+def test_follow_adds_segments_past_one_period():
+    starts = np.array([0.0, T])
+    chain = [starts + 60 * PS, starts + 120 * PS, starts + 180 * PS]
+    ends = rxclk.follow(starts, chain)
+    assert np.allclose(ends - starts, 180 * PS)
+
+
+def test_follow_refuses_a_segment_that_is_too_long():
+    starts = np.array([0.0])
+    with pytest.raises(rxclk.BenchError):
+        rxclk.follow(starts, [starts + 0.9 * T])
+
+
+def test_follow_refuses_a_missing_edge():
+    with pytest.raises(rxclk.BenchError):
+        rxclk.follow(np.array([0.0]), [np.array([-10 * PS])])
+    with pytest.raises(rxclk.BenchError):
+        rxclk.follow(np.array([]), [np.array([10 * PS])])
+
+
+@pytest.mark.parametrize("highs", [(60 * PS, 66 * PS), (66 * PS, 60 * PS)])
+def test_high_time_error_takes_the_worst_edge(highs):
+    rises = np.array([0.0, T])
+    falls = rises + np.array(highs)
+    assert rxclk.high_time_error(rises, falls) == pytest.approx(3.5 * PS)
+
+
+def test_spacing_error_reads_the_other_clock():
+    rises = np.array([0.0, T])
+    assert rxclk.spacing_error(rises, rises + T / 2 + 2 * PS) == pytest.approx(2 * PS)
+    assert rxclk.spacing_error(rises, rises + T / 2 - 5 * PS) == pytest.approx(5 * PS)
+
+
+# code table
+
+def test_backward_codes_and_steps():
+    assert rxclk.backward_codes([100e-12, 103e-12, 102e-12, 106e-12]) == [2]
+    assert rxclk.backward_codes([100e-12, 103e-12, 106e-12]) == []
+    with pytest.raises(rxclk.BenchError):
+        rxclk.steps([100e-12])
+    with pytest.raises(rxclk.BenchError):
+        rxclk.steps([100e-12, float("nan")])
+
+
+@pytest.mark.parametrize("low, high, margin", [(100, 170, 4), (90, 150, 4), (110, 180, -6)])
+def test_window_margin_takes_the_shorter_side(low, high, margin):
+    delays = np.linspace(low, high, rxclk.CODES) * PS
+    assert rxclk.window_margin(delays) == pytest.approx(margin * PS)
+
+
+def test_code_sources_carry_the_complement():
+    text = rxclk.code_pwl(4, VDD)
+    numbers = np.array([float(field) for field in text[4:-1].split()])
+    times, values = numbers[0::2], numbers[1::2]
+    for code in (0, 15, 16, 31):
+        middle = rxclk.SETTLE + (code + 0.5) * rxclk.HOLD
+        expected = 0.0 if code >= 16 else VDD
+        assert np.interp(middle, times, values) == pytest.approx(expected)
+
+
+# whole analysis on synthetic waveforms
+
+def test_analyse_recovers_delay_above_one_period():
+    data = bench_data(lambda code: (100 + 3 * code) * PS)
+    result = rxclk.analyse(data, VDD)
+    assert result["delays"][0] == pytest.approx(100 * PS, abs=0.2 * PS)
+    assert result["delays"][-1] == pytest.approx(193 * PS, abs=0.2 * PS)
+    assert result["duty"] < 0.2 * PS
+    assert result["input_swing"] == pytest.approx(0.14, rel=0.01)
+    assert result["power"][0] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_analyse_sees_short_high_time_and_skew():
+    short = rxclk.analyse(bench_data(lambda code: 120 * PS, ck_high=T / 2 - 4 * PS), VDD)
+    assert short["duty"] == pytest.approx(4 * PS, abs=0.2 * PS)
+    skewed = rxclk.analyse(bench_data(lambda code: 120 * PS, skew=3 * PS), VDD)
+    assert skewed["duty"] == pytest.approx(3 * PS, abs=0.2 * PS)
+
+
+def test_analyse_flags_a_backward_step():
+    delays = rxclk.analyse(bench_data(lambda code: (100 + 3 * code - (8 if code == 16 else 0)) * PS), VDD)["delays"]
+    assert rxclk.backward_codes(delays) == [16]
+
+
+def test_analyse_refuses_a_missing_waveform():
+    data = bench_data(lambda code: 120 * PS)
+    del data["xdly.ck_4b"]
+    with pytest.raises(rxclk.BenchError):
+        rxclk.analyse(data, VDD)
