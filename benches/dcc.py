@@ -21,25 +21,23 @@ MAX_STEP = "1p"
 CODES = 32
 BITS = 5
 
-FIRST_EDGE = 100e-12
+FIRST_EDGE = 20e-12
 
 # code sweep: every code held for a few clock periods, duty read over the last two
-SWEEP_START = 3e-9
+SWEEP_START = 1.5e-9
 SWEEP_HOLD = 3 * PERIOD
 SWEEP_READ = 2 * PERIOD
 
 # short loop runs: duty read after start-up, det read at the last decisions
-LOOP_STOP = 3.5e-9
+LOOP_STOP = 4.05e-9
 LOOP_DUTY_FROM = 1.0e-9
-FIRST_COMPARE = 0.75e-9
+FIRST_COMPARE = 1.0e-9
 DECISIONS_USED = 3
 
 # detector trip search on duty_det alone
 TRIP_LOW = 0.45
 TRIP_HIGH = 0.55
 TRIP_HALVINGS = 6
-
-TX_MUX2 = os.path.join(ROOT, "cells", "tx_mux2.sch")
 
 
 class BenchError(RuntimeError):
@@ -181,7 +179,8 @@ def code_pwl(bit, vdd, start, hold):
 
 
 def clock_sources(vdd, stop):
-    # sources swing from vdd to 0, so each rising edge after the kit inverter lands on the time asked
+    # Sources swing from vdd to 0, so each rising edge after the kit inverter lands on the time asked.
+    # ckcmp starts low because the operating point fails at ff with the comparator evaluating at time zero.
     ckin = pwl_clock(PERIOD, INPUT_DUTY, SOURCE_EDGE, vdd, 0, FIRST_EDGE, stop)
     compare = pwl_clock(COMPARE_PERIOD, COMPARE_DUTY, SOURCE_EDGE, vdd, 0, FIRST_COMPARE, stop)
     return [
@@ -193,27 +192,15 @@ def clock_sources(vdd, stop):
 
 
 def mux_stage():
-    if os.path.isfile(TX_MUX2):
-        return [
-            "* main mux sends 1010, post mux loads the same clocks",
-            "xmain vdd 0 ck ckb q qb vdd 0 tx_mux2",
-            "xpost 0 vdd ck ckb pq pqb vdd 0 tx_mux2",
-            "* four driver slices on each main output, one on each post output",
-            "xload_q 0 vdd q q_load INVx3_ASAP7_75t_L",
-            "xload_qb 0 vdd qb qb_load INVx3_ASAP7_75t_L",
-            "xload_pq 0 vdd pq pq_load INVx1_ASAP7_75t_L",
-            "xload_pqb 0 vdd pqb pqb_load INVx1_ASAP7_75t_L",
-        ]
     return [
-        "* stand-in mux of kit gates until tx_mux2 is drawn",
-        "xsel_q 0 vdd vdd ck q_n NAND2x1_ASAP7_75t_L",
-        "xout_q 0 vdd q_n vdd q NAND2x1_ASAP7_75t_L",
-        "xsel_qb 0 vdd vdd ckb qb_n NAND2x1_ASAP7_75t_L",
-        "xout_qb 0 vdd qb_n vdd qb NAND2x1_ASAP7_75t_L",
-        "cpost_ck ck 0 3f",
-        "cpost_ckb ckb 0 3f",
+        "* main mux sends 1010, post mux loads the same clocks",
+        "xmain vdd 0 ck ckb q qb vdd 0 tx_mux2",
+        "xpost 0 vdd ck ckb pq pqb vdd 0 tx_mux2",
+        "* four driver slices on each main output, one on each post output",
         "xload_q 0 vdd q q_load INVx3_ASAP7_75t_L",
         "xload_qb 0 vdd qb qb_load INVx3_ASAP7_75t_L",
+        "xload_pq 0 vdd pq pq_load INVx1_ASAP7_75t_L",
+        "xload_pqb 0 vdd pqb pqb_load INVx1_ASAP7_75t_L",
     ]
 
 
@@ -224,7 +211,7 @@ def header_lines(header, netlist, title):
 
 def detector_start(vdd, instance):
     # start the averaging nodes at mid-rail so the short runs need not wait for them
-    nodes = [f"{instance}.{net}" for net in ("midp", "midn", "avgp", "avgn")]
+    nodes = [f"{instance}.{net}{side}" for net in ("first", "mid", "avg") for side in "pn"]
     return ".ic " + " ".join(f"v({node})={vdd / 2:.6g}" for node in nodes)
 
 
@@ -244,7 +231,7 @@ def sweep_deck(header, netlist, vdd, data):
               ".control", "run",
               f"wrdata {data} v(ckin) v(ck) v(ckb) v(q) v(qb)",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
+    return "\n".join(lines) + "\n"
 
 
 def loop_deck(header, netlist, vdd, code, data):
@@ -289,8 +276,7 @@ def trip_deck(header, netlist, vdd, duty, data):
 
 def run_sweep(header, netlist, vdd, folder):
     data = os.path.join(folder, "sweep.txt")
-    text, _ = sweep_deck(header, netlist, vdd, data)
-    spice.run(text, "sweep", folder)
+    spice.run(sweep_deck(header, netlist, vdd, data), "sweep", folder)
     wave = spice.read_wrdata(data, ["ckin", "ck", "ckb", "q", "qb"])
     duties = []
     for code in range(CODES):
@@ -308,9 +294,9 @@ def run_loop(header, netlist, vdd, code, folder):
     result = {
         "det": settled(decisions(time, wave["det"], wave["ckcmp"], vdd, LOOP_DUTY_FROM)),
         "duty": differential_duty(time, wave["q"], wave["qb"], LOOP_DUTY_FROM, LOOP_STOP),
-        "input": measure.duty_cycle(time, wave["ckin"], vdd / 2, LOOP_DUTY_FROM, LOOP_STOP),
     }
     try:
+        result["input"] = measure.duty_cycle(time, wave["ckin"], vdd / 2, LOOP_DUTY_FROM, LOOP_STOP)
         result["duty_q"] = measure.duty_cycle(time, wave["q"], vdd / 2, LOOP_DUTY_FROM, LOOP_STOP)
         result["duty_qb"] = 1 - measure.duty_cycle(time, wave["qb"], vdd / 2, LOOP_DUTY_FROM, LOOP_STOP)
         result["power_mw"] = measure.power_mw(time, [vdd], [wave["idd"]], LOOP_DUTY_FROM, LOOP_STOP)
@@ -333,8 +319,6 @@ def main():
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     folder = spice.work_dir()
-    if not os.path.isfile(TX_MUX2):
-        print("note: tx_mux2 is not drawn yet, so a stand-in mux of kit NAND2 gates is used")
 
     duties = run_sweep(header, netlist, vdd, folder)
 

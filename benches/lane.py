@@ -11,13 +11,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lugvane import measure, prbs, spice, stimulus  # noqa: E402
+from lugvane import netlist as netlist_tools  # noqa: E402
 
 UI = 62.5e-12
 CLOCK = 2 * UI
 PHASE_PERIOD = 8 * UI
 SETTLE_BITS = 50
 PATTERN_BITS = 127
-LATENCY_BITS = 32
+LATENCY_BITS = 24
 EDGE = 12e-12
 START = 1.0e-9
 
@@ -61,7 +62,68 @@ def stream_bits(sequence, stream):
     return sequence[2 * slot + parity::8]
 
 
-def build_deck(header, netlist, vdd, codes, timing, sequence, stop):
+def bias_deck(header, cells, main_tap, post_code):
+    """Operating point of one driver on its channel, which seeds the lane's bias nodes."""
+    code = " ".join("vdd" if bit else "0" for bit in code_bits(post_code, 3))
+    return "\n".join([
+        "* driver bias point",
+        f".include {header}",
+        f".include {cells}",
+        f".include {main_tap}",
+        f".include {os.path.join(ROOT, 'spice', 'channel.sp')}",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 20u",
+        "vref vref 0 0.35",
+        "xmain vdd 0 vdd vdd vdd vb2 vbn outp outn vdd 0 drv_slice_x4",
+        f"xtap 0 vdd {code} vb2 vbn outp outn vdd 0 drv_slice",
+        "xbias iref vref vcm vb2 vb2_rep vbn isense_p isense_n vdd 0 drv_bias",
+        "xabs isense_p isense_n vb2 vb2_rep 0 vdd vdd 0 absorber",
+        "xterm outp outn vcm drv_term",
+        "xline outp outn farp farn channel",
+        "xfar farp farn farcm 0 rx_term",
+        "",
+        "* receive clock buffer at rest, which finds its self-biased trip points",
+        "xbuf vref vref buf_ck buf_ckb vdd 0 cml2cmos",
+        ".ic v(xbuf.zp)={vdd} v(xbuf.zn)=0",
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def initial_conditions(point):
+    """Bias and channel nodes of both transmitters, from the driver's operating point."""
+    lanes = {
+        "data": {"top": "xlane.xtxd.", "outp": "txdp", "outn": "txdn", "farp": "rxdp", "farn": "rxdn",
+                 "channel": "xchd.", "farcm": "xlane.xrxd.vcm"},
+        "clock": {"top": "xlane.xtxc.", "outp": "txcp", "outn": "txcn", "farp": "rxcp", "farn": "rxcn",
+                  "channel": "xchc.", "farcm": "xlane.xrxc.vcm"},
+    }
+    bias = ("vb2", "vb2_rep", "vbn", "vcm", "isense_p", "isense_n")
+    lines = []
+    for names in lanes.values():
+        for node, value in point.items():
+            if "#" in node:
+                continue
+            if node in bias or node.startswith(("xbias.", "xabs.")):
+                target = names["top"] + node
+            elif node in ("outp", "outn", "farp", "farn", "farcm"):
+                target = names[node]
+            elif node.startswith("xline."):
+                target = names["channel"] + node[len("xline."):]
+            elif node.startswith(("xbuf.x", "xbuf.y")) and names["top"] == "xlane.xtxc.":
+                target = "xlane.xrxc." + node
+            else:
+                continue
+            lines.append(f".ic v({target})={value:.6g}")
+    if not any("vb2)" in line for line in lines):
+        raise spice.SimulationError("the driver's operating point holds no vb2")
+    return lines
+
+
+def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, conditions):
     low, high = vdd, 0.0  # every source feeds an inverter, so it is written inverted
     clock_start = START
     phase_start = clock_start + float(timing.get("phase_offset_ps", 0.0)) * 1e-12
@@ -69,7 +131,8 @@ def build_deck(header, netlist, vdd, codes, timing, sequence, stop):
     lines = [
         "* Lugvane lane bench",
         f".include {header}",
-        f".include {netlist}",
+        f".include {cells}",
+        f".include {main_tap}",
     ]
     for level in ("channel", "tx_data", "tx_clock", "rx_data", "rx_clock", "lane"):
         lines.append(f".include {os.path.join(ROOT, 'spice', level + '.sp')}")
@@ -129,7 +192,9 @@ def build_deck(header, netlist, vdd, codes, timing, sequence, stop):
         "xload_even 0 vb dout_even load_even INVx2_ASAP7_75t_L",
         "xload_odd 0 vb dout_odd load_odd INVx2_ASAP7_75t_L",
         "",
-        f".tran {timing.get('step_ps', 1.0)}p {stop * 1e12:.1f}p",
+        "* bias and channel start from the driver's operating point",
+        *conditions,
+        f".tran 1p {stop * 1e12:.1f}p 0 {timing.get('max_step_ps', 2.0)}p uic",
         ".option method=gear",
         ".control",
         "set wr_singlescale",
@@ -137,6 +202,9 @@ def build_deck(header, netlist, vdd, codes, timing, sequence, stop):
         "run",
         "wrdata lane_waves.txt v(rxdp) v(rxdn) v(dout_even) v(dout_odd) v(xlane.ck) v(xlane.ckb)"
         " i(vser) i(vdrv) i(vrxd) i(vrxc)",
+        "wrdata lane_nodes.txt v(ck0) v(xlane.xtxd.ck) v(xlane.xtxd.even) v(xlane.xtxd.q) v(xlane.xtxd.pq)"
+        " v(txdp) v(txdn) v(txcp) v(txcn) v(rxcp) v(rxcn) v(xlane.xtxd.vb2) v(xlane.xtxd.vcm)"
+        " v(xlane.xtxc.vcm) v(xlane.xrxc.cmos)",
         ".endc",
         ".end",
     ]
@@ -172,7 +240,14 @@ def main():
     sequence = prbs.prbs7(total_bits)
     stop = START + float(timing.get("stream_offset_ps", 250.0)) * 1e-12 + total_bits * UI
 
-    deck = build_deck(header, netlist, vdd, codes, timing, sequence, stop)
+    work = spice.work_dir()
+    main_tap = os.path.join(work, "drv_slice_x4.sp")
+    with open(netlist) as handle:
+        cells_text = handle.read()
+    with open(main_tap, "w") as handle:
+        handle.write(netlist_tools.parallel_cell(cells_text, "drv_slice", 4))
+    point = netlist_tools.operating_point(spice.run(bias_deck(header, netlist, main_tap, codes["post"]), "bias"))
+    deck = build_deck(header, netlist, main_tap, vdd, codes, timing, sequence, stop, initial_conditions(point))
     spice.run(deck, "lane")
     waves = read_waves(os.path.join(spice.work_dir(), "lane_waves.txt"))
     for name, value in analyse(waves, sequence, vdd, timing).items():
@@ -228,5 +303,5 @@ def analyse(waves, sequence, vdd, timing):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError) as error:
+    except (spice.SimulationError, netlist_tools.NetlistError, ValueError) as error:
         sys.exit(f"lane: {error}")

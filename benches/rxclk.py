@@ -26,7 +26,7 @@ FIRST_EDGE = 100e-12
 # Every code is held for four periods. One rising and one falling input edge are read,
 # starting half a period after the code changes, so that each of them reaches the slicer
 # clocks before the next code arrives even at the longest delay.
-SETTLE = 1.5e-9
+SETTLE = 3.5e-9
 HOLD = 4 * PERIOD
 READ_FROM = PERIOD / 2
 READ = PERIOD
@@ -218,7 +218,7 @@ def deck(header, netlist, vdd, data_file):
         "",
         "* The AC-coupled front end sits at its trip point at DC, so the operating point",
         "* starts from one clock state to keep the deskew chains off their trip points.",
-        ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)=0 v(xbuf.zn)={vdd}",
+        ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)={vdd} v(xbuf.zn)=0",
         ".option method=gear",
         f".tran 0.5p {STOP:.6g} 0 {MAX_STEP}",
         ".control",

@@ -356,13 +356,13 @@ C {lab_pin.sym} 2660 1310 0 0 {name=l221 lab=slave}
 C {lab_pin.sym} 2660 1250 0 0 {name=l222 lab=slave_fb}
 C {lab_pin.sym} 2620 1280 0 0 {name=l223 lab=fire}
 C {lab_pin.sym} 2660 1280 0 0 {name=l224 lab=vdd}
-T {en low holds every switch off} 30 1530 0 0 0.2 0.2 {}
-C {pmos4.sym} 0 1600 0 0 {name=M53 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {series pair, twice the fins} 30 1530 0 0 0.2 0.2 {}
+C {pmos4.sym} 0 1600 0 0 {name=M53 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} 20 1630 0 0 {name=l225 lab=select1_n}
-C {lab_pin.sym} 20 1570 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 20 1570 0 0 {name=l226 lab=select1_p}
 C {lab_pin.sym} -20 1600 0 0 {name=l227 lab=phase}
 C {lab_pin.sym} 20 1600 0 0 {name=l228 lab=vdd}
-T {nand pull-up} 270 1530 0 0 0.2 0.2 {}
+T {en low holds every switch off} 270 1530 0 0 0.2 0.2 {}
 C {pmos4.sym} 240 1600 0 0 {name=M54 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 260 1630 0 0 {name=l229 lab=select1_n}
 C {lab_pin.sym} 260 1570 0 0 {name=l230 lab=vdd}
@@ -372,13 +372,13 @@ T {series pair, twice the fins} 510 1530 0 0 0.2 0.2 {}
 C {nmos4.sym} 480 1600 0 0 {name=M55 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} 500 1570 0 0 {name=l233 lab=select1_n}
 C {lab_pin.sym} 500 1630 0 0 {name=l234 lab=select1_n_s}
-C {lab_pin.sym} 460 1600 0 0 {name=l235 lab=phase}
+C {lab_pin.sym} 460 1600 0 0 {name=l235 lab=en}
 C {lab_pin.sym} 500 1600 0 0 {name=l236 lab=vss}
-T {series pair, twice the fins} 750 1530 0 0 0.2 0.2 {}
+T {oai pull-down, same as the series pair} 750 1530 0 0 0.2 0.2 {}
 C {nmos4.sym} 720 1600 0 0 {name=M56 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} 740 1570 0 0 {name=l237 lab=select1_n_s}
 C {lab_pin.sym} 740 1630 0 0 {name=l238 lab=vss}
-C {lab_pin.sym} 700 1600 0 0 {name=l239 lab=en}
+C {lab_pin.sym} 700 1600 0 0 {name=l239 lab=phase}
 C {lab_pin.sym} 740 1600 0 0 {name=l240 lab=vss}
 T {taper, 4 fins} 990 1530 0 0 0.2 0.2 {}
 C {pmos4.sym} 960 1600 0 0 {name=M57 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
@@ -404,25 +404,25 @@ C {lab_pin.sym} 1700 1570 0 0 {name=l253 lab=select1_b}
 C {lab_pin.sym} 1700 1630 0 0 {name=l254 lab=vss}
 C {lab_pin.sym} 1660 1600 0 0 {name=l255 lab=select1_a}
 C {lab_pin.sym} 1700 1600 0 0 {name=l256 lab=vss}
-T {drives four switch gates} 1950 1530 0 0 0.2 0.2 {}
-C {pmos4.sym} 1920 1600 0 0 {name=M61 model=pmos_lvt w=0 l=20n extra="nfin=32" m=1}
+T {slow rise, small kick on vb2} 1950 1530 0 0 0.2 0.2 {}
+C {pmos4.sym} 1920 1600 0 0 {name=M61 model=pmos_lvt w=0 l=20n extra="nfin=8" m=1}
 C {lab_pin.sym} 1940 1630 0 0 {name=l257 lab=select1}
 C {lab_pin.sym} 1940 1570 0 0 {name=l258 lab=vdd}
 C {lab_pin.sym} 1900 1600 0 0 {name=l259 lab=select1_b}
 C {lab_pin.sym} 1940 1600 0 0 {name=l260 lab=vdd}
-T {pull-down, same fins as the pull-up} 2190 1530 0 0 0.2 0.2 {}
-C {nmos4.sym} 2160 1600 0 0 {name=M62 model=nmos_lvt w=0 l=20n extra="nfin=32" m=1}
+T {slow fall, small kick on vb2} 2190 1530 0 0 0.2 0.2 {}
+C {nmos4.sym} 2160 1600 0 0 {name=M62 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} 2180 1570 0 0 {name=l261 lab=select1}
 C {lab_pin.sym} 2180 1630 0 0 {name=l262 lab=vss}
 C {lab_pin.sym} 2140 1600 0 0 {name=l263 lab=select1_b}
 C {lab_pin.sym} 2180 1600 0 0 {name=l264 lab=vss}
-T {en low holds every switch off} 2430 1530 0 0 0.2 0.2 {}
-C {pmos4.sym} 2400 1600 0 0 {name=M63 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+T {series pair, twice the fins} 2430 1530 0 0 0.2 0.2 {}
+C {pmos4.sym} 2400 1600 0 0 {name=M63 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} 2420 1630 0 0 {name=l265 lab=select2_n}
-C {lab_pin.sym} 2420 1570 0 0 {name=l266 lab=vdd}
+C {lab_pin.sym} 2420 1570 0 0 {name=l266 lab=select2_p}
 C {lab_pin.sym} 2380 1600 0 0 {name=l267 lab=slave}
 C {lab_pin.sym} 2420 1600 0 0 {name=l268 lab=vdd}
-T {nand pull-up} 2670 1530 0 0 0.2 0.2 {}
+T {en low holds every switch off} 2670 1530 0 0 0.2 0.2 {}
 C {pmos4.sym} 2640 1600 0 0 {name=M64 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
 C {lab_pin.sym} 2660 1630 0 0 {name=l269 lab=select2_n}
 C {lab_pin.sym} 2660 1570 0 0 {name=l270 lab=vdd}
@@ -432,13 +432,13 @@ T {series pair, twice the fins} 30 1850 0 0 0.2 0.2 {}
 C {nmos4.sym} 0 1920 0 0 {name=M65 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} 20 1890 0 0 {name=l273 lab=select2_n}
 C {lab_pin.sym} 20 1950 0 0 {name=l274 lab=select2_n_s}
-C {lab_pin.sym} -20 1920 0 0 {name=l275 lab=slave}
+C {lab_pin.sym} -20 1920 0 0 {name=l275 lab=en}
 C {lab_pin.sym} 20 1920 0 0 {name=l276 lab=vss}
-T {series pair, twice the fins} 270 1850 0 0 0.2 0.2 {}
+T {oai pull-down, same as the series pair} 270 1850 0 0 0.2 0.2 {}
 C {nmos4.sym} 240 1920 0 0 {name=M66 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} 260 1890 0 0 {name=l277 lab=select2_n_s}
 C {lab_pin.sym} 260 1950 0 0 {name=l278 lab=vss}
-C {lab_pin.sym} 220 1920 0 0 {name=l279 lab=en}
+C {lab_pin.sym} 220 1920 0 0 {name=l279 lab=slave}
 C {lab_pin.sym} 260 1920 0 0 {name=l280 lab=vss}
 T {taper, 4 fins} 510 1850 0 0 0.2 0.2 {}
 C {pmos4.sym} 480 1920 0 0 {name=M67 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
@@ -464,14 +464,14 @@ C {lab_pin.sym} 1220 1890 0 0 {name=l293 lab=select2_b}
 C {lab_pin.sym} 1220 1950 0 0 {name=l294 lab=vss}
 C {lab_pin.sym} 1180 1920 0 0 {name=l295 lab=select2_a}
 C {lab_pin.sym} 1220 1920 0 0 {name=l296 lab=vss}
-T {drives four switch gates} 1470 1850 0 0 0.2 0.2 {}
-C {pmos4.sym} 1440 1920 0 0 {name=M71 model=pmos_lvt w=0 l=20n extra="nfin=32" m=1}
+T {slow rise, small kick on vb2} 1470 1850 0 0 0.2 0.2 {}
+C {pmos4.sym} 1440 1920 0 0 {name=M71 model=pmos_lvt w=0 l=20n extra="nfin=8" m=1}
 C {lab_pin.sym} 1460 1950 0 0 {name=l297 lab=select2}
 C {lab_pin.sym} 1460 1890 0 0 {name=l298 lab=vdd}
 C {lab_pin.sym} 1420 1920 0 0 {name=l299 lab=select2_b}
 C {lab_pin.sym} 1460 1920 0 0 {name=l300 lab=vdd}
-T {pull-down, same fins as the pull-up} 1710 1850 0 0 0.2 0.2 {}
-C {nmos4.sym} 1680 1920 0 0 {name=M72 model=nmos_lvt w=0 l=20n extra="nfin=32" m=1}
+T {slow fall, small kick on vb2} 1710 1850 0 0 0.2 0.2 {}
+C {nmos4.sym} 1680 1920 0 0 {name=M72 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
 C {lab_pin.sym} 1700 1890 0 0 {name=l301 lab=select2}
 C {lab_pin.sym} 1700 1950 0 0 {name=l302 lab=vss}
 C {lab_pin.sym} 1660 1920 0 0 {name=l303 lab=select2_b}
@@ -508,3 +508,27 @@ T {about 5 Cn} 270 2170 0 0 0.2 0.2 {}
 C {capa.sym} 240 2240 0 0 {name=C6 value="\{250f*cscale\}" m=1}
 C {lab_pin.sym} 240 2210 0 0 {name=l323 lab=cap2}
 C {lab_pin.sym} 240 2270 0 0 {name=l324 lab=vss}
+T {holds select1 until select2 is up} 510 2170 0 0 0.2 0.2 {}
+C {pmos4.sym} 480 2240 0 0 {name=M77 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 500 2270 0 0 {name=l325 lab=select1_p}
+C {lab_pin.sym} 500 2210 0 0 {name=l326 lab=vdd}
+C {lab_pin.sym} 460 2240 0 0 {name=l327 lab=select2_b}
+C {lab_pin.sym} 500 2240 0 0 {name=l328 lab=vdd}
+T {holds select1 until select2 is up} 750 2170 0 0 0.2 0.2 {}
+C {nmos4.sym} 720 2240 0 0 {name=M78 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 740 2210 0 0 {name=l329 lab=select1_n_s}
+C {lab_pin.sym} 740 2270 0 0 {name=l330 lab=vss}
+C {lab_pin.sym} 700 2240 0 0 {name=l331 lab=select2_b}
+C {lab_pin.sym} 740 2240 0 0 {name=l332 lab=vss}
+T {holds select2 until select1 is up} 990 2170 0 0 0.2 0.2 {}
+C {pmos4.sym} 960 2240 0 0 {name=M79 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 980 2270 0 0 {name=l333 lab=select2_p}
+C {lab_pin.sym} 980 2210 0 0 {name=l334 lab=vdd}
+C {lab_pin.sym} 940 2240 0 0 {name=l335 lab=select1_b}
+C {lab_pin.sym} 980 2240 0 0 {name=l336 lab=vdd}
+T {holds select2 until select1 is up} 1230 2170 0 0 0.2 0.2 {}
+C {nmos4.sym} 1200 2240 0 0 {name=M80 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 1220 2210 0 0 {name=l337 lab=select2_n_s}
+C {lab_pin.sym} 1220 2270 0 0 {name=l338 lab=vss}
+C {lab_pin.sym} 1180 2240 0 0 {name=l339 lab=select1_b}
+C {lab_pin.sym} 1220 2240 0 0 {name=l340 lab=vss}

@@ -24,7 +24,7 @@ C {res.sym} 200 0 0 0 {name=R0 value="\{5k*rscale\}" m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=n0_r}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=n0}
 T {slow rise centres a 45 percent input} 160 50 0 0 0.2 0.2 {}
-C {capa.sym} 400 0 0 0 {name=C0 value="\{2.2f*cscale\}" m=1}
+C {capa.sym} 400 0 0 0 {name=C0 value="\{0.9f*cscale\}" m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=n0}
 C {lab_pin.sym} 400 30 0 0 {name=l8 lab=vss}
 T {slow rise centres a 45 percent input} 360 50 0 0 0.2 0.2 {}
@@ -180,97 +180,157 @@ C {lab_pin.sym} 820 630 0 0 {name=l106 lab=ma0}
 C {lab_pin.sym} 780 600 0 0 {name=l107 lab=code0}
 C {lab_pin.sym} 820 600 0 0 {name=l108 lab=vss}
 T {on at 1, passes the slow rise} 760 650 0 0 0.2 0.2 {}
-C {capa.sym} 1000 600 0 0 {name=C0a value="\{0.1f*cscale\}" m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l109 lab=ma0}
-C {lab_pin.sym} 1000 630 0 0 {name=l110 lab=vss}
-T {1 units with the wire load} 960 650 0 0 0.2 0.2 {}
-C {pmos4.sym} 1200 600 0 0 {name=M40 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {lab_pin.sym} 1220 630 0 0 {name=l111 lab=nc}
-C {lab_pin.sym} 1220 570 0 0 {name=l112 lab=mb0}
-C {lab_pin.sym} 1180 600 0 0 {name=l113 lab=code0}
-C {lab_pin.sym} 1220 600 0 0 {name=l114 lab=vdd}
-T {on at 0, passes the slow fall} 1160 650 0 0 0.2 0.2 {}
-C {capa.sym} 1400 600 0 0 {name=C0b value="\{0.1f*cscale\}" m=1}
-C {lab_pin.sym} 1400 570 0 0 {name=l115 lab=mb0}
-C {lab_pin.sym} 1400 630 0 0 {name=l116 lab=vss}
-T {1 units with the wire load} 1360 650 0 0 0.2 0.2 {}
-C {nmos4.sym} 0 800 0 0 {name=M31 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {lab_pin.sym} 20 770 0 0 {name=l117 lab=na}
-C {lab_pin.sym} 20 830 0 0 {name=l118 lab=ma1}
-C {lab_pin.sym} -20 800 0 0 {name=l119 lab=code1}
-C {lab_pin.sym} 20 800 0 0 {name=l120 lab=vss}
-T {on at 1, passes the slow rise} -40 850 0 0 0.2 0.2 {}
-C {capa.sym} 200 800 0 0 {name=C1a value="\{0.35f*cscale\}" m=1}
-C {lab_pin.sym} 200 770 0 0 {name=l121 lab=ma1}
-C {lab_pin.sym} 200 830 0 0 {name=l122 lab=vss}
-T {2 units with the wire load} 160 850 0 0 0.2 0.2 {}
-C {pmos4.sym} 400 800 0 0 {name=M41 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
-C {lab_pin.sym} 420 830 0 0 {name=l123 lab=nc}
-C {lab_pin.sym} 420 770 0 0 {name=l124 lab=mb1}
-C {lab_pin.sym} 380 800 0 0 {name=l125 lab=code1}
-C {lab_pin.sym} 420 800 0 0 {name=l126 lab=vdd}
-T {on at 0, passes the slow fall} 360 850 0 0 0.2 0.2 {}
-C {capa.sym} 600 800 0 0 {name=C1b value="\{0.35f*cscale\}" m=1}
-C {lab_pin.sym} 600 770 0 0 {name=l127 lab=mb1}
-C {lab_pin.sym} 600 830 0 0 {name=l128 lab=vss}
-T {2 units with the wire load} 560 850 0 0 0.2 0.2 {}
-C {nmos4.sym} 800 800 0 0 {name=M32 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 820 770 0 0 {name=l129 lab=na}
-C {lab_pin.sym} 820 830 0 0 {name=l130 lab=ma2}
-C {lab_pin.sym} 780 800 0 0 {name=l131 lab=code2}
-C {lab_pin.sym} 820 800 0 0 {name=l132 lab=vss}
-T {on at 1, passes the slow rise} 760 850 0 0 0.2 0.2 {}
-C {capa.sym} 1000 800 0 0 {name=C2a value="\{0.85f*cscale\}" m=1}
-C {lab_pin.sym} 1000 770 0 0 {name=l133 lab=ma2}
-C {lab_pin.sym} 1000 830 0 0 {name=l134 lab=vss}
-T {4 units with the wire load} 960 850 0 0 0.2 0.2 {}
-C {pmos4.sym} 1200 800 0 0 {name=M42 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1220 830 0 0 {name=l135 lab=nc}
-C {lab_pin.sym} 1220 770 0 0 {name=l136 lab=mb2}
-C {lab_pin.sym} 1180 800 0 0 {name=l137 lab=code2}
-C {lab_pin.sym} 1220 800 0 0 {name=l138 lab=vdd}
-T {on at 0, passes the slow fall} 1160 850 0 0 0.2 0.2 {}
-C {capa.sym} 1400 800 0 0 {name=C2b value="\{0.85f*cscale\}" m=1}
-C {lab_pin.sym} 1400 770 0 0 {name=l139 lab=mb2}
-C {lab_pin.sym} 1400 830 0 0 {name=l140 lab=vss}
-T {4 units with the wire load} 1360 850 0 0 0.2 0.2 {}
-C {nmos4.sym} 0 1000 0 0 {name=M33 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
-C {lab_pin.sym} 20 970 0 0 {name=l141 lab=na}
-C {lab_pin.sym} 20 1030 0 0 {name=l142 lab=ma3}
-C {lab_pin.sym} -20 1000 0 0 {name=l143 lab=code3}
-C {lab_pin.sym} 20 1000 0 0 {name=l144 lab=vss}
+C {pmos4.sym} 1000 600 0 0 {name=M50 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 1020 630 0 0 {name=l109 lab=ma0}
+C {lab_pin.sym} 1020 570 0 0 {name=l110 lab=vdd}
+C {lab_pin.sym} 980 600 0 0 {name=l111 lab=code0}
+C {lab_pin.sym} 1020 600 0 0 {name=l112 lab=vdd}
+T {holds the idle cap at a rail} 960 650 0 0 0.2 0.2 {}
+C {capa.sym} 1200 600 0 0 {name=C0a value="\{0.12f*cscale\}" m=1}
+C {lab_pin.sym} 1200 570 0 0 {name=l113 lab=ma0}
+C {lab_pin.sym} 1200 630 0 0 {name=l114 lab=vss}
+T {1 units with the wire load} 1160 650 0 0 0.2 0.2 {}
+C {pmos4.sym} 1400 600 0 0 {name=M40 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 1420 630 0 0 {name=l115 lab=nc}
+C {lab_pin.sym} 1420 570 0 0 {name=l116 lab=mb0}
+C {lab_pin.sym} 1380 600 0 0 {name=l117 lab=code0}
+C {lab_pin.sym} 1420 600 0 0 {name=l118 lab=vdd}
+T {on at 0, passes the slow fall} 1360 650 0 0 0.2 0.2 {}
+C {nmos4.sym} 0 800 0 0 {name=M60 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 20 770 0 0 {name=l119 lab=mb0}
+C {lab_pin.sym} 20 830 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} -20 800 0 0 {name=l121 lab=code0}
+C {lab_pin.sym} 20 800 0 0 {name=l122 lab=vss}
+T {holds the idle cap at a rail} -40 850 0 0 0.2 0.2 {}
+C {capa.sym} 200 800 0 0 {name=C0b value="\{0.12f*cscale\}" m=1}
+C {lab_pin.sym} 200 770 0 0 {name=l123 lab=mb0}
+C {lab_pin.sym} 200 830 0 0 {name=l124 lab=vss}
+T {1 units with the wire load} 160 850 0 0 0.2 0.2 {}
+C {nmos4.sym} 400 800 0 0 {name=M31 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 420 770 0 0 {name=l125 lab=na}
+C {lab_pin.sym} 420 830 0 0 {name=l126 lab=ma1}
+C {lab_pin.sym} 380 800 0 0 {name=l127 lab=code1}
+C {lab_pin.sym} 420 800 0 0 {name=l128 lab=vss}
+T {on at 1, passes the slow rise} 360 850 0 0 0.2 0.2 {}
+C {pmos4.sym} 600 800 0 0 {name=M51 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 620 830 0 0 {name=l129 lab=ma1}
+C {lab_pin.sym} 620 770 0 0 {name=l130 lab=vdd}
+C {lab_pin.sym} 580 800 0 0 {name=l131 lab=code1}
+C {lab_pin.sym} 620 800 0 0 {name=l132 lab=vdd}
+T {holds the idle cap at a rail} 560 850 0 0 0.2 0.2 {}
+C {capa.sym} 800 800 0 0 {name=C1a value="\{0.43f*cscale\}" m=1}
+C {lab_pin.sym} 800 770 0 0 {name=l133 lab=ma1}
+C {lab_pin.sym} 800 830 0 0 {name=l134 lab=vss}
+T {2 units with the wire load} 760 850 0 0 0.2 0.2 {}
+C {pmos4.sym} 1000 800 0 0 {name=M41 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 1020 830 0 0 {name=l135 lab=nc}
+C {lab_pin.sym} 1020 770 0 0 {name=l136 lab=mb1}
+C {lab_pin.sym} 980 800 0 0 {name=l137 lab=code1}
+C {lab_pin.sym} 1020 800 0 0 {name=l138 lab=vdd}
+T {on at 0, passes the slow fall} 960 850 0 0 0.2 0.2 {}
+C {nmos4.sym} 1200 800 0 0 {name=M61 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 1220 770 0 0 {name=l139 lab=mb1}
+C {lab_pin.sym} 1220 830 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 1180 800 0 0 {name=l141 lab=code1}
+C {lab_pin.sym} 1220 800 0 0 {name=l142 lab=vss}
+T {holds the idle cap at a rail} 1160 850 0 0 0.2 0.2 {}
+C {capa.sym} 1400 800 0 0 {name=C1b value="\{0.43f*cscale\}" m=1}
+C {lab_pin.sym} 1400 770 0 0 {name=l143 lab=mb1}
+C {lab_pin.sym} 1400 830 0 0 {name=l144 lab=vss}
+T {2 units with the wire load} 1360 850 0 0 0.2 0.2 {}
+C {nmos4.sym} 0 1000 0 0 {name=M32 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 20 970 0 0 {name=l145 lab=na}
+C {lab_pin.sym} 20 1030 0 0 {name=l146 lab=ma2}
+C {lab_pin.sym} -20 1000 0 0 {name=l147 lab=code2}
+C {lab_pin.sym} 20 1000 0 0 {name=l148 lab=vss}
 T {on at 1, passes the slow rise} -40 1050 0 0 0.2 0.2 {}
-C {capa.sym} 200 1000 0 0 {name=C3a value="\{1.85f*cscale\}" m=1}
-C {lab_pin.sym} 200 970 0 0 {name=l145 lab=ma3}
-C {lab_pin.sym} 200 1030 0 0 {name=l146 lab=vss}
-T {8 units with the wire load} 160 1050 0 0 0.2 0.2 {}
-C {pmos4.sym} 400 1000 0 0 {name=M43 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
-C {lab_pin.sym} 420 1030 0 0 {name=l147 lab=nc}
-C {lab_pin.sym} 420 970 0 0 {name=l148 lab=mb3}
-C {lab_pin.sym} 380 1000 0 0 {name=l149 lab=code3}
-C {lab_pin.sym} 420 1000 0 0 {name=l150 lab=vdd}
-T {on at 0, passes the slow fall} 360 1050 0 0 0.2 0.2 {}
-C {capa.sym} 600 1000 0 0 {name=C3b value="\{1.85f*cscale\}" m=1}
-C {lab_pin.sym} 600 970 0 0 {name=l151 lab=mb3}
-C {lab_pin.sym} 600 1030 0 0 {name=l152 lab=vss}
-T {8 units with the wire load} 560 1050 0 0 0.2 0.2 {}
-C {nmos4.sym} 800 1000 0 0 {name=M34 model=nmos_lvt w=0 l=20n extra="nfin=8" m=1}
-C {lab_pin.sym} 820 970 0 0 {name=l153 lab=na}
-C {lab_pin.sym} 820 1030 0 0 {name=l154 lab=ma4}
-C {lab_pin.sym} 780 1000 0 0 {name=l155 lab=code4}
-C {lab_pin.sym} 820 1000 0 0 {name=l156 lab=vss}
-T {on at 1, passes the slow rise} 760 1050 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1000 0 0 {name=C4a value="\{3.85f*cscale\}" m=1}
-C {lab_pin.sym} 1000 970 0 0 {name=l157 lab=ma4}
-C {lab_pin.sym} 1000 1030 0 0 {name=l158 lab=vss}
-T {16 units with the wire load} 960 1050 0 0 0.2 0.2 {}
-C {pmos4.sym} 1200 1000 0 0 {name=M44 model=pmos_lvt w=0 l=20n extra="nfin=8" m=1}
-C {lab_pin.sym} 1220 1030 0 0 {name=l159 lab=nc}
-C {lab_pin.sym} 1220 970 0 0 {name=l160 lab=mb4}
-C {lab_pin.sym} 1180 1000 0 0 {name=l161 lab=code4}
-C {lab_pin.sym} 1220 1000 0 0 {name=l162 lab=vdd}
-T {on at 0, passes the slow fall} 1160 1050 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1000 0 0 {name=C4b value="\{3.85f*cscale\}" m=1}
-C {lab_pin.sym} 1400 970 0 0 {name=l163 lab=mb4}
-C {lab_pin.sym} 1400 1030 0 0 {name=l164 lab=vss}
-T {16 units with the wire load} 1360 1050 0 0 0.2 0.2 {}
+C {pmos4.sym} 200 1000 0 0 {name=M52 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 220 1030 0 0 {name=l149 lab=ma2}
+C {lab_pin.sym} 220 970 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 180 1000 0 0 {name=l151 lab=code2}
+C {lab_pin.sym} 220 1000 0 0 {name=l152 lab=vdd}
+T {holds the idle cap at a rail} 160 1050 0 0 0.2 0.2 {}
+C {capa.sym} 400 1000 0 0 {name=C2a value="\{1.01f*cscale\}" m=1}
+C {lab_pin.sym} 400 970 0 0 {name=l153 lab=ma2}
+C {lab_pin.sym} 400 1030 0 0 {name=l154 lab=vss}
+T {4 units with the wire load} 360 1050 0 0 0.2 0.2 {}
+C {pmos4.sym} 600 1000 0 0 {name=M42 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 620 1030 0 0 {name=l155 lab=nc}
+C {lab_pin.sym} 620 970 0 0 {name=l156 lab=mb2}
+C {lab_pin.sym} 580 1000 0 0 {name=l157 lab=code2}
+C {lab_pin.sym} 620 1000 0 0 {name=l158 lab=vdd}
+T {on at 0, passes the slow fall} 560 1050 0 0 0.2 0.2 {}
+C {nmos4.sym} 800 1000 0 0 {name=M62 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 820 970 0 0 {name=l159 lab=mb2}
+C {lab_pin.sym} 820 1030 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 780 1000 0 0 {name=l161 lab=code2}
+C {lab_pin.sym} 820 1000 0 0 {name=l162 lab=vss}
+T {holds the idle cap at a rail} 760 1050 0 0 0.2 0.2 {}
+C {capa.sym} 1000 1000 0 0 {name=C2b value="\{1.01f*cscale\}" m=1}
+C {lab_pin.sym} 1000 970 0 0 {name=l163 lab=mb2}
+C {lab_pin.sym} 1000 1030 0 0 {name=l164 lab=vss}
+T {4 units with the wire load} 960 1050 0 0 0.2 0.2 {}
+C {nmos4.sym} 1200 1000 0 0 {name=M33 model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 1220 970 0 0 {name=l165 lab=na}
+C {lab_pin.sym} 1220 1030 0 0 {name=l166 lab=ma3}
+C {lab_pin.sym} 1180 1000 0 0 {name=l167 lab=code3}
+C {lab_pin.sym} 1220 1000 0 0 {name=l168 lab=vss}
+T {on at 1, passes the slow rise} 1160 1050 0 0 0.2 0.2 {}
+C {pmos4.sym} 1400 1000 0 0 {name=M53 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 1420 1030 0 0 {name=l169 lab=ma3}
+C {lab_pin.sym} 1420 970 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} 1380 1000 0 0 {name=l171 lab=code3}
+C {lab_pin.sym} 1420 1000 0 0 {name=l172 lab=vdd}
+T {holds the idle cap at a rail} 1360 1050 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=C3a value="\{2.135f*cscale\}" m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l173 lab=ma3}
+C {lab_pin.sym} 0 1230 0 0 {name=l174 lab=vss}
+T {8 units with the wire load} -40 1250 0 0 0.2 0.2 {}
+C {pmos4.sym} 200 1200 0 0 {name=M43 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 220 1230 0 0 {name=l175 lab=nc}
+C {lab_pin.sym} 220 1170 0 0 {name=l176 lab=mb3}
+C {lab_pin.sym} 180 1200 0 0 {name=l177 lab=code3}
+C {lab_pin.sym} 220 1200 0 0 {name=l178 lab=vdd}
+T {on at 0, passes the slow fall} 160 1250 0 0 0.2 0.2 {}
+C {nmos4.sym} 400 1200 0 0 {name=M63 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 420 1170 0 0 {name=l179 lab=mb3}
+C {lab_pin.sym} 420 1230 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 380 1200 0 0 {name=l181 lab=code3}
+C {lab_pin.sym} 420 1200 0 0 {name=l182 lab=vss}
+T {holds the idle cap at a rail} 360 1250 0 0 0.2 0.2 {}
+C {capa.sym} 600 1200 0 0 {name=C3b value="\{2.135f*cscale\}" m=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l183 lab=mb3}
+C {lab_pin.sym} 600 1230 0 0 {name=l184 lab=vss}
+T {8 units with the wire load} 560 1250 0 0 0.2 0.2 {}
+C {nmos4.sym} 800 1200 0 0 {name=M34 model=nmos_lvt w=0 l=20n extra="nfin=8" m=1}
+C {lab_pin.sym} 820 1170 0 0 {name=l185 lab=na}
+C {lab_pin.sym} 820 1230 0 0 {name=l186 lab=ma4}
+C {lab_pin.sym} 780 1200 0 0 {name=l187 lab=code4}
+C {lab_pin.sym} 820 1200 0 0 {name=l188 lab=vss}
+T {on at 1, passes the slow rise} 760 1250 0 0 0.2 0.2 {}
+C {pmos4.sym} 1000 1200 0 0 {name=M54 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 1020 1230 0 0 {name=l189 lab=ma4}
+C {lab_pin.sym} 1020 1170 0 0 {name=l190 lab=vdd}
+C {lab_pin.sym} 980 1200 0 0 {name=l191 lab=code4}
+C {lab_pin.sym} 1020 1200 0 0 {name=l192 lab=vdd}
+T {holds the idle cap at a rail} 960 1250 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1200 0 0 {name=C4a value="\{4.374f*cscale\}" m=1}
+C {lab_pin.sym} 1200 1170 0 0 {name=l193 lab=ma4}
+C {lab_pin.sym} 1200 1230 0 0 {name=l194 lab=vss}
+T {16 units with the wire load} 1160 1250 0 0 0.2 0.2 {}
+C {pmos4.sym} 1400 1200 0 0 {name=M44 model=pmos_lvt w=0 l=20n extra="nfin=8" m=1}
+C {lab_pin.sym} 1420 1230 0 0 {name=l195 lab=nc}
+C {lab_pin.sym} 1420 1170 0 0 {name=l196 lab=mb4}
+C {lab_pin.sym} 1380 1200 0 0 {name=l197 lab=code4}
+C {lab_pin.sym} 1420 1200 0 0 {name=l198 lab=vdd}
+T {on at 0, passes the slow fall} 1360 1250 0 0 0.2 0.2 {}
+C {nmos4.sym} 0 1400 0 0 {name=M64 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 20 1370 0 0 {name=l199 lab=mb4}
+C {lab_pin.sym} 20 1430 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} -20 1400 0 0 {name=l201 lab=code4}
+C {lab_pin.sym} 20 1400 0 0 {name=l202 lab=vss}
+T {holds the idle cap at a rail} -40 1450 0 0 0.2 0.2 {}
+C {capa.sym} 200 1400 0 0 {name=C4b value="\{4.374f*cscale\}" m=1}
+C {lab_pin.sym} 200 1370 0 0 {name=l203 lab=mb4}
+C {lab_pin.sym} 200 1430 0 0 {name=l204 lab=vss}
+T {16 units with the wire load} 160 1450 0 0 0.2 0.2 {}
