@@ -36,20 +36,24 @@ channel: venv
 pytest: venv netlists
 	$(VPY) -m pytest -q tests
 
-# design review benches at tt
+# design review benches at tt; signoff run covers them at every corner
 review: netlists venv
 	$(SIGNOFF) sim signoff/lane.toml mux --corner tt
 	$(SIGNOFF) sim signoff/lane.toml slicer_cal --corner tt
 	$(SIGNOFF) sim signoff/lane.toml rxclk --corner tt
+	$(SIGNOFF) sim signoff/lane.toml driver --corner tt
 
+# every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists venv
 	$(SIGNOFF) lock
-	$(SIGNOFF) run signoff/lane.toml
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-test: pytest review signoff
+test: pytest signoff
 
 plots: venv
 	$(VPY) scripts/plot_channel.py doc/img/channel_loss.png
+	$(VPY) scripts/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt doc/img/eye_tt.png
 
 clean:
 	rm -rf build

@@ -196,3 +196,82 @@ def test_decisions_missing_or_garbled_fail():
     found["qb_a_0"] = 3.5
     with pytest.raises(slicer.BenchError):
         slicer.read_decisions(found, instances, 1, 0.7)
+
+
+# calibration bench with the driver on the line
+
+import slicer_cal  # noqa: E402
+
+
+def sense_case(bits, flip=None, weak=None):
+    """Decisions that copy the sent bits, with one flipped or one weak if asked."""
+    decisions = {}
+    for which in slicer_cal.SLICERS:
+        decisions[which] = []
+        for index in range(4):
+            bit = bits[slicer_cal.sampled_bit(which, index)]
+            if flip == (which, index):
+                bit = 1 - bit
+            apart = 0.2 if weak == (which, index) else 0.7
+            decisions[which].append((bit, apart))
+    return decisions
+
+
+def test_sampled_bits_interleave():
+    assert slicer_cal.sampled_bit("rise", 0) == slicer_cal.LEAD_BITS
+    assert slicer_cal.sampled_bit("fall", 0) == slicer_cal.LEAD_BITS + 1
+    assert slicer_cal.sampled_bit("rise", 3) == slicer_cal.LEAD_BITS + 6
+
+
+def test_patterns_start_high():
+    for kind in ("idle", "toggle", "random"):
+        assert slicer_cal.pattern(kind, 12)[0] == 1
+    assert slicer_cal.pattern("toggle", 4) == [1, 0, 1, 0]
+    assert slicer_cal.pattern("random", 40) == slicer_cal.pattern("random", 40)
+    with pytest.raises(ValueError):
+        slicer_cal.pattern("prbs", 4)
+
+
+def test_count_errors_known_answer():
+    bits = slicer_cal.pattern("random", slicer_cal.LEAD_BITS + 10)
+    assert slicer_cal.count_errors(sense_case(bits), bits, 0.7) == 0
+    assert slicer_cal.count_errors(sense_case(bits, flip=("fall", 2)), bits, 0.7) == 1
+    assert slicer_cal.count_errors(sense_case(bits, flip=("rise", 1), weak=("fall", 3)), bits, 0.7) == 2
+
+
+def test_count_errors_catches_swapped_slicers():
+    bits = [1, 0] * 10
+    decisions = sense_case(bits)
+    swapped = {"rise": decisions["fall"], "fall": decisions["rise"]}
+    assert slicer_cal.count_errors(swapped, bits, 0.7) == 8
+
+
+def test_count_errors_missing_or_short_fails():
+    bits = slicer_cal.pattern("random", slicer_cal.LEAD_BITS + 10)
+    decisions = sense_case(bits)
+    with pytest.raises(slicer.BenchError):
+        slicer_cal.count_errors({"rise": decisions["rise"]}, bits, 0.7)
+    with pytest.raises(slicer.BenchError):
+        slicer_cal.count_errors(decisions, bits[:slicer_cal.LEAD_BITS + 5], 0.7)
+
+
+def test_peak_to_peak():
+    found = {"line_max": 0.061, "line_min": -0.043, "launch_max": 0.01, "launch_min": 0.03}
+    assert slicer_cal.peak_to_peak(found, "line") == pytest.approx(0.104)
+    with pytest.raises(slicer.BenchError):
+        slicer_cal.peak_to_peak(found, "launch")
+    with pytest.raises(slicer.BenchError):
+        slicer_cal.peak_to_peak({"line_max": 0.061}, "line")
+
+
+def test_initial_conditions_keep_the_channel_free():
+    point = {"vb2": 0.278, "txp": 0.421, "inp": 0.414, "vcm": 0.358, "xmain.gatep4": 0.278,
+             "xline.xlinep.m1": 0.42, "xbias.vb2_set": 0.3, "vtx#branch": -0.003}
+    text = "\n".join(slicer_cal.initial_conditions(point))
+    assert ".ic v(vb2)=0.278" in text and ".ic v(txp)=0.421" in text
+    assert ".ic v(xmain.gatep4)=0.278" in text and ".ic v(xbias.vb2_set)=0.3" in text
+    assert ".ic v(dp)={vdd}" in text and ".ic v(dn)=0" in text
+    for absent in ("v(inp)", "v(vcm)", "xline", "#"):
+        assert absent not in text
+    with pytest.raises(slicer.BenchError):
+        slicer_cal.initial_conditions({"txp": 0.42})
