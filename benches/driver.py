@@ -225,8 +225,6 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
         ".option method=gear",
         f".tran 1p {stop:.6g} 0 {tmax:.3g}",
         ".control",
-        # the ff operating point fails gmin and source stepping, so a short transient op is the last resort
-        "optran 1 1 1 10p 10n 0",
         "run",
         f"wrdata {data_file} {' '.join(PROBES)}",
         ".endc",

@@ -44,18 +44,19 @@ and frozen (no clock, so capacitor 1 stays joined and is never reset). absorber_
 vb2 excursion, either way from the settled vb2, with the absorber on over the same with it off.
 The specification's row is at most 0.25 at the slow corner.
 
-=============================  =======  =======  =======
-Figure                         tt       ss       ff
-=============================  =======  =======  =======
-absorber_ratio                 0.214    0.195    FF_RATIO
-absorber_ratio_frozen          0.222    0.136    FF_FROZEN
-vb2_excursion_on_mv            12.0     9.1      FF_ON
-vb2_excursion_off_mv           56.2     46.9     FF_OFF
-vb2_excursion_frozen_mv        12.5     6.4      FF_FRZMV
-absorber_joins_c1, c2          20, 21   31, 32   FF_JOINS
-=============================  =======  =======  =======
+=============================  =======  =======
+Figure                         tt       ss
+=============================  =======  =======
+absorber_ratio                 0.214    0.195
+absorber_ratio_frozen          0.222    0.136
+vb2_excursion_on_mv            12.0     9.1
+vb2_excursion_off_mv           56.2     46.9
+vb2_excursion_frozen_mv        12.5     6.4
+absorber_joins_c1, c2          20, 21   31, 32
+=============================  =======  =======
 
-The run folders are build/signoff/absorber.attempt3.tt, .ss and .ff.
+The run folders are build/signoff/absorber.attempt3.tt and .ss. The bench has no valid figures at ff
+yet (see Hazards).
 
 Design attempts
 ---------------
@@ -97,7 +98,7 @@ Attempt 3: make before break with slower last stages
    absorber swaps on nearly every clock, and the fast rising edge then set the peak (13.5 mV). With
    the pull-up cut to 8 fins as well, the full bench gave the figures in the results table, 0.214
    at tt and 0.195 at ss. Note that the swaps still cost 2.8 mV at ss over the frozen case, and that
-   the margin at tt is 15%.
+   the margin at tt is about 15%.
 
 Hazards
 -------
@@ -107,3 +108,9 @@ than 0.5% above it, so the comparator depends on the idle balance of the buffer.
 under the replica diode in drv_bias, which brings the swing to 260 mV at tt, moved vb2 by 6 mV,
 and the absorber then never swapped at tt (build/signoff/absorber.replica5k.tt). Any change to
 drv_bias must be run with the driver bench, whose check on the join count catches this.
+
+At ff the driver bench finds no operating point, with this absorber and with the earlier one.
+Gmin and source stepping fail, and a transient operating point (optran) settles with vbn near 0 V
+and vcm near 0.11 V, so the tail is off. From there the PRBS runs take about 6 ns to reach the
+proper state and the hold run aborts (build/signoff/absorber.attempt3.ff). The common-mode loop in
+drv_bias therefore needs a start-up path before any ff figure can be trusted.
