@@ -40,8 +40,12 @@ PATH_DELAY = 95e-12
 FIRST_EDGE = TX_START + (LEAD_BITS + 0.5) * UI + PATH_DELAY
 TAIL_BITS = 2
 SLICERS = ("rise", "fall")
+
+# transmitter inputs in the bias deck and in the transient
 STATIC_NETS = {"dp": "vdd_tx", "dn": "0", "ck": "0", "high": "vdd_tx", "low": "0"}
 DRIVEN_NETS = {"dp": "dp", "dn": "dn", "ck": "ckabs", "high": "high", "low": "low"}
+
+# nodes held at the transmitter's operating point while the transient's op is found
 TX_NODES = ("iref", "vb2", "vb2_rep", "vbn", "vcm_tx", "isense_p", "isense_n", "txp", "txn")
 TX_PREFIXES = ("xmain.", "xsmall.", "xbias.", "xabs.", "xtxterm.")
 
