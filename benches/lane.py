@@ -136,8 +136,6 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
     ]
     for level in ("channel", "tx_data", "tx_clock", "rx_data", "rx_clock", "lane"):
         lines.append(f".include {os.path.join(ROOT, 'spice', level + '.sp')}")
-    for extra in os.environ.get("LANE_SCAFFOLD", "").split():
-        lines.append(f".include {os.path.abspath(extra)}")
     lines += [
         "",
         "* supplies",

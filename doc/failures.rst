@@ -44,3 +44,114 @@ Wire loads on the wrong nets
    gave two loads to nets differing only in case, and refused a cell whose device lines were
    indented. The unit tests found all three. Instance nodes now stop before the subcircuit name,
    nets are compared in lower case, and lines are stripped before they are classified.
+
+Transmit driver
+---------------
+
+Coupling kick pumping vb2
+   The coupling capacitor kicked each PMOS gate while its hold switch to vb2 was still on, so vb2
+   rose by 60 mV and the swing collapsed. Each leg side now has a timing chain that opens the
+   hold switches before the kick and closes them after it.
+
+Instance multiplier ignored
+   ngspice ignores ``m`` on an X line for the kit's OSDI devices, so a main tap written as one
+   instance with ``m=4`` ran at a quarter of its strength. Benches derive ``drv_slice_x4`` from the
+   cell netlist with every element multiplied, which is the same circuit as four slices sharing
+   every net.
+
+Comparator deaf to its input
+   Kickback from the absorber's StrongARM latches put about 40 mV on the 10 kohm sense nodes, and
+   the two latch outputs had unequal loads. The sense nodes got 20 fF, both outputs got the same
+   NAND load, and the thresholds come from resistor taps.
+
+Absorber swaps kicking vb2
+   The two select paths of the absorber had different depths, so on one kind of swap both join
+   switches were off for about 8 ps and their gate charge landed on vb2 with no capacitor joined.
+   The ratio was 0.61 at tt and 2.0 at ss. An OAI interlock now keeps one capacitor joined at every
+   instant, and the last select inverter is small enough to stretch the switch edges to about
+   10 ps. The three attempts are recorded in the absorber's design note.
+
+Replica trim that stopped the absorber
+   A 5 kohm resistor under the replica diode raised the tt swing from 249 to 260 mV, but moved vb2
+   by 6 mV, and the absorber never swapped again because its comparator thresholds depend on the
+   buffer's idle balance. The change was reverted, and the swing stays 4% under its budget.
+
+Serialiser
+----------
+
+History-dependent mux edges
+   A 3-fin three-high stack in tx_mux4 made the output edges depend on the bit history by 6 ps.
+   The stack is now 5 fins, which leaves about 4 ps.
+
+Capture drift between corners
+   With the 8 GHz clock through one inverter, only the tx_mux4 delay grew at ss, and the main
+   capture margin fell to 14.6 ps with one error. The clock now passes a delay that scales like the
+   tx_mux4, which in the lane is the duty corrector.
+
+Duty corrector and detector
+---------------------------
+
+Step doubled at ss
+   Trimmed edges set by weak FETs followed the PMOS current, which falls to 0.63 times at ss, so
+   the step doubled. An ideal resistor now sets each trimmed edge, and the step stays within 15%
+   over corners.
+
+Floating switch nodes
+   Bottom-plate switches left idle capacitors floating, and short runs read a drifting duty. The
+   switches moved to the top plate, and each idle capacitor is held at a rail.
+
+Detector misread in short runs
+   A two-pole averager settled with a 1.4 ns time constant, so the detector misread the duty by
+   1.7% in 3.5 ns runs. A three-pole ladder settles in 0.84 ns.
+
+Slicer
+------
+
+Capacitor trim broken by wire load
+   The 0.15 fF wire load on each switched integration node broke the binary weighting, and code
+   32 sat 28 mV off. The trim is now a resistor DAC driving a small trim pair, a DC node that wire
+   load does not disturb.
+
+Calibration under-corrected
+   Tie switches weaker than the input pass gates made kickback differ between calibration and
+   normal mode, and trimmed offsets reached 4 to 6 mV. Tie and pass gates are now both 8 fins.
+
+Receive clock
+-------------
+
+One UI out of reach
+   The fixed part of a one-UI receive clock path must stay under 32 ps at tt, but cml2cmos alone
+   takes 28.5 ps and a deskew with over 70 ps of range needs six to eight loaded stages. The path
+   now targets two UI.
+
+Deskew step running backwards
+   An element on an end node of a section weighs about 1.5 times one on a mid node, so the step
+   from code 15 to 16 ran backwards by 4 ps. Each code bit now puts equal counts on both kinds of
+   node.
+
+Duty drifting with code
+   Elements were not balanced between odd and even sections, which carry opposite edges, and the
+   duty error reached 9.5 ps at ss. Balancing them fixed every code up to 23.
+
+Lane
+----
+
+No operating point for the whole lane
+   ngspice spent seven minutes in gmin and source stepping on the whole lane and failed at the
+   driver's iref node. The lane bench now finds the operating point of one driver on its channel
+   first, a few seconds, and starts the lane from it with ``uic``.
+
+Receive clock buffer starting from zero
+   The AC-coupled cml2cmos input sits at its self-biased trip point through 500 kohm, so from
+   ``uic`` it took about 5 ns to start. The same operating-point run now finds the trip points,
+   which seed the lane.
+
+Odd stream captured on its edge
+   The first transistor lane counted 31 errors in 127 bits. The 8 GHz clock reached tx_mux2 108 ps
+   after ck0 against the 60 ps the serialiser is centred for, so the odd capture came 16 ps after
+   its data edge. The 2 GHz phases now start 48 ps later.
+
+Slicers sampling near the crossing
+   At deskew code 10 the slicers sampled 0.13 UI after the data crossing. The waveform of that run
+   and the rxclk bench's delay table put the eye centre at code 20, where they now sample at
+   0.51 UI.

@@ -1,0 +1,142 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import lane  # noqa: E402
+from lugvane import prbs, spice  # noqa: E402
+
+UI = lane.UI
+VDD = 0.7
+AMPLITUDE = 0.08
+LATENCY = 9.5 * UI
+CURRENT = 1e-3
+
+
+def synthetic(bits=216, flip=None):
+    """Waves of an ideal lane: NRZ at the slicer, slicers reading mid-eye, 1 mA on each supply."""
+    sequence = prbs.prbs7(bits)
+    time = np.arange(0.0, lane.START + bits * UI + 0.3e-9, 0.5e-12)
+    index = np.floor((time - lane.START - LATENCY) / UI).astype(int)
+    valid = (index >= 0) & (index < bits)
+    level = np.where(valid, 2.0 * sequence[np.clip(index, 0, bits - 1)] - 1.0, -1.0)
+    vdiff = AMPLITUDE * level
+
+    # clock edges at eye centres, rising ck on even UIs
+    phase = np.mod(time - lane.START - LATENCY - UI / 2, 2 * UI)
+    ck = np.where(phase < UI, VDD, 0.0)
+    ckb = VDD - ck
+    edges = lane.START + LATENCY + UI / 2 + np.arange(bits) * UI
+    decisions = sequence.copy()
+    if flip is not None:
+        decisions[flip] ^= 1
+    even = np.zeros_like(time)
+    odd = np.zeros_like(time)
+    for bit, edge in enumerate(edges):
+        target = even if bit % 2 == 0 else odd
+        target[time >= edge + 30e-12] = VDD * decisions[bit]
+    waves = {
+        "time": time,
+        "v(rxdp)": 0.35 + vdiff / 2,
+        "v(rxdn)": 0.35 - vdiff / 2,
+        "v(dout_even)": even,
+        "v(dout_odd)": odd,
+        "v(xlane.ck)": ck,
+        "v(xlane.ckb)": ckb,
+    }
+    for source in lane.SUPPLIES.values():
+        waves[f"i({source})"] = np.full_like(time, -CURRENT)
+    return waves, sequence
+
+
+def test_clean_lane_has_no_errors_and_known_figures():
+    waves, sequence = synthetic()
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["prbs_errors"] == 0
+    assert figures["prbs_bits"] >= 127
+    assert figures["eye_height_mv"] == pytest.approx(2 * AMPLITUDE * 1e3, rel=0.02)
+    assert figures["eye_width_ui"] > 0.9
+    expected = len(lane.SUPPLIES) * VDD * CURRENT * UI * 1e12
+    assert figures["energy_pj"] == pytest.approx(expected, rel=0.01)
+    assert figures["power_driver_mw"] == pytest.approx(VDD * CURRENT * 1e3, rel=0.01)
+
+
+def test_one_wrong_decision_is_counted():
+    waves, sequence = synthetic(flip=120)
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["prbs_errors"] == 1
+
+
+def test_reading_before_the_slicer_settles_reads_the_previous_decision():
+    waves, sequence = synthetic()
+    settled = lane.analyse(waves, sequence, VDD, {})
+    early = lane.analyse(waves, sequence, VDD, {"read_delay_ps": 10.0})
+    assert early["prbs_errors"] == 0
+    assert early["latency_bits"] == settled["latency_bits"] + 2
+
+
+def test_one_slicer_stuck_fails():
+    waves, sequence = synthetic()
+    waves["v(dout_odd)"] = np.zeros_like(waves["time"])
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["prbs_errors"] > 20
+
+
+def test_inverted_data_fails():
+    waves, sequence = synthetic()
+    waves["v(rxdp)"], waves["v(rxdn)"] = waves["v(rxdn)"], waves["v(rxdp)"]
+    with pytest.raises(ValueError):
+        lane.analyse(waves, sequence, VDD, {})
+
+
+def test_missing_vector_fails():
+    waves, sequence = synthetic()
+    del waves["v(dout_odd)"]
+    with pytest.raises(KeyError):
+        lane.analyse(waves, sequence, VDD, {})
+
+
+def test_short_run_fails():
+    waves, sequence = synthetic(bits=120)
+    with pytest.raises(spice.SimulationError):
+        lane.analyse(waves, sequence, VDD, {})
+
+
+def test_stream_mapping():
+    sequence = np.arange(64)
+    assert list(lane.stream_bits(sequence, 0)[:3]) == [0, 8, 16]
+    assert list(lane.stream_bits(sequence, 1)[:3]) == [2, 10, 18]
+    assert list(lane.stream_bits(sequence, 4)[:3]) == [1, 9, 17]
+    assert list(lane.stream_bits(sequence, 7)[:3]) == [7, 15, 23]
+
+
+def test_code_bits():
+    assert lane.code_bits(5, 5) == [0, 0, 1, 0, 1]
+    assert lane.code_bits(32, 6) == [1, 0, 0, 0, 0, 0]
+    with pytest.raises(spice.SimulationError):
+        lane.code_bits(32, 5)
+    with pytest.raises(spice.SimulationError):
+        lane.code_bits(-1, 5)
+
+
+def test_initial_conditions_map_both_transmitters():
+    point = {"vb2": 0.278, "xbias.pbias": 0.275, "outp": 0.41, "xline.n1": 0.4,
+             "farcm": 0.358, "xbuf.xp": 0.33, "n.xabs.nm1#di": 0.7, "iref": 0.39}
+    lines = lane.initial_conditions(point)
+    assert ".ic v(xlane.xtxd.vb2)=0.278" in lines
+    assert ".ic v(xlane.xtxc.vb2)=0.278" in lines
+    assert ".ic v(xlane.xtxd.xbias.pbias)=0.275" in lines
+    assert ".ic v(txdp)=0.41" in lines and ".ic v(txcp)=0.41" in lines
+    assert ".ic v(xchd.n1)=0.4" in lines and ".ic v(xchc.n1)=0.4" in lines
+    assert ".ic v(xlane.xrxd.vcm)=0.358" in lines
+    assert ".ic v(xlane.xrxc.xbuf.xp)=0.33" in lines
+    assert not any("#" in line or "iref" in line for line in lines)
+
+
+def test_initial_conditions_need_vb2():
+    with pytest.raises(spice.SimulationError):
+        lane.initial_conditions({"vbn": 0.4})
