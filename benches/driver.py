@@ -11,11 +11,13 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lugvane import measure, prbs, spice, stimulus  # noqa: E402
+from lugvane import netlist as netlist_tools  # noqa: E402
 
 UI = 62.5e-12
 CLOCK = 2 * UI
 EDGE = 10e-12
-QUIET = 0.6e-9
+QUIET = 1.0e-9
+POWER_UP = 12e-9
 LEAD_BITS = 8
 PATTERN_BITS = 127
 HOLD = 20e-9
@@ -34,39 +36,6 @@ TT_PARAMS = {"vdd": "0.7", "rscale": "1.0", "cscale": "1.0"}
 PROBES = ["v(vdd)", "v(vb2)", "v(vcm)", "v(outp)", "v(outn)", "v(xabs.select1)",
           "v(xabs.select2)", "i(vdrv)", "i(vbias)"]
 COLUMNS = ["vdd", "vb2", "vcm", "outp", "outn", "select1", "select2", "i_drv", "i_bias"]
-
-
-def multiplied_slice(netlist_text, copies=MAIN_SLICES):
-    """drv_slice as `copies` slices in parallel, with every element of the subckt multiplied.
-
-    The four main slices share every net, which makes this the same circuit at the cost of one
-    slice. ngspice ignores an m on the X line for the kit's OSDI devices, so we multiply each element.
-    """
-    match = re.search(r"(?ims)^\.subckt\s+drv_slice\s.*?^\.ends\b[^\n]*", netlist_text)
-    if not match:
-        raise spice.SimulationError("the netlist holds no drv_slice subckt")
-    lines = []
-    elements = 0
-    for line in match.group(0).splitlines():
-        stripped = line.strip()
-        if stripped.lower().startswith(".subckt"):
-            line = re.sub(r"(?i)\bdrv_slice\b", f"drv_slice_x{copies}", line, count=1)
-        elif stripped.lower().startswith(".ends"):
-            line = f".ends drv_slice_x{copies}"
-        elif stripped and stripped[0].upper() in "MNCR":
-            if re.search(r"\sm=", line):
-                line, count = re.subn(r"(\s)m=1\b", rf"\g<1>m={copies}", line)
-                if count != 1:
-                    raise spice.SimulationError(f"unexpected multiplier in: {stripped}")
-            else:
-                line = f"{line} m={copies}"
-            elements += 1
-        elif stripped and not stripped.startswith("*") and not stripped.startswith("+"):
-            raise spice.SimulationError(f"unexpected line in drv_slice: {stripped}")
-        lines.append(line)
-    if elements == 0:
-        raise spice.SimulationError("drv_slice holds no element")
-    return "\n".join(lines) + "\n"
 
 
 def tt_header(text):
@@ -177,7 +146,11 @@ def data_sources(name, bits, t0, vdd):
     ]
 
 
-def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file):
+def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file,
+         conditions=None):
+    """A bench run from the power-up state in conditions, or the power-up itself when it is None."""
+    ramp = conditions is None
+    supply = "pwl(0 0 1n {vdd})" if ramp else "{vdd}"
     t0 = QUIET - UI
     post_bits = 1 - np.concatenate((bits[:1], bits[:-1]))
     lines = [
@@ -188,11 +161,11 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
         f".include {os.path.join(ROOT, 'spice', 'channel.sp')}",
         "",
         "* supplies and references",
-        "vdrv vdd 0 {vdd}",
-        "vbias vdd_bias 0 {vdd}",
-        "vin vdd_in 0 {vdd}",
+        f"vdrv vdd 0 {supply}",
+        f"vbias vdd_bias 0 {supply}",
+        f"vin vdd_in 0 {supply}",
         "iref vdd_bias iref 20u",
-        "vref vref 0 0.35",
+        "vref vref 0 " + ("pwl(0 0 1n 0.35)" if ramp else "0.35"),
         "",
         "* data, post tap and clock through kit inverters",
     ]
@@ -220,26 +193,80 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
         "rfarn farn farcm {50*rscale}",
         "cfarcm farcm 0 {200f*cscale}",
         "",
-        "* the toggle starts with capacitor 1 joined",
-        ".ic v(xabs.slave)=0",
         ".option method=gear",
-        f".tran 1p {stop:.6g} 0 {tmax:.3g}",
-        ".control",
-        "run",
-        f"wrdata {data_file} {' '.join(PROBES)}",
-        ".endc",
-        ".end",
     ]
+    if ramp:
+        # a DC operating point does not converge at ff, so the supplies ramp up instead
+        lines += [
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran 1n {stop * 1e9:.0f}n 0 5p uic",
+            "linearize",
+            f"wrdata {data_file} all",
+            ".endc",
+            ".end",
+        ]
+    else:
+        lines += [
+            "* bias, absorber and channel start from the power-up state",
+            *conditions,
+            f".tran 1p {stop:.6g} 0 {tmax:.3g} uic",
+            ".control",
+            "run",
+            f"wrdata {data_file} {' '.join(PROBES)}",
+            ".endc",
+            ".end",
+        ]
     return "\n".join(lines) + "\n"
+
+
+STARTED = ("vb2", "vb2_rep", "vbn", "vcm", "isense_p", "isense_n", "outp", "outn", "farp", "farn", "farcm")
+
+
+POWERED = {}
+
+
+def power_up(corner, post_code):
+    """Node voltages after the supplies ramp up, as .ic lines for the bench's runs."""
+    key = (corner[0], post_code)
+    if key not in POWERED:
+        POWERED[key] = power_up_run(corner, post_code, f"power_up_{len(POWERED)}")
+    return POWERED[key]
+
+
+def power_up_run(corner, post_code, name):
+    header_line, netlist, main_tap, vdd = corner
+    data_file = os.path.join(spice.work_dir(), name + ".txt")
+    text = deck(header_line, netlist, main_tap, vdd, np.ones(2, dtype=int), post_code, True, False,
+                POWER_UP, 5e-12, data_file)
+    spice.run(text, name)
+    with open(data_file) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(data_file, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise spice.SimulationError(f"{data_file}: {data.shape} does not match its header")
+    lines = []
+    for node, value in zip(names[1:], data[-1, 1:]):
+        node = node.lower()
+        if "#" in node or "(" in node:
+            continue
+        if node in STARTED or node.startswith(("xbias.", "xabs.", "xline.")):
+            lines.append(f".ic v({node})={value:.6g}")
+    if not any(line.startswith(".ic v(vb2)=") for line in lines):
+        raise spice.SimulationError("the power-up run holds no vb2")
+    return lines
 
 
 def simulate(name, corner, bits, post_code, enable, clock, tmax):
     header_line, netlist, main_tap, vdd = corner
-    stop = QUIET - UI + bits.size * UI
+    conditions = power_up(corner, post_code)
+    stop = QUIET - UI + bits.size * UI + UI / 2
     data_file = os.path.join(spice.work_dir(), name + ".dat")
     if os.path.exists(data_file):
         os.remove(data_file)
-    text = deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file)
+    text = deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file,
+                conditions)
     spice.run(text, name)
     return spice.read_wrdata(data_file, COLUMNS)
 
@@ -307,7 +334,7 @@ def main():
     with open(netlist) as handle:
         main_tap = os.path.join(spice.work_dir(), "drv_slice_main.spice")
         with open(main_tap, "w") as out:
-            out.write(multiplied_slice(handle.read()))
+            out.write(netlist_tools.parallel_cell(handle.read(), "drv_slice", MAIN_SLICES))
     corner = (f".include {header}", netlist, main_tap, float(spice.corner_param("vdd")))
 
     on = prbs_case("absorber_on", corner, True, True)

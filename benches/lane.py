@@ -21,6 +21,7 @@ PATTERN_BITS = 127
 LATENCY_BITS = 24
 EDGE = 12e-12
 START = 1.0e-9
+POWER_UP = 15e-9
 
 SUPPLIES = {
     "serialiser": "vser",
@@ -62,8 +63,13 @@ def stream_bits(sequence, stream):
     return sequence[2 * slot + parity::8]
 
 
-def bias_deck(header, cells, main_tap, post_code):
-    """Operating point of one driver on its channel, which seeds the lane's bias nodes."""
+def bias_deck(header, cells, main_tap, post_code, settle):
+    """Power-up of one driver on its channel, whose end state seeds the lane's bias nodes.
+
+    A DC operating point of this deck does not converge at ff (gmin and source stepping give up at
+    iref), so the supplies and references ramp up over 1 ns and the state is read after settle.
+    The receive clock buffer rides along to find its self-biased trip points.
+    """
     code = " ".join("vdd" if bit else "0" for bit in code_bits(post_code, 3))
     return "\n".join([
         "* driver bias point",
@@ -71,9 +77,9 @@ def bias_deck(header, cells, main_tap, post_code):
         f".include {cells}",
         f".include {main_tap}",
         f".include {os.path.join(ROOT, 'spice', 'channel.sp')}",
-        "vdd vdd 0 {vdd}",
+        "vdd vdd 0 pwl(0 0 1n {vdd})",
         "iref vdd iref 20u",
-        "vref vref 0 0.35",
+        "vref vref 0 pwl(0 0 1n 0.35)",
         "xmain vdd 0 vdd vdd vdd vb2 vbn outp outn vdd 0 drv_slice_x4",
         f"xtap 0 vdd {code} vb2 vbn outp outn vdd 0 drv_slice",
         "xbias iref vref vcm vb2 vb2_rep vbn isense_p isense_n vdd 0 drv_bias",
@@ -81,20 +87,38 @@ def bias_deck(header, cells, main_tap, post_code):
         "xterm outp outn vcm drv_term",
         "xline outp outn farp farn channel",
         "xfar farp farn farcm 0 rx_term",
-        "",
-        "* receive clock buffer at rest, which finds its self-biased trip points",
         "xbuf vref vref buf_ck buf_ckb vdd 0 cml2cmos",
-        ".ic v(xbuf.zp)={vdd} v(xbuf.zn)=0",
+        ".option method=gear",
         ".control",
-        "op",
-        "print all",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1n {settle * 1e9:.0f}n 0 5p uic",
+        "linearize",
+        "wrdata bias_point.txt all",
         ".endc",
         ".end",
     ]) + "\n"
 
 
+def final_state(path):
+    """Node voltages at the last row of the power-up run."""
+    if not os.path.isfile(path):
+        raise spice.SimulationError(f"no power-up data {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise spice.SimulationError(f"{path}: {data.shape} does not match its header")
+    state = {}
+    for name, value in zip(names[1:], data[-1, 1:]):
+        if "#" in name or "(" in name:
+            continue
+        state[name.lower()] = float(value)
+    return state
+
+
 def initial_conditions(point):
-    """Bias and channel nodes of both transmitters, from the driver's operating point."""
+    """Bias and channel nodes of both transmitters, from the driver's power-up."""
     lanes = {
         "data": {"top": "xlane.xtxd.", "outp": "txdp", "outn": "txdn", "farp": "rxdp", "farn": "rxdn",
                  "channel": "xchd.", "farcm": "xlane.xrxd.vcm"},
@@ -190,7 +214,7 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
         "xload_even 0 vb dout_even load_even INVx2_ASAP7_75t_L",
         "xload_odd 0 vb dout_odd load_odd INVx2_ASAP7_75t_L",
         "",
-        "* bias and channel start from the driver's operating point",
+        "* bias and channel start from the driver's power-up",
         *conditions,
         f".tran 1p {stop * 1e12:.1f}p 0 {timing.get('max_step_ps', 2.0)}p uic",
         ".option method=gear",
@@ -244,7 +268,8 @@ def main():
         cells_text = handle.read()
     with open(main_tap, "w") as handle:
         handle.write(netlist_tools.parallel_cell(cells_text, "drv_slice", 4))
-    point = netlist_tools.operating_point(spice.run(bias_deck(header, netlist, main_tap, codes["post"]), "bias"))
+    spice.run(bias_deck(header, netlist, main_tap, codes["post"], POWER_UP), "bias")
+    point = final_state(os.path.join(work, "bias_point.txt"))
     deck = build_deck(header, netlist, main_tap, vdd, codes, timing, sequence, stop, initial_conditions(point))
     spice.run(deck, "lane")
     waves = read_waves(os.path.join(spice.work_dir(), "lane_waves.txt"))

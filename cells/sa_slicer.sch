@@ -205,51 +205,75 @@ C {capa.sym} 1040 1000 0 0 {name=C2 value="\{5f*cscale\}" m=1}
 C {lab_pin.sym} 1040 970 0 0 {name=l115 lab=trim_n}
 C {lab_pin.sym} 1040 1030 0 0 {name=l116 lab=vss}
 T {holds trim_n against kickback} 1080 1050 0 0 0.2 0.2 {}
-C {pmos4.sym} 1300 1000 0 0 {name=M30 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1320 1030 0 0 {name=l117 lab=q}
+C {pmos4.sym} 1300 1000 0 0 {name=M30 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 1320 1030 0 0 {name=l117 lab=set_q}
 C {lab_pin.sym} 1320 970 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 1280 1000 0 0 {name=l119 lab=latch_p}
 C {lab_pin.sym} 1320 1000 0 0 {name=l120 lab=vdd}
-T {NAND, sets q} 1340 1050 0 0 0.2 0.2 {}
-C {pmos4.sym} 0 1200 0 0 {name=M31 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 20 1230 0 0 {name=l121 lab=q}
-C {lab_pin.sym} 20 1170 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l123 lab=qb}
-C {lab_pin.sym} 20 1200 0 0 {name=l124 lab=vdd}
-T {NAND, holds q} 40 1250 0 0 0.2 0.2 {}
-C {nmos4.sym} 260 1200 0 0 {name=M32 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 280 1170 0 0 {name=l125 lab=q}
-C {lab_pin.sym} 280 1230 0 0 {name=l126 lab=stack_q}
-C {lab_pin.sym} 240 1200 0 0 {name=l127 lab=latch_p}
-C {lab_pin.sym} 280 1200 0 0 {name=l128 lab=vss}
-T {NAND, sets q} 300 1250 0 0 0.2 0.2 {}
+T {buffer, same load both states} 1340 1050 0 0 0.2 0.2 {}
+C {nmos4.sym} 0 1200 0 0 {name=M31 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 20 1170 0 0 {name=l121 lab=set_q}
+C {lab_pin.sym} 20 1230 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} -20 1200 0 0 {name=l123 lab=latch_p}
+C {lab_pin.sym} 20 1200 0 0 {name=l124 lab=vss}
+T {buffer, low threshold} 40 1250 0 0 0.2 0.2 {}
+C {pmos4.sym} 260 1200 0 0 {name=M32 model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 280 1230 0 0 {name=l125 lab=set_qb}
+C {lab_pin.sym} 280 1170 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 240 1200 0 0 {name=l127 lab=latch_n}
+C {lab_pin.sym} 280 1200 0 0 {name=l128 lab=vdd}
+T {buffer, same load both states} 300 1250 0 0 0.2 0.2 {}
 C {nmos4.sym} 520 1200 0 0 {name=M33 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 540 1170 0 0 {name=l129 lab=stack_q}
+C {lab_pin.sym} 540 1170 0 0 {name=l129 lab=set_qb}
 C {lab_pin.sym} 540 1230 0 0 {name=l130 lab=vss}
-C {lab_pin.sym} 500 1200 0 0 {name=l131 lab=qb}
+C {lab_pin.sym} 500 1200 0 0 {name=l131 lab=latch_n}
 C {lab_pin.sym} 540 1200 0 0 {name=l132 lab=vss}
-T {NAND, holds q} 560 1250 0 0 0.2 0.2 {}
-C {pmos4.sym} 780 1200 0 0 {name=M34 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 800 1230 0 0 {name=l133 lab=qb}
+T {buffer, low threshold} 560 1250 0 0 0.2 0.2 {}
+C {pmos4.sym} 780 1200 0 0 {name=M34 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 800 1230 0 0 {name=l133 lab=stack_q}
 C {lab_pin.sym} 800 1170 0 0 {name=l134 lab=vdd}
-C {lab_pin.sym} 760 1200 0 0 {name=l135 lab=latch_n}
+C {lab_pin.sym} 760 1200 0 0 {name=l135 lab=set_qb}
 C {lab_pin.sym} 800 1200 0 0 {name=l136 lab=vdd}
-T {NAND, sets qb} 820 1250 0 0 0.2 0.2 {}
-C {pmos4.sym} 1040 1200 0 0 {name=M35 model=pmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1060 1230 0 0 {name=l137 lab=qb}
-C {lab_pin.sym} 1060 1170 0 0 {name=l138 lab=vdd}
-C {lab_pin.sym} 1020 1200 0 0 {name=l139 lab=q}
+T {NOR, resets q} 820 1250 0 0 0.2 0.2 {}
+C {pmos4.sym} 1040 1200 0 0 {name=M35 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 1060 1230 0 0 {name=l137 lab=q}
+C {lab_pin.sym} 1060 1170 0 0 {name=l138 lab=stack_q}
+C {lab_pin.sym} 1020 1200 0 0 {name=l139 lab=qb}
 C {lab_pin.sym} 1060 1200 0 0 {name=l140 lab=vdd}
-T {NAND, holds qb} 1080 1250 0 0 0.2 0.2 {}
+T {NOR, holds q} 1080 1250 0 0 0.2 0.2 {}
 C {nmos4.sym} 1300 1200 0 0 {name=M36 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 1320 1170 0 0 {name=l141 lab=qb}
-C {lab_pin.sym} 1320 1230 0 0 {name=l142 lab=stack_qb}
-C {lab_pin.sym} 1280 1200 0 0 {name=l143 lab=latch_n}
+C {lab_pin.sym} 1320 1170 0 0 {name=l141 lab=q}
+C {lab_pin.sym} 1320 1230 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 1280 1200 0 0 {name=l143 lab=set_qb}
 C {lab_pin.sym} 1320 1200 0 0 {name=l144 lab=vss}
-T {NAND, sets qb} 1340 1250 0 0 0.2 0.2 {}
-C {nmos4.sym} 0 1400 0 0 {name=M37 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
-C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=stack_qb}
+T {NOR, resets q} 1340 1250 0 0 0.2 0.2 {}
+C {nmos4.sym} 0 1400 0 0 {name=M37 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=q}
 C {lab_pin.sym} 20 1430 0 0 {name=l146 lab=vss}
-C {lab_pin.sym} -20 1400 0 0 {name=l147 lab=q}
+C {lab_pin.sym} -20 1400 0 0 {name=l147 lab=qb}
 C {lab_pin.sym} 20 1400 0 0 {name=l148 lab=vss}
-T {NAND, holds qb} 40 1450 0 0 0.2 0.2 {}
+T {NOR, holds q} 40 1450 0 0 0.2 0.2 {}
+C {pmos4.sym} 260 1400 0 0 {name=M38 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 280 1430 0 0 {name=l149 lab=stack_qb}
+C {lab_pin.sym} 280 1370 0 0 {name=l150 lab=vdd}
+C {lab_pin.sym} 240 1400 0 0 {name=l151 lab=set_q}
+C {lab_pin.sym} 280 1400 0 0 {name=l152 lab=vdd}
+T {NOR, resets qb} 300 1450 0 0 0.2 0.2 {}
+C {pmos4.sym} 520 1400 0 0 {name=M39 model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {lab_pin.sym} 540 1430 0 0 {name=l153 lab=qb}
+C {lab_pin.sym} 540 1370 0 0 {name=l154 lab=stack_qb}
+C {lab_pin.sym} 500 1400 0 0 {name=l155 lab=q}
+C {lab_pin.sym} 540 1400 0 0 {name=l156 lab=vdd}
+T {NOR, holds qb} 560 1450 0 0 0.2 0.2 {}
+C {nmos4.sym} 780 1400 0 0 {name=M40 model=nmos_lvt w=0 l=20n extra="nfin=2" m=1}
+C {lab_pin.sym} 800 1370 0 0 {name=l157 lab=qb}
+C {lab_pin.sym} 800 1430 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 760 1400 0 0 {name=l159 lab=set_q}
+C {lab_pin.sym} 800 1400 0 0 {name=l160 lab=vss}
+T {NOR, resets qb} 820 1450 0 0 0.2 0.2 {}
+C {nmos4.sym} 1040 1400 0 0 {name=M41 model=nmos_lvt w=0 l=20n extra="nfin=1" m=1}
+C {lab_pin.sym} 1060 1370 0 0 {name=l161 lab=qb}
+C {lab_pin.sym} 1060 1430 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 1020 1400 0 0 {name=l163 lab=q}
+C {lab_pin.sym} 1060 1400 0 0 {name=l164 lab=vss}
+T {NOR, holds qb} 1080 1450 0 0 0.2 0.2 {}

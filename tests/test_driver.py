@@ -20,18 +20,6 @@ SS_HEADER = """* ss
 .param cw_drv=0.3f
 """
 
-SLICE = """* drv_slice
-.subckt drv_slice dp dn post2 post1 post0 vb2 vbn outp outn vdd vss
-NM1 dp_b dp vdd vdd pmos_lvt l=20n nfin=2 m=1
-C1 a b {0.8f*cscale} m=1
-Cwire_dp dp 0 {cw_drv}
-.ends drv_slice
-.subckt other a
-NM1 a a 0 0 nmos_lvt l=20n nfin=1 m=1
-.ends other
-"""
-
-
 def square(time, period, t0=0.0):
     return np.where(((time - t0) % period) < period / 2, 1.0, 0.0)
 
@@ -55,26 +43,6 @@ def test_tt_header_refuses_a_garbled_header(drop):
 
 
 # main tap
-
-def test_multiplied_slice_scales_every_element():
-    text = driver.multiplied_slice(SLICE, 4)
-    assert text.splitlines()[0].startswith(".subckt drv_slice_x4 dp dn")
-    assert "nfin=2 m=4" in text
-    assert "{0.8f*cscale} m=4" in text
-    assert "Cwire_dp dp 0 {cw_drv} m=4" in text
-    assert text.strip().endswith(".ends drv_slice_x4")
-    assert "other" not in text
-
-
-def test_multiplied_slice_needs_the_subckt():
-    with pytest.raises(driver.spice.SimulationError):
-        driver.multiplied_slice(SLICE.replace("drv_slice", "drv_bias"), 4)
-
-
-def test_multiplied_slice_refuses_an_odd_multiplier():
-    with pytest.raises(driver.spice.SimulationError):
-        driver.multiplied_slice(SLICE.replace("nfin=2 m=1", "nfin=2 m=3"), 4)
-
 
 # excursion
 
