@@ -17,7 +17,7 @@ UI = 62.5e-12
 CLOCK = 2 * UI
 EDGE = 10e-12
 QUIET = 1.0e-9
-POWER_UP = 12e-9
+POWER_UP = 40e-9
 LEAD_BITS = 8
 PATTERN_BITS = 127
 HOLD = 20e-9
@@ -201,7 +201,7 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"tran 1n {stop * 1e9:.0f}n 0 5p uic",
+            f"tran 1n {stop * 1e9:.0f}n 0 20p uic",
             "linearize",
             f"wrdata {data_file} all",
             ".endc",

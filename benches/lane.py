@@ -21,7 +21,7 @@ PATTERN_BITS = 127
 LATENCY_BITS = 24
 EDGE = 12e-12
 START = 1.0e-9
-POWER_UP = 15e-9
+POWER_UP = 40e-9
 
 SUPPLIES = {
     "serialiser": "vser",
@@ -92,7 +92,7 @@ def bias_deck(header, cells, main_tap, post_code, settle):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1n {settle * 1e9:.0f}n 0 5p uic",
+        f"tran 1n {settle * 1e9:.0f}n 0 20p uic",
         "linearize",
         "wrdata bias_point.txt all",
         ".endc",
