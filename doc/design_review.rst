@@ -29,8 +29,8 @@ signoff/pending.
    * - R3
      - Offset calibration with a short across rx_term fights the running driver and leaves 21.7 mV at the slicer.
      - high
-     - cal opens series pass gates inside sa_slicer and ties both inner inputs to rx_term's centre tap.
-     - slicer_cal bench at every corner with a transmitter running on the line: residual at the inner inputs (row cal_residual). The transmitter there is a stand-in of kit inverters, not the real driver (open).
+     - cal opens series pass gates inside sa_slicer and ties both inner inputs to rx_term's centre tap. The first run with the real driver on the line exposed a memory in the slicer's output latch, which made calibration land wherever it let go. The output latch was rebuilt.
+     - slicer_cal bench with the real driver running on the line: residual at the inner inputs, trim codes idle and driven, and decisions on a 10 mV input afterwards (rows cal_residual, cal_sense).
    * - R4
      - A self-synchronising PRBS checker counts no errors on an all-zero word from a dead clock lane.
      - medium
@@ -64,7 +64,7 @@ signoff/pending.
    * - S1
      - The planned deskew (fixed part under 44 ps, range over 40 ps at tt) can't show a whole passing window at ss or ff, so training is flagged and mis-centred.
      - high
-     - A one-UI path needs a fixed part under 32 ps, and cml2cmos alone takes 28.5 ps, so the path targets two UI (125 ps): seven switched-load sections give 84 to 158 ps at tt, 101 to 180 ps at ss and 76 to 147 ps at ff.
+     - A one-UI path needs a fixed part under 32 ps, and cml2cmos alone takes 28.5 ps, so the path targets two UI (125 ps): seven switched-load sections give 84.6 to 160.8 ps at tt, 101.4 to 180.8 ps at ss and 76.4 to 149.7 ps at ff.
      - rxclk bench, row rxclk_window. Training across codes comes with the logic (open).
    * - S2
      - Nothing connects the controller's 500 MHz 32-bit words to the 2 Gb/s and 8 Gb/s streams, and no deserialiser is planned.

@@ -116,6 +116,15 @@ Calibration under-corrected
    Tie switches weaker than the input pass gates made kickback differ between calibration and
    normal mode, and trimmed offsets reached 4 to 6 mV. Tie and pass gates are now both 8 fins.
 
+Slicer memory through its output latch
+   The NAND set-reset latch sat directly on the StrongARM latch nodes, and the load each NAND
+   puts there depends on the state it holds, so the node that fell last cycle fell first again.
+   The slicer favoured its previous decision by more than 10 mV at ss, calibration with the line
+   driven stopped wherever the memory let go, and 7 of 32 decisions on a 10 mV input were wrong
+   at tt. The latch nodes now drive matched inverters into a NOR set-reset latch, which removed the
+   memory. The offset bench could not see it, because each of its bisection steps starts a fresh
+   run and takes one decision.
+
 Receive clock
 -------------
 
@@ -133,8 +142,24 @@ Duty drifting with code
    Elements were not balanced between odd and even sections, which carry opposite edges, and the
    duty error reached 9.5 ps at ss. Balancing them fixed every code up to 23.
 
+Duty lost at high deskew codes
+   The section inverters pull up and down with unequal strength, and the large load at high codes
+   turned that into 2 to 3 ps of high-time error a section, which seven sections did not cancel.
+   The error reached 6.8 ps at ss from code 24 up. A 2-fin cross-coupled pair between the two
+   outputs now averages each chain's rising edge with the other's falling edge, and the worst
+   case is 1.8 ps. Elements on the same node and bit were merged at the same time, which cut the
+   cell from 232 to 146 devices.
+
 Lane
 ----
+
+No DC operating point at ff
+   At ff the driver's operating point did not converge: gmin and source stepping gave up at iref,
+   a node fed by an ideal current source with almost no capacitance. A sweep with the
+   common-mode loop opened showed a single crossing, and a power-up transient settles, so the
+   circuit has one operating point and the solver is at fault. The driver and lane benches now
+   ramp the supplies over 1 ns and start from the state 40 ns later. At 12 ns the
+   replica vb2_rep was still 10 mV low, because its buffer drives 1 pF.
 
 No operating point for the whole lane
    ngspice spent seven minutes in gmin and source stepping on the whole lane and failed at the

@@ -4,28 +4,7 @@ import math
 
 import numpy as np
 
-
-def _number(name, value):
-    if isinstance(value, bool):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a number, got {value!r}") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name} must be finite, got {value!r}")
-    return number
-
-
-def _bits(bits):
-    array = np.asarray(bits)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError("bits must be a non-empty 1-D sequence")
-    if array.dtype == bool:
-        return array.astype(np.int8)
-    if not np.issubdtype(array.dtype, np.number) or not np.all(np.isin(array, (0, 1))):
-        raise ValueError("bits must hold only 0 and 1")
-    return array.astype(np.int8)
+from .measure import _bits, _number
 
 
 def _format(points):
@@ -38,7 +17,7 @@ def pwl_nrz(bits, ui, edge, low, high, t0=0.0):
     Each edge is linear, lasts `edge` and is centred on its bit boundary. The
     source holds bit 0 from time zero and the last bit to the end of the run.
     """
-    levels = _bits(bits)
+    levels = _bits("bits", bits)
     ui = _number("ui", ui)
     edge = _number("edge", edge)
     low = _number("low", low)
