@@ -221,7 +221,8 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
     return "\n".join(lines) + "\n"
 
 
-STARTED = ("vb2", "vb2_rep", "vbn", "vcm", "isense_p", "isense_n", "outp", "outn", "farp", "farn", "farcm")
+# nodes held by sources; every other node starts where the power-up left it
+SOURCES = ("vdd", "vdd_bias", "vdd_in", "vref", "ck_in")
 
 
 POWERED = {}
@@ -251,8 +252,9 @@ def power_up_run(corner, post_code, name):
         node = node.lower()
         if "#" in node or "(" in node:
             continue
-        if node in STARTED or node.startswith(("xbias.", "xabs.", "xline.")):
-            lines.append(f".ic v({node})={value:.6g}")
+        if node in SOURCES or node.endswith("_src"):
+            continue
+        lines.append(f".ic v({node})={value:.6g}")
     if not any(line.startswith(".ic v(vb2)=") for line in lines):
         raise spice.SimulationError("the power-up run holds no vb2")
     return lines
