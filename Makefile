@@ -53,7 +53,7 @@ test: pytest signoff
 
 plots: venv
 	$(VPY) scripts/plot_channel.py doc/img/channel_loss.png
-	$(VPY) scripts/plot_eye.py build/signoff/lane.sim.lane/spec/lane/tt doc/img/eye_tt.png
+	$(VPY) scripts/plot_eye.py build/signoff/lane/spec/lane/tt doc/img/eye_tt.png
 
 clean:
 	rm -rf build

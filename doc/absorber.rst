@@ -109,8 +109,27 @@ under the replica diode in drv_bias, which brings the swing to 260 mV at tt, mov
 and the absorber then never swapped at tt (build/signoff/absorber.replica5k.tt). Any change to
 drv_bias must be run with the driver bench, whose check on the join count catches this.
 
-At ff the driver bench finds no operating point, with this absorber and with the earlier one.
-Gmin and source stepping fail, and a transient operating point (optran) settles with vbn near 0 V
-and vcm near 0.11 V, so the tail is off. From there the PRBS runs take about 6 ns to reach the
-proper state and the hold run aborts (build/signoff/absorber.attempt3.ff). The common-mode loop in
-drv_bias therefore needs a start-up path before any ff figure can be trusted.
+At ff the driver bench first found no DC operating point, with this absorber and with the earlier
+one. A sweep with the common-mode loop opened showed a single crossing, and a power-up transient
+settles, so the circuit has one operating point and ngspice's gmin and source stepping are at
+fault. The bench now ramps the supplies over 1 ns, runs 40 ns until vb2_rep has settled (it drives
+1 pF), and starts every run from that state.
+
+Figures from the ramp start
+---------------------------
+
+The change of start moved the figures, because the quiet window before the pattern now begins from
+the powered-up state of every node rather than from a DC solution with one latch node forced. In
+CI a4828f2 (a fresh-clone run of the whole sign-off) the driver bench gave:
+
+======  ==============  =========================  ==========  =============
+Corner  absorber_ratio  on / off / frozen (mV)     joins       vcm_shift_mv
+======  ==============  =========================  ==========  =============
+tt      0.244           13.9 / 57.0 / 14.4         21 and 22   0
+ss      0.234           11.4 / 48.8 / 10.6         31 and 32   7.1
+ff      0.286           18.0 / 62.9 / 14.8         30 and 31   15.2
+======  ==============  =========================  ==========  =============
+
+The row is set at ss, where the ratio is met with 6% to spare. At tt and ff it is close to or over
+0.25, and the frozen case at tt (0.252) is no better than the swapping one, so the margin of the
+swap itself is thin outside ss.

@@ -22,7 +22,43 @@ This release is the first transistor lane. Every leaf cell is an xschem schemati
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout exists on ASAP7 here) in one run, `.ci/run` in a fresh clone of commit a4828f2 with an empty HOME, called *CI a4828f2* below. Its sign-off ended in SIGNOFF OPEN, with every failing item on signoff/pending, and the whole CI run took 1159 s of wall time on 8 cores. Nothing here comes from the model, which is not written yet.
+
+Rows of the specification
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s through pads and channel | 0 | 0 | 0 | 0 | CI a4828f2, lane bench |
+| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | CI a4828f2, lane bench |
+| eye height at the slicer input | at least 60 mV at ss | 127.5 | 78.2 | 167.7 | CI a4828f2, lane bench |
+| eye width at the slicer input | at least 0.5 UI at ss | 0.859 | 0.812 | 0.891 | CI a4828f2, lane bench |
+| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.341 | 0.281 | 0.399 | CI a4828f2, lane bench |
+| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 6.000 | | | CI a4828f2, channel deck |
+| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | CI a4828f2, channel deck |
+| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.244 | 0.234 | 0.286 | CI a4828f2, driver bench |
+| output common mode from its tt value | at most 30 mV | 0 | 7.1 | 15.2 | CI a4828f2, driver bench |
+| duty error at the final mux after correction | at most 3% | 0.84 | 0.87 | 1.06 | CI a4828f2, dcc bench |
+| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | CI a4828f2, slicer bench |
+| model and AMI eyes against the transistors | within 20% | not built | | | |
+
+Rows of the project's own design review
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| serialiser main and post errors over 128 bits | 0 | 0, 0 | 0, 0 | 0, 0 | CI a4828f2, mux bench |
+| retiming margin, main and post captures | at least 25 ps at ss | 27.6, 30.2 | 26.6, 26.5 | 26.2, 32.4 | CI a4828f2, mux bench |
+| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.68 | no run | CI a4828f2, slicer_cal bench |
+| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | no run | CI a4828f2, slicer_cal bench |
+| PMOS leg headroom | at least 200 mV at ss | 239.6 | 226.0 | 278.9 | CI a4828f2, driver bench |
+| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | | | 251.1 | CI a4828f2, driver bench |
+| deskew codes bracket the two-UI window, margin | at least 0 ps | 14.8 | 2.6 | 3.7 | CI a4828f2, rxclk bench |
+| slicer clock duty error, worst code | at most 3.75 ps | 1.29 | 1.82 | 0.95 | CI a4828f2, rxclk bench |
+
+Block power in the lane at tt (CI a4828f2, lane bench): serialisers, correctors and final muxes of both lanes 0.32 mW, both drivers with bias and absorbers 4.83 mW, slicers 0.04 mW, receive clock path 0.27 mW, 5.46 mW in all. The driver's launch swing at tt is 235 to 249 mV against 260 mV planned, and 171 mV at ss against 208 mV, probably because the bias replica runs at a higher source-drain voltage than the leg (not yet tested). The ss eye still clears its row. At ff the calibration bench finds no DC operating point of the driver (a solver failure that the other benches avoid by starting from a supply ramp), so its rows stand open there.
+
+![Eye at the slicer input at tt](doc/img/eye_tt.png)
+
+The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI a4828f2, and the channel plot by scripts/plot_channel.py from its own AC run of the channel model.
 
 ## Trim codes
 
@@ -32,7 +68,7 @@ Until the controller trains the lane, the lane bench reads its codes from benche
 |---|---|---|---|---|
 | dcc, data and clock | 17 | 18 | 15 | the dcc bench's loop on the transistor detector's decisions at each corner |
 | deskew | 19 | 12 | 23 | the rxclk bench's delay table, at the delay (131 ps) that centred the samples in a tt lane run |
-| slicer, rising and falling | 31 | 31 | 31 | the code nearest zero offset in the slicer bench without mismatch |
+| slicer, rising and falling | 31 | 31 | 31 | the code nearest zero offset in the slicer bench without mismatch, read before the slicer's output latch was rebuilt and not swept again since |
 | post tap | 2 | 2 | 2 | the channel's first post-cursor, 9.4% of the main cursor, against a step of 3.6%; not swept |
 
 The 2 GHz phases start 48 ps after the 8 GHz clocks, which puts the final mux's capture 60 ps after the ck0 phase at tt, where the serialiser is centred.
