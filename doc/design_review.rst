@@ -20,7 +20,7 @@ signoff/pending.
      - Absorber capacitors discharged to ground pull vb2 down at every join, about 190 mV at ss with C = 3Cn.
      - high
      - The idle capacitor is reset to vb2_rep, a replica of vb2 from drv_bias, never to ground. Each capacitor is 250 fF, over three times vb2's own capacitance.
-     - driver bench at every corner, absorber_ratio with the peak taken either way from the settled vb2: 0.234 at ss in CI a4828f2, against 0.25 (row absorber). At tt the bench also shows the idle capacitor reset to vb2_rep.
+     - driver bench at every corner, absorber_ratio with the peak taken either way from the settled vb2: 0.234 at ss in the fresh-clone CI run of commit a4828f2, against 0.25 (row absorber), with the joins and resets of each capacitor counted.
    * - R2
      - A post mux with swapped clocks or inputs sends the next bit instead of the previous one on every other slot.
      - high
