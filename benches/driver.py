@@ -242,16 +242,8 @@ def power_up_run(corner, post_code, name):
     text = deck(header_line, netlist, main_tap, vdd, np.ones(2, dtype=int), post_code, True, False,
                 POWER_UP, 5e-12, data_file)
     spice.run(text, name)
-    with open(data_file) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(data_file, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) or data.shape[0] < 2:
-        raise spice.SimulationError(f"{data_file}: {data.shape} does not match its header")
     lines = []
-    for node, value in zip(names[1:], data[-1, 1:]):
-        node = node.lower()
-        if "#" in node or "(" in node:
-            continue
+    for node, value in spice.final_state(data_file).items():
         if node in SOURCES or node.endswith("_src"):
             continue
         lines.append(f".ic v({node})={value:.6g}")

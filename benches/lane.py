@@ -22,6 +22,7 @@ LATENCY_BITS = 24
 EDGE = 12e-12
 START = 1.0e-9
 POWER_UP = 40e-9
+WAVE_ROWS = 100
 
 SUPPLIES = {
     "serialiser": "vser",
@@ -98,23 +99,6 @@ def bias_deck(header, cells, main_tap, post_code, settle):
         ".endc",
         ".end",
     ]) + "\n"
-
-
-def final_state(path):
-    """Node voltages at the last row of the power-up run."""
-    if not os.path.isfile(path):
-        raise spice.SimulationError(f"no power-up data {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) or data.shape[0] < 2:
-        raise spice.SimulationError(f"{path}: {data.shape} does not match its header")
-    state = {}
-    for name, value in zip(names[1:], data[-1, 1:]):
-        if "#" in name or "(" in name:
-            continue
-        state[name.lower()] = float(value)
-    return state
 
 
 def initial_conditions(point):
@@ -233,17 +217,6 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
     return "\n".join(lines) + "\n"
 
 
-def read_waves(path):
-    if not os.path.isfile(path):
-        raise spice.SimulationError(f"no waveform file {path}")
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) or data.shape[0] < 100:
-        raise spice.SimulationError(f"{path}: {data.shape} does not match its header {names}")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 def decisions(time, vdd, clock, output, delay):
     """Slicer decisions read a fixed time after each rising clock edge."""
     edges = measure.crossings(time, clock, vdd / 2, +1)
@@ -269,10 +242,10 @@ def main():
     with open(main_tap, "w") as handle:
         handle.write(netlist_tools.parallel_cell(cells_text, "drv_slice", 4))
     spice.run(bias_deck(header, netlist, main_tap, codes["post"], POWER_UP), "bias")
-    point = final_state(os.path.join(work, "bias_point.txt"))
+    point = spice.final_state(os.path.join(work, "bias_point.txt"))
     deck = build_deck(header, netlist, main_tap, vdd, codes, timing, sequence, stop, initial_conditions(point))
     spice.run(deck, "lane")
-    waves = read_waves(os.path.join(spice.work_dir(), "lane_waves.txt"))
+    waves = spice.read_named(os.path.join(spice.work_dir(), "lane_waves.txt"), WAVE_ROWS)
     for name, value in analyse(waves, sequence, vdd, timing).items():
         print(f"{name} = {value}")
 

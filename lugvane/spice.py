@@ -93,6 +93,25 @@ def read_wrdata(path, columns):
     return result
 
 
+def read_named(path, min_rows=2):
+    """An ngspice wrdata file written with wr_singlescale and wr_vecnames, as columns by name."""
+    if not os.path.isfile(path):
+        raise SimulationError(f"no data file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < min_rows:
+        raise SimulationError(f"{path}: {data.shape} does not match its header {names}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def final_state(path):
+    """Node voltages at the last row of a power-up run, without branch currents or device nodes."""
+    columns = read_named(path)
+    return {name.lower(): float(values[-1]) for name, values in columns.items()
+            if name != "time" and "#" not in name and "(" not in name}
+
+
 def measures(text):
     """Values that the deck printed as 'name = number'."""
     found = {}

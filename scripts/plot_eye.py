@@ -15,14 +15,14 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
-from lugvane import measure, prbs  # noqa: E402
+from lugvane import measure, prbs, spice  # noqa: E402
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_eye.py RUN_FOLDER OUTPUT.png")
     folder, output = sys.argv[1:]
-    waves = lane.read_waves(os.path.join(folder, "lane_waves.txt"))
+    waves = spice.read_named(os.path.join(folder, "lane_waves.txt"), lane.WAVE_ROWS)
     time = waves["time"]
     vdiff = waves["v(rxdp)"] - waves["v(rxdn)"]
     bits = int((time[-1] - lane.START) / lane.UI)

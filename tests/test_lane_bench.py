@@ -143,12 +143,12 @@ def test_initial_conditions_need_vb2():
 
 
 def test_final_state_takes_the_last_row_of_nodes():
-    state = lane.final_state(os.path.join(ROOT, "tests", "cases", "power_up.txt"))
+    state = spice.final_state(os.path.join(ROOT, "tests", "cases", "power_up.txt"))
     assert state == {"vb2": pytest.approx(0.278), "xbias.pbias": pytest.approx(0.275)}
 
 
 def test_final_state_refuses_missing_or_short_data():
     with pytest.raises(spice.SimulationError):
-        lane.final_state(os.path.join(ROOT, "tests", "cases", "absent.txt"))
+        spice.final_state(os.path.join(ROOT, "tests", "cases", "absent.txt"))
     with pytest.raises(spice.SimulationError):
-        lane.final_state(os.path.join(ROOT, "tests", "cases", "power_up_short.txt"))
+        spice.final_state(os.path.join(ROOT, "tests", "cases", "power_up_short.txt"))
