@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists venv lane channel test pytest review signoff plots clean
+.PHONY: all netlists venv lane channel test pytest review signoff plots crossed clean
 
 all: netlists
 
@@ -50,6 +50,12 @@ signoff: netlists venv
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 test: pytest signoff
+
+# each block's shortest bench at the crossed corners, outside CI (about 100 CPU minutes)
+CROSSED_JOBS ?= 4
+crossed: netlists venv
+	$(VPY) scripts/crossed.py run -j $(CROSSED_JOBS)
+	$(VPY) scripts/crossed.py report
 
 plots: venv
 	$(VPY) scripts/plot_channel.py doc/img/channel_loss.png
