@@ -22,6 +22,7 @@ CODES = 32
 BITS = 5
 
 FIRST_EDGE = 20e-12
+SUPPLY_RAMP = 100e-12
 
 # code sweep: every code held for a few clock periods, duty read over the last two
 SWEEP_START = 1.5e-9
@@ -205,8 +206,11 @@ def mux_stage():
 
 
 def header_lines(header, netlist, title):
+    # Supplies ramp from zero and the run starts with uic, because the operating point fails at
+    # ss and -40 C in the input inverter.
+    ramp = f"pwl(0 0 {SUPPLY_RAMP:.6g} {{vdd}})"
     return [f"* {title}", f".include {header}", f".include {netlist}",
-            "vdd vdd 0 {vdd}", "vdd_dcc vdd_dcc 0 {vdd}"]
+            f"vdd vdd 0 {ramp}", f"vdd_dcc vdd_dcc 0 {ramp}"]
 
 
 def detector_start(vdd, instance):
@@ -227,7 +231,7 @@ def sweep_deck(header, netlist, vdd, data):
     lines.append("xdet q qb ckcmp det vdd 0 duty_det")
     lines.append("xsync 0 vdd det det_load INVx1_ASAP7_75t_L")
     lines += [".option method=gear",
-              f".tran 0.2p {stop:.6g} 0 {MAX_STEP}",
+              f".tran 0.2p {stop:.6g} 0 {MAX_STEP} uic",
               ".control", "run",
               f"wrdata {data} v(ckin) v(ck) v(ckb) v(q) v(qb)",
               ".endc", ".end"]
@@ -245,7 +249,7 @@ def loop_deck(header, netlist, vdd, code, data):
     lines.append("xsync 0 vdd det det_load INVx1_ASAP7_75t_L")
     lines += [detector_start(vdd, "xdet"),
               ".option method=gear",
-              f".tran 0.2p {LOOP_STOP:.6g} 0 {MAX_STEP}",
+              f".tran 0.2p {LOOP_STOP:.6g} 0 {MAX_STEP} uic",
               ".control", "run",
               f"wrdata {data} v(ckin) v(ck) v(ckb) v(q) v(qb) v(det) v(ckcmp) i(vdd_dcc)",
               ".endc", ".end"]
@@ -265,7 +269,7 @@ def trip_deck(header, netlist, vdd, duty, data):
               "xsync 0 vdd det det_load INVx1_ASAP7_75t_L",
               detector_start(vdd, "xdet"),
               ".option method=gear",
-              f".tran 0.2p {LOOP_STOP:.6g} 0 {MAX_STEP}",
+              f".tran 0.2p {LOOP_STOP:.6g} 0 {MAX_STEP} uic",
               ".control", "run",
               f"wrdata {data} v(inp) v(inn) v(det) v(ckcmp)",
               ".endc", ".end"]

@@ -45,6 +45,17 @@ Wire loads on the wrong nets
    indented. The unit tests found all three. Instance nodes now stop before the subcircuit name,
    nets are compared in lower case, and lines are stripped before they are classified.
 
+Duty corrector
+--------------
+
+No operating point at the crossed corners
+   At ss with -40 °C, and at ff with the passives crossed (rscale 0.8, cscale 1.1), the dcc
+   bench's operating point failed in the kit inverter that drives ckin, so the bench stopped
+   before its sweep. The circuit is the same one that converges at the locked corners, so the
+   solver is at fault, as it was for the driver at ff. The dcc bench now ramps its supplies over
+   100 ps and starts with ``uic``. At ss and -40 °C it then chose code 19 and left 0.81% of duty
+   error.
+
 Transmit driver
 ---------------
 

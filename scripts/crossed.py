@@ -59,8 +59,8 @@ def run_one(case, bench):
     return case, bench, proc.returncode
 
 
-def run(jobs):
-    pairs = [(case[0], bench[0]) for case in CASES for bench in BENCHES]
+def run(jobs, only=None):
+    pairs = [(case[0], bench[0]) for case in CASES for bench in BENCHES if not only or bench[0] in only]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for case, bench, code in pool.map(lambda pair: run_one(*pair), pairs):
             print(f"{case} {bench}: exit {code}", flush=True)
@@ -169,11 +169,12 @@ def main():
     sub = parser.add_subparsers(dest="step", required=True)
     run_parser = sub.add_parser("run")
     run_parser.add_argument("-j", "--jobs", type=int, default=4)
+    run_parser.add_argument("--bench", action="append", help="only these benches")
     report_parser = sub.add_parser("report")
     report_parser.add_argument("--out", default=PAGE)
     args = parser.parse_args()
     if args.step == "run":
-        run(args.jobs)
+        run(args.jobs, args.bench)
         return
     try:
         text = page(results(), run_name())
