@@ -9,9 +9,9 @@ SIGNOFF ?= signoff
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists venv lane channel test pytest review signoff plots clean
+.PHONY: all netlists venv lane_model lane channel test pytest review signoff plots clean
 
-all: netlists
+all: netlists lane_model
 
 # python tools for benches and tests
 venv: $(VENV)/.done
@@ -25,6 +25,29 @@ netlists: $(NETLISTS)
 build/netlists/%.spice: cells/%.sch scripts/netlist.py xschemrc
 	$(PYTHON) scripts/netlist.py $< $@
 
+# lane model: library, command line and unit test driver
+MODEL_SOURCES := model/params.cpp model/channel.cpp model/lane_model.cpp
+MODEL_HEADERS := model/lane_model.h model/channel.h
+MODEL_OBJECTS := $(patsubst model/%.cpp,build/model/%.o,$(MODEL_SOURCES))
+MODEL_CXX ?= g++
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
+
+lane_model: build/model/liblane_model.a build/model/lugvane_model
+
+build/model/%.o: model/%.cpp $(MODEL_HEADERS)
+	@mkdir -p $(dir $@)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+build/model/liblane_model.a: $(MODEL_OBJECTS)
+	rm -f $@
+	ar rcs $@ $^
+
+build/model/lugvane_model: model/lugvane_model.cpp build/model/liblane_model.a $(MODEL_HEADERS)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $< build/model/liblane_model.a -o $@
+
+build/model/model_test: tests/model_test.cpp build/model/liblane_model.a $(MODEL_HEADERS)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel $< build/model/liblane_model.a -o $@
+
 # the whole lane at the typical corner
 lane: netlists venv
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
@@ -33,7 +56,7 @@ channel: venv
 	$(SIGNOFF) sim signoff/lane.toml channel --corner tt
 
 # measurement code and netlist tests
-pytest: venv netlists
+pytest: venv netlists lane_model
 	$(VPY) -m pytest -q tests
 
 # design review benches at tt; signoff run covers them at every corner

@@ -52,6 +52,12 @@ struct Params {
 // Throws std::runtime_error on a missing, unknown, repeated or unparsable key.
 Params read_params(const std::string& path);
 
+// loss of one line alone between 50 ohm ports, in dB, as the channel deck measures it
+double line_loss_db(const Params& params, double frequency_hz);
+
+// flight time of one line, length * sqrt(permittivity) / c
+double line_delay_s(const Params& params);
+
 struct LaneCodes {
     int dcc = 16;
     int post = 0;
