@@ -32,7 +32,7 @@ MODEL_OBJECTS := $(patsubst model/%.cpp,build/model/%.o,$(MODEL_SOURCES))
 MODEL_CXX ?= g++
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 
-lane_model: build/model/liblane_model.a build/model/lugvane_model
+lane_model: build/model/liblane_model.a build/model/lugvane_model build/model/model_test
 
 build/model/%.o: model/%.cpp $(MODEL_HEADERS)
 	@mkdir -p $(dir $@)
