@@ -134,6 +134,21 @@ def test_lossless_line_delays_the_edge(tmp_path):
     assert rise == pytest.approx(EDGE, abs=0.3 * PS)
 
 
+@pytest.mark.parametrize("cscale", [0.9, 1.1])
+def test_pads_delay_the_centroid(tmp_path, cscale):
+    # Each pad sits on 25 ohm, and reflections add nothing to the centroid at DC, so the
+    # step's centroid lags by the flight time plus 25 ohm times both pads.
+    changes = dict(LOSSLESS, pad_cap_f="200e-15", cscale=str(cscale))
+    time, vdiff = wave(tmp_path, variant(tmp_path, "padded", **changes), [0] * 40 + [1] * 40)
+    launch = 40 * UI
+    normal = (vdiff - vdiff[0]) / (vdiff[-1] - vdiff[0])
+    after = time >= launch - UI
+    ideal = (time[after] >= launch).astype(float)
+    centroid = np.sum(ideal - normal[after]) * (time[1] - time[0])
+    expected = 6e-3 * np.sqrt(3.4) / LIGHT + 2 * 25 * 200e-15 * cscale
+    assert centroid == pytest.approx(expected, abs=0.2 * PS)
+
+
 @pytest.mark.parametrize("changes, termination", [
     ({}, TERMINATION),
     ({"rscale": "0.8"}, 0.8 * TERMINATION),
