@@ -1,5 +1,6 @@
 """Lane model through its command line and its C++ check driver."""
 
+import math
 import os
 import re
 import subprocess
@@ -264,6 +265,29 @@ def test_ber_open_and_shut(tmp_path):
     assert centred["noise_mv_rms"] == 0.5 and centred["jitter_ps_rms"] == 1.0
     late = figures("ber", "--params", EXAMPLE, "--codes", "16,2,0,32,32", "--bits", bits)
     assert -3 < late["ber_log10"] < 0
+
+
+@pytest.mark.parametrize("late_ps, wrong", [(12.0, False), (-12.0, True)])
+def test_ber_known_answer(tmp_path, late_ps, wrong):
+    # On the lossless line at 50% duty a 1010 pattern is a train of raised-cosine edges, so
+    # both the level and the slope at a sampling instant late_ps after an edge are known.
+    late = late_ps * PS
+    delay_ps = (2 * UI - UI / 2 + late) / PS
+    changes = dict(LOSSLESS, dcc_duty_pct="50 50 50 50 50", dsk_delay_ps=" ".join([f"{delay_ps:.4f}"] * 4),
+                   noise_mv_rms="0.5", jitter_ps_rms="2")
+    params = variant(tmp_path, "edges", **changes)
+    result = figures("ber", "--params", params, "--codes", CENTRED, "--bits", bits_file(tmp_path, [1, 0]))
+
+    full = EDGE / 0.40966
+    amplitude = SWING_POST0 / 2 * 1e3
+    margin = amplitude * np.sin(np.pi * late / full)
+    slope = amplitude * np.pi / full * np.cos(np.pi * late / full) * PS
+    sigma = np.hypot(0.5, slope * 2)
+    zone = 1.0 / 2
+    tail = lambda x: 0.5 * math.erfc(x / math.sqrt(2))
+    expected = math.log10(0.5 * (tail((margin + zone) / sigma) + tail((margin - zone) / sigma)))
+    assert result["ber_log10"] == pytest.approx(expected, abs=0.05)
+    assert (result["ber_log10"] > -0.1) == wrong
 
 
 def test_ber_never_below_the_floor(tmp_path):
