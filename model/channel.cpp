@@ -157,7 +157,13 @@ StepResponse::StepResponse(const Params& params, double grid_s) : grid_(grid_s) 
         std::size_t last = size - 1;
         while (last > 0 && std::abs(samples_[last] - final_) <= tolerance) --last;
         settle_ = start_ + (last + 1) * grid_;
-        samples_.resize(last + 2);
+
+        // The slow skin tail is kept on a coarse grid, so that a decision's look-ups over
+        // a hundred bits of history stay in cache.
+        fine_count_ = std::min(last + 2, static_cast<std::size_t>(kFineSpan / grid_));
+        for (std::size_t i = fine_count_ - 1; i < last + 2 + kCoarseRatio; i += kCoarseRatio)
+            tail_.push_back(i < size ? samples_[i] : final_);
+        samples_.resize(fine_count_);
         return;
     }
     throw std::runtime_error("channel step response does not settle within the longest FFT window");
@@ -166,10 +172,16 @@ StepResponse::StepResponse(const Params& params, double grid_s) : grid_(grid_s) 
 double StepResponse::at(double time_s) const {
     const double position = (time_s - start_) / grid_;
     if (position <= 0) return 0.0;
-    const std::size_t index = static_cast<std::size_t>(position);
-    if (index + 1 >= samples_.size()) return final_;
-    const double fraction = position - index;
-    return samples_[index] + fraction * (samples_[index + 1] - samples_[index]);
+    std::size_t index = static_cast<std::size_t>(position);
+    if (index + 1 < fine_count_) {
+        const double fraction = position - index;
+        return samples_[index] + fraction * (samples_[index + 1] - samples_[index]);
+    }
+    const double coarse = (position - (fine_count_ - 1)) / kCoarseRatio;
+    index = static_cast<std::size_t>(coarse);
+    if (index + 1 >= tail_.size()) return final_;
+    const double fraction = coarse - index;
+    return tail_[index] + fraction * (tail_[index + 1] - tail_[index]);
 }
 
 }  // namespace lugvane

@@ -28,8 +28,12 @@ public:
     double settle_s() const { return settle_; }
 
 private:
+    static constexpr double kFineSpan = 1.5e-9;
+    static constexpr std::size_t kCoarseRatio = 16;
+
     double grid_ = 0, start_ = 0, final_ = 0, settle_ = 0;
-    std::vector<double> samples_;
+    std::size_t fine_count_ = 0;
+    std::vector<double> samples_, tail_;
 };
 
 }  // namespace lugvane

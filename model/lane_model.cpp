@@ -3,7 +3,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <deque>
 #include <random>
 #include <stdexcept>
 
@@ -59,7 +58,7 @@ void check_table(const std::vector<double>& codes, const std::vector<double>& va
 struct BitRun {
     long first = 0;
     double before = 0;
-    std::deque<double> level, shift;
+    std::vector<double> level, shift;
 
     long end() const { return first + static_cast<long>(level.size()); }
 };
@@ -119,7 +118,7 @@ struct Lane::Impl {
             const double since = (bit - n) * kUi + x - run.shift[n - run.first];
             if (since <= response.start_s()) break;
             const double now = run.level[n - run.first];
-            total += (now - previous) * response.at(since);
+            if (now != previous) total += (now - previous) * response.at(since);
             previous = now;
         }
         return total;
@@ -248,12 +247,14 @@ int Lane::step(int bit) {
     sent.level.push_back(lane.level(bit, lane.last_bit, lane.codes.post));
     lane.last_bit = bit;
 
+    // drop settled bits now and then, not every step
     const long keep = lane.history_bits + kLatencyBits + 4;
-    while (static_cast<long>(sent.level.size()) > keep) {
-        sent.before = sent.level.front();
-        sent.level.pop_front();
-        sent.shift.pop_front();
-        ++sent.first;
+    if (static_cast<long>(sent.level.size()) > 8 * keep) {
+        const long drop = static_cast<long>(sent.level.size()) - keep;
+        sent.before = sent.level[drop - 1];
+        sent.level.erase(sent.level.begin(), sent.level.begin() + drop);
+        sent.shift.erase(sent.shift.begin(), sent.shift.begin() + drop);
+        sent.first += drop;
     }
 
     // decide
