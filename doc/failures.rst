@@ -180,3 +180,23 @@ Slicers sampling near the crossing
    At deskew code 10 the slicers sampled 0.13 UI after the data crossing. The waveform of that run
    and the rxclk bench's delay table put the eye centre at code 20, where they now sample at
    0.51 UI.
+
+Lane model
+----------
+
+Line short of its loss
+   The telegrapher line with R(f) in series and G' = ωC' tan δ lost 5.46 dB at 8 GHz against the
+   deck's 6.0 dB. On this line R is close to ωL', so the attenuation falls below R/(2 Z0) and
+   the line's impedance leaves 50 ohm. Half of the skin loss now sits in a dual shunt
+   conductance, as in the deck's ladder, and the model loses 5.99 dB.
+
+Precursor ahead of the flight time
+   The first step response never passed the window check, however long the FFT. About 0.1% of
+   the step arrived before the line's flight time, which a wrapped tail can't explain. The cause
+   was the dielectric: a fixed C' with G' = ωC' tan δ is not causal. The constant-Q form, equal
+   to it at 8 GHz, removed the precursor.
+
+Glitch at the first write
+   The glitch check first counted errors from the very first code write, because a new lane
+   starts at deskew code 32 and the write to 15 is itself a carry. The check now skips the
+   glitch of that first write.
