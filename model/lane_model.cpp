@@ -166,6 +166,7 @@ struct Lane::Impl {
                 }
             }
         }
+        if (best_distance > kUi) throw std::runtime_error("lane model: the clock pattern never crosses zero");
         return best;
     }
 };
