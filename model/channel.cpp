@@ -29,26 +29,23 @@ Abcd line_abcd(const Params& params, double frequency_hz) {
     if (frequency_hz == 0) return {1.0, params.line_dc_resistance_ohm, 0.0, 1.0};
 
     const double omega = 2 * kPi * frequency_hz;
-    // The skin term takes the causal form sqrt(Rdc^2 + j 2 skin^2 f), whose real part
-    // follows the fitted resistance and whose equal reactance is the internal inductance.
-    // Half of the skin loss sits in a dual shunt conductance, as in the channel deck's
-    // ladder, so the line stays at Z0 and loses R/(2 Z0) where R alone would fall 0.5 dB
-    // short at 8 GHz. The DC resistance keeps no dual, again like the deck.
+    const double z0 = params.line_impedance_ohm;
     const double dc = params.line_dc_resistance_ohm;
     const double skin = params.line_skin_ohm_rootghz;
-    const Complex conductor = std::sqrt(Complex(dc * dc, 2 * skin * skin * frequency_hz / 1e9));
-    const Complex skin_part = conductor - dc;
-    const double z0 = params.line_impedance_ohm;
+
+    // The skin term is sqrt(Rdc^2 + j 2 skin^2 f), the causal form whose real part follows
+    // the fitted R(f). Half of it sits in a dual shunt conductance, as in the channel deck's
+    // ladder, to hold the line at Z0, because R alone in series loses 0.5 dB too little at 8 GHz.
+    const Complex skin_part = std::sqrt(Complex(dc * dc, 2 * skin * skin * frequency_hz / 1e9)) - dc;
     const Complex series = dc + 0.5 * skin_part + Complex(0.0, omega * inductance * length);
 
-    // G' = w C' tan(delta) with a fixed C' has no causal companion and leaks a precursor of
-    // 0.1% of the step ahead of the flight time. We use the constant-Q form instead, whose
-    // capacitance creeps by (f / 8 GHz)^(-2 theta / pi) and which equals w C' (tan(delta) + j)
-    // exactly at 8 GHz, where the loss is checked.
+    // A fixed C' under G' = w C' tan(delta) is not causal and leaks 0.1% of the step ahead of
+    // the flight time, so we use the constant-Q dielectric, which equals it at 8 GHz.
     const double theta = std::atan(params.line_loss_tangent);
     const double creep = std::pow(frequency_hz / 8e9, -2 * theta / kPi);
     const Complex dielectric = Complex(params.line_loss_tangent, 1.0) * omega * capacitance * length * creep;
     const Complex shunt = 0.5 * skin_part / (z0 * z0) + dielectric;
+
     const Complex gamma_length = std::sqrt(series * shunt);
     const Complex impedance = std::sqrt(series / shunt);
     const Complex cosh_gl = std::cosh(gamma_length);
