@@ -20,6 +20,9 @@ SKIN = 23.67          # ohm per root GHz, sets 6.0 dB at 8 GHz
 BULK_DELAY = 37e-12
 LIGHT = 2.998e8
 
+# pad and ESD at each end of each line, before cscale
+PAD_CAPACITANCE = 120e-15
+
 # line alone (near, far) and padded line (padnear, padfar), each between 50 ohm ports
 FIXTURE = """\
 vsource source 0 {stimulus}
