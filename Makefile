@@ -29,7 +29,13 @@ build/netlists/%.spice: cells/%.sch scripts/netlist.py xschemrc
 lane: netlists venv
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 
-channel: venv
+# channel ladder, fitted to the line's definition
+# Nothing that CI builds depends on this file, so a line changed without
+# regenerating fails tests/test_channel_fit.py there instead of being rebuilt.
+spice/channel.sp: lugvane/channel.py scripts/fit_channel.py | $(VENV)/.done
+	$(VPY) scripts/fit_channel.py $@
+
+channel: venv spice/channel.sp
 	$(SIGNOFF) sim signoff/lane.toml channel --corner tt
 
 # measurement code and netlist tests

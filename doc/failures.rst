@@ -24,6 +24,18 @@ Pulse reference half an edge early
    as a 5 ps peak offset. The reference now starts its edge at the same instant as the
    transient source.
 
+Ladder fitted in band only
+   Fitted from 0.1 to 20 GHz alone, the top skin branch settled at 30 GHz and the ladder lost
+   1.4 dB less than the line at 50 GHz, where the data edges still carry content. The fit now
+   also follows the line from 20 MHz to 60 GHz at a quarter weight, and stays within 0.04 dB of
+   it over that span.
+
+Fitted values not unique
+   Several branch sets match the band equally well. Without a pull towards the starting
+   corners, a change of a few parts in 1e8 in the starting values changed the fourth digit of
+   the written values, so the generated netlist would not repeat from machine to machine. A
+   light pull (0.003 dB per neper of log R or log L) fixes the solution and costs no accuracy.
+
 Measurement code
 ----------------
 

@@ -171,6 +171,8 @@ def fit():
             nudge[index] = step
             jacobian[:, index] = (residual(point + nudge) - residual(point - nudge)) / (2 * step)
         normal = jacobian.T @ jacobian
+
+        # The small floor keeps the solve regular where a branch barely moves the loss.
         scale = np.diag(np.diag(normal)) + 1e-12 * np.trace(normal) * np.eye(point.size)
         move = np.linalg.solve(normal + damping * scale, -jacobian.T @ current)
         trial = residual(point + move)
