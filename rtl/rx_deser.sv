@@ -1,0 +1,182 @@
+// Receive deserialiser: two 8 Gb/s slicer outputs to 32-bit words in the ck_word domain.
+// Even bits shift in on the rising edge of ck_rx and odd bits on the falling edge, 16 a word each.
+// A divide-by-16 word clock loads the word, applies the slip and writes an eight-entry FIFO with
+// Gray pointers, and the ck_word reader starts once the FIFO is about half full.
+module rx_deser #(
+    parameter int START_LEVEL = 2
+) (
+    input  logic        rst_n,
+    input  logic        ck_rx,
+    input  logic        rx_even,
+    input  logic        rx_odd,
+    input  logic [4:0]  slip,
+    input  logic        ck_word,
+    output logic [31:0] word,
+    output logic        valid,
+    output logic        advance,
+    output logic        overflow
+);
+
+    function automatic logic [3:0] to_gray(input logic [3:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
+    function automatic logic [3:0] from_gray(input logic [3:0] value);
+        logic [3:0] result;
+        result[3] = value[3];
+        for (int i = 2; i >= 0; i--)
+            result[i] = result[i + 1] ^ value[i];
+        return result;
+    endfunction
+
+    // rising edge: even bits, word slot, word clock
+    logic [1:0]  rx_reset_pipe;
+    logic        rx_run;
+    logic [15:0] even_shift;
+    logic [15:0] even_hold;
+    logic [3:0]  slot;
+    logic        word_clk;
+
+    always_ff @(posedge ck_rx or negedge rst_n) begin
+        if (!rst_n)
+            rx_reset_pipe <= '0;
+        else
+            rx_reset_pipe <= {rx_reset_pipe[0], 1'b1};
+    end
+
+    assign rx_run = rx_reset_pipe[1];
+
+    always_ff @(posedge ck_rx or negedge rst_n) begin
+        if (!rst_n) begin
+            even_shift <= '0;
+            even_hold <= '0;
+            slot <= '0;
+            word_clk <= 1'b0;
+        end else begin
+            even_shift <= {rx_even, even_shift[15:1]};
+            if (slot == 4'd15)
+                even_hold <= even_shift;
+            slot <= rx_run ? slot + 4'd1 : 4'd0;
+            word_clk <= rx_run && slot >= 4'd1 && slot <= 4'd8;
+        end
+    end
+
+    // falling edge: odd bits
+    // The word clock rises two ck_rx cycles after the even hold loads, so the odd register is two
+    // bits longer and the word takes its oldest 16. The odd bits are sampled half a cycle after
+    // their last shift and never pass through a rising-edge flop.
+    logic [17:0] odd_shift;
+
+    always_ff @(negedge ck_rx or negedge rst_n) begin
+        if (!rst_n)
+            odd_shift <= '0;
+        else
+            odd_shift <= {rx_odd, odd_shift[17:1]};
+    end
+
+    // word clock: word load, slip, FIFO write
+    logic [31:0] raw;
+    logic [31:0] previous;
+    logic [63:0] window;
+    logic [4:0]  slip_meta;
+    logic [4:0]  slip_sync;
+    logic [31:0] memory [8];
+    logic [3:0]  write_bin;
+    logic [3:0]  write_gray;
+    logic [3:0]  read_gray;
+    logic [3:0]  read_gray_meta;
+    logic [3:0]  read_gray_write;
+    logic [3:0]  write_level;
+    logic        overflow_write;
+
+    assign window = {raw, previous};
+    assign write_level = write_bin - from_gray(read_gray_write);
+
+    always_ff @(posedge word_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            raw <= '0;
+            previous <= '0;
+            slip_meta <= '0;
+            slip_sync <= '0;
+            read_gray_meta <= '0;
+            read_gray_write <= '0;
+            write_bin <= '0;
+            write_gray <= '0;
+            overflow_write <= 1'b0;
+        end else begin
+            for (int i = 0; i < 16; i++) begin
+                raw[2 * i] <= even_hold[i];
+                raw[2 * i + 1] <= odd_shift[i];
+            end
+            previous <= raw;
+            slip_meta <= slip;
+            slip_sync <= slip_meta;
+            read_gray_meta <= read_gray;
+            read_gray_write <= read_gray_meta;
+            write_bin <= write_bin + 4'd1;
+            write_gray <= to_gray(write_bin + 4'd1);
+            if (write_level == 4'd8)
+                overflow_write <= 1'b1;
+        end
+    end
+
+    // The writer never stalls, because the two word clocks run at one rate and a stall would
+    // drop words. An overrun only sets the sticky flag.
+    always_ff @(posedge word_clk) begin
+        memory[write_bin[2:0]] <= window[{1'b0, slip_sync} +: 32];
+    end
+
+    // ck_word: FIFO read
+    logic [3:0] write_gray_meta;
+    logic [3:0] write_gray_read;
+    logic [3:0] write_gray_last;
+    logic [3:0] read_bin;
+    logic [3:0] read_level;
+    logic       running;
+    logic       read;
+    logic [1:0] overflow_pipe;
+
+    assign read_level = from_gray(write_gray_read) - read_bin;
+    assign read = (running || read_level >= 4'(START_LEVEL)) && read_level != 4'd0;
+    assign overflow = overflow_pipe[1];
+
+    always_ff @(posedge ck_word or negedge rst_n) begin
+        if (!rst_n) begin
+            write_gray_meta <= '0;
+            write_gray_read <= '0;
+            write_gray_last <= '0;
+            read_bin <= '0;
+            read_gray <= '0;
+            running <= 1'b0;
+            valid <= 1'b0;
+            word <= '0;
+            advance <= 1'b0;
+            overflow_pipe <= '0;
+        end else begin
+            write_gray_meta <= write_gray;
+            write_gray_read <= write_gray_meta;
+            write_gray_last <= write_gray_read;
+            advance <= write_gray_read != write_gray_last;
+            overflow_pipe <= {overflow_pipe[0], overflow_write};
+            running <= read;
+            valid <= read;
+            if (read) begin
+                word <= memory[read_bin[2:0]];
+                read_bin <= read_bin + 4'd1;
+                read_gray <= to_gray(read_bin + 4'd1);
+            end
+        end
+    end
+
+`ifndef SYNTHESIS
+    always_ff @(posedge ck_word) begin
+        assert (!(read && read_level == 4'd0)) else $error("rx_deser: FIFO read while empty");
+    end
+
+    always_ff @(posedge word_clk) begin
+        assert ($countones(to_gray(write_bin + 4'd1) ^ write_gray) == 1)
+            else $error("rx_deser: write pointer moved more than one Gray bit");
+    end
+`endif
+
+endmodule
