@@ -80,6 +80,7 @@ module ctrl_regs #(
     logic [3:0]  index;
     logic [31:0] errors [LANES];
     logic [31:0] read_value;
+    logic [31:0] error_count;
 
     assign page = reg_addr[7:4];
     assign index = reg_addr[3:0];
@@ -168,6 +169,8 @@ module ctrl_regs #(
     end
 
     // read data, one cycle after the address
+    assign error_count = errors[index[2:0]];
+
     always_comb begin
         read_value = '0;
         case (reg_addr)
@@ -195,7 +198,7 @@ module ctrl_regs #(
             read_value[28:24] = slip[5 * index +: 5];
         end
         if (page == PAGE_ERRORS && int'(index) < LANES)
-            read_value = errors[index[2:0]];
+            read_value = error_count;
         if (page == PAGE_WINDOW && int'(index) < LANES)
             read_value[6:0] = window_width[7 * index +: 7];
     end

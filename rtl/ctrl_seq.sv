@@ -422,7 +422,7 @@ module ctrl_seq #(
     end
 
 `ifndef SYNTHESIS
-    always_ff @(posedge clk) begin
+    always @(posedge clk) begin
         assert (state <= FAIL) else $error("ctrl_seq: illegal state %0d", state);
         assert ((state == FAIL) == (cause != '0)) else $error("ctrl_seq: cause %0d in step %0d", cause, state);
         assert (cause_lane <= 4'(LANES)) else $error("ctrl_seq: cause lane %0d", cause_lane);

@@ -135,7 +135,7 @@ module duty_loop #(
     end
 
 `ifndef SYNTHESIS
-    always_ff @(posedge clk) begin
+    always @(posedge clk) begin
         if (state == DECIDE && !at_end)
             assert (step_up ? code != CODE_MAX : code != '0) else $error("duty_loop: code wraps");
     end

@@ -122,7 +122,7 @@ module offset_cal #(
     end
 
 `ifndef SYNTHESIS
-    always_ff @(posedge clk) begin
+    always @(posedge clk) begin
         if (state == DECIDE && !at_end)
             assert (step_up ? code != 6'd63 : code != 6'd0) else $error("offset_cal: code wraps");
     end

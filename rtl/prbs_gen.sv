@@ -39,7 +39,7 @@ module prbs_gen #(
 
 `ifndef SYNTHESIS
     // an all-zero register never leaves zero
-    always_ff @(posedge clk) begin
+    always @(posedge clk) begin
         if (!load)
             assert (prbs15 ? history != '0 : history[14:8] != '0)
                 else $error("prbs_gen: register is all zeros");

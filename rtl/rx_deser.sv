@@ -169,11 +169,11 @@ module rx_deser #(
     end
 
 `ifndef SYNTHESIS
-    always_ff @(posedge ck_word) begin
+    always @(posedge ck_word) begin
         assert (!(read && read_level == 4'd0)) else $error("rx_deser: FIFO read while empty");
     end
 
-    always_ff @(posedge word_clk) begin
+    always @(posedge word_clk) begin
         assert ($countones(to_gray(write_bin + 4'd1) ^ write_gray) == 1)
             else $error("rx_deser: write pointer moved more than one Gray bit");
     end

@@ -1,0 +1,370 @@
+// Lane controller: eight data lanes, the clock lane, the register block and the sequencer.
+// Each data lane has its gearbox, deserialiser, PRBS checker, duty loop, two offset loops and
+// its post and deskew training. Codes from a register write replace the trained ones.
+module ctrl_top #(
+    parameter int LANES = 8,
+    // det = 1 steps the corrector code up, because the final mux duty falls as the code rises
+    parameter bit DUTY_DET_STEPS_UP = 1'b1
+) (
+    input  logic                   ck_word,
+    input  logic                   rst_n,
+    input  logic [3:0]             ck_phase,
+    output logic [8*LANES-1:0]     tx_stream,
+    input  logic [LANES-1:0]       ck_rx,
+    input  logic [LANES-1:0]       rx_even,
+    input  logic [LANES-1:0]       rx_odd,
+    input  logic [LANES:0]         det,
+    output logic [5*(LANES+1)-1:0] dcc_code,
+    output logic [3*LANES-1:0]     post_code,
+    output logic [6*LANES-1:0]     deskew_code,
+    output logic [6*LANES-1:0]     trim_rise,
+    output logic [6*LANES-1:0]     trim_fall,
+    output logic [LANES-1:0]       cal,
+    output logic                   drv_en,
+    input  logic [7:0]             reg_addr,
+    input  logic [31:0]            reg_wdata,
+    input  logic                   reg_write,
+    output logic [31:0]            reg_rdata,
+    output logic                   link_up,
+    output logic [3:0]             cause,
+    output logic [3:0]             cause_lane,
+    output logic                   cause_slicer
+);
+
+    localparam logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5;
+
+    // reset release on ck_word
+    logic [1:0] reset_pipe;
+    logic       rst_word_n;
+
+    always_ff @(posedge ck_word or negedge rst_n) begin
+        if (!rst_n)
+            reset_pipe <= '0;
+        else
+            reset_pipe <= {reset_pipe[0], 1'b1};
+    end
+
+    assign rst_word_n = reset_pipe[1];
+
+    // settings
+    logic                   restart;
+    logic                   prbs15;
+    logic                   duty_steps_up;
+    logic                   pattern_force;
+    logic [2:0]             forced_pattern;
+    logic [31:0]            tx_word;
+    logic [15:0]            bias_wait;
+    logic [7:0]             ignore_words;
+    logic [7:0]             dwell_words;
+    logic [7:0]             average_words;
+    logic [7:0]             settle_cycles;
+    logic [15:0]            check_words;
+    logic [LANES:0]         tx_override;
+    logic [LANES-1:0]       rx_override;
+    logic [5*(LANES+1)-1:0] dcc_forced;
+    logic [3*LANES-1:0]     post_forced;
+    logic [6*LANES-1:0]     deskew_forced;
+    logic [6*LANES-1:0]     trim_rise_forced;
+    logic [6*LANES-1:0]     trim_fall_forced;
+    logic [5*LANES-1:0]     slip_forced;
+
+    // sequencer
+    logic                   seq_cal;
+    logic [2:0]             seq_pattern;
+    logic [2:0]             pattern;
+    logic                   duty_start;
+    logic                   offset_start;
+    logic                   train_start;
+    logic                   check_seed;
+    logic                   counting;
+    logic [5*LANES-1:0]     seq_slip;
+    logic [5*LANES-1:0]     slip;
+    logic [3:0]             step;
+
+    // lane results
+    logic [LANES:0]         duty_done;
+    logic [LANES:0]         duty_pinned;
+    logic [LANES:0]         duty_stalled;
+    logic [5*(LANES+1)-1:0] duty_code;
+    logic [LANES-1:0]       rx_advance;
+    logic [LANES-1:0]       rx_overflow;
+    logic [LANES-1:0]       rx_valid;
+    logic [32*LANES-1:0]    rx_word;
+    logic [2*LANES-1:0]     offset_done;
+    logic [2*LANES-1:0]     offset_pinned;
+    logic [2*LANES-1:0]     offset_stalled;
+    logic [LANES-1:0]       train_done;
+    logic [7*LANES-1:0]     train_width;
+    logic [LANES-1:0]       train_cut;
+    logic [6*LANES-1:0]     check_errors;
+    logic [LANES-1:0]       check_stuck;
+
+    assign pattern = pattern_force ? forced_pattern : seq_pattern;
+
+    ctrl_regs #(
+        .LANES(LANES),
+        .DUTY_DET_STEPS_UP(DUTY_DET_STEPS_UP)
+    ) regs (
+        .clk             (ck_word),
+        .rst_n           (rst_word_n),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_write       (reg_write),
+        .reg_rdata       (reg_rdata),
+        .restart         (restart),
+        .prbs15          (prbs15),
+        .duty_steps_up   (duty_steps_up),
+        .pattern_force   (pattern_force),
+        .forced_pattern  (forced_pattern),
+        .tx_word         (tx_word),
+        .bias_wait       (bias_wait),
+        .ignore_words    (ignore_words),
+        .dwell_words     (dwell_words),
+        .average_words   (average_words),
+        .settle_cycles   (settle_cycles),
+        .check_words     (check_words),
+        .tx_override     (tx_override),
+        .rx_override     (rx_override),
+        .dcc_forced      (dcc_forced),
+        .post_forced     (post_forced),
+        .deskew_forced   (deskew_forced),
+        .trim_rise_forced(trim_rise_forced),
+        .trim_fall_forced(trim_fall_forced),
+        .slip_forced     (slip_forced),
+        .dcc_code        (dcc_code),
+        .post_code       (post_code),
+        .deskew_code     (deskew_code),
+        .trim_rise       (trim_rise),
+        .trim_fall       (trim_fall),
+        .slip            (slip),
+        .link_up         (link_up),
+        .step            (step),
+        .cause           (cause),
+        .cause_lane      (cause_lane),
+        .cause_slicer    (cause_slicer),
+        .overflow        (rx_overflow),
+        .duty_pinned     (duty_pinned),
+        .offset_pinned   (offset_pinned),
+        .window_width    (train_width),
+        .counting        (counting),
+        .check_errors    (check_errors)
+    );
+
+    ctrl_seq #(
+        .LANES(LANES),
+        .ALIGN_WORD(ALIGN_WORD)
+    ) seq (
+        .clk           (ck_word),
+        .rst_n         (rst_word_n),
+        .restart       (restart),
+        .bias_wait     (bias_wait),
+        .ignore_words  (ignore_words),
+        .dwell_words   (dwell_words),
+        .average_words (average_words),
+        .settle_cycles (settle_cycles),
+        .check_words   (check_words),
+        .prbs15        (prbs15),
+        .duty_done     (duty_done),
+        .duty_pinned   (duty_pinned),
+        .duty_stalled  (duty_stalled),
+        .rx_advance    (rx_advance),
+        .rx_overflow   (rx_overflow),
+        .rx_valid      (rx_valid),
+        .rx_word       (rx_word),
+        .offset_done   (offset_done),
+        .offset_pinned (offset_pinned),
+        .offset_stalled(offset_stalled),
+        .train_done    (train_done),
+        .train_width   (train_width),
+        .train_cut     (train_cut),
+        .check_errors  (check_errors),
+        .check_stuck   (check_stuck),
+        .drv_en        (drv_en),
+        .cal           (seq_cal),
+        .pattern       (seq_pattern),
+        .duty_start    (duty_start),
+        .offset_start  (offset_start),
+        .train_start   (train_start),
+        .check_seed    (check_seed),
+        .counting      (counting),
+        .slip          (seq_slip),
+        .step          (step),
+        .link_up       (link_up),
+        .cause         (cause),
+        .cause_lane    (cause_lane),
+        .cause_slicer  (cause_slicer)
+    );
+
+    // duty loops, clock lane last
+    for (genvar l = 0; l <= LANES; l++) begin : corrector
+        duty_loop loop (
+            .clk          (ck_word),
+            .rst_n        (rst_word_n),
+            .start        (duty_start),
+            .det          (det[l]),
+            .det_steps_up (duty_steps_up),
+            .settle_cycles(settle_cycles),
+            .code         (duty_code[5 * l +: 5]),
+            .done         (duty_done[l]),
+            .pinned       (duty_pinned[l]),
+            .stalled      (duty_stalled[l])
+        );
+
+        assign dcc_code[5 * l +: 5] = tx_override[l] ? dcc_forced[5 * l +: 5] : duty_code[5 * l +: 5];
+    end
+
+    for (genvar l = 0; l < LANES; l++) begin : lane
+        logic [31:0] word;
+        logic [15:0] rise_decisions;
+        logic [15:0] fall_decisions;
+        logic [5:0]  rise_code;
+        logic [5:0]  fall_code;
+        logic        train_seed;
+        logic        sweep_start;
+        logic        sweep_done;
+        logic [5:0]  sweep_centre;
+        logic [6:0]  sweep_width;
+        logic        sweep_cut;
+        logic        deskew_preset;
+        logic [5:0]  deskew_best;
+        logic [5:0]  deskew_trained;
+        logic [2:0]  post_trained;
+
+        tx_gearbox #(
+            .SEED(15'h7fff - 15'(1021 * l)),
+            .ALIGN_WORD(ALIGN_WORD)
+        ) gearbox (
+            .ck_word (ck_word),
+            .rst_n   (rst_word_n),
+            .ck_phase(ck_phase),
+            .pattern (pattern),
+            .reg_word(tx_word),
+            .stream  (tx_stream[8 * l +: 8])
+        );
+
+        rx_deser deser (
+            .rst_n   (rst_word_n),
+            .ck_rx   (ck_rx[l]),
+            .rx_even (rx_even[l]),
+            .rx_odd  (rx_odd[l]),
+            .slip    (slip[5 * l +: 5]),
+            .ck_word (ck_word),
+            .word    (word),
+            .valid   (rx_valid[l]),
+            .advance (rx_advance[l]),
+            .overflow(rx_overflow[l])
+        );
+
+        assign rx_word[32 * l +: 32] = word;
+        assign slip[5 * l +: 5] = rx_override[l] ? slip_forced[5 * l +: 5] : seq_slip[5 * l +: 5];
+
+        prbs_chk prbs_check (
+            .clk   (ck_word),
+            .rst_n (rst_word_n),
+            .prbs15(prbs15),
+            .seed  (train_seed || check_seed),
+            .valid (rx_valid[l]),
+            .word  (word),
+            .errors(check_errors[6 * l +: 6]),
+            .stuck (check_stuck[l])
+        );
+
+        // An odd slip moves the rising slicer's bits to the odd word positions.
+        for (genvar i = 0; i < 16; i++) begin : decision
+            assign rise_decisions[i] = word[2 * i + int'(slip[5 * l])];
+            assign fall_decisions[i] = word[2 * i + 1 - int'(slip[5 * l])];
+        end
+
+        offset_cal rise_loop (
+            .clk          (ck_word),
+            .rst_n        (rst_word_n),
+            .start        (offset_start),
+            .valid        (rx_valid[l]),
+            .decisions    (rise_decisions),
+            .ignore_words (ignore_words),
+            .average_words(average_words),
+            .code         (rise_code),
+            .done         (offset_done[2 * l]),
+            .pinned       (offset_pinned[2 * l]),
+            .stalled      (offset_stalled[2 * l])
+        );
+
+        offset_cal fall_loop (
+            .clk          (ck_word),
+            .rst_n        (rst_word_n),
+            .start        (offset_start),
+            .valid        (rx_valid[l]),
+            .decisions    (fall_decisions),
+            .ignore_words (ignore_words),
+            .average_words(average_words),
+            .code         (fall_code),
+            .done         (offset_done[2 * l + 1]),
+            .pinned       (offset_pinned[2 * l + 1]),
+            .stalled      (offset_stalled[2 * l + 1])
+        );
+
+        deskew_train deskew (
+            .clk         (ck_word),
+            .rst_n       (rst_word_n),
+            .start       (sweep_start),
+            .preset      (deskew_preset),
+            .preset_code (deskew_best),
+            .ignore_words(ignore_words),
+            .dwell_words (dwell_words),
+            .valid       (rx_valid[l]),
+            .errors      (check_errors[6 * l +: 6]),
+            .stuck       (check_stuck[l]),
+            .seed        (train_seed),
+            .code        (deskew_trained),
+            .done        (sweep_done),
+            .centre      (sweep_centre),
+            .width       (sweep_width),
+            .cut_off     (sweep_cut)
+        );
+
+        post_train post (
+            .clk          (ck_word),
+            .rst_n        (rst_word_n),
+            .start        (train_start),
+            .sweep_done   (sweep_done),
+            .sweep_centre (sweep_centre),
+            .sweep_width  (sweep_width),
+            .sweep_cut    (sweep_cut),
+            .sweep_start  (sweep_start),
+            .deskew_preset(deskew_preset),
+            .deskew_code  (deskew_best),
+            .post_code    (post_trained),
+            .done         (train_done[l]),
+            .width        (train_width[7 * l +: 7]),
+            .cut_off      (train_cut[l])
+        );
+
+        assign cal[l] = seq_cal;
+        assign post_code[3 * l +: 3] = tx_override[l] ? post_forced[3 * l +: 3] : post_trained;
+        assign deskew_code[6 * l +: 6] = rx_override[l] ? deskew_forced[6 * l +: 6] : deskew_trained;
+        assign trim_rise[6 * l +: 6] = rx_override[l] ? trim_rise_forced[6 * l +: 6] : rise_code;
+        assign trim_fall[6 * l +: 6] = rx_override[l] ? trim_fall_forced[6 * l +: 6] : fall_code;
+    end
+
+`ifndef SYNTHESIS
+    // outputs known once reset has been released
+    logic settled;
+
+    always_ff @(posedge ck_word or negedge rst_word_n) begin
+        if (!rst_word_n)
+            settled <= 1'b0;
+        else
+            settled <= 1'b1;
+    end
+
+    always @(posedge ck_word) begin
+        if (settled) begin
+            assert (!$isunknown({tx_stream, dcc_code, post_code, deskew_code, trim_rise, trim_fall,
+                                 cal, drv_en, reg_rdata, link_up, cause, cause_lane, cause_slicer}))
+                else $error("ctrl_top: unknown output after reset");
+            assert (!link_up || cause == '0) else $error("ctrl_top: cause %0d while linked", cause);
+        end
+    end
+`endif
+
+endmodule
