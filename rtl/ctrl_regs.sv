@@ -2,7 +2,7 @@
 module ctrl_regs #(
     parameter int LANES = 8,
     parameter bit DUTY_DET_STEPS_UP = 1'b0,
-    parameter logic [7:0] IGNORE_WORDS = 8'd12
+    parameter logic [7:0] IGNORE_WORDS = 8'd10
 ) (
     input  logic                   clk,
     input  logic                   rst_n,

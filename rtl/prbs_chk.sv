@@ -13,6 +13,7 @@ module prbs_chk (
     logic [31:0] expected;
     logic [14:0] seed_value;
     logic        seed_zero;
+    logic [31:0] difference;
 
     // The checker never predicts from received bits once seeded, because a stuck lane would
     // then predict its own constant and count no errors.
@@ -31,12 +32,14 @@ module prbs_chk (
         .word      (expected)
     );
 
+    assign difference = word ^ expected;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             errors <= '0;
             stuck <= 1'b0;
         end else begin
-            errors <= (valid && !seed) ? 6'($countones(word ^ expected)) : '0;
+            errors <= (valid && !seed) ? 6'($countones(difference)) : '0;
             stuck <= valid && (word == '0 || word == '1);
         end
     end

@@ -169,12 +169,16 @@ module rx_deser #(
     end
 
 `ifndef SYNTHESIS
+    logic [3:0] gray_step;
+
+    assign gray_step = to_gray(write_bin + 4'd1) ^ write_gray;
+
     always @(posedge ck_word) begin
         assert (!(read && read_level == 4'd0)) else $error("rx_deser: FIFO read while empty");
     end
 
     always @(posedge word_clk) begin
-        assert ($countones(to_gray(write_bin + 4'd1) ^ write_gray) == 1)
+        assert ($countones(gray_step) == 1)
             else $error("rx_deser: write pointer moved more than one Gray bit");
     end
 `endif

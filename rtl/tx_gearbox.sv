@@ -2,7 +2,7 @@
 // Stream s carries word bits 2*(s mod 4) + s/4 + 8k, k = 0..3 in time order, so d0..d3 feed
 // the even tx_mux4 and d4..d7 the odd one. Each stream flop runs on the phase that rises half
 // a period after its tx_mux4 window opens, so it never changes while that window is open.
-// A phase domain finds the first of its four edges in a word by watching a toggle from ck_word.
+// A phase domain finds the first of its four edges in a word from a toggle on ck_word.
 module tx_gearbox #(
     parameter logic [14:0] SEED = 15'h7fff,
     parameter logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5
@@ -60,25 +60,34 @@ module tx_gearbox #(
         localparam int SLOT = (p + 2) % 4;
 
         logic       toggle_seen;
+        logic       toggle_late;
         logic       first;
         logic [2:0] even_rest;
         logic [2:0] odd_rest;
         logic       even_bit;
         logic       odd_bit;
 
-        // ck0 samples the toggle at the ck_word edge it shares, before the toggle moves, so its
-        // first edge of a word is the next one, 500 ps later
-        assign first = word_toggle != toggle_seen;
+        // The word's first launch is at ck180, ck270, ck0, then ck90, 250 to 625 ps after the
+        // ck_word edge. ck0 samples the toggle at the edge it shares with ck_word, before the
+        // toggle moves, so it sees the new word 500 ps later. ck90 sees it after 125 ps and must
+        // wait one more edge, or d3 and d7 would leave ahead of d0.
+        if (p == 1) begin : late
+            assign first = toggle_seen != toggle_late;
+        end else begin : early
+            assign first = word_toggle != toggle_seen;
+        end
 
         always_ff @(posedge ck_phase[p] or negedge rst_n) begin
             if (!rst_n) begin
                 toggle_seen <= 1'b0;
+                toggle_late <= 1'b0;
                 even_rest <= '0;
                 odd_rest <= '0;
                 even_bit <= 1'b0;
                 odd_bit <= 1'b0;
             end else begin
                 toggle_seen <= word_toggle;
+                toggle_late <= toggle_seen;
                 if (first) begin
                     even_bit <= word[2 * SLOT];
                     odd_bit <= word[2 * SLOT + 1];

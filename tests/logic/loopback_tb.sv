@@ -1,0 +1,201 @@
+// tx_gearbox through a serialiser model into rx_deser (+phase=PS of the receive clock, +skip=BITS)
+`timescale 1ps / 1fs
+
+module loopback_tb;
+
+    localparam int WORDS = 160;
+    localparam int SERIAL_MAX = 32 * (WORDS + 16);
+
+    logic        rst_n;
+    logic        ck_word = 1'b0;
+    logic [3:0]  ck_phase = 4'b0000;
+    logic        ck_rx = 1'b0;
+    logic        rx_even = 1'b0;
+    logic        rx_odd = 1'b0;
+    logic [31:0] reg_word = '0;
+    logic [7:0]  stream;
+    logic [4:0]  slip = '0;
+    logic [31:0] word;
+    logic        valid;
+    logic        advance;
+    logic        overflow;
+
+    real         phase_ps = 0.0;
+    int          sent_count = 0;
+    logic [31:0] sent [WORDS + 8];
+    bit          serial [SERIAL_MAX];
+    real         serial_time [SERIAL_MAX];
+    int          serial_count = 0;
+    int          rx_index = 0;
+    real         rx_time [SERIAL_MAX];
+
+    tx_gearbox gearbox (
+        .ck_word(ck_word), .rst_n(rst_n), .ck_phase(ck_phase), .pattern(3'd4), .reg_word(reg_word),
+        .stream(stream)
+    );
+
+    rx_deser deser (
+        .rst_n(rst_n), .ck_rx(ck_rx), .rx_even(rx_even), .rx_odd(rx_odd), .slip(slip),
+        .ck_word(ck_word), .word(word), .valid(valid), .advance(advance), .overflow(overflow)
+    );
+
+    // clocks: 2 GHz phases, ck_word rising with every fourth ck0 rise
+    initial begin
+        #1000;
+        forever begin
+            ck_phase[0] = 1'b1;
+            ck_phase[2] = 1'b0;
+            #125 ck_phase[1] = 1'b1;
+            ck_phase[3] = 1'b0;
+            #125 ck_phase[2] = 1'b1;
+            ck_phase[0] = 1'b0;
+            #125 ck_phase[3] = 1'b1;
+            ck_phase[1] = 1'b0;
+            #125;
+        end
+    end
+
+    initial begin
+        #1000;
+        forever begin
+            ck_word = 1'b1;
+            #1000 ck_word = 1'b0;
+            #1000;
+        end
+    end
+
+    // a new register word every cycle, changed away from the ck_word edge
+    always @(negedge ck_word) begin
+        if (rst_n === 1'b1 && sent_count < WORDS + 8) begin
+            reg_word = $urandom;
+            sent[sent_count] = reg_word;
+            sent_count++;
+        end
+    end
+
+    // serialiser: window p of tx_mux4 opens on phase p, then tx_mux2 sends even before odd
+    for (genvar p = 0; p < 4; p++) begin : window
+        always @(posedge ck_phase[p]) begin
+            #1;
+            if (rst_n === 1'b1 && serial_count < SERIAL_MAX - 1) begin
+                serial[serial_count] = stream[p];
+                serial[serial_count + 1] = stream[p + 4];
+                serial_time[serial_count] = $realtime;
+                serial_count += 2;
+            end
+        end
+    end
+
+    // receive clock starts at the chosen phase, and the slicers hand over bits a fixed lag behind
+    initial begin
+        if (!$value$plusargs("phase=%f", phase_ps))
+            phase_ps = 0.0;
+        if (!$value$plusargs("skip=%d", rx_index))
+            rx_index = 0;
+        #(10000.0 + phase_ps);
+        forever begin
+            #62.5 ck_rx = 1'b1;
+            #62.5 ck_rx = 1'b0;
+        end
+    end
+
+    always @(posedge ck_rx) begin
+        #20;
+        rx_even = serial[rx_index];
+        rx_time[rx_index] = $realtime;
+    end
+
+    always @(negedge ck_rx) begin
+        #20;
+        rx_odd = serial[rx_index + 1];
+        rx_time[rx_index + 1] = $realtime;
+        rx_index += 2;
+    end
+
+    // checks
+    int  base;
+    int  order_offset;
+    int  order_matches;
+    int  mismatches;
+    int  gaps;
+    int  words_seen;
+    real latency;
+    real worst_latency;
+    bit  found;
+
+    initial begin
+        rst_n = 1'bx;
+        rst_n = 1'b0;
+        #3100 rst_n = 1'b1;
+        wait (sent_count == 48);
+
+        // bit order: the serial bits must be the sent words, bit 0 first
+        order_matches = 0;
+        order_offset = -1;
+        for (int offset = 0; offset < 32 * 6; offset++) begin
+            found = 1'b1;
+            for (int n = 0; n < 32 * 32; n++)
+                if (serial[offset + n] !== sent[n / 32][n % 32])
+                    found = 1'b0;
+            if (found) begin
+                order_matches++;
+                order_offset = offset;
+            end
+        end
+        $display("order_matches = %0d", order_matches);
+
+        // the first valid word with slip 0 names its place in the serial stream
+        @(posedge ck_word);
+        #1;
+        while (!valid) begin
+            @(posedge ck_word);
+            #1;
+        end
+        base = -1;
+        for (int start = 0; start < rx_index && base < 0; start++) begin
+            found = 1'b1;
+            for (int n = 0; n < 32; n++)
+                if (serial[start + n] !== word[n])
+                    found = 1'b0;
+            if (found)
+                base = start;
+        end
+        slip = 5'((32 - (base - order_offset) % 32) % 32);
+        $display("slip = %0d", slip);
+
+        // every later word must be a sent word, with no gap in the reads
+        mismatches = 0;
+        gaps = 0;
+        words_seen = 0;
+        worst_latency = 0.0;
+        repeat (16) @(posedge ck_word);
+        while (words_seen < WORDS - 80) begin
+            @(posedge ck_word);
+            #1;
+            if (!valid) begin
+                gaps++;
+            end else begin
+                base = -1;
+                for (int w = 0; w < sent_count && base < 0; w++)
+                    if (sent[w] === word)
+                        base = w;
+                if (base < 0) begin
+                    mismatches++;
+                end else begin
+                    // from the word's last bit at the slicer to the word at the FIFO output
+                    latency = ($realtime - rx_time[order_offset + 32 * base + 31]) / 2000.0;
+                    if (latency > worst_latency)
+                        worst_latency = latency;
+                end
+                words_seen++;
+            end
+        end
+        $display("words_checked = %0d", words_seen);
+        $display("word_mismatches = %0d", mismatches);
+        $display("read_gaps = %0d", gaps);
+        $display("overflow = %0d", overflow);
+        $display("latency_words = %.2f", worst_latency);
+        $finish;
+    end
+
+endmodule
