@@ -422,10 +422,13 @@ module ctrl_seq #(
     end
 
 `ifndef SYNTHESIS
-    always @(posedge clk) begin
-        assert (state <= FAIL) else $error("ctrl_seq: illegal state %0d", state);
-        assert ((state == FAIL) == (cause != '0)) else $error("ctrl_seq: cause %0d in step %0d", cause, state);
-        assert (cause_lane <= 4'(LANES)) else $error("ctrl_seq: cause lane %0d", cause_lane);
+    always @(posedge clk or negedge rst_n) begin
+        if (rst_n) begin
+            assert (state <= FAIL) else $error("ctrl_seq: illegal state %0d", state);
+            assert ((state == FAIL) == (cause != '0))
+                else $error("ctrl_seq: cause %0d in step %0d", cause, state);
+            assert (cause_lane <= 4'(LANES)) else $error("ctrl_seq: cause lane %0d", cause_lane);
+        end
     end
 `endif
 

@@ -357,11 +357,15 @@ module ctrl_top #(
             settled <= 1'b1;
     end
 
-    always @(posedge ck_word) begin
-        if (settled) begin
-            assert (!$isunknown({tx_stream, dcc_code, post_code, deskew_code, trim_rise, trim_fall,
-                                 cal, drv_en, reg_rdata, link_up, cause, cause_lane, cause_slicer}))
-                else $error("ctrl_top: unknown output after reset");
+    // Icarus misreads $isunknown of a wide concatenation, so the outputs are gathered first.
+    logic [8*LANES+5*(LANES+1)+22*LANES+42:0] output_bits;
+
+    assign output_bits = {tx_stream, dcc_code, post_code, deskew_code, trim_rise, trim_fall, cal,
+                          drv_en, reg_rdata, link_up, cause, cause_lane, cause_slicer};
+
+    always @(posedge ck_word or negedge rst_word_n) begin
+        if (rst_word_n && settled) begin
+            assert (!$isunknown(output_bits)) else $error("ctrl_top: unknown output after reset");
             assert (!link_up || cause == '0) else $error("ctrl_top: cause %0d while linked", cause);
         end
     end

@@ -135,8 +135,8 @@ module duty_loop #(
     end
 
 `ifndef SYNTHESIS
-    always @(posedge clk) begin
-        if (state == DECIDE && !at_end)
+    always @(posedge clk or negedge rst_n) begin
+        if (rst_n && state == DECIDE && !at_end)
             assert (step_up ? code != CODE_MAX : code != '0) else $error("duty_loop: code wraps");
     end
 `endif

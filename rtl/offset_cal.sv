@@ -122,8 +122,8 @@ module offset_cal #(
     end
 
 `ifndef SYNTHESIS
-    always @(posedge clk) begin
-        if (state == DECIDE && !at_end)
+    always @(posedge clk or negedge rst_n) begin
+        if (rst_n && state == DECIDE && !at_end)
             assert (step_up ? code != 6'd63 : code != 6'd0) else $error("offset_cal: code wraps");
     end
 `endif

@@ -39,8 +39,8 @@ module prbs_gen #(
 
 `ifndef SYNTHESIS
     // an all-zero register never leaves zero
-    always @(posedge clk) begin
-        if (!load)
+    always @(posedge clk or negedge rst_n) begin
+        if (rst_n && !load)
             assert (prbs15 ? history != '0 : history[14:8] != '0)
                 else $error("prbs_gen: register is all zeros");
     end

@@ -173,13 +173,15 @@ module rx_deser #(
 
     assign gray_step = to_gray(write_bin + 4'd1) ^ write_gray;
 
-    always @(posedge ck_word) begin
-        assert (!(read && read_level == 4'd0)) else $error("rx_deser: FIFO read while empty");
+    always @(posedge ck_word or negedge rst_n) begin
+        if (rst_n)
+            assert (!(read && read_level == 4'd0)) else $error("rx_deser: FIFO read while empty");
     end
 
-    always @(posedge word_clk) begin
-        assert ($countones(gray_step) == 1)
-            else $error("rx_deser: write pointer moved more than one Gray bit");
+    always @(posedge word_clk or negedge rst_n) begin
+        if (rst_n)
+            assert ($countones(gray_step) == 1)
+                else $error("rx_deser: write pointer moved more than one Gray bit");
     end
 `endif
 

@@ -60,7 +60,6 @@ module tx_gearbox #(
         localparam int SLOT = (p + 2) % 4;
 
         logic       toggle_seen;
-        logic       toggle_late;
         logic       first;
         logic [2:0] even_rest;
         logic [2:0] odd_rest;
@@ -72,6 +71,13 @@ module tx_gearbox #(
         // toggle moves, so it sees the new word 500 ps later. ck90 sees it after 125 ps and must
         // wait one more edge, or d3 and d7 would leave ahead of d0.
         if (p == 1) begin : late
+            logic toggle_late;
+
+            always_ff @(posedge ck_phase[p] or negedge rst_n) begin
+                if (!rst_n)
+                    else
+                end
+
             assign first = toggle_seen != toggle_late;
         end else begin : early
             assign first = word_toggle != toggle_seen;
@@ -80,14 +86,12 @@ module tx_gearbox #(
         always_ff @(posedge ck_phase[p] or negedge rst_n) begin
             if (!rst_n) begin
                 toggle_seen <= 1'b0;
-                toggle_late <= 1'b0;
                 even_rest <= '0;
                 odd_rest <= '0;
                 even_bit <= 1'b0;
                 odd_bit <= 1'b0;
             end else begin
                 toggle_seen <= word_toggle;
-                toggle_late <= toggle_seen;
                 if (first) begin
                     even_bit <= word[2 * SLOT];
                     odd_bit <= word[2 * SLOT + 1];
