@@ -75,8 +75,10 @@ module tx_gearbox #(
 
             always_ff @(posedge ck_phase[p] or negedge rst_n) begin
                 if (!rst_n)
-                    else
-                end
+                    toggle_late <= 1'b0;
+                else
+                    toggle_late <= toggle_seen;
+            end
 
             assign first = toggle_seen != toggle_late;
         end else begin : early
