@@ -71,6 +71,9 @@ module ctrl_seq #(
     localparam logic [3:0] CAUSE_TIMEOUT = 4'd10;
 
     localparam int ALIGN_COMPARES = 4;
+    // A new transmit pattern also crosses the gearbox, the serialiser and the channel, so we
+    // wait this many words beyond the receive latency before trusting it.
+    localparam int PATTERN_WORDS = 4;
     localparam int CLOCK_WAIT = 8;
     localparam int CLOCK_WINDOW = 32;
 
@@ -113,6 +116,8 @@ module ctrl_seq #(
     logic [LANES-1:0] lane_errors;
     logic             check_window;
     logic             check_late;
+    logic [15:0]      settle_words;
+    logic [15:0]      slip_wait;
 
     // failure summaries
     logic [LANES-1:0]   offset_pinned_lane;
@@ -157,12 +162,14 @@ module ctrl_seq #(
             OFFSET: limit = 20'(({12'd0, ignore_words} + {12'd0, average_words} + 20'd4) << 7) + 20'd256;
             TRAIN: limit = 20'(({12'd0, ignore_words} + {12'd0, dwell_words} + 20'd6) << 9) + 20'd256;
             ALIGN: limit = 20'(({12'd0, ignore_words} + 20'd8) << 5) + 20'd256;
-            CHECK: limit = {12'd0, ignore_words} + {4'd0, check_words} + 20'd256;
+            CHECK: limit = {4'd0, settle_words} + {4'd0, check_words} + 20'd256;
             default: limit = '1;
         endcase
     end
 
     assign timed_out = timer >= limit;
+    assign settle_words = {8'd0, ignore_words} + 16'(PATTERN_WORDS);
+    assign slip_wait = slip_try == '0 ? settle_words : {8'd0, ignore_words};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -317,7 +324,7 @@ module ctrl_seq #(
                 // word in ALIGN_COMPARES words in a row keeps that slip.
                 ALIGN: begin
                     if (!phase) begin
-                        if (phase_count >= {8'd0, ignore_words}) begin
+                        if (phase_count >= slip_wait) begin
                             phase <= 1'b1;
                             phase_count <= '0;
                             check_failed <= '0;
@@ -353,9 +360,9 @@ module ctrl_seq #(
                 end
 
                 CHECK: begin
-                    if (phase_count == {8'd0, ignore_words})
+                    if (phase_count == settle_words)
                         check_failed <= '0;
-                    if (phase_count == {8'd0, ignore_words} + check_words + 16'd2) begin
+                    if (phase_count == settle_words + check_words + 16'd2) begin
                         timer <= '0;
                         if (|check_failed) begin
                             state <= FAIL;
@@ -400,9 +407,9 @@ module ctrl_seq #(
     end
 
     // outputs of the step
-    assign check_window = state == CHECK && phase_count > {8'd0, ignore_words}
-                          && phase_count <= {8'd0, ignore_words} + check_words;
-    assign check_seed = state == CHECK && phase_count <= {8'd0, ignore_words};
+    assign check_window = state == CHECK && phase_count > settle_words
+                          && phase_count <= settle_words + check_words;
+    assign check_seed = state == CHECK && phase_count <= settle_words;
     assign counting = check_late || state == LINK;
     assign drv_en = state != START;
     assign cal = state == OFFSET;

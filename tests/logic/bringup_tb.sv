@@ -1,0 +1,185 @@
+// Bring-up of ctrl_top on a behavioural lane (+case=N picks a fault, 0 for none)
+`timescale 1ps / 1fs
+
+module bringup_tb;
+
+    localparam int LANES = 2;
+    localparam int RING = 4096;
+
+    logic                   ck_word = 1'b0;
+    logic                   rst_n;
+    logic [3:0]             ck_phase = '0;
+    logic [8*LANES-1:0]     tx_stream;
+    logic [LANES-1:0]       ck_rx = '0;
+    logic [LANES-1:0]       rx_even = '0;
+    logic [LANES-1:0]       rx_odd = '0;
+    logic [LANES:0]         det = '0;
+    logic [5*(LANES+1)-1:0] dcc_code;
+    logic [3*LANES-1:0]     post_code;
+    logic [6*LANES-1:0]     deskew_code;
+    logic [6*LANES-1:0]     trim_rise;
+    logic [6*LANES-1:0]     trim_fall;
+    logic [LANES-1:0]       cal;
+    logic                   drv_en;
+    logic [7:0]             reg_addr = '0;
+    logic [31:0]            reg_wdata = '0;
+    logic                   reg_write = 1'b0;
+    logic [31:0]            reg_rdata;
+    logic                   link_up;
+    logic [3:0]             cause;
+    logic [3:0]             cause_lane;
+    logic                   cause_slicer;
+
+    ctrl_top #(.LANES(LANES)) dut (.*);
+
+    // lane behaviour
+    int fault = 0;
+    int duty_trip [LANES + 1] = '{12, 19, 15};
+    int rise_target [LANES] = '{27, 36};
+    int fall_target [LANES] = '{33, 30};
+    int window_centre [LANES] = '{30, 24};
+    int post_gain [8] = '{0, 2, 4, 3, 2, 1, 0, 0};
+
+    initial begin
+        if (!$value$plusargs("case=%d", fault))
+            fault = 0;
+        if (fault == 1)
+            rise_target[1] = 70;
+        if (fault == 3)
+            window_centre[0] = 4;
+    end
+
+    // clocks
+    always begin
+        ck_phase[0] = 1'b1;
+        ck_phase[2] = 1'b0;
+        #125 ck_phase[1] = 1'b1;
+        ck_phase[3] = 1'b0;
+        #125 ck_phase[2] = 1'b1;
+        ck_phase[0] = 1'b0;
+        #125 ck_phase[3] = 1'b1;
+        ck_phase[1] = 1'b0;
+        #125;
+    end
+
+    always begin
+        ck_word = 1'b1;
+        #1000 ck_word = 1'b0;
+        #1000;
+    end
+
+    // duty detectors, sampled by the controller at an unrelated phase
+    always begin
+        #337;
+        for (int l = 0; l <= LANES; l++)
+            det[l] = int'(dcc_code[5 * l +: 5]) < duty_trip[l];
+    end
+
+    for (genvar l = 0; l < LANES; l++) begin : lane
+        bit ring [RING];
+        int written = 0;
+        int read = 0;
+        int code;
+        int half;
+
+        // serialiser: window p opens on phase p, even bit before odd
+        for (genvar p = 0; p < 4; p++) begin : window
+            always @(posedge ck_phase[p]) begin
+                #1;
+                ring[written % RING] = tx_stream[8 * l + p];
+                ring[(written + 1) % RING] = tx_stream[8 * l + p + 4];
+                written += 2;
+            end
+        end
+
+        // receive clock, dead in the dead-clock case
+        initial begin
+            #(20000.0 + 41.0 * l);
+            read = written - 96;
+            if (fault != 2)
+                forever #62.5 ck_rx[l] = !ck_rx[l];
+        end
+
+        // slicers: offset signs during cal, data inside the deskew window, noise outside it
+        function automatic bit decide(input bit sent);
+            code = int'(deskew_code[6 * l +: 6]);
+            half = 6 + post_gain[post_code[3 * l +: 3]];
+            if (code < window_centre[l] - half || code > window_centre[l] + half)
+                return 1'($urandom);
+            return sent;
+        endfunction
+
+        always @(posedge ck_rx[l]) begin
+            #20;
+            if (cal[l])
+                rx_even[l] = int'(trim_rise[6 * l +: 6]) > rise_target[l];
+            else
+                rx_even[l] = decide(ring[read % RING]);
+        end
+
+        always @(negedge ck_rx[l]) begin
+            #20;
+            if (cal[l])
+                rx_odd[l] = int'(trim_fall[6 * l +: 6]) > fall_target[l];
+            else
+                rx_odd[l] = decide(ring[(read + 1) % RING]);
+            read += 2;
+        end
+    end
+
+    task automatic write_register(input logic [7:0] address, input logic [31:0] value);
+        @(negedge ck_word);
+        reg_addr = address;
+        reg_wdata = value;
+        reg_write = 1'b1;
+        @(negedge ck_word);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [7:0] address, output logic [31:0] value);
+        @(negedge ck_word);
+        reg_addr = address;
+        @(negedge ck_word);
+        value = reg_rdata;
+    endtask
+
+    int          cycles;
+    logic [31:0] value;
+
+    initial begin
+        rst_n = 1'bx;
+        rst_n = 1'b0;
+        #10000 rst_n = 1'b1;
+
+        // short dwell and check to keep the run short, ignore interval at its reset value
+        write_register(8'h06, 32'd16);
+        write_register(8'h07, {8'd8, 8'd4, 8'd4, 8'd10});
+        write_register(8'h08, 32'd64);
+
+        cycles = 0;
+        while (!link_up && cause == '0 && cycles < 40000) begin
+            @(posedge ck_word);
+            cycles++;
+        end
+        repeat (200) @(posedge ck_word);
+
+        $display("case = %0d", fault);
+        $display("cycles = %0d", cycles);
+        $display("link_up = %0d", link_up);
+        $display("cause = %0d", cause);
+        $display("cause_lane = %0d", cause_lane);
+        $display("cause_slicer = %0d", cause_slicer);
+        for (int l = 0; l <= LANES; l++)
+            $display("dcc_%0d = %0d trip %0d", l, dcc_code[5 * l +: 5], duty_trip[l]);
+        for (int l = 0; l < LANES; l++) begin
+            $display("trim_rise_%0d = %0d target %0d", l, trim_rise[6 * l +: 6], rise_target[l]);
+            $display("trim_fall_%0d = %0d target %0d", l, trim_fall[6 * l +: 6], fall_target[l]);
+            $display("post_%0d = %0d", l, post_code[3 * l +: 3]);
+            $display("deskew_%0d = %0d centre %0d", l, deskew_code[6 * l +: 6], window_centre[l]);
+            read_register(8'h30 + 8'(l), value);
+            $display("errors_%0d = %0d", l, value);
+        end
+        $finish;
+    end
+
+endmodule
