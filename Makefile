@@ -57,3 +57,17 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# controller logic in Icarus: reset test and unit benches
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: logic-reset logic-units
+build/logic/%.vvp: tests/logic/%_tb.sv $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ -s $*_tb $< $(RTL)
+
+logic-reset: build/logic/reset.vvp
+	$(PYTHON) scripts/logic_reset.py build/logic
+
+logic-units: venv
+	$(VPY) -m pytest -q tests/test_logic_units.py

@@ -1,0 +1,121 @@
+"""Controller unit benches in Icarus, and the reader of the figures they print."""
+
+import os
+
+import pytest
+
+from lugvane import logic
+from lugvane.prbs import prbs7
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+BUILD = os.path.join(ROOT, "build", "logic")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# figure reader
+
+def test_reads_a_clean_reset_run():
+    assert logic.figures(case("logic_reset_clean.txt"), ["unknown_outputs"]) == {"unknown_outputs": 0}
+
+
+def test_reads_a_count_that_is_not_zero():
+    assert logic.figures(case("logic_reset_unknown.txt"), ["unknown_outputs"]) == {"unknown_outputs": 12}
+
+
+def test_reads_a_line_with_a_note_after_the_number():
+    assert logic.figures("dcc_0 = 12 trip 12\n", ["dcc_0"]) == {"dcc_0": 12}
+
+
+@pytest.mark.parametrize("name", ["logic_reset_assertion.txt", "logic_reset_garbled.txt",
+                                  "logic_reset_twice.txt"])
+def test_refuses_a_bad_run(name):
+    with pytest.raises(logic.LogicError):
+        logic.figures(case(name), ["unknown_outputs"])
+
+
+def test_refuses_a_missing_figure_or_output():
+    with pytest.raises(logic.LogicError):
+        logic.figures(case("logic_reset_clean.txt"), ["unknown_outputs", "cause"])
+    with pytest.raises(logic.LogicError):
+        logic.figures(None, ["unknown_outputs"])
+    with pytest.raises(logic.LogicError):
+        logic.run(os.path.join(BUILD, "no_such_bench.vvp"))
+
+
+# benches
+
+@pytest.fixture(scope="module")
+def images():
+    return {bench: logic.build(bench, BUILD) for bench in ("prbs", "loopback", "bringup", "reset")}
+
+
+def test_reset_leaves_no_unknown_output(images):
+    assert logic.figures(logic.run(images["reset"]), ["unknown_outputs"])["unknown_outputs"] == 0
+
+
+def test_prbs_generator_and_checker(images):
+    names = ["prbs7_mismatches", "prbs15_mismatches"]
+    for length in (7, 15):
+        names += [f"prbs{length}_{kind}_errors" for kind in ("clean", "one_flip", "zero", "one")]
+    text = logic.run(images["prbs"])
+    result = logic.figures(text, names)
+    assert result["prbs7_mismatches"] == 0
+    assert result["prbs15_mismatches"] == 0
+
+    # the generator's first word follows the seed's seven bits of the project's PRBS7
+    bits = prbs7(39)[7:]
+    first = next(line for line in text.splitlines() if line.startswith("prbs7_first_word"))
+    assert int(first.split("=")[1], 16) == sum(int(bit) << index for index, bit in enumerate(bits))
+
+    # 200 checked words: one flipped bit a word, or a stuck lane at about half of 6400 bits
+    for length in (7, 15):
+        assert result[f"prbs{length}_clean_errors"] == 0
+        assert result[f"prbs{length}_one_flip_errors"] == 200
+        for kind in ("zero", "one"):
+            assert 2800 < result[f"prbs{length}_{kind}_errors"] < 3600
+
+
+# receive clock phases over one word, each with its own bit offset into the stream
+PHASES = [(3.0 + 125.0 * k + 7.8 * (k % 4), (k * 7) % 64) for k in range(16)]
+
+
+@pytest.mark.parametrize("phase, skip", PHASES)
+def test_gearbox_to_deserialiser(images, phase, skip):
+    names = ["order_matches", "slip", "words_checked", "word_mismatches", "read_gaps", "overflow",
+             "latency_words"]
+    result = logic.figures(logic.run(images["loopback"], [f"+phase={phase}", f"+skip={skip}"]), names)
+    assert result["order_matches"] == 1
+    assert result["words_checked"] == 80
+    assert result["word_mismatches"] == 0
+    assert result["read_gaps"] == 0
+    assert result["overflow"] == 0
+    assert 3.0 < result["latency_words"] < 7.0
+
+
+BRING_UP = [
+    (0, {"link_up": 1, "cause": 0}),
+    (1, {"link_up": 0, "cause": 3, "cause_lane": 1, "cause_slicer": 0}),
+    (2, {"link_up": 0, "cause": 2, "cause_lane": 2}),
+    (3, {"link_up": 0, "cause": 4, "cause_lane": 0}),
+]
+
+
+@pytest.mark.parametrize("fault, expected", BRING_UP)
+def test_bring_up(images, fault, expected):
+    names = ["link_up", "cause", "cause_lane", "cause_slicer", "post_0", "post_1", "deskew_0",
+             "deskew_1", "dcc_0", "dcc_2", "trim_rise_0", "trim_fall_1", "errors_0", "errors_1"]
+    result = logic.figures(logic.run(images["bringup"], [f"+case={fault}"]), names)
+    for name, value in expected.items():
+        assert result[name] == value, name
+    if fault == 0:
+        # the behavioural lane's widest window is at post code 2, centred at 30 and 24
+        assert (result["post_0"], result["post_1"]) == (2, 2)
+        assert (result["deskew_0"], result["deskew_1"]) == (30, 24)
+        assert abs(result["dcc_0"] - 12) <= 1 and abs(result["dcc_2"] - 15) <= 1
+        assert abs(result["trim_rise_0"] - 27) <= 1 and abs(result["trim_fall_1"] - 30) <= 1
+        assert result["errors_0"] == 0 and result["errors_1"] == 0
