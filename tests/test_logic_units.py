@@ -102,6 +102,9 @@ BRING_UP = [
     (1, {"link_up": 0, "cause": 3, "cause_lane": 1, "cause_slicer": 0}),
     (2, {"link_up": 0, "cause": 2, "cause_lane": 2}),
     (3, {"link_up": 0, "cause": 4, "cause_lane": 0}),
+    (4, {"link_up": 1, "cause": 0}),
+    (5, {"link_up": 1, "cause": 0}),
+    (6, {"link_up": 0, "cause": 9, "cause_lane": 0}),
 ]
 
 
@@ -112,8 +115,10 @@ def test_bring_up(images, fault, expected):
     result = logic.figures(logic.run(images["bringup"], [f"+case={fault}"]), names)
     for name, value in expected.items():
         assert result[name] == value, name
-    if fault == 0:
-        # the behavioural lane's widest window is at post code 2, centred at 30 and 24
+    if expected["link_up"]:
+        # The behavioural lane's widest window is at post code 2, centred at 30 and 24. Noise
+        # after each deskew write (case 4) and a neighbouring eye at the top codes (case 5)
+        # must not move it.
         assert (result["post_0"], result["post_1"]) == (2, 2)
         assert (result["deskew_0"], result["deskew_1"]) == (30, 24)
         assert abs(result["dcc_0"] - 12) <= 1 and abs(result["dcc_2"] - 15) <= 1

@@ -39,6 +39,7 @@ module bringup_tb;
     int fall_target [LANES] = '{33, 30};
     int window_centre [LANES] = '{30, 24};
     int post_gain [8] = '{0, 2, 4, 3, 2, 1, 0, 0};
+    bit lock_lost = 1'b0;
 
     initial begin
         if (!$value$plusargs("case=%d", fault))
@@ -81,6 +82,8 @@ module bringup_tb;
         int read = 0;
         int code;
         int half;
+        int last_code = -1;
+        int glitch_until = 0;
 
         // serialiser: window p opens on phase p, even bit before odd
         for (genvar p = 0; p < 4; p++) begin : window
@@ -100,10 +103,21 @@ module bringup_tb;
                 forever #62.5 ck_rx[l] = !ck_rx[l];
         end
 
-        // slicers: offset signs during cal, data inside the deskew window, noise outside it
+        // slicers: offset signs during cal, data inside the deskew window, noise outside it;
+        // case 4 adds noise for 96 bits after every deskew write, case 5 a neighbouring eye at
+        // codes 58 to 63, and case 6 drops lane 0 to zeros once the link is up
         function automatic bit decide(input bit sent);
             code = int'(deskew_code[6 * l +: 6]);
             half = 6 + post_gain[post_code[3 * l +: 3]];
+            if (code != last_code)
+                glitch_until = read + 96;
+            last_code = code;
+            if (fault == 6 && l == 0 && lock_lost)
+                return 1'b0;
+            if (fault == 4 && read < glitch_until)
+                return 1'($urandom);
+            if (fault == 5 && code >= 58)
+                return sent;
             if (code < window_centre[l] - half || code > window_centre[l] + half)
                 return 1'($urandom);
             return sent;
@@ -160,6 +174,10 @@ module bringup_tb;
         while (!link_up && cause == '0 && cycles < 40000) begin
             @(posedge ck_word);
             cycles++;
+        end
+        if (fault == 6) begin
+            repeat (50) @(posedge ck_word);
+            lock_lost = 1'b1;
         end
         repeat (200) @(posedge ck_word);
 
