@@ -180,3 +180,27 @@ Slicers sampling near the crossing
    At deskew code 10 the slicers sampled 0.13 UI after the data crossing. The waveform of that run
    and the rxclk bench's delay table put the eye centre at code 20, where they now sample at
    0.51 UI.
+
+Controller logic
+----------------
+
+Streams on ck90 a word early
+   The gearbox first started each phase domain on its first edge after the ck_word toggle moved.
+   ck90 sees the toggle after only 125 ps, so d3 and d7 launched their first bit before d0 and
+   the serial line carried bits 6 and 7 of each group in the previous group's slot. The loopback
+   bench's bit-order check found it. ck90 now waits for its second edge.
+
+Final check seeded on the alignment word
+   The PRBS check failed with half its bits wrong on a healthy lane. It re-seeded the checker for
+   the ignore interval only, which covers the receive path but not the gearbox, serialiser and
+   channel that a new pattern crosses. The check and the first slip of word alignment now wait
+   four more words.
+
+Assertions before reset
+   An assertion on the PRBS register fired on the first clock edge, before the asynchronous reset
+   had been applied, and in Verilator a failed assertion stops the run. Every assertion now
+   waits for its reset to be released.
+
+Icarus misreads two system functions
+   Icarus 13 returned 1 from ``$isunknown`` of a wide concatenation of known ports, and a wrong
+   count from ``$countones`` of a function result. Both are now applied to a named signal.
