@@ -124,7 +124,9 @@ The code registers read the codes that reach the lane. Writing TX_CODES or RX_CO
 sets its bit in OVERRIDE, and from then on the written codes replace the trained ones on the
 outputs. Training still runs on its own copies, so clearing the OVERRIDE bit brings the trained
 codes back. Patterns are numbered 0 PRBS7, 1 PRBS15, 2 clock (0x55555555, which the final mux
-sends as 1010), 3 alignment word (0x0ff1a4e5) and 4 TX_WORD.
+sends as 1010), 3 alignment word (0x0ff1a4e5) and 4 TX_WORD (5 to 7 also send TX_WORD).
+STATUS.step holds the step number of the table below, 0 in the cycle after a restart and 9
+after a failure.
 
 Bring-up
 --------

@@ -1,6 +1,6 @@
 // Offset calibration of one slicer while cal ties its inputs to the common mode. After each trim
-// write we skip the receive latency, then take the majority of the slicer's decisions over a few
-// words: mostly ones means the offset leans positive and the code steps down. The loop ends after
+// write we skip the receive latency and take the majority of the slicer's decisions over a few
+// words. Mostly ones means the offset leans positive, and the code steps down. The loop ends after
 // three reversals, or flags the code as pinned when the majority twice asks for a step past an end.
 module offset_cal #(
     parameter int MAX_STEPS = 96

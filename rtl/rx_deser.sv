@@ -109,6 +109,8 @@ module rx_deser #(
                 raw[2 * i + 1] <= odd_shift[i];
             end
             previous <= raw;
+            // the slip only changes while the sequencer ignores words, so its bits may cross
+            // in different cycles
             slip_meta <= slip;
             slip_sync <= slip_meta;
             read_gray_meta <= read_gray;
