@@ -20,10 +20,11 @@ Bit 0 of a word is sent first. ``tx_gearbox`` splits the word into eight 2 Gb/s 
 stream s carries word bits 2(s mod 4) + floor(s/4) + 8k for k = 0 to 3. Streams d0 to d3 feed the
 even tx_mux4 and d4 to d7 the odd one. Each stream flop runs on the phase that rises half a
 period after its tx_mux4 window opens (ck180 for d0 and d4, ck270 for d1 and d5, ck0 for d2 and
-d6, ck90 for d3 and d7). A phase domain finds the first of its four launches in a word from a
-toggle that flips on every ck_word edge. The first launches fall 250, 375, 500 and 625 ps after
-the ck_word edge, so ck90 waits for its second edge after the toggle moves. Otherwise d3 and d7
-would leave ahead of d0 and one slot in four would carry the wrong word.
+d6, ck90 for d3 and d7). The first launches of a word fall 250, 375, 500 and 625 ps after the ck_word edge, in the order
+ck180, ck270, ck0, ck90. The ck180 domain finds its first launch from a toggle that flips on
+every ck_word edge, and each later domain takes the toggle from the phase before it, 125 ps
+later. ck0 never samples the toggle itself, because its edge coincides with the ck_word edge and
+a simulator or the silicon could see the toggle on either side of it.
 
 ``rx_deser`` shifts the even bits in on the rising edge of ck_rx and the odd bits on the falling
 edge. The even half is copied to a hold register once every 16 rising edges. A divide-by-16 word

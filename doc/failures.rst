@@ -188,7 +188,9 @@ Streams on ck90 a word early
    The gearbox first started each phase domain on its first edge after the ck_word toggle moved.
    ck90 sees the toggle after only 125 ps, so d3 and d7 launched their first bit before d0 and
    the serial line carried bits 6 and 7 of each group in the previous group's slot. The loopback
-   bench's bit-order check found it. ck90 now waits for its second edge.
+   bench's bit-order check found it. ck0 had the opposite hazard, since its edge coincides with
+   the ck_word edge and its first launch depended on which edge the simulator took first. The
+   toggle is now sampled on ck180 only and handed on from phase to phase.
 
 Final check seeded on the alignment word
    The PRBS check failed with half its bits wrong on a healthy lane. It re-seeded the checker for

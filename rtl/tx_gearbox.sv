@@ -2,7 +2,7 @@
 // Stream s carries word bits 2*(s mod 4) + s/4 + 8k, k = 0..3 in time order, so d0..d3 feed
 // the even tx_mux4 and d4..d7 the odd one. Each stream flop runs on the phase that rises half
 // a period after its tx_mux4 window opens, so it never changes while that window is open.
-// A phase domain finds the first of its four edges in a word from a toggle on ck_word.
+// Each phase domain finds the first of its four launches in a word from a toggle on ck_word.
 module tx_gearbox #(
     parameter logic [14:0] SEED = 15'h7fff,
     parameter logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5
@@ -55,50 +55,44 @@ module tx_gearbox #(
         end
     end
 
-    // phase domains: phase p launches streams (p + 2) mod 4 and 4 + (p + 2) mod 4
-    for (genvar p = 0; p < 4; p++) begin : phase_domain
-        localparam int SLOT = (p + 2) % 4;
+    // Launch domains in the order of their first launch in a word, 250, 375, 500 and 625 ps
+    // after the ck_word edge: ck180 (d0, d4), ck270 (d1, d5), ck0 (d2, d6), ck90 (d3, d7). The
+    // word toggle is sampled on ck180 only and handed from phase to phase 125 ps later each time,
+    // because ck0 shares its edge with ck_word and could see the toggle on either side of it.
+    logic [3:0] toggle_seen;
 
-        logic       toggle_seen;
+    for (genvar slot = 0; slot < 4; slot++) begin : launch
+        localparam int PHASE = (slot + 2) % 4;
+
+        logic       previous;
         logic       first;
         logic [2:0] even_rest;
         logic [2:0] odd_rest;
         logic       even_bit;
         logic       odd_bit;
 
-        // The word's first launch is at ck180, ck270, ck0, then ck90, 250 to 625 ps after the
-        // ck_word edge. ck0 samples the toggle at the edge it shares with ck_word, before the
-        // toggle moves, so it sees the new word 500 ps later. ck90 sees it after 125 ps and must
-        // wait one more edge, or d3 and d7 would leave ahead of d0.
-        if (p == 1) begin : late
-            logic toggle_late;
-
-            always_ff @(posedge ck_phase[p] or negedge rst_n) begin
-                if (!rst_n)
-                    toggle_late <= 1'b0;
-                else
-                    toggle_late <= toggle_seen;
-            end
-
-            assign first = toggle_seen != toggle_late;
-        end else begin : early
-            assign first = word_toggle != toggle_seen;
+        if (slot == 0) begin : from_word
+            assign previous = word_toggle;
+        end else begin : from_phase
+            assign previous = toggle_seen[slot - 1];
         end
 
-        always_ff @(posedge ck_phase[p] or negedge rst_n) begin
+        assign first = previous != toggle_seen[slot];
+
+        always_ff @(posedge ck_phase[PHASE] or negedge rst_n) begin
             if (!rst_n) begin
-                toggle_seen <= 1'b0;
+                toggle_seen[slot] <= 1'b0;
                 even_rest <= '0;
                 odd_rest <= '0;
                 even_bit <= 1'b0;
                 odd_bit <= 1'b0;
             end else begin
-                toggle_seen <= word_toggle;
+                toggle_seen[slot] <= previous;
                 if (first) begin
-                    even_bit <= word[2 * SLOT];
-                    odd_bit <= word[2 * SLOT + 1];
-                    even_rest <= {word[2 * SLOT + 24], word[2 * SLOT + 16], word[2 * SLOT + 8]};
-                    odd_rest <= {word[2 * SLOT + 25], word[2 * SLOT + 17], word[2 * SLOT + 9]};
+                    even_bit <= word[2 * slot];
+                    odd_bit <= word[2 * slot + 1];
+                    even_rest <= {word[2 * slot + 24], word[2 * slot + 16], word[2 * slot + 8]};
+                    odd_rest <= {word[2 * slot + 25], word[2 * slot + 17], word[2 * slot + 9]};
                 end else begin
                     even_bit <= even_rest[0];
                     odd_bit <= odd_rest[0];
@@ -108,8 +102,8 @@ module tx_gearbox #(
             end
         end
 
-        assign stream[SLOT] = even_bit;
-        assign stream[SLOT + 4] = odd_bit;
+        assign stream[slot] = even_bit;
+        assign stream[slot + 4] = odd_bit;
     end
 
 endmodule

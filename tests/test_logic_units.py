@@ -81,14 +81,18 @@ def test_prbs_generator_and_checker(images):
 
 
 # receive clock phases over one word, each with its own bit offset into the stream
-PHASES = [(3.0 + 125.0 * k + 7.8 * (k % 4), (k * 7) % 64) for k in range(16)]
+PHASES = [(3.0 + 125.0 * k + 7.8 * (k % 4), (k * 7) % 64, 0.0) for k in range(16)]
+
+# ck_word a femtosecond either side of the ck0 edge it shares
+PHASES += [(700.0, 13, -0.001), (700.0, 13, 0.001)]
 
 
-@pytest.mark.parametrize("phase, skip", PHASES)
-def test_gearbox_to_deserialiser(images, phase, skip):
+@pytest.mark.parametrize("phase, skip, word_skew", PHASES)
+def test_gearbox_to_deserialiser(images, phase, skip, word_skew):
     names = ["order_matches", "slip", "words_checked", "word_mismatches", "read_gaps", "overflow",
              "latency_words"]
-    result = logic.figures(logic.run(images["loopback"], [f"+phase={phase}", f"+skip={skip}"]), names)
+    plusargs = [f"+phase={phase}", f"+skip={skip}", f"+word_skew={word_skew}"]
+    result = logic.figures(logic.run(images["loopback"], plusargs), names)
     assert result["order_matches"] == 1
     assert result["words_checked"] == 80
     assert result["word_mismatches"] == 0

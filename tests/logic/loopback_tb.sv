@@ -55,8 +55,14 @@ module loopback_tb;
         end
     end
 
+    // +word_skew=PS moves ck_word off the ck0 edge, either way, to show that the gearbox does not
+    // depend on which of the two coincident edges a simulator takes first
+    real word_skew_ps = 0.0;
+
     initial begin
-        #1000;
+        if (!$value$plusargs("word_skew=%f", word_skew_ps))
+            word_skew_ps = 0.0;
+        #(1000.0 + word_skew_ps);
         forever begin
             ck_word = 1'b1;
             #1000 ck_word = 1'b0;
