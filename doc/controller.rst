@@ -188,7 +188,7 @@ Check                                          Result
 =============================================  ==============================================
 ``verilator --lint-only -Wall`` on ctrl_top    clean, no waivers
 ``iverilog -g2012`` on ctrl_top                compiles
-Yosys read_slang and ``synth -top ctrl_top``   34728 generic cells, no latches
+Yosys read_slang and ``synth -top ctrl_top``   34691 generic cells, no latches
 ``make logic-reset`` (Icarus)                  unknown_outputs = 0 of 328 output bits
 prbs_tb                                        PRBS7 and PRBS15 equal a bit-serial register;
                                                the checker counts one error a flipped bit and
