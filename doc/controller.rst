@@ -197,6 +197,8 @@ loopback_tb, 64 receive clock phases           bit 0 first on the serial line, e
                                                with its slip, no overflow, no read gap
 bringup_tb, LANES = 2, behavioural lane        link up with the expected codes; faults give
                                                causes 2, 3, 4 and 9 with the right lane
+bringup_tb in Verilator (``--assert``,         the same codes and causes in all seven cases,
+random initial values)                         no assertion failed
 =============================================  ==============================================
 
 The unit benches run under pytest in ``tests/test_logic_units.py`` (16 of the 64 phases, and
