@@ -80,3 +80,19 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# controller logic on the lane model, Verilated once here and never inside a bench
+LOGIC_DIR := build/logic
+LOGIC_RTL := $(wildcard rtl/*.sv)
+LOGIC_TB := $(wildcard tb/*.cpp tb/*.h)
+.PHONY: logic
+logic: $(LOGIC_DIR)/ctrl_bench
+$(LOGIC_DIR)/ctrl_bench: $(LOGIC_RTL) $(LOGIC_TB) build/model/liblane_model.a $(MODEL_HEADERS)
+	rm -rf $(LOGIC_DIR)/obj
+	verilator --cc --exe --build -j 1 --assert --top-module ctrl_top \
+		-Mdir $(LOGIC_DIR)/obj -o ctrl_bench \
+		-CFLAGS "-std=c++17 -I$(CURDIR)/model -I$(CURDIR)/tb" \
+		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+		$(LOGIC_RTL) $(filter %.cpp,$(LOGIC_TB)) $(CURDIR)/build/model/liblane_model.a
+	cp $(LOGIC_DIR)/obj/ctrl_bench $@
+signoff: logic
