@@ -89,7 +89,8 @@ LOGIC_TB := $(wildcard tb/*.cpp tb/*.h)
 logic: $(LOGIC_DIR)/ctrl_bench
 $(LOGIC_DIR)/ctrl_bench: $(LOGIC_RTL) $(LOGIC_TB) build/model/liblane_model.a $(MODEL_HEADERS)
 	rm -rf $(LOGIC_DIR)/obj
-	verilator --cc --exe --build -j 1 --assert --top-module ctrl_top \
+	mkdir -p $(LOGIC_DIR)/obj
+	verilator --cc --exe --build -j 1 --assert --x-initial unique --top-module ctrl_top \
 		-Mdir $(LOGIC_DIR)/obj -o ctrl_bench \
 		-CFLAGS "-std=c++17 -I$(CURDIR)/model -I$(CURDIR)/tb" \
 		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \

@@ -318,26 +318,40 @@ std::string case_word_order(const lugvane::Params& params, Checks& checks) {
 std::string case_prbs15(Checks& checks, long& bits, long& errors) {
     checks.expect(linked && linked->link_up(), "no linked bring-up to check");
     if (!linked || !linked->link_up()) return "";
-    bench::select_prbs15(*linked);
+
+    // bring the link up again on PRBS15
+    bench::restart_with_prbs15(*linked);
+    linked->run_words(4);
+    const long words = linked->run_until([&] { return linked->link_up() || linked->cause() != kCauseNone; },
+                                         kBringUpWords);
+    expect_linked(checks, *linked, words);
+    if (!linked->link_up()) return describe_cause(*linked);
     linked->record(true);
     linked->run_words(64);
     linked->record(false);
     for (int lane = 0; lane < kLanes; ++lane)
         checks.expect(bench::prbs15_order_errors(linked->recorded(lane)) == 0,
                       "lane " + std::to_string(lane) + " does not send PRBS15 in bit order");
+
+    // long run, counted by the controller's checkers and by the bench
+    bench::clear_error_counts(*linked);
     linked->count_errors(true);
     linked->run_words((kPrbs15Bits + 31) / 32);
     linked->count_errors(false);
-    bits = linked->bits_counted(0);
+    long bench_errors = 0;
     errors = 0;
+    bits = linked->bits_counted(0);
     for (int lane = 0; lane < kLanes; ++lane) {
         bits = std::min(bits, linked->bits_counted(lane));
-        errors += linked->bit_errors(lane);
+        bench_errors += linked->bit_errors(lane);
+        errors += bench::error_count(*linked, lane);
     }
-    checks.expect(errors == 0, std::to_string(errors) + " bit errors");
+    checks.expect(errors == 0, std::to_string(errors) + " errors counted by the checkers");
+    checks.expect(bench_errors == 0, std::to_string(bench_errors) + " bit errors counted by the bench");
     checks.expect(linked->link_up() && linked->cause() == kCauseNone, describe_cause(*linked));
     expect_clean(checks, *linked);
-    return "bits_per_lane=" + std::to_string(bits) + " errors=" + std::to_string(errors);
+    return "bits_per_lane=" + std::to_string(bits) + " errors=" + std::to_string(errors) +
+           " bench_errors=" + std::to_string(bench_errors) + " words=" + std::to_string(words);
 }
 
 int run_cases(const lugvane::Params& params) {

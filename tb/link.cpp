@@ -40,6 +40,10 @@ Link::Link(const LinkSetup& setup) : setup_(setup), context_(std::make_unique<Ve
     // An assertion failure is counted per case, not fatal to the whole run.
     context_->fatalOnError(false);
     context_->errorLimit(1 << 30);
+    // Every flop starts at all ones, and rst_n is raised before it falls. Verilator has no X,
+    // so a reset derived from rst_n would otherwise start low and never give its flops the
+    // falling edge that their asynchronous reset waits for.
+    context_->randReset(1);
     top_ = std::make_unique<Vctrl_top>(context_.get(), "ctrl_top");
 
     for (int lane = 0; lane <= kLanes; ++lane) {
@@ -48,7 +52,7 @@ Link::Link(const LinkSetup& setup) : setup_(setup), context_(std::make_unique<Ve
         lanes_.back().set_codes(applied_[lane]);
     }
 
-    top_->rst_n = 0;
+    top_->rst_n = 1;
     top_->ck_word = 0;
     top_->ck_phase = 0;
     top_->ck_rx = 0;
@@ -58,6 +62,8 @@ Link::Link(const LinkSetup& setup) : setup_(setup), context_(std::make_unique<Ve
     top_->reg_wdata = 0;
     top_->reg_write = 0;
     top_->det = 0;
+    top_->eval();
+    top_->rst_n = 0;
     top_->eval();
 }
 
