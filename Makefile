@@ -86,7 +86,7 @@ LOGIC_DIR := build/logic
 LOGIC_RTL := $(wildcard rtl/*.sv)
 LOGIC_TB := $(wildcard tb/*.cpp tb/*.h)
 .PHONY: logic
-logic: $(LOGIC_DIR)/ctrl_bench
+logic: $(LOGIC_DIR)/ctrl_bench $(LOGIC_DIR)/reset.vvp
 $(LOGIC_DIR)/ctrl_bench: $(LOGIC_RTL) $(LOGIC_TB) build/model/liblane_model.a $(MODEL_HEADERS)
 	rm -rf $(LOGIC_DIR)/obj
 	mkdir -p $(LOGIC_DIR)/obj
@@ -97,3 +97,17 @@ $(LOGIC_DIR)/ctrl_bench: $(LOGIC_RTL) $(LOGIC_TB) build/model/liblane_model.a $(
 		$(LOGIC_RTL) $(filter %.cpp,$(LOGIC_TB)) $(CURDIR)/build/model/liblane_model.a
 	cp $(LOGIC_DIR)/obj/ctrl_bench $@
 signoff: logic
+
+# controller logic in Icarus: reset test and unit benches
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: logic-reset logic-units
+build/logic/%.vvp: tests/logic/%_tb.sv $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ -s $*_tb $< $(RTL)
+
+logic-reset: build/logic/reset.vvp
+	$(PYTHON) scripts/logic_reset.py build/logic
+
+logic-units: venv
+	$(VPY) -m pytest -q tests/test_logic_units.py

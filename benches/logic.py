@@ -10,7 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CASES_BINARY = "build/logic/ctrl_bench"
 CASES_PARAMS = "tests/cases/model_tt.params"
-RESET_COMMAND = ["vvp", "-n", "build/logic/reset_test.vvp"]
+RESET_IMAGE = "build/logic/reset.vvp"
+RESET_COMMAND = [sys.executable, "scripts/logic_reset.py", "build/logic"]
 
 # figures of each run, in the order they are printed here
 CASES_FIGURES = ("failures", "cases", "impossible_cal_flagged", "prbs15_bits", "prbs15_errors")
@@ -73,7 +74,7 @@ def run(command, what):
 
 
 def main():
-    for path in (CASES_BINARY, CASES_PARAMS, RESET_COMMAND[-1]):
+    for path in (CASES_BINARY, CASES_PARAMS, RESET_IMAGE):
         if not os.path.isfile(os.path.join(ROOT, path)):
             raise BenchError(f"{path} is missing (make logic builds the binaries)")
 
