@@ -180,3 +180,19 @@ Slicers sampling near the crossing
    At deskew code 10 the slicers sampled 0.13 UI after the data crossing. The waveform of that run
    and the rxclk bench's delay table put the eye centre at code 20, where they now sample at
    0.51 UI.
+
+Logic bench
+-----------
+
+Streams d3 and d7 a window early
+   On the model the controller found no passing deskew code on any lane, although the bench's own
+   comparison of each decision with the bit sent was clean. The serial bits broke the PRBS7
+   recurrence in one window of four. The ck90 launch domain saw the new word 125 ps after the
+   ck_word edge and sent bits 6 and 7 ahead of bits 0 and 1. The gearbox now holds ck90 back by
+   one more edge, and the bench checks the recurrence on every lane's serial bits.
+
+Derived reset without a falling edge
+   Under Verilator every flop starts at zero and rst_n has no falling edge at time zero, so the
+   reset that ctrl_top derives on ck_word started low and never reset the blocks behind it. The
+   PRBS registers stayed at zero and their assertions fired. The bench now starts every flop at
+   all ones (``--x-initial unique`` with ``randReset(1)``) and raises rst_n before it falls.

@@ -247,17 +247,37 @@ std::string case_deskew_centre(const lugvane::Params& params, Checks& checks) {
     const long words = bring_up(link, kBringUpWords);
     expect_linked(checks, link, words);
     double worst_ps = 0;
+    int least_margin = lugvane::kDeskewCodes;
     for (int lane = 0; lane < kLanes; ++lane) {
+        const std::string name = "lane " + std::to_string(lane);
         const double offset_ps = link.lane(lane).sample_offset_ps();
         if (std::abs(offset_ps) > std::abs(worst_ps)) worst_ps = offset_ps;
         checks.expect(std::abs(offset_ps) <= tolerance_ps,
-                      "lane " + std::to_string(lane) + " samples " + std::to_string(offset_ps) + " ps from the eye centre");
+                      name + " samples " + std::to_string(offset_ps) + " ps from the eye centre");
+
+        // The trained code must sit well inside the lane's own window, and the case is only
+        // worth its name if the neighbouring eye does reach the top code.
+        const auto codes = link.driven_codes(lane);
+        bool neighbour = false, inside = false;
+        for (const auto& run : bench::passing_runs(setup.params[lane], setup.mismatch_seeds[lane], codes)) {
+            if (run.shift != 0 && run.last == lugvane::kDeskewCodes - 1) neighbour = true;
+            if (run.shift == 0 && codes.deskew >= run.first && codes.deskew <= run.last) {
+                inside = true;
+                const int margin = std::min(codes.deskew - run.first, run.last - codes.deskew);
+                least_margin = std::min(least_margin, margin);
+                checks.expect(4 * margin >= run.width(), name + " deskew " + std::to_string(codes.deskew) +
+                                                             " near an end of its window " + std::to_string(run.first) +
+                                                             ".." + std::to_string(run.last));
+            }
+        }
+        checks.expect(neighbour, name + " has no neighbouring eye at code 63");
+        checks.expect(inside, name + " deskew " + std::to_string(codes.deskew) + " outside its own window");
     }
     if (link.link_up()) expect_error_free(checks, link, kSettledWords);
     expect_clean(checks, link);
-    char text[96];
-    std::snprintf(text, sizeof text, "worst_offset_ps=%.1f lane0_deskew=%d words=%ld", worst_ps,
-                  link.driven_codes(0).deskew, words);
+    char text[128];
+    std::snprintf(text, sizeof text, "worst_offset_ps=%.1f least_margin_codes=%d lane0_deskew=%d words=%ld", worst_ps,
+                  least_margin, link.driven_codes(0).deskew, words);
     return text;
 }
 
@@ -276,24 +296,30 @@ std::string case_deskew_cut(const lugvane::Params& params, Checks& checks) {
 }
 
 std::string case_arrival_phase(const lugvane::Params& params, Checks& checks) {
-    // one word of receive clock phase against ck_word, in UI steps a few ticks off the grid
-    constexpr int kSteps = 32;
+    // Steps of 17 ticks cover one word and every eighth of a UI, edges that coincide with
+    // ck_word included.
+    constexpr int kSteps = 16;
     int linked_count = 0;
     for (int step = 0; step < kSteps; ++step) {
         LinkSetup setup = bench::standard_setup(params, kFirstSeed);
-        setup.receive_phase_ticks = bench::kTicksPerBit + 3 + step * bench::kTicksPerWord / kSteps;
+        setup.receive_phase_ticks = bench::kTicksPerBit + 17 * step;
         Link link(setup);
         const long words = bring_up(link, kBringUpWords);
         const std::string where = "phase step " + std::to_string(step) + ": ";
         checks.expect(words >= 0 && link.link_up(), where + "no link, " + describe_cause(link));
         if (!link.link_up()) continue;
-        link.run_words(kSettledWords);
-        checks.expect(link.link_up() && link.cause() == kCauseNone, where + describe_cause(link));
+        bench::clear_error_counts(link);
         expect_error_free(checks, link, kSettledWords);
+        long errors = 0;
+        for (int lane = 0; lane < kLanes; ++lane) errors += bench::error_count(link, lane);
+        checks.expect(errors == 0, where + std::to_string(errors) + " errors counted by the checkers");
+        const int overflow = bench::overflow_flags(link);
+        checks.expect(overflow == 0, where + "FIFO overflow flags " + std::to_string(overflow));
+        checks.expect(link.link_up() && link.cause() == kCauseNone, where + describe_cause(link));
         expect_clean(checks, link);
-        if (link.link_up() && link.cause() == kCauseNone) ++linked_count;
+        if (link.link_up() && link.cause() == kCauseNone && errors == 0 && overflow == 0) ++linked_count;
     }
-    return "steps=" + std::to_string(kSteps) + " linked=" + std::to_string(linked_count);
+    return "steps=" + std::to_string(kSteps) + " clean=" + std::to_string(linked_count);
 }
 
 std::string case_word_order(const lugvane::Params& params, Checks& checks) {
@@ -303,16 +329,38 @@ std::string case_word_order(const lugvane::Params& params, Checks& checks) {
     Link link(setup);
     const long words = bring_up(link, kBringUpWords);
     expect_linked(checks, link, words);
+    if (!link.link_up()) return describe_cause(link);
     link.record(true);
     link.run_words(64);
     link.record(false);
     for (int lane = 0; lane < kLanes; ++lane)
-        checks.expect(bench::prbs7_order_errors(link.recorded(lane)) == 0 ||
-                          bench::prbs15_order_errors(link.recorded(lane)) == 0,
-                      "lane " + std::to_string(lane) + " serial bits follow neither PRBS7 nor PRBS15");
-    if (link.link_up()) expect_error_free(checks, link, kSettledWords);
+        checks.expect(bench::prbs7_order_errors(link.recorded(lane)) == 0,
+                      "lane " + std::to_string(lane) + " serial bits break the PRBS7 recurrence");
+    expect_error_free(checks, link, kSettledWords);
+
+    // A lane that arrives k bits late needs a slip k larger, modulo a word.
+    std::ostringstream slips;
+    const int reference = bench::slip(link, 0);
+    for (int lane = 0; lane < kLanes; ++lane) {
+        const int slip = bench::slip(link, lane);
+        slips << (lane ? "," : "") << slip;
+        checks.expect((slip - setup.skew_bits[lane] - reference + 64) % 32 == 0,
+                      "lane " + std::to_string(lane) + " slip " + std::to_string(slip) + " against lane 0 " +
+                          std::to_string(reference) + " and skew " + std::to_string(setup.skew_bits[lane]));
+    }
+
+    // a fixed word goes out bit 0 first
+    constexpr std::uint32_t kWord = 0x0000'0f35;
+    bench::send_word(link, kWord);
+    link.run_words(8);
+    link.record(true);
+    link.run_words(8);
+    link.record(false);
+    for (int lane = 0; lane < kLanes; ++lane)
+        checks.expect(bench::word_rotation(link.recorded(lane), kWord) >= 0,
+                      "lane " + std::to_string(lane) + " does not send the fixed word bit 0 first");
     expect_clean(checks, link);
-    return "words=" + std::to_string(words);
+    return "slips=" + slips.str() + " words=" + std::to_string(words);
 }
 
 std::string case_prbs15(Checks& checks, long& bits, long& errors) {

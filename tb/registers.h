@@ -10,6 +10,8 @@ namespace bench {
 namespace address {
 constexpr int kControl = 0x01;
 constexpr int kStatus = 0x02;
+constexpr int kFlags = 0x03;
+constexpr int kTxWord = 0x05;
 constexpr int kTiming = 0x07;
 constexpr int kRxCodes = 0x20;   // + lane
 constexpr int kErrors = 0x30;    // + lane
@@ -19,6 +21,8 @@ constexpr int kWindow = 0x40;    // + lane
 namespace control {
 constexpr std::uint32_t kRestart = 1u << 0;
 constexpr std::uint32_t kPrbs15 = 1u << 1;
+constexpr std::uint32_t kPatternMask = 0xf0;
+constexpr std::uint32_t kForceWord = 0x80 | 4 << 4;
 }  // namespace control
 
 // PRBS15 from the next bring-up on, with the other control bits kept
@@ -26,6 +30,15 @@ inline void restart_with_prbs15(Link& link) {
     const std::uint32_t value = link.read_register(address::kControl);
     link.write_register(address::kControl, value | control::kPrbs15 | control::kRestart);
 }
+
+// every lane sends tx_word from now on, in place of its pattern
+inline void send_word(Link& link, std::uint32_t word) {
+    link.write_register(address::kTxWord, word);
+    const std::uint32_t value = link.read_register(address::kControl) & ~control::kPatternMask;
+    link.write_register(address::kControl, value | control::kForceWord);
+}
+
+inline int overflow_flags(Link& link) { return link.read_register(address::kFlags) & 0xff; }
 
 inline void clear_error_counts(Link& link) {
     for (int lane = 0; lane < kLanes; ++lane) link.write_register(address::kErrors + lane, 0);

@@ -30,41 +30,46 @@ long order_errors(const std::vector<std::uint8_t>& bits, int order, int tap) {
 
 }  // namespace
 
+std::vector<PassingRun> passing_runs(const lugvane::Params& params, std::uint64_t mismatch_seed,
+                                     const lugvane::LaneCodes& codes) {
+    const auto pattern = prbs7(kSettleBits + kCompareBits + lugvane::kLatencyBits + 2);
+    lugvane::Lane lane(params, mismatch_seed, 1, false);
+    std::vector<PassingRun> runs;
+    for (int deskew = 0; deskew < lugvane::kDeskewCodes; ++deskew) {
+        lugvane::LaneCodes swept = codes;
+        swept.deskew = deskew;
+        lane.set_codes(swept);
+
+        // decisions[n] belongs to pattern[n]
+        std::vector<int> decisions;
+        for (std::size_t n = 0; n < pattern.size(); ++n) {
+            const int decision = lane.step(pattern[n]);
+            if (n >= static_cast<std::size_t>(lugvane::kLatencyBits)) decisions.push_back(decision);
+        }
+        for (int shift = -1; shift <= 1; ++shift) {
+            bool clean = true;
+            for (int n = kSettleBits; n < kSettleBits + kCompareBits && clean; ++n)
+                clean = decisions[n] == pattern[n + shift];
+            if (!clean) continue;
+            if (!runs.empty() && runs.back().last == deskew - 1 && runs.back().shift == shift)
+                runs.back().last = deskew;
+            else
+                runs.push_back({deskew, deskew, shift});
+            break;
+        }
+    }
+    return runs;
+}
+
 std::vector<int> window_widths(const lugvane::Params& params, std::uint64_t mismatch_seed,
                                const lugvane::LaneCodes& trained) {
-    const auto pattern = prbs7(kSettleBits + kCompareBits + lugvane::kLatencyBits + 2);
     std::vector<int> widths;
     for (int post = 0; post < lugvane::kPostCodes; ++post) {
-        lugvane::Lane lane(params, mismatch_seed, 1, false);
-        int best = 0, run = 0, run_shift = 2;
-        for (int deskew = 0; deskew < lugvane::kDeskewCodes; ++deskew) {
-            lugvane::LaneCodes codes = trained;
-            codes.post = post;
-            codes.deskew = deskew;
-            lane.set_codes(codes);
-
-            // decisions[n] belongs to pattern[n]
-            std::vector<int> decisions;
-            for (std::size_t n = 0; n < pattern.size(); ++n) {
-                const int decision = lane.step(pattern[n]);
-                if (n >= static_cast<std::size_t>(lugvane::kLatencyBits)) decisions.push_back(decision);
-            }
-            int shift_found = 2;
-            for (int shift = -1; shift <= 1 && shift_found == 2; ++shift) {
-                bool clean = true;
-                for (int n = kSettleBits; n < kSettleBits + kCompareBits && clean; ++n)
-                    clean = decisions[n] == pattern[n + shift];
-                if (clean) shift_found = shift;
-            }
-            if (shift_found == 2) {
-                run = 0;
-            } else {
-                run = shift_found == run_shift ? run + 1 : 1;
-            }
-            run_shift = shift_found;
-            best = std::max(best, run);
-        }
-        widths.push_back(best);
+        lugvane::LaneCodes codes = trained;
+        codes.post = post;
+        int widest = 0;
+        for (const auto& run : passing_runs(params, mismatch_seed, codes)) widest = std::max(widest, run.width());
+        widths.push_back(widest);
     }
     return widths;
 }
@@ -72,5 +77,16 @@ std::vector<int> window_widths(const lugvane::Params& params, std::uint64_t mism
 long prbs7_order_errors(const std::vector<std::uint8_t>& bits) { return order_errors(bits, 7, 6); }
 
 long prbs15_order_errors(const std::vector<std::uint8_t>& bits) { return order_errors(bits, 15, 14); }
+
+int word_rotation(const std::vector<std::uint8_t>& bits, std::uint32_t word) {
+    if (bits.size() < 64) return -1;
+    for (int rotation = 0; rotation < 32; ++rotation) {
+        bool match = true;
+        for (std::size_t n = 0; n < bits.size() && match; ++n)
+            match = bits[n] == ((word >> ((n + rotation) % 32)) & 1);
+        if (match) return rotation;
+    }
+    return -1;
+}
 
 }  // namespace bench

@@ -8,14 +8,29 @@
 
 namespace bench {
 
-// Longest run of deskew codes that pass PRBS7 without noise, at each post code, with the
-// other codes as trained. A code passes when every decision matches the bits sent one UI
-// early, on time or one UI late, and a run keeps one of these alignments.
+// A run of neighbouring deskew codes whose decisions all match the bits sent, shifted by
+// shift UI (0 is the slicer's own bit, +1 the bit after it).
+struct PassingRun {
+    int first = 0;
+    int last = 0;
+    int shift = 0;
+    int width() const { return last - first + 1; }
+};
+
+// Runs over every deskew code at the given codes' post tap, PRBS7 without noise.
+std::vector<PassingRun> passing_runs(const lugvane::Params& params, std::uint64_t mismatch_seed,
+                                     const lugvane::LaneCodes& codes);
+
+// widest run at each post code, the other codes as given
 std::vector<int> window_widths(const lugvane::Params& params, std::uint64_t mismatch_seed,
                                const lugvane::LaneCodes& trained);
 
 // bits that break x^7 + x^6 + 1 (or x^15 + x^14 + 1) after the first 7 (15)
 long prbs7_order_errors(const std::vector<std::uint8_t>& bits);
 long prbs15_order_errors(const std::vector<std::uint8_t>& bits);
+
+// Rotation r at which bits[n] is bit (n + r) mod 32 of word throughout, bit 0 sent first,
+// or -1 if there is none.
+int word_rotation(const std::vector<std::uint8_t>& bits, std::uint32_t word);
 
 }  // namespace bench
