@@ -86,7 +86,7 @@ LOGIC_DIR := build/logic
 LOGIC_RTL := $(wildcard rtl/*.sv)
 LOGIC_TB := $(wildcard tb/*.cpp tb/*.h)
 .PHONY: logic
-logic: $(LOGIC_DIR)/ctrl_bench $(LOGIC_DIR)/reset.vvp
+logic: $(LOGIC_DIR)/ctrl_bench $(LOGIC_DIR)/reset.vvp $(LOGIC_DIR)/logic_sweep_test
 $(LOGIC_DIR)/ctrl_bench: $(LOGIC_RTL) $(LOGIC_TB) build/model/liblane_model.a $(MODEL_HEADERS)
 	rm -rf $(LOGIC_DIR)/obj
 	mkdir -p $(LOGIC_DIR)/obj
@@ -96,7 +96,11 @@ $(LOGIC_DIR)/ctrl_bench: $(LOGIC_RTL) $(LOGIC_TB) build/model/liblane_model.a $(
 		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
 		$(LOGIC_RTL) $(filter %.cpp,$(LOGIC_TB)) $(CURDIR)/build/model/liblane_model.a
 	cp $(LOGIC_DIR)/obj/ctrl_bench $@
+$(LOGIC_DIR)/logic_sweep_test: tests/logic_sweep_test.cpp tb/sweep.cpp tb/sweep.h build/model/liblane_model.a $(MODEL_HEADERS)
+	mkdir -p $(LOGIC_DIR)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel -Itb tests/logic_sweep_test.cpp tb/sweep.cpp build/model/liblane_model.a -o $@
 signoff: logic
+pytest: $(LOGIC_DIR)/logic_sweep_test
 
 # controller logic in Icarus: reset test and unit benches
 RTL := $(wildcard rtl/*.sv)

@@ -1,5 +1,6 @@
 import importlib.util
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -103,3 +104,32 @@ def test_missing_binary_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "ROOT", str(tmp_path))
     with pytest.raises(bench.BenchError, match="is missing"):
         bench.main()
+
+
+# the bench's pattern checks and model sweeps, in C++
+
+SWEEP_TEST = ROOT / "build" / "logic" / "logic_sweep_test"
+
+
+def run_sweep_test(params):
+    assert SWEEP_TEST.is_file(), "build/logic/logic_sweep_test is not built (make logic)"
+    return subprocess.run([str(SWEEP_TEST), str(params)], capture_output=True, text=True)
+
+
+def test_sweep_known_answers():
+    result = run_sweep_test(CASES / "model_example.params")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "FAIL" not in result.stdout
+    assert result.stdout.rstrip().endswith("failures = 0")
+
+
+def test_sweep_missing_params_fails(tmp_path):
+    result = run_sweep_test(tmp_path / "none.params")
+    assert result.returncode != 0
+
+
+def test_sweep_garbled_params_fails(tmp_path):
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text((CASES / "model_example.params").read_text().replace("dsk_glitch_ps = 30", "dsk_glitch_ps = thirty"))
+    result = run_sweep_test(garbled)
+    assert result.returncode != 0
