@@ -115,8 +115,6 @@ struct Result {
 
 class Runner {
 public:
-    explicit Runner(const lugvane::Params& params) : params_(params) {}
-
     void run(const std::string& name, const std::function<std::string(Checks&)>& body) {
         Checks checks;
         std::string detail;
@@ -136,10 +134,8 @@ public:
         return static_cast<int>(std::count_if(results_.begin(), results_.end(), [](const Result& r) { return !r.passed; }));
     }
     int cases() const { return static_cast<int>(results_.size()); }
-    const lugvane::Params& params() const { return params_; }
 
 private:
-    lugvane::Params params_;
     std::vector<Result> results_;
 };
 
@@ -394,6 +390,7 @@ std::string case_prbs15(Checks& checks, long& bits, long& errors) {
         bench_errors += linked->bit_errors(lane);
         errors += bench::error_count(*linked, lane);
     }
+    checks.expect(bits >= 1000000, "only " + std::to_string(bits) + " bits a lane");
     checks.expect(errors == 0, std::to_string(errors) + " errors counted by the checkers");
     checks.expect(bench_errors == 0, std::to_string(bench_errors) + " bit errors counted by the bench");
     checks.expect(linked->link_up() && linked->cause() == kCauseNone, describe_cause(*linked));
@@ -403,7 +400,7 @@ std::string case_prbs15(Checks& checks, long& bits, long& errors) {
 }
 
 int run_cases(const lugvane::Params& params) {
-    Runner runner(params);
+    Runner runner;
     long prbs15_bits = 0, prbs15_errors = -1;
     bool rise_flagged = false, fall_flagged = false;
 

@@ -1,0 +1,130 @@
+Logic bench
+===========
+
+The logic bench runs the controller RTL (ctrl_top) under Verilator, with its assertions on, and
+closes every loop through the C++ lane model. Eight ``lugvane::Lane`` objects stand for the data
+lanes and a ninth for the clock lane, of which only the corrector code and the duty detector are
+used. The bench turns the controller's streams into serial bits in the plan's order, passes each
+bit through ``Lane::step``, and hands the decision back to ``rx_even`` or ``rx_odd`` on its own
+``ck_rx`` edge.
+
+``make logic`` builds ``build/logic/ctrl_bench`` once, together with the Icarus reset image and the
+bench's own known-answer test. No bench builds anything.
+
+Timing
+------
+
+We step time in eighths of a UI (7.8125 ps), so one ck_word cycle is 256 ticks. The clocks are
+laid on that grid as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Edges
+   * - ck_word
+     - rises at tick 0 of every word, falls at tick 128
+   * - ck_phase[k]
+     - rises at tick 16k of every 64, high for 32 ticks
+   * - ck_rx (all lanes)
+     - toggles every 8 ticks from the receive phase, rising first
+
+Window j of tx_mux4 opens on phase j mod 4 at tick 16j and carries serial bit 2j from stream
+d(j mod 4) and bit 2j+1 from d(4 + j mod 4). Serial bit n enters the model at tick 8n. Its
+decision comes back four bits later, and ck_rx edge e captures the decision of bit
+e − 4 − skew, which is put on its input half a UI before the edge. A stream bit that changes on
+any edge other than its own launch phase is counted, so a gearbox that launches on the wrong
+phase fails every case.
+
+Codes, ``cal`` and ``det`` pass between the controller and the models after every evaluation.
+While ``drv_en`` is low the models are held in ``cal``, because with the drivers off the slicer
+inputs rest at the termination's common mode.
+
+Verilator has no X, and every flop would start at zero with no falling edge on ``rst_n``. The
+reset that ctrl_top derives on ck_word would then start low and never reset the blocks behind it,
+so the bench starts every flop at all ones and raises ``rst_n`` before it falls.
+
+Cases
+-----
+
+``build/logic/ctrl_bench cases --params FILE`` runs the cases below with fixed seeds. Lane l is
+drawn with mismatch seed 101 + l. Time-outs are counted in ck_word cycles (120 000 for a bring-up
+or a flag, 256 for a loss of lock).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Set-up
+     - Passes when
+   * - bring_up
+     - all lanes as drawn
+     - link up with cause 0, every code strictly inside its range, 256 words error-free
+   * - duty_loop
+     - the bring-up's codes
+     - every corrector, clock lane included, within 3.75 ps of 50% (``Lane::duty_pct``)
+   * - post_choice
+     - the bring-up's codes
+     - the chosen post code's widest deskew run is within one code of the best over a noise-free
+       model sweep of every post and deskew code
+   * - prbs15
+     - restart on PRBS15
+     - link up, serial bits follow x^15 + x^14 + 1, zero errors from the controller's counters and
+       from the bench's own comparison over at least 10^6 bits a lane
+   * - stuck_slicer
+     - lane 3 decisions stuck at 0 after lock
+     - cause 9 on lane 3
+   * - impossible_cal_rise, impossible_cal_fall
+     - +45 mV on lane 5's rising slicer, −45 mV on lane 2's falling slicer
+     - cause 3 naming exactly that lane and slicer
+   * - dead_clock_lane
+     - no ck_rx edge at all
+     - cause 2 on lane 8
+   * - deskew_centre
+     - deskew table 15 ps late, so the next eye reaches code 63, and a 30 ps glitch at each carry
+     - every lane samples within 6 ps of its eye centre, at least a quarter of its own window from
+       either end, and the neighbouring eye is present in a model sweep
+   * - deskew_cut_off
+     - lane 6's table 25 ps late, so its own window is cut off by code 0
+     - cause 4 on lane 6
+   * - word_order
+     - lanes 0 to 7 late by 0, 2, 6, 10, 14, 18, 24 and 30 bits
+     - link up, PRBS7 recurrence on every lane, each slip equal to lane 0's plus the lane's delay
+       modulo 32, and a forced word (0x00000F35) leaves bit 0 first
+   * - arrival_phase
+     - first ck_rx edge at 1 UI + 17k ticks, k = 0 to 15
+     - link up at every phase, no FIFO overflow flag, zero errors over 256 words
+
+The run ends with ``prbs15_bits``, ``prbs15_errors``, ``impossible_cal_flagged`` (1 only when both
+calibration cases name exactly their lane and slicer), ``failures`` and ``cases``. A failed RTL
+assertion fails its case.
+
+Training run
+------------
+
+``build/logic/ctrl_bench train --params FILE`` brings up all lanes at that corner with lane 0
+drawn without mismatch, like the transistor lane, and prints lane 0's codes for the lane bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - code_dcc_data, code_dcc_clock
+     - corrector codes of lane 0 and of the clock lane
+   * - code_post, code_deskew
+     - post-tap and deskew codes of lane 0
+   * - code_trim_rise, code_trim_fall
+     - slicer trims of lane 0
+   * - link_up, cause
+     - outcome of the bring-up
+
+It exits non-zero when the link does not come up or an assertion fails.
+
+Signoff bench
+-------------
+
+``benches/logic.py`` runs the cases on ``tests/cases/model_tt.params`` and the Icarus reset test,
+and prints failures, cases, impossible_cal_flagged, prbs15_bits, prbs15_errors and
+unknown_outputs. It fails when a binary or the parameter file is missing, a run exits non-zero, a
+line can't be parsed, or the counts disagree with the case lines.
