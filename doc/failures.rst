@@ -196,3 +196,23 @@ Derived reset without a falling edge
    reset that ctrl_top derives on ck_word started low and never reset the blocks behind it. The
    PRBS registers stayed at zero and their assertions fired. The bench now starts every flop at
    all ones (``--x-initial unique`` with ``randReset(1)``) and raises rst_n before it falls.
+
+Lane model
+----------
+
+Line short of its loss
+   The telegrapher line with R(f) in series and G' = ωC' tan δ lost 5.46 dB at 8 GHz against the
+   deck's 6.0 dB. On this line R is close to ωL', so the attenuation falls below R/(2 Z0) and
+   the line's impedance leaves 50 ohm. Half of the skin loss now sits in a dual shunt
+   conductance, as in the deck's ladder, and the model loses 5.99 dB.
+
+Precursor ahead of the flight time
+   The first step response never passed the window check, however long the FFT. About 0.1% of
+   the step arrived before the line's flight time, which a wrapped tail can't explain. The cause
+   was the dielectric: a fixed C' with G' = ωC' tan δ is not causal. The constant-Q form, equal
+   to it at 8 GHz, removed the precursor.
+
+Glitch at the first write
+   The glitch check first counted errors from the very first code write, because a new lane
+   starts at deskew code 32 and the write to 15 is itself a carry. The check now skips the
+   glitch of that first write.
