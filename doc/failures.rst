@@ -184,13 +184,6 @@ Slicers sampling near the crossing
 Logic bench
 -----------
 
-Streams d3 and d7 a window early
-   On the model the controller found no passing deskew code on any lane, although the bench's own
-   comparison of each decision with the bit sent was clean. The serial bits broke the PRBS7
-   recurrence in one window of four. The ck90 launch domain saw the new word 125 ps after the
-   ck_word edge and sent bits 6 and 7 ahead of bits 0 and 1. The gearbox now holds ck90 back by
-   one more edge, and the bench checks the recurrence on every lane's serial bits.
-
 Derived reset without a falling edge
    Under Verilator every flop starts at zero and rst_n has no falling edge at time zero, so the
    reset that ctrl_top derives on ck_word started low and never reset the blocks behind it. The
@@ -216,3 +209,29 @@ Glitch at the first write
    The glitch check first counted errors from the very first code write, because a new lane
    starts at deskew code 32 and the write to 15 is itself a carry. The check now skips the
    glitch of that first write.
+
+Controller logic
+----------------
+
+Streams on ck90 a word early
+   The gearbox first started each phase domain on its first edge after the ck_word toggle moved.
+   ck90 sees the toggle after only 125 ps, so d3 and d7 launched their first bit before d0 and
+   the serial line carried bits 6 and 7 of each group in the previous group's slot. The loopback
+   bench's bit-order check found it. ck0 had the opposite hazard, since its edge coincides with
+   the ck_word edge and its first launch depended on which edge the simulator took first. The
+   toggle is now sampled on ck180 only and handed on from phase to phase.
+
+Final check seeded on the alignment word
+   The PRBS check failed with half its bits wrong on a healthy lane. It re-seeded the checker for
+   the ignore interval only, which covers the receive path but not the gearbox, serialiser and
+   channel that a new pattern crosses. The check and the first slip of word alignment now wait
+   four more words.
+
+Assertions before reset
+   An assertion on the PRBS register fired on the first clock edge, before the asynchronous reset
+   had been applied, and in Verilator a failed assertion stops the run. Every assertion now
+   waits for its reset to be released.
+
+Icarus misreads two system functions
+   Icarus 13 returned 1 from ``$isunknown`` of a wide concatenation of known ports, and a wrong
+   count from ``$countones`` of a function result. Both are now applied to a named signal.
