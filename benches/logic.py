@@ -74,9 +74,11 @@ def run(command, what):
 
 
 def main():
-    for path in (CASES_BINARY, CASES_PARAMS, RESET_IMAGE):
+    for path in (CASES_BINARY, RESET_IMAGE):
         if not os.path.isfile(os.path.join(ROOT, path)):
-            raise BenchError(f"{path} is missing (make logic builds the binaries)")
+            raise BenchError(f"{path} is missing (make logic builds it)")
+    if not os.path.isfile(os.path.join(ROOT, CASES_PARAMS)):
+        raise BenchError(f"{CASES_PARAMS} is missing (the model bench's parameter step writes it)")
 
     output = run([CASES_BINARY, "cases", "--params", CASES_PARAMS], "ctrl_bench cases")
     case_lines = [line for line in output.splitlines() if CASE.match(line)]
