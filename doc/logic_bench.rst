@@ -63,6 +63,12 @@ or a flag, 256 for a loss of lock).
    * - duty_loop
      - the bring-up's codes
      - every corrector, clock lane included, within 3.75 ps of 50% (``Lane::duty_pct``)
+   * - duty_inverted_detector
+     - detector polarity reversed in every model, loop direction register set to match
+     - the duty step ends with cause 0 and every duty within 3.75 ps of 50%
+   * - duty_wrong_direction
+     - detector polarity reversed, loop direction left at its reset value
+     - cause 1 on lane 0
    * - post_choice
      - the bring-up's codes
      - the chosen post code's widest deskew run is within one code of the best over a noise-free

@@ -27,10 +27,15 @@ constexpr long kBringUpWords = 120000;
 constexpr long kFlagWords = 120000;
 constexpr long kLossOfLockWords = 256;
 constexpr long kSettledWords = 256;
+constexpr long kDutyWords = 8000;
 constexpr long kPrbs15Bits = 1048576;
+
+// sequencer steps
+constexpr int kStepDuty = 2;
 
 // cause codes
 constexpr int kCauseNone = 0;
+constexpr int kCauseDutyPinned = 1;
 constexpr int kCauseClockDead = 2;
 constexpr int kCauseTrimPinned = 3;
 constexpr int kCauseDeskewCut = 4;
@@ -164,6 +169,46 @@ std::string case_duty(Checks& checks) {
     }
     char text[64];
     std::snprintf(text, sizeof text, "worst_duty_error_ps=%.2f", worst_ps);
+    return text;
+}
+
+// The detector reads the other way round. With the loop direction set to match, every duty
+// must still settle, and with it left as it is the codes must run into an end.
+std::string case_duty_inverted(const lugvane::Params& params, bool direction_matched, Checks& checks) {
+    lugvane::Params inverted = params;
+    inverted.det_polarity = -params.det_polarity;
+    Link link(bench::standard_setup(inverted, kFirstSeed));
+    link.reset();
+    checks.expect(bench::sequencer_step(link) < kStepDuty, "duty loops started before the direction was set");
+    const bool duty_falls = inverted.dcc_duty_pct.back() < inverted.dcc_duty_pct.front();
+    const bool steps_up = (inverted.det_polarity > 0) == duty_falls;
+    bench::set_duty_direction(link, direction_matched ? steps_up : !steps_up);
+
+    // polls every 16 words until the duty step is over
+    long words = -1;
+    for (long word = 0; word < kDutyWords; word += 16) {
+        if (bench::sequencer_step(link) > kStepDuty || link.cause() != kCauseNone) {
+            words = link.words();
+            break;
+        }
+        link.run_words(16);
+    }
+    checks.expect(words >= 0, "duty step not over within " + std::to_string(kDutyWords) + " words");
+
+    double worst_ps = 0;
+    for (int lane = 0; lane <= kLanes; ++lane)
+        worst_ps = std::max(worst_ps, std::abs(link.lane(lane).duty_pct() - 50.0) / 100.0 * 2 * lugvane::kUi * 1e12);
+    if (direction_matched) {
+        checks.expect(link.cause() == kCauseNone, describe_cause(link));
+        checks.expect(worst_ps <= 3.75, "duty off by " + std::to_string(worst_ps) + " ps");
+    } else {
+        checks.expect(link.cause() == kCauseDutyPinned && link.cause_lane() == 0,
+                      describe_cause(link) + ", expected 1 lane 0");
+    }
+    expect_clean(checks, link);
+    char text[96];
+    std::snprintf(text, sizeof text, "%s worst_duty_error_ps=%.2f words=%ld", describe_cause(link).c_str(), worst_ps,
+                  words);
     return text;
 }
 
@@ -411,6 +456,8 @@ int run_cases(const lugvane::Params& params) {
     runner.run("stuck_slicer", [&](Checks& c) { return case_stuck_slicer(3, 0, c); });
     linked.reset();
 
+    runner.run("duty_inverted_detector", [&](Checks& c) { return case_duty_inverted(params, true, c); });
+    runner.run("duty_wrong_direction", [&](Checks& c) { return case_duty_inverted(params, false, c); });
     runner.run("impossible_cal_rise", [&](Checks& c) { return case_impossible_cal(params, 5, 0, 45, c, rise_flagged); });
     runner.run("impossible_cal_fall", [&](Checks& c) { return case_impossible_cal(params, 2, 1, -45, c, fall_flagged); });
     runner.run("dead_clock_lane", [&](Checks& c) { return case_dead_clock(params, c); });

@@ -10,7 +10,6 @@ namespace bench {
 namespace {
 
 constexpr int kTicksPerPhase = 2 * kTicksPerBit;     // 2 GHz phases are a quarter period apart
-constexpr int kTicksPerRxCycle = 2 * kTicksPerBit;   // 8 GHz
 constexpr int kResetWords = 8;
 
 // stream s is registered on the phase half a 2 GHz period after its window opens
@@ -103,10 +102,8 @@ void Link::run_tick() {
         const int even_stream = static_cast<int>(window % 4);
         const std::uint64_t stream = top_->tx_stream;
         for (int lane = 0; lane < kLanes; ++lane) {
-            odd_bit_[lane] = (stream >> (8 * lane + even_stream + 4)) & 1;
-            const int even_bit = (stream >> (8 * lane + even_stream)) & 1;
-            sent_[lane][(2 * window) & 127] = static_cast<std::uint8_t>(even_bit);
-            sent_[lane][(2 * window + 1) & 127] = static_cast<std::uint8_t>(odd_bit_[lane]);
+            sent_[lane][(2 * window) & 127] = (stream >> (8 * lane + even_stream)) & 1;
+            sent_[lane][(2 * window + 1) & 127] = (stream >> (8 * lane + even_stream + 4)) & 1;
         }
     }
 
@@ -160,7 +157,6 @@ void Link::run_tick() {
             top_->rx_even = next;
         edge = true;
     }
-    static_assert(kTicksPerRxCycle == 2 * kTicksPerBit, "ck_rx toggles once a UI");
 
     if (edge) evaluate(rising);
     ++tick_;

@@ -114,7 +114,6 @@ private:
     bool word_clock_ = false;
 
     // serialiser and slicer pipeline
-    std::array<int, kLanes> odd_bit_{};
     std::array<std::array<std::uint8_t, 128>, kLanes> sent_{};
     std::array<std::array<std::uint8_t, 128>, kLanes> decided_{};
     std::uint64_t last_stream_ = 0;

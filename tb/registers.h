@@ -21,6 +21,7 @@ constexpr int kWindow = 0x40;    // + lane
 namespace control {
 constexpr std::uint32_t kRestart = 1u << 0;
 constexpr std::uint32_t kPrbs15 = 1u << 1;
+constexpr std::uint32_t kDutyStepsUp = 1u << 2;
 constexpr std::uint32_t kPatternMask = 0xf0;
 constexpr std::uint32_t kForceWord = 0x80 | 4 << 4;
 }  // namespace control
@@ -39,6 +40,15 @@ inline void send_word(Link& link, std::uint32_t word) {
 }
 
 inline int overflow_flags(Link& link) { return link.read_register(address::kFlags) & 0xff; }
+
+// det = 1 steps the corrector code up when set, down when clear
+inline void set_duty_direction(Link& link, bool steps_up) {
+    const std::uint32_t value = link.read_register(address::kControl) & ~control::kDutyStepsUp;
+    link.write_register(address::kControl, value | (steps_up ? control::kDutyStepsUp : 0));
+}
+
+// sequencer step: 2 duty loops, 3 receive clock check, 8 link up, 9 failed
+inline int sequencer_step(Link& link) { return (link.read_register(address::kStatus) >> 4) & 15; }
 
 inline void clear_error_counts(Link& link) {
     for (int lane = 0; lane < kLanes; ++lane) link.write_register(address::kErrors + lane, 0);
