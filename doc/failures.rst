@@ -204,6 +204,15 @@ Slicers sampling near the crossing
    and the rxclk bench's delay table put the eye centre at code 20, where they now sample at
    0.51 UI.
 
+Logic bench
+-----------
+
+Derived reset without a falling edge
+   Under Verilator every flop starts at zero and rst_n has no falling edge at time zero, so the
+   reset that ctrl_top derives on ck_word started low and never reset the blocks behind it. The
+   PRBS registers stayed at zero and their assertions fired. The bench now starts every flop at
+   all ones (``--x-initial unique`` with ``randReset(1)``) and raises rst_n before it falls.
+
 Lane model
 ----------
 
