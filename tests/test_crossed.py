@@ -42,18 +42,17 @@ def fake_out(tmp_path, missing=None, crash=None):
             folder = tmp_path / case / bench
             (folder / "spec").mkdir(parents=True)
             code = 1 if (case, bench) == crash else 0
-            (tmp_path / case / f"{bench}.log").write_text(f"signoff sim\nsome error here\nexit {code}\n")
+            (tmp_path / case / f"{bench}.log").write_text(f"commit abc1234\nsignoff sim\nsome error here\nexit {code}\n")
             if code == 0:
                 with open(os.path.join(FIXTURES, "signoff_table.md")) as handle:
                     (folder / "spec" / "table.md").write_text(handle.read())
-    (tmp_path / "run.txt").write_text("2026-12-21 00:00 UTC\nabc1234\n")
     return str(tmp_path)
 
 
 def test_page_names_run_and_failure(tmp_path):
     out = fake_out(tmp_path, crash=("ss_cold", "driver"))
-    text = crossed.page(crossed.results(out), crossed.run_name(out))
-    assert "make crossed at commit abc1234" in text
+    text = crossed.page(crossed.results(out))
+    assert "(abc1234)" in text
     assert "the run failed" in text
     assert text.count("met on the schematic") == len(crossed.CASES) * len(crossed.BENCHES) - 1
 
@@ -64,11 +63,15 @@ def test_missing_run_fails(tmp_path):
         crossed.results(out)
 
 
-def test_unnamed_run_fails(tmp_path):
+def test_log_without_commit_fails(tmp_path):
     out = fake_out(tmp_path)
-    os.remove(os.path.join(out, "run.txt"))
+    log = os.path.join(out, "ss_cold", "dcc.log")
+    with open(log) as handle:
+        text = handle.read()
+    with open(log, "w") as handle:
+        handle.write(text.split("\n", 1)[1])
     with pytest.raises(crossed.ReportError):
-        crossed.run_name(out)
+        crossed.results(out)
 
 
 def test_commands_cross_the_corner():
