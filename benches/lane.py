@@ -24,6 +24,9 @@ START = 1.0e-9
 POWER_UP = 40e-9
 WAVE_ROWS = 100
 
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+LAUNCH_PHASES = ("ck180", "ck270", "ck0", "ck90")
+
 SUPPLIES = {
     "serialiser": "vser",
     "driver": "vdrv",
@@ -62,6 +65,16 @@ def stream_bits(sequence, stream):
     parity = stream // 4
     slot = stream % 4
     return sequence[2 * slot + parity::8]
+
+
+def launched_bits(sequence, stream):
+    """Bit that the flop of one stream launches at each rising edge of its phase.
+
+    The flops on ck0 and ck90 (streams 2, 3, 6 and 7) launch bit 0 twice, so bit k of every
+    stream reaches its tx_mux4 window in phase period k + 1.
+    """
+    bits = stream_bits(sequence, stream)
+    return np.concatenate((bits[:1], bits)) if stream % 4 >= 2 else bits
 
 
 def bias_deck(header, cells, main_tap, post_code, settle):
@@ -135,7 +148,6 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
     low, high = vdd, 0.0  # every source feeds an inverter, so it is written inverted
     clock_start = START
     phase_start = clock_start + float(timing.get("phase_offset_ps", 0.0)) * 1e-12
-    stream_start = phase_start + float(timing.get("stream_offset_ps", 250.0)) * 1e-12
     lines = [
         "* Lugvane lane bench",
         f".include {header}",
@@ -164,17 +176,22 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
     lines.append(f"vckq ckq_src 0 {stimulus.pwl_clock(CLOCK, 0.45, EDGE, low, high, clock_start + UI / 2, stop)}")
     lines.append("xinv_cki 0 vb cki_src cki INVx4_ASAP7_75t_L")
     lines.append("xinv_ckq 0 vb ckq_src ckq INVx4_ASAP7_75t_L")
-    for index, phase in enumerate(("ck0", "ck90", "ck180", "ck270")):
+    for index, phase in enumerate(PHASES):
         start = phase_start + index * 2 * UI
         lines.append(f"v{phase} {phase}_src 0 {stimulus.pwl_clock(PHASE_PERIOD, 0.48, EDGE, low, high, start, stop)}")
         lines.append(f"xinv_{phase} 0 vb {phase}_src {phase} INVx4_ASAP7_75t_L")
-    lines += ["", "* eight 2 Gb/s streams"]
+
+    # Each stream leaves a kit flop on the phase opposite its tx_mux4 window, as the gearbox
+    # launches it. The flop's QN undoes the inverter, so these sources are written true.
+    lines += ["", "* eight 2 Gb/s streams from kit flops"]
     for stream in range(8):
-        bits = stream_bits(sequence, stream)
-        offset = (stream % 4) * 2 * UI
-        source = stimulus.pwl_nrz(bits, PHASE_PERIOD, EDGE, low, high, t0=stream_start + offset)
+        phase = LAUNCH_PHASES[stream % 4]
+        first_edge = phase_start + PHASES.index(phase) * 2 * UI
+        source = stimulus.pwl_nrz(launched_bits(sequence, stream), PHASE_PERIOD, EDGE, 0.0, vdd,
+                                  t0=first_edge - PHASE_PERIOD / 2)
         lines.append(f"vd{stream} d{stream}_src 0 {source}")
-        lines.append(f"xinv_d{stream} 0 vb d{stream}_src d{stream} INVx4_ASAP7_75t_L")
+        lines.append(f"xinv_d{stream} 0 vb d{stream}_src d{stream}_n INVx4_ASAP7_75t_L")
+        lines.append(f"xflop_d{stream} 0 vb {phase} d{stream}_n d{stream} DFFHQNx1_ASAP7_75t_L")
     lines += ["", "* trim codes"]
     lines += tie_lines("dccd", code_bits(codes["dcc_data"], 5))
     lines += tie_lines("dccc", code_bits(codes["dcc_clock"], 5))

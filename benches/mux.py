@@ -35,8 +35,12 @@ CLOCK_LAG = 25.5e-12
 
 TARGET_MARGIN = 25e-12
 
-PROBES = ["ph0", "ck", "ckb", "even_q", "even_qb", "odd_q", "odd_qb", "post_de",
-          "main_q", "main_qb", "post_q", "post_qb"]
+PHASES = ["ph0", "ph90", "ph180", "ph270"]
+LAUNCH_PHASES = ["ph180", "ph270", "ph0", "ph90"]
+
+STREAMS = [f"{side}_d{index}" for side in ("even", "odd") for index in range(4)]
+PROBES = PHASES + STREAMS + ["ck", "ckb", "even_q", "even_qb", "odd_q", "odd_qb", "post_de",
+                             "main_q", "main_qb", "post_q", "post_qb"]
 SUPPLIES = ["vdd_even", "vdd_odd", "vdd_main", "vdd_post", "vdd_latch"]
 
 
@@ -74,6 +78,31 @@ def capture_margins(data_edges, clock_edges, t_start, t_stop):
     return float(setup.min()), float(hold.min())
 
 
+def launch_setup(data_edges, rises, falls, t_start, t_stop):
+    """Worst setup of a launched stream at the latch that its launching phase closes, in seconds.
+
+    Each stream transition inside the window is taken from the last rise of the launching phase
+    before it, and its setup runs to the first fall after that rise. A transition later than
+    that fall gives a negative setup.
+    """
+    data_edges = np.asarray(data_edges, dtype=float)
+    rises = np.sort(np.asarray(rises, dtype=float))
+    falls = np.sort(np.asarray(falls, dtype=float))
+    for edges in (data_edges, rises, falls):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+            raise BenchError("edge lists must be one-dimensional and finite")
+    inside = data_edges[(data_edges >= t_start) & (data_edges <= t_stop)]
+    if inside.size == 0:
+        raise BenchError("the stream does not change in the window")
+    before = np.searchsorted(rises, inside, side="right") - 1
+    if np.any(before < 0):
+        raise BenchError("a stream transition comes before its phase first rises")
+    after = np.searchsorted(falls, rises[before], side="right")
+    if np.any(after >= falls.size):
+        raise BenchError("a launching phase does not fall after its last rise")
+    return float(np.min(falls[after] - inside))
+
+
 def worst_margin(margins):
     """Smallest setup or hold over a list of (setup, hold) pairs."""
     if not margins:
@@ -100,6 +129,16 @@ def stream_bits(bits, parity, index, slots):
     return np.array([bits[2 * slot + parity] for slot in range(index, slots, 4)], dtype=np.int8)
 
 
+def launched_bits(bits, parity, index, slots):
+    """Bit that the flop of d<index> launches at each rising edge of its phase.
+
+    d0 and d1 launch on ck180 and ck270, which first rise after their window has opened once,
+    so their first edge already sends bit 1 and bit 0 is never sent.
+    """
+    stream = stream_bits(bits, parity, index, slots)
+    return stream[1:] if index < 2 else stream
+
+
 def deck(header, netlist, bits, slots, clock_lag, vdd):
     stop = FIRST_PHASE + (slots + 1) * SLOT
     lines = ["* serialiser testbench", f".include {header}", f".include {netlist}", ""]
@@ -113,7 +152,7 @@ def deck(header, netlist, bits, slots, clock_lag, vdd):
 
     # every source is inverted by its kit inverter, so the drive is the complement
     lines.append("* 2 GHz phases")
-    for index, name in enumerate(["ph0", "ph90", "ph180", "ph270"]):
+    for index, name in enumerate(PHASES):
         start = FIRST_PHASE + index * SLOT
         wave = pwl_clock(PHASE_PERIOD, PHASE_DUTY, SOURCE_EDGE, vdd, 0, start, stop)
         lines.append(f"v{name} {name}_src 0 {wave}")
@@ -132,17 +171,20 @@ def deck(header, netlist, bits, slots, clock_lag, vdd):
             net = out
     lines.append("")
 
-    # d<k> of either mux4 is loaded while the opposite phase is high, so it
-    # changes as that phase rises, 250 ps before its own window opens
-    lines.append("* 2 Gb/s streams")
+    # Each stream leaves a kit flop on the phase that rises half a period after its window
+    # opens, so it changes while that window is shut. The flop's QN inverts, so the source
+    # carries the stream itself and its inverter hands the flop the complement.
+    lines.append("* 2 Gb/s streams from kit flops")
     for parity, side in ((0, "even"), (1, "odd")):
         for index in range(4):
             name = f"{side}_d{index}"
-            stream = 1 - stream_bits(bits, parity, index, slots)
-            t0 = FIRST_PHASE + index * SLOT - 2 * SLOT - PHASE_PERIOD
-            wave = pwl_nrz(np.concatenate(([stream[0]], stream)), PHASE_PERIOD, SOURCE_EDGE, 0, vdd, t0)
+            phase = LAUNCH_PHASES[index]
+            first_edge = FIRST_PHASE + PHASES.index(phase) * SLOT
+            stream = launched_bits(bits, parity, index, slots)
+            wave = pwl_nrz(stream, PHASE_PERIOD, SOURCE_EDGE, 0, vdd, first_edge - PHASE_PERIOD / 2)
             lines.append(f"v{name} {name}_src 0 {wave}")
-            lines.append(f"xdrive_{name} vss vbench {name}_src {name} INVx4_ASAP7_75t_L")
+            lines.append(f"xdrive_{name} vss vbench {name}_src {name}_dn INVx4_ASAP7_75t_L")
+            lines.append(f"xflop_{name} vss vbench {phase} {name}_dn {name} DFFHQNx1_ASAP7_75t_L")
     lines.append("")
 
     lines.append("* serialiser")
@@ -232,6 +274,11 @@ def analyse(wave, bits, vdd):
             capture_margins(edges("odd_qb"), ckb_rise, first, last)]
     handoff = capture_margins(edges("post_de"), ck_rise, first, last)
 
+    # each stream against the fall of its launching phase, which closes its tx_mux4 input latch
+    launch = [launch_setup(edges(stream), edges(LAUNCH_PHASES[int(stream[-1])], 1),
+                           edges(LAUNCH_PHASES[int(stream[-1])], -1), first, last)
+              for stream in STREAMS]
+
     early, late = delay_range(main + post, TARGET_MARGIN)
     lag = float(np.median(np.mod(ck_rise - start, SLOT)))
     centre = (late + early) / 2
@@ -243,6 +290,7 @@ def analyse(wave, bits, vdd):
         "margin_main_ps": worst_margin(main) * 1e12,
         "margin_post_ps": worst_margin(post) * 1e12,
         "handoff_hold_ps": handoff[1] * 1e12,
+        "stream_setup_ps": min(launch) * 1e12,
         "mux4_delay_ps": mux4_delay * 1e12,
         "clock_lag_ps": lag * 1e12,
         "clock_centre_shift_ps": centre * 1e12,

@@ -114,6 +114,46 @@ def test_stream_mapping():
     assert list(lane.stream_bits(sequence, 7)[:3]) == [7, 15, 23]
 
 
+def pwl_value(line, time):
+    numbers = [float(value) for value in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return float(np.interp(time, numbers[0::2], numbers[1::2]))
+
+
+def flop_deck():
+    codes, timing = lane.load_trims("tt")
+    sequence = prbs.prbs7(216)
+    stop = lane.START + 216 * UI
+    text = lane.build_deck("header.spice", "cells.spice", "main_tap.spice", VDD, codes, timing, sequence,
+                           stop, [])
+    phase_start = lane.START + float(timing.get("phase_offset_ps", 0.0)) * 1e-12
+    return text.splitlines(), sequence, phase_start
+
+
+@pytest.mark.parametrize("stream, phase", [(0, "ck180"), (1, "ck270"), (2, "ck0"), (3, "ck90"),
+                                           (4, "ck180"), (5, "ck270"), (6, "ck0"), (7, "ck90")])
+def test_streams_leave_kit_flops_on_the_opposite_phase(stream, phase):
+    lines, _, _ = flop_deck()
+    flops = [line.split() for line in lines if line.startswith(f"xflop_d{stream} ")]
+    assert flops == [[f"xflop_d{stream}", "0", "vb", phase, f"d{stream}_n", f"d{stream}", "DFFHQNx1_ASAP7_75t_L"]]
+    drive = [line.split() for line in lines if line.startswith(f"xinv_d{stream} ")]
+    assert drive[0][3:5] == [f"d{stream}_src", f"d{stream}_n"]
+
+
+def test_each_window_gets_the_bit_launched_half_a_period_before_it():
+    # d<s> of either tx_mux4 opens its window as phase s mod 4 rises, and its bit k goes out
+    # in phase period k + 1. The source holds that bit, true, at the launching edge.
+    lines, sequence, phase_start = flop_deck()
+    sources = {line.split()[0]: line for line in lines if line.startswith("vd")}
+    for stream in range(8):
+        bits = lane.stream_bits(sequence, stream)
+        for k in range(len(bits) - 1):
+            window = phase_start + (k + 1) * lane.PHASE_PERIOD + (stream % 4) * 2 * UI
+            launch = window - lane.PHASE_PERIOD / 2
+            for offset in (-0.25, 0.0, 0.25):
+                value = pwl_value(sources[f"vd{stream}"], launch + offset * lane.PHASE_PERIOD)
+                assert value == pytest.approx(VDD * bits[k]), (stream, k, offset)
+
+
 def test_code_bits():
     assert lane.code_bits(5, 5) == [0, 0, 1, 0, 1]
     assert lane.code_bits(32, 6) == [1, 0, 0, 0, 0, 0]

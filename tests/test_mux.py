@@ -76,6 +76,24 @@ def test_margins_refuse_an_empty_window():
         mux.capture_margins([0, 250e-12], [100e-12], 200e-12, 100e-12)
 
 
+@pytest.mark.parametrize("data, worst", [([540, 1070], 170), ([1070, 540], 170), ([560, 1030], 180),
+                                         ([1030, 560], 180), ([520, 790], -50)])
+def test_launch_setup_runs_from_each_change_to_the_next_fall(data, worst):
+    rises = np.array([0, 500, 1000, 1500]) * PS
+    falls = rises + 240 * PS
+    setup = mux.launch_setup(np.array(data) * PS, rises, falls, 0, 2000 * PS)
+    assert setup == pytest.approx(worst * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("data, rises", [([], [0, 500]), ([100], [200, 700]), ([900], [0, 500, 800]),
+                                         ([540, float("nan")], [0, 500])])
+def test_launch_setup_refuses_bad_edges(data, rises):
+    rises = np.array(rises) * PS
+    falls = rises[:2] + 240 * PS
+    with pytest.raises(mux.BenchError):
+        mux.launch_setup(np.array(data) * PS, rises, falls, 0, 2000 * PS)
+
+
 def test_worst_margin_needs_a_capture():
     with pytest.raises(mux.BenchError):
         mux.worst_margin([])
@@ -89,6 +107,58 @@ def test_stream_bits_follow_the_output_order():
     assert np.all(mux.stream_bits(bits, 1, 2, 32) == 1)
     count = np.arange(64)
     assert list(mux.stream_bits(count, 1, 3, 16)) == [7, 15, 23, 31]
+
+
+# streams launched by kit flops
+
+def pwl_value(line, time):
+    """Value of a deck's PWL source at `time`, holding its first and last points outside them."""
+    numbers = [float(value) for value in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return float(np.interp(time, numbers[0::2], numbers[1::2]))
+
+
+def flop_deck():
+    slots = mux.SETTLE_SLOTS + mux.COMPARED_SLOTS + mux.TAIL_SLOTS
+    bits = mux.prbs7(2 * slots)
+    text, _ = mux.deck("header.spice", "cells.spice", bits, slots, mux.CLOCK_LAG, VDD)
+    return text.splitlines(), bits, slots
+
+
+@pytest.mark.parametrize("index, phase", [(0, "ph180"), (1, "ph270"), (2, "ph0"), (3, "ph90")])
+def test_each_stream_is_launched_on_the_phase_opposite_its_window(index, phase):
+    lines, _, _ = flop_deck()
+    for side in ("even", "odd"):
+        flops = [line.split() for line in lines if line.startswith(f"xflop_{side}_d{index} ")]
+        assert len(flops) == 1
+        assert flops[0][1:] == ["vss", "vbench", phase, f"{side}_d{index}_dn", f"{side}_d{index}",
+                                "DFFHQNx1_ASAP7_75t_L"]
+        drive = [line.split() for line in lines if line.startswith(f"xdrive_{side}_d{index} ")]
+        assert drive[0][3:5] == [f"{side}_d{index}_src", f"{side}_d{index}_dn"]
+
+
+def test_each_window_gets_the_bit_launched_half_a_period_before_it():
+    # Slot s's window opens as phase s mod 4 rises. The flop's QN and the source's inverter
+    # cancel, so the source must hold the slot's own bit at the launching edge.
+    lines, bits, slots = flop_deck()
+    sources = {line.split()[0]: line for line in lines if line.startswith("v") and "_d" in line.split()[0]}
+    for parity, side in ((0, "even"), (1, "odd")):
+        for slot in range(2, slots):
+            window = mux.FIRST_PHASE + slot * mux.SLOT
+            launch = window - mux.PHASE_PERIOD / 2
+            value = pwl_value(sources[f"v{side}_d{slot % 4}"], launch)
+            assert value == pytest.approx(VDD * bits[2 * slot + parity]), (side, slot)
+            # the source is settled a quarter period either side of the edge
+            for offset in (-1, 1):
+                near = pwl_value(sources[f"v{side}_d{slot % 4}"], launch + offset * mux.PHASE_PERIOD / 4)
+                assert near == pytest.approx(value)
+
+
+def test_launched_bits_drop_the_unsent_first_bit_of_d0_and_d1():
+    count = np.arange(64)
+    assert list(mux.launched_bits(count, 0, 0, 16)) == [8, 16, 24]
+    assert list(mux.launched_bits(count, 1, 1, 16)) == [11, 19, 27]
+    assert list(mux.launched_bits(count, 0, 2, 16)) == [4, 12, 20, 28]
+    assert list(mux.launched_bits(count, 1, 3, 16)) == [7, 15, 23, 31]
 
 
 # whole analysis on drawn waveforms
@@ -109,7 +179,7 @@ def nrz(time, starts, values):
     return square(time, edges, int(values[0]))
 
 
-def drawn_waves(flip_main=None, flip_post=None):
+def drawn_waves(flip_main=None, flip_post=None, launch_delays=None):
     slots = mux.SETTLE_SLOTS + mux.COMPARED_SLOTS + mux.TAIL_SLOTS
     bits = mux.prbs7(2 * slots)
     stop = mux.FIRST_PHASE + (slots + 1) * mux.SLOT
@@ -128,12 +198,23 @@ def drawn_waves(flip_main=None, flip_post=None):
         post[flip_post] ^= 1
     out_starts = np.ravel(np.column_stack((rise, fall))) + 15 * PS
 
-    phases = np.sort(np.concatenate((mux.FIRST_PHASE + np.arange(slots // 4 + 1) * mux.PHASE_PERIOD,
-                                     mux.FIRST_PHASE + np.arange(slots // 4 + 1) * mux.PHASE_PERIOD + 240 * PS)))
+    periods = np.arange(slots // 4 + 1) * mux.PHASE_PERIOD
     clock = np.sort(np.concatenate((rise, fall)))
-    wave = {
-        "time": time,
-        "ph0": square(time, phases, 0),
+    wave = {"time": time}
+    for index, phase in enumerate(mux.PHASES):
+        phase_rise = mux.FIRST_PHASE + index * mux.SLOT + periods
+        wave[phase] = square(time, np.sort(np.concatenate((phase_rise, phase_rise + 240 * PS))), 0)
+
+    # streams leave their flops 40 ps after the launching phase rises, unless told otherwise
+    delays = launch_delays or {}
+    for parity, side in ((0, "even"), (1, "odd")):
+        for index in range(4):
+            name = f"{side}_d{index}"
+            launched = mux.launched_bits(bits, parity, index, slots)
+            phase_rise = mux.FIRST_PHASE + mux.PHASES.index(mux.LAUNCH_PHASES[index]) * mux.SLOT
+            starts = phase_rise + np.arange(launched.size) * mux.PHASE_PERIOD + delays.get(name, 40) * PS
+            wave[name] = nrz(time, np.concatenate(([0.0], starts)), np.concatenate(([0], launched)))
+    wave.update({
         "ck": square(time, clock, 0),
         "ckb": square(time, clock, 1),
         "even_q": nrz(time, data_start, even),
@@ -145,7 +226,7 @@ def drawn_waves(flip_main=None, flip_post=None):
         "main_qb": nrz(time, out_starts, 1 - main),
         "post_q": nrz(time, out_starts, post),
         "post_qb": nrz(time, out_starts, 1 - post),
-    }
+    })
     for index, supply in enumerate(mux.SUPPLIES):
         wave["i_" + supply] = np.full(time.size, -(index + 1) * 1e-4)
     return wave, bits
@@ -165,6 +246,21 @@ def test_analysis_of_a_clean_serialiser():
     assert figures["clock_shift_max_ps"] == pytest.approx(7.5, abs=0.5)
     assert figures["mux4_power_mw"] == pytest.approx(0.14, rel=1e-3)
     assert figures["mux2_power_mw"] == pytest.approx(0.21, rel=1e-3)
+
+
+@pytest.mark.parametrize("delays, setup", [({}, 200), ({"odd_d1": 70, "even_d2": 55}, 170),
+                                           ({"even_d2": 70, "odd_d1": 55}, 170), ({"odd_d3": 150}, 90)])
+def test_stream_setup_is_the_worst_stream(delays, setup):
+    wave, bits = drawn_waves(launch_delays=delays)
+    figures = mux.analyse(wave, bits, VDD)
+    assert figures["stream_setup_ps"] == pytest.approx(setup, abs=0.5)
+
+
+def test_stream_setup_needs_every_stream():
+    wave, bits = drawn_waves()
+    del wave["odd_d2"]
+    with pytest.raises(KeyError):
+        mux.analyse(wave, bits, VDD)
 
 
 def test_analysis_counts_single_errors():
