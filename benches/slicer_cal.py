@@ -27,6 +27,8 @@ SENSE_SEED = 5
 
 IREF = "20u"
 VREF = 0.35
+RAMP = 2e-9
+POWER_UP = 40e-9
 MAIN_SLICES = 4
 FULL_CODE = 7
 # Sense data comes from one extra slice with only its largest leg on, which leaves about
@@ -41,11 +43,11 @@ FIRST_EDGE = TX_START + (LEAD_BITS + 0.5) * UI + PATH_DELAY
 TAIL_BITS = 2
 SLICERS = ("rise", "fall")
 
-# transmitter inputs in the bias deck and in the transient
+# transmitter inputs in the power-up and in the transient
 STATIC_NETS = {"dp": "vdd_tx", "dn": "0", "ck": "0", "high": "vdd_tx", "low": "0"}
 DRIVEN_NETS = {"dp": "dp", "dn": "dn", "ck": "ckabs", "high": "high", "low": "low"}
 
-# nodes held at the transmitter's operating point while the transient's op is found
+# nodes held at the transmitter's power-up state while the transient's op is found
 TX_NODES = ("iref", "vb2", "vb2_rep", "vbn", "vcm_tx", "isense_p", "isense_n", "txp", "txn")
 TX_PREFIXES = ("xmain.", "xsmall.", "xbias.", "xabs.", "xtxterm.")
 
@@ -104,14 +106,14 @@ def code_rails(code, nets):
     return " ".join(nets["high"] if (code >> bit) & 1 else nets["low"] for bit in (2, 1, 0))
 
 
-def transmitter(sense, nets):
-    """Driver, channel and far-end termination, shared by the bias point and the transient."""
+def transmitter(sense, nets, vref=f"{VREF}", iref=IREF):
+    """Driver, channel and far-end termination, shared by the power-up and the transient."""
     main_code = 0 if sense else FULL_CODE
     inputs = f"{nets['dp']} {nets['dn']}"
     lines = [
         "* transmit driver",
-        f"Iref vdd_tx iref {IREF}",
-        f"Vref vref 0 {VREF}",
+        f"Iref vdd_tx iref {iref}",
+        f"Vref vref 0 {vref}",
         f"xmain {inputs} {code_rails(main_code, nets)} vb2 vbn txp txn vdd_tx 0 drv_slice_x{MAIN_SLICES}",
     ]
     if sense:
@@ -133,24 +135,31 @@ def includes(header, cells, main_tap):
             f".include {os.path.join(ROOT, 'spice', 'channel.sp')}"]
 
 
-def bias_deck(header, cells, main_tap, sense):
-    """Operating point of the transmitter and line with the first bit (1) on the line.
+def bias_deck(header, cells, main_tap, sense, data_file):
+    """Power-up of the transmitter and line with the first bit (1) on the line.
 
-    Inputs are tied to the rails here, because the op does not converge with the kit
-    inverters that drive them in the transient.
+    A DC operating point of the driver does not converge at ff, so the supply and both
+    references ramp up together and the state is read after POWER_UP. A 1 ns ramp under a
+    fixed iref stops the sense deck at ff on a time step too small at iref, which a 2 ns ramp
+    avoids. Inputs are tied to the rails here and start the transient at the same levels.
     """
+    ramp = f"pwl(0 0 {RAMP * 1e9:.0f}n"
     return "\n".join([
-        "* transmitter bias point",
+        "* transmitter power-up",
         *includes(header, cells, main_tap),
         "",
-        "Vtx vdd_tx 0 {vdd}",
-        *transmitter(sense, STATIC_NETS),
+        f"Vtx vdd_tx 0 {ramp} {{vdd}})",
+        *transmitter(sense, STATIC_NETS, f"{ramp} {VREF})", f"{ramp} {IREF})"),
         "",
         "* the absorber's toggle starts with its first capacitor joined, as in the driver bench",
         ".ic v(xabs.slave)=0",
+        ".option method=gear",
         ".control",
-        "op",
-        "print all",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1n {POWER_UP * 1e9:.0f}n 0 20p uic",
+        "linearize",
+        f"wrdata {data_file} all",
         ".endc",
         ".end",
         "",
@@ -158,8 +167,8 @@ def bias_deck(header, cells, main_tap, sense):
 
 
 def initial_conditions(point):
-    """.ic lines for the transmitter nodes of an operating point, and for the nets that the
-    bias deck ties to a rail."""
+    """.ic lines for the transmitter nodes of a power-up state, and for the nets that the
+    power-up ties to a rail."""
     lines = []
     for key, net in DRIVEN_NETS.items():
         level = "{vdd}" if STATIC_NETS[key] == "vdd_tx" else "0"
@@ -168,7 +177,7 @@ def initial_conditions(point):
         if node in TX_NODES or (node.startswith(TX_PREFIXES) and "#" not in node):
             lines.append(f".ic v({node})={value:.6g}")
     if ".ic v(vb2)=" not in "\n".join(lines):
-        raise slicer.BenchError("the transmitter operating point holds no vb2")
+        raise slicer.BenchError("the transmitter power-up state holds no vb2")
     return lines
 
 
@@ -224,10 +233,10 @@ def build_deck(setup, point, codes, bits, sense, cal, clocks, title):
         f".meas tran supply_rx avg i(Vrx) from={FIRST_EDGE:.4e} to={FIRST_EDGE + clocks * CLOCK:.4e}",
     ]
 
-    # Transmitter nodes are held at their own operating point while the op is found, which
-    # cuts the op from about 9 s to 2 s. Channel nodes stay free, because holding both ends of
-    # its delay line leaves a false wave on it when the transient starts.
-    lines += ["", "* transmitter operating point", *initial_conditions(point), ".option method=gear",
+    # Transmitter nodes are held at their power-up state while the op is found. Channel nodes
+    # stay free, because holding both ends of its delay line leaves a false wave on it when
+    # the transient starts.
+    lines += ["", "* transmitter power-up state", *initial_conditions(point), ".option method=gear",
               f".tran 0.5p {stop:.4e} 0 {MAX_STEP}", ""]
     lines += measures
     lines += ["", ".end", ""]
@@ -274,10 +283,14 @@ def count_errors(decisions, bits, vdd):
 
 
 def operating_point(setup, sense):
+    """Node voltages at the end of the transmitter's power-up."""
     header, cells, main_tap, _, _ = setup
     name = "bias_sense" if sense else "bias_cal"
-    log = spice.run(bias_deck(header, cells, main_tap, sense), name)
-    return netlist_tools.operating_point(log)
+    data_file = os.path.join(spice.work_dir(), name + ".txt")
+    if os.path.exists(data_file):
+        os.remove(data_file)
+    spice.run(bias_deck(header, cells, main_tap, sense, data_file), name)
+    return spice.final_state(data_file)
 
 
 def run_deck(setup, point, codes, bits, sense, cal, clocks, name):

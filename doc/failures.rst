@@ -125,6 +125,13 @@ Slicer memory through its output latch
    memory. The offset bench could not see it, because each of its bisection steps starts a fresh
    run and takes one decision.
 
+Calibration bench without an operating point at ff
+   The calibration bench found the transmitter's bias point with a DC operating point, which
+   does not converge at ff, so its rows stood open there. It now starts from a supply ramp, as
+   the driver and lane benches do. With a 1 ns ramp under a fixed iref, the power-up of the
+   sense deck still stopped at ff on a time step too small at iref, 0.53 ns in. The supply,
+   vref and iref now ramp together over 2 ns, and both power-ups settle at ff.
+
 Receive clock
 -------------
 

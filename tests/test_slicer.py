@@ -275,3 +275,21 @@ def test_initial_conditions_keep_the_channel_free():
         assert absent not in text
     with pytest.raises(slicer.BenchError):
         slicer_cal.initial_conditions({"txp": 0.42})
+
+
+def test_power_up_ramps_supply_and_references_together():
+    text = slicer_cal.bias_deck("header.spice", "cells.spice", "main.spice", True, "state.txt")
+    lines = text.splitlines()
+    assert "Vtx vdd_tx 0 pwl(0 0 2n {vdd})" in lines
+    assert "Iref vdd_tx iref pwl(0 0 2n 20u)" in lines
+    assert "Vref vref 0 pwl(0 0 2n 0.35)" in lines
+    assert "tran 1n 40n 0 20p uic" in lines and "wrdata state.txt all" in lines
+    assert "op" not in lines
+    assert any(line.startswith("xsmall ") for line in lines)
+    assert not any(line.startswith("xsmall ") for line in
+                   slicer_cal.bias_deck("h", "c", "m", False, "s.txt").splitlines())
+
+
+def test_transient_keeps_fixed_references():
+    lines = slicer_cal.transmitter(False, slicer_cal.DRIVEN_NETS)
+    assert "Iref vdd_tx iref 20u" in lines and "Vref vref 0 0.35" in lines
