@@ -33,9 +33,11 @@ TT_MODELS = "7nm_TT.pm"
 TT_TEMP = 25
 TT_PARAMS = {"vdd": "0.7", "rscale": "1.0", "cscale": "1.0"}
 
-PROBES = ["v(vdd)", "v(vb2)", "v(vcm)", "v(outp)", "v(outn)", "v(xabs.select1)",
-          "v(xabs.select2)", "i(vdrv)", "i(vbias)"]
-COLUMNS = ["vdd", "vb2", "vcm", "outp", "outn", "select1", "select2", "i_drv", "i_bias"]
+PROBES = ["v(vdd)", "v(vb2)", "v(vcm)", "v(outp)", "v(outn)", "i(vdrv)", "i(vbias)"]
+COLUMNS = ["vdd", "vb2", "vcm", "outp", "outn", "i_drv", "i_bias"]
+
+# channel end of each absorber switch that is not the capacitor
+SWITCH_ENDS = {"join": "vb2", "reset": "vb2_rep"}
 
 
 def tt_header(text):
@@ -51,6 +53,61 @@ def tt_header(text):
         if count != 1:
             raise spice.SimulationError(f"header sets {name} {count} times, expected once")
     return out
+
+
+# absorber switches
+
+def absorber_switches(netlist_text):
+    """Gate nets of each absorber capacitor's join switch (to vb2) and reset switch (to vb2_rep).
+
+    Capacitors are named c1, c2 in the order of their node names.
+    """
+    body = netlist_tools.subckt_text(netlist_text, "absorber")
+    found = {kind: {} for kind in SWITCH_ENDS}
+    for line in body.splitlines():
+        fields = line.lower().split()
+        if len(fields) < 5 or fields[0][0] not in "mn":
+            continue
+        drain, gate, source = fields[1:4]
+        for kind, end in SWITCH_ENDS.items():
+            if end in (drain, source) and gate != end:
+                node = source if drain == end else drain
+                found[kind].setdefault(node, []).append(gate)
+    nodes = sorted(found["join"])
+    if len(nodes) < 2:
+        raise netlist_tools.NetlistError(f"the absorber joins {len(nodes)} capacitors to vb2, "
+                                         "expected at least two")
+    if sorted(found["reset"]) != nodes:
+        raise netlist_tools.NetlistError(f"capacitors joined to vb2 {nodes} and reset to vb2_rep "
+                                         f"{sorted(found['reset'])} differ")
+    switches = {}
+    for index, node in enumerate(nodes, 1):
+        gates = {}
+        for kind in SWITCH_ENDS:
+            if len(found[kind][node]) != 1:
+                raise netlist_tools.NetlistError(f"{node} has {len(found[kind][node])} {kind} switches")
+            gates[kind] = found[kind][node][0]
+        switches[f"c{index}"] = gates
+    return switches
+
+
+def switch_probes(switches):
+    """wrdata vectors and column names of every absorber switch gate."""
+    probes, columns = [], []
+    for name, gates in switches.items():
+        for kind, gate in gates.items():
+            probes.append(f"v(xabs.{gate})")
+            columns.append(f"{kind}_{name}")
+    return probes, columns
+
+
+def switch_counts(time, data, switches, level, t_start, t_stop):
+    """Joins and resets of each capacitor, each counted on the gate of its own switch."""
+    counts = {}
+    for name, gates in switches.items():
+        for kind in gates:
+            counts[f"{kind}s_{name}"] = rising_edges(time, data[f"{kind}_{name}"], level, t_start, t_stop)
+    return counts
 
 
 # measurements
@@ -147,7 +204,7 @@ def data_sources(name, bits, t0, vdd):
 
 
 def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file,
-         conditions=None):
+         conditions=None, switches=None):
     """A bench run from the power-up state in conditions, or the power-up itself when it is None."""
     ramp = conditions is None
     supply = "pwl(0 0 1n {vdd})" if ramp else "{vdd}"
@@ -214,7 +271,7 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
             f".tran 1p {stop:.6g} 0 {tmax:.3g} uic",
             ".control",
             "run",
-            f"wrdata {data_file} {' '.join(PROBES)}",
+            f"wrdata {data_file} {' '.join(PROBES + switch_probes(switches)[0])}",
             ".endc",
             ".end",
         ]
@@ -237,7 +294,7 @@ def power_up(corner, post_code):
 
 
 def power_up_run(corner, post_code, name):
-    header_line, netlist, main_tap, vdd = corner
+    header_line, netlist, main_tap, vdd, _ = corner
     data_file = os.path.join(spice.work_dir(), name + ".txt")
     text = deck(header_line, netlist, main_tap, vdd, np.ones(2, dtype=int), post_code, True, False,
                 POWER_UP, 5e-12, data_file)
@@ -253,16 +310,16 @@ def power_up_run(corner, post_code, name):
 
 
 def simulate(name, corner, bits, post_code, enable, clock, tmax):
-    header_line, netlist, main_tap, vdd = corner
+    header_line, netlist, main_tap, vdd, switches = corner
     conditions = power_up(corner, post_code)
     stop = QUIET - UI + bits.size * UI + UI / 2
     data_file = os.path.join(spice.work_dir(), name + ".dat")
     if os.path.exists(data_file):
         os.remove(data_file)
     text = deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file,
-                conditions)
+                conditions, switches)
     spice.run(text, name)
-    return spice.read_wrdata(data_file, COLUMNS)
+    return spice.read_wrdata(data_file, COLUMNS + switch_probes(switches)[1])
 
 
 def prbs_case(name, corner, enable, clock, pattern_bits=PATTERN_BITS):
@@ -283,8 +340,7 @@ def prbs_case(name, corner, enable, clock, pattern_bits=PATTERN_BITS):
     return {
         "excursion": peak_excursion(time, data["vb2"], settled, start, stop),
         "vb2": settled,
-        "joins_c1": rising_edges(time, data["select1"], vdd / 2, start, stop),
-        "joins_c2": rising_edges(time, data["select2"], vdd / 2, start, stop),
+        "switches": switch_counts(time, data, corner[4], vdd / 2, start, stop),
         "vcm": settled_level(time, data["vcm"], start, start + VCM_BITS * UI),
         "headroom_p": vdd - float(np.max(np.maximum(outp, outn))),
         "headroom_n": float(np.min(np.minimum(outp, outn))),
@@ -326,10 +382,12 @@ def main():
     with open(header) as handle:
         header_text = handle.read()
     with open(netlist) as handle:
-        main_tap = os.path.join(spice.work_dir(), "drv_slice_main.spice")
-        with open(main_tap, "w") as out:
-            out.write(netlist_tools.parallel_cell(handle.read(), "drv_slice", MAIN_SLICES))
-    corner = (f".include {header}", netlist, main_tap, float(spice.corner_param("vdd")))
+        cells_text = handle.read()
+    main_tap = os.path.join(spice.work_dir(), "drv_slice_main.spice")
+    with open(main_tap, "w") as out:
+        out.write(netlist_tools.parallel_cell(cells_text, "drv_slice", MAIN_SLICES))
+    switches = absorber_switches(cells_text)
+    corner = (f".include {header}", netlist, main_tap, float(spice.corner_param("vdd")), switches)
 
     on = prbs_case("absorber_on", corner, True, True)
     off = prbs_case("absorber_off", corner, False, True)
@@ -342,16 +400,13 @@ def main():
         tt_path = os.path.join(spice.work_dir(), "header_tt.spice")
         with open(tt_path, "w") as handle:
             handle.write(tt_header(header_text))
-        typical = (f".include {tt_path}", netlist, main_tap, float(TT_PARAMS["vdd"]))
+        typical = (f".include {tt_path}", netlist, main_tap, float(TT_PARAMS["vdd"]), switches)
         reference = prbs_case("reference_tt", typical, True, True, VCM_BITS)["vcm"]
 
     figures = {
         "absorber_ratio": excursion_ratio(on["excursion"], off["excursion"]),
         "absorber_ratio_frozen": excursion_ratio(frozen["excursion"], off["excursion"]),
-        "absorber_joins_c1": on["joins_c1"],
-        "absorber_joins_c2": on["joins_c2"],
-        "absorber_resets_c1": on["joins_c2"],
-        "absorber_resets_c2": on["joins_c1"],
+        **{f"absorber_{name}": count for name, count in on["switches"].items()},
         "vb2_excursion_on_mv": on["excursion"] * 1e3,
         "vb2_excursion_off_mv": off["excursion"] * 1e3,
         "vb2_excursion_frozen_mv": frozen["excursion"] * 1e3,
@@ -370,8 +425,9 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
-    if min(on["joins_c1"], on["joins_c2"]) < MIN_TOGGLES:
-        print(f"absorber toggled too rarely: {on['joins_c1']} and {on['joins_c2']} joins", file=sys.stderr)
+    rare = {name: count for name, count in on["switches"].items() if count < MIN_TOGGLES}
+    if rare:
+        print(f"absorber toggled too rarely: {rare}", file=sys.stderr)
         return 1
     return 0
 

@@ -137,3 +137,64 @@ def test_first_edge_finds_the_first_change():
         driver.first_edge([1, 1, 1])
     with pytest.raises(ValueError):
         driver.first_edge([0, 2, 1])
+
+
+# absorber switches
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def absorber_text(old=None, new=None):
+    with open(os.path.join(CASES, "absorber_switches.spice")) as handle:
+        text = handle.read()
+    return text if old is None else text.replace(old, new)
+
+
+def test_switches_of_each_capacitor():
+    # NM75 is written with its channel ends the other way round
+    switches = driver.absorber_switches(absorber_text())
+    assert switches == {"c1": {"join": "select1", "reset": "select2"},
+                        "c2": {"join": "select2", "reset": "select1"}}
+
+
+def test_reset_is_read_from_the_reset_switch_itself():
+    text = absorber_text("NM74 vb2_rep select2 cap1", "NM74 vb2_rep reset1 cap1")
+    switches = driver.absorber_switches(text)
+    assert switches["c1"] == {"join": "select1", "reset": "reset1"}
+    assert switches["c2"]["join"] == "select2"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("NM76 vb2_rep select1 cap2", "NM76 vb2 select1 cap2"),
+    ("NM74 vb2_rep select2 cap1 vss nmos_lvt l=20n nfin=16 m=1\n", ""),
+    ("NM75 cap2 select2 vb2", "NM75 cap2 select2 vb2_x"),
+    ("absorber", "absorber_old"),
+])
+def test_switches_refuse_a_garbled_absorber(old, new):
+    with pytest.raises(driver.netlist_tools.NetlistError):
+        driver.absorber_switches(absorber_text(old, new))
+
+
+def test_switch_probes_name_each_gate():
+    probes, columns = driver.switch_probes(driver.absorber_switches(absorber_text()))
+    assert probes == ["v(xabs.select1)", "v(xabs.select2)", "v(xabs.select2)", "v(xabs.select1)"]
+    assert columns == ["join_c1", "reset_c1", "join_c2", "reset_c2"]
+
+
+@pytest.mark.parametrize("periods", [(0.2e-9, 0.4e-9), (0.4e-9, 0.2e-9)])
+def test_switch_counts_keep_joins_and_resets_apart(periods):
+    time = np.linspace(0, 1e-9, 10001)
+    fast = 0.7 * square(time, periods[0], 0.05e-9)
+    slow = 0.7 * square(time, periods[1], 0.05e-9)
+    switches = {"c1": {"join": "a", "reset": "b"}}
+    data = {"join_c1": fast, "reset_c1": slow}
+    counts = driver.switch_counts(time, data, switches, 0.35, 0.0, 1e-9)
+    expected = [int(np.ceil((1e-9 - 0.05e-9) / period)) for period in periods]
+    assert counts == {"joins_c1": expected[0], "resets_c1": expected[1]}
+
+
+def test_switch_counts_need_every_wave():
+    time = np.linspace(0, 1e-9, 101)
+    switches = {"c1": {"join": "a", "reset": "b"}}
+    with pytest.raises(KeyError):
+        driver.switch_counts(time, {"join_c1": np.zeros(101)}, switches, 0.35, 0.0, 1e-9)
