@@ -76,6 +76,40 @@ Replica trim that stopped the absorber
    by 6 mV, and the absorber never swapped again because its comparator thresholds depend on the
    buffer's idle balance. The change was reverted, and the swing stays 4% under its budget.
 
+Launch swing under plan
+   The launch swing is 249 mV at tt against 260 mV planned and 171 mV at ss against 208 mV. The
+   suspected cause was the bias replica in drv_bias, a diode-connected 2-fin PMOS, running at a
+   higher source-drain voltage than the leg it copies. We tested it on the driver bench's deck in
+   its static state (dp high, main tap alone, read after a 40 ns power-up). A single 2-fin
+   pmos_lvt held at the replica's and at the on-leg's voltages gives the currents below, and the
+   leg's figure times its 280 fins matches the driver's supply current (2.37 mA at tt, 2.04 mA
+   at ss).
+
+   ======================================  ==========  ==========
+   Quantity                                tt          ss
+   ======================================  ==========  ==========
+   replica Vsd (= Vsg)                     425 mV      440 mV
+   on-leg Vsd                              279 mV      248 mV
+   vb2 above the replica gate              2.3 mV      7.5 mV
+   replica current, per fin                9.55 uA     9.05 uA
+   leg gate, replica Vsd, per fin          9.36 uA     8.65 uA
+   leg gate, leg Vsd, per fin              8.47 uA     7.27 uA
+   swing, static state                     250.5 mV    174.2 mV
+   swing, replica drain at the leg's       274.2 mV    194.1 mV
+   vb2 shift with the drain forced         -12.7 mV    -26.6 mV
+   ======================================  ==========  ==========
+
+   The drain was forced in a study copy of drv_bias, with an ideal level shifter between the
+   replica's drain and its gate. The source-drain mismatch is the largest part, 10% of the leg
+   current at tt and 16% at ss, but not the whole cause. The replica carries 19.1 uA at tt and
+   18.1 uA at ss instead of 20 uA, because the mirror from iref has its drain on vb2_set (225 mV
+   at ss) while the iref diode sits at 421 mV. The bias buffer also holds vb2 7.5 mV above
+   vb2_set at ss (14.5 mV with the drain forced). These cost another 14% at ss, so a replica
+   matched in source-drain voltage alone leaves ss 7% under plan and puts tt 5% over it.
+   The cell was not changed. Any fix lowers vb2 by 13 to 27 mV, and a 6 mV move already stopped
+   the absorber (see the replica trim above), so it needs absorber thresholds that follow the
+   buffer's idle balance as well as a replica and mirror matched to the leg.
+
 Serialiser
 ----------
 
