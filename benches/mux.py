@@ -132,7 +132,7 @@ def stream_bits(bits, parity, index, slots):
 def launched_bits(bits, parity, index, slots):
     """Bit that the flop of d<index> launches at each rising edge of its phase.
 
-    d0 and d1 launch on ck180 and ck270, which first rise after their window has opened once,
+    d0 and d1 launch on ph180 and ph270, which first rise after their window has opened once,
     so their first edge already sends bit 1 and bit 0 is never sent.
     """
     stream = stream_bits(bits, parity, index, slots)

@@ -134,7 +134,8 @@ def flop_deck():
 def test_streams_leave_kit_flops_on_the_opposite_phase(stream, phase):
     lines, _, _ = flop_deck()
     flops = [line.split() for line in lines if line.startswith(f"xflop_d{stream} ")]
-    assert flops == [[f"xflop_d{stream}", "0", "vb", phase, f"d{stream}_n", f"d{stream}", "DFFHQNx1_ASAP7_75t_L"]]
+    assert flops == [[f"xflop_d{stream}", "0", "vb", phase, f"d{stream}_n", f"d{stream}",
+                      "DFFHQNx1_ASAP7_75t_L"]]
     drive = [line.split() for line in lines if line.startswith(f"xinv_d{stream} ")]
     assert drive[0][3:5] == [f"d{stream}_src", f"d{stream}_n"]
 
