@@ -18,6 +18,7 @@ CLOCK = 2 * UI
 EDGE = 10e-12
 QUIET = 1.0e-9
 POWER_UP = 40e-9
+RAMP = 2e-9
 LEAD_BITS = 8
 PATTERN_BITS = 127
 HOLD = 20e-9
@@ -207,7 +208,7 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
          conditions=None, switches=None):
     """A bench run from the power-up state in conditions, or the power-up itself when it is None."""
     ramp = conditions is None
-    supply = "pwl(0 0 1n {vdd})" if ramp else "{vdd}"
+    supply = f"pwl(0 0 {RAMP * 1e9:.0f}n {{vdd}})" if ramp else "{vdd}"
     t0 = QUIET - UI
     post_bits = 1 - np.concatenate((bits[:1], bits[:-1]))
     lines = [
@@ -221,8 +222,8 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
         f"vdrv vdd 0 {supply}",
         f"vbias vdd_bias 0 {supply}",
         f"vin vdd_in 0 {supply}",
-        "iref vdd_bias iref 20u",
-        "vref vref 0 " + ("pwl(0 0 1n 0.35)" if ramp else "0.35"),
+        "iref vdd_bias iref " + (f"pwl(0 0 {RAMP * 1e9:.0f}n 20u)" if ramp else "20u"),
+        "vref vref 0 " + (f"pwl(0 0 {RAMP * 1e9:.0f}n 0.35)" if ramp else "0.35"),
         "",
         "* data, post tap and clock through kit inverters",
     ]
@@ -253,7 +254,9 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
         ".option method=gear",
     ]
     if ramp:
-        # a DC operating point does not converge at ff, so the supplies ramp up instead
+        # A DC operating point does not converge at ff, so the supplies ramp up instead. iref
+        # ramps with them, because a fixed iref under a 1 ns ramp stops on a time step too small
+        # at iref at ss and -40 C.
         lines += [
             ".control",
             "set wr_singlescale",

@@ -71,6 +71,12 @@ No operating point at the crossed corners
 Transmit driver
 ---------------
 
+Power-up stopping at iref when cold
+   At ss and -40 °C the driver bench's power-up stopped on a time step too small at iref, the
+   node fed by the ideal bench current, as the slicer calibration bench had at ff. The supplies
+   and vref ramped over 1 ns while iref was fixed at 20 uA from time zero. The power-up now ramps
+   iref with the supplies and vref over 2 ns.
+
 Coupling kick pumping vb2
    The coupling capacitor kicked each PMOS gate while its hold switch to vb2 was still on, so vb2
    rose by 60 mV and the swing collapsed. Each leg side now has a timing chain that opens the
