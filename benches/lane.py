@@ -179,7 +179,7 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
     lines += tie_lines("dccd", code_bits(codes["dcc_data"], 5))
     lines += tie_lines("dccc", code_bits(codes["dcc_clock"], 5))
     lines += tie_lines("post", code_bits(codes["post"], 3))
-    lines += tie_lines("dsk", code_bits(codes["deskew"], 5))
+    lines += tie_lines("dsk", code_bits(codes["deskew"], 6))
     lines += tie_lines("rise", code_bits(codes["slicer_rise"], 6))
     lines += tie_lines("fall", code_bits(codes["slicer_fall"], 6))
     lines.append("rtie_en en vdd_ser 1")
@@ -189,7 +189,7 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
         "* lane, channels and the deserialiser's inputs",
         "xlane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 cki ckq",
         "+ dccd4 dccd3 dccd2 dccd1 dccd0 dccc4 dccc3 dccc2 dccc1 dccc0 post2 post1 post0",
-        "+ dsk4 dsk3 dsk2 dsk1 dsk0 rise5 rise4 rise3 rise2 rise1 rise0 fall5 fall4 fall3 fall2 fall1 fall0",
+        "+ dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 rise5 rise4 rise3 rise2 rise1 rise0 fall5 fall4 fall3 fall2 fall1 fall0",
         "+ cal en iref_data iref_clock vref",
         "+ txdp txdn txcp txcn rxdp rxdn rxcp rxcn dout_even dout_odd",
         "+ vdd_ser vdd_drv vdd_rxd vdd_rxc 0 lane",

@@ -14,21 +14,21 @@ from lugvane import measure, spice, stimulus  # noqa: E402
 PERIOD = 125e-12
 UI = PERIOD / 2
 TARGET = 2 * UI
-EYE_HALF = 21e-12
-CODES = 32
-BITS = 5
+EYE_HALF = UI / 2
+CODES = 64
+BITS = 6
 
 SOURCE_EDGE = 15e-12
 CODE_EDGE = 10e-12
 MAX_STEP = "1p"
 FIRST_EDGE = 100e-12
 
-# Every code is held for four periods. One rising and one falling input edge are read,
-# starting half a period after the code changes, so that each of them reaches the slicer
+# Every code is held for three periods. One rising and one falling input edge are read,
+# starting a quarter period after the code changes, so that each of them reaches the slicer
 # clocks before the next code arrives even at the longest delay.
 SETTLE = 3.5e-9
-HOLD = 4 * PERIOD
-READ_FROM = PERIOD / 2
+HOLD = 3 * PERIOD
+READ_FROM = PERIOD / 4
 READ = PERIOD
 STOP = SETTLE + CODES * HOLD + PERIOD / 2
 
@@ -42,14 +42,11 @@ SEGMENT_LIMIT = 0.8 * PERIOD
 
 # edge chains from the receive pads to each slicer clock: (net, rising)
 CHAINS = {
-    "ck": [("cmos", True), ("xdly.ck_2b", False), ("xdly.ck_4b", False),
-           ("xdly.ck_6b", False), ("ck", True)],
-    "ckb": [("cmosb", True), ("xdly.ckb_2b", False), ("xdly.ckb_4b", False),
-            ("xdly.ckb_6b", False), ("ckb", True)],
+    "ck": [("cmos", True), ("xdly.ck_2", True), ("xdly.ck_4", True), ("ck", True)],
+    "ckb": [("cmosb", True), ("xdly.ckb_2", True), ("xdly.ckb_4", True), ("ckb", True)],
 }
 PROBES = ["rxp", "rxn", "cmos", "cmosb", "ck", "ckb",
-          "xdly.ck_2b", "xdly.ck_4b", "xdly.ck_6b",
-          "xdly.ckb_2b", "xdly.ckb_4b", "xdly.ckb_6b"]
+          "xdly.ck_2", "xdly.ck_4", "xdly.ckb_2", "xdly.ckb_4"]
 CURRENT = "i(vrx)"
 
 
@@ -119,8 +116,14 @@ def steps(delays):
 
 
 def backward_codes(delays):
-    """Codes whose delay is shorter than the code below them."""
-    return [int(code) + 1 for code in np.flatnonzero(steps(delays) < 0)]
+    """Codes whose delay is not longer than that of the code below them."""
+    return [int(code) + 1 for code in np.flatnonzero(steps(delays) <= 0)]
+
+
+def step_extremes(delays):
+    """Largest and smallest step over the code range."""
+    step = steps(delays)
+    return float(step.max()), float(step.min())
 
 
 def window_margin(delays, target=TARGET, half=EYE_HALF):
@@ -203,7 +206,8 @@ def deck(header, netlist, vdd, data_file):
         "xline txp txn rxp rxn channel",
         "xterm rxp rxn rxcm 0 rx_term",
         "xbuf rxp rxn cmos cmosb vdd_rx 0 cml2cmos",
-        "xdly cmos cmosb code4 code3 code2 code1 code0 ck ckb vdd_rx 0 deskew",
+        "xdly cmos cmosb " + " ".join(f"code{bit}" for bit in range(BITS - 1, -1, -1))
+        + " ck ckb vdd_rx 0 deskew",
         "",
         "* code inputs",
     ]
@@ -291,30 +295,29 @@ def main():
     result = analyse(data, vdd)
 
     delays = result["delays"]
-    step = steps(delays)
+    step_max, step_min = step_extremes(delays)
     trained = nearest_code(delays)
     figures = {
-        "delay_code0_ps": delays[0] * 1e12,
-        "delay_code31_ps": delays[-1] * 1e12,
-        "range_ps": (delays[-1] - delays[0]) * 1e12,
-        "step_max_ps": step.max() * 1e12,
-        "step_min_ps": step.min() * 1e12,
+        "window_margin_ps": window_margin(delays) * 1e12,
+        "step_ps_max": step_max * 1e12,
+        "step_ps_min": step_min * 1e12,
         "duty_error_ps": result["duty"] * 1e12,
+        "range_ps": (delays[-1] - delays[0]) * 1e12,
         "rxclk_power_mw": result["power"][trained],
         "trained_code": trained,
-        "window_margin_ps": window_margin(delays) * 1e12,
         "cml2cmos_delay_ps": result["buffer_delay"] * 1e12,
         "cml2cmos_duty_error_ps": result["buffer_duty"] * 1e12,
         "input_swing_mv": result["input_swing"] * 1e3,
     }
+    for code, delay in enumerate(delays):
+        figures[f"delay_code_{code:02d}_ps"] = delay * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    for code, (delay, power) in enumerate(zip(delays, result["power"])):
-        print(f"# code {code:2d}: {delay * 1e12:7.2f} ps, {power:.3f} mW")
+    print("# code power (mW): " + " ".join(f"{power:.3f}" for power in result["power"]))
 
     backward = backward_codes(delays)
     if backward:
-        raise BenchError("delay runs backwards at code " + ", ".join(map(str, backward)))
+        raise BenchError("delay does not grow at code " + ", ".join(map(str, backward)))
 
 
 if __name__ == "__main__":

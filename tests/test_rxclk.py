@@ -42,8 +42,8 @@ def bench_data(delay_of_code, ck_high=T / 2, skew=0.0):
     def code_at(instant):
         return int(np.clip((instant - rxclk.SETTLE) // rxclk.HOLD, 0, rxclk.CODES - 1))
 
-    shares = [0.2, 0.2, 0.2, 0.2, 0.2]
     for name, extra_skew in (("ck", 0.0), ("ckb", skew)):
+        shares = [1 / len(rxclk.CHAINS[name])] * len(rxclk.CHAINS[name])
         source = rises if name == "ck" else lows
         for index, (net, rising) in enumerate(rxclk.CHAINS[name]):
             lag = np.array([delay_of_code(code_at(t)) * sum(shares[:index + 1]) for t in source])
@@ -56,7 +56,7 @@ def bench_data(delay_of_code, ck_high=T / 2, skew=0.0):
                 data[net] = square(time, up, down)
             else:
                 data[net] = square(time, up, down, low=VDD, high=0.0)
-    for net in ("xdly.ck_2b", "xdly.ck_4b", "xdly.ck_6b", "xdly.ckb_2b", "xdly.ckb_4b", "xdly.ckb_6b"):
+    for net in ("xdly.ck_2", "xdly.ck_4", "xdly.ckb_2", "xdly.ckb_4"):
         assert net in data
     data[rxclk.CURRENT] = np.full(time.size, -1e-3)
     return data
@@ -101,6 +101,7 @@ def test_spacing_error_reads_the_other_clock():
 
 def test_backward_codes_and_steps():
     assert rxclk.backward_codes([100e-12, 103e-12, 102e-12, 106e-12]) == [2]
+    assert rxclk.backward_codes([100e-12, 103e-12, 103e-12, 106e-12]) == [2]
     assert rxclk.backward_codes([100e-12, 103e-12, 106e-12]) == []
     with pytest.raises(rxclk.BenchError):
         rxclk.steps([100e-12])
@@ -108,29 +109,50 @@ def test_backward_codes_and_steps():
         rxclk.steps([100e-12, float("nan")])
 
 
-@pytest.mark.parametrize("low, high, margin", [(100, 170, 4), (90, 150, 4), (110, 180, -6)])
+@pytest.mark.parametrize("delays", [[100, 101, 104, 105], [100, 103, 104, 105], [100, 102, 103, 106]])
+def test_step_extremes_take_the_worst_steps(delays):
+    step_max, step_min = rxclk.step_extremes(np.array(delays) * PS)
+    assert step_max == pytest.approx(3 * PS)
+    assert step_min == pytest.approx(1 * PS)
+
+
+def test_step_extremes_refuse_a_garbled_table():
+    with pytest.raises(rxclk.BenchError):
+        rxclk.step_extremes(np.array([100 * PS]))
+    with pytest.raises(rxclk.BenchError):
+        rxclk.step_extremes(np.array([100 * PS, float("inf"), 110 * PS]))
+    with pytest.raises(rxclk.BenchError):
+        rxclk.step_extremes(np.zeros((2, 2)))
+
+
+def test_window_is_two_ui_with_half_a_ui_each_side():
+    assert rxclk.TARGET - rxclk.EYE_HALF == pytest.approx(93.75 * PS)
+    assert rxclk.TARGET + rxclk.EYE_HALF == pytest.approx(156.25 * PS)
+
+
+@pytest.mark.parametrize("low, high, margin", [(90, 160, 3.75), (85, 158, 1.75), (92, 170, 1.75), (100, 170, -6.25)])
 def test_window_margin_takes_the_shorter_side(low, high, margin):
     delays = np.linspace(low, high, rxclk.CODES) * PS
     assert rxclk.window_margin(delays) == pytest.approx(margin * PS)
 
 
 def test_code_sources_carry_the_complement():
-    text = rxclk.code_pwl(4, VDD)
+    text = rxclk.code_pwl(5, VDD)
     numbers = np.array([float(field) for field in text[4:-1].split()])
     times, values = numbers[0::2], numbers[1::2]
-    for code in (0, 15, 16, 31):
+    for code in (0, 31, 32, 63):
         middle = rxclk.SETTLE + (code + 0.5) * rxclk.HOLD
-        expected = 0.0 if code >= 16 else VDD
+        expected = 0.0 if code >= 32 else VDD
         assert np.interp(middle, times, values) == pytest.approx(expected)
 
 
 # whole analysis on synthetic waveforms
 
 def test_analyse_recovers_delay_above_one_period():
-    data = bench_data(lambda code: (100 + 3 * code) * PS)
+    data = bench_data(lambda code: (100 + 1.5 * code) * PS)
     result = rxclk.analyse(data, VDD)
     assert result["delays"][0] == pytest.approx(100 * PS, abs=0.2 * PS)
-    assert result["delays"][-1] == pytest.approx(193 * PS, abs=0.2 * PS)
+    assert result["delays"][-1] == pytest.approx(194.5 * PS, abs=0.2 * PS)
     assert result["duty"] < 0.2 * PS
     assert result["input_swing"] == pytest.approx(0.14, rel=0.01)
     assert result["power"][0] == pytest.approx(0.7, rel=1e-3)
@@ -144,12 +166,12 @@ def test_analyse_sees_short_high_time_and_skew():
 
 
 def test_analyse_flags_a_backward_step():
-    delays = rxclk.analyse(bench_data(lambda code: (100 + 3 * code - (8 if code == 16 else 0)) * PS), VDD)["delays"]
-    assert rxclk.backward_codes(delays) == [16]
+    delays = rxclk.analyse(bench_data(lambda code: (100 + 1.5 * code - (4 if code == 32 else 0)) * PS), VDD)["delays"]
+    assert rxclk.backward_codes(delays) == [32]
 
 
 def test_analyse_refuses_a_missing_waveform():
     data = bench_data(lambda code: 120 * PS)
-    del data["xdly.ck_4b"]
+    del data["xdly.ck_4"]
     with pytest.raises(rxclk.BenchError):
         rxclk.analyse(data, VDD)
