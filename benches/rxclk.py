@@ -23,12 +23,13 @@ CODE_EDGE = 10e-12
 MAX_STEP = "1p"
 FIRST_EDGE = 100e-12
 
-# Every code is held for three periods. One rising and one falling input edge are read,
-# starting a quarter period after the code changes, so that each of them reaches the slicer
-# clocks before the next code arrives even at the longest delay.
+# Every code is held for five periods, because a heavily loaded chain takes two or three
+# periods to settle after a large code change. One rising and one falling input edge are
+# read from two and a half periods on, and both reach the slicer clocks before the next
+# code arrives even at the longest delay.
 SETTLE = 3.5e-9
-HOLD = 3 * PERIOD
-READ_FROM = PERIOD / 4
+HOLD = 5 * PERIOD
+READ_FROM = 2.5 * PERIOD
 READ = PERIOD
 STOP = SETTLE + CODES * HOLD + PERIOD / 2
 
