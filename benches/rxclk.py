@@ -23,13 +23,13 @@ CODE_EDGE = 10e-12
 MAX_STEP = "1p"
 FIRST_EDGE = 100e-12
 
-# Every code is held for five periods, because a heavily loaded chain takes two or three
-# periods to settle after a large code change. One rising and one falling input edge are
-# read from two and a half periods on, and both reach the slicer clocks before the next
-# code arrives even at the longest delay.
+# Every code is held for five periods, because the loaded chains take about two periods to
+# settle after a large code change. One rising and one falling input edge are read from two
+# periods on, and the edges that follow them, which the duty figures use, still reach the
+# slicer clocks before the next code arrives at the longest delay.
 SETTLE = 3.5e-9
 HOLD = 5 * PERIOD
-READ_FROM = 2.5 * PERIOD
+READ_FROM = 2 * PERIOD
 READ = PERIOD
 STOP = SETTLE + CODES * HOLD + PERIOD / 2
 
@@ -40,6 +40,8 @@ SOURCE_TO_VREF = 240
 
 # A segment may not take longer than this, or its edges could pair with the wrong clock cycle.
 SEGMENT_LIMIT = 0.8 * PERIOD
+
+DESKEW_SECTIONS = 5
 
 # edge chains from the receive pads to each slicer clock: (net, rising)
 CHAINS = {
@@ -176,6 +178,18 @@ def clock_from_middle(low, high, vdd):
     return "PWL(0 " + f"{vdd / 2:.6g} " + " ".join(numbers) + ")"
 
 
+def deskew_state():
+    """Initial node voltages of both deskew chains while cmos is high."""
+    state = []
+    for section in range(1, DESKEW_SECTIONS + 1):
+        ck, ckb = ("0", "{vdd}") if section % 2 else ("{vdd}", "0")
+        for net in (f"ck_d{section}", f"ck_{section}"):
+            state.append(f"v(xdly.{net})={ck}")
+        for net in (f"ckb_d{section}", f"ckb_{section}"):
+            state.append(f"v(xdly.{net})={ckb}")
+    return state + ["v(ck)={vdd}", "v(ckb)=0"]
+
+
 def deck(header, netlist, vdd, data_file):
     clock = clock_from_middle(0.0, vdd, vdd)
     clock_bar = clock_from_middle(vdd, 0.0, vdd)
@@ -224,6 +238,9 @@ def deck(header, netlist, vdd, data_file):
         "* The AC-coupled front end sits at its trip point at DC, so the operating point",
         "* starts from one clock state to keep the deskew chains off their trip points.",
         ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)={vdd} v(xbuf.zn)=0",
+        "* The deskew chains start from the same state, which keeps the operating point at ss",
+        "* free of a singular first iteration.",
+        ".ic " + " ".join(deskew_state()),
         ".option method=gear",
         f".tran 0.5p {STOP:.6g} 0 {MAX_STEP}",
         ".control",

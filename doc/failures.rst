@@ -150,6 +150,44 @@ Duty lost at high deskew codes
    case is 1.8 ps. Elements on the same node and bit were merged at the same time, which cut the
    cell from 232 to 146 devices.
 
+Code 0 too late at ss
+   The window of 93.75 to 156.25 ps must hold at every corner, and cml2cmos alone takes about
+   37 ps at ss. A six-bit cut with six sections had 57 ps of deskew delay at code 0 at ss, which
+   put code 0 near 94 ps from the pads. The cell now has five sections with 8-fin inverters.
+
+Chain stopping at ss
+   With 3.6 fF on a section at the top code, the end nodes swung only part of the rail at ss, and
+   each section added high-time error until section 5 stopped toggling. A 2-fin cross-coupled
+   inverter pair now ties each section's driver output to the other chain's, which holds the two
+   chains to opposite edges. Three fins were chosen over two because the chains then settle faster
+   and gain range for little extra delay at code 0.
+
+Large loads behind small switches
+   A 2.6 fF load behind a 2-fin transmission gate weighed about half its share at ss, so code 32
+   came out 31 ps below code 31. The switches now have about one fin a code unit.
+
+Switch load in the weights
+   An on transmission gate adds about 0.44 fF a fin of its own, so bit 0, with two half-unit loads
+   on 1-fin switches, weighed 1.6 times its share, and the steps alternated between 1 and 3.4 ps.
+   The capacitors are now sized for binary weights with the switch included, from the code table
+   at tt, and bit 0 has a single load.
+
+Idle capacitor floating on its ground side
+   Switching each capacitor's ground side with one nmos would leave the idle load floating. The
+   floating plate swung below ground and clamped through the off switch every cycle, which added
+   14 ps at code 0 at ss, so the transmission gates stayed.
+
+Slow settling after a large code change
+   The loaded chains take two to three periods to settle after a carry such as 47 to 48, and a
+   bench that read a quarter period after each change saw up to 20 ps of duty error and backward
+   steps at the large carries. Parking the idle capacitors at mid-supply did not help. The bench
+   now holds each code for five periods and reads from two periods on.
+
+Singular first iteration at ss
+   The operating point at ss met a singular matrix in its first iteration, at a slicer node, which
+   the bench rejects. The deck now starts both deskew chains from the clock state that its
+   ``.ic`` line gives cml2cmos.
+
 Lane
 ----
 

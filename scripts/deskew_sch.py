@@ -17,12 +17,12 @@ OUTPUT_FINS = 8
 # adds about 0.44 fF a fin of its own, so the capacitors are sized for binary weights with
 # the switch included, from the code table of the rxclk bench at tt.
 LOADS = {
-    5: [(section, 6, 3.18) for section in range(1, SECTIONS + 1)],
-    4: [(section, 3, 1.486) for section in range(1, SECTIONS + 1)],
-    3: [(section, 2, 0.472) for section in range(1, SECTIONS + 1)],
-    2: [(1, 2, 0.968), (4, 2, 0.968)],
+    5: [(section, 6, 3.23) for section in range(1, SECTIONS + 1)],
+    4: [(section, 3, 1.526) for section in range(1, SECTIONS + 1)],
+    3: [(section, 2, 0.632) for section in range(1, SECTIONS + 1)],
+    2: [(1, 2, 0.788), (4, 2, 0.788)],
     1: [(2, 1, 0.394), (5, 1, 0.394)],
-    0: [(3, 1, 0.394)],
+    0: [(3, 1, 0.294)],
 }
 PARK = "vss"
 

@@ -175,3 +175,14 @@ def test_analyse_refuses_a_missing_waveform():
     del data["xdly.ck_4"]
     with pytest.raises(rxclk.BenchError):
         rxclk.analyse(data, VDD)
+
+
+def test_deskew_state_alternates_and_matches_the_outputs():
+    state = dict(item[2:].split(")=") for item in rxclk.deskew_state())
+    assert state["xdly.ck_d1"] == "0" and state["xdly.ck_1"] == "0"
+    assert state["xdly.ckb_d1"] == "{vdd}"
+    assert state["xdly.ck_2"] == "{vdd}" and state["xdly.ckb_2"] == "0"
+    last = rxclk.DESKEW_SECTIONS
+    assert state[f"xdly.ck_{last}"] != state[f"xdly.ckb_{last}"]
+    assert state["ck"] == "{vdd}" and state["ckb"] == "0"
+    assert len(state) == 4 * last + 2
