@@ -157,10 +157,10 @@ Code 0 too late at ss
 
 Chain stopping at ss
    With 3.6 fF on a section at the top code, the end nodes swung only part of the rail at ss, and
-   each section added high-time error until section 5 stopped toggling. A 2-fin cross-coupled
-   inverter pair now ties each section's driver output to the other chain's, which holds the two
-   chains to opposite edges. Three fins were chosen over two because the chains then settle faster
-   and gain range for little extra delay at code 0.
+   each section added high-time error until section 5 stopped toggling. A cross-coupled inverter
+   pair now ties each section's driver output to the other chain's, which holds the two chains to
+   opposite edges. It has three fins, because with two the chains settled more slowly, and four
+   added 5 ps at code 0.
 
 Large loads behind small switches
    A 2.6 fF load behind a 2-fin transmission gate weighed about half its share at ss, so code 32
