@@ -19,7 +19,7 @@ OUTPUT_FINS = 8
 LOADS = {
     5: [(section, 6, 3.23) for section in range(1, SECTIONS + 1)],
     4: [(section, 3, 1.526) for section in range(1, SECTIONS + 1)],
-    3: [(section, 2, 0.632) for section in range(1, SECTIONS + 1)],
+    3: [(section, 2, 0.528) for section in range(1, SECTIONS + 1)],
     2: [(1, 2, 0.788), (4, 2, 0.788)],
     1: [(2, 1, 0.394), (5, 1, 0.394)],
     0: [(3, 1, 0.294)],
@@ -99,9 +99,12 @@ def draw():
         sheet.mos("Mmidp", "pmos", "vmid", "vmid", "vdd", 1, "1 fin, self-biased at the trip point")
         sheet.mos("Mmidn", "nmos", "vmid", "vmid", "vss", 1, "1 fin, self-biased at the trip point")
 
-    # code inverses
+    # code inverses, sized for the switch gates each one drives
     for bit in range(BITS - 1, -1, -1):
-        sheet.inverter(f"cb{bit}", f"code{bit}", f"code{bit}_b", 1, "1 fin, static code inverse")
+        gates = 2 * sum(fins + 1 for _, fins, _ in LOADS[bit])
+        fins = max(1, round(gates / 9))
+        sheet.inverter(f"cb{bit}", f"code{bit}", f"code{bit}_b", fins,
+                       f"{fins} fin{'s' if fins > 1 else ''}, drives {gates} fins of switch gates")
 
     # two chains, ck from ckin and ckb from ckinb, six inversions each
     for side, source in (("ck", "ckin"), ("ckb", "ckinb")):
