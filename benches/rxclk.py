@@ -23,15 +23,29 @@ CODE_EDGE = 10e-12
 MAX_STEP = "1p"
 FIRST_EDGE = 100e-12
 
-# Every code is held for five periods, because the loaded chains take about two periods to
-# settle after a large code change. One rising and one falling input edge are read from two
-# periods on, and the edges that follow them, which the duty figures use, still reach the
-# slicer clocks before the next code arrives at the longest delay.
+# The loaded chains take two periods to settle after a one-bit change and up to five periods
+# after a carry, mostly in duty. A code is held five periods, and two more for every bit beyond
+# two that changes with it. One rising and one falling input edge are read three periods before
+# the next change, so that the edges after them, which the duty figures use, still reach the
+# slicer clocks first at the longest delay.
 SETTLE = 3.5e-9
 HOLD = 5 * PERIOD
-READ_FROM = 2 * PERIOD
+CARRY_HOLD = 2 * PERIOD
+READ_BACK = 3 * PERIOD
 READ = PERIOD
-STOP = SETTLE + CODES * HOLD + PERIOD / 2
+
+
+def hold_of(code):
+    changed = bin(code ^ (code - 1)).count("1") if code else 1
+    return HOLD + CARRY_HOLD * max(0, changed - 2)
+
+
+def start_of(code):
+    """Instant at which the code is meant to be in place."""
+    return SETTLE + sum(hold_of(earlier) for earlier in range(code))
+
+
+STOP = start_of(CODES) + PERIOD / 2
 
 # far-end source per side: two kit inverters in parallel, series resistor, pull to vref
 VREF = 0.35
@@ -158,7 +172,7 @@ def code_pwl(bit, vdd):
     for code in range(CODES):
         wanted = 0.0 if (code >> bit) & 1 else vdd
         if wanted != level:
-            edge = SETTLE + code * HOLD - 2 * CODE_EDGE
+            edge = start_of(code) - 2 * CODE_EDGE
             points += [(edge, level), (edge + CODE_EDGE, wanted)]
             level = wanted
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
@@ -273,7 +287,7 @@ def analyse(data, vdd):
 
     delays, buffer_delays, duty, buffer_duty, power = [], [], [], [], []
     for code in range(CODES):
-        start = SETTLE + code * HOLD + READ_FROM
+        start = start_of(code) + hold_of(code) - READ_BACK
         stop = start + READ
         rises = input_rises[(input_rises >= start) & (input_rises < stop)]
         lows = input_falls[(input_falls >= start) & (input_falls < stop)]

@@ -17,8 +17,8 @@ OUTPUT_FINS = 8
 # adds about 0.44 fF a fin of its own, so the capacitors are sized for binary weights with
 # the switch included, from the code table of the rxclk bench at tt.
 LOADS = {
-    5: [(section, 6, 3.23) for section in range(1, SECTIONS + 1)],
-    4: [(section, 3, 1.526) for section in range(1, SECTIONS + 1)],
+    5: [(section, 6, 3.21) for section in range(1, SECTIONS + 1)],
+    4: [(section, 3, 1.496) for section in range(1, SECTIONS + 1)],
     3: [(section, 2, 0.528) for section in range(1, SECTIONS + 1)],
     2: [(1, 2, 0.788), (4, 2, 0.788)],
     1: [(2, 1, 0.394), (5, 1, 0.394)],

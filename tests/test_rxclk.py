@@ -39,8 +39,10 @@ def bench_data(delay_of_code, ck_high=T / 2, skew=0.0):
     rises = start + T * np.arange(int(rxclk.STOP / T) + 2)
     lows = rises + T / 2
 
+    starts = np.array([rxclk.start_of(code) for code in range(rxclk.CODES)])
+
     def code_at(instant):
-        return int(np.clip((instant - rxclk.SETTLE) // rxclk.HOLD, 0, rxclk.CODES - 1))
+        return int(np.clip(np.searchsorted(starts, instant, side="right") - 1, 0, rxclk.CODES - 1))
 
     for name, extra_skew in (("ck", 0.0), ("ckb", skew)):
         shares = [1 / len(rxclk.CHAINS[name])] * len(rxclk.CHAINS[name])
@@ -136,12 +138,23 @@ def test_window_margin_takes_the_shorter_side(low, high, margin):
     assert rxclk.window_margin(delays) == pytest.approx(margin * PS)
 
 
+@pytest.mark.parametrize("code, periods", [(0, 5), (1, 5), (2, 5), (3, 5), (4, 7), (8, 9), (16, 11), (32, 13), (48, 11)])
+def test_carries_are_held_longer(code, periods):
+    assert rxclk.hold_of(code) == pytest.approx(periods * T)
+
+
+def test_codes_follow_one_another():
+    assert rxclk.start_of(0) == pytest.approx(rxclk.SETTLE)
+    assert rxclk.start_of(5) - rxclk.start_of(4) == pytest.approx(7 * T)
+    assert rxclk.STOP == pytest.approx(rxclk.start_of(rxclk.CODES) + T / 2)
+
+
 def test_code_sources_carry_the_complement():
     text = rxclk.code_pwl(5, VDD)
     numbers = np.array([float(field) for field in text[4:-1].split()])
     times, values = numbers[0::2], numbers[1::2]
     for code in (0, 31, 32, 63):
-        middle = rxclk.SETTLE + (code + 0.5) * rxclk.HOLD
+        middle = rxclk.start_of(code) + rxclk.hold_of(code) / 2
         expected = 0.0 if code >= 32 else VDD
         assert np.interp(middle, times, values) == pytest.approx(expected)
 
