@@ -180,8 +180,11 @@ Idle capacitor floating on its ground side
 Slow settling after a large code change
    The loaded chains take two to three periods to settle after a carry such as 47 to 48, and a
    bench that read a quarter period after each change saw up to 20 ps of duty error and backward
-   steps at the large carries. Parking the idle capacitors at mid-supply did not help. The bench
-   now holds each code for five periods and reads from two periods on.
+   steps at the large carries. The average of the rising and falling delays settles within about
+   two periods, but the duty takes four or more at ss. Parking the idle capacitors at mid-supply
+   did not help, and neither did larger code inverters. The bench now holds each code for five
+   periods, two more for every bit beyond two that changes with it, and reads three periods
+   before the next change.
 
 Singular first iteration at ss
    The operating point at ss met a singular matrix in its first iteration, at a slicer node, which
