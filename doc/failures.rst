@@ -182,9 +182,9 @@ Slow settling after a large code change
    bench that read a quarter period after each change saw up to 20 ps of duty error and backward
    steps at the large carries. The average of the rising and falling delays settles within about
    two periods, but the duty takes four or more at ss. Parking the idle capacitors at mid-supply
-   did not help, and neither did larger code inverters. The bench now holds each code for five
-   periods, two more for every bit beyond two that changes with it, and reads three periods
-   before the next change.
+   did not help, and larger code inverters helped only a little. The bench now holds each code
+   for five periods, two more for every bit beyond two that changes with it, and reads three
+   periods before the next change.
 
 Singular first iteration at ss
    The operating point at ss met a singular matrix in its first iteration, at a slicer node, which
