@@ -15,7 +15,7 @@ OUTPUT_FINS = 8
 
 # Loads on the end node of each section: bit -> [(section, switch fins, fF)]. An on switch
 # adds about 0.44 fF a fin of its own, so the capacitors are sized for binary weights with
-# the switch included, from the code table of the rxclk bench at tt.
+# the switch included, from the code tables of the rxclk bench at tt and ff.
 LOADS = {
     5: [(section, 6, 3.21) for section in range(1, SECTIONS + 1)],
     4: [(section, 3, 1.496) for section in range(1, SECTIONS + 1)],
@@ -24,8 +24,6 @@ LOADS = {
     1: [(2, 1, 0.394), (5, 1, 0.394)],
     0: [(3, 1, 0.294)],
 }
-PARK = "vss"
-
 HEADER = """v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
@@ -94,11 +92,6 @@ def draw():
     for number, (kind, net) in enumerate(ports, start=1):
         sheet.pin(kind, number, net)
 
-    # mid-supply for the idle loads
-    if PARK == "vmid":
-        sheet.mos("Mmidp", "pmos", "vmid", "vmid", "vdd", 1, "1 fin, self-biased at the trip point")
-        sheet.mos("Mmidn", "nmos", "vmid", "vmid", "vss", 1, "1 fin, self-biased at the trip point")
-
     # code inverses, sized for the switch gates each one drives
     for bit in range(BITS - 1, -1, -1):
         gates = 2 * sum(fins + 1 for _, fins, _ in LOADS[bit])
@@ -116,7 +109,7 @@ def draw():
             sheet.inverter(f"{side}{section}", node, drive, SECTION_FINS,
                            "8 fins, full swing into the loaded end node at ss")
             sheet.inverter(f"{side}x{section}", f"{other}_d{section}", drive, CROSS_FINS,
-                           "2 fins, pulls both chains to opposite edges")
+                           f"{CROSS_FINS} fins, pulls both chains to opposite edges")
             sheet.passive(f"R{side}{section}", "res", drive, end, f"\\{{{SECTION_R}*rscale\\}}",
                           "3.8 kohm, range set by RC so it holds over corners")
             node = end
@@ -129,11 +122,11 @@ def draw():
                 plate = f"{end}_c{bit}"
                 tag = f"{side}{section}_{bit}"
                 size = f"{fins} fin{'s' if fins > 1 else ''}"
-                sheet.mos(f"Mn{tag}", "nmos", end, f"code{bit}", plate, fins, f"{size}, low resistance next to the section")
-                sheet.mos(f"Mp{tag}", "pmos", end, f"code{bit}_b", plate, fins, f"{size}, low resistance next to the section")
-                sheet.mos(f"Mr{tag}", "nmos", plate, f"code{bit}_b", PARK, 1,
-                          "1 fin, parks the idle capacitor at mid-supply" if PARK == "vmid"
-                          else "1 fin, parks the idle capacitor low")
+                note = f"{size}, about one a code unit"
+                sheet.mos(f"Mn{tag}", "nmos", end, f"code{bit}", plate, fins, note)
+                sheet.mos(f"Mp{tag}", "pmos", end, f"code{bit}_b", plate, fins, note)
+                sheet.mos(f"Mr{tag}", "nmos", plate, f"code{bit}_b", "vss", 1,
+                          "1 fin, parks the idle capacitor low")
                 sheet.passive(f"C{tag}", "capa", plate, "vss", f"\\{{{farads:.4g}f*cscale\\}}",
                               f"{farads:.3g} fF, binary weight with the switch")
     return HEADER + "\n".join(sheet.lines) + "\n"
