@@ -191,6 +191,12 @@ Singular first iteration at ss
    the bench rejects. The deck now starts both deskew chains from the clock state that its
    ``.ic`` line gives cml2cmos.
 
+Flat step at the carry into code 48 at ss (open)
+   At ss the end nodes swing only about half the rail at the top codes, so a load added there
+   delays the clock about half as much as at the low codes. The carry from 47 to 48 then came out
+   at 0.0 ps at ss while the carry from 15 to 16 was 2.8 ps at ff, and the two depend on the same
+   weights. The weights alone cannot open both, so the fix needs less swing loss at the top codes.
+
 Lane
 ----
 
