@@ -14,23 +14,38 @@ from lugvane import measure, spice, stimulus  # noqa: E402
 PERIOD = 125e-12
 UI = PERIOD / 2
 TARGET = 2 * UI
-EYE_HALF = 21e-12
-CODES = 32
-BITS = 5
+EYE_HALF = UI / 2
+CODES = 64
+BITS = 6
 
 SOURCE_EDGE = 15e-12
 CODE_EDGE = 10e-12
 MAX_STEP = "1p"
 FIRST_EDGE = 100e-12
 
-# Every code is held for four periods. One rising and one falling input edge are read,
-# starting half a period after the code changes, so that each of them reaches the slicer
-# clocks before the next code arrives even at the longest delay.
+# The loaded chains take two periods to settle after a one-bit change and up to five periods
+# after a carry, mostly in duty. A code is held five periods, and two more for every bit beyond
+# two that changes with it. One rising and one falling input edge are read three periods before
+# the next change, so that the edges after them, which the duty figures use, still reach the
+# slicer clocks first at the longest delay.
 SETTLE = 3.5e-9
-HOLD = 4 * PERIOD
-READ_FROM = PERIOD / 2
+HOLD = 5 * PERIOD
+CARRY_HOLD = 2 * PERIOD
+READ_BACK = 3 * PERIOD
 READ = PERIOD
-STOP = SETTLE + CODES * HOLD + PERIOD / 2
+
+
+def hold_of(code):
+    changed = bin(code ^ (code - 1)).count("1") if code else 1
+    return HOLD + CARRY_HOLD * max(0, changed - 2)
+
+
+def start_of(code):
+    """Instant at which the code is meant to be in place."""
+    return SETTLE + sum(hold_of(earlier) for earlier in range(code))
+
+
+STOP = start_of(CODES) + PERIOD / 2
 
 # far-end source per side: two kit inverters in parallel, series resistor, pull to vref
 VREF = 0.35
@@ -40,16 +55,15 @@ SOURCE_TO_VREF = 240
 # A segment may not take longer than this, or its edges could pair with the wrong clock cycle.
 SEGMENT_LIMIT = 0.8 * PERIOD
 
+DESKEW_SECTIONS = 5
+
 # edge chains from the receive pads to each slicer clock: (net, rising)
 CHAINS = {
-    "ck": [("cmos", True), ("xdly.ck_2b", False), ("xdly.ck_4b", False),
-           ("xdly.ck_6b", False), ("ck", True)],
-    "ckb": [("cmosb", True), ("xdly.ckb_2b", False), ("xdly.ckb_4b", False),
-            ("xdly.ckb_6b", False), ("ckb", True)],
+    "ck": [("cmos", True), ("xdly.ck_2", True), ("xdly.ck_4", True), ("ck", True)],
+    "ckb": [("cmosb", True), ("xdly.ckb_2", True), ("xdly.ckb_4", True), ("ckb", True)],
 }
 PROBES = ["rxp", "rxn", "cmos", "cmosb", "ck", "ckb",
-          "xdly.ck_2b", "xdly.ck_4b", "xdly.ck_6b",
-          "xdly.ckb_2b", "xdly.ckb_4b", "xdly.ckb_6b"]
+          "xdly.ck_2", "xdly.ck_4", "xdly.ckb_2", "xdly.ckb_4"]
 CURRENT = "i(vrx)"
 
 
@@ -119,8 +133,14 @@ def steps(delays):
 
 
 def backward_codes(delays):
-    """Codes whose delay is shorter than the code below them."""
-    return [int(code) + 1 for code in np.flatnonzero(steps(delays) < 0)]
+    """Codes whose delay is not longer than that of the code below them."""
+    return [int(code) + 1 for code in np.flatnonzero(steps(delays) <= 0)]
+
+
+def step_extremes(delays):
+    """Largest and smallest step over the code range."""
+    step = steps(delays)
+    return float(step.max()), float(step.min())
 
 
 def window_margin(delays, target=TARGET, half=EYE_HALF):
@@ -152,7 +172,7 @@ def code_pwl(bit, vdd):
     for code in range(CODES):
         wanted = 0.0 if (code >> bit) & 1 else vdd
         if wanted != level:
-            edge = SETTLE + code * HOLD - 2 * CODE_EDGE
+            edge = start_of(code) - 2 * CODE_EDGE
             points += [(edge, level), (edge + CODE_EDGE, wanted)]
             level = wanted
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
@@ -170,6 +190,18 @@ def clock_from_middle(low, high, vdd):
         raise BenchError("the clock source has no edge")
     numbers[1] = f"{vdd / 2:.6g}"
     return "PWL(0 " + f"{vdd / 2:.6g} " + " ".join(numbers) + ")"
+
+
+def deskew_state():
+    """Initial node voltages of both deskew chains while cmos is high."""
+    state = []
+    for section in range(1, DESKEW_SECTIONS + 1):
+        ck, ckb = ("0", "{vdd}") if section % 2 else ("{vdd}", "0")
+        for net in (f"ck_d{section}", f"ck_{section}"):
+            state.append(f"v(xdly.{net})={ck}")
+        for net in (f"ckb_d{section}", f"ckb_{section}"):
+            state.append(f"v(xdly.{net})={ckb}")
+    return state + ["v(ck)={vdd}", "v(ckb)=0"]
 
 
 def deck(header, netlist, vdd, data_file):
@@ -203,7 +235,8 @@ def deck(header, netlist, vdd, data_file):
         "xline txp txn rxp rxn channel",
         "xterm rxp rxn rxcm 0 rx_term",
         "xbuf rxp rxn cmos cmosb vdd_rx 0 cml2cmos",
-        "xdly cmos cmosb code4 code3 code2 code1 code0 ck ckb vdd_rx 0 deskew",
+        "xdly cmos cmosb " + " ".join(f"code{bit}" for bit in range(BITS - 1, -1, -1))
+        + " ck ckb vdd_rx 0 deskew",
         "",
         "* code inputs",
     ]
@@ -219,6 +252,9 @@ def deck(header, netlist, vdd, data_file):
         "* The AC-coupled front end sits at its trip point at DC, so the operating point",
         "* starts from one clock state to keep the deskew chains off their trip points.",
         ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)={vdd} v(xbuf.zn)=0",
+        "* The deskew chains start from the same state, which keeps the operating point at ss",
+        "* free of a singular first iteration.",
+        ".ic " + " ".join(deskew_state()),
         ".option method=gear",
         f".tran 0.5p {STOP:.6g} 0 {MAX_STEP}",
         ".control",
@@ -251,7 +287,7 @@ def analyse(data, vdd):
 
     delays, buffer_delays, duty, buffer_duty, power = [], [], [], [], []
     for code in range(CODES):
-        start = SETTLE + code * HOLD + READ_FROM
+        start = start_of(code) + hold_of(code) - READ_BACK
         stop = start + READ
         rises = input_rises[(input_rises >= start) & (input_rises < stop)]
         lows = input_falls[(input_falls >= start) & (input_falls < stop)]
@@ -291,30 +327,29 @@ def main():
     result = analyse(data, vdd)
 
     delays = result["delays"]
-    step = steps(delays)
+    step_max, step_min = step_extremes(delays)
     trained = nearest_code(delays)
     figures = {
-        "delay_code0_ps": delays[0] * 1e12,
-        "delay_code31_ps": delays[-1] * 1e12,
-        "range_ps": (delays[-1] - delays[0]) * 1e12,
-        "step_max_ps": step.max() * 1e12,
-        "step_min_ps": step.min() * 1e12,
+        "window_margin_ps": window_margin(delays) * 1e12,
+        "step_ps_max": step_max * 1e12,
+        "step_ps_min": step_min * 1e12,
         "duty_error_ps": result["duty"] * 1e12,
+        "range_ps": (delays[-1] - delays[0]) * 1e12,
         "rxclk_power_mw": result["power"][trained],
         "trained_code": trained,
-        "window_margin_ps": window_margin(delays) * 1e12,
         "cml2cmos_delay_ps": result["buffer_delay"] * 1e12,
         "cml2cmos_duty_error_ps": result["buffer_duty"] * 1e12,
         "input_swing_mv": result["input_swing"] * 1e3,
     }
+    for code, delay in enumerate(delays):
+        figures[f"delay_code_{code:02d}_ps"] = delay * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    for code, (delay, power) in enumerate(zip(delays, result["power"])):
-        print(f"# code {code:2d}: {delay * 1e12:7.2f} ps, {power:.3f} mW")
+    print("# code power (mW): " + " ".join(f"{power:.3f}" for power in result["power"]))
 
     backward = backward_codes(delays)
     if backward:
-        raise BenchError("delay runs backwards at code " + ", ".join(map(str, backward)))
+        raise BenchError("delay does not grow at code " + ", ".join(map(str, backward)))
 
 
 if __name__ == "__main__":
