@@ -65,8 +65,9 @@ def head():
                           capture_output=True, text=True, check=True).stdout.strip()
 
 
-def run(jobs, only=None):
-    pairs = [(case[0], bench[0]) for case in CASES for bench in BENCHES if not only or bench[0] in only]
+def run(jobs, only=None, cases=None):
+    pairs = [(case[0], bench[0]) for case in CASES for bench in BENCHES
+             if (not only or bench[0] in only) and (not cases or case[0] in cases)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for case, bench, code in pool.map(lambda pair: run_one(*pair), pairs):
             print(f"{case} {bench}: exit {code}", flush=True)
@@ -163,11 +164,12 @@ def main():
     run_parser = sub.add_parser("run")
     run_parser.add_argument("-j", "--jobs", type=int, default=4)
     run_parser.add_argument("--bench", action="append", help="only these benches")
+    run_parser.add_argument("--case", action="append", help="only these crossings")
     report_parser = sub.add_parser("report")
     report_parser.add_argument("--out", default=PAGE)
     args = parser.parse_args()
     if args.step == "run":
-        run(args.jobs, args.bench)
+        run(args.jobs, args.bench, args.case)
         return
     try:
         text = page(results())
