@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole lane at one corner: PRBS7 at 16 Gb/s through pads and channel."""
+"""Whole lane at one corner: the model steps, then PRBS7 at 16 Gb/s on transistors with the trained codes."""
 
 import os
 import sys
@@ -7,18 +7,22 @@ import tomllib
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
 sys.path.insert(0, ROOT)
+sys.path.insert(0, BENCHES)
 
-from lugvane import measure, prbs, spice, stimulus  # noqa: E402
+import model  # noqa: E402
+from lugvane import eye, lanemodel, measure, spice, stimulus  # noqa: E402
+from lugvane import model_params as mp  # noqa: E402
 from lugvane import netlist as netlist_tools  # noqa: E402
 
-UI = 62.5e-12
+UI = eye.UI
 CLOCK = 2 * UI
 PHASE_PERIOD = 8 * UI
-SETTLE_BITS = 50
-PATTERN_BITS = 127
-LATENCY_BITS = 24
+SETTLE_BITS = eye.SETTLE_BITS
+PATTERN_BITS = eye.PATTERN_BITS
+LATENCY_BITS = eye.LATENCY_BITS
 EDGE = 12e-12
 START = 1.0e-9
 POWER_UP = 40e-9
@@ -32,14 +36,36 @@ SUPPLIES = {
 }
 
 
-def load_trims(corner):
-    with open(os.path.join(ROOT, "benches", "lane_trims.toml"), "rb") as handle:
+# model figures under the names that the lane prints beside its own
+MODEL_NAMES = {
+    "eye_height_mv": "model_eye_height_mv",
+    "eye_width_ui": "model_eye_width_ui",
+    "ber_log10": "model_ber_log10",
+    "noise_mv_rms": "model_noise_mv_rms",
+    "jitter_ps_rms": "model_jitter_ps_rms",
+    "line_loss_8g_db": "model_line_loss_8g_db",
+}
+
+
+def load_timing(path=os.path.join(ROOT, "benches", "lane_trims.toml")):
+    with open(path, "rb") as handle:
         table = tomllib.load(handle)
-    if "codes" not in table:
-        raise spice.SimulationError("lane_trims.toml has no [codes] table")
-    codes = dict(table["codes"])
-    codes.update(table.get(corner, {}))
-    return codes, table.get("timing", {})
+    if set(table) != {"timing"}:
+        raise spice.SimulationError("lane_trims.toml must hold only a [timing] table, because the codes "
+                                    "come from training")
+    return table["timing"]
+
+
+def lane_codes(trained):
+    """The controller's codes under the names that build_deck takes."""
+    return {
+        "dcc_data": trained["code_dcc_data"],
+        "dcc_clock": trained["code_dcc_clock"],
+        "post": trained["code_post"],
+        "deskew": trained["code_deskew"],
+        "slicer_rise": trained["code_trim_rise"],
+        "slicer_fall": trained["code_trim_fall"],
+    }
 
 
 def code_bits(value, width):
@@ -226,16 +252,19 @@ def decisions(time, vdd, clock, output, delay):
 
 def main():
     header, netlist = spice.corner_files()
-    corner = spice.corner_param("corner")
     vdd = float(spice.corner_param("vdd"))
-    codes, timing = load_trims(corner)
+    timing = load_timing()
+    work = spice.work_dir()
 
-    total_bits = SETTLE_BITS + PATTERN_BITS + LATENCY_BITS + 8
-    total_bits += (-total_bits) % 8
-    sequence = prbs.prbs7(total_bits)
+    model_figures, trained, _ = model.model_steps(work)
+    if trained is None:
+        raise lanemodel.ModelError("the model steps stopped before training")
+    codes = lane_codes(trained)
+
+    sequence = eye.lane_sequence()
+    total_bits = sequence.size
     stop = START + float(timing.get("stream_offset_ps", 250.0)) * 1e-12 + total_bits * UI
 
-    work = spice.work_dir()
     main_tap = os.path.join(work, "drv_slice_x4.sp")
     with open(netlist) as handle:
         cells_text = handle.read()
@@ -245,9 +274,22 @@ def main():
     point = spice.final_state(os.path.join(work, "bias_point.txt"))
     deck = build_deck(header, netlist, main_tap, vdd, codes, timing, sequence, stop, initial_conditions(point))
     spice.run(deck, "lane")
-    waves = spice.read_named(os.path.join(spice.work_dir(), "lane_waves.txt"), WAVE_ROWS)
-    for name, value in analyse(waves, sequence, vdd, timing).items():
+    waves = spice.read_named(os.path.join(work, "lane_waves.txt"), WAVE_ROWS)
+
+    figures = analyse(waves, sequence, vdd, timing)
+    figures.update(compare(model_figures, figures))
+    for name, value in figures.items():
         print(f"{name} = {value}")
+
+
+def compare(model_figures, figures):
+    """The model's figures beside the transistor lane's, and how far its eye is off."""
+    result = {MODEL_NAMES.get(name, name): value for name, value in model_figures.items()}
+    result["model_height_err_pct"] = round(eye.error_pct(model_figures["eye_height_mv"],
+                                                         figures["eye_height_mv"]), 2)
+    result["model_width_err_pct"] = round(eye.error_pct(model_figures["eye_width_ui"],
+                                                        figures["eye_width_ui"]), 2)
+    return result
 
 
 def analyse(waves, sequence, vdd, timing):
@@ -280,10 +322,22 @@ def analyse(waves, sequence, vdd, timing):
 
     # eye at the slicer input
     vdiff = waves["v(rxdp)"] - waves["v(rxdn)"]
-    t_first = measure.align(time, vdiff, sequence, UI, START, START + LATENCY_BITS * UI)
-    eye = measure.eye(time, vdiff, sequence[SETTLE_BITS:], UI, t_first + SETTLE_BITS * UI)
-    figures["eye_height_mv"] = round(eye["height"] * 1e3, 2)
-    figures["eye_width_ui"] = round(eye["width_ui"], 3)
+    opening = eye.compared_eye(time, vdiff, sequence, START)
+    figures["eye_height_mv"] = opening["eye_height_mv"]
+    figures["eye_width_ui"] = opening["eye_width_ui"]
+
+    # eye where the slicer clocks sample it
+    t_bits = opening["t_first"] + SETTLE_BITS * UI
+    samples = []
+    for clock in ("v(xlane.ck)", "v(xlane.ckb)"):
+        rises = measure.crossings(time, waves[clock], vdd / 2, 1)
+        rises = rises[rises > t_bits]
+        phase = eye.sampling_phase(rises, UI, t_bits)
+        samples.append(eye.sampling_margin(time, vdiff, sequence[SETTLE_BITS:], UI, t_bits, phase))
+    height, early, late = eye.worst_sampling(samples)
+    figures["sample_height_mv"] = round(height * 1e3, 2)
+    figures["sample_margin_early_ps"] = round(early * 1e12, 2)
+    figures["sample_margin_late_ps"] = round(late * 1e12, 2)
 
     # energy and block power over the compared stretch
     t_start, t_stop = settle_time, time[-1]
@@ -299,5 +353,7 @@ def analyse(waves, sequence, vdd, timing):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, netlist_tools.NetlistError, ValueError) as error:
+    except (spice.SimulationError, netlist_tools.NetlistError, lanemodel.ModelError, mp.ParamsError,
+            model.characterise.slicer.BenchError, model.characterise.dcc.BenchError, ValueError,
+            OSError) as error:
         sys.exit(f"lane: {error}")

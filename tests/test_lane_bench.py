@@ -15,19 +15,29 @@ VDD = 0.7
 AMPLITUDE = 0.08
 LATENCY = 9.5 * UI
 CURRENT = 1e-3
+ISI = 0.25
+EDGE = 16e-12
+# the worst eye stays shut this long after each bit boundary, and only at the boundary before it
+SHUT = ISI * EDGE / 2
 
 
-def synthetic(bits=216, flip=None):
-    """Waves of an ideal lane: NRZ at the slicer, slicers reading mid-eye, 1 mA on each supply."""
+def synthetic(bits=216, flip=None, shift=0.0):
+    """Waves of a clean lane: NRZ with one post-cursor at the slicer, slicers reading mid-eye
+    (or `shift` later), 1 mA on each supply."""
     sequence = prbs.prbs7(bits)
     time = np.arange(0.0, lane.START + bits * UI + 0.3e-9, 0.5e-12)
-    index = np.floor((time - lane.START - LATENCY) / UI).astype(int)
-    valid = (index >= 0) & (index < bits)
-    level = np.where(valid, 2.0 * sequence[np.clip(index, 0, bits - 1)] - 1.0, -1.0)
-    vdiff = AMPLITUDE * level
+    symbols = 2.0 * sequence - 1.0
+    levels = AMPLITUDE * (symbols + ISI * np.concatenate(([-1.0], symbols[:-1])))
+    boundaries = lane.START + LATENCY + np.arange(bits) * UI
+    points_t = np.concatenate(([0.0], np.ravel(np.column_stack((boundaries - EDGE / 2, boundaries + EDGE / 2))),
+                               [time[-1]]))
+    points_v = np.concatenate(([-AMPLITUDE * (1 + ISI)],
+                               np.ravel(np.column_stack((np.concatenate(([-AMPLITUDE * (1 + ISI)], levels[:-1])),
+                                                         levels))), [levels[-1]]))
+    vdiff = np.interp(time, points_t, points_v)
 
     # clock edges at eye centres, rising ck on even UIs
-    phase = np.mod(time - lane.START - LATENCY - UI / 2, 2 * UI)
+    phase = np.mod(time - lane.START - LATENCY - UI / 2 - shift, 2 * UI)
     ck = np.where(phase < UI, VDD, 0.0)
     ckb = VDD - ck
     edges = lane.START + LATENCY + UI / 2 + np.arange(bits) * UI
@@ -58,11 +68,68 @@ def test_clean_lane_has_no_errors_and_known_figures():
     figures = lane.analyse(waves, sequence, VDD, {})
     assert figures["prbs_errors"] == 0
     assert figures["prbs_bits"] >= 127
-    assert figures["eye_height_mv"] == pytest.approx(2 * AMPLITUDE * 1e3, rel=0.02)
+    assert figures["eye_height_mv"] == pytest.approx(2 * AMPLITUDE * (1 - ISI) * 1e3, rel=0.02)
     assert figures["eye_width_ui"] > 0.9
+    assert figures["sample_height_mv"] == pytest.approx(2 * AMPLITUDE * (1 - ISI) * 1e3, rel=0.02)
+    assert figures["sample_margin_early_ps"] == pytest.approx((UI / 2 - SHUT) * 1e12, abs=0.6)
+    assert figures["sample_margin_late_ps"] == pytest.approx(UI / 2 * 1e12, abs=0.6)
     expected = len(lane.SUPPLIES) * VDD * CURRENT * UI * 1e12
     assert figures["energy_pj"] == pytest.approx(expected, rel=0.01)
     assert figures["power_driver_mw"] == pytest.approx(VDD * CURRENT * 1e3, rel=0.01)
+
+
+def test_late_clocks_move_the_sampling_margins():
+    waves, sequence = synthetic(shift=10e-12)
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["prbs_errors"] == 0
+    assert figures["sample_margin_early_ps"] == pytest.approx((UI / 2 + 10e-12 - SHUT) * 1e12, abs=0.6)
+    assert figures["sample_margin_late_ps"] == pytest.approx((UI / 2 - 10e-12) * 1e12, abs=0.6)
+
+
+def test_worse_slicer_sets_the_sampling_figures():
+    # ckb alone sampling 20 ps late: the late margin comes from it, the early one from ck
+    waves, sequence = synthetic()
+    late, _ = synthetic(shift=20e-12)
+    waves["v(xlane.ckb)"] = late["v(xlane.ckb)"]
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["sample_margin_early_ps"] == pytest.approx((UI / 2 - SHUT) * 1e12, abs=0.6)
+    assert figures["sample_margin_late_ps"] == pytest.approx((UI / 2 - 20e-12) * 1e12, abs=0.6)
+
+
+def test_clocks_without_edges_fail():
+    waves, sequence = synthetic()
+    waves["v(xlane.ck)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        lane.analyse(waves, sequence, VDD, {})
+
+
+def test_model_comparison_and_names():
+    model_figures = {"eye_height_mv": 90.0, "eye_width_ui": 0.8, "ber_log10": -20.0, "code_post": 2}
+    result = lane.compare(model_figures, {"eye_height_mv": 100.0, "eye_width_ui": 0.9})
+    assert result["model_height_err_pct"] == pytest.approx(10.0)
+    assert result["model_width_err_pct"] == pytest.approx(11.11, abs=0.01)
+    assert result["model_eye_height_mv"] == 90.0 and result["model_ber_log10"] == -20.0
+    assert result["code_post"] == 2
+    with pytest.raises(ValueError):
+        lane.compare(model_figures, {"eye_height_mv": 0.0, "eye_width_ui": 0.9})
+
+
+def test_trained_codes_reach_the_deck_names():
+    trained = {"code_dcc_data": 17, "code_dcc_clock": 18, "code_post": 2, "code_deskew": 40,
+               "code_trim_rise": 30, "code_trim_fall": 35}
+    assert lane.lane_codes(trained) == {"dcc_data": 17, "dcc_clock": 18, "post": 2, "deskew": 40,
+                                        "slicer_rise": 30, "slicer_fall": 35}
+    del trained["code_trim_fall"]
+    with pytest.raises(KeyError):
+        lane.lane_codes(trained)
+
+
+def test_trim_file_holds_timing_only(tmp_path):
+    assert lane.load_timing()["read_delay_ps"] > 0
+    stale = tmp_path / "trims.toml"
+    stale.write_text("[codes]\npost = 2\n\n[timing]\nread_delay_ps = 90.0\n")
+    with pytest.raises(spice.SimulationError):
+        lane.load_timing(str(stale))
 
 
 def test_one_wrong_decision_is_counted():

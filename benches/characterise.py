@@ -1,0 +1,323 @@
+"""Short block runs at the bench's corner that give the lane model its parameters."""
+
+import os
+import sys
+
+import numpy as np
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
+sys.path.insert(0, ROOT)
+sys.path.insert(0, BENCHES)
+
+import dcc  # noqa: E402
+import driver  # noqa: E402
+import rxclk  # noqa: E402
+import slicer  # noqa: E402
+from lugvane import measure, spice, stimulus  # noqa: E402
+from lugvane import model_params as mp  # noqa: E402
+from lugvane import netlist as netlist_tools  # noqa: E402
+
+UI = 62.5e-12
+
+# driver: one power-up with the full post tap, then long runs (low, high, low) at post 0 and 7
+FULL_POST = 7
+LEAD_BITS = 4
+RUN_BITS = 16
+RUNS = 3
+READ_BITS = 2
+EDGE_BITS = 2
+
+# final mux duty against corrector code, every code held for three periods
+DCC_CODES = [0, 8, 16, 24, 31]
+# The duty at code 0 is within 0.1% of its value at 1.5 ns (the dcc bench's start) by 0.75 ns.
+DCC_START = 0.75e-9
+TRIP_HALVINGS = 3
+
+# receive clock delay against deskew code
+DSK_FRACTIONS = [0.0, 0.25, 0.5, 0.75, 1.0]
+DSK_HOLD = rxclk.HOLD
+DSK_MAX_STEP = "2p"
+# The path delay settles to 0.3 ps of its final value 2 ns after the clock starts at tt,
+# where the receive clock bench waits 3.5 ns.
+DSK_SETTLE = 2.0e-9
+# the path delay at code 0 lies well inside 40 to 165 ps at every corner
+DSK_FIRST_LOW = 40e-12
+
+# slicer offset against trim code, by bisection to 0.75 mV
+TRIM_CODES = [16, 32, 48]
+TRIM_SPAN = 0.048
+TRIM_STEPS = 7
+
+# The slicer_cal bench checks decisions on a 10 mV input after calibration, and nothing below
+# that is checked, so the model takes 10 mV as the smallest input that decides correctly.
+SLICER_MIN_INPUT_MV = 10.0
+
+
+def code_steps_pwl(bit, vdd, codes, start, hold, edge):
+    """One code bit through a kit inverter, so the source carries its complement.
+
+    Code codes[k] holds from start + k*hold, its edges finishing 10 ps before.
+    """
+    points = [(0.0, 0.0 if (codes[0] >> bit) & 1 else vdd)]
+    level = points[0][1]
+    for index, code in enumerate(codes[1:], 1):
+        wanted = 0.0 if (code >> bit) & 1 else vdd
+        if wanted != level:
+            change = start + index * hold - edge - 10e-12
+            points += [(change, level), (change + edge, wanted)]
+            level = wanted
+    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def code_ports(netlist_text, cell):
+    """Code inputs of a cell in port order (MSB first)."""
+    header = netlist_tools.subckt_text(netlist_text, cell).splitlines()[0].split()
+    ports = [port for port in header[2:] if port.lower().startswith("code")]
+    if not ports:
+        raise spice.SimulationError(f"{cell} has no code port")
+    return ports
+
+
+# driver
+
+def driver_case(name, corner, bits, post_code, conditions):
+    header_line, netlist, main_tap, vdd = corner
+    stop = driver.QUIET - UI + bits.size * UI + UI / 2
+    data_file = os.path.join(spice.work_dir(), name + ".dat")
+    text = driver.deck(header_line, netlist, main_tap, vdd, bits, post_code, True, True, stop,
+                       driver.TMAX, data_file, conditions)
+    spice.run(text, name)
+    return spice.read_wrdata(data_file, driver.COLUMNS)
+
+
+def long_runs():
+    runs = [np.ones(LEAD_BITS, dtype=int)]
+    for index in range(RUNS):
+        runs.append(np.full(RUN_BITS, index % 2, dtype=int))
+    return np.concatenate(runs)
+
+
+def driver_figures(data):
+    """Swing, edge and common mode over the last high and low runs.
+
+    The first run only settles the output, which starts from the full tap's power-up and
+    from a bias that has not yet seen the data switching.
+    """
+    time = data["time"]
+    vdiff = data["outp"] - data["outn"]
+    first = driver.QUIET - UI
+    ends = first + (LEAD_BITS + RUN_BITS * np.arange(1, RUNS + 1)) * UI
+    levels = mp.run_levels(time, vdiff, ends, READ_BITS * UI)
+    high, low = levels[1], levels[2]
+    edges = [mp.edge_time(time, vdiff, ends[index - 1], ends[index - 1] + EDGE_BITS * UI,
+                          levels[index - 1], levels[index]) for index in (1, 2)]
+    return {
+        "swing": mp.settled_swing([high], [low]),
+        "edge": float(np.mean(edges)),
+        "vcm": driver.settled_level(time, data["vcm"], ends[0], ends[-1]),
+    }
+
+
+def characterise_driver(header, netlist, vdd):
+    with open(netlist) as handle:
+        main_tap = os.path.join(spice.work_dir(), "char_drv_slice_main.spice")
+        with open(main_tap, "w") as out:
+            out.write(netlist_tools.parallel_cell(handle.read(), "drv_slice", driver.MAIN_SLICES))
+    corner = (f".include {header}", netlist, main_tap, vdd)
+
+    # Both runs start from the full-tap power-up, because a second 40 ns ramp would double
+    # the step's cost. The quiet nanosecond and the lead bits let post 0 settle from it.
+    conditions = driver.power_up_run(corner, FULL_POST, "char_power_up")
+    bits = long_runs()
+    plain = driver_figures(driver_case("char_post0", corner, bits, 0, conditions))
+    full = driver_figures(driver_case("char_post7", corner, bits, FULL_POST, conditions))
+    return {
+        "drv_swing_post0_mv": plain["swing"] * 1e3,
+        "drv_swing_post7_mv": full["swing"] * 1e3,
+        "drv_edge_ps": plain["edge"] * 1e12,
+        "drv_vcm_mv": full["vcm"] * 1e3,
+    }
+
+
+# duty corrector and detector
+
+def dcc_deck(header, netlist, vdd, codes, ports, data):
+    stop = DCC_START + len(codes) * dcc.SWEEP_HOLD + 20e-12
+    lines = dcc.header_lines(header, netlist, "dcc duty at a few codes")
+    lines += dcc.clock_sources(vdd, stop)
+    for port in ports:
+        bit = len(ports) - 1 - ports.index(port)
+        pwl = code_steps_pwl(bit, vdd, codes, DCC_START, dcc.SWEEP_HOLD, dcc.SOURCE_EDGE)
+        lines.append(f"v{port} {port}_src 0 {pwl}")
+        lines.append(f"x{port} 0 vdd {port}_src {port} INVx4_ASAP7_75t_L")
+    lines.append(f"xdcc ckin {' '.join(ports)} ck ckb vdd_dcc 0 dcc")
+    lines += dcc.mux_stage()
+    lines.append("xdet q qb ckcmp det vdd 0 duty_det")
+    lines.append("xsync 0 vdd det det_load INVx1_ASAP7_75t_L")
+    lines += [".option method=gear",
+              f".tran 0.2p {stop:.6g} 0 {dcc.MAX_STEP}",
+              ".control", "run",
+              f"wrdata {data} v(q) v(qb)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def characterise_dcc(header, netlist, vdd):
+    folder = spice.work_dir()
+    with open(netlist) as handle:
+        ports = code_ports(handle.read(), "dcc")
+    data = os.path.join(folder, "char_dcc.txt")
+    spice.run(dcc_deck(header, netlist, vdd, DCC_CODES, ports, data), "char_dcc", folder)
+    wave = spice.read_wrdata(data, ["q", "qb"])
+    duties = []
+    for index in range(len(DCC_CODES)):
+        stop = DCC_START + (index + 1) * dcc.SWEEP_HOLD
+        duties.append(dcc.differential_duty(wave["time"], wave["q"], wave["qb"],
+                                            stop - dcc.SWEEP_READ - 1e-12, stop))
+
+    runs = []
+
+    def decide(duty):
+        runs.append(dcc.run_trip(header, netlist, vdd, duty, folder, len(runs)))
+        return runs[-1]
+
+    trip, polarity = dcc.find_trip(decide, halvings=TRIP_HALVINGS)
+    return {
+        "dcc_codes": list(DCC_CODES),
+        "dcc_duty_pct": [100 * duty for duty in duties],
+        "det_trip_pct": 100 * trip,
+        "det_polarity": polarity,
+    }
+
+
+# receive clock
+
+def deskew_deck(header, netlist, vdd, codes, ports, data):
+    period = rxclk.PERIOD
+    stop = DSK_SETTLE + len(codes) * DSK_HOLD + period / 2
+    lines = [
+        "* receive clock delay at a few deskew codes",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'spice', 'channel.sp')}",
+        "vbench vdd 0 {vdd}",
+        "vrx vdd_rx 0 {vdd}",
+        f"vref vref 0 {rxclk.VREF}",
+    ]
+
+    # idle at mid-supply before the first edge, as in the receive clock bench
+    for side, (low, high) in (("p", (0.0, vdd)), ("n", (vdd, 0.0))):
+        text = stimulus.pwl_clock(period, 0.5, rxclk.SOURCE_EDGE, low, high, rxclk.FIRST_EDGE, stop)
+        numbers = text[4:-1].split()
+        numbers[1] = f"{vdd / 2:.6g}"
+        lines += [
+            f"vclk{side} clk{side}_src 0 PWL(0 {vdd / 2:.6g} {' '.join(numbers)})",
+            f"xclk{side}1 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
+            f"xclk{side}2 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
+            f"rseries{side} clk{side}_inv tx{side} {{{rxclk.SOURCE_SERIES}*rscale}}",
+            f"rref{side} tx{side} vref {{{rxclk.SOURCE_TO_VREF}*rscale}}",
+        ]
+    lines += [
+        "xline txp txn rxp rxn channel",
+        "xterm rxp rxn rxcm 0 rx_term",
+        "xbuf rxp rxn cmos cmosb vdd_rx 0 cml2cmos",
+        f"xdly cmos cmosb {' '.join(ports)} ck ckb vdd_rx 0 deskew",
+    ]
+    for port in ports:
+        bit = len(ports) - 1 - ports.index(port)
+        pwl = code_steps_pwl(bit, vdd, codes, DSK_SETTLE, DSK_HOLD, rxclk.CODE_EDGE)
+        lines += [f"v{port} {port}_src 0 {pwl}", f"x{port} 0 vdd {port}_src {port} INVx4_ASAP7_75t_L"]
+    lines += [
+        "xrise vref vref vref ck 0 0 0 0 0 0 0 qrise qriseb vdd 0 sa_slicer",
+        "xfall vref vref vref ckb 0 0 0 0 0 0 0 qfall qfallb vdd 0 sa_slicer",
+        ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)={vdd} v(xbuf.zn)=0",
+        ".option method=gear",
+        f".tran 0.5p {stop:.6g} 0 {DSK_MAX_STEP}",
+        ".control",
+        "run",
+        f"wrdata {data} v(rxp) v(rxn) v(ck) v(ckb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def characterise_deskew(header, netlist, vdd):
+    folder = spice.work_dir()
+    with open(netlist) as handle:
+        ports = code_ports(handle.read(), "deskew")
+    top = (1 << len(ports)) - 1
+    codes = [int(round(fraction * top)) for fraction in DSK_FRACTIONS]
+    data = os.path.join(folder, "char_deskew.txt")
+    spice.run(deskew_deck(header, netlist, vdd, codes, ports, data), "char_deskew", folder)
+    wave = spice.read_wrdata(data, ["rxp", "rxn", "ck", "ckb"])
+    time = wave["time"]
+    vdiff = wave["rxp"] - wave["rxn"]
+    windows = [(DSK_SETTLE + index * DSK_HOLD + rxclk.READ_FROM,
+                DSK_SETTLE + index * DSK_HOLD + rxclk.READ_FROM + rxclk.READ) for index in range(len(codes))]
+    rising = mp.tracked_delays(measure.crossings(time, vdiff, 0.0, 1),
+                               measure.crossings(time, wave["ck"], vdd / 2, 1), windows, DSK_FIRST_LOW,
+                               rxclk.PERIOD)
+    falling = mp.tracked_delays(measure.crossings(time, vdiff, 0.0, -1),
+                                measure.crossings(time, wave["ckb"], vdd / 2, 1), windows, DSK_FIRST_LOW,
+                                rxclk.PERIOD)
+    delays = 0.5 * (rising + falling)
+    return {
+        "dsk_codes": codes,
+        "dsk_delay_ps": [delay * 1e12 for delay in delays],
+        "dsk_glitch_ps": mp.DSK_GLITCH_PS,
+    }
+
+
+# slicer
+
+def characterise_slicer(header, netlist, vdd):
+    with open(netlist) as handle:
+        text = handle.read()
+    names = {f"c{code:02d}": "sa_slicer" for code in TRIM_CODES}
+    codes = {f"c{code:02d}": code for code in TRIM_CODES}
+    offsets = slicer.offsets(header, netlist, names, codes, TRIM_SPAN, TRIM_STEPS, "char_slicer", vdd)
+
+    # The spread follows the slicer bench's mismatch rule applied to the input pair alone,
+    # which spares a run of seeds but leaves out the load and the latch.
+    sigma = mp.input_pair_sigma(slicer.subckt_text(text, "sa_slicer"), slicer.SIGMA_ONE_FIN)
+    return {
+        "trim_codes": list(TRIM_CODES),
+        "trim_offset_mv": [offsets[f"c{code:02d}"] * 1e3 for code in TRIM_CODES],
+        "slicer_sigma_mv": sigma * 1e3,
+        "slicer_min_input_mv": SLICER_MIN_INPUT_MV,
+    }
+
+
+def characterise():
+    """Every parameter of the model at this corner, as a dict for model_params.format_params."""
+    header, netlist = spice.corner_files()
+    vdd = float(spice.corner_param("vdd"))
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    with open(os.path.join(ROOT, "spice", "channel.sp")) as handle:
+        channel_text = handle.read()
+
+    params = {
+        "corner": spice.corner_param("corner"),
+        "vdd_v": vdd,
+        "rscale": float(spice.corner_param("rscale")),
+        "cscale": float(spice.corner_param("cscale")),
+        **mp.line_constants(),
+        "pad_cap_f": mp.pad_capacitance(channel_text),
+        "term_ohm": mp.termination(netlist_text),
+    }
+    params.update(characterise_driver(header, netlist, vdd))
+    params.update(characterise_dcc(header, netlist, vdd))
+    params.update(characterise_deskew(header, netlist, vdd))
+    params.update(characterise_slicer(header, netlist, vdd))
+    params["noise_mv_rms"] = mp.NOISE_MV_RMS
+    params["jitter_ps_rms"] = mp.JITTER_PS_RMS
+    return mp.check(params)
+
+
+def write_params(params, path, comments=()):
+    with open(path, "w") as handle:
+        handle.write(mp.format_params(params, comments))
+    return path
