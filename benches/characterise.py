@@ -22,26 +22,28 @@ UI = 62.5e-12
 
 # driver: one power-up with the full post tap, then long runs (low, high, low) at post 0 and 7
 FULL_POST = 7
-LEAD_BITS = 4
-RUN_BITS = 16
+LEAD_BITS = 2
+RUN_BITS = 12
 RUNS = 3
 READ_BITS = 2
 EDGE_BITS = 2
 
 # final mux duty against corrector code, every code held for three periods
-DCC_CODES = [0, 8, 16, 24, 31]
+DCC_CODES = [0, 16, 31]
 # The duty at code 0 is within 0.1% of its value at 1.5 ns (the dcc bench's start) by 0.75 ns.
 DCC_START = 0.75e-9
 TRIP_HALVINGS = 3
 
 # receive clock delay against deskew code
-DSK_FRACTIONS = [0.0, 0.25, 0.5, 0.75, 1.0]
+DSK_FRACTIONS = [0.0, 1 / 3, 2 / 3, 1.0]
 DSK_HOLD = rxclk.HOLD
+# a 2 ps step reads the delay within 1.1 ps of a 1 ps step, at 60% of the cost
 DSK_MAX_STEP = "2p"
 # The path delay settles to 0.3 ps of its final value 2 ns after the clock starts at tt,
 # where the receive clock bench waits 3.5 ns.
 DSK_SETTLE = 2.0e-9
-# the path delay at code 0 lies well inside 40 to 165 ps at every corner
+# Code 0's path delay lies between 40 and 165 ps at every corner, so the first output edge
+# 40 ps or more after an input edge is its own.
 DSK_FIRST_LOW = 40e-12
 
 # slicer offset against trim code, by bisection to 0.75 mV

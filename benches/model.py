@@ -12,7 +12,7 @@ sys.path.insert(0, BENCHES)
 import characterise  # noqa: E402
 import dcc  # noqa: E402
 import slicer  # noqa: E402
-from lugvane import eye, lanemodel, spice  # noqa: E402
+from lugvane import eye, lanemodel, prbs, spice  # noqa: E402
 from lugvane import model_params as mp  # noqa: E402
 from lugvane import netlist as netlist_tools  # noqa: E402
 
@@ -50,7 +50,8 @@ def model_steps(work):
     opening = eye.compared_eye(time, vdiff, sequence, 0.0)
     figures["eye_height_mv"] = opening["eye_height_mv"]
     figures["eye_width_ui"] = opening["eye_width_ui"]
-    figures.update(lanemodel.ber(path, codes, work))
+    pattern = lanemodel.write_bits(prbs.prbs7(prbs.PRBS7_PERIOD), os.path.join(work, "model_pattern.txt"))
+    figures.update(lanemodel.ber(path, codes, pattern, work))
     figures.update(lanemodel.loss(path, work))
     figures.update(codes)
     return figures, codes, path

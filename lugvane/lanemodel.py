@@ -106,8 +106,8 @@ def wave(params, codes, bits_file, step, out, cwd=None):
     return read_wave(out)
 
 
-def ber(params, codes, cwd=None):
-    return run([MODEL, "ber", "--params", params, "--codes", code_argument(codes)],
+def ber(params, codes, bits_file, cwd=None):
+    return run([MODEL, "ber", "--params", params, "--codes", code_argument(codes), "--bits", bits_file],
                ["ber_log10", "noise_mv_rms", "jitter_ps_rms"], cwd)
 
 

@@ -1,0 +1,84 @@
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import characterise  # noqa: E402
+from lugvane import netlist as netlist_tools  # noqa: E402
+
+VDD = 0.7
+
+
+def levels(pwl):
+    numbers = [float(value) for value in re.findall(r"[-+0-9.e]+", pwl[4:-1])]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def source_at(pwl, instant):
+    times, values = levels(pwl)
+    return float(np.interp(instant, times, values))
+
+
+@pytest.mark.parametrize("bit", [0, 1, 4])
+def test_code_steps_carry_the_complement_of_each_code(bit):
+    codes = [0, 18, 31]
+    pwl = characterise.code_steps_pwl(bit, VDD, codes, 1e-9, 0.5e-9, 10e-12)
+    for index, code in enumerate(codes):
+        middle = 1e-9 + (index + 0.5) * 0.5e-9
+        expected = 0.0 if (code >> bit) & 1 else VDD
+        assert source_at(pwl, middle) == pytest.approx(expected)
+
+
+def test_code_steps_settle_before_each_hold():
+    pwl = characterise.code_steps_pwl(4, VDD, [0, 16], 1e-9, 0.5e-9, 10e-12)
+    times, _ = levels(pwl)
+    assert times[-1] == pytest.approx(1.5e-9 - 10e-12)
+    assert source_at(pwl, 1.5e-9 - 12e-12) == pytest.approx(0.0, abs=0.2 * VDD)
+
+
+def test_code_ports_in_port_order():
+    text = ".subckt deskew ckin ckinb code5 code4 code3 code2 code1 code0 ck ckb vdd vss\n.ends deskew\n"
+    assert characterise.code_ports(text, "deskew") == ["code5", "code4", "code3", "code2", "code1", "code0"]
+    with pytest.raises(characterise.spice.SimulationError):
+        characterise.code_ports(".subckt deskew a b ck ckb vdd vss\n.ends\n", "deskew")
+    with pytest.raises(netlist_tools.NetlistError):
+        characterise.code_ports(text, "dcc")
+
+
+def test_long_runs_pattern():
+    bits = characterise.long_runs()
+    lead, run = characterise.LEAD_BITS, characterise.RUN_BITS
+    assert bits.size == lead + characterise.RUNS * run
+    assert np.all(bits[:lead] == 1)
+    assert np.all(bits[lead:lead + run] == 0) and np.all(bits[lead + run:lead + 2 * run] == 1)
+    assert np.all(bits[lead + 2 * run:] == 0)
+
+
+def test_driver_figures_on_a_synthetic_output():
+    ui = characterise.UI
+    rise = 20e-12
+    bits = characterise.long_runs()
+    first = characterise.driver.QUIET - ui
+    time = np.arange(0.0, first + (bits.size + 0.5) * ui, 0.25e-12)
+    volts = np.where(bits == 1, 0.12, -0.12)
+    points_t, points_v = [0.0], [volts[0]]
+    for index in np.flatnonzero(np.diff(bits)) + 1:
+        boundary = first + index * ui
+        points_t += [boundary, boundary + rise]
+        points_v += [volts[index - 1], volts[index]]
+    wave = np.interp(time, points_t + [time[-1]], points_v + [volts[-1]])
+    data = {"time": time, "outp": 0.35 + wave / 2, "outn": 0.35 - wave / 2, "vcm": np.full(time.size, 0.36)}
+    figures = characterise.driver_figures(data)
+    assert figures["swing"] == pytest.approx(0.24, rel=1e-3)
+    assert figures["edge"] == pytest.approx(0.6 * rise, rel=0.02)
+    assert figures["vcm"] == pytest.approx(0.36)
+
+    # outputs swapped: the high runs sit below the low ones
+    data["outp"], data["outn"] = data["outn"], data["outp"]
+    with pytest.raises(ValueError):
+        characterise.driver_figures(data)
