@@ -333,7 +333,8 @@ def analyse(waves, sequence, vdd, timing):
         rises = measure.crossings(time, waves[clock], vdd / 2, 1)
         rises = rises[rises > t_bits]
         phase = eye.sampling_phase(rises, UI, t_bits)
-        samples.append(eye.sampling_margin(time, vdiff, sequence[SETTLE_BITS:], UI, t_bits, phase))
+        parity = eye.sampled_parity(rises, UI, t_bits, phase)
+        samples.append(eye.sampling_margin(time, vdiff, sequence[SETTLE_BITS:], UI, t_bits, phase, parity))
     height, early, late = eye.worst_sampling(samples)
     figures["sample_height_mv"] = round(height * 1e3, 2)
     figures["sample_margin_early_ps"] = round(early * 1e12, 2)

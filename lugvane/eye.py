@@ -28,12 +28,17 @@ def compared_eye(time, vdiff, sequence, start):
     }
 
 
-def opening_at(time, vdiff, bits, ui, t_first, fractions):
-    """Lowest one less highest zero at each fraction of the UI; bit k starts at t_first + k*ui."""
+def opening_at(time, vdiff, bits, ui, t_first, fractions, parity=None):
+    """Lowest one less highest zero at each fraction of the UI; bit k starts at t_first + k*ui.
+
+    With a parity, only the bits of that parity count.
+    """
     time, vdiff = measure._trace(time, vdiff, "vdiff")
     bits = measure._bits("bits", bits)
     index = np.arange(bits.size)
     inside = (t_first + index * ui >= time[0]) & (t_first + (index + 1) * ui <= time[-1])
+    if parity is not None:
+        inside &= index % 2 == parity
     ones = index[inside & (bits == 1)]
     zeros = index[inside & (bits == 0)]
     if ones.size == 0 or zeros.size == 0:
@@ -60,21 +65,31 @@ def sampling_phase(edges, ui, t_first):
     return float(np.mod(np.angle(vector) / (2 * np.pi), 1.0))
 
 
-def sampling_margin(time, vdiff, bits, ui, t_first, phase, resolution=128):
+def sampled_parity(edges, ui, t_first, phase):
+    """Parity of the bits whose UI holds the clock edges; a clock that alternates fails."""
+    edges = measure._vector("edges", edges)
+    parities = np.unique(np.mod(np.round((edges - t_first) / ui - phase), 2))
+    if parities.size != 1:
+        raise ValueError("the clock edges fall on bits of both parities")
+    return int(parities[0])
+
+
+def sampling_margin(time, vdiff, bits, ui, t_first, phase, parity=None, resolution=128):
     """Eye height at one sampling phase and how far the instant can move either way.
 
     Returns (height, early, late) in volts and seconds. A margin runs to the first phase at
     which the eye is closed, found on a grid of `resolution` points a UI and interpolated.
-    A closed eye at the phase has no margin.
+    A closed eye at the phase has no margin. With a parity, only the bits of that parity
+    count, as a slicer on one clock edge decides only those.
     """
     phase = measure._number("phase", phase)
-    height = float(opening_at(time, vdiff, bits, ui, t_first, [phase])[0])
+    height = float(opening_at(time, vdiff, bits, ui, t_first, [phase], parity)[0])
     if height <= 0:
         return height, 0.0, 0.0
     offsets = np.arange(1, resolution + 1) / resolution
     margins = []
     for direction in (-1, 1):
-        openings = opening_at(time, vdiff, bits, ui, t_first, phase + direction * offsets)
+        openings = opening_at(time, vdiff, bits, ui, t_first, phase + direction * offsets, parity)
         closed = np.flatnonzero(openings <= 0)
         if closed.size == 0:
             raise ValueError("the eye is open at every phase, so it has no edge")

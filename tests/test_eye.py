@@ -63,6 +63,34 @@ def test_sampling_phase_of_edges_and_round_the_boundary():
     assert min(eye.sampling_phase(wrapped, UI, T_FIRST), 1 - eye.sampling_phase(wrapped, UI, T_FIRST)) < 1e-9
 
 
+def test_sampled_parity_of_each_clock():
+    rising = T_FIRST + (np.arange(10) * 2 + 0.4) * UI
+    assert eye.sampled_parity(rising, UI, T_FIRST, 0.4) == 0
+    assert eye.sampled_parity(rising + UI, UI, T_FIRST, 0.4) == 1
+    # near a boundary the edges still count in the bit of the mean phase
+    assert eye.sampled_parity(rising - 0.39 * UI, UI, T_FIRST, 0.01) == 0
+
+
+def test_edges_on_both_parities_fail():
+    edges = T_FIRST + (np.arange(10) + 0.5) * UI
+    with pytest.raises(ValueError):
+        eye.sampled_parity(edges, UI, T_FIRST, 0.5)
+
+
+def test_one_parity_sees_its_own_eye():
+    # odd bits carry a post-cursor of 0.3 and even bits none, so only the odd eye shrinks
+    bits = prbs.prbs7(127)
+    time, wave = nrz(bits, post=0.0)
+    symbols = 2.0 * bits - 1.0
+    previous = np.concatenate(([1.0], symbols[:-1]))
+    extra = np.where(np.arange(bits.size) % 2 == 1, 0.3 * AMPLITUDE * previous, 0.0)
+    wave = wave + extra[np.clip(np.floor((time - T_FIRST) / UI).astype(int), 0, bits.size - 1)]
+    even = eye.sampling_margin(time, wave, bits, UI, T_FIRST, 0.5, parity=0)[0]
+    odd = eye.sampling_margin(time, wave, bits, UI, T_FIRST, 0.5, parity=1)[0]
+    assert even == pytest.approx(2 * AMPLITUDE, rel=1e-3)
+    assert odd == pytest.approx(2 * AMPLITUDE * 0.7, rel=1e-3)
+
+
 def test_sampling_phase_of_scattered_edges_fails():
     edges = T_FIRST + np.array([0.0, 0.25, 0.5, 0.75]) * UI
     with pytest.raises(ValueError):
