@@ -2,7 +2,7 @@
 // Stream s carries word bits 2*(s mod 4) + s/4 + 8k, k = 0..3 in time order, so d0..d3 feed
 // the even tx_mux4 and d4..d7 the odd one. Each stream flop runs on the phase that rises half
 // a period after its tx_mux4 window opens, so it never changes while that window is open.
-// A phase domain finds the first of its four edges in a word by watching a toggle from ck_word.
+// A phase domain finds the first of its four edges in a word from a toggle on ck_word.
 module tx_gearbox #(
     parameter logic [14:0] SEED = 15'h7fff,
     parameter logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5
@@ -66,9 +66,24 @@ module tx_gearbox #(
         logic       even_bit;
         logic       odd_bit;
 
-        // ck0 samples the toggle at the ck_word edge it shares, before the toggle moves, so its
-        // first edge of a word is the next one, 500 ps later
-        assign first = word_toggle != toggle_seen;
+        // The word's first launch is at ck180, ck270, ck0, then ck90, 250 to 625 ps after the
+        // ck_word edge. ck0 samples the toggle at the edge it shares with ck_word, before the
+        // toggle moves, so it sees the new word 500 ps later. ck90 sees it after 125 ps and must
+        // wait one more edge, or d3 and d7 would leave ahead of d0.
+        if (p == 1) begin : late
+            logic toggle_late;
+
+            always_ff @(posedge ck_phase[p] or negedge rst_n) begin
+                if (!rst_n)
+                    toggle_late <= 1'b0;
+                else
+                    toggle_late <= toggle_seen;
+            end
+
+            assign first = toggle_seen != toggle_late;
+        end else begin : early
+            assign first = word_toggle != toggle_seen;
+        end
 
         always_ff @(posedge ck_phase[p] or negedge rst_n) begin
             if (!rst_n) begin
