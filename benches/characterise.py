@@ -279,14 +279,17 @@ def characterise_slicer(header, netlist, vdd):
         text = handle.read()
     names = {f"c{code:02d}": "sa_slicer" for code in TRIM_CODES}
     codes = {f"c{code:02d}": code for code in TRIM_CODES}
-    offsets = slicer.offsets(header, netlist, names, codes, TRIM_SPAN, TRIM_STEPS, "char_slicer", vdd)
+    trips = slicer.offsets(header, netlist, names, codes, TRIM_SPAN, TRIM_STEPS, "char_slicer", vdd)
+
+    # The model adds the offset to the input, so it is the negative of the input at which the
+    # decision flips.
 
     # The spread follows the slicer bench's mismatch rule applied to the input pair alone,
     # which spares a run of seeds but leaves out the load and the latch.
     sigma = mp.input_pair_sigma(slicer.subckt_text(text, "sa_slicer"), slicer.SIGMA_ONE_FIN)
     return {
         "trim_codes": list(TRIM_CODES),
-        "trim_offset_mv": [offsets[f"c{code:02d}"] * 1e3 for code in TRIM_CODES],
+        "trim_offset_mv": [-trips[f"c{code:02d}"] * 1e3 for code in TRIM_CODES],
         "slicer_sigma_mv": sigma * 1e3,
         "slicer_min_input_mv": SLICER_MIN_INPUT_MV,
     }

@@ -48,8 +48,9 @@ input edge by following the delay from code to code. The first code pairs each i
 with the first output edge at least 40 ps later, and every later code looks from half a
 period below the delay before it.
 
-``trim_offset_mv`` is the input at which the decision flips, so a slicer decides one when
-its input exceeds it.
+The model adds ``trim_offset_mv`` to the slicer input, so it is the negative of the input at
+which the decision flips. With the offset rising with the code, a one read with ``cal``
+asserted steps the code down, as in the slicer bench.
 
 Stated values
 -------------
