@@ -23,6 +23,8 @@ UI = 62.5e-12
 # driver: one power-up with the full post tap, then long runs (low, high, low) at post 0 and 7
 FULL_POST = 7
 LEAD_BITS = 2
+# A run of 12 bits outlasts the longest run of PRBS7 (7 bits). At tt the level still creeps
+# by under 1% up to 16 bits, which we leave out to save a nanosecond a run.
 RUN_BITS = 12
 RUNS = 3
 READ_BITS = 2
@@ -30,7 +32,8 @@ EDGE_BITS = 2
 
 # final mux duty against corrector code, every code held for three periods
 DCC_CODES = [0, 16, 31]
-# The duty at code 0 is within 0.1% of its value at 1.5 ns (the dcc bench's start) by 0.75 ns.
+# At tt the duty at code 0 comes within 0.1% of its value at 1.5 ns (the dcc bench's start)
+# by 0.75 ns.
 DCC_START = 0.75e-9
 TRIP_HALVINGS = 3
 
