@@ -55,6 +55,8 @@ def trained_codes(figures):
     """Codes from a training run, which must end with the link up."""
     if figures.get("link_up") != 1:
         raise ModelError(f"training ended without link up (cause {figures.get('cause', 'unknown'):g})")
+    if figures.get("assertion_failures", 0) != 0:
+        raise ModelError(f"training tripped {figures['assertion_failures']:g} assertions")
     codes = {}
     for name in CODE_FIGURES:
         value = figures[name]

@@ -36,6 +36,15 @@ def test_trained_codes_need_link_up():
         lanemodel.trained_codes(lanemodel.parse_figures(down, lanemodel.CODE_FIGURES))
 
 
+def test_training_with_failed_assertions_fails():
+    text = TRAINED + "assertion_failures = 2\n"
+    with pytest.raises(lanemodel.ModelError, match="assertions"):
+        lanemodel.trained_codes(lanemodel.parse_figures(text, lanemodel.CODE_FIGURES))
+    clean = lanemodel.trained_codes(lanemodel.parse_figures(TRAINED + "assertion_failures = 0\n",
+                                                            lanemodel.CODE_FIGURES))
+    assert clean["code_post"] == 2
+
+
 @pytest.mark.parametrize("name, value", [("code_post", "8"), ("code_deskew", "-1"), ("code_dcc_data", "3.5")])
 def test_trained_code_out_of_range_fails(name, value):
     text = "\n".join(f"{name} = {value}" if line.startswith(name) else line for line in TRAINED.splitlines())
