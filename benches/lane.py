@@ -44,6 +44,9 @@ MODEL_NAMES = {
     "noise_mv_rms": "model_noise_mv_rms",
     "jitter_ps_rms": "model_jitter_ps_rms",
     "line_loss_8g_db": "model_line_loss_8g_db",
+    "line_delay_ps": "model_line_delay_ps",
+    "sample_offset_ps": "model_sample_offset_ps",
+    "duty_pct": "model_duty_pct",
 }
 
 
@@ -339,6 +342,8 @@ def analyse(waves, sequence, vdd, timing):
     figures["sample_height_mv"] = round(height * 1e3, 2)
     figures["sample_margin_early_ps"] = round(early * 1e12, 2)
     figures["sample_margin_late_ps"] = round(late * 1e12, 2)
+    # the rising-edge slicer's instant from the middle of its open window, later is positive
+    figures["sample_offset_ps"] = round((samples[0][1] - samples[0][2]) / 2 * 1e12, 2)
 
     # energy and block power over the compared stretch
     t_start, t_stop = settle_time, time[-1]

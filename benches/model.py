@@ -53,6 +53,7 @@ def model_steps(work):
     pattern = lanemodel.write_bits(prbs.prbs7(prbs.PRBS7_PERIOD), os.path.join(work, "model_pattern.txt"))
     figures.update(lanemodel.ber(path, codes, pattern, work))
     figures.update(lanemodel.loss(path, work))
+    figures.update(lanemodel.offset(path, codes, work))
     figures.update(codes)
     return figures, codes, path
 

@@ -115,3 +115,8 @@ def ber(params, codes, bits_file, cwd=None):
 
 def loss(params, cwd=None):
     return run([MODEL, "loss", "--params", params], ["line_loss_8g_db"], cwd)
+
+
+def offset(params, codes, cwd=None):
+    return run([MODEL, "offset", "--params", params, "--codes", code_argument(codes)],
+               ["sample_offset_ps", "duty_pct"], cwd)

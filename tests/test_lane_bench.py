@@ -84,6 +84,7 @@ def test_late_clocks_move_the_sampling_margins():
     assert figures["prbs_errors"] == 0
     assert figures["sample_margin_early_ps"] == pytest.approx((UI / 2 + 10e-12 - SHUT) * 1e12, abs=0.6)
     assert figures["sample_margin_late_ps"] == pytest.approx((UI / 2 - 10e-12) * 1e12, abs=0.6)
+    assert figures["sample_offset_ps"] == pytest.approx((10e-12 - SHUT / 2) * 1e12, abs=0.6)
 
 
 def test_worse_slicer_sets_the_sampling_figures():

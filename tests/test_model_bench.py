@@ -29,6 +29,8 @@ elif command == "ber":
     print("ber_log10 = -15.5\\nnoise_mv_rms = 0.5\\njitter_ps_rms = 1")
 elif command == "loss":
     print("line_loss_8g_db = 6.01")
+elif command == "offset":
+    print("sample_offset_ps = -1.5\\nduty_pct = 49.9")
 """
 
 FAKE_CONTROLLER = """#!/bin/sh
@@ -64,7 +66,7 @@ def test_model_steps_print_the_eye_and_codes(tmp_path, monkeypatch):
     assert figures["eye_height_mv"] == pytest.approx(2e3 * AMPLITUDE, rel=1e-3)
     assert figures["eye_width_ui"] > 0.95
     assert figures["ber_log10"] == -15.5 and figures["noise_mv_rms"] == 0.5
-    assert figures["line_loss_8g_db"] == 6.01
+    assert figures["line_loss_8g_db"] == 6.01 and figures["sample_offset_ps"] == -1.5
     assert figures["code_deskew"] == 20 and codes["code_trim_fall"] == 34
     with open(path) as handle:
         assert mp.parse_params(handle.read())["corner"] == "tt"
