@@ -68,6 +68,9 @@ model-params: netlists venv
 	  grep -v '^#' $(MODEL_PARAMS_RUN)/spec/model/tt/model.params; } > $(MODEL_PARAMS).new
 	mv $(MODEL_PARAMS).new $(MODEL_PARAMS)
 
+# the model and lane benches call the model's command line
+signoff: lane_model
+
 # measurement code and netlist tests
 pytest: venv netlists lane_model
 	$(VPY) -m pytest -q tests
