@@ -81,14 +81,18 @@ def test_prbs_generator_and_checker(images):
 
 
 # receive clock phases over one word, each with its own bit offset into the stream
-PHASES = [(3.0 + 125.0 * k + 7.8 * (k % 4), (k * 7) % 64) for k in range(16)]
+PHASES = [(3.0 + 125.0 * k + 7.8 * (k % 4), (k * 7) % 64, 0.0) for k in range(16)]
+
+# ck_word a femtosecond either side of the ck0 edge it shares
+PHASES += [(700.0, 13, -0.001), (700.0, 13, 0.001)]
 
 
-@pytest.mark.parametrize("phase, skip", PHASES)
-def test_gearbox_to_deserialiser(images, phase, skip):
+@pytest.mark.parametrize("phase, skip, word_skew", PHASES)
+def test_gearbox_to_deserialiser(images, phase, skip, word_skew):
     names = ["order_matches", "slip", "words_checked", "word_mismatches", "read_gaps", "overflow",
              "latency_words"]
-    result = logic.figures(logic.run(images["loopback"], [f"+phase={phase}", f"+skip={skip}"]), names)
+    plusargs = [f"+phase={phase}", f"+skip={skip}", f"+word_skew={word_skew}"]
+    result = logic.figures(logic.run(images["loopback"], plusargs), names)
     assert result["order_matches"] == 1
     assert result["words_checked"] == 80
     assert result["word_mismatches"] == 0
@@ -102,6 +106,9 @@ BRING_UP = [
     (1, {"link_up": 0, "cause": 3, "cause_lane": 1, "cause_slicer": 0}),
     (2, {"link_up": 0, "cause": 2, "cause_lane": 2}),
     (3, {"link_up": 0, "cause": 4, "cause_lane": 0}),
+    (4, {"link_up": 1, "cause": 0}),
+    (5, {"link_up": 1, "cause": 0}),
+    (6, {"link_up": 0, "cause": 9, "cause_lane": 0}),
 ]
 
 
@@ -112,8 +119,10 @@ def test_bring_up(images, fault, expected):
     result = logic.figures(logic.run(images["bringup"], [f"+case={fault}"]), names)
     for name, value in expected.items():
         assert result[name] == value, name
-    if fault == 0:
-        # the behavioural lane's widest window is at post code 2, centred at 30 and 24
+    if expected["link_up"]:
+        # The behavioural lane's widest window is at post code 2, centred at 30 and 24. Noise
+        # after each deskew write (case 4) and a neighbouring eye at the top codes (case 5)
+        # must not move it.
         assert (result["post_0"], result["post_1"]) == (2, 2)
         assert (result["deskew_0"], result["deskew_1"]) == (30, 24)
         assert abs(result["dcc_0"] - 12) <= 1 and abs(result["dcc_2"] - 15) <= 1
