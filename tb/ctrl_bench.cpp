@@ -27,10 +27,15 @@ constexpr long kBringUpWords = 120000;
 constexpr long kFlagWords = 120000;
 constexpr long kLossOfLockWords = 256;
 constexpr long kSettledWords = 256;
+constexpr long kDutyWords = 8000;
 constexpr long kPrbs15Bits = 1048576;
+
+// sequencer steps
+constexpr int kStepDuty = 2;
 
 // cause codes
 constexpr int kCauseNone = 0;
+constexpr int kCauseDutyPinned = 1;
 constexpr int kCauseClockDead = 2;
 constexpr int kCauseTrimPinned = 3;
 constexpr int kCauseDeskewCut = 4;
@@ -115,8 +120,6 @@ struct Result {
 
 class Runner {
 public:
-    explicit Runner(const lugvane::Params& params) : params_(params) {}
-
     void run(const std::string& name, const std::function<std::string(Checks&)>& body) {
         Checks checks;
         std::string detail;
@@ -136,10 +139,8 @@ public:
         return static_cast<int>(std::count_if(results_.begin(), results_.end(), [](const Result& r) { return !r.passed; }));
     }
     int cases() const { return static_cast<int>(results_.size()); }
-    const lugvane::Params& params() const { return params_; }
 
 private:
-    lugvane::Params params_;
     std::vector<Result> results_;
 };
 
@@ -168,6 +169,46 @@ std::string case_duty(Checks& checks) {
     }
     char text[64];
     std::snprintf(text, sizeof text, "worst_duty_error_ps=%.2f", worst_ps);
+    return text;
+}
+
+// The detector reads the other way round. With the loop direction set to match, every duty
+// must still settle, and with it left as it is the codes must run into an end.
+std::string case_duty_inverted(const lugvane::Params& params, bool direction_matched, Checks& checks) {
+    lugvane::Params inverted = params;
+    inverted.det_polarity = -params.det_polarity;
+    Link link(bench::standard_setup(inverted, kFirstSeed));
+    link.reset();
+    checks.expect(bench::sequencer_step(link) < kStepDuty, "duty loops started before the direction was set");
+    const bool duty_falls = inverted.dcc_duty_pct.back() < inverted.dcc_duty_pct.front();
+    const bool steps_up = (inverted.det_polarity > 0) == duty_falls;
+    bench::set_duty_direction(link, direction_matched ? steps_up : !steps_up);
+
+    // polls every 16 words until the duty step is over
+    long words = -1;
+    for (long word = 0; word < kDutyWords; word += 16) {
+        if (bench::sequencer_step(link) > kStepDuty || link.cause() != kCauseNone) {
+            words = link.words();
+            break;
+        }
+        link.run_words(16);
+    }
+    checks.expect(words >= 0, "duty step not over within " + std::to_string(kDutyWords) + " words");
+
+    double worst_ps = 0;
+    for (int lane = 0; lane <= kLanes; ++lane)
+        worst_ps = std::max(worst_ps, std::abs(link.lane(lane).duty_pct() - 50.0) / 100.0 * 2 * lugvane::kUi * 1e12);
+    if (direction_matched) {
+        checks.expect(link.cause() == kCauseNone, describe_cause(link));
+        checks.expect(worst_ps <= 3.75, "duty off by " + std::to_string(worst_ps) + " ps");
+    } else {
+        checks.expect(link.cause() == kCauseDutyPinned && link.cause_lane() == 0,
+                      describe_cause(link) + ", expected 1 lane 0");
+    }
+    expect_clean(checks, link);
+    char text[96];
+    std::snprintf(text, sizeof text, "%s worst_duty_error_ps=%.2f words=%ld", describe_cause(link).c_str(), worst_ps,
+                  words);
     return text;
 }
 
@@ -247,17 +288,37 @@ std::string case_deskew_centre(const lugvane::Params& params, Checks& checks) {
     const long words = bring_up(link, kBringUpWords);
     expect_linked(checks, link, words);
     double worst_ps = 0;
+    int least_margin = lugvane::kDeskewCodes;
     for (int lane = 0; lane < kLanes; ++lane) {
+        const std::string name = "lane " + std::to_string(lane);
         const double offset_ps = link.lane(lane).sample_offset_ps();
         if (std::abs(offset_ps) > std::abs(worst_ps)) worst_ps = offset_ps;
         checks.expect(std::abs(offset_ps) <= tolerance_ps,
-                      "lane " + std::to_string(lane) + " samples " + std::to_string(offset_ps) + " ps from the eye centre");
+                      name + " samples " + std::to_string(offset_ps) + " ps from the eye centre");
+
+        // The trained code must sit well inside the lane's own window, and the case is only
+        // worth its name if the neighbouring eye does reach the top code.
+        const auto codes = link.driven_codes(lane);
+        bool neighbour = false, inside = false;
+        for (const auto& run : bench::passing_runs(setup.params[lane], setup.mismatch_seeds[lane], codes)) {
+            if (run.shift != 0 && run.last == lugvane::kDeskewCodes - 1) neighbour = true;
+            if (run.shift == 0 && codes.deskew >= run.first && codes.deskew <= run.last) {
+                inside = true;
+                const int margin = std::min(codes.deskew - run.first, run.last - codes.deskew);
+                least_margin = std::min(least_margin, margin);
+                checks.expect(4 * margin >= run.width(), name + " deskew " + std::to_string(codes.deskew) +
+                                                             " near an end of its window " + std::to_string(run.first) +
+                                                             ".." + std::to_string(run.last));
+            }
+        }
+        checks.expect(neighbour, name + " has no neighbouring eye at code 63");
+        checks.expect(inside, name + " deskew " + std::to_string(codes.deskew) + " outside its own window");
     }
     if (link.link_up()) expect_error_free(checks, link, kSettledWords);
     expect_clean(checks, link);
-    char text[96];
-    std::snprintf(text, sizeof text, "worst_offset_ps=%.1f lane0_deskew=%d words=%ld", worst_ps,
-                  link.driven_codes(0).deskew, words);
+    char text[128];
+    std::snprintf(text, sizeof text, "worst_offset_ps=%.1f least_margin_codes=%d lane0_deskew=%d words=%ld", worst_ps,
+                  least_margin, link.driven_codes(0).deskew, words);
     return text;
 }
 
@@ -276,24 +337,30 @@ std::string case_deskew_cut(const lugvane::Params& params, Checks& checks) {
 }
 
 std::string case_arrival_phase(const lugvane::Params& params, Checks& checks) {
-    // one word of receive clock phase against ck_word, in UI steps a few ticks off the grid
-    constexpr int kSteps = 32;
+    // Steps of 17 ticks cover one word and every eighth of a UI, edges that coincide with
+    // ck_word included.
+    constexpr int kSteps = 16;
     int linked_count = 0;
     for (int step = 0; step < kSteps; ++step) {
         LinkSetup setup = bench::standard_setup(params, kFirstSeed);
-        setup.receive_phase_ticks = bench::kTicksPerBit + 3 + step * bench::kTicksPerWord / kSteps;
+        setup.receive_phase_ticks = bench::kTicksPerBit + 17 * step;
         Link link(setup);
         const long words = bring_up(link, kBringUpWords);
         const std::string where = "phase step " + std::to_string(step) + ": ";
         checks.expect(words >= 0 && link.link_up(), where + "no link, " + describe_cause(link));
         if (!link.link_up()) continue;
-        link.run_words(kSettledWords);
-        checks.expect(link.link_up() && link.cause() == kCauseNone, where + describe_cause(link));
+        bench::clear_error_counts(link);
         expect_error_free(checks, link, kSettledWords);
+        long errors = 0;
+        for (int lane = 0; lane < kLanes; ++lane) errors += bench::error_count(link, lane);
+        checks.expect(errors == 0, where + std::to_string(errors) + " errors counted by the checkers");
+        const int overflow = bench::overflow_flags(link);
+        checks.expect(overflow == 0, where + "FIFO overflow flags " + std::to_string(overflow));
+        checks.expect(link.link_up() && link.cause() == kCauseNone, where + describe_cause(link));
         expect_clean(checks, link);
-        if (link.link_up() && link.cause() == kCauseNone) ++linked_count;
+        if (link.link_up() && link.cause() == kCauseNone && errors == 0 && overflow == 0) ++linked_count;
     }
-    return "steps=" + std::to_string(kSteps) + " linked=" + std::to_string(linked_count);
+    return "steps=" + std::to_string(kSteps) + " clean=" + std::to_string(linked_count);
 }
 
 std::string case_word_order(const lugvane::Params& params, Checks& checks) {
@@ -303,16 +370,38 @@ std::string case_word_order(const lugvane::Params& params, Checks& checks) {
     Link link(setup);
     const long words = bring_up(link, kBringUpWords);
     expect_linked(checks, link, words);
+    if (!link.link_up()) return describe_cause(link);
     link.record(true);
     link.run_words(64);
     link.record(false);
     for (int lane = 0; lane < kLanes; ++lane)
-        checks.expect(bench::prbs7_order_errors(link.recorded(lane)) == 0 ||
-                          bench::prbs15_order_errors(link.recorded(lane)) == 0,
-                      "lane " + std::to_string(lane) + " serial bits follow neither PRBS7 nor PRBS15");
-    if (link.link_up()) expect_error_free(checks, link, kSettledWords);
+        checks.expect(bench::prbs7_order_errors(link.recorded(lane)) == 0,
+                      "lane " + std::to_string(lane) + " serial bits break the PRBS7 recurrence");
+    expect_error_free(checks, link, kSettledWords);
+
+    // A lane that arrives k bits late needs a slip k larger, modulo a word.
+    std::ostringstream slips;
+    const int reference = bench::slip(link, 0);
+    for (int lane = 0; lane < kLanes; ++lane) {
+        const int slip = bench::slip(link, lane);
+        slips << (lane ? "," : "") << slip;
+        checks.expect((slip - setup.skew_bits[lane] - reference + 64) % 32 == 0,
+                      "lane " + std::to_string(lane) + " slip " + std::to_string(slip) + " against lane 0 " +
+                          std::to_string(reference) + " and skew " + std::to_string(setup.skew_bits[lane]));
+    }
+
+    // a fixed word goes out bit 0 first
+    constexpr std::uint32_t kWord = 0x0000'0f35;
+    bench::send_word(link, kWord);
+    link.run_words(8);
+    link.record(true);
+    link.run_words(8);
+    link.record(false);
+    for (int lane = 0; lane < kLanes; ++lane)
+        checks.expect(bench::word_rotation(link.recorded(lane), kWord) >= 0,
+                      "lane " + std::to_string(lane) + " does not send the fixed word bit 0 first");
     expect_clean(checks, link);
-    return "words=" + std::to_string(words);
+    return "slips=" + slips.str() + " words=" + std::to_string(words);
 }
 
 std::string case_prbs15(Checks& checks, long& bits, long& errors) {
@@ -346,6 +435,7 @@ std::string case_prbs15(Checks& checks, long& bits, long& errors) {
         bench_errors += linked->bit_errors(lane);
         errors += bench::error_count(*linked, lane);
     }
+    checks.expect(bits >= 1000000, "only " + std::to_string(bits) + " bits a lane");
     checks.expect(errors == 0, std::to_string(errors) + " errors counted by the checkers");
     checks.expect(bench_errors == 0, std::to_string(bench_errors) + " bit errors counted by the bench");
     checks.expect(linked->link_up() && linked->cause() == kCauseNone, describe_cause(*linked));
@@ -355,7 +445,7 @@ std::string case_prbs15(Checks& checks, long& bits, long& errors) {
 }
 
 int run_cases(const lugvane::Params& params) {
-    Runner runner(params);
+    Runner runner;
     long prbs15_bits = 0, prbs15_errors = -1;
     bool rise_flagged = false, fall_flagged = false;
 
@@ -366,6 +456,8 @@ int run_cases(const lugvane::Params& params) {
     runner.run("stuck_slicer", [&](Checks& c) { return case_stuck_slicer(3, 0, c); });
     linked.reset();
 
+    runner.run("duty_inverted_detector", [&](Checks& c) { return case_duty_inverted(params, true, c); });
+    runner.run("duty_wrong_direction", [&](Checks& c) { return case_duty_inverted(params, false, c); });
     runner.run("impossible_cal_rise", [&](Checks& c) { return case_impossible_cal(params, 5, 0, 45, c, rise_flagged); });
     runner.run("impossible_cal_fall", [&](Checks& c) { return case_impossible_cal(params, 2, 1, -45, c, fall_flagged); });
     runner.run("dead_clock_lane", [&](Checks& c) { return case_dead_clock(params, c); });
