@@ -25,7 +25,8 @@ Runs
        two runs of long runs (low, high, low, 12 bits each) on the channel, at post 0 and
        post 7. Levels are the mean of the last two bits of the high and low runs at the
        driver pins.
-     - ``drv_swing_post0_mv``, ``drv_swing_post7_mv``, ``drv_edge_ps`` (20 to 80% at post 0),
+     - ``drv_swing_post0_mv``, ``drv_swing_post7_mv``, ``drv_edge_ps`` (20 to 80% of the pin
+       voltage at post 0, so the near pad's own RC of about 4 ps is included),
        ``drv_vcm_mv`` (drv_term centre tap over the high and low runs at post 7)
    * - Corrector
      - dcc into both final muxes, duty_det as load, codes 0, 16 and 31 stepped in one run,
