@@ -239,6 +239,10 @@ def deskew_deck(header, netlist, vdd, codes, ports, data):
         "xrise vref vref vref ck 0 0 0 0 0 0 0 qrise qriseb vdd 0 sa_slicer",
         "xfall vref vref vref ckb 0 0 0 0 0 0 0 qfall qfallb vdd 0 sa_slicer",
         ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)={vdd} v(xbuf.zn)=0",
+        # At ss the operating point's first iteration leaves the loads' input nodes floating and
+        # needs gmin stepping, which the log check refuses, so they start at the reference.
+        ".nodeset " + " ".join(f"v({slicer_load}.{node})={rxclk.VREF}" for slicer_load in ("xrise", "xfall")
+                               for node in ("sense_p", "sense_n")),
         ".option method=gear",
         f".tran 0.5p {stop:.6g} 0 {DSK_MAX_STEP}",
         ".control",
