@@ -39,7 +39,7 @@ TRIP_HALVINGS = 3
 
 # receive clock delay against deskew code
 # The delay bends over the code range, so seven codes are read. At tt linear interpolation
-# between them stays within 2.1 ps of a nine-code run.
+# between them stays within 1.7 ps of a nine-code run.
 DSK_FRACTIONS = [index / 6 for index in range(7)]
 DSK_HOLD = rxclk.HOLD
 # a 2 ps step reads the delay within 1.1 ps of a 1 ps step, at 60% of the cost
