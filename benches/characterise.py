@@ -37,15 +37,15 @@ DCC_CODES = [0, 16, 31]
 DCC_START = 0.75e-9
 TRIP_HALVINGS = 3
 
-# receive clock delay against deskew code
-# The delay bends over the code range, so seven codes are read. At tt linear interpolation
-# between them stays within 1.7 ps of a nine-code run.
-DSK_FRACTIONS = [index / 6 for index in range(7)]
+# receive clock delay against deskew code, each code held and read as in the receive clock bench
+# At tt linear interpolation between these five codes stays within 1.7 ps of a nine-code run.
+DSK_FRACTIONS = [index / 4 for index in range(5)]
 DSK_HOLD = rxclk.HOLD
-# a 2 ps step reads the delay within 1.1 ps of a 1 ps step, at 60% of the cost
+# On the first, five-bit deskew a 2 ps step read the delay within 1.1 ps of a 1 ps step, at
+# 60% of the cost.
 DSK_MAX_STEP = "2p"
-# The path delay settles to 0.3 ps of its final value 2 ns after the clock starts at tt,
-# where the receive clock bench waits 3.5 ns.
+# On the first deskew at tt the path delay settled to 0.3 ps of its final value 2 ns after the
+# clock started, where the receive clock bench waits 3.5 ns.
 DSK_SETTLE = 2.0e-9
 # Code 0's path delay lies between 40 and 165 ps at every corner, so the first output edge
 # 40 ps or more after an input edge is its own.

@@ -35,7 +35,7 @@ Runs
      - ``dcc_codes``, ``dcc_duty_pct``, ``det_trip_pct``, ``det_polarity``
    * - Receive clock
      - The receive clock bench's source, channel, cml2cmos, deskew and slicer loads, with
-       seven codes spread over the range stepped in one run. The delay runs from the differential
+       five codes spread over the range stepped in one run. The delay runs from the differential
        zero crossing at the receive pads to the slicer clocks and is the mean of the ck and
        ckb paths.
      - ``dsk_codes``, ``dsk_delay_ps``
