@@ -38,7 +38,7 @@ DCC_START = 0.75e-9
 TRIP_HALVINGS = 3
 
 # receive clock delay against deskew code, each code held and read as in the receive clock bench
-# At tt linear interpolation between these five codes stays within 1.7 ps of a nine-code run.
+# At tt linear interpolation between these five codes stays within 1.2 ps of a nine-code run.
 DSK_FRACTIONS = [index / 4 for index in range(5)]
 DSK_HOLD = rxclk.HOLD
 # On the first, five-bit deskew a 2 ps step read the delay within 1.1 ps of a 1 ps step, at
