@@ -40,7 +40,6 @@ TRIP_HALVINGS = 3
 # receive clock delay against deskew code, each code held and read as in the receive clock bench
 # At tt linear interpolation between these five codes stays within 1.2 ps of a nine-code run.
 DSK_FRACTIONS = [index / 4 for index in range(5)]
-DSK_HOLD = rxclk.HOLD
 # On the first, five-bit deskew a 2 ps step read the delay within 1.1 ps of a 1 ps step, at
 # 60% of the cost.
 DSK_MAX_STEP = "2p"
@@ -61,20 +60,37 @@ TRIM_STEPS = 7
 SLICER_MIN_INPUT_MV = 10.0
 
 
-def code_steps_pwl(bit, vdd, codes, start, hold, edge):
+def code_steps_pwl(bit, vdd, codes, starts, edge):
     """One code bit through a kit inverter, so the source carries its complement.
 
-    Code codes[k] holds from start + k*hold, its edges finishing 10 ps before.
+    Code codes[k] is in place from starts[k], its edges finishing 10 ps before.
     """
+    if len(starts) != len(codes):
+        raise ValueError("every code needs its start")
     points = [(0.0, 0.0 if (codes[0] >> bit) & 1 else vdd)]
     level = points[0][1]
-    for index, code in enumerate(codes[1:], 1):
+    for code, start in zip(codes[1:], starts[1:]):
         wanted = 0.0 if (code >> bit) & 1 else vdd
         if wanted != level:
-            change = start + index * hold - edge - 10e-12
+            change = start - edge - 10e-12
             points += [(change, level), (change + edge, wanted)]
             level = wanted
     return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def deskew_schedule(codes, settle=None):
+    """Start and hold of every deskew code, held longer after a change of many bits.
+
+    The receive clock bench's rule applies: five periods, and two more for every bit beyond
+    two that changes.
+    """
+    settle = DSK_SETTLE if settle is None else settle
+    starts, holds = [], []
+    for index, code in enumerate(codes):
+        changed = bin(code ^ codes[index - 1]).count("1") if index else 1
+        starts.append(settle + sum(holds))
+        holds.append(rxclk.HOLD + rxclk.CARRY_HOLD * max(0, changed - 2))
+    return starts, holds
 
 
 def code_ports(netlist_text, cell):
@@ -155,7 +171,8 @@ def dcc_deck(header, netlist, vdd, codes, ports, data):
     lines += dcc.clock_sources(vdd, stop)
     for port in ports:
         bit = len(ports) - 1 - ports.index(port)
-        pwl = code_steps_pwl(bit, vdd, codes, DCC_START, dcc.SWEEP_HOLD, dcc.SOURCE_EDGE)
+        starts = [DCC_START + index * dcc.SWEEP_HOLD for index in range(len(codes))]
+        pwl = code_steps_pwl(bit, vdd, codes, starts, dcc.SOURCE_EDGE)
         lines.append(f"v{port} {port}_src 0 {pwl}")
         lines.append(f"x{port} 0 vdd {port}_src {port} INVx4_ASAP7_75t_L")
     lines.append(f"xdcc ckin {' '.join(ports)} ck ckb vdd_dcc 0 dcc")
@@ -202,7 +219,8 @@ def characterise_dcc(header, netlist, vdd):
 
 def deskew_deck(header, netlist, vdd, codes, ports, data):
     period = rxclk.PERIOD
-    stop = DSK_SETTLE + len(codes) * DSK_HOLD + period / 2
+    starts, holds = deskew_schedule(codes)
+    stop = starts[-1] + holds[-1] + period / 2
     lines = [
         "* receive clock delay at a few deskew codes",
         f".include {header}",
@@ -233,7 +251,7 @@ def deskew_deck(header, netlist, vdd, codes, ports, data):
     ]
     for port in ports:
         bit = len(ports) - 1 - ports.index(port)
-        pwl = code_steps_pwl(bit, vdd, codes, DSK_SETTLE, DSK_HOLD, rxclk.CODE_EDGE)
+        pwl = code_steps_pwl(bit, vdd, codes, starts, rxclk.CODE_EDGE)
         lines += [f"v{port} {port}_src 0 {pwl}", f"x{port} 0 vdd {port}_src {port} INVx4_ASAP7_75t_L"]
     lines += [
         "xrise vref vref vref ck 0 0 0 0 0 0 0 qrise qriseb vdd 0 sa_slicer",
@@ -265,8 +283,9 @@ def characterise_deskew(header, netlist, vdd):
     wave = spice.read_wrdata(data, ["rxp", "rxn", "ck", "ckb"])
     time = wave["time"]
     vdiff = wave["rxp"] - wave["rxn"]
-    windows = [(DSK_SETTLE + index * DSK_HOLD + rxclk.READ_FROM,
-                DSK_SETTLE + index * DSK_HOLD + rxclk.READ_FROM + rxclk.READ) for index in range(len(codes))]
+    starts, holds = deskew_schedule(codes)
+    windows = [(start + hold - rxclk.READ_BACK, start + hold - rxclk.READ_BACK + rxclk.READ)
+               for start, hold in zip(starts, holds)]
     rising = mp.tracked_delays(measure.crossings(time, vdiff, 0.0, 1),
                                measure.crossings(time, wave["ck"], vdd / 2, 1), windows, DSK_FIRST_LOW,
                                rxclk.PERIOD)

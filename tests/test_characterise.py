@@ -27,7 +27,7 @@ def source_at(pwl, instant):
 @pytest.mark.parametrize("bit", [0, 1, 4])
 def test_code_steps_carry_the_complement_of_each_code(bit):
     codes = [0, 18, 31]
-    pwl = characterise.code_steps_pwl(bit, VDD, codes, 1e-9, 0.5e-9, 10e-12)
+    pwl = characterise.code_steps_pwl(bit, VDD, codes, [0.0, 1.5e-9, 2e-9], 10e-12)
     for index, code in enumerate(codes):
         middle = 1e-9 + (index + 0.5) * 0.5e-9
         expected = 0.0 if (code >> bit) & 1 else VDD
@@ -35,10 +35,24 @@ def test_code_steps_carry_the_complement_of_each_code(bit):
 
 
 def test_code_steps_settle_before_each_hold():
-    pwl = characterise.code_steps_pwl(4, VDD, [0, 16], 1e-9, 0.5e-9, 10e-12)
+    pwl = characterise.code_steps_pwl(4, VDD, [0, 16], [0.0, 1.5e-9], 10e-12)
     times, _ = levels(pwl)
     assert times[-1] == pytest.approx(1.5e-9 - 10e-12)
     assert source_at(pwl, 1.5e-9 - 12e-12) == pytest.approx(0.0, abs=0.2 * VDD)
+
+
+def test_code_steps_need_a_start_for_every_code():
+    with pytest.raises(ValueError):
+        characterise.code_steps_pwl(0, VDD, [0, 16, 31], [0.0, 1e-9], 10e-12)
+
+
+def test_deskew_holds_grow_with_the_bits_that_change():
+    period = characterise.rxclk.PERIOD
+    starts, holds = characterise.deskew_schedule([0, 16, 32, 47, 63], settle=2e-9)
+    # 0 to 16 and 47 to 63 change one bit, 16 to 32 two, 32 to 47 four
+    assert holds == pytest.approx([5 * period, 5 * period, 5 * period, 9 * period, 5 * period])
+    assert starts == pytest.approx([2e-9, 2e-9 + 5 * period, 2e-9 + 10 * period, 2e-9 + 15 * period,
+                                    2e-9 + 24 * period])
 
 
 def test_code_ports_in_port_order():
