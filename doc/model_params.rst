@@ -8,8 +8,9 @@ folder, and the controller is then trained on the model with that file.
 
 We keep the runs short on purpose. A lane costs about 15 CPU minutes a corner, so the
 characterisation measures a few codes and lets the model interpolate between them. At tt it
-takes a little over three CPU minutes, and the bench prints the figure as
-``characterisation_cpu_s``.
+takes about four CPU minutes, which the bench prints as ``characterisation_cpu_s``. The receive
+clock run is the largest part, because the AC-coupled cml2cmos needs 2 ns to settle and every
+code is held for five clock periods or more.
 
 Runs
 ----
@@ -35,9 +36,10 @@ Runs
      - ``dcc_codes``, ``dcc_duty_pct``, ``det_trip_pct``, ``det_polarity``
    * - Receive clock
      - The receive clock bench's source, channel, cml2cmos, deskew and slicer loads, with
-       five codes spread over the range stepped in one run. The delay runs from the differential
-       zero crossing at the receive pads to the slicer clocks and is the mean of the ck and
-       ckb paths.
+       five codes spread over the range stepped in one run. Each code is held and read as the
+       receive clock bench holds and reads a code after a change of as many bits. The delay
+       runs from the differential zero crossing at the receive pads to the slicer clocks and
+       is the mean of the ck and ckb paths.
      - ``dsk_codes``, ``dsk_delay_ps``
    * - Slicer
      - The slicer bench's bisection on the input without mismatch, at trim codes 16, 32
