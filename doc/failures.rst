@@ -276,3 +276,24 @@ Assertions before reset
 Icarus misreads two system functions
    Icarus 13 returned 1 from ``$isunknown`` of a wide concatenation of known ports, and a wrong
    count from ``$countones`` of a function result. Both are now applied to a named signal.
+
+Model characterisation
+----------------------
+
+Trims pinned at opposite ends
+   The first training on characterised parameters ended with the rising slicer's trim at 0, the
+   falling one's at 63 and offset calibration flagged. The parameters held the input at which a
+   slicer flips, while the model adds the offset to the input, so every offset had the wrong
+   sign. The characterisation now writes the negative of the trip point, and training trims both
+   slicers to 32 at tt.
+
+Deskew delay read across a code change
+   Reading the last two periods of each deskew code mixed two codes, because an edge that enters
+   the chain late in one code reaches the slicer clock after the next code is in place (codes
+   8 and 31 read 102.4 and 160.7 ps against 103.2 and 160.0 settled). Each code is now read
+   early in its hold, as in the receive clock bench.
+
+Singular first iteration at ss
+   The deskew run's operating point at ss started with a singular matrix at the slicer loads'
+   input nodes and recovered only by gmin stepping, which the log check refuses. A nodeset puts
+   those nodes at the reference.
