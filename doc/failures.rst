@@ -289,9 +289,9 @@ Trims pinned at opposite ends
 
 Deskew delay read across a code change
    Reading the last two periods of each deskew code mixed two codes, because an edge that enters
-   chain late in one code reaches the slicer clock after the next code is in place (code 8 of
-   the five-bit cell read 102.4 ps against 103.2 ps settled). Each code is now held and read as
-   in the receive clock bench.
+   the chain late in one code reaches the slicer clock after the next code is in place (code 8
+   of the five-bit cell read 102.4 ps against 103.2 ps settled). Each code is now held and read
+   as in the receive clock bench.
 
 Singular first iteration at ss
    The deskew run's operating point at ss started with a singular matrix at the slicer loads'
