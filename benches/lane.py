@@ -27,6 +27,8 @@ EDGE = 12e-12
 START = 1.0e-9
 POWER_UP = 40e-9
 WAVE_ROWS = 100
+# run on past the last bit by the launch flops and the path to the slicers
+LAUNCH_TAIL = 250e-12
 
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 LAUNCH_PHASES = ("ck180", "ck270", "ck0", "ck90")
@@ -283,7 +285,7 @@ def main():
 
     sequence = eye.lane_sequence()
     total_bits = sequence.size
-    stop = START + float(timing.get("stream_offset_ps", 250.0)) * 1e-12 + total_bits * UI
+    stop = START + LAUNCH_TAIL + total_bits * UI
 
     main_tap = os.path.join(work, "drv_slice_x4.sp")
     with open(netlist) as handle:

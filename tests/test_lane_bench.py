@@ -188,7 +188,8 @@ def pwl_value(line, time):
 
 
 def flop_deck():
-    codes, timing = lane.load_trims("tt")
+    codes = {"dcc_data": 17, "dcc_clock": 17, "post": 4, "deskew": 26, "slicer_rise": 32, "slicer_fall": 32}
+    timing = lane.load_timing()
     sequence = prbs.prbs7(216)
     stop = lane.START + 216 * UI
     text = lane.build_deck("header.spice", "cells.spice", "main_tap.spice", VDD, codes, timing, sequence,
