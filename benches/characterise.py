@@ -105,7 +105,7 @@ def code_ports(netlist_text, cell):
 # driver
 
 def driver_case(name, corner, bits, post_code, conditions):
-    header_line, netlist, main_tap, vdd = corner
+    header_line, netlist, main_tap, vdd, _ = corner
     stop = driver.QUIET - UI + bits.size * UI + UI / 2
     data_file = os.path.join(spice.work_dir(), name + ".dat")
     text = driver.deck(header_line, netlist, main_tap, vdd, bits, post_code, True, True, stop,
@@ -147,7 +147,8 @@ def characterise_driver(header, netlist, vdd):
         main_tap = os.path.join(spice.work_dir(), "char_drv_slice_main.spice")
         with open(main_tap, "w") as out:
             out.write(netlist_tools.parallel_cell(handle.read(), "drv_slice", driver.MAIN_SLICES))
-    corner = (f".include {header}", netlist, main_tap, vdd)
+    # no absorber switch counts here, so the corner carries none
+    corner = (f".include {header}", netlist, main_tap, vdd, None)
 
     # Both runs start from the full-tap power-up, because a second 40 ns ramp would double
     # the step's cost. The quiet nanosecond and the lead bits let post 0 settle from it.
