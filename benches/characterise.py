@@ -109,7 +109,7 @@ def driver_case(name, corner, bits, post_code, conditions):
     stop = driver.QUIET - UI + bits.size * UI + UI / 2
     data_file = os.path.join(spice.work_dir(), name + ".dat")
     text = driver.deck(header_line, netlist, main_tap, vdd, bits, post_code, True, True, stop,
-                       driver.TMAX, data_file, conditions)
+                       driver.TMAX, data_file, conditions, switches={})
     spice.run(text, name)
     return spice.read_wrdata(data_file, driver.COLUMNS)
 
@@ -148,7 +148,7 @@ def characterise_driver(header, netlist, vdd):
         with open(main_tap, "w") as out:
             out.write(netlist_tools.parallel_cell(handle.read(), "drv_slice", driver.MAIN_SLICES))
     # no absorber switch counts here, so the corner carries none
-    corner = (f".include {header}", netlist, main_tap, vdd, None)
+    corner = (f".include {header}", netlist, main_tap, vdd, {})
 
     # Both runs start from the full-tap power-up, because a second 40 ns ramp would double
     # the step's cost. The quiet nanosecond and the lead bits let post 0 settle from it.
