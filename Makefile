@@ -11,7 +11,7 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists venv lane_model lane channel model-params test pytest review signoff plots crossed clean
 
-all: netlists lane_model
+all: netlists lane_model logic
 
 # python tools for benches and tests
 venv: $(VENV)/.done
