@@ -112,8 +112,9 @@ def bias_deck(header, cells, main_tap, post_code, settle):
     """Power-up of one driver on its channel, whose end state seeds the lane's bias nodes.
 
     A DC operating point of this deck does not converge at ff (gmin and source stepping give up at
-    iref), so the supplies and references ramp up over 1 ns and the state is read after settle.
-    The receive clock buffer rides along to find its self-biased trip points.
+    iref), so the supplies and both references ramp up over 2 ns and the state is read after
+    settle. A fixed iref under a 1 ns ramp stopped at ff on a time step too small in the post
+    tap. The receive clock buffer rides along to find its self-biased trip points.
     """
     code = " ".join("vdd" if bit else "0" for bit in code_bits(post_code, 3))
     return "\n".join([
@@ -122,9 +123,9 @@ def bias_deck(header, cells, main_tap, post_code, settle):
         f".include {cells}",
         f".include {main_tap}",
         f".include {os.path.join(ROOT, 'spice', 'channel.sp')}",
-        "vdd vdd 0 pwl(0 0 1n {vdd})",
-        "iref vdd iref 20u",
-        "vref vref 0 pwl(0 0 1n 0.35)",
+        "vdd vdd 0 pwl(0 0 2n {vdd})",
+        "iref vdd iref pwl(0 0 2n 20u)",
+        "vref vref 0 pwl(0 0 2n 0.35)",
         "xmain vdd 0 vdd vdd vdd vb2 vbn outp outn vdd 0 drv_slice_x4",
         f"xtap 0 vdd {code} vb2 vbn outp outn vdd 0 drv_slice",
         "xbias iref vref vcm vb2 vb2_rep vbn isense_p isense_n vdd 0 drv_bias",

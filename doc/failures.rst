@@ -301,6 +301,12 @@ Slicers sampling near the crossing
 Logic bench
 -----------
 
+Impossible offset within reach
+   With the characterised tt parameters the falling slicer's case linked up. Its extra offset
+   of -45 mV had been chosen against a trim of ±30 mV, but the transistor trim reaches from
+   about -43 to +56 mV, so calibration took the offset back. Both cases now take the extra
+   offset from the trim table's ends, 20 mV plus four sigma of mismatch beyond them.
+
 Derived reset without a falling edge
    Under Verilator every flop starts at zero and rst_n has no falling edge at time zero, so the
    reset that ctrl_top derives on ck_word started low and never reset the blocks behind it. The

@@ -232,6 +232,21 @@ std::string case_post(const lugvane::Params& params, Checks& checks) {
     return detail.str();
 }
 
+// Offset of a slicer without mismatch at one trim code, as the model extends the characterised table.
+double trim_reach_mv(const lugvane::Params& params, int code) {
+    lugvane::Lane lane(params, 0, kFirstSeed, false);
+    lugvane::LaneCodes codes;
+    codes.trim_rise = code;
+    lane.set_codes(codes);
+    return lane.offset_mv(0);
+}
+
+// An extra offset past what the trim can take back at either end, with room for mismatch.
+double beyond_trim_mv(const lugvane::Params& params, int sign) {
+    const double margin = 20.0 + 4.0 * params.slicer_sigma_mv;
+    return sign > 0 ? margin - trim_reach_mv(params, 0) : -margin - trim_reach_mv(params, lugvane::kTrimCodes - 1);
+}
+
 std::string case_impossible_cal(const lugvane::Params& params, int lane, int slicer, double extra_mv, Checks& checks,
                                 bool& flagged) {
     Link link(bench::standard_setup(params, kFirstSeed));
@@ -243,7 +258,8 @@ std::string case_impossible_cal(const lugvane::Params& params, int lane, int sli
     checks.expect(flagged, describe_cause(link) + ", expected " + std::to_string(kCauseTrimPinned) + " lane " +
                                std::to_string(lane) + " slicer " + std::to_string(slicer));
     expect_clean(checks, link);
-    return describe_cause(link) + " words=" + std::to_string(words);
+    return describe_cause(link) + " extra_mv=" + std::to_string(extra_mv).substr(0, 6) + " words=" +
+           std::to_string(words);
 }
 
 std::string case_dead_clock(const lugvane::Params& params, Checks& checks) {
@@ -457,8 +473,8 @@ int run_cases(const lugvane::Params& params) {
 
     runner.run("duty_inverted_detector", [&](Checks& c) { return case_duty_inverted(params, true, c); });
     runner.run("duty_wrong_direction", [&](Checks& c) { return case_duty_inverted(params, false, c); });
-    runner.run("impossible_cal_rise", [&](Checks& c) { return case_impossible_cal(params, 5, 0, 45, c, rise_flagged); });
-    runner.run("impossible_cal_fall", [&](Checks& c) { return case_impossible_cal(params, 2, 1, -45, c, fall_flagged); });
+    runner.run("impossible_cal_rise", [&](Checks& c) { return case_impossible_cal(params, 5, 0, beyond_trim_mv(params, +1), c, rise_flagged); });
+    runner.run("impossible_cal_fall", [&](Checks& c) { return case_impossible_cal(params, 2, 1, beyond_trim_mv(params, -1), c, fall_flagged); });
     runner.run("dead_clock_lane", [&](Checks& c) { return case_dead_clock(params, c); });
     runner.run("deskew_centre", [&](Checks& c) { return case_deskew_centre(params, c); });
     runner.run("deskew_cut_off", [&](Checks& c) { return case_deskew_cut(params, c); });
