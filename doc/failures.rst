@@ -278,6 +278,12 @@ No DC operating point at ff
    ramp the supplies over 1 ns and start from the state 40 ns later. At 12 ns the
    replica vb2_rep was still 10 mV low, because its buffer drives 1 pF.
 
+Lane power-up stopping in the post tap
+   With the post tap at its trained code, the lane bench's driver power-up at ff stopped on a
+   time step too small inside the post slice, 1.15 ns into the 1 ns supply ramp, with iref
+   fixed at 20 uA from time zero. As in the driver and slicer calibration benches, iref now
+   ramps with the supplies and vref over 2 ns.
+
 No operating point for the whole lane
    ngspice spent seven minutes in gmin and source stepping on the whole lane and failed at the
    driver's iref node. The lane bench now finds the operating point of one driver on its channel
