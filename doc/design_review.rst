@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed twice before design work. The first review found nine faults (R1 to R9),
 each of which changed the plan. The second review worked six more cases through the plan and
-the specification by hand (S1 to S6). The table keeps each case, how bad it is, what was done
-and which test or run covers it. A row marked *open* is not covered yet and stands in
-signoff/pending.
+the specification by hand (S1 to S6). After the first transistor lane, the clocking, logic and
+model parts of the plan were reviewed once more (L1 to L5). The table keeps each case, how bad
+it is, what was done and which test or run covers it. A row marked *open* is not covered yet
+and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -34,23 +35,23 @@ signoff/pending.
    * - R4
      - A self-synchronising PRBS checker counts no errors on an all-zero word from a dead clock lane.
      - medium
-     - The checker seeds itself, then free-runs, and flags an all-zero or all-one word.
-     - Not built yet: the logic is not written (open).
+     - prbs_chk seeds itself from received bits, then free-runs, so a stuck lane counts half its bits wrong, and an all-zero or all-one word is a loss of lock (cause 9).
+     - logic bench cases dead_clock_lane (cause 2, clock lane) and stuck_slicer (cause 9 on the stuck lane, after link up), and the Icarus unit bench of prbs_chk.
    * - R5
      - The swing budget ignored the resistor spread, so ss launches 208 mV and ff leaves 254 mV for the NMOS stack.
      - medium
-     - Swing is budgeted at each corner's rscale and the tail stack is checked at ff.
-     - driver bench: swing_mv at every corner, headroom_p_mv at ss and headroom_n_mv at ff (rows headroom_p, headroom_n). The model rows come later (open).
+     - Swing is budgeted at each corner's rscale and the tail stack is checked at ff. The model scales its terminations by rscale and its pads by cscale, and takes the swing from the driver at the same corner.
+     - driver bench: swing_mv at every corner, headroom_p_mv at ss and headroom_n_mv at ff (rows headroom_p, headroom_n). lane bench at every corner: model_height_err_pct and model_width_err_pct (rows model_height, model_width). The AMI rows come later (open).
    * - R6
      - A deskew range that reaches one UI only if cml2cmos alone is slow leaves ff 8 ps short.
      - medium
      - Replaced by S1: the receive clock path is now designed for two UI.
-     - rxclk bench at every corner: delay at code 0 and code 31 brackets the two-UI window (row rxclk_window).
+     - Replaced again by L1. rxclk bench at every corner (row rxclk_window).
    * - R7
      - A binary deskew step can glitch the clock at a carry while PRBS runs, so a good code counts errors.
      - medium
-     - Training ignores errors for two words after each code write.
-     - Not built yet: the logic and model are not written (open).
+     - Training ignores errors after each code write for the word FIFO's latency plus one word (10 words in all, see L3), and the model glitches the sampling instant by up to 30 ps for 16 bits after every write that crosses a carry.
+     - logic bench case deskew_centre: with a glitch at every carry, training centres in the lane's own window.
    * - R8
      - A 4:1 window built from the overlap of two 45% phases leaves the 2:1 capture under 19 ps either side.
      - medium
@@ -65,12 +66,12 @@ signoff/pending.
      - The planned deskew (fixed part under 44 ps, range over 40 ps at tt) can't show a whole passing window at ss or ff, so training is flagged and mis-centred.
      - high
      - A one-UI path needs a fixed part under 32 ps, and cml2cmos alone takes 28.5 ps, so the path targets two UI (125 ps): seven switched-load sections give 84.6 to 160.8 ps at tt, 101.4 to 180.8 ps at ss and 76.4 to 149.7 ps at ff.
-     - rxclk bench, row rxclk_window. Training across codes comes with the logic (open).
+     - Replaced by L1. Training across the codes is the logic bench's deskew_centre and deskew_cut_off cases.
    * - S2
      - Nothing connects the controller's 500 MHz 32-bit words to the 2 Gb/s and 8 Gb/s streams, and no deserialiser is planned.
      - high
-     - A 32:8 serialiser and a 2:32 deserialiser with agreed clocks and bit order are to be added to the RTL and timed in the flow.
-     - Not built yet (open): the lane bench feeds streams from PWL sources and compares bits itself.
+     - tx_gearbox turns each 32-bit word into eight 2 Gb/s streams in the plan's bit order, and rx_deser shifts the two 8 Gb/s slicer outputs into a word with a 5-bit slip and an eight-entry word FIFO. The flow's timing comes with the flow (open).
+     - logic bench case word_order: words to streams and back in bit order, with alignment by slip on every lane; Icarus loopback bench over 64 receive phases.
    * - S3
      - A PMOS gate driven only through a coupling capacitor drifts when data stays constant, so the off leg conducts.
      - high
@@ -80,7 +81,7 @@ signoff/pending.
      - The duty row never uses the transistor detector, so a swapped or shifted detector passes.
      - high
      - The dcc bench steps the code from duty_det's own decisions in simulation and prints the detector's polarity and trip duty.
-     - dcc bench at every corner: duty_error_pct at the detector's code, det_polarity, det_trip_pct. The model's detector comes later (open).
+     - dcc bench at every corner: duty_error_pct at the detector's code, det_polarity, det_trip_pct. The model's detector takes the trip and polarity from the same corner's characterisation, and the logic bench's duty_loop case closes the loop on it, with cases for an inverted detector and a wrong step direction.
    * - S5
      - The absorber row passes with a dead comparator, because a fixed capacitor alone gives 0.20.
      - high
@@ -89,5 +90,30 @@ signoff/pending.
    * - S6
      - The eye is budgeted at a trained post-tap code that no logic chooses.
      - medium
-     - One post code is fixed for every corner until the sequencer has a post-tap step. The lane reads it from the same trim table as every other code.
-     - lane bench reads benches/lane_trims.toml. A post-tap step in the sequencer comes with the logic (open).
+     - post_train runs the deskew sweep at each post code and keeps the widest passing window, ties to the lower code. The lane bench runs on the code that the controller chose on the model at the same corner.
+     - logic bench case post_choice, against a noise-free model sweep of every post code; lane bench at every corner on the trained code.
+   * - L1
+     - The first deskew's codes span 101 to 181 ps at ss and 76 to 150 ps at ff, so the transistor eye's window reaches a code end at both corners, and a neighbouring eye passes at the other end of a range wider than one UI.
+     - high
+     - A six-bit deskew of five RC sections with cross-coupled drivers spans 77 to 171 ps at tt, 90 to 178 ps at ss and 72 to 167 ps at ff, in steps under 3 ps. Training re-seeds the checker after each write, centres in the longest contiguous passing run and flags only a run cut off by a code end. At ss the carry into code 48 is flat (open, row rxclk_monotonic).
+     - rxclk bench at every corner: the range holds 93.75 to 156.25 ps (row rxclk_window), the largest step (row rxclk_step), the smallest step (row rxclk_monotonic). Logic bench cases deskew_centre (neighbouring eye at code 63, trained instant within 2 ps of the centre) and deskew_cut_off (cause 4). Lane bench at every corner: sample_margin_early_ps and sample_margin_late_ps at the trained code.
+   * - L2
+     - A model eye with noise and jitter reads about 35% narrow against a silent transistor eye at ss, so the agreement rows fail on a correct model.
+     - high
+     - The compared eye is taken without noise or jitter over the transistor lane's PRBS7 pattern, settling and eye measurement (one function serves both). Noise and jitter stay in training and the error-ratio estimate.
+     - lane bench rows model_height and model_width at every corner; model bench ber_log10 printed with noise_mv_rms and jitter_ps_rms beside it.
+   * - L3
+     - A four-entry word FIFO overflows at some arrival phases, and a code write reaches the checker about five words later, beyond the two ignored, so a carry glitch splits the window.
+     - high
+     - Eight entries with Gray pointers, a reader starting at half depth, a writer that never stalls and sets a sticky overflow flag (cause 8), and an ignore interval of 10 words after each write, from a measured latency of 4.4 to 6.2 words.
+     - logic bench case arrival_phase: 16 arrival phases over one word, no overflow and no word lost; case deskew_centre with a glitch at every carry.
+   * - L4
+     - Gearbox streams all registered on ck0 change inside the window that ck0 opens, so one slot in four sends the previous bit, and PWL streams in the lane bench hide it.
+     - high
+     - tx_gearbox launches each stream on the phase that rises half a period after its window opens. The lane and mux benches launch their streams through the kit's DFFHQNx1_ASAP7_75t_L on those phases.
+     - mux bench at every corner (0 errors, stream_setup_ps about 190 ps at ss) and lane bench at every corner with the flops; the logic bench counts any stream change off its launch phase. Timing in the flow comes with the flow (open).
+   * - L5
+     - A dead clock lane passes the bias wait and duty loops, then offset calibration walks every trim to an end and blames all sixteen slicers.
+     - medium
+     - ctrl_seq checks that each lane's FIFO write pointer advances once a word before offset calibration, with cause 2, and names the clock lane when every lane is dead.
+     - logic bench case dead_clock_lane: cause 2 on the clock lane (lane 8).
