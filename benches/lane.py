@@ -113,8 +113,8 @@ def bias_deck(header, cells, main_tap, post_code, settle):
 
     A DC operating point of this deck does not converge at ff (gmin and source stepping give up at
     iref), so the supplies and both references ramp up over 2 ns and the state is read after
-    settle. A fixed iref under a 1 ns ramp stopped at ff on a time step too small in the post
-    tap. The receive clock buffer rides along to find its self-biased trip points.
+    settle. At ff with the post tap at code 3 the run stopped on a time step too small in the
+    slices unless its steps are held to 5 ps. The receive clock buffer rides along to find its self-biased trip points.
     """
     code = " ".join("vdd" if bit else "0" for bit in code_bits(post_code, 3))
     return "\n".join([
@@ -138,7 +138,7 @@ def bias_deck(header, cells, main_tap, post_code, settle):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1n {settle * 1e9:.0f}n 0 20p uic",
+        f"tran 1n {settle * 1e9:.0f}n 0 5p uic",
         "linearize",
         "wrdata bias_point.txt all",
         ".endc",

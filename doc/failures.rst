@@ -279,10 +279,12 @@ No DC operating point at ff
    replica vb2_rep was still 10 mV low, because its buffer drives 1 pF.
 
 Lane power-up stopping in the post tap
-   With the post tap at its trained code, the lane bench's driver power-up at ff stopped on a
+   With the post tap at its trained code (3), the lane bench's driver power-up at ff stopped on a
    time step too small inside the post slice, 1.15 ns into the 1 ns supply ramp, with iref
-   fixed at 20 uA from time zero. As in the driver and slicer calibration benches, iref now
-   ramps with the supplies and vref over 2 ns.
+   fixed at 20 uA from time zero. Ramping iref with the supplies and vref over 2 ns, as in the
+   driver and slicer calibration benches, moved the stop to a main slice at 1.73 ns, and a gmin
+   of 1e-15 or a 1 ns ramp of iref did not help. Holding the power-up's time steps to 5 ps,
+   against 20 ps before, let it finish.
 
 No operating point for the whole lane
    ngspice spent seven minutes in gmin and source stepping on the whole lane and failed at the

@@ -1,8 +1,8 @@
 # Lugvane
 
-Lugvane is a die-to-die transmit and receive slice for chiplets on an organic package. One data lane carries 16 Gb/s NRZ (UI 62.5 ps) beside a forwarded 8 GHz clock, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -40 to 125 °C. The transmitter is a current-mode driver in the style of LVDS drivers, with a single current source per leg and a charge absorber on its bias node: a current comparator on the bias buffer's first stage drives two ping-pong capacitors that take turns soaking up the switch and gate charge, and an auxiliary-NMOS common-mode feedback holds the output at 350 mV. The receiver is a 100 ohm termination, a CML-to-CMOS clock buffer with a 5-bit deskew, and two trimmed StrongARM slicers, one on each clock edge.
+Lugvane is a die-to-die transmit and receive slice for chiplets on an organic package. One data lane carries 16 Gb/s NRZ (UI 62.5 ps) beside a forwarded 8 GHz clock, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -40 to 125 °C. The transmitter is a current-mode driver in the style of LVDS drivers, with a single current source per leg and a charge absorber on its bias node: a current comparator on the bias buffer's first stage drives two ping-pong capacitors that take turns soaking up the switch and gate charge, and an auxiliary-NMOS common-mode feedback holds the output at 350 mV. The receiver is a 100 ohm termination, a CML-to-CMOS clock buffer with a 6-bit deskew, and two trimmed StrongARM slicers, one on each clock edge.
 
-This release is the first transistor lane. Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. The lane bench carries PRBS7 at 16 Gb/s from eight 2 Gb/s streams through the serialiser, the driver, the pads and the channel to the two slicers, and compares every decision with the bit sent. The logic, the C++ model, the IBIS-AMI model and the datasheet come later, and stand open in signoff/pending.
+Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The IBIS-AMI model, the controller's layout and the datasheet come later, and stand open in signoff/pending.
 
 ## Block diagram
 
@@ -60,27 +60,27 @@ Block power in the lane at tt (CI a4828f2, lane bench): serialisers, correctors 
 
 The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI a4828f2, and the channel plot by scripts/plot_channel.py from its own AC run of the channel model.
 
-## Trim codes
+## Training
 
-Until the controller trains the lane, the lane bench reads its codes from benches/lane_trims.toml, and every one of them is set by sweep, not by training. That stands open in signoff/pending.
+Every trim code of the lane comes from the controller running on the model at the lane bench's own corner, so no code is typed in. The lane bench first measures the blocks briefly (driver step, duty at three corrector codes, deskew delay at five codes, slicer offset at three trim codes) and writes them to model.params in its run folder, then runs `build/logic/ctrl_bench train` on that file, and builds the transistor lane with lane 0's codes. Lane 0 of the model carries no mismatch, as the transistor lane has none. The bring-up steps, registers and cause codes are in doc/controller.rst, the testbench in doc/logic_bench.rst, the model's equations in doc/model.rst and its parameter runs in doc/model_params.rst.
 
-| Code | tt | ss | ff | Set by |
-|---|---|---|---|---|
-| dcc, data and clock | 17 | 18 | 15 | the dcc bench's loop on the transistor detector's decisions at each corner |
-| deskew | 19 | 12 | 23 | the rxclk bench's delay table, at the delay (131 ps) that centred the samples in a tt lane run |
-| slicer, rising and falling | 31 | 31 | 31 | the code nearest zero offset in the slicer bench without mismatch, read before the slicer's output latch was rebuilt and not swept again since |
-| post tap | 2 | 2 | 2 | the channel's first post-cursor, 9.4% of the main cursor, against a step of 3.6%; not swept |
+@@TRAINED@@
 
-The 2 GHz phases start 48 ps after the 8 GHz clocks, which puts the final mux's capture 60 ps after the ck0 phase at tt, where the serialiser is centred.
+benches/lane_trims.toml keeps only the source timing. The 2 GHz phases start 48 ps after the 8 GHz clocks, which puts the final mux's capture 60 ps after the ck0 phase at tt, where the serialiser is centred.
 
 ## Use
 
-    make lane     # the whole lane at tt: errors, bits compared, eye, energy and block power
-    make test     # everything CI runs: netlists, unit tests, review benches, sign-off
+    make          # netlists, the model and the Verilated controller
+    make lane     # the whole lane at tt: model steps, training, transistor lane, comparison
+    make test     # everything CI runs: unit tests and the whole sign-off
 
-The sign-off tool `signoff` must be on PATH; the project needs it and does not ship it. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/lane.toml` ends in SIGNOFF OPEN while any row stands in signoff/pending, which lists every unmet row and every part of the specification not built yet, each with its reason.
+@@LANETIME@@
 
-Other tools used: xschem and ngspice 45 (with the kit's BSIM-CMG OSDI model), GNU make and Python 3.11 with the packages of requirements.txt, which `make venv` installs into build/venv.
+Other targets: `make logic` builds the controller's testbench, `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, and `make plots` redraws the plots.
+
+The sign-off tool `signoff` must be on PATH. The project needs it and does not ship it. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/lane.toml` ends in SIGNOFF OPEN while any row stands in signoff/pending, which lists every unmet row and every part of the specification not built yet, each with its reason.
+
+Other tools used: xschem and ngspice 45 (with the kit's BSIM-CMG OSDI model), Verilator 5 and Icarus Verilog 13 for the controller, g++ with C++17 for the model, GNU make, and Python 3.11 with the packages of requirements.txt, which `make venv` installs into build/venv. .ci/run installs make, g++, Verilator and Icarus from Debian's packages where they are missing.
 
 ## Layout of the tree
 
@@ -90,7 +90,10 @@ Other tools used: xschem and ngspice 45 (with the kit's BSIM-CMG OSDI model), GN
 | spice/ | levels above the leaf cells (tx_data, tx_clock, rx_data, rx_clock, lane) and the channel |
 | benches/ | ngspice decks and command benches |
 | lugvane/ | measurement and stimulus code used by the benches |
-| scripts/ | netlist build and plot generators |
-| tests/ | unit tests, with their inputs in tests/cases/ |
+| rtl/ | controller logic, SystemVerilog |
+| tb/ | the controller's Verilator testbench around the model |
+| model/ | C++ lane model and its command line |
+| scripts/ | netlist build, channel fit, crossed-corner runs and plot generators |
+| tests/ | unit tests, with the inputs written here in tests/cases/, output of other tools in tests/fixtures/, and the Icarus benches in tests/logic/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, failure notes, plots |
+| doc/ | design review table, failure notes, controller, model and logic bench notes, crossed corners, plots |
