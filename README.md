@@ -74,7 +74,7 @@ benches/lane_trims.toml keeps only the source timing. The 2 GHz phases start 48 
     make lane     # the whole lane at tt: model steps, training, transistor lane, comparison
     make test     # everything CI runs: unit tests and the whole sign-off
 
-@@LANETIME@@
+`make lane` takes about 25 minutes on one core: about 3.5 CPU minutes of block characterisation, under a minute of training and the model eye, and about 20 minutes of transistor lane. It exits non-zero while rows ami_height and ami_width stand open, because the AMI library is not built yet, and prints every other figure before that.
 
 Other targets: `make logic` builds the controller's testbench, `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, and `make plots` redraws the plots.
 
