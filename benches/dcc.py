@@ -362,5 +362,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (BenchError, spice.SimulationError, ValueError) as error:
         sys.exit(f"dcc bench: {error}")

@@ -437,7 +437,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
+        spice.print_cpu()
+        sys.exit(status)
     except (spice.SimulationError, ValueError, OSError) as error:
         print(f"driver bench failed: {error}", file=sys.stderr)
         sys.exit(1)

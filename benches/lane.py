@@ -379,6 +379,7 @@ def analyse(waves, sequence, vdd, timing):
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (spice.SimulationError, netlist_tools.NetlistError, lanemodel.ModelError, mp.ParamsError,
             model.characterise.slicer.BenchError, model.characterise.dcc.BenchError, ValueError,
             OSError) as error:

@@ -7,6 +7,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lugvane import spice  # noqa: E402
 
 CASES_BINARY = "build/logic/ctrl_bench"
 CASES_PARAMS = "tests/cases/model_tt.params"
@@ -95,5 +98,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except BenchError as error:
         sys.exit(f"logic: {error}")

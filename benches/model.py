@@ -68,6 +68,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (spice.SimulationError, lanemodel.ModelError, mp.ParamsError, netlist_tools.NetlistError,
             slicer.BenchError, dcc.BenchError, ValueError, OSError) as error:
         sys.exit(f"model: {error}")

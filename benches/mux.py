@@ -329,5 +329,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (BenchError, spice.SimulationError, ValueError) as error:
         sys.exit(f"mux bench: {error}")

@@ -354,6 +354,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (BenchError, spice.SimulationError, ValueError) as error:
         print(f"rxclk: {error}", file=sys.stderr)
         sys.exit(1)

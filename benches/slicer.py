@@ -371,5 +371,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (BenchError, spice.SimulationError) as error:
         sys.exit(f"slicer: {error}")

@@ -388,5 +388,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        spice.print_cpu()
     except (slicer.BenchError, spice.SimulationError, netlist_tools.NetlistError, ValueError) as error:
         sys.exit(f"slicer_cal: {error}")

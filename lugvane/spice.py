@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -118,3 +119,14 @@ def measures(text):
     for match in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
         found[match.group(1).lower()] = float(match.group(2))
     return found
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, ngspice runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu():
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
