@@ -31,7 +31,8 @@ def main():
     start = t_first + lane.SETTLE_BITS * lane.UI
     eye = measure.eye(time, vdiff, sequence[lane.SETTLE_BITS:], lane.UI, start)
 
-    # two UI a trace, centred on the eye
+    # two UI a trace, centred on the phase where the eye is tallest (measure.eye's phase),
+    # which need not sit midway between the crossings
     centre = start + eye["phase"] * lane.UI
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=80)
     traces = int((time[-1] - centre) / lane.UI) - 2
@@ -40,7 +41,7 @@ def main():
         keep = (time >= t0) & (time <= t0 + 2 * lane.UI)
         axis.plot((time[keep] - t0) / lane.UI - 1, vdiff[keep] * 1e3, color="tab:blue", alpha=0.25, lw=0.7)
     axis.axvline(0, color="k", lw=0.6, ls="--")
-    axis.set_xlabel("time from eye centre (UI)")
+    axis.set_xlabel("time from the tallest phase (UI)")
     axis.set_ylabel("slicer input (mV, differential)")
     axis.set_title(f"Lane at tt, {traces} UI: height {eye['height'] * 1e3:.0f} mV, width {eye['width_ui']:.2f} UI")
     axis.set_xlim(-1, 1)
