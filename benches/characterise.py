@@ -60,24 +60,6 @@ TRIM_STEPS = 7
 SLICER_MIN_INPUT_MV = 10.0
 
 
-def code_steps_pwl(bit, vdd, codes, starts, edge):
-    """One code bit through a kit inverter, so the source carries its complement.
-
-    Code codes[k] is in place from starts[k], its edges finishing 10 ps before.
-    """
-    if len(starts) != len(codes):
-        raise ValueError("every code needs its start")
-    points = [(0.0, 0.0 if (codes[0] >> bit) & 1 else vdd)]
-    level = points[0][1]
-    for code, start in zip(codes[1:], starts[1:]):
-        wanted = 0.0 if (code >> bit) & 1 else vdd
-        if wanted != level:
-            change = start - edge - 10e-12
-            points += [(change, level), (change + edge, wanted)]
-            level = wanted
-    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
 def deskew_schedule(codes, settle=None):
     """Start and hold of every deskew code, held longer after a change of many bits.
 
@@ -173,13 +155,12 @@ def dcc_deck(header, netlist, vdd, codes, ports, data):
     for port in ports:
         bit = len(ports) - 1 - ports.index(port)
         starts = [DCC_START + index * dcc.SWEEP_HOLD for index in range(len(codes))]
-        pwl = code_steps_pwl(bit, vdd, codes, starts, dcc.SOURCE_EDGE)
+        pwl = stimulus.pwl_code_bit(bit, vdd, codes, starts, dcc.SOURCE_EDGE)
         lines.append(f"v{port} {port}_src 0 {pwl}")
         lines.append(f"x{port} 0 vdd {port}_src {port} INVx4_ASAP7_75t_L")
     lines.append(f"xdcc ckin {' '.join(ports)} ck ckb vdd_dcc 0 dcc")
     lines += dcc.mux_stage()
-    lines.append("xdet q qb ckcmp det vdd 0 duty_det")
-    lines.append("xsync 0 vdd det det_load INVx1_ASAP7_75t_L")
+    lines += dcc.detector_stage()
     lines += [".option method=gear",
               f".tran 0.2p {stop:.6g} 0 {dcc.MAX_STEP}",
               ".control", "run",
@@ -231,19 +212,7 @@ def deskew_deck(header, netlist, vdd, codes, ports, data):
         "vrx vdd_rx 0 {vdd}",
         f"vref vref 0 {rxclk.VREF}",
     ]
-
-    # idle at mid-supply before the first edge, as in the receive clock bench
-    for side, (low, high) in (("p", (0.0, vdd)), ("n", (vdd, 0.0))):
-        text = stimulus.pwl_clock(period, 0.5, rxclk.SOURCE_EDGE, low, high, rxclk.FIRST_EDGE, stop)
-        numbers = text[4:-1].split()
-        numbers[1] = f"{vdd / 2:.6g}"
-        lines += [
-            f"vclk{side} clk{side}_src 0 PWL(0 {vdd / 2:.6g} {' '.join(numbers)})",
-            f"xclk{side}1 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
-            f"xclk{side}2 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
-            f"rseries{side} clk{side}_inv tx{side} {{{rxclk.SOURCE_SERIES}*rscale}}",
-            f"rref{side} tx{side} vref {{{rxclk.SOURCE_TO_VREF}*rscale}}",
-        ]
+    lines += rxclk.far_end_clock(vdd, stop)
     lines += [
         "xline txp txn rxp rxn channel",
         "xterm rxp rxn rxcm 0 rx_term",
@@ -252,7 +221,7 @@ def deskew_deck(header, netlist, vdd, codes, ports, data):
     ]
     for port in ports:
         bit = len(ports) - 1 - ports.index(port)
-        pwl = code_steps_pwl(bit, vdd, codes, starts, rxclk.CODE_EDGE)
+        pwl = stimulus.pwl_code_bit(bit, vdd, codes, starts, rxclk.CODE_EDGE)
         lines += [f"v{port} {port}_src 0 {pwl}", f"x{port} 0 vdd {port}_src {port} INVx4_ASAP7_75t_L"]
     lines += [
         "xrise vref vref vref ck 0 0 0 0 0 0 0 qrise qriseb vdd 0 sa_slicer",

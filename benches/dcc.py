@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lugvane import measure, spice  # noqa: E402
-from lugvane.stimulus import pwl_clock  # noqa: E402
+from lugvane.stimulus import pwl_clock, pwl_code_bit  # noqa: E402
 
 PERIOD = 125e-12
 INPUT_DUTY = 0.45
@@ -167,16 +167,8 @@ def code_levels(code):
 
 
 def code_pwl(bit, vdd, start, hold):
-    # the kit inverter inverts, so each source carries the complement
-    points = [(0.0, vdd)]
-    level = vdd
-    for code in range(CODES):
-        wanted = 0.0 if (code >> bit) & 1 else vdd
-        if wanted != level:
-            edge = start + code * hold - 20e-12
-            points += [(edge, level), (edge + SOURCE_EDGE, wanted)]
-            level = wanted
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    codes = range(CODES)
+    return pwl_code_bit(bit, vdd, codes, [start + code * hold for code in codes], SOURCE_EDGE)
 
 
 def clock_sources(vdd, stop):
@@ -205,6 +197,11 @@ def mux_stage():
     ]
 
 
+def detector_stage():
+    return ["xdet q qb ckcmp det vdd 0 duty_det",
+            "xsync 0 vdd det det_load INVx1_ASAP7_75t_L"]
+
+
 def header_lines(header, netlist, title):
     # Supplies ramp from zero and the run starts with uic, because the operating point fails at
     # ss and -40 C in the input inverter.
@@ -228,8 +225,7 @@ def sweep_deck(header, netlist, vdd, data):
         lines.append(f"xcode{bit} 0 vdd code{bit}_src code{bit} INVx4_ASAP7_75t_L")
     lines.append("xdcc ckin code4 code3 code2 code1 code0 ck ckb vdd_dcc 0 dcc")
     lines += mux_stage()
-    lines.append("xdet q qb ckcmp det vdd 0 duty_det")
-    lines.append("xsync 0 vdd det det_load INVx1_ASAP7_75t_L")
+    lines += detector_stage()
     lines += [".option method=gear",
               f".tran 0.2p {stop:.6g} 0 {MAX_STEP} uic",
               ".control", "run",
@@ -245,8 +241,7 @@ def loop_deck(header, netlist, vdd, code, data):
     rails = ["vdd" if level else "0" for level in code_levels(code)]
     lines.append(f"xdcc ckin {' '.join(rails)} ck ckb vdd_dcc 0 dcc")
     lines += mux_stage()
-    lines.append("xdet q qb ckcmp det vdd 0 duty_det")
-    lines.append("xsync 0 vdd det det_load INVx1_ASAP7_75t_L")
+    lines += detector_stage()
     lines += [detector_start(vdd, "xdet"),
               ".option method=gear",
               f".tran 0.2p {LOOP_STOP:.6g} 0 {MAX_STEP} uic",

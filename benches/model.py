@@ -23,13 +23,12 @@ PARAMS_ONLY = "LUGVANE_PARAMS_ONLY"
 
 
 def parameters(work):
-    started = os.times()
+    started = spice.cpu_seconds()
     params = characterise.characterise()
     path = os.path.join(work, "model.params")
     characterise.write_params(params, path, [f"lane model parameters at {params['corner']}, "
                                              "written by benches/model.py"])
-    # children's CPU time counts too, because every simulation runs in ngspice
-    cpu = sum(after - before for after, before in zip(os.times()[:4], started[:4]))
+    cpu = spice.cpu_seconds() - started
     return path, params, cpu
 
 

@@ -166,25 +166,17 @@ def swing(wave):
 # deck
 
 def code_pwl(bit, vdd):
-    # the kit inverter inverts, so each source carries the complement
-    points = [(0.0, vdd)]
-    level = vdd
-    for code in range(CODES):
-        wanted = 0.0 if (code >> bit) & 1 else vdd
-        if wanted != level:
-            edge = start_of(code) - 2 * CODE_EDGE
-            points += [(edge, level), (edge + CODE_EDGE, wanted)]
-            level = wanted
-    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+    codes = range(CODES)
+    return stimulus.pwl_code_bit(bit, vdd, codes, [start_of(code) for code in codes], CODE_EDGE)
 
 
-def clock_from_middle(low, high, vdd):
+def clock_from_middle(low, high, vdd, stop=STOP):
     """Clock source that idles at mid-supply before its first edge.
 
     Both sides of the line then rest at the common mode at the operating point,
     so the coupling capacitors of cml2cmos start at their running charge.
     """
-    text = stimulus.pwl_clock(PERIOD, 0.5, SOURCE_EDGE, low, high, FIRST_EDGE, STOP)
+    text = stimulus.pwl_clock(PERIOD, 0.5, SOURCE_EDGE, low, high, FIRST_EDGE, stop)
     numbers = text[4:-1].split()
     if len(numbers) < 4:
         raise BenchError("the clock source has no edge")
@@ -204,9 +196,21 @@ def deskew_state():
     return state + ["v(ck)={vdd}", "v(ckb)=0"]
 
 
+def far_end_clock(vdd, stop=STOP):
+    """The clock's source at the far end of its line: kit inverters, series and reference resistors."""
+    lines = [f"vclkp clkp_src 0 {clock_from_middle(0.0, vdd, vdd, stop)}",
+             f"vclkn clkn_src 0 {clock_from_middle(vdd, 0.0, vdd, stop)}"]
+    for side in "pn":
+        lines += [
+            f"xclk{side}1 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
+            f"xclk{side}2 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
+            f"rseries{side} clk{side}_inv tx{side} {{{SOURCE_SERIES}*rscale}}",
+            f"rref{side} tx{side} vref {{{SOURCE_TO_VREF}*rscale}}",
+        ]
+    return lines
+
+
 def deck(header, netlist, vdd, data_file):
-    clock = clock_from_middle(0.0, vdd, vdd)
-    clock_bar = clock_from_middle(vdd, 0.0, vdd)
     lines = [
         "* receive clock bench",
         f".include {header}",
@@ -219,16 +223,8 @@ def deck(header, netlist, vdd, data_file):
         f"vref vref 0 {VREF}",
         "",
         "* far-end clock source",
-        f"vclkp clkp_src 0 {clock}",
-        f"vclkn clkn_src 0 {clock_bar}",
     ]
-    for side in "pn":
-        lines += [
-            f"xclk{side}1 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
-            f"xclk{side}2 0 vdd clk{side}_src clk{side}_inv INVx13_ASAP7_75t_L",
-            f"rseries{side} clk{side}_inv tx{side} {{{SOURCE_SERIES}*rscale}}",
-            f"rref{side} tx{side} vref {{{SOURCE_TO_VREF}*rscale}}",
-        ]
+    lines += far_end_clock(vdd)
     lines += [
         "",
         "* channel, receive termination, clock path",

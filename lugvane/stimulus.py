@@ -45,6 +45,24 @@ def pwl_nrz(bits, ui, edge, low, high, t0=0.0):
     return _format(points)
 
 
+def pwl_code_bit(bit, vdd, codes, starts, edge):
+    """One code bit through a kit inverter, so the source carries its complement.
+
+    Code codes[k] is in place from starts[k], its edges finishing 10 ps before.
+    """
+    if len(starts) != len(codes):
+        raise ValueError("every code needs its start")
+    points = [(0.0, 0.0 if (codes[0] >> bit) & 1 else vdd)]
+    level = points[0][1]
+    for code, start in zip(codes[1:], starts[1:]):
+        wanted = 0.0 if (code >> bit) & 1 else vdd
+        if wanted != level:
+            change = start - edge - 10e-12
+            points += [(change, level), (change + edge, wanted)]
+            level = wanted
+    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
 def pwl_clock(period, duty, edge, low, high, t0, stop):
     """Clock as an ngspice PWL value, rising at t0 + k*period until `stop`.
 

@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 
 import numpy as np
@@ -10,40 +9,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import characterise  # noqa: E402
 from lugvane import netlist as netlist_tools  # noqa: E402
-
-VDD = 0.7
-
-
-def levels(pwl):
-    numbers = [float(value) for value in re.findall(r"[-+0-9.e]+", pwl[4:-1])]
-    return np.array(numbers[0::2]), np.array(numbers[1::2])
-
-
-def source_at(pwl, instant):
-    times, values = levels(pwl)
-    return float(np.interp(instant, times, values))
-
-
-@pytest.mark.parametrize("bit", [0, 1, 4])
-def test_code_steps_carry_the_complement_of_each_code(bit):
-    codes = [0, 18, 31]
-    pwl = characterise.code_steps_pwl(bit, VDD, codes, [0.0, 1.5e-9, 2e-9], 10e-12)
-    for index, code in enumerate(codes):
-        middle = 1e-9 + (index + 0.5) * 0.5e-9
-        expected = 0.0 if (code >> bit) & 1 else VDD
-        assert source_at(pwl, middle) == pytest.approx(expected)
-
-
-def test_code_steps_settle_before_each_hold():
-    pwl = characterise.code_steps_pwl(4, VDD, [0, 16], [0.0, 1.5e-9], 10e-12)
-    times, _ = levels(pwl)
-    assert times[-1] == pytest.approx(1.5e-9 - 10e-12)
-    assert source_at(pwl, 1.5e-9 - 12e-12) == pytest.approx(0.0, abs=0.2 * VDD)
-
-
-def test_code_steps_need_a_start_for_every_code():
-    with pytest.raises(ValueError):
-        characterise.code_steps_pwl(0, VDD, [0, 16, 31], [0.0, 1e-9], 10e-12)
 
 
 def test_deskew_holds_grow_with_the_bits_that_change():

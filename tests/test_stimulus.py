@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lugvane.measure import crossings, duty_cycle
-from lugvane.stimulus import pwl_clock, pwl_nrz
+from lugvane.stimulus import pwl_clock, pwl_code_bit, pwl_nrz
 
 UI = 62.5e-12
 EDGE = 10e-12
@@ -125,3 +125,35 @@ def test_clock_bad_input_fails(kwargs):
     args.update(kwargs)
     with pytest.raises(ValueError):
         pwl_clock(**args)
+
+
+# code bits through a kit inverter
+
+VDD = 0.7
+
+
+def source_at(pwl, instant):
+    times, values = parse(pwl)
+    return float(np.interp(instant, times, values))
+
+
+@pytest.mark.parametrize("bit", [0, 1, 4])
+def test_code_steps_carry_the_complement_of_each_code(bit):
+    codes = [0, 18, 31]
+    pwl = pwl_code_bit(bit, VDD, codes, [0.0, 1.5e-9, 2e-9], 10e-12)
+    for index, code in enumerate(codes):
+        middle = 1e-9 + (index + 0.5) * 0.5e-9
+        expected = 0.0 if (code >> bit) & 1 else VDD
+        assert source_at(pwl, middle) == pytest.approx(expected)
+
+
+def test_code_steps_settle_before_each_hold():
+    pwl = pwl_code_bit(4, VDD, [0, 16], [0.0, 1.5e-9], 10e-12)
+    times, _ = parse(pwl)
+    assert times[-1] == pytest.approx(1.5e-9 - 10e-12)
+    assert source_at(pwl, 1.5e-9 - 12e-12) == pytest.approx(0.0, abs=0.2 * VDD)
+
+
+def test_code_steps_need_a_start_for_every_code():
+    with pytest.raises(ValueError):
+        pwl_code_bit(0, VDD, [0, 16, 31], [0.0, 1e-9], 10e-12)
