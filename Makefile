@@ -49,7 +49,7 @@ build/model/model_test: tests/model_test.cpp build/model/liblane_model.a $(MODEL
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel $< build/model/liblane_model.a -o $@
 
 # the whole lane at the typical corner
-lane: netlists venv
+lane: netlists venv lane_model logic
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 
 # channel ladder, fitted to the line's definition
