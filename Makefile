@@ -159,9 +159,11 @@ wire-loads: netlists venv lane_model logic ami
 	wait
 	$(VPY) scripts/wire_loads.py
 
-plots: venv
+plots: venv lane_model
 	$(VPY) scripts/plot_channel.py doc/img/channel_loss.png
-	$(VPY) scripts/plot_eye.py build/signoff/lane/spec/lane/tt doc/img/eye_tt.png
+	for corner in tt ss ff; do $(VPY) scripts/plot_eye.py build/signoff/lane/spec/lane/$$corner doc/img/eye_$$corner.png; done
+	$(VPY) scripts/plot_bathtub.py $(foreach corner,tt ss ff,build/signoff/lane/spec/model/$(corner)) doc/img/bathtub.png
+	$(VPY) scripts/plot_training.py $(foreach corner,tt ss ff,build/signoff/lane/spec/model/$(corner)) doc/img/training.png
 
 clean:
 	rm -rf build
@@ -200,3 +202,8 @@ logic-reset: build/logic/reset.vvp
 
 logic-units: venv
 	$(VPY) -m pytest -q tests/test_logic_units.py
+
+# controller through the kit's stock OpenROAD flow, outside signoff, into build/flow
+.PHONY: flow
+flow: venv
+	$(VPY) benches/flow.py

@@ -20,17 +20,28 @@ Bit 0 of a word is sent first. ``tx_gearbox`` splits the word into eight 2 Gb/s 
 stream s carries word bits 2(s mod 4) + floor(s/4) + 8k for k = 0 to 3. Streams d0 to d3 feed the
 even tx_mux4 and d4 to d7 the odd one. Each stream flop runs on the phase that rises half a
 period after its tx_mux4 window opens (ck180 for d0 and d4, ck270 for d1 and d5, ck0 for d2 and
-d6, ck90 for d3 and d7). The first launches of a word fall 250, 375, 500 and 625 ps after the ck_word edge, in the order
-ck180, ck270, ck0, ck90. The ck180 domain finds its first launch from a toggle that flips on
-every ck_word edge, and each later domain takes the toggle from the phase before it, 125 ps
-later. ck0 never samples the toggle itself, because its edge coincides with the ck_word edge and
-a simulator or the silicon could see the toggle on either side of it.
+d6, ck90 for d3 and d7). A toggle flips on every ck_word edge, and each phase domain finds the
+first of its four launches in a word from the toggle's change. The ck_word tree is far deeper than
+the phase trees (about 300 against 110 ps at the flow's slow corner), so only ck270 samples the
+toggle, 375 ps after it moves. ck180 and ck90 take it from ck270, and ck0 takes it from ck180, each
+at least 250 ps after it moved there. ck180 and ck0 launch on the edge that sees the new toggle.
+ck270 and ck90 launch one cycle of their own later, comparing the toggle with their own copy a
+cycle older, because it reaches them only 125 ps before the launch is due. The first launches of a
+word then fall 750, 875, 1000 and 1125 ps after the ck_word edge, in the order ck180, ck270, ck0,
+ck90. A flop alone takes about 90 ps of a 125 ps hop at the slow corner, so no hop of 125 ps
+carries logic. ck0 never samples the toggle itself, because its edge coincides with the ck_word
+edge and a simulator or the silicon could see the toggle on either side of it.
 
 ``rx_deser`` shifts the even bits in on the rising edge of ck_rx and the odd bits on the falling
-edge. The even half is copied to a hold register once every 16 rising edges. A divide-by-16 word
-clock rises two edges later and loads the word, taking the odd bits straight from their
-falling-edge shift register, half a cycle after their last shift. The odd bits never pass a
-rising-edge flop, because a half-cycle transfer at 8 GHz does not meet timing. The word clock then
+edge. A Johnson counter of eight flops and a one-hot ring of 16 flops, both released by the
+receive domain's own reset synchroniser, mark the 16 slots of a word. The word clock is the
+Johnson counter's top flop behind a gate, and the ring's flops select a hold register that copies
+the even half in four groups of four on four consecutive slots, so no select reaches more than
+four flops inside one 125 ps cycle. A group loaded k slots early takes its bits k places further
+up the shift register, so the held word equals a copy of the whole shift register on the last
+slot. The word clock rises two slots after that and loads the word, taking the odd bits from their
+falling-edge shift register. The shift and hold registers have no reset, since the FIFO is written
+only once the word clock runs. The word clock then
 applies the 5-bit slip across two consecutive words and writes an eight-entry FIFO with Gray
 pointers. The writer never stalls. If it catches up with the reader it sets a sticky overflow
 flag (cause 8). The reader on ck_word starts once it sees two words, which leaves the FIFO about

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work. The first review found nine faults (R1 to R9),
 each of which changed the plan. The second review worked six more cases through the plan and
 the specification by hand (S1 to S6). After the first transistor lane, the clocking, logic and
-model parts of the plan were reviewed once more (L1 to L5). The table keeps each case, how bad
+model parts of the plan were reviewed once more (L1 to L5). When the controller first went through the flow, its timing plan was given with the specification to one more reviewer who had no part in it (T1 to T7). The table keeps each case, how bad
 it is, what was done and which test or run covers it. A row marked *open* is not covered yet
 and stands in signoff/pending.
 
@@ -117,3 +117,57 @@ and stands in signoff/pending.
      - medium
      - ctrl_seq checks that each lane's FIFO write pointer advances once a word before offset calibration, with cause 2, and names the clock lane when every lane is dead.
      - logic bench case dead_clock_lane: cause 2 on the clock lane (lane 8).
+
+Review of the controller's timing plan
+--------------------------------------
+
+The reviewer worked by reading the RTL, the constraints and the flow's stage reports, with delays
+interpolated from the kit's slow and fast Liberty tables and the 5% derate. The deserialiser under
+review had its even half's hold register selected by a one-hot ring (third design in the failure
+notes under Controller layout), and the gearbox took its toggle from ck270.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The word clock reaches the word register about 344 ps after the receive clock's port edge at the slow corner, behind the counter flop, its gate and its tree, and the next falling-edge shift arrives at about 328 ps, so the odd bits are taken one shift late. RTL simulation gives the word clock no delay and passes. The flow's two-corner session also mixes the generated clock's latency across corners by about 163 ps.
+     - high
+     - None in this design. The odd half needs its own hold register in the falling-edge domain, which cannot take slot information from the rising-edge counters within 62.5 ps. The remedy is a custom 1:2 demux ahead of the logic (open).
+     - flow bench, hold_slack_ps judged one corner at a time (row hold_slack, open).
+   * - T2
+     - The ring flop's select reaches the hold flop through a buffer, an inverter and two gates, 44 to 58 ps short at the slow corner.
+     - high
+     - None that synthesis keeps. Separate select and complement flops into one AOI22 gate were estimated at +21 ps, but the odd half (T1) still fails. Left open with T1.
+     - flow bench, setup_slack_ps (row setup_slack, open).
+   * - T3
+     - A runt receive clock edge, as at a deskew carry, can leave the one-hot ring with two tokens or none, and only the reset clears it.
+     - medium
+     - Open with T1. A select decoded from the Johnson counter, which stays legal under any partial clocking, replaces the ring in the next design.
+     - not covered
+   * - T4
+     - Nothing checks the minimum pulse width at 8 GHz. The low phase at the falling-edge flops was estimated at about 48 ps against 41 ps needed.
+     - medium
+     - Open. The timer's own pulse-width report leaves out every clock that an exception starts from, and each receive clock starts the FIFO crossings' bounds, so on the routed controller it named a 2 GHz flop as the worst (209 ps of slack) and no receive flop at all.
+     - not covered
+   * - T5
+     - The gearbox streams miss their 20 ps setup before the tx_mux4 window by 9 to 17 ps after the clock tree, because the phase trees delay the launch flops by about 110 ps.
+     - medium
+     - The clock ports are now driven by a clock buffer in the constraints. A complement stored in the launch flop and the tx_mux4's own clock arrival were not modelled.
+     - flow bench, setup_slack_ps
+   * - T6
+     - ck_word is ck0 divided by four outside the block, and its divider's delay of about 60 ps is not in the constraints, which takes it from the 375 ps toggle hop.
+     - low
+     - ck_word now carries 60 ps of source latency.
+     - flow bench, setup_slack_ps
+   * - T7
+     - The hold uncertainty of the receive clocks (2 ps) is below the 3.75 ps duty budget on the half-cycle path from the falling edge.
+     - low
+     - The receive clocks' hold uncertainty is now 4 ps.
+     - flow bench, hold_slack_ps
+

@@ -142,7 +142,7 @@ Absorber at doubled wire loads
    ss at the locked loads. The locked corners keep cw_drv at 0.15 fF.
 
 Launch swing under plan
-   The launch swing is 249 mV at tt against 260 mV planned and 171 mV at ss against 208 mV. The
+   The launch swing is 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI eef7d54, driver bench). The
    suspected cause was the bias replica in drv_bias, a diode-connected 2-fin PMOS, running at a
    higher source-drain voltage than the leg it copies. We tested it on the driver bench's deck in
    its static state (dp high, main tap alone, read after a 40 ns power-up). A single 2-fin
@@ -428,3 +428,65 @@ Singular first iteration at ss
    The deskew run's operating point at ss started with a singular matrix at the slicer loads'
    input nodes and recovered only by gmin stepping, which the log check refuses. A nodeset puts
    those nodes at the reference.
+
+Controller layout
+-----------------
+
+Each figure below comes from a run of the stock flow on ctrl_top with the slow and fast Liberty
+corners and a 5% derate (``make flow`` or the flow's own steps), read from the flow's stage
+reports at the slow corner unless it says otherwise.
+
+Cross-phase logic in the gearbox
+   At placement the first run gave -77 ps on the gearbox's toggle hand-off. Each phase domain
+   compared the toggle of the phase before it, 125 ps earlier, and the compare drove the select
+   of eight muxes, while a flop alone takes about 90 ps of that at the slow corner. The hand-off
+   is now flop to flop, and a domain whose toggle arrives only 125 ps before its launch waits a
+   cycle of its own and compares its own flops.
+
+ck_word tree against the phase trees
+   With the clock trees built, the ck_word tree reached its leaves about 300 ps after the port
+   against about 110 ps for the phase trees, so ck180, which sampled the word toggle 250 ps
+   after the ck_word edge, missed setup by 59 ps. Only ck270 samples the toggle now, 375 ps after
+   it moves, ck180 and ck90 take it from ck270 and ck0 from ck180. The word register's paths into
+   the launches are multicycle paths to each phase's first launch, which comes 750 to 1125 ps
+   after the ck_word edge.
+
+Word clock defined on an inverter
+   The tree builder crashed (signal 11) once the word clock was created on the inverter behind
+   its counter flop, because the flow clones a clock net's inverters before it builds the tree.
+   The word clock now comes from a gate that also takes the receive domain's run signal.
+
+Timing-driven placement aborts
+   With the ring counter in the deserialiser, timing-driven global placement stopped with
+   signal 6 inside the timer's required-time search (during rebuffering) in five runs: as built,
+   repeated, without the word register's multicycle paths, without the strong drivers on the
+   clock ports, and without the ban on four-drive flops. Placement now runs without timing, and
+   timing is repaired after the clock tree and after global routing. The cause inside the timer
+   was not found.
+
+Deserialiser's 8 GHz stage
+   The first stage of rx_deser runs on the 125 ps receive clock, and at the flow's slow corner a
+   flop's clock-to-output and setup take about 90 ps of it with the derate, so a path can carry
+   one gate at most. Three designs of the even half's hold register missed:
+
+   1. A binary slot counter whose decode loaded a 16-bit hold register through an enable mux gave
+      -108 ps at placement (decode, a buffer for 16 selects and the mux).
+   2. A Johnson counter with the hold register behind the kit's clock gate gave -103 ps after the
+      clock tree. The gate's enable needs 43 ps of setup, and the tree builder placed the gate
+      near the root, about 100 ps ahead of the flop that drives its enable.
+   3. A one-hot ring whose flops select the hold register in four groups of four, on four
+      consecutive slots, gave -50 ps at the floorplan, because synthesis put a buffer, an
+      inverter and two gates between the ring flop and the hold flop (the flop has only an
+      inverted output). The figure after routing is in the README.
+
+   An independent review of the third design also found that the odd half misses hold at the
+   slow corner. The word clock reaches its flops about 344 ps after the receive clock's port
+   edge, behind the counter flop, its gate and its tree, while the next falling-edge shift
+   reaches the same flops at about 328 ps, so the word takes the odd bits one shift late. The
+   RTL simulation gives the word clock no delay and does not show it. Both halves need a hold
+   register loaded a few slots ahead of the word clock with multicycle constraints into it, and
+   the odd half's register must sit in the falling-edge domain, which can take no slot
+   information from the rising-edge counters within the 62.5 ps half cycle. We left the stage
+   open, because the remedy is a first stage outside the synthesised logic (a custom 1:2 demux
+   on each slicer output, like the transmit side's tx_mux4, so that the logic starts at 4 GHz)
+   and not a constraint.

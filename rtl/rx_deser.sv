@@ -30,11 +30,18 @@ module rx_deser #(
     endfunction
 
     // rising edge: even bits, word slot, word clock
+    // Every path at 8 GHz is flop to flop or through one gate, because a flop alone takes about
+    // 90 of the 125 ps at the slow corner. A Johnson counter of eight flops makes the word clock,
+    // and a one-hot ring of 16 flops on the same reset marks each slot, so a ring flop can drive
+    // a hold mux directly. The hold register is loaded in four groups of four on four slots, so
+    // no select reaches more than four flops. Group g loads 3 - g slots early and so takes its
+    // bits 3 - g places further up the shift register.
     logic [1:0]  rx_reset_pipe;
     logic        rx_run;
+    logic [7:0]  slot;
+    logic [15:0] ring;
     logic [15:0] even_shift;
     logic [15:0] even_hold;
-    logic [3:0]  slot;
     logic        word_clk;
 
     always_ff @(posedge ck_rx or negedge rst_n) begin
@@ -46,18 +53,31 @@ module rx_deser #(
 
     assign rx_run = rx_reset_pipe[1];
 
-    always_ff @(posedge ck_rx or negedge rst_n) begin
-        if (!rst_n) begin
-            even_shift <= '0;
-            even_hold <= '0;
+    // The counters' reset is released by the synchroniser on ck_rx, so they start on a known edge
+    // without a gate in their loops.
+    always_ff @(posedge ck_rx or negedge rx_run) begin
+        if (!rx_run) begin
             slot <= '0;
-            word_clk <= 1'b0;
+            ring <= 16'd1;
         end else begin
-            even_shift <= {rx_even, even_shift[15:1]};
-            if (slot == 4'd15)
-                even_hold <= even_shift;
-            slot <= rx_run ? slot + 4'd1 : 4'd0;
-            word_clk <= rx_run && slot >= 4'd1 && slot <= 4'd8;
+            slot <= {slot[6:0], !slot[7]};
+            ring <= {ring[14:0], ring[15]};
+        end
+    end
+
+    // The word clock's constraint sits on this gate and not on the counter's flop, because the
+    // tree builder fails on a clock defined at a flop's own output, and the flow clones the
+    // inverters of a clock net. The gate passes slot[7] whenever the counter runs.
+    assign word_clk = slot[7] && rx_run;
+
+    // The data registers have no reset. Their first contents are never read, because the FIFO
+    // is written only once the word clock runs.
+    always_ff @(posedge ck_rx) begin
+        even_shift <= {rx_even, even_shift[15:1]};
+        for (int group = 0; group < 4; group++) begin
+            if (ring[2 + group])
+                for (int i = 4 * group; i < 4 * group + 4; i++)
+                    even_hold[i] <= even_shift[i + 3 - group];
         end
     end
 
@@ -67,12 +87,8 @@ module rx_deser #(
     // their last shift and never pass through a rising-edge flop.
     logic [17:0] odd_shift;
 
-    always_ff @(negedge ck_rx or negedge rst_n) begin
-        if (!rst_n)
-            odd_shift <= '0;
-        else
-            odd_shift <= {rx_odd, odd_shift[17:1]};
-    end
+    always_ff @(negedge ck_rx)
+        odd_shift <= {rx_odd, odd_shift[17:1]};
 
     // word clock: word load, slip, FIFO write
     logic [31:0] raw;

@@ -2,7 +2,8 @@
 // Stream s carries word bits 2*(s mod 4) + s/4 + 8k, k = 0..3 in time order, so d0..d3 feed
 // the even tx_mux4 and d4..d7 the odd one. Each stream flop runs on the phase that rises half
 // a period after its tx_mux4 window opens, so it never changes while that window is open.
-// Each phase domain finds the first of its four launches in a word from a toggle on ck_word.
+// A toggle on ck_word is handed between the phase domains, and each finds the first of its four
+// launches in a word from the toggle's change.
 module tx_gearbox #(
     parameter logic [14:0] SEED = 15'h7fff,
     parameter logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5
@@ -55,11 +56,16 @@ module tx_gearbox #(
         end
     end
 
-    // Launch domains in the order of their first launch in a word, 250, 375, 500 and 625 ps
-    // after the ck_word edge: ck180 (d0, d4), ck270 (d1, d5), ck0 (d2, d6), ck90 (d3, d7). The
-    // word toggle is sampled on ck180 only and handed from phase to phase 125 ps later each time,
-    // because ck0 shares its edge with ck_word and could see the toggle on either side of it.
+    // Launch domains in the order of their first launch in a word, 750, 875, 1000 and 1125 ps
+    // after the ck_word edge: ck180 (d0, d4), ck270 (d1, d5), ck0 (d2, d6), ck90 (d3, d7).
+    // The ck_word tree is far deeper than the phase trees, so only ck270 samples the word toggle,
+    // 375 ps after it moves. ck180 and ck90 take it from ck270 and ck0 from ck180, each 250 ps or
+    // more after it moves there. ck180 and ck0 launch on the edge that sees the new toggle, with
+    // 375 and 250 ps for the compare. ck270 and ck90 launch a cycle of their own later, because
+    // the toggle reaches them just 125 ps before the launch is due, and compare only their own
+    // flops. A flop alone takes about 90 ps at the slow corner.
     logic [3:0] toggle_seen;
+    logic [3:0] toggle_last;
 
     for (genvar slot = 0; slot < 4; slot++) begin : launch
         localparam int PHASE = (slot + 2) % 4;
@@ -71,23 +77,28 @@ module tx_gearbox #(
         logic       even_bit;
         logic       odd_bit;
 
-        if (slot == 0) begin : from_word
+        if (slot == 1) begin : from_word
             assign previous = word_toggle;
+            assign first = toggle_seen[slot] != toggle_last[slot];
+        end else if (slot == 3) begin : from_ck270
+            assign previous = toggle_seen[1];
+            assign first = toggle_seen[slot] != toggle_last[slot];
         end else begin : from_phase
-            assign previous = toggle_seen[slot - 1];
+            assign previous = toggle_seen[slot == 0 ? 1 : 0];
+            assign first = previous != toggle_seen[slot];
         end
-
-        assign first = previous != toggle_seen[slot];
 
         always_ff @(posedge ck_phase[PHASE] or negedge rst_n) begin
             if (!rst_n) begin
                 toggle_seen[slot] <= 1'b0;
+                toggle_last[slot] <= 1'b0;
                 even_rest <= '0;
                 odd_rest <= '0;
                 even_bit <= 1'b0;
                 odd_bit <= 1'b0;
             end else begin
                 toggle_seen[slot] <= previous;
+                toggle_last[slot] <= toggle_seen[slot];
                 if (first) begin
                     even_bit <= word[2 * slot];
                     odd_bit <= word[2 * slot + 1];

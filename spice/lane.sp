@@ -9,7 +9,7 @@
 
 xtxd d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 cki dccd4 dccd3 dccd2 dccd1 dccd0
 + post2 post1 post0 iref_data vref en txdp txdn vdd_ser vdd_drv vss tx_data
-xtxc ckq dccc4 dccc3 dccc2 dccc1 dccc0 iref_clock vref en txcp txcn vdd_ser vdd_drv vss tx_clock
+xtxc ckq ck0 dccc4 dccc3 dccc2 dccc1 dccc0 iref_clock vref en txcp txcn vdd_ser vdd_drv vss tx_clock
 
 xrxc rxcp rxcn dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 ck ckb vdd_rxc vss rx_clock
 xrxd rxdp rxdn ck ckb rise5 rise4 rise3 rise2 rise1 rise0 fall5 fall4 fall3 fall2 fall1 fall0

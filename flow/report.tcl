@@ -1,0 +1,39 @@
+# Timing of the routed controller with one library corner loaded
+# The flow's own session holds both corners, and a generated clock's latency then mixes them, so
+# each corner is judged in a session of its own.
+foreach lib $::env(REPORT_LIBS) {
+    read_liberty $lib
+}
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_sdc $::env(RESULTS_DIR)/6_final.sdc
+read_spef $::env(RESULTS_DIR)/6_final.spef
+set_propagated_clock [all_clocks]
+
+# clocks as read
+puts "clocks [llength [all_clocks]]"
+report_clock_properties
+
+# worst paths
+report_worst_slack -max -digits 2
+report_worst_slack -min -digits 2
+report_tns -digits 2
+report_checks -path_delay max -format full_clock_expanded -digits 2
+report_checks -path_delay min -format full_clock_expanded -digits 2
+
+# 8 GHz stage
+set receive [get_clocks {ck_rx*}]
+puts "receive clock paths"
+report_checks -path_delay max -from $receive -to $receive -format full_clock_expanded -digits 2
+
+# size
+set block [ord::get_db_block]
+set die [$block getDieArea]
+set dbu [$block getDefUnits]
+puts "die area [expr {double([$die dx]) * [$die dy] / $dbu / $dbu}]"
+set cells 0
+foreach inst [$block getInsts] {
+    if {![[$inst getMaster] isFiller] && [[$inst getMaster] getType] ne "CORE_WELLTAP"} {
+        incr cells
+    }
+}
+puts "cells $cells"

@@ -61,11 +61,11 @@ Rows of the project's own design review
 | smallest deskew step | at least 0 ps | 0.60 | -0.011 (open) | 0.67 | CI eef7d54, rxclk bench |
 | slicer clock duty error, worst code | at most 3.75 ps | 0.99 | 3.27 | 2.70 | CI eef7d54, rxclk bench |
 
-At the instant where the trained slicers sample, the transistor eye is 118.4 mV high at tt, 76.0 mV at ss and 151.3 mV at ff, with 27.6 and 28.2 ps of timing margin before and after it at tt, 23.8 and 29.2 ps at ss, and 28.9 and 28.4 ps at ff (CI eef7d54, lane bench). The model samples 3.6 to 5.5 ps later than the transistor lane (model sample_offset_ps 4.39, 2.46 and 5.47 against the lane's 0.22, -1.99 and 0.01).
+At the instant where the trained slicers sample, the transistor eye is 118.4 mV high at tt, 76.0 mV at ss and 151.3 mV at ff, with 27.6 and 28.2 ps of timing margin before and after it at tt, 23.8 and 29.2 ps at ss, and 28.9 and 28.4 ps at ff (CI eef7d54, lane bench). The model samples 4.2 to 5.5 ps later than the transistor lane (model sample_offset_ps 4.39, 2.46 and 5.47 against the lane's 0.22, -1.99 and 0.01).
 
 The absorber now has slow select edges that overlap and a stiffer replica for its reset level, and every driver bench run settles in its own transient, because the earlier start left a step on vb2 that decayed into the pattern (failure notes, Transmit driver). Toggling beats a frozen capacitor at tt and ff and loses at ss, where PRBS7 leaves nothing for a refresh to restore. The frozen ratios are 0.219, 0.136 and 0.218 (CI eef7d54, driver bench), and the twelve attempts are in doc/absorber.rst.
 
-Driver wire loads. With cw_drv doubled to 0.3 fF on every net of the driver and its bias network, the lane still carries PRBS7 with 0 errors at every corner on the codes trained at those loads, and the ss eye shrinks from 88.4 to 83.7 mV and from 0.859 to 0.844 UI. Three rows miss at 0.3 fF: the absorber ratio at ss (0.258, because the reference with the switches held off improves while the on-case excursion stays at 8.4 mV), the absorber against a frozen capacitor at ss and ff (the comparator never fires at ff), and rxclk_monotonic at ss as at 0.15 fF. Every figure at both loads is in doc/wire_loads.rst, from `make wire-loads` at commit 2e67685.
+Driver wire loads. With cw_drv doubled to 0.3 fF on every net of the driver and its bias network, the lane still carries PRBS7 with 0 errors at every corner on the codes trained at those loads, and the ss eye shrinks from 88.4 to 83.7 mV and from 0.859 to 0.844 UI. Three rows miss at 0.3 fF: the absorber ratio at ss (0.258, because the reference with the switches held off improves while the on-case excursion stays at 8.4 mV), the absorber against a frozen capacitor at ff (the comparator never fires there, while at ss the doubled loads turn the row's margin positive), and rxclk_monotonic at ss as at 0.15 fF. Every figure at both loads is in doc/wire_loads.rst, from `make wire-loads` at commit 2e67685.
 
 The transmitter's IBIS file gives a swing of 224.7, 156.1 and 272.2 mV into 50 ohm to 0.35 V at typ, min and max, with 20-80% edges of 7.75, 10.65 and 5.98 ps and a full post tap of 0.243, 0.227 and 0.250 of the main tap (`make ibis` at commit 2e67685, doc/ibis.rst). `make ibis-check` held them against CI eef7d54's own driver bench runs.
 
