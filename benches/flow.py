@@ -47,8 +47,9 @@ def number(text, what):
 def parse_timing(text):
     """Worst setup and hold slack, the 8 GHz stage's worst setup slack, and the clock count.
 
-    The receive section starts at the line 'receive clock paths', and its first slack line is its
-    worst path. Each value must appear exactly once.
+    The receive section starts at the line 'receive clock paths' and holds the worst path of each
+    path group there, so its lowest slack is the 8 GHz stage's worst. Each worst slack of the
+    whole design must appear exactly once.
     """
     found = {}
     head, marker, receive = text.partition("\nreceive clock paths\n")
@@ -64,11 +65,9 @@ def parse_timing(text):
         match = COUNT.match(line.strip())
         if match and match.group(1) == "clocks":
             found["clocks"] = int(match.group(2))
-    for line in receive.splitlines():
-        match = SLACK.match(line)
-        if match:
-            found["receive"] = float(match.group(1))
-            break
+    slacks = [float(match.group(1)) for match in map(SLACK.match, receive.splitlines()) if match]
+    if slacks:
+        found["receive"] = worst(slacks)
     for key in ("setup", "hold", "receive", "clocks"):
         if key not in found:
             raise BenchError(f"timing report has no {key} figure")
@@ -99,11 +98,15 @@ def count_drc(text):
 
 
 def count_antennas(text):
-    """Nets that break the antenna rule, from the router's check_antennas report."""
+    """Nets that break the antenna rule, from the last check_antennas summary in the route log.
+
+    The router checks after each antenna repair and once more at the end, and the report file
+    lists only the nets that fail, so the log's last summary is the routed design's count.
+    """
     counts = ANTENNA.findall(text)
-    if len(counts) != 1:
-        raise BenchError(f"antenna report has {len(counts)} summary lines, not one")
-    return int(counts[0])
+    if not counts:
+        raise BenchError("route log has no antenna summary")
+    return int(counts[-1])
 
 
 def worst(values):
@@ -155,7 +158,7 @@ def main():
         size = parse_size(text)
 
     drc = count_drc(read(os.path.join(reports, "5_route_drc.rpt")))
-    antennas = count_antennas(read(os.path.join(reports, "drt_antennas.log")))
+    antennas = count_antennas(read(os.path.join(work, "logs", DESIGN_PATH, "5_2_route.log")))
 
     figures = {
         "setup_slack_ps": worst(t["setup"] for t in timing.values()),

@@ -536,7 +536,10 @@ Results
 -------
 
 Every figure in this section comes from one run, ``.ci/run`` in a fresh clone of commit eef7d54,
-called CI eef7d54 below, unless a table names another. Each bench ran at tt, ss and ff in its own
+called CI eef7d54 below, unless a table names another. After that run the controller's gearbox and
+deserialiser were retimed for the flow and the clock lane gained its duty detector (a load on its
+final mux, with vdd_ser at 0.331 against 0.319 mW at tt). The README tables give the figures of the later run, CI 31db81d, which
+this section does not repeat. Each bench ran at tt, ss and ff in its own
 run folder. The lane bench first measures the blocks briefly, writes the model's parameters, lets
 the Verilated controller train on the model, and then runs the transistor lane on the codes that it
 chose. The sign-off ended open, with every unmet row in the last section.
@@ -1233,6 +1236,41 @@ it includes the other pin's back termination. The post tap is in the AMI model o
 tables. doc/ibis.rst and doc/ami.rst give the bench runs, the tables' limits and the library's
 parameter checks.
 
+Controller layout
+-----------------
+
+The controller (``ctrl_top``) is synthesised and laid out by the kit's stock OpenROAD flow on LVT
+cells, with the slow Liberty corner (0.63 V, 100 °C) and the fast one (0.77 V, 25 °C) and a 5%
+derate, and judged one corner at a time on the routed design with its extracted parasitics. The
+constraints are in flow/ctrl_top.sdc. An integrator should note three of them: the gearbox streams
+must settle 20 ps before their tx_mux4 window opens and hold 10 ps after it closes, the slicer
+decisions are taken to arrive 24 to 50 ps after their clock edge, and ck_word is taken to lag ck0
+by 60 ps of divider delay.
+
+.. list-table:: Controller through the flow (CI 31db81d, flow bench, routed layout)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - setup slack, worst of slow and fast
+     - -75.39 ps (slow -75.39, fast 29.38)
+   * - hold slack, worst of slow and fast
+     - -172.34 ps (slow -172.34, fast -76.57)
+   * - routing violations
+     - 0 (0 router markers, 0 antenna nets)
+   * - cells, without fill and taps
+     - 50,384
+   * - die area
+     - 13,618 (about 117 µm square) µm²
+
+The worst setup path is the reset release into the word clock domains (-75.39 ps against its
+1000 ps bound), and the deserialiser's 8 GHz stage misses setup by 50.15 ps and hold by up to
+172.34 ps. The gearbox's ck180 to ck0 hop and the streams launched on ck270 miss by 14.31 and
+10.16 ps. The figures were read from the run's timing logs after its flow bench stopped on its
+antenna count (README, Controller layout). The silicon would take the odd bits of each word after
+later shifts than the RTL does, so this controller must not be taped out with the synthesised
+first stage.
+
 Limits not met
 --------------
 
@@ -1246,11 +1284,9 @@ does. Each row with a figure is still run and printed by the sign-off.
    * - Row
      - Reason
    * - setup_slack
-     - the controller has not been through the flow yet
+     - At the flow's slow corner the deserialiser's 8 GHz stage misses setup into its hold register, because a flop's clock-to-output and setup take about 90 of the 125 ps and the select needs gates. Three designs of the stage are recorded in the failure notes under Controller layout, and the remedy is a custom 1:2 demux ahead of the logic.
    * - hold_slack
-     - the controller has not been through the flow yet
-   * - route_violations
-     - the controller has not been through the flow yet
+     - The word clock reaches the word register 250 to 340 ps after the receive clock edge, so the odd bits are taken after later shifts. It was found by review after the three designs of the stage and has no attempt of its own, because it needs the same custom first stage.
 
 .. list-table:: Rows of the project's design review
    :header-rows: 1
@@ -1279,18 +1315,3 @@ does. Each row with a figure is still run and printed by the sign-off.
      - At ss with rscale 1.2 and cscale 0.9 the deskew's code 0 sits at 95.4 ps, so the range misses 93.75 ps by 1.7 ps, because the RC sections' delay follows rscale times cscale.
    * - ff_passives, rxclk
      - At ff with rscale 0.8 and cscale 1.1 the deskew range misses 156.25 ps at its top by 2.4 ps, because the RC sections' delay follows rscale times cscale.
-
-.. list-table:: Parts not built yet
-   :header-rows: 1
-   :widths: 25 75
-
-   * - Part
-     - Reason
-   * - flow
-     - the controller through the kit's stock OpenROAD flow at slow and fast corners with a 5% derate
-   * - datasheet
-     - datasheet of the lane
-   * - fault_logic
-     - planted logic fault, not planted yet
-   * - fault_layout
-     - planted layout fault in the flow, which needs the flow

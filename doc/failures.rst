@@ -477,7 +477,7 @@ Deserialiser's 8 GHz stage
    3. A one-hot ring whose flops select the hold register in four groups of four, on four
       consecutive slots, gave -50 ps at the floorplan, because synthesis put a buffer, an
       inverter and two gates between the ring flop and the hold flop (the flop has only an
-      inverted output). The figure after routing is in the README.
+      inverted output). After routing in CI 31db81d the stage missed by 50.2 ps at the slow corner.
 
    An independent review of the third design also found that the odd half misses hold at the
    slow corner. The word clock reaches its flops about 344 ps after the receive clock's port
@@ -490,3 +490,14 @@ Deserialiser's 8 GHz stage
    open, because the remedy is a first stage outside the synthesised logic (a custom 1:2 demux
    on each slicer output, like the transmit side's tx_mux4, so that the logic starts at 4 GHz)
    and not a constraint.
+
+Flow bench read the wrong antenna file
+   In CI 31db81d the flow bench stopped after the flow had routed and both corners had been
+   timed, because it read the antenna count from the router's report file, which lists only
+   failing nets and was empty. The count is in the route log, where the router prints a summary
+   after each repair and one at the end. The bench now reads the last summary in the route log,
+   and its tests cover two summaries in either order. Its receive figure also took the first
+   path printed after its marker, which was the reset recovery group (-4.41 ps), not the worst
+   8 GHz path (-50.15 ps). It now takes the lowest slack of the section. Both mends came after
+   that run and were checked on its own logs, not in a new CI run.
+

@@ -1,17 +1,20 @@
 Planted faults
 ==============
 
-Each planted fault is a slip that a designer could make in a leaf schematic. It is kept as a
-patch in tests/cases/faults/, and signoff applies it to a copy of the project, rebuilds the
-netlists there and reruns the row that must catch it, at that row's corners. A fault that
-crashes its bench is not caught. The product's own cells never carry the fault.
+Each planted fault is a slip that a designer could make in a leaf schematic or in the
+controller's RTL. It is kept as a patch in tests/cases/faults/, and signoff applies it to a copy
+of the project, rebuilds there and reruns the row that must catch it, at that row's corners. A
+fault that crashes its bench is not caught. The product's own files never carry the fault.
 
 =====================================  ======================  ==================================
 Patch                                  Row that must fail      Bench
 =====================================  ======================  ==================================
 drv_slice_leg_weight.patch             model_eye_height        model (block characterisation)
 absorber_interlock_missing.patch       absorber                driver
+prbs_chk_zero_word.patch               logic_failures          logic
 =====================================  ======================  ==================================
+
+The layout fault is not planted yet. Its two attempts are at the end of this page.
 
 Driver leg sized for the wrong weight
 -------------------------------------
@@ -44,3 +47,31 @@ the cells of this commit, run outside signoff's fault check).
 
 In CI eef7d54 signoff's faults check reported this fault caught by the absorber row: 0.372 at
 ss against at most 0.25, where the clean cells give 0.174.
+
+PRBS checker blind to an all-zero word
+--------------------------------------
+
+prbs_chk flags only an all-one word as stuck and drops its all-zero check. After link-up a slicer
+stuck at zero then counts its bits as errors on a lane that still looks locked, so loss of lock
+(cause 9) is never raised. On a patched copy the logic bench's stuck_slicer case failed with no
+cause within 256 words and the link still up, and the other 13 cases passed (failures = 1,
+logic bench on a patched copy of this commit, run outside signoff's fault check). The row is
+logic_failures, so the fault needs only ``make logic``.
+
+Layout fault, not planted
+-------------------------
+
+Two slips were tried on the flow and neither is a catch.
+
+1. The word clock created on the output pin of its counter flop, instead of on the gate behind
+   it. The flow's notes say that this stops the tree builder, but here the clock tree was built
+   and the flow went on, so no row that passes without the slip would fail with it (flow run on
+   a patched copy, stopped after the clock tree).
+2. Routing capped at M4, as for a block under a top-level grid. The flow refuses the clock
+   routing layers under that cap at the floorplan, so the flow bench exits without figures.
+   Signoff counts a crashed bench as no catch, and in CI 31db81d its faults check failed on
+   this entry. The entry was then taken out, and fault_layout stands in signoff/pending.
+
+A slip that routes and leaves violations or negative slack on a row that passes without it is
+still to be found. The setup and hold rows are open, so only route_violations can catch one now.
+

@@ -23,8 +23,14 @@ def test_reads_worst_slacks_and_the_receive_section():
     assert timing["clocks"] == 21
 
 
-def test_receive_slack_is_the_first_path_after_its_marker():
-    assert flow.parse_timing(case("timing.log"))["receive"] == 8.25
+def test_receive_slack_is_the_worst_path_after_its_marker():
+    assert flow.parse_timing(case("timing.log"))["receive"] == -1.5
+
+
+def test_receive_slack_is_the_worst_in_either_order():
+    text = case("timing.log").replace("8.25   slack (MET)", "X").replace("-1.50   slack (VIOLATED)", "8.25   slack (MET)")
+    text = text.replace("X", "-1.50   slack (VIOLATED)")
+    assert flow.parse_timing(text)["receive"] == -1.5
 
 
 def test_reads_die_area_and_cells():
@@ -45,6 +51,14 @@ def test_counts_antenna_nets_not_pins():
     assert flow.count_antennas(case("antennas.log")) == 2
 
 
+@pytest.mark.parametrize("first, last", [(3, 2), (2, 3)])
+def test_takes_the_last_antenna_summary_in_either_order(first, last):
+    lines = case("route.log").splitlines()
+    lines[1] = f"[INFO ANT-0002] Found {first} net violations."
+    lines[4] = f"[INFO ANT-0002] Found {last} net violations."
+    assert flow.count_antennas("\n".join(lines)) == last
+
+
 @pytest.mark.parametrize("name", ["timing_no_receive.log", "timing_garbled.log", "timing_clocks_missing.log"])
 def test_refuses_a_bad_timing_report(name):
     with pytest.raises(flow.BenchError):
@@ -62,7 +76,7 @@ def test_refuses_a_report_without_size():
         flow.parse_size(case("timing_no_area.log"))
 
 
-def test_refuses_an_antenna_report_without_its_summary():
+def test_refuses_a_route_log_without_an_antenna_summary():
     with pytest.raises(flow.BenchError):
         flow.count_antennas(case("antennas_no_summary.log"))
 

@@ -2,7 +2,7 @@
 
 Lugvane is a die-to-die transmit and receive slice for chiplets on an organic package. One data lane carries 16 Gb/s NRZ (UI 62.5 ps) beside a forwarded 8 GHz clock, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -40 to 125 °C. The transmitter is a current-mode driver in the style of LVDS drivers, with a single current source per leg and a charge absorber on its bias node: a current comparator on the bias buffer's first stage drives two ping-pong capacitors that take turns soaking up the switch and gate charge, and an auxiliary-NMOS common-mode feedback holds the output at 350 mV. The receiver is a 100 ohm termination, a CML-to-CMOS clock buffer with a 6-bit deskew, and two trimmed StrongARM slicers, one on each clock edge.
 
-Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller's layout and the datasheet come later, and stand open in signoff/pending.
+Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller goes through the kit's stock OpenROAD flow, where it routes clean but misses setup and hold in the deserialiser's 8 GHz stage at the slow corner, and doc/datasheet.rst is the lane's datasheet.
 
 ## Block diagram
 
@@ -22,46 +22,46 @@ Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt device
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` in a fresh clone of commit eef7d54 with an empty HOME, called *CI eef7d54* below. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. The sign-off ended in SIGNOFF OPEN, with every failing item on signoff/pending: the flow rows, which are not built, the deskew's smallest step at ss (row rxclk_monotonic, -0.011 ps, the carry into code 48), and the absorber against a frozen capacitor at ss (row absorber_toggling, -0.038). Both planted circuit faults were caught. The whole CI run took 3213 s of wall time on 8 cores, of which the faults check took 814 s after the sign-off's rows.
+Every figure below comes from one run, `.ci/run` in a fresh clone of commit 31db81d with an empty HOME, called *CI 31db81d* below, unless it names another. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. The sign-off ended in SIGNOFF OPEN, with every failing item on signoff/pending: the flow rows, which are not built, the deskew's smallest step at ss (row rxclk_monotonic, -0.011 ps, the carry into code 48), and the absorber against a frozen capacitor at ss (row absorber_toggling, -0.038). Both planted circuit faults were caught. The whole CI run took 3213 s of wall time on 8 cores, of which the faults check took 814 s after the sign-off's rows.
 
 Rows of the specification. The model and AMI columns give their own figures for the rows that they compute, at tt, ss and ff.
 
 | Row | Limit | tt | ss | ff | Model tt, ss, ff | AMI tt, ss, ff | Run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s through pads and channel, trained codes | 0 | 0 | 0 | 0 | | | CI eef7d54, lane bench |
-| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | | | CI eef7d54, lane bench |
-| eye height at the slicer input | at least 60 mV at ss | 136.3 | 88.4 | 177.3 | 131.3, 92.3, 171.6 | 124.6, 81.2, 160.7 | CI eef7d54, lane bench |
-| eye width at the slicer input | at least 0.5 UI at ss | 0.906 | 0.859 | 0.922 | 0.922, 0.953, 0.922 | 0.922, 0.953, 0.906 | CI eef7d54, lane bench |
-| model eye against the transistor eye, height and width | within 20% | 3.68%, 1.77% | 4.45%, 10.94% | 3.25%, 0.0% | | | CI eef7d54, lane bench |
-| AMI eye against the transistor eye, height and width | within 20% | 8.55%, 1.77% | 8.19%, 10.94% | 9.39%, 1.74% | | | CI eef7d54, lane bench |
-| estimated error ratio, 0.5 mV rms noise and 1 ps rms jitter | at most 1e-12 | | | | below 1e-40 (the estimate's floor) at every corner | | CI eef7d54, model bench |
-| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.359 | 0.303 | 0.418 | | | CI eef7d54, lane bench |
-| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 5.998 | | | 5.987 | | CI eef7d54, channel deck and model bench |
-| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | | | CI eef7d54, channel deck |
-| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI eef7d54, driver bench |
-| output common mode from its tt value | at most 30 mV | 0 | 9.0 | 4.9 | | | CI eef7d54, driver bench |
-| duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI eef7d54, dcc bench |
-| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI eef7d54, slicer bench |
-| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 14, 1, 0 | | | on the tt model | | CI eef7d54, logic bench |
+| PRBS7 errors at 16 Gb/s through pads and channel, trained codes | 0 | 0 | 0 | 0 | | | CI 31db81d, lane bench |
+| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | | | CI 31db81d, lane bench |
+| eye height at the slicer input | at least 60 mV at ss | 142.4 | 90.7 | 176.5 | 137.5, 91.2, 174.0 | 130.7, 82.3, 164.8 | CI 31db81d, lane bench |
+| eye width at the slicer input | at least 0.5 UI at ss | 0.922 | 0.891 | 0.953 | 0.953, 0.953, 0.953 | 0.922, 0.953, 0.938 | CI 31db81d, lane bench |
+| model eye against the transistor eye, height and width | within 20% | 3.45%, 3.36% | 0.60%, 6.96% | 1.43%, 0.0% | | | CI 31db81d, lane bench |
+| AMI eye against the transistor eye, height and width | within 20% | 8.18%, 0.0% | 9.21%, 6.96% | 6.66%, 1.57% | | | CI 31db81d, lane bench |
+| estimated error ratio, 0.5 mV rms noise and 1 ps rms jitter | at most 1e-12 | | | | below 1e-40 (the estimate's floor) at every corner | | CI 31db81d, model bench |
+| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.365 | 0.307 | 0.429 | | | CI 31db81d, lane bench |
+| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 5.998 | | | 5.987 | | CI 31db81d, channel deck and model bench |
+| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | | | CI 31db81d, channel deck |
+| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI 31db81d, driver bench |
+| output common mode from its tt value | at most 30 mV | 0 | 9.0 | 4.9 | | | CI 31db81d, driver bench |
+| duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 31db81d, dcc bench |
+| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 31db81d, slicer bench |
+| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 14, 1, 0 | | | on the tt model | | CI 31db81d, logic bench |
 | controller through the flow: setup, hold, routing | | not built | | | | | |
 
 Rows of the project's own design review
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| serialiser main and post errors over 128 bits, streams from kit flops | 0 | 0, 0 | 0, 0 | 0, 0 | CI eef7d54, mux bench |
-| retiming margin, main and post captures | at least 25 ps at ss | 26.3, 31.5 | 26.8, 28.2 | 25.2, 33.4 | CI eef7d54, mux bench |
-| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.67 | 6.77 | CI eef7d54, slicer_cal bench |
-| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | 0 of 32 | CI eef7d54, slicer_cal bench |
-| PMOS leg headroom | at least 200 mV at ss | 257.9 | 235.8 | 280.3 | CI eef7d54, driver bench |
-| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | 276.9 | 305.7 | 254.8 | CI eef7d54, driver bench |
-| absorber against a frozen capacitor, frozen ratio less toggling ratio | above 0 | 0.024 | -0.038 (open) | 0.018 | CI eef7d54, driver bench |
-| deskew range holds 93.75 to 156.25 ps, margin | at least 0 ps | 14.15 | 3.77 | 10.41 | CI eef7d54, rxclk bench |
-| largest deskew step | at most 3 ps | 2.39 | 2.74 | 2.79 | CI eef7d54, rxclk bench |
-| smallest deskew step | at least 0 ps | 0.60 | -0.011 (open) | 0.67 | CI eef7d54, rxclk bench |
-| slicer clock duty error, worst code | at most 3.75 ps | 0.99 | 3.27 | 2.70 | CI eef7d54, rxclk bench |
+| serialiser main and post errors over 128 bits, streams from kit flops | 0 | 0, 0 | 0, 0 | 0, 0 | CI 31db81d, mux bench |
+| retiming margin, main and post captures | at least 25 ps at ss | 26.3, 31.5 | 26.8, 28.2 | 25.2, 33.4 | CI 31db81d, mux bench |
+| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.67 | 6.77 | CI 31db81d, slicer_cal bench |
+| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | 0 of 32 | CI 31db81d, slicer_cal bench |
+| PMOS leg headroom | at least 200 mV at ss | 257.9 | 235.8 | 280.3 | CI 31db81d, driver bench |
+| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | 276.9 | 305.7 | 254.8 | CI 31db81d, driver bench |
+| absorber against a frozen capacitor, frozen ratio less toggling ratio | above 0 | 0.024 | -0.038 (open) | 0.018 | CI 31db81d, driver bench |
+| deskew range holds 93.75 to 156.25 ps, margin | at least 0 ps | 14.15 | 3.77 | 10.41 | CI 31db81d, rxclk bench |
+| largest deskew step | at most 3 ps | 2.39 | 2.74 | 2.79 | CI 31db81d, rxclk bench |
+| smallest deskew step | at least 0 ps | 0.60 | -0.011 (open) | 0.67 | CI 31db81d, rxclk bench |
+| slicer clock duty error, worst code | at most 3.75 ps | 0.99 | 3.27 | 2.70 | CI 31db81d, rxclk bench |
 
-At the instant where the trained slicers sample, the transistor eye is 118.4 mV high at tt, 76.0 mV at ss and 151.3 mV at ff, with 27.6 and 28.2 ps of timing margin before and after it at tt, 23.8 and 29.2 ps at ss, and 28.9 and 28.4 ps at ff (CI eef7d54, lane bench). The model samples 4.2 to 5.5 ps later than the transistor lane (model sample_offset_ps 4.39, 2.46 and 5.47 against the lane's 0.22, -1.99 and 0.01).
+At the instant where the trained slicers sample, the transistor eye is 126.2 mV high at tt, 81.0 mV at ss and 170.8 mV at ff, with 28.5 and 27.7 ps of timing margin before and after it at tt, 24.8 and 29.3 ps at ss, and 30.7 and 28.3 ps at ff (CI 31db81d, lane bench). The model samples 3.5 to 4.4 ps later than the transistor lane (model sample_offset_ps 4.39, 2.46 and 5.47 against the lane's 0.93, -1.50 and 1.07).
 
 The absorber now has slow select edges that overlap and a stiffer replica for its reset level, and every driver bench run settles in its own transient, because the earlier start left a step on vb2 that decayed into the pattern (failure notes, Transmit driver). Toggling beats a frozen capacitor at tt and ff and loses at ss, where PRBS7 leaves nothing for a refresh to restore. The frozen ratios are 0.219, 0.136 and 0.218 (CI eef7d54, driver bench), and the twelve attempts are in doc/absorber.rst.
 
@@ -69,44 +69,62 @@ Driver wire loads. With cw_drv doubled to 0.3 fF on every net of the driver and 
 
 The transmitter's IBIS file gives a swing of 224.7, 156.1 and 272.2 mV into 50 ohm to 0.35 V at typ, min and max, with 20-80% edges of 7.75, 10.65 and 5.98 ps and a full post tap of 0.243, 0.227 and 0.250 of the main tap (`make ibis` at commit 2e67685, doc/ibis.rst). `make ibis-check` held them against CI eef7d54's own driver bench runs.
 
-Block power in the lane at tt (CI eef7d54, lane bench): serialisers, correctors and final muxes of both lanes 0.32 mW, both drivers with bias and absorbers 5.08 mW, slicers 0.04 mW, receive clock path 0.30 mW. The driver launches 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI eef7d54, driver bench); the ss shortfall is under Launch swing under plan in the failure notes.
+Block power in the lane at tt (CI 31db81d, lane bench): serialisers, correctors, final muxes and duty detectors of both lanes 0.33 mW, both drivers with bias and absorbers 5.16 mW, slicers 0.04 mW, receive clock path 0.30 mW. The driver launches 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI 31db81d, driver bench); the ss shortfall is under Launch swing under plan in the failure notes.
 
 Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are tabled in doc/crossed_corners.rst from `make crossed`, outside CI, which was not run again after the absorber's rework. The five crossings that missed stand in signoff/pending.
 
-Each bench prints its own CPU minutes, its ngspice runs included. In CI eef7d54 they were these, besides the channel deck, which prints none, and the planted faults' reruns. Signoff spreads the benches over the cores, and the tests before it took 123 s.
+Each bench prints its own CPU minutes, its ngspice runs included. In CI 31db81d they were these, besides the channel deck, which prints none, the flow bench and the planted faults' reruns. Signoff spreads the benches over the cores, and the tests before it took 123 s.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane | 21.5 | 20.5 | 22.3 |
-| rxclk | 13.4 | 12.8 | 14.8 |
-| driver | 10.9 | 12.3 | 12.9 |
-| mux | 8.8 | 8.8 | 9.4 |
-| dcc | 4.6 | 4.3 | 4.5 |
-| slicer_cal | 3.5 | 3.6 | 3.4 |
-| model | 2.4 | 2.3 | 2.5 |
-| slicer | 3.4 | | |
-| logic | 3.0 | | |
+| lane | 22.8 | 21.6 | 24.5 |
+| rxclk | 12.5 | 12.3 | 13.2 |
+| driver | 11.9 | 13.5 | 15.4 |
+| mux | 9.7 | 9.5 | 10.1 |
+| dcc | 5.4 | 5.1 | 5.2 |
+| slicer_cal | 4.2 | 3.2 | 3.1 |
+| model | 2.2 | 2.0 | 2.7 |
+| slicer | 3.7 | | |
+| logic | 2.9 | | |
 
-They add up to about 206 CPU minutes. The driver bench doubled from CI 6d1aac0, because every run now settles in its own transient and the IBIS runs were added.
+They add up to about 215 CPU minutes. The flow bench's wall time is under Controller layout.
 
 ![Eye at the slicer input at tt](doc/img/eye_tt.png)
 
 The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI eef7d54, and the channel plot by scripts/plot_channel.py from its own AC run of the fitted channel ladder.
 
+## Controller layout
+
+`make flow`, and the sign-off's flow bench (benches/flow.py), take ctrl_top through the kit's stock OpenROAD flow on LVT cells: synthesis at the slow corner, a floorplan at 45% utilisation, placement, clock trees, routing on M2 to M7 and extraction, with the slow and fast Liberty corners loaded together. flow/config.mk holds the flow's settings and flow/ctrl_top.sdc the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's 8 GHz receive clock with its divide-by-16 word clock, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, the slicer decisions against their clock edges, bounds on the FIFO crossings and on the reset release, and the asynchronous detector inputs. The flow's own session mixes a generated clock's latency across corners, so the bench then opens the routed design once for each corner with that corner's Liberty alone and the extracted parasitics (flow/report.tcl), and reads the slacks from OpenROAD's reports, the router's markers and the antenna check.
+
+| Figure | Value | Run |
+|---|---|---|
+| setup slack, worst of slow and fast | -75.39 ps (slow -75.39, fast 29.38) | CI 31db81d, flow bench |
+| hold slack, worst of slow and fast | -172.34 ps (slow -172.34, fast -76.57) | CI 31db81d, flow bench |
+| routing violations | 0 (0 router markers, 0 antenna nets) | CI 31db81d, flow bench |
+| worst setup path of the 8 GHz stage, slow corner | -50.15 ps, from ring[2] to even_hold[0] of lane 0 | CI 31db81d, flow bench |
+| cells, without fill and taps | 50,384 | CI 31db81d, flow bench |
+| die area | 13,618 (about 117 µm square) µm² | CI 31db81d, flow bench |
+| wall time of the flow bench | 67 min (12:16 to 13:23 UTC) | CI 31db81d, flow bench |
+
+The flow bench in CI 31db81d stopped on its own antenna count after the flow had routed and both corners had been timed, because the router writes the count to its log and not to the report that the bench read, so signoff saw no flow figures at all. The figures above were read afterwards from that run's own timing logs and reports, by the bench's parser once it was mended to read the route log (benches/flow.py after the run, with its tests). Routing is clean, and the register block and the FIFO crossings meet their constraints, but five kinds of path miss at the slow corner (worst of each, slow corner unless named). The deserialiser's 8 GHz stage misses setup into its hold register by 50.2 ps, because a flop's clock-to-output and setup take about 90 of the 125 ps. Its word clock reaches the word register 250 to 340 ps after the receive clock edge, so the odd bits are taken after later shifts, which gives the hold misses of -172.3 ps (and -76.6 ps at fast). The reset release into the word clock domains misses its 1000 ps bound by 75.4 ps, and the receive counters' reset recovery misses by 4.4 ps. In the gearbox the hop from ck180 to ck0 misses by 14.3 ps, and the streams launched on ck270 reach the port 10.2 ps after their 20 ps setup budget for the tx_mux4 window (review row T5). The reset bound and the ck0 hop were met in the flow's own report after global routing in an earlier run with full timing repair, and without the 60 ps of divider latency on ck_word, and the repair now stops at the worst 5% of the failing endpoints to save run time. The failure notes (Controller layout) give the three designs of the 8 GHz stage, and the design review's rows T1 to T7 the review of the timing plan. The remedy is a custom 1:2 demux on each slicer output ahead of the logic, so that the synthesised stage starts at 4 GHz.
+
 ## Training
 
 Every trim code of the lane comes from the controller running on the model at the lane bench's own corner, so no code is typed in. The lane bench first measures the blocks briefly (driver step, duty at three corrector codes, deskew delay at five codes, slicer offset at three trim codes) and writes them to model.params in its run folder, then runs `build/logic/ctrl_bench train` on that file, and builds the transistor lane with lane 0's codes. Lane 0 of the model carries no mismatch, as the transistor lane has none. The bring-up steps, registers and cause codes are in doc/controller.rst, the testbench in doc/logic_bench.rst, the model's equations in doc/model.rst and its parameter runs in doc/model_params.rst.
 
-Codes that the controller chose on the model in CI eef7d54 (lane bench), which the transistor lane then ran on:
+Codes that the controller chose on the model in CI 31db81d (lane bench), which the transistor lane then ran on:
 
 | Code | tt | ss | ff |
 |---|---|---|---|
 | duty corrector, data lane (0 to 31) | 15 | 16 | 13 |
 | duty corrector, clock lane (0 to 31) | 15 | 16 | 13 |
-| post tap (0 to 7) | 3 | 4 | 3 |
+| post tap (0 to 7) | 4 | 5 | 5 |
 | deskew (0 to 63) | 26 | 19 | 29 |
-| slicer trim, rising-edge slicer (0 to 63) | 32 | 31 | 33 |
+| slicer trim, rising-edge slicer (0 to 63) | 30 | 32 | 32 |
 | slicer trim, falling-edge slicer (0 to 63) | 32 | 34 | 33 |
+
+The post codes came out one or two higher than in CI eef7d54 (3, 4 and 3). Between the two runs the gearbox's first launches moved 500 ps later within the word, and the clock lane gained its duty detector. Which of them moved the codes was not traced, and the logic bench's post_choice case passed (every lane's trained post code within one code of the widest window, on the tt model).
 
 benches/lane_trims.toml keeps only the source timing. The 2 GHz phases start 48 ps after the 8 GHz clocks, which puts the final mux's capture 60 ps after the ck0 phase at tt, where the serialiser is centred.
 
@@ -120,7 +138,7 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
     make lane     # the whole lane at tt: model steps, training, transistor lane, comparison
     make test     # everything CI runs: unit tests, the whole sign-off and the IBIS check
 
-`make lane` takes about 23 minutes on one core (the tt lane bench used 21.5 CPU minutes in CI eef7d54): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
+`make lane` takes about 24 minutes on one core (the tt lane bench used 22.8 CPU minutes in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
 
 Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, and `make plots` redraws the plots.
 
