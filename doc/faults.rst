@@ -56,7 +56,9 @@ stuck at zero then counts its bits as errors on a lane that still looks locked, 
 (cause 9) is never raised. On a patched copy the logic bench's stuck_slicer case failed with no
 cause within 256 words and the link still up, and the other 13 cases passed (failures = 1,
 logic bench on a patched copy of this commit, run outside signoff's fault check). The row is
-logic_failures, so the fault needs only ``make logic``.
+logic_failures, so the fault needs only ``make logic``. In CI 31db81d signoff's faults check
+reported it caught by logic_failures (1 failure against at most 0), and in the same run the
+leg-weight fault gave 50.3 mV at ss and the interlock fault 0.372 at ss, both caught.
 
 Layout fault, not planted
 -------------------------
@@ -69,8 +71,10 @@ Two slips were tried on the flow and neither is a catch.
    a patched copy, stopped after the clock tree).
 2. Routing capped at M4, as for a block under a top-level grid. The flow refuses the clock
    routing layers under that cap at the floorplan, so the flow bench exits without figures.
-   Signoff counts a crashed bench as no catch, and in CI 31db81d its faults check failed on
-   this entry. The entry was then taken out, and fault_layout stands in signoff/pending.
+   Signoff counts a crashed bench as no catch. In CI 31db81d its faults check failed on this
+   entry before that question arose, because route_violations also failed without the fault
+   (the flow bench stopped on its antenna count, failure notes under Controller layout). The
+   entry was then taken out, and fault_layout stands in signoff/pending.
 
 A slip that routes and leaves violations or negative slack on a row that passes without it is
 still to be found. The setup and hold rows are open, so only route_violations can catch one now.

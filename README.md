@@ -22,7 +22,7 @@ Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt device
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` in a fresh clone of commit 31db81d with an empty HOME, called *CI 31db81d* below, unless it names another. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. The sign-off ended in SIGNOFF OPEN, with every failing item on signoff/pending: the flow rows, which are not built, the deskew's smallest step at ss (row rxclk_monotonic, -0.011 ps, the carry into code 48), and the absorber against a frozen capacitor at ss (row absorber_toggling, -0.038). Both planted circuit faults were caught. The whole CI run took 3213 s of wall time on 8 cores, of which the faults check took 814 s after the sign-off's rows.
+Every figure below comes from one run, `.ci/run` in a fresh clone of commit 31db81d with an empty HOME, called *CI 31db81d* below, unless it names another. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. The sign-off ended in SIGNOFF FAIL and `.ci/run` exited 2 after about 96 minutes of wall time on 8 cores (12:01 to 13:37 UTC). Every row of the lane, the blocks and the logic met as before, with rxclk_monotonic and absorber_toggling open as listed. Two things failed that were not on the pending list. The flow bench stopped on its antenna count after routing, so route_violations, setup_slack and hold_slack got no value (the figures under Controller layout were read from that run's logs afterwards, and the bench was mended after the run). The planted layout fault, routing capped at M4, could not be judged, because route_violations failed without it too. The three other planted faults (the driver leg weight, the absorber interlock and the PRBS checker's all-zero check) were caught, and the faults check took 802 s. The layout fault was then taken out and stands in signoff/pending. No CI has run on the mended tree.
 
 Rows of the specification. The model and AMI columns give their own figures for the rows that they compute, at tt, ss and ff.
 
@@ -105,7 +105,7 @@ The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI eef7d54,
 | worst setup path of the 8 GHz stage, slow corner | -50.15 ps, from ring[2] to even_hold[0] of lane 0 | CI 31db81d, flow bench |
 | cells, without fill and taps | 50,384 | CI 31db81d, flow bench |
 | die area | 13,618 (about 117 µm square) µm² | CI 31db81d, flow bench |
-| wall time of the flow bench | 67 min (12:16 to 13:23 UTC) | CI 31db81d, flow bench |
+| wall time of the flow bench | 67 min (12:16 to 13:23 UTC), which took CI from 54 to about 96 minutes | CI 31db81d, flow bench |
 
 The flow bench in CI 31db81d stopped on its own antenna count after the flow had routed and both corners had been timed, because the router writes the count to its log and not to the report that the bench read, so signoff saw no flow figures at all. The figures above were read afterwards from that run's own timing logs and reports, by the bench's parser once it was mended to read the route log (benches/flow.py after the run, with its tests). Routing is clean, and the register block and the FIFO crossings meet their constraints, but five kinds of path miss at the slow corner (worst of each, slow corner unless named). The deserialiser's 8 GHz stage misses setup into its hold register by 50.2 ps, because a flop's clock-to-output and setup take about 90 of the 125 ps. Its word clock reaches the word register 250 to 340 ps after the receive clock edge, so the odd bits are taken after later shifts, which gives the hold misses of -172.3 ps (and -76.6 ps at fast). The reset release into the word clock domains misses its 1000 ps bound by 75.4 ps, and the receive counters' reset recovery misses by 4.4 ps. In the gearbox the hop from ck180 to ck0 misses by 14.3 ps, and the streams launched on ck270 reach the port 10.2 ps after their 20 ps setup budget for the tx_mux4 window (review row T5). The reset bound and the ck0 hop were met in the flow's own report after global routing in an earlier run with full timing repair, and without the 60 ps of divider latency on ck_word, and the repair now stops at the worst 5% of the failing endpoints to save run time. The failure notes (Controller layout) give the three designs of the 8 GHz stage, and the design review's rows T1 to T7 the review of the timing plan. The remedy is a custom 1:2 demux on each slicer output ahead of the logic, so that the synthesised stage starts at 4 GHz.
 
