@@ -140,11 +140,11 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
 
 `make lane` takes about 24 minutes on one core (the tt lane bench used 22.8 CPU minutes in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
 
-Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, and `make plots` redraws the plots.
+Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (67 minutes on six threads in CI 31db81d), and `make plots` redraws the plots.
 
 The sign-off tool `signoff` must be on PATH. The project needs it and does not ship it. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/lane.toml` ends in SIGNOFF OPEN while any row stands in signoff/pending, which lists every unmet row and every part of the specification not built yet, each with its reason.
 
-Other tools used: xschem and ngspice 45 (with the kit's BSIM-CMG OSDI model), Verilator 5 and Icarus Verilog 13 for the controller, g++ with C++17 for the model, GNU make, and Python 3.11 with the packages of requirements.txt, which `make venv` installs into build/venv. .ci/run installs make, g++, Verilator and Icarus from Debian's packages where they are missing.
+Other tools used: the stock OpenROAD flow under $FLOW_HOME with its yosys and openroad, xschem and ngspice 45 (with the kit's BSIM-CMG OSDI model), Verilator 5 and Icarus Verilog 13 for the controller, g++ with C++17 for the model, GNU make, and Python 3.11 with the packages of requirements.txt, which `make venv` installs into build/venv. .ci/run installs make, g++, Verilator and Icarus from Debian's packages where they are missing.
 
 ## Layout of the tree
 
