@@ -147,16 +147,15 @@ def main():
     results = os.path.join(work, "results", DESIGN_PATH)
     reports = os.path.join(work, "reports", DESIGN_PATH)
     timing = {}
-    size = None
     for corner, names in CORNER_LIBS.items():
         env = dict(os.environ, RESULTS_DIR=results,
                    REPORT_LIBS=" ".join(os.path.join(flow_home, LIBRARY, f"asap7sc7p5t_{name}") for name in names))
         log = os.path.join(work, f"timing_{corner}.log")
         run(["openroad", "-no_init", "-exit", "-threads", "1", os.path.join(ROOT, REPORT_SCRIPT)], log, env)
-        text = read(log)
-        timing[corner] = parse_timing(text)
-        size = parse_size(text)
+        timing[corner] = parse_timing(read(log))
 
+    # both sessions read the same layout
+    size = parse_size(read(os.path.join(work, "timing_slow.log")))
     drc = count_drc(read(os.path.join(reports, "5_route_drc.rpt")))
     antennas = count_antennas(read(os.path.join(work, "logs", DESIGN_PATH, "5_2_route.log")))
 

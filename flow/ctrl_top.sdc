@@ -20,8 +20,8 @@ set_clock_latency -source 60 [get_clocks ck_word]
 
 # receive clocks and their word clocks
 # Each deskewed 8 GHz clock arrives at its own phase. The divide-by-16 word clock is created on
-# the gate behind its counter flop, because a clock on the flop's own output stops the tree
-# builder, and the flow clones a clock net's inverters before it builds the tree.
+# the gate behind its counter flop. On the inverter behind the flop the tree builder crashed,
+# because the flow clones a clock net's inverters before it builds the tree.
 # The 5 ps of setup and 4 ps of hold uncertainty hold the 3.75 ps duty budget of the receive
 # clock path.
 for {set lane 0} {$lane < $lanes} {incr lane} {

@@ -65,9 +65,9 @@ module rx_deser #(
         end
     end
 
-    // The word clock's constraint sits on this gate and not on the counter's flop, because the
-    // tree builder fails on a clock defined at a flop's own output, and the flow clones the
-    // inverters of a clock net. The gate passes slot[7] whenever the counter runs.
+    // The word clock's constraint sits on this gate. On the inverter behind the counter's flop,
+    // which has only an inverted output, the tree builder crashed, because the flow clones a
+    // clock net's inverters first. The gate passes slot[7] whenever the counter runs.
     assign word_clk = slot[7] && rx_run;
 
     // The data registers have no reset. Their first contents are never read, because the FIFO
