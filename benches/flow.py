@@ -29,8 +29,8 @@ AREA = re.compile(r"^die area (\d+(?:\.\d+)?)$")
 ANTENNA = re.compile(r"Found (\d+) net violations\.")
 DRC = re.compile(r"^\s*violation type:", re.MULTILINE)
 
-# 4 phases, ck_word, and a receive clock and its word clock on each of eight lanes
-CLOCKS = 21
+# 4 phases, ck_word, and ck2 of each of eight lanes
+CLOCKS = 13
 
 
 class BenchError(RuntimeError):
@@ -136,9 +136,7 @@ def main():
         raise BenchError("FLOW_HOME does not name the stock flow")
     work = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build/flow"))
     os.makedirs(work, exist_ok=True)
-    # Detailed routing takes most of the run and scales with threads, so the flow takes six cores
-    # where the machine has room beside the other benches.
-    cores = os.environ.get("FLOW_CORES") or str(max(1, min(6, (os.cpu_count() or 1) - 2)))
+    cores = os.environ.get("FLOW_CORES") or "4"
     start = time.time()
 
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/{CONFIG}", f"LUGVANE_ROOT={ROOT}",

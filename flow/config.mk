@@ -18,17 +18,3 @@ export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.55
 export HOLD_SLACK_MARGIN = 5
 
-# The platform's own list plus the four-drive flops, whose 75 to 80 ps clock-to-output at the
-# slow corner leaves no room at 8 GHz, so data flops map to the faster one-drive cells.
-override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_L DFFLQx4_ASAP7_75t_L
-
-# Timing-driven global placement aborts inside the timer's required-time search on this design
-# (signal 6 in every run), so placement follows wire length and routability, and timing is
-# repaired after the clock tree and after global routing.
-export GPL_TIMING_DRIVEN = 0
-
-# The receive domains' 8 GHz stage cannot be closed by repair (failure notes, Controller layout),
-# so repair works on the worst 5% of the failing endpoints and skips its last pass, to keep the
-# flow's run time near half an hour.
-export TNS_END_PERCENT = 5
-export SKIP_LAST_GASP = 1

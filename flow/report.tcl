@@ -20,8 +20,8 @@ report_tns -digits 2
 report_checks -path_delay max -format full_clock_expanded -digits 2
 report_checks -path_delay min -format full_clock_expanded -digits 2
 
-# 8 GHz stage
-set receive [get_clocks {ck_rx*}]
+# receive stream domains
+set receive [get_clocks {ck2_*}]
 puts "receive clock paths"
 report_checks -path_delay max -from $receive -to $receive -format full_clock_expanded -digits 2
 

@@ -52,6 +52,7 @@ module ctrl_regs #(
     input  logic [3:0]             cause_lane,
     input  logic                   cause_slicer,
     input  logic [LANES-1:0]       overflow,
+    input  logic [LANES-1:0]       underflow,
     input  logic [LANES:0]         duty_pinned,
     input  logic [2*LANES-1:0]     offset_pinned,
     input  logic [7*LANES-1:0]     window_width,
@@ -177,7 +178,7 @@ module ctrl_regs #(
             ADDR_ID: read_value = IDENTITY;
             ADDR_CONTROL: read_value = {24'd0, pattern_force, forced_pattern, 1'b0, duty_steps_up, prbs15, 1'b0};
             ADDR_STATUS: read_value = {15'd0, cause_slicer, cause_lane, cause, step, 3'd0, link_up};
-            ADDR_FLAGS: read_value = 32'(duty_pinned) << 16 | 32'(overflow);
+            ADDR_FLAGS: read_value = 32'(duty_pinned) << 16 | 32'(underflow) << 8 | 32'(overflow);
             ADDR_OFFSET_FLAGS: read_value = 32'(offset_pinned);
             ADDR_TX_WORD: read_value = tx_word;
             ADDR_BIAS_WAIT: read_value = {16'd0, bias_wait};

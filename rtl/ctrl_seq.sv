@@ -1,8 +1,10 @@
 // Bring-up sequencer. After reset or a restart it enables the drivers, waits for the bias, runs
 // the duty loops, checks that every receive clock writes its FIFO once a word, calibrates the
 // slicers, trains post tap and deskew, aligns words by slip, checks PRBS and reports link up.
-// Every step ends in a cause code on failure, and each has its own cycle limit. Once the link
-// is up, a missing word, an all-zero or an all-one word is a loss of lock.
+// Every step ends in a cause code on failure, and each has its own cycle limit. From calibration
+// on, a write pointer that stands still for four words or a FIFO underflow names the receive
+// clock, ahead of the step's own cause. Once the link is up, a missing word, an all-zero or an
+// all-one word is a loss of lock.
 module ctrl_seq #(
     parameter int LANES = 8,
     parameter logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5
@@ -26,6 +28,7 @@ module ctrl_seq #(
     input  logic [LANES:0]        duty_stalled,
     input  logic [LANES-1:0]      rx_advance,
     input  logic [LANES-1:0]      rx_overflow,
+    input  logic [LANES-1:0]      rx_underflow,
     input  logic [LANES-1:0]      rx_valid,
     input  logic [32*LANES-1:0]   rx_word,
     input  logic [2*LANES-1:0]    offset_done,
@@ -76,6 +79,7 @@ module ctrl_seq #(
     localparam int PATTERN_WORDS = 4;
     localparam int CLOCK_WAIT = 8;
     localparam int CLOCK_WINDOW = 32;
+    localparam int QUIET_WORDS = 4;
 
     typedef enum logic [3:0] {
         START   = 4'd0,
@@ -108,6 +112,8 @@ module ctrl_seq #(
 
     logic [5:0]       advances [LANES];
     logic [LANES-1:0] clock_dead;
+    logic [2:0]       quiet [LANES];
+    logic [LANES-1:0] clock_lost;
     logic [4:0]       slip_try;
     logic [4:0]       slip_found [LANES];
     logic [LANES-1:0] aligned;
@@ -138,6 +144,7 @@ module ctrl_seq #(
             lane_errors[l] = check_errors[6 * l +: 6] != '0 || check_stuck[l] || !rx_valid[l];
             lock_lost[l] = check_stuck[l] || !rx_valid[l];
             clock_dead[l] = advances[l] < 6'(CLOCK_WINDOW - 2);
+            clock_lost[l] = quiet[l] == 3'(QUIET_WORDS) || rx_underflow[l];
             matching[l] = rx_valid[l] && rx_word[32 * l +: 32] == ALIGN_WORD;
         end
 
@@ -190,8 +197,17 @@ module ctrl_seq #(
             for (int l = 0; l < LANES; l++) begin
                 advances[l] <= '0;
                 slip_found[l] <= '0;
+                quiet[l] <= '0;
             end
         end else begin
+            // receive clock watchdog: words since each lane's write pointer last moved
+            for (int l = 0; l < LANES; l++) begin
+                if (rx_advance[l])
+                    quiet[l] <= '0;
+                else if (quiet[l] != 3'(QUIET_WORDS))
+                    quiet[l] <= quiet[l] + 3'd1;
+            end
+
             duty_start <= 1'b0;
             offset_start <= 1'b0;
             train_start <= 1'b0;
@@ -394,6 +410,17 @@ module ctrl_seq #(
                 state <= FAIL;
                 cause <= CAUSE_OVERFLOW;
                 cause_lane <= first_lane({1'b0, rx_overflow});
+                cause_slicer <= 1'b0;
+            end
+
+            // A receive clock lost after its check takes precedence over every other cause, and
+            // names the clock lane when no lane has one left. The lanes see a dead clock lane up
+            // to a word apart through their synchronisers, so a lane that has stopped advancing
+            // but not tripped yet counts as lost too.
+            if (state > RXCLOCK && state <= LINK && |clock_lost) begin
+                state <= FAIL;
+                cause <= CAUSE_RX_CLOCK;
+                cause_lane <= &(clock_lost | ~rx_advance) ? 4'(LANES) : first_lane({1'b0, clock_lost});
                 cause_slicer <= 1'b0;
             end
 

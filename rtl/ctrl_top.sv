@@ -10,9 +10,8 @@ module ctrl_top #(
     input  logic                   rst_n,
     input  logic [3:0]             ck_phase,
     output logic [8*LANES-1:0]     tx_stream,
-    input  logic [LANES-1:0]       ck_rx,
-    input  logic [LANES-1:0]       rx_even,
-    input  logic [LANES-1:0]       rx_odd,
+    input  logic [LANES-1:0]       ck2,
+    input  logic [8*LANES-1:0]     rx_stream,
     input  logic [LANES:0]         det,
     output logic [5*(LANES+1)-1:0] dcc_code,
     output logic [3*LANES-1:0]     post_code,
@@ -45,6 +44,69 @@ module ctrl_top #(
     end
 
     assign rst_word_n = reset_pipe[1];
+
+    // reset release into the phase domains
+    // One retiming flop a hop, on paths of at least 250 ps: ck_word to ck0, ck0 to ck180 and ck270,
+    // ck180 to ck90. Every phase then leaves reset on a fixed edge after ck_word, whatever the
+    // instant of rst_n, so the gearbox's slot counts start on the same word after every reset.
+    // The hops use their own flops, and each domain's reset comes from one more flop behind its
+    // hop, so no hop drives a reset tree.
+    logic phase_release;
+    logic hop_ck0;
+    logic hop_ck90;
+    logic hop_ck180;
+    logic hop_ck270;
+    logic rst_ck0_n;
+    logic rst_ck90_n;
+    logic rst_ck180_n;
+    logic rst_ck270_n;
+
+    always_ff @(posedge ck_word or negedge rst_word_n) begin
+        if (!rst_word_n)
+            phase_release <= 1'b0;
+        else
+            phase_release <= 1'b1;
+    end
+
+    always_ff @(posedge ck_phase[0] or negedge rst_n) begin
+        if (!rst_n) begin
+            hop_ck0 <= 1'b0;
+            rst_ck0_n <= 1'b0;
+        end else begin
+            hop_ck0 <= phase_release;
+            rst_ck0_n <= hop_ck0;
+        end
+    end
+
+    always_ff @(posedge ck_phase[2] or negedge rst_n) begin
+        if (!rst_n) begin
+            hop_ck180 <= 1'b0;
+            rst_ck180_n <= 1'b0;
+        end else begin
+            hop_ck180 <= hop_ck0;
+            rst_ck180_n <= hop_ck180;
+        end
+    end
+
+    always_ff @(posedge ck_phase[3] or negedge rst_n) begin
+        if (!rst_n) begin
+            hop_ck270 <= 1'b0;
+            rst_ck270_n <= 1'b0;
+        end else begin
+            hop_ck270 <= hop_ck0;
+            rst_ck270_n <= hop_ck270;
+        end
+    end
+
+    always_ff @(posedge ck_phase[1] or negedge rst_n) begin
+        if (!rst_n) begin
+            hop_ck90 <= 1'b0;
+            rst_ck90_n <= 1'b0;
+        end else begin
+            hop_ck90 <= hop_ck180;
+            rst_ck90_n <= hop_ck90;
+        end
+    end
 
     // settings
     logic                   restart;
@@ -88,6 +150,7 @@ module ctrl_top #(
     logic [5*(LANES+1)-1:0] duty_code;
     logic [LANES-1:0]       rx_advance;
     logic [LANES-1:0]       rx_overflow;
+    logic [LANES-1:0]       rx_underflow;
     logic [LANES-1:0]       rx_valid;
     logic [32*LANES-1:0]    rx_word;
     logic [2*LANES-1:0]     offset_done;
@@ -143,6 +206,7 @@ module ctrl_top #(
         .cause_lane      (cause_lane),
         .cause_slicer    (cause_slicer),
         .overflow        (rx_overflow),
+        .underflow       (rx_underflow),
         .duty_pinned     (duty_pinned),
         .offset_pinned   (offset_pinned),
         .window_width    (train_width),
@@ -169,6 +233,7 @@ module ctrl_top #(
         .duty_stalled  (duty_stalled),
         .rx_advance    (rx_advance),
         .rx_overflow   (rx_overflow),
+        .rx_underflow  (rx_underflow),
         .rx_valid      (rx_valid),
         .rx_word       (rx_word),
         .offset_done   (offset_done),
@@ -234,25 +299,26 @@ module ctrl_top #(
             .SEED(15'h7fff - 15'(1021 * l)),
             .ALIGN_WORD(ALIGN_WORD)
         ) gearbox (
-            .ck_word (ck_word),
-            .rst_n   (rst_word_n),
-            .ck_phase(ck_phase),
-            .pattern (pattern),
-            .reg_word(tx_word),
-            .stream  (tx_stream[8 * l +: 8])
+            .ck_word    (ck_word),
+            .rst_n      (rst_word_n),
+            .ck_phase   (ck_phase),
+            .rst_phase_n({rst_ck270_n, rst_ck180_n, rst_ck90_n, rst_ck0_n}),
+            .pattern    (pattern),
+            .reg_word   (tx_word),
+            .stream     (tx_stream[8 * l +: 8])
         );
 
         rx_deser deser (
-            .rst_n   (rst_word_n),
-            .ck_rx   (ck_rx[l]),
-            .rx_even (rx_even[l]),
-            .rx_odd  (rx_odd[l]),
-            .slip    (slip[5 * l +: 5]),
-            .ck_word (ck_word),
-            .word    (word),
-            .valid   (rx_valid[l]),
-            .advance (rx_advance[l]),
-            .overflow(rx_overflow[l])
+            .rst_n    (rst_word_n),
+            .ck2      (ck2[l]),
+            .stream   (rx_stream[8 * l +: 8]),
+            .slip     (slip[5 * l +: 5]),
+            .ck_word  (ck_word),
+            .word     (word),
+            .valid    (rx_valid[l]),
+            .advance  (rx_advance[l]),
+            .overflow (rx_overflow[l]),
+            .underflow(rx_underflow[l])
         );
 
         assign rx_word[32 * l +: 32] = word;

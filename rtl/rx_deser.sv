@@ -1,20 +1,21 @@
-// Receive deserialiser: two 8 Gb/s slicer outputs to 32-bit words in the ck_word domain.
-// Even bits shift in on the rising edge of ck_rx and odd bits on the falling edge, 16 a word each.
-// A divide-by-16 word clock loads the word, applies the slip and writes an eight-entry FIFO with
-// Gray pointers, and the ck_word reader starts once the FIFO is about half full.
+// Receive deserialiser: the eight 2 Gb/s streams of one lane to 32-bit words in the ck_word domain.
+// The streams change just after a rising edge of ck2, so we take them on its falling edge, four
+// groups of eight bits a word. Every fourth falling edge loads a word, and the next one writes the
+// slipped word into an eight-entry FIFO with Gray pointers. The ck_word reader starts once it sees
+// START_LEVEL words and flags an overflow or an underflow, each sticky until reset.
 module rx_deser #(
     parameter int START_LEVEL = 2
 ) (
     input  logic        rst_n,
-    input  logic        ck_rx,
-    input  logic        rx_even,
-    input  logic        rx_odd,
+    input  logic        ck2,
+    input  logic [7:0]  stream,
     input  logic [4:0]  slip,
     input  logic        ck_word,
     output logic [31:0] word,
     output logic        valid,
     output logic        advance,
-    output logic        overflow
+    output logic        overflow,
+    output logic        underflow
 );
 
     function automatic logic [3:0] to_gray(input logic [3:0] value);
@@ -29,22 +30,12 @@ module rx_deser #(
         return result;
     endfunction
 
-    // rising edge: even bits, word slot, word clock
-    // Every path at 8 GHz is flop to flop or through one gate, because a flop alone takes about
-    // 90 of the 125 ps at the slow corner. A Johnson counter of eight flops makes the word clock,
-    // and a one-hot ring of 16 flops on the same reset marks each slot, so a ring flop can drive
-    // a hold mux directly. The hold register is loaded in four groups of four on four slots, so
-    // no select reaches more than four flops. Group g loads 3 - g slots early and so takes its
-    // bits 3 - g places further up the shift register.
-    logic [1:0]  rx_reset_pipe;
-    logic        rx_run;
-    logic [7:0]  slot;
-    logic [15:0] ring;
-    logic [15:0] even_shift;
-    logic [15:0] even_hold;
-    logic        word_clk;
+    // ck2 reset synchroniser
+    // ck2 is unrelated to ck_word, and the slip absorbs where the slot count starts.
+    logic [1:0] rx_reset_pipe;
+    logic       rx_run;
 
-    always_ff @(posedge ck_rx or negedge rst_n) begin
+    always_ff @(negedge ck2 or negedge rst_n) begin
         if (!rst_n)
             rx_reset_pipe <= '0;
         else
@@ -53,44 +44,35 @@ module rx_deser #(
 
     assign rx_run = rx_reset_pipe[1];
 
-    // The counters' reset is released by the synchroniser on ck_rx, so they start on a known edge
-    // without a gate in their loops.
-    always_ff @(posedge ck_rx or negedge rx_run) begin
-        if (!rx_run) begin
-            slot <= '0;
-            ring <= 16'd1;
-        end else begin
-            slot <= {slot[6:0], !slot[7]};
-            ring <= {ring[14:0], ring[15]};
-        end
-    end
+    // stream capture and word assembly
+    // Stream s carries serial bit 2 (s mod 4) + s / 4 of each group of eight.
+    logic [7:0]  captured;
+    logic [7:0]  ordered;
+    logic [31:0] assembly;
+    logic [1:0]  slot;
 
-    // The word clock's constraint sits on this gate. On the inverter behind the counter's flop,
-    // which has only an inverted output, the tree builder crashed, because the flow clones a
-    // clock net's inverters first. The gate passes slot[7] whenever the counter runs.
-    assign word_clk = slot[7] && rx_run;
+    always_comb begin
+        for (int s = 0; s < 8; s++)
+            ordered[2 * (s % 4) + s / 4] = captured[s];
+    end
 
     // The data registers have no reset. Their first contents are never read, because the FIFO
-    // is written only once the word clock runs.
-    always_ff @(posedge ck_rx) begin
-        even_shift <= {rx_even, even_shift[15:1]};
-        for (int group = 0; group < 4; group++) begin
-            if (ring[2 + group])
-                for (int i = 4 * group; i < 4 * group + 4; i++)
-                    even_hold[i] <= even_shift[i + 3 - group];
-        end
+    // is written only once the slot count runs.
+    always_ff @(negedge ck2) begin
+        captured <= stream;
+        assembly <= {ordered, assembly[31:8]};
     end
 
-    // falling edge: odd bits
-    // The word clock rises two ck_rx cycles after the even hold loads, so the odd register is two
-    // bits longer and the word takes its oldest 16. The odd bits are sampled half a cycle after
-    // their last shift and never pass through a rising-edge flop.
-    logic [17:0] odd_shift;
+    always_ff @(negedge ck2 or negedge rx_run) begin
+        if (!rx_run)
+            slot <= '0;
+        else
+            slot <= slot + 2'd1;
+    end
 
-    always_ff @(negedge ck_rx)
-        odd_shift <= {rx_odd, odd_shift[17:1]};
-
-    // word clock: word load, slip, FIFO write
+    // word load, slip, FIFO write
+    // A word is complete in the assembly register after slot 3. It is loaded on slot 0 and
+    // written on slot 1, so the slip's shifter has a whole ck2 cycle.
     logic [31:0] raw;
     logic [31:0] previous;
     logic [63:0] window;
@@ -108,10 +90,15 @@ module rx_deser #(
     assign window = {raw, previous};
     assign write_level = write_bin - from_gray(read_gray_write);
 
-    always_ff @(posedge word_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            raw <= '0;
-            previous <= '0;
+    always_ff @(negedge ck2) begin
+        if (slot == 2'd0) begin
+            raw <= assembly;
+            previous <= raw;
+        end
+    end
+
+    always_ff @(negedge ck2 or negedge rx_run) begin
+        if (!rx_run) begin
             slip_meta <= '0;
             slip_sync <= '0;
             read_gray_meta <= '0;
@@ -120,28 +107,26 @@ module rx_deser #(
             write_gray <= '0;
             overflow_write <= 1'b0;
         end else begin
-            for (int i = 0; i < 16; i++) begin
-                raw[2 * i] <= even_hold[i];
-                raw[2 * i + 1] <= odd_shift[i];
-            end
-            previous <= raw;
             // the slip only changes while the sequencer ignores words, so its bits may cross
             // in different cycles
             slip_meta <= slip;
             slip_sync <= slip_meta;
             read_gray_meta <= read_gray;
             read_gray_write <= read_gray_meta;
-            write_bin <= write_bin + 4'd1;
-            write_gray <= to_gray(write_bin + 4'd1);
-            if (write_level == 4'd8)
-                overflow_write <= 1'b1;
+            if (slot == 2'd1) begin
+                write_bin <= write_bin + 4'd1;
+                write_gray <= to_gray(write_bin + 4'd1);
+                if (write_level == 4'd8)
+                    overflow_write <= 1'b1;
+            end
         end
     end
 
-    // The writer never stalls, because the two word clocks run at one rate and a stall would
-    // drop words. An overrun only sets the sticky flag.
-    always_ff @(posedge word_clk) begin
-        memory[write_bin[2:0]] <= window[{1'b0, slip_sync} +: 32];
+    // The writer never stalls, because both ends run at one word rate and a stall would drop
+    // words. An overrun only sets the sticky flag.
+    always_ff @(negedge ck2) begin
+        if (slot == 2'd1)
+            memory[write_bin[2:0]] <= window[{1'b0, slip_sync} +: 32];
     end
 
     // ck_word: FIFO read
@@ -170,6 +155,7 @@ module rx_deser #(
             word <= '0;
             advance <= 1'b0;
             overflow_pipe <= '0;
+            underflow <= 1'b0;
         end else begin
             write_gray_meta <= write_gray;
             write_gray_read <= write_gray_meta;
@@ -178,6 +164,9 @@ module rx_deser #(
             overflow_pipe <= {overflow_pipe[0], overflow_write};
             running <= read;
             valid <= read;
+            // A running reader that finds the FIFO empty has lost its receive clock.
+            if (running && read_level == 4'd0)
+                underflow <= 1'b1;
             if (read) begin
                 word <= memory[read_bin[2:0]];
                 read_bin <= read_bin + 4'd1;
@@ -196,8 +185,8 @@ module rx_deser #(
             assert (!(read && read_level == 4'd0)) else $error("rx_deser: FIFO read while empty");
     end
 
-    always @(posedge word_clk or negedge rst_n) begin
-        if (rst_n)
+    always @(negedge ck2 or negedge rx_run) begin
+        if (rx_run)
             assert ($countones(gray_step) == 1)
                 else $error("rx_deser: write pointer moved more than one Gray bit");
     end

@@ -28,9 +28,15 @@ constexpr long kLossOfLockWords = 256;
 constexpr long kSettledWords = 256;
 constexpr long kDutyWords = 8000;
 constexpr long kPrbs15Bits = 1048576;
+constexpr long kClockLossWords = 8;
 
 // sequencer steps
 constexpr int kStepDuty = 2;
+constexpr int kStepOffset = 4;
+constexpr int kStepTraining = 5;
+constexpr int kStepAlignment = 6;
+constexpr int kStepCheck = 7;
+constexpr int kStepLinkUp = 8;
 
 // cause codes
 constexpr int kCauseNone = 0;
@@ -353,12 +359,14 @@ std::string case_deskew_cut(const lugvane::Params& params, Checks& checks) {
 
 std::string case_arrival_phase(const lugvane::Params& params, Checks& checks) {
     // Steps of 17 ticks cover one word and every eighth of a UI, edges that coincide with
-    // ck_word included.
+    // ck_word included. Each step gives the lanes all four divider start phases, and each lane
+    // meets every start phase over the steps.
     constexpr int kSteps = 16;
     int linked_count = 0;
     for (int step = 0; step < kSteps; ++step) {
         LinkSetup setup = bench::standard_setup(params, kFirstSeed);
         setup.receive_phase_ticks = bench::kTicksPerBit + 17 * step;
+        for (int lane = 0; lane < kLanes; ++lane) setup.divider_phase[lane] = (step + lane) % 4;
         Link link(setup);
         const long words = bring_up(link, kBringUpWords);
         const std::string where = "phase step " + std::to_string(step) + ": ";
@@ -371,11 +379,102 @@ std::string case_arrival_phase(const lugvane::Params& params, Checks& checks) {
         checks.expect(errors == 0, where + std::to_string(errors) + " errors counted by the checkers");
         const int overflow = bench::overflow_flags(link);
         checks.expect(overflow == 0, where + "FIFO overflow flags " + std::to_string(overflow));
+        const int underflow = bench::underflow_flags(link);
+        checks.expect(underflow == 0, where + "FIFO underflow flags " + std::to_string(underflow));
         checks.expect(link.link_up() && link.cause() == kCauseNone, where + describe_cause(link));
         expect_clean(checks, link);
-        if (link.link_up() && link.cause() == kCauseNone && errors == 0 && overflow == 0) ++linked_count;
+        if (link.link_up() && link.cause() == kCauseNone && errors == 0 && overflow == 0 && underflow == 0)
+            ++linked_count;
     }
     return "steps=" + std::to_string(kSteps) + " clean=" + std::to_string(linked_count);
+}
+
+// rst_n rises just before every eighth tick of a word, so once right before each phase edge
+// (ck_word's included) and once between two phase edges.
+constexpr int kReleaseStep = 8;
+constexpr long kSettleWords = 8;
+constexpr long kComparedWords = 16;
+
+// distinct values, in order
+std::string spread(std::vector<long> values) {
+    std::sort(values.begin(), values.end());
+    values.erase(std::unique(values.begin(), values.end()), values.end());
+    std::string text;
+    for (long value : values) text += (text.empty() ? "" : ",") + std::to_string(value);
+    return text;
+}
+
+std::string case_reset_instant(const lugvane::Params& params, Checks& checks) {
+    // After every release each lane's serial bits, once settled, must be its generator's PRBS7
+    // bit for bit, and the generator's first bit must fall the same number of bits after the
+    // first ck_word edge that sees rst_n high. The sequence repeats every 127 bits, so we know
+    // that offset modulo 127, which still tells every shift of a stream or a word apart.
+    Link link(bench::standard_setup(params, kFirstSeed));
+    std::vector<long> offsets;
+    for (int release = 0; release < bench::kTicksPerWord; release += kReleaseStep) {
+        link.reset(release);
+        const long first_edge = (link.ticks() + bench::kTicksPerWord - 1) / bench::kTicksPerWord;
+        link.run_words(kSettleWords);
+        link.record(true);
+        link.run_words(kComparedWords);
+        link.record(false);
+
+        std::string broken;
+        for (int lane = 0; lane < kLanes; ++lane) {
+            // the seed that ctrl_top gives lane l's generator
+            const unsigned seed = (0x7fffu - 1021u * lane) & 0x7fffu;
+            const int phase = bench::prbs7_phase(link.recorded(lane), seed);
+            if (phase < 0) {
+                broken += (broken.empty() ? "" : ",") + std::to_string(lane);
+                continue;
+            }
+            offsets.push_back(((link.recorded_from() - 32 * first_edge - phase) % 127 + 127) % 127);
+        }
+        checks.expect(broken.empty(), "release at tick " + std::to_string(release) + ": lanes " + broken +
+                                          " not their PRBS7");
+        expect_clean(checks, link);
+    }
+
+    const std::string offset = spread(offsets);
+    checks.expect(offset.find(',') == std::string::npos, "sequence starts " + offset + " bits after ck_word");
+    return "releases=" + std::to_string(bench::kTicksPerWord / kReleaseStep) + " sequence_offset_bits=" + offset;
+}
+
+// Stops the forwarded clock, or one lane's ck2, part of a word after STATUS first shows the
+// step. The receive phase and the divider start phases put the lanes' FIFO writes on both sides
+// of a ck_word edge, so the lanes see the stop a word apart, and the stop moves through the word
+// from step to step.
+std::string case_clock_stop(const lugvane::Params& params, int step, int dead_lane, Checks& checks) {
+    LinkSetup setup = bench::standard_setup(params, kFirstSeed);
+    setup.receive_phase_ticks = 144;
+    for (int lane = 0; lane < kLanes; ++lane) setup.divider_phase[lane] = 3 * lane % 4;
+    Link link(setup);
+    link.reset();
+    link.watch_register(bench::address::kStatus);
+    const long reached = link.run_until(
+        [&] { return bench::status_step(link.watched_value()) == step || link.cause() != kCauseNone; },
+        kBringUpWords);
+    checks.expect(reached >= 0 && link.cause() == kCauseNone,
+                  "step " + std::to_string(step) + " not reached, " + describe_cause(link));
+    if (reached < 0 || link.cause() != kCauseNone) return describe_cause(link);
+
+    link.run_ticks(40 + 48 * (step - kStepOffset));
+    if (dead_lane < 0)
+        link.set_clock_dead(true);
+    else
+        link.set_lane_clock_dead(dead_lane, true);
+    const long stopped = link.ticks();
+    link.run_until([&] { return link.cause() != kCauseNone; }, kClockLossWords);
+    const long words =
+        link.cause() == kCauseNone ? -1 : (link.ticks() - stopped + bench::kTicksPerWord - 1) / bench::kTicksPerWord;
+    const int expected_lane = dead_lane < 0 ? kClockLane : dead_lane;
+    checks.expect(words >= 0, "no cause within " + std::to_string(kClockLossWords) + " words");
+    checks.expect(!link.link_up(), "link still up");
+    checks.expect(link.cause() == kCauseClockDead && link.cause_lane() == expected_lane,
+                  describe_cause(link) + ", expected 2 lane " + std::to_string(expected_lane));
+    expect_clean(checks, link);
+    return describe_cause(link) + " step=" + std::to_string(step) + " at_word=" + std::to_string(reached) +
+           " words=" + std::to_string(words);
 }
 
 std::string case_word_order(const lugvane::Params& params, Checks& checks) {
@@ -476,6 +575,13 @@ int run_cases(const lugvane::Params& params) {
     runner.run("impossible_cal_rise", [&](Checks& c) { return case_impossible_cal(params, 5, 0, beyond_trim_mv(params, +1), c, rise_flagged); });
     runner.run("impossible_cal_fall", [&](Checks& c) { return case_impossible_cal(params, 2, 1, beyond_trim_mv(params, -1), c, fall_flagged); });
     runner.run("dead_clock_lane", [&](Checks& c) { return case_dead_clock(params, c); });
+    runner.run("clock_stop_offset", [&](Checks& c) { return case_clock_stop(params, kStepOffset, -1, c); });
+    runner.run("clock_stop_training", [&](Checks& c) { return case_clock_stop(params, kStepTraining, -1, c); });
+    runner.run("clock_stop_alignment", [&](Checks& c) { return case_clock_stop(params, kStepAlignment, -1, c); });
+    runner.run("clock_stop_prbs_check", [&](Checks& c) { return case_clock_stop(params, kStepCheck, -1, c); });
+    runner.run("clock_stop_link_up", [&](Checks& c) { return case_clock_stop(params, kStepLinkUp, -1, c); });
+    runner.run("lane_clock_stop", [&](Checks& c) { return case_clock_stop(params, kStepTraining, 5, c); });
+    runner.run("reset_instant", [&](Checks& c) { return case_reset_instant(params, c); });
     runner.run("deskew_centre", [&](Checks& c) { return case_deskew_centre(params, c); });
     runner.run("deskew_cut_off", [&](Checks& c) { return case_deskew_cut(params, c); });
     runner.run("word_order", [&](Checks& c) { return case_word_order(params, c); });

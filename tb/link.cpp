@@ -10,10 +10,14 @@ namespace bench {
 namespace {
 
 constexpr int kTicksPerPhase = 2 * kTicksPerBit;     // 2 GHz phases are a quarter period apart
+constexpr int kTicksPerCk2 = 8 * kTicksPerBit;
 constexpr int kResetWords = 8;
 
-// stream s is registered on the phase half a 2 GHz period after its window opens
-int launch_phase(int stream) { return (stream % 4 + 2) % 4; }
+// The demux outputs change 62.5 ps after ck2 rises, inside the 120 ps allowed.
+constexpr int kStreamDelayTicks = kTicksPerBit;
+
+// stream s is registered on the phase that closes its tx_mux4 window
+int launch_phase(int stream) { return (stream % 4 + 1) % 4; }
 
 int field(std::uint64_t word, int lane, int width) {
     return static_cast<int>((word >> (width * lane)) & ((1ULL << width) - 1));
@@ -35,6 +39,8 @@ Link::Link(const LinkSetup& setup) : setup_(setup), context_(std::make_unique<Ve
         throw std::invalid_argument("the receive phase must be at least one UI");
     for (int skew : setup_.skew_bits)
         if (skew < 0 || skew % 2 != 0 || skew > 32) throw std::invalid_argument("lane skew must be even, 0 to 32 bits");
+    for (int phase : setup_.divider_phase)
+        if (phase < 0 || phase > 3) throw std::invalid_argument("the divider start phase must be 0 to 3");
 
     // An assertion failure is counted per case, not fatal to the whole run.
     context_->fatalOnError(false);
@@ -54,9 +60,8 @@ Link::Link(const LinkSetup& setup) : setup_(setup), context_(std::make_unique<Ve
     top_->rst_n = 1;
     top_->ck_word = 0;
     top_->ck_phase = 0;
-    top_->ck_rx = 0;
-    top_->rx_even = 0;
-    top_->rx_odd = 0;
+    top_->ck2 = 0;
+    top_->rx_stream = 0;
     top_->reg_addr = 0;
     top_->reg_wdata = 0;
     top_->reg_write = 0;
@@ -70,17 +75,21 @@ Link::~Link() {
     if (top_) top_->final();
 }
 
-void Link::reset() {
+void Link::reset(int release_tick) {
+    if (release_tick >= kTicksPerWord) throw std::invalid_argument("the reset release tick must be below 256");
     in_reset_ = true;
     top_->rst_n = 0;
     top_->eval();
     run_words(kResetWords);
 
-    // release between edges
-    run_tick();
-    while (tick_ % kTicksPerPhase == 0 ||
-           (tick_ - setup_.receive_phase_ticks) % kTicksPerBit == 0)
+    // release between edges, or just before the chosen tick's edges
+    if (release_tick < 0) {
         run_tick();
+        while (tick_ % kTicksPerPhase == 0 || (tick_ - setup_.receive_phase_ticks) % kTicksPerBit == 0)
+            run_tick();
+    } else {
+        while (tick_ % kTicksPerWord != release_tick) run_tick();
+    }
     top_->rst_n = 1;
     top_->eval();
     in_reset_ = false;
@@ -91,6 +100,10 @@ void Link::reset() {
 void Link::run_words(long words) {
     const long stop = (tick_ / kTicksPerWord + words) * kTicksPerWord;
     while (tick_ < stop) run_tick();
+}
+
+void Link::run_ticks(long ticks) {
+    for (long tick = 0; tick < ticks; ++tick) run_tick();
 }
 
 void Link::run_tick() {
@@ -112,6 +125,7 @@ void Link::run_tick() {
         const long bit = tick / kTicksPerBit;
         for (int lane = 0; lane < kLanes; ++lane) {
             const int value = sent_[lane][bit & 127];
+            if (recording_) recorded_[lane].push_back(static_cast<std::uint8_t>(value));
             const int decision = lanes_[lane].step(value);
             const long decided_bit = bit - lugvane::kLatencyBits;
             if (decided_bit < 0) continue;
@@ -120,7 +134,6 @@ void Link::run_tick() {
                 ++bits_counted_[lane];
                 if (decision != sent_[lane][decided_bit & 127]) ++bit_errors_[lane];
             }
-            if (recording_) recorded_[lane].push_back(static_cast<std::uint8_t>(value));
         }
     }
 
@@ -139,23 +152,39 @@ void Link::run_tick() {
         top_->ck_word = word_clock_;
         edge = true;
     }
+
+    // ck2 and streams of each lane
+    // Slicer edge e of the receive clock (rising for even e) decides bit e - kLatencyBits - skew.
+    // rx_div raises ck2 on every fourth rising edge from its start phase, and both demuxes hand
+    // over the eight decisions before that edge together, stream s the one of edge
+    // 2 (s mod 4) + s / 4 of the eight.
     const long since_first = tick - setup_.receive_phase_ticks;
-    if (!clock_dead_ && since_first >= 0 && since_first % kTicksPerBit == 0) {
-        // Edge e captures the decision of bit e - kLatencyBits - skew. The next edge's
-        // decision is put on its input now, half a UI ahead.
-        const long edge_index = since_first / kTicksPerBit;
-        const bool rise = edge_index % 2 == 0;
-        top_->ck_rx = rise ? 0xFF : 0x00;
-        unsigned next = 0;
+    if (since_first >= 0) {
         for (int lane = 0; lane < kLanes; ++lane) {
-            const long bit = edge_index + 1 - lugvane::kLatencyBits - setup_.skew_bits[lane];
-            if (bit >= 0 && decided_[lane][bit & 127]) next |= 1u << lane;
+            if ((dead_lanes_ >> lane) & 1) continue;
+            const long since_ck2 = since_first - 2 * kTicksPerBit * setup_.divider_phase[lane];
+            if (since_ck2 < 0) continue;
+            const long in_cycle = since_ck2 % kTicksPerCk2;
+            if (in_cycle == 0) {
+                ck2_ |= 1u << lane;
+            } else if (in_cycle == kTicksPerCk2 / 2) {
+                ck2_ &= ~(1u << lane);
+            } else if (in_cycle == kStreamDelayTicks) {
+                const long rising_edge = (since_first - kStreamDelayTicks) / kTicksPerBit;
+                std::uint64_t group = 0;
+                for (int stream = 0; stream < 8; ++stream) {
+                    const long edge_index = rising_edge - 8 + 2 * (stream % 4) + stream / 4;
+                    const long bit = edge_index - lugvane::kLatencyBits - setup_.skew_bits[lane];
+                    if (bit >= 0 && decided_[lane][bit & 127]) group |= 1ULL << stream;
+                }
+                rx_stream_ = (rx_stream_ & ~(0xFFULL << (8 * lane))) | group << (8 * lane);
+            } else {
+                continue;
+            }
+            edge = true;
         }
-        if (rise)
-            top_->rx_odd = next;
-        else
-            top_->rx_even = next;
-        edge = true;
+        top_->ck2 = static_cast<std::uint8_t>(ck2_);
+        top_->rx_stream = rx_stream_;
     }
 
     if (edge) evaluate(rising);
@@ -241,6 +270,10 @@ std::uint32_t Link::read_register(int address) {
     return top_->reg_rdata;
 }
 
+void Link::watch_register(int address) { top_->reg_addr = static_cast<std::uint8_t>(address); }
+
+std::uint32_t Link::watched_value() const { return top_->reg_rdata; }
+
 void Link::count_errors(bool on) {
     counting_ = on;
     if (on) {
@@ -251,8 +284,10 @@ void Link::count_errors(bool on) {
 
 void Link::record(bool on) {
     recording_ = on;
-    if (on)
+    if (on) {
         for (auto& bits : recorded_) bits.clear();
+        recorded_from_ = (tick_ + kTicksPerBit - 1) / kTicksPerBit;
+    }
 }
 
 int Link::assertion_failures() const { return context_->errorCount(); }

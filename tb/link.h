@@ -26,8 +26,12 @@ struct LinkSetup {
     std::uint64_t noise_seed = 1;
     bool noisy = true;
 
-    // first ck_rx rising edge against the first ck_word rising edge, at least one UI
+    // first rising edge of the deskewed 8 GHz receive clock against the first ck_word rising
+    // edge, at least one UI
     int receive_phase_ticks = 11;
+
+    // rx_div start phase of each lane, 0 to 3: ck2 rises on receive clock cycle 4k + phase
+    std::array<int, kLanes> divider_phase{};
 
     // extra receive latency of each lane in bits, even so the rising slicer keeps the even bits
     std::array<int, kLanes> skew_bits{};
@@ -43,10 +47,12 @@ public:
     Link(const Link&) = delete;
     Link& operator=(const Link&) = delete;
 
-    // rst_n low for a few words, released between clock edges
-    void reset();
+    // rst_n low for a few words, released between clock edges, or just before tick
+    // release_tick (0 to 255) of a word
+    void reset(int release_tick = -1);
 
     void run_words(long words);
+    void run_ticks(long ticks);
 
     // Runs whole words until done() holds or max_words pass. Returns the words run,
     // or -1 on the time-out.
@@ -75,8 +81,17 @@ public:
     const lugvane::Lane& lane(int index) const { return lanes_.at(index); }
     const LinkSetup& setup() const { return setup_; }
 
-    // dead forwarded clock: no edge reaches any ck_rx
-    void set_clock_dead(bool dead) { clock_dead_ = dead; }
+    // dead forwarded clock: every ck2 stops where it is, and so do the streams
+    void set_clock_dead(bool dead) { dead_lanes_ = dead ? (1u << kLanes) - 1 : 0; }
+
+    // one lane's rx_div or demux dead: only that lane's ck2 and streams stop
+    void set_lane_clock_dead(int lane, bool dead) {
+        dead_lanes_ = dead ? dead_lanes_ | 1u << lane : dead_lanes_ & ~(1u << lane);
+    }
+
+    // reg_rdata as it stands, with reg_addr held on one register until the next bus access
+    void watch_register(int address);
+    std::uint32_t watched_value() const;
 
     // Bench's own count of decisions that differ from the bit sent, while counting.
     void count_errors(bool on);
@@ -86,6 +101,8 @@ public:
     // serial bits as sent on each lane, while recording
     void record(bool on);
     const std::vector<std::uint8_t>& recorded(int lane) const { return recorded_.at(lane); }
+    // serial bit index of recorded()[0]; bit n enters the model at tick 8n
+    long recorded_from() const { return recorded_from_; }
 
     // stream bits that changed on an edge other than their own launch phase
     long launch_violations() const { return launch_violations_; }
@@ -94,6 +111,7 @@ public:
     int assertion_failures() const;
 
     long words() const { return tick_ / kTicksPerWord; }
+    long ticks() const { return tick_; }
 
 private:
     void run_tick();
@@ -107,13 +125,15 @@ private:
 
     long tick_ = 0;
     bool in_reset_ = true;
-    bool clock_dead_ = false;
+    unsigned dead_lanes_ = 0;
 
     // clocks as driven
     unsigned phases_ = 0;
     bool word_clock_ = false;
+    unsigned ck2_ = 0;
+    std::uint64_t rx_stream_ = 0;
 
-    // serialiser and slicer pipeline
+    // serialiser, slicer and demux pipeline
     std::array<std::array<std::uint8_t, 128>, kLanes> sent_{};
     std::array<std::array<std::uint8_t, 128>, kLanes> decided_{};
     std::uint64_t last_stream_ = 0;
@@ -128,6 +148,7 @@ private:
     std::array<long, kLanes> bits_counted_{};
     bool recording_ = false;
     std::array<std::vector<std::uint8_t>, kLanes> recorded_;
+    long recorded_from_ = 0;
     long launch_violations_ = 0;
 };
 

@@ -40,6 +40,7 @@ inline void send_word(Link& link, std::uint32_t word) {
 }
 
 inline int overflow_flags(Link& link) { return link.read_register(address::kFlags) & 0xff; }
+inline int underflow_flags(Link& link) { return (link.read_register(address::kFlags) >> 8) & 0xff; }
 
 // det = 1 steps the corrector code up when set, down when clear
 inline void set_duty_direction(Link& link, bool steps_up) {
@@ -49,6 +50,7 @@ inline void set_duty_direction(Link& link, bool steps_up) {
 
 // sequencer step: 2 duty loops, 3 receive clock check, 8 link up, 9 failed
 inline int sequencer_step(Link& link) { return (link.read_register(address::kStatus) >> 4) & 15; }
+inline int status_step(std::uint32_t status) { return (status >> 4) & 15; }
 
 inline void clear_error_counts(Link& link) {
     for (int lane = 0; lane < kLanes; ++lane) link.write_register(address::kErrors + lane, 0);

@@ -78,6 +78,20 @@ long prbs7_order_errors(const std::vector<std::uint8_t>& bits) { return order_er
 
 long prbs15_order_errors(const std::vector<std::uint8_t>& bits) { return order_errors(bits, 15, 14); }
 
+std::vector<std::uint8_t> prbs7_after_seed(unsigned seed, int count) {
+    std::vector<std::uint8_t> bits;
+    for (int n = 0; n < 15; ++n) bits.push_back((seed >> n) & 1);
+    for (int n = 15; n < 15 + count; ++n) bits.push_back(bits[n - 7] ^ bits[n - 6]);
+    return std::vector<std::uint8_t>(bits.begin() + 15, bits.end());
+}
+
+int prbs7_phase(const std::vector<std::uint8_t>& bits, unsigned seed) {
+    const auto sequence = prbs7_after_seed(seed, 127 + static_cast<int>(bits.size()));
+    for (int phase = 0; phase < 127; ++phase)
+        if (std::equal(bits.begin(), bits.end(), sequence.begin() + phase)) return phase;
+    return -1;
+}
+
 int word_rotation(const std::vector<std::uint8_t>& bits, std::uint32_t word) {
     if (bits.size() < 64) return -1;
     for (int rotation = 0; rotation < 32; ++rotation) {

@@ -29,6 +29,13 @@ std::vector<int> window_widths(const lugvane::Params& params, std::uint64_t mism
 long prbs7_order_errors(const std::vector<std::uint8_t>& bits);
 long prbs15_order_errors(const std::vector<std::uint8_t>& bits);
 
+// What prbs_gen sends after reset in PRBS7 mode: the sequence that continues its 15-bit seed
+// (oldest bit at bit 0), bit 0 of the first word first.
+std::vector<std::uint8_t> prbs7_after_seed(unsigned seed, int count);
+
+// Place p (0 to 126) in that sequence at which bits equal it bit for bit, or -1 if there is none.
+int prbs7_phase(const std::vector<std::uint8_t>& bits, unsigned seed);
+
 // Rotation r at which bits[n] is bit (n + r) mod 32 of word throughout, bit 0 sent first,
 // or -1 if there is none.
 int word_rotation(const std::vector<std::uint8_t>& bits, std::uint32_t word);

@@ -1,4 +1,5 @@
 // Known answers for the logic bench's pattern checks and model sweeps
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <exception>
@@ -59,6 +60,20 @@ int main(int argc, char** argv) {
     std::vector<std::uint8_t> reversed(prbs7.rbegin(), prbs7.rend());
     expect(bench::prbs7_order_errors(reversed) > 50, "PRBS7 sent last bit first is caught");
     expect(bench::prbs7_order_errors({1, 0, 1}) < 0, "too few bits give no answer");
+
+    // place in the PRBS7 sequence that a generator sends from its seed
+    const auto after_seed = bench::prbs7_after_seed(0x7fff, 400);
+    expect(std::equal(after_seed.begin(), after_seed.begin() + 32, prbs7.begin() + 7),
+           "a seed of all ones continues seven ones");
+    const std::vector<std::uint8_t> later(after_seed.begin() + 37 + 127, after_seed.end());
+    expect(bench::prbs7_phase(later, 0x7fff) == 37, "bits 37 places on, a period later, are found at 37");
+    const unsigned other_seed = 0x7fff - 1021;
+    const auto other = bench::prbs7_after_seed(other_seed, 300);
+    expect(bench::prbs7_phase(std::vector<std::uint8_t>(other.begin() + 5, other.end()), other_seed) == 5,
+           "another seed's bits are found at their own place");
+    auto broken = later;
+    broken[150] ^= 1;
+    expect(bench::prbs7_phase(broken, 0x7fff) < 0, "one flipped bit is caught");
 
     // fixed word, bit 0 first
     const std::uint32_t word = 0x0000'0f35;

@@ -80,24 +80,26 @@ def test_prbs_generator_and_checker(images):
             assert 2800 < result[f"prbs{length}_{kind}_errors"] < 3600
 
 
-# receive clock phases over one word, each with its own bit offset into the stream
-PHASES = [(3.0 + 125.0 * k + 7.8 * (k % 4), (k * 7) % 64, 0.0) for k in range(16)]
+# receive clock phases over one word, each with its own bit offset into the stream, and the
+# divider's four start phases four times each
+PHASES = [(3.0 + 125.0 * k + 7.8 * (k % 4), (k * 7) % 64, k // 4, 0.0) for k in range(16)]
 
 # ck_word a femtosecond either side of the ck0 edge it shares
-PHASES += [(700.0, 13, -0.001), (700.0, 13, 0.001)]
+PHASES += [(700.0, 13, 1, -0.001), (700.0, 13, 1, 0.001)]
 
 
-@pytest.mark.parametrize("phase, skip, word_skew", PHASES)
-def test_gearbox_to_deserialiser(images, phase, skip, word_skew):
+@pytest.mark.parametrize("phase, skip, start, word_skew", PHASES)
+def test_gearbox_to_deserialiser(images, phase, skip, start, word_skew):
     names = ["order_matches", "slip", "words_checked", "word_mismatches", "read_gaps", "overflow",
-             "latency_words"]
-    plusargs = [f"+phase={phase}", f"+skip={skip}", f"+word_skew={word_skew}"]
+             "underflow", "latency_words"]
+    plusargs = [f"+phase={phase}", f"+skip={skip}", f"+start={start}", f"+word_skew={word_skew}"]
     result = logic.figures(logic.run(images["loopback"], plusargs), names)
     assert result["order_matches"] == 1
     assert result["words_checked"] == 80
     assert result["word_mismatches"] == 0
     assert result["read_gaps"] == 0
     assert result["overflow"] == 0
+    assert result["underflow"] == 0
     assert 3.0 < result["latency_words"] < 7.0
 
 
@@ -109,6 +111,7 @@ BRING_UP = [
     (4, {"link_up": 1, "cause": 0}),
     (5, {"link_up": 1, "cause": 0}),
     (6, {"link_up": 0, "cause": 9, "cause_lane": 0}),
+    (7, {"link_up": 0, "cause": 2, "cause_lane": 2}),
 ]
 
 

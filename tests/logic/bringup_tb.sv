@@ -10,9 +10,8 @@ module bringup_tb;
     logic                   rst_n;
     logic [3:0]             ck_phase = '0;
     logic [8*LANES-1:0]     tx_stream;
-    logic [LANES-1:0]       ck_rx = '0;
-    logic [LANES-1:0]       rx_even = '0;
-    logic [LANES-1:0]       rx_odd = '0;
+    logic [LANES-1:0]       ck2 = '0;
+    logic [8*LANES-1:0]     rx_stream = '0;
     logic [LANES:0]         det = '0;
     logic [5*(LANES+1)-1:0] dcc_code;
     logic [3*LANES-1:0]     post_code;
@@ -40,6 +39,7 @@ module bringup_tb;
     int window_centre [LANES] = '{30, 24};
     int post_gain [8] = '{0, 2, 4, 3, 2, 1, 0, 0};
     bit lock_lost = 1'b0;
+    bit clock_stopped = 1'b0;
 
     initial begin
         if (!$value$plusargs("case=%d", fault))
@@ -95,12 +95,15 @@ module bringup_tb;
             end
         end
 
-        // receive clock, dead in the dead-clock case
+        // receive clock, dead in the dead-clock case and stopped in case 7 once cal is asserted
+        logic ck_rx = 1'b0;
+
         initial begin
             #(20000.0 + 41.0 * l);
             read = written - 96;
             if (fault != 2)
-                forever #62.5 ck_rx[l] = !ck_rx[l];
+                while (!clock_stopped)
+                    #62.5 ck_rx = !ck_rx;
         end
 
         // slicers: offset signs during cal, data inside the deskew window, noise outside it;
@@ -123,21 +126,49 @@ module bringup_tb;
             return sent;
         endfunction
 
-        always @(posedge ck_rx[l]) begin
+        logic [3:0] even_decisions = '0;
+        logic [3:0] odd_decisions = '0;
+
+        always @(posedge ck_rx) begin
             #20;
             if (cal[l])
-                rx_even[l] = int'(trim_rise[6 * l +: 6]) > rise_target[l];
+                even_decisions = {int'(trim_rise[6 * l +: 6]) > rise_target[l], even_decisions[3:1]};
             else
-                rx_even[l] = decide(ring[read % RING]);
+                even_decisions = {decide(ring[read % RING]), even_decisions[3:1]};
         end
 
-        always @(negedge ck_rx[l]) begin
+        always @(negedge ck_rx) begin
             #20;
             if (cal[l])
-                rx_odd[l] = int'(trim_fall[6 * l +: 6]) > fall_target[l];
+                odd_decisions = {int'(trim_fall[6 * l +: 6]) > fall_target[l], odd_decisions[3:1]};
             else
-                rx_odd[l] = decide(ring[(read + 1) % RING]);
+                odd_decisions = {decide(ring[(read + 1) % RING]), odd_decisions[3:1]};
             read += 2;
+        end
+
+        // rx_div starts on phase l + 1 and the demuxes hand over four decisions of each slicer
+        // 60 ps after each rising edge of ck2
+        int         rising_edges = 0;
+        logic [7:0] group;
+
+        always @(posedge ck_rx) begin
+            if (rising_edges % 4 == (l + 1) % 4)
+                ck2[l] = 1'b1;
+            else if (rising_edges % 4 == (l + 3) % 4)
+                ck2[l] = 1'b0;
+            rising_edges++;
+        end
+
+        always @(posedge ck2[l]) begin
+            group = {odd_decisions, even_decisions};
+            #60 rx_stream[8 * l +: 8] = group;
+        end
+    end
+
+    initial begin
+        if (fault == 7) begin
+            wait (cal[0] === 1'b1);
+            clock_stopped = 1'b1;
         end
     end
 

@@ -1,4 +1,5 @@
-// tx_gearbox through a serialiser model into rx_deser (+phase=PS of the receive clock, +skip=BITS)
+// tx_gearbox through a serialiser model into rx_deser (+phase=PS of the receive clock, +skip=BITS,
+// +start=N for the divider's start phase)
 `timescale 1ps / 1fs
 
 module loopback_tb;
@@ -10,8 +11,8 @@ module loopback_tb;
     logic        ck_word = 1'b0;
     logic [3:0]  ck_phase = 4'b0000;
     logic        ck_rx = 1'b0;
-    logic        rx_even = 1'b0;
-    logic        rx_odd = 1'b0;
+    logic        ck2 = 1'b0;
+    logic [7:0]  rx_stream = '0;
     logic [31:0] reg_word = '0;
     logic [7:0]  stream;
     logic [4:0]  slip = '0;
@@ -19,8 +20,10 @@ module loopback_tb;
     logic        valid;
     logic        advance;
     logic        overflow;
+    logic        underflow;
 
     real         phase_ps = 0.0;
+    int          start_phase = 0;
     int          sent_count = 0;
     logic [31:0] sent [WORDS + 8];
     bit          serial [SERIAL_MAX];
@@ -29,14 +32,48 @@ module loopback_tb;
     int          rx_index = 0;
     real         rx_time [SERIAL_MAX];
 
+    // reset release as ctrl_top makes it: synchronised on ck_word, one more ck_word flop, then a
+    // hop flop and a reset flop in each phase domain, hopping from ck0 to ck180 and ck270 and
+    // from ck180 to ck90
+    logic [1:0] reset_pipe;
+    logic       rst_word_n;
+    logic       phase_release;
+    logic [3:0] hop;
+    logic [3:0] rst_phase_n;
+
+    always_ff @(posedge ck_word or negedge rst_n)
+        if (!rst_n)
+            reset_pipe <= '0;
+        else
+            reset_pipe <= {reset_pipe[0], 1'b1};
+
+    assign rst_word_n = reset_pipe[1];
+
+    always_ff @(posedge ck_word or negedge rst_word_n)
+        phase_release <= rst_word_n;
+
+    for (genvar p = 0; p < 4; p++) begin : release_hop
+        // ck0 takes the release from ck_word, ck180 and ck270 from ck0, ck90 from ck180
+        localparam int FROM = p == 1 ? 2 : 0;
+
+        always_ff @(posedge ck_phase[p] or negedge rst_n)
+            if (!rst_n) begin
+                hop[p] <= 1'b0;
+                rst_phase_n[p] <= 1'b0;
+            end else begin
+                hop[p] <= p == 0 ? phase_release : hop[FROM];
+                rst_phase_n[p] <= hop[p];
+            end
+    end
+
     tx_gearbox gearbox (
-        .ck_word(ck_word), .rst_n(rst_n), .ck_phase(ck_phase), .pattern(3'd4), .reg_word(reg_word),
-        .stream(stream)
+        .ck_word(ck_word), .rst_n(rst_word_n), .ck_phase(ck_phase), .rst_phase_n(rst_phase_n),
+        .pattern(3'd4), .reg_word(reg_word), .stream(stream)
     );
 
     rx_deser deser (
-        .rst_n(rst_n), .ck_rx(ck_rx), .rx_even(rx_even), .rx_odd(rx_odd), .slip(slip),
-        .ck_word(ck_word), .word(word), .valid(valid), .advance(advance), .overflow(overflow)
+        .rst_n(rst_word_n), .ck2(ck2), .stream(rx_stream), .slip(slip), .ck_word(ck_word),
+        .word(word), .valid(valid), .advance(advance), .overflow(overflow), .underflow(underflow)
     );
 
     // clocks: 2 GHz phases, ck_word rising with every fourth ck0 rise
@@ -55,8 +92,8 @@ module loopback_tb;
         end
     end
 
-    // +word_skew=PS moves ck_word off the ck0 edge, either way, to show that the gearbox does not
-    // depend on which of the two coincident edges a simulator takes first
+    // +word_skew=PS moves ck_word off the ck0 edge, either way, to show that the gearbox's bit
+    // order does not depend on which of the two coincident edges a simulator takes first
     real word_skew_ps = 0.0;
 
     initial begin
@@ -70,9 +107,10 @@ module loopback_tb;
         end
     end
 
-    // a new register word every cycle, changed away from the ck_word edge
+    // a new register word every cycle, changed away from the ck_word edge, counted once every
+    // phase domain has left reset
     always @(negedge ck_word) begin
-        if (rst_n === 1'b1 && sent_count < WORDS + 8) begin
+        if (rst_phase_n === 4'hf && sent_count < WORDS + 8) begin
             reg_word = $urandom;
             sent[sent_count] = reg_word;
             sent_count++;
@@ -92,12 +130,14 @@ module loopback_tb;
         end
     end
 
-    // receive clock starts at the chosen phase, and the slicers hand over bits a fixed lag behind
+    // receive clock starts at the chosen phase, and the slicers decide a fixed lag behind
     initial begin
         if (!$value$plusargs("phase=%f", phase_ps))
             phase_ps = 0.0;
         if (!$value$plusargs("skip=%d", rx_index))
             rx_index = 0;
+        if (!$value$plusargs("start=%d", start_phase))
+            start_phase = 0;
         #(10000.0 + phase_ps);
         forever begin
             #62.5 ck_rx = 1'b1;
@@ -105,17 +145,38 @@ module loopback_tb;
         end
     end
 
+    logic [3:0] even_decisions = '0;
+    logic [3:0] odd_decisions = '0;
+
     always @(posedge ck_rx) begin
         #20;
-        rx_even = serial[rx_index];
+        even_decisions = {serial[rx_index], even_decisions[3:1]};
         rx_time[rx_index] = $realtime;
     end
 
     always @(negedge ck_rx) begin
         #20;
-        rx_odd = serial[rx_index + 1];
+        odd_decisions = {serial[rx_index + 1], odd_decisions[3:1]};
         rx_time[rx_index + 1] = $realtime;
         rx_index += 2;
+    end
+
+    // rx_div raises ck2 on every fourth rising edge from its start phase, and the demuxes hand
+    // over the last four decisions of each slicer together, 60 ps after that edge
+    int         rising_edges = 0;
+    logic [7:0] group;
+
+    always @(posedge ck_rx) begin
+        if (rising_edges % 4 == start_phase)
+            ck2 = 1'b1;
+        else if (rising_edges % 4 == (start_phase + 2) % 4)
+            ck2 = 1'b0;
+        rising_edges++;
+    end
+
+    always @(posedge ck2) begin
+        group = {odd_decisions, even_decisions};
+        #60 rx_stream = group;
     end
 
     // checks
@@ -200,6 +261,7 @@ module loopback_tb;
         $display("word_mismatches = %0d", mismatches);
         $display("read_gaps = %0d", gaps);
         $display("overflow = %0d", overflow);
+        $display("underflow = %0d", underflow);
         $display("latency_words = %.2f", worst_latency);
         $finish;
     end

@@ -11,9 +11,8 @@ module reset_tb;
     logic                   rst_n;
     logic [3:0]             ck_phase = '0;
     logic [8*LANES-1:0]     tx_stream;
-    logic [LANES-1:0]       ck_rx = '0;
-    logic [LANES-1:0]       rx_even;
-    logic [LANES-1:0]       rx_odd;
+    logic [LANES-1:0]       ck2 = '0;
+    logic [8*LANES-1:0]     rx_stream;
     logic [LANES:0]         det;
     logic [5*(LANES+1)-1:0] dcc_code;
     logic [3*LANES-1:0]     post_code;
@@ -31,9 +30,11 @@ module reset_tb;
     logic [3:0]             cause_lane;
     logic                   cause_slicer;
 
+    logic                   in_reset;
+
     ctrl_top dut (.*);
 
-    // clocks: phases, ck_word with every fourth ck0 rise, receive clocks at odd phases
+    // clocks: phases, ck_word with every fourth ck0 rise, each lane's ck2 at its own odd phase
     always begin
         ck_phase[0] = 1'b1;
         ck_phase[2] = 1'b0;
@@ -55,7 +56,13 @@ module reset_tb;
     for (genvar l = 0; l < LANES; l++) begin : receive_clock
         initial begin
             #(37.0 + 11.0 * l);
-            forever #62.5 ck_rx[l] = !ck_rx[l];
+            forever #250 ck2[l] = !ck2[l];
+        end
+
+        // streams change together after each rising edge of their ck2, as rx_demux drives them
+        always @(posedge ck2[l]) begin
+            #60;
+            rx_stream[8 * l +: 8] = in_reset ? 'x : 8'($urandom);
         end
     end
 
@@ -64,7 +71,6 @@ module reset_tb;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] ever_unknown = '0;
-    logic                   in_reset;
 
     assign outputs = {tx_stream, dcc_code, post_code, deskew_code, trim_rise, trim_fall, cal, drv_en,
                       reg_rdata, link_up, cause, cause_lane, cause_slicer};
@@ -76,18 +82,10 @@ module reset_tb;
                     ever_unknown[i] = 1'b1;
     end
 
-    // inputs change between the receive clock edges
-    always @(posedge ck_rx[0] or negedge ck_rx[0]) begin
-        #30;
-        if (in_reset) begin
-            rx_even = 'x;
-            rx_odd = 'x;
-            det = 'x;
-        end else begin
-            rx_even = LANES'($urandom);
-            rx_odd = LANES'($urandom);
-            det = (LANES + 1)'($urandom);
-        end
+    // detector bits at an unrelated rate
+    always begin
+        #137;
+        det = in_reset ? 'x : (LANES + 1)'($urandom);
     end
 
     always @(negedge ck_word) begin
