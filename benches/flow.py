@@ -28,6 +28,13 @@ COUNT = re.compile(r"^(clocks|cells) (\d+)$")
 AREA = re.compile(r"^die area (\d+(?:\.\d+)?)$")
 ANTENNA = re.compile(r"Found (\d+) net violations\.")
 DRC = re.compile(r"^\s*violation type:", re.MULTILINE)
+OVERFLOW = re.compile(r"^Total\s+\d+\s+\d+\s+[\d.]+%\s+\d+\s*/\s*\d+\s*/\s*(\d+)\s*$")
+CONGESTED = "[ERROR GRT-0116]"
+ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\.")
+
+# flow steps by the prefix of their logs, in flow order
+STAGES = (("synthesis", "1_"), ("floorplan", "2_"), ("placement", "3_"), ("clock_tree", "4_"),
+          ("global_route", "5_1_"), ("detailed_route", "5_2_"), ("fill", "5_3_"), ("final", "6_"))
 
 # 4 phases, ck_word, and ck2 of each of eight lanes
 CLOCKS = 13
@@ -45,10 +52,10 @@ def number(text, what):
 
 
 def parse_timing(text):
-    """Worst setup and hold slack, the 8 GHz stage's worst setup slack, and the clock count.
+    """Worst setup and hold slack, the ck2 domains' worst setup slack, and the clock count.
 
     The receive section starts at the line 'receive clock paths' and holds the worst path of each
-    path group there, so its lowest slack is the 8 GHz stage's worst. Each worst slack of the
+    path group there, so its lowest slack is the ck2 domains' worst. Each worst slack of the
     whole design must appear exactly once.
     """
     found = {}
@@ -109,6 +116,75 @@ def count_antennas(text):
     return int(counts[-1])
 
 
+def global_route_overflow(text):
+    """Total overflow of the global router's last congestion report.
+
+    The router prints a report after each congestion pass and a final one, and stops the flow
+    with GRT-0116 when overflow is left, so the last report is the one that counts.
+    """
+    blocks = text.split("Final congestion report:")
+    if len(blocks) < 2:
+        raise BenchError("global route log has no final congestion report")
+    for line in blocks[-1].splitlines():
+        if line.startswith("Total"):
+            match = OVERFLOW.match(line.strip())
+            if not match:
+                raise BenchError(f"congestion total can't be parsed: {line!r}")
+            return int(match.group(1))
+    raise BenchError("final congestion report has no total")
+
+
+def stopped_on_congestion(text):
+    """True where the global router itself stopped the flow with overflow left."""
+    return CONGESTED in text
+
+
+def elapsed_minutes(text, name):
+    """Minutes of one flow step from the time line that the flow writes at the end of its log."""
+    times = [ELAPSED.match(line) for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if len(times) != 1 or not times[0]:
+        raise BenchError(f"{name} has {len(times)} time lines, or one that can't be parsed")
+    hours, minutes, seconds = times[0].groups()
+    return (int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)) / 60
+
+
+def stage_minutes(logs):
+    """Wall minutes of each stage that ran, summed over its steps' logs (name to text)."""
+    minutes = {}
+    for stage, prefix in STAGES:
+        steps = [name for name in logs if name.startswith(prefix)]
+        if steps:
+            minutes[stage] = sum(elapsed_minutes(logs[name], name) for name in steps)
+    if "synthesis" not in minutes:
+        raise BenchError("no synthesis log")
+    return minutes
+
+
+def read_logs(folder):
+    """Every finished step log of the flow, by file name."""
+    if not os.path.isdir(folder):
+        raise BenchError(f"{folder} is missing")
+    return {name: read(os.path.join(folder, name)) for name in sorted(os.listdir(folder))
+            if name.endswith(".log") and not name.endswith(".tmp.log")}
+
+
+def route_outcome(status, logs):
+    """Global routing's overflow, and whether the flow stopped there.
+
+    The flow may stop early only in global routing, on overflow that it counted itself. Any other
+    failure, or a run that never reached global routing, is a crash of the bench.
+    """
+    route_log = logs.get("5_1_grt.log")
+    if route_log is None:
+        raise BenchError(f"the flow stopped before global routing (exit {status})")
+    overflow = global_route_overflow(route_log)
+    if status == 0:
+        return overflow, False
+    if stopped_on_congestion(route_log) and overflow > 0 and "5_2_route.log" not in logs:
+        return overflow, True
+    raise BenchError(f"the flow exited with {status} outside global routing's overflow")
+
+
 def worst(values):
     return min(values)
 
@@ -120,14 +196,15 @@ def read(path):
         return handle.read()
 
 
-def run(command, log, env=None):
+def run(command, log, env=None, may_fail=False):
     with open(log, "w") as handle:
         try:
             result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, env=env)
         except OSError as error:
             raise BenchError(f"{command[0]} can't start: {error}") from None
-    if result.returncode != 0:
+    if result.returncode != 0 and not may_fail:
         raise BenchError(f"{' '.join(command[:3])} exited with {result.returncode}, see {log}")
+    return result.returncode
 
 
 def main():
@@ -139,14 +216,21 @@ def main():
     cores = os.environ.get("FLOW_CORES") or "4"
     start = time.time()
 
-    run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/{CONFIG}", f"LUGVANE_ROOT={ROOT}",
-         f"WORK_HOME={work}", f"NUM_CORES={cores}"], os.path.join(work, "flow.log"))
+    status = run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/{CONFIG}", f"LUGVANE_ROOT={ROOT}",
+                  f"WORK_HOME={work}", f"NUM_CORES={cores}"], os.path.join(work, "flow.log"), may_fail=True)
 
     results = os.path.join(work, "results", DESIGN_PATH)
     reports = os.path.join(work, "reports", DESIGN_PATH)
+    logs = read_logs(os.path.join(work, "logs", DESIGN_PATH))
+
+    # A layout that stopped in global routing is timed as the clock tree step left it, with
+    # placement parasitics.
+    overflow, stopped = route_outcome(status, logs)
+
     timing = {}
     for corner, names in CORNER_LIBS.items():
-        env = dict(os.environ, RESULTS_DIR=results,
+        env = dict(os.environ, RESULTS_DIR=results, PLATFORM_DIR=os.path.join(flow_home, "platforms/asap7"),
+                   REPORT_STAGE="4_cts" if stopped else "6_final",
                    REPORT_LIBS=" ".join(os.path.join(flow_home, LIBRARY, f"asap7sc7p5t_{name}") for name in names))
         log = os.path.join(work, f"timing_{corner}.log")
         run(["openroad", "-no_init", "-exit", "-threads", "1", os.path.join(ROOT, REPORT_SCRIPT)], log, env)
@@ -154,22 +238,25 @@ def main():
 
     # both sessions read the same layout
     size = parse_size(read(os.path.join(work, "timing_slow.log")))
-    drc = count_drc(read(os.path.join(reports, "5_route_drc.rpt")))
-    antennas = count_antennas(read(os.path.join(work, "logs", DESIGN_PATH, "5_2_route.log")))
+    violations = {"global_route_overflow": overflow}
+    if not stopped:
+        violations["drc_markers"] = count_drc(read(os.path.join(reports, "5_route_drc.rpt")))
+        violations["antenna_nets"] = count_antennas(logs["5_2_route.log"])
 
     figures = {
         "setup_slack_ps": worst(t["setup"] for t in timing.values()),
         "hold_slack_ps": worst(t["hold"] for t in timing.values()),
-        "route_violations": drc + antennas,
+        "route_violations": sum(violations.values()),
         "setup_slack_slow_ps": timing["slow"]["setup"],
         "setup_slack_fast_ps": timing["fast"]["setup"],
         "hold_slack_slow_ps": timing["slow"]["hold"],
         "hold_slack_fast_ps": timing["fast"]["hold"],
         "receive_setup_slack_ps": worst(t["receive"] for t in timing.values()),
-        "drc_markers": drc,
-        "antenna_nets": antennas,
+        **violations,
+        "timed_after_step": 4 if stopped else 6,
         "cells": size["cells"],
         "die_area_um2": size["die_area_um2"],
+        **{f"minutes_{stage}": round(minutes, 1) for stage, minutes in stage_minutes(logs).items()},
         "wall_minutes": round((time.time() - start) / 60, 1),
     }
     for name, value in figures.items():

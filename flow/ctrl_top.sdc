@@ -87,7 +87,7 @@ set_max_delay 500 -from $asynchronous
 set_false_path -hold -from $asynchronous
 
 # word FIFO crossings
-# The Gray pointers, the slip and the FIFO's words cross between each ck2 and ck_word through
+# The Gray pointers and the FIFO's words cross between each ck2 and ck_word through
 # synchronisers, so these paths are bounded to a quarter word with clock latency left out, and
 # have no hold check.
 set_max_delay 500 -ignore_clock_latency -from $receive -to [get_clocks ck_word]

@@ -4,9 +4,17 @@
 foreach lib $::env(REPORT_LIBS) {
     read_liberty $lib
 }
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_sdc $::env(RESULTS_DIR)/6_final.sdc
-read_spef $::env(RESULTS_DIR)/6_final.spef
+# The routed design is timed with its extracted parasitics. Where the flow stopped in global
+# routing, the clock tree step's layout is timed with placement parasitics instead.
+set stage $::env(REPORT_STAGE)
+read_db $::env(RESULTS_DIR)/$stage.odb
+read_sdc $::env(RESULTS_DIR)/$stage.sdc
+if {$stage eq "6_final"} {
+    read_spef $::env(RESULTS_DIR)/6_final.spef
+} else {
+    source $::env(PLATFORM_DIR)/setRC.tcl
+    estimate_parasitics -placement
+}
 set_propagated_clock [all_clocks]
 
 # clocks as read

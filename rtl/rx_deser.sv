@@ -1,8 +1,9 @@
 // Receive deserialiser: the eight 2 Gb/s streams of one lane to 32-bit words in the ck_word domain.
 // The streams change just after a rising edge of ck2, so we take them on its falling edge, four
-// groups of eight bits a word. Every fourth falling edge loads a word, and the next one writes the
-// slipped word into an eight-entry FIFO with Gray pointers. The ck_word reader starts once it sees
-// START_LEVEL words and flags an overflow or an underflow, each sticky until reset.
+// groups of eight bits a word, and every fourth falling edge writes the assembled word into an
+// eight-entry FIFO with Gray pointers. The ck_word reader starts once it sees START_LEVEL words,
+// applies the slip across the last two words read, and flags an overflow or an underflow, each
+// sticky until reset.
 module rx_deser #(
     parameter int START_LEVEL = 2
 ) (
@@ -70,14 +71,8 @@ module rx_deser #(
             slot <= slot + 2'd1;
     end
 
-    // word load, slip, FIFO write
-    // A word is complete in the assembly register after slot 3. It is loaded on slot 0 and
-    // written on slot 1, so the slip's shifter has a whole ck2 cycle.
-    logic [31:0] raw;
-    logic [31:0] previous;
-    logic [63:0] window;
-    logic [4:0]  slip_meta;
-    logic [4:0]  slip_sync;
+    // FIFO write
+    // The assembly holds a whole word after slot 3, and the next edge writes it.
     logic [31:0] memory [8];
     logic [3:0]  write_bin;
     logic [3:0]  write_gray;
@@ -86,34 +81,22 @@ module rx_deser #(
     logic [3:0]  read_gray_write;
     logic [3:0]  write_level;
     logic        overflow_write;
+    logic        write;
 
-    assign window = {raw, previous};
+    assign write = slot == 2'd0;
     assign write_level = write_bin - from_gray(read_gray_write);
-
-    always_ff @(negedge ck2) begin
-        if (slot == 2'd0) begin
-            raw <= assembly;
-            previous <= raw;
-        end
-    end
 
     always_ff @(negedge ck2 or negedge rx_run) begin
         if (!rx_run) begin
-            slip_meta <= '0;
-            slip_sync <= '0;
             read_gray_meta <= '0;
             read_gray_write <= '0;
             write_bin <= '0;
             write_gray <= '0;
             overflow_write <= 1'b0;
         end else begin
-            // the slip only changes while the sequencer ignores words, so its bits may cross
-            // in different cycles
-            slip_meta <= slip;
-            slip_sync <= slip_meta;
             read_gray_meta <= read_gray;
             read_gray_write <= read_gray_meta;
-            if (slot == 2'd1) begin
+            if (write) begin
                 write_bin <= write_bin + 4'd1;
                 write_gray <= to_gray(write_bin + 4'd1);
                 if (write_level == 4'd8)
@@ -123,10 +106,11 @@ module rx_deser #(
     end
 
     // The writer never stalls, because both ends run at one word rate and a stall would drop
-    // words. An overrun only sets the sticky flag.
+    // words. An overrun only sets the sticky flag. The first write after reset carries a partly
+    // assembled word, which the slip search and the checkers pass over like any word before lock.
     always_ff @(negedge ck2) begin
-        if (slot == 2'd1)
-            memory[write_bin[2:0]] <= window[{1'b0, slip_sync} +: 32];
+        if (write)
+            memory[write_bin[2:0]] <= assembly;
     end
 
     // ck_word: FIFO read
@@ -138,7 +122,13 @@ module rx_deser #(
     logic       running;
     logic       read;
     logic [1:0] overflow_pipe;
+    logic [31:0] newest;
+    logic [31:0] older;
+    logic [63:0] window;
 
+    // slip over the last two words read
+    assign window = {newest, older};
+    assign word = window[{1'b0, slip} +: 32];
     assign read_level = from_gray(write_gray_read) - read_bin;
     assign read = (running || read_level >= 4'(START_LEVEL)) && read_level != 4'd0;
     assign overflow = overflow_pipe[1];
@@ -152,7 +142,8 @@ module rx_deser #(
             read_gray <= '0;
             running <= 1'b0;
             valid <= 1'b0;
-            word <= '0;
+            newest <= '0;
+            older <= '0;
             advance <= 1'b0;
             overflow_pipe <= '0;
             underflow <= 1'b0;
@@ -168,7 +159,8 @@ module rx_deser #(
             if (running && read_level == 4'd0)
                 underflow <= 1'b1;
             if (read) begin
-                word <= memory[read_bin[2:0]];
+                newest <= memory[read_bin[2:0]];
+                older <= newest;
                 read_bin <= read_bin + 4'd1;
                 read_gray <= to_gray(read_bin + 4'd1);
             end

@@ -20,7 +20,7 @@ def test_reads_worst_slacks_and_the_receive_section():
     timing = flow.parse_timing(case("timing.log"))
     assert timing["setup"] == -12.34
     assert timing["hold"] == 5.07
-    assert timing["clocks"] == 21
+    assert timing["clocks"] == 13
 
 
 def test_receive_slack_is_the_worst_path_after_its_marker():
@@ -84,3 +84,84 @@ def test_refuses_a_route_log_without_an_antenna_summary():
 def test_refuses_a_missing_report(tmp_path):
     with pytest.raises(flow.BenchError):
         flow.read(str(tmp_path / "5_route_drc.rpt"))
+
+
+# global routing
+
+def test_reads_the_overflow_that_stopped_global_routing():
+    text = case("grt_congested.log")
+    assert flow.global_route_overflow(text) == 336
+    assert flow.stopped_on_congestion(text)
+
+
+def test_a_clean_global_route_has_no_overflow_and_did_not_stop():
+    text = case("grt_clean.log")
+    assert flow.global_route_overflow(text) == 0
+    assert not flow.stopped_on_congestion(text)
+
+
+@pytest.mark.parametrize("first, last", [(7, 0), (0, 7)])
+def test_takes_the_last_congestion_report_in_either_order(first, last):
+    text = case("grt_clean.log").replace("0 /  0 /  0\n\n[INFO GRT-0018]", f"0 /  0 /  {first}\n\n[INFO GRT-0018]")
+    text = text.replace("34.05%             0 /  0 /  0", f"34.05%             0 /  0 /  {last}")
+    assert flow.global_route_overflow(text) == last
+
+
+@pytest.mark.parametrize("text", ["[INFO GRT-0018] Total wirelength: 251390 um\n",
+                                  "[INFO GRT-0096] Final congestion report:\nTotal  833263  283700  34.05%  0 / 0 / many\n",
+                                  "[INFO GRT-0096] Final congestion report:\nM2  350232  132600  37.86%  0 / 0 / 0\n"])
+def test_refuses_a_route_log_without_a_readable_total(text):
+    with pytest.raises(flow.BenchError):
+        flow.global_route_overflow(text)
+
+
+# stage times
+
+def test_reads_minutes_with_and_without_hours():
+    assert flow.elapsed_minutes(case("grt_congested.log"), "grt") == pytest.approx(9 + 4.52 / 60)
+    assert flow.elapsed_minutes(case("grt_clean.log"), "grt") == pytest.approx(67 + 57.25 / 60)
+
+
+def test_adds_the_steps_of_a_stage_and_skips_stages_not_reached():
+    line = "Elapsed time: {}[h:]min:sec. CPU time: user 1.0 sys 0.1 (99%). Peak memory: 1KB.\n"
+    logs = {"1_1_yosys_canonicalize.log": line.format("0:30.00"), "1_2_yosys.log": line.format("1:30.00"),
+            "2_1_floorplan.log": line.format("2:00.00"), "5_1_grt.log": line.format("1:02:00.00")}
+    assert flow.stage_minutes(logs) == {"synthesis": 2.0, "floorplan": 2.0, "global_route": 62.0}
+
+
+@pytest.mark.parametrize("text", ["", "Elapsed time: soon[h:]min:sec.\n",
+                                  "Elapsed time: 0:30.00[h:]min:sec.\nElapsed time: 0:31.00[h:]min:sec.\n"])
+def test_refuses_a_log_without_exactly_one_readable_time(text):
+    with pytest.raises(flow.BenchError):
+        flow.elapsed_minutes(text, "step")
+
+
+def test_refuses_stage_times_without_synthesis():
+    with pytest.raises(flow.BenchError):
+        flow.stage_minutes({"2_1_floorplan.log": "Elapsed time: 2:00.00[h:]min:sec.\n"})
+
+
+def test_refuses_a_missing_log_folder(tmp_path):
+    with pytest.raises(flow.BenchError):
+        flow.read_logs(str(tmp_path / "logs"))
+
+
+# where the flow stopped
+
+def test_a_clean_run_goes_through_global_routing():
+    assert flow.route_outcome(0, {"5_1_grt.log": case("grt_clean.log"), "5_2_route.log": ""}) == (0, False)
+
+
+def test_a_run_stopped_on_overflow_counts_it():
+    assert flow.route_outcome(2, {"5_1_grt.log": case("grt_congested.log")}) == (336, True)
+
+
+@pytest.mark.parametrize("status, logs", [
+    (2, {"4_1_cts.log": ""}),
+    (2, {"5_1_grt.log": case("grt_clean.log")}),
+    (2, {"5_1_grt.log": case("grt_congested.log"), "5_2_route.log": ""}),
+    (0, {}),
+])
+def test_any_other_stop_is_a_crash(status, logs):
+    with pytest.raises(flow.BenchError):
+        flow.route_outcome(status, logs)
