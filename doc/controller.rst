@@ -18,41 +18,66 @@ Words and streams
 
 Bit 0 of a word is sent first. ``tx_gearbox`` splits the word into eight 2 Gb/s streams, and
 stream s carries word bits 2(s mod 4) + floor(s/4) + 8k for k = 0 to 3. Streams d0 to d3 feed the
-even tx_mux4 and d4 to d7 the odd one. Each stream flop runs on the phase that rises half a
-period after its tx_mux4 window opens (ck180 for d0 and d4, ck270 for d1 and d5, ck0 for d2 and
-d6, ck90 for d3 and d7). A toggle flips on every ck_word edge, and each phase domain finds the
-first of its four launches in a word from the toggle's change. The ck_word tree is far deeper than
-the phase trees (about 300 against 110 ps at the flow's slow corner), so only ck270 samples the
-toggle, 375 ps after it moves. ck180 and ck90 take it from ck270, and ck0 takes it from ck180, each
-at least 250 ps after it moved there. ck180 and ck0 launch on the edge that sees the new toggle.
-ck270 and ck90 launch one cycle of their own later, comparing the toggle with their own copy a
-cycle older, because it reaches them only 125 ps before the launch is due. The first launches of a
-word then fall 750, 875, 1000 and 1125 ps after the ck_word edge, in the order ck180, ck270, ck0,
-ck90. A flop alone takes about 90 ps of a 125 ps hop at the slow corner, so no hop of 125 ps
-carries logic. ck0 never samples the toggle itself, because its edge coincides with the ck_word
-edge and a simulator or the silicon could see the toggle on either side of it.
+even tx_mux4 and d4 to d7 the odd one. The tx_mux4 windows of streams s and s + 4 open on phase
+s and close on phase s + 1, and both streams are launched on that closing edge (ck90 for d0 and
+d4, ck180 for d1 and d5, ck270 for d2 and d6, ck0 for d3 and d7). A stream then changes inside the
+375 ps when its window is shut, even behind the logic's own tree on the phases (about 110 ps at
+the flow's slow corner). The first launches of a word fall 625, 750, 875 and 1000 ps after the
+ck_word edge that loads it, so the constraints time the word register into the launch flops as
+two-cycle setup paths. Each phase domain finds the first of its four launches
+with a 2-bit slot count of its own. The count's reset value follows from where the domain sits in
+the reset chain below, so no signal crosses from one phase domain to another.
 
-``rx_deser`` shifts the even bits in on the rising edge of ck_rx and the odd bits on the falling
-edge. A Johnson counter of eight flops and a one-hot ring of 16 flops, both released by the
-receive domain's own reset synchroniser, mark the 16 slots of a word. The word clock is the
-Johnson counter's top flop behind a gate, and the ring's flops select a hold register that copies
-the even half in four groups of four on four consecutive slots, so no select reaches more than
-four flops inside one 125 ps cycle. A group loaded k slots early takes its bits k places further
-up the shift register, so the held word equals a copy of the whole shift register on the last
-slot. The word clock rises two slots after that and loads the word, taking the odd bits from their
-falling-edge shift register. The shift and hold registers have no reset, since the FIFO is written
-only once the word clock runs. The word clock then
-applies the 5-bit slip across two consecutive words and writes an eight-entry FIFO with Gray
-pointers. The writer never stalls. If it catches up with the reader it sets a sticky overflow
-flag (cause 8). The reader on ck_word starts once it sees two words, which leaves the FIFO about
-half full once the pointer synchronisers are counted, and it never reads an empty FIFO.
+The receive side mirrors this. In the finished lane, rx_div divides the deskewed 8 GHz clock by
+four into ck2, and each slicer's decisions pass their own rx_demux, so every lane delivers eight
+2 Gb/s streams (``rx_stream``) with their 2 GHz clock (``ck2``). Stream s carries serial bit
+2(s mod 4) + floor(s/4) of each group of eight, so d0 to d3 come from the rising-edge slicer's
+demux and d4 to d7 from the falling-edge one. The eight streams of a lane change within 120 ps
+after a rising edge of ck2 and hold for the rest of the 500 ps. Note that rx_div and rx_demux are
+not built yet. Until they are, the transistor lane bench compares the bits at the two slicer
+outputs, and only the logic bench models the two blocks.
 
-A code write reaches the PRBS checker only after the receive latency. Over 64 receive clock
-phases spread across one word, the unit bench measured 4.4 to 6.2 words from the last bit of a
-word at the slicer to that word at the FIFO output. Adding one word for the word assembly and one
-for the checker register gives about 8.2 words, so training ignores the checker for 10 words
-after each write (the reset value of the ignore field). A change of transmit pattern also crosses
-the gearbox, the serialiser and the channel, so after one the sequencer waits four more words.
+``rx_deser`` registers the streams on the falling edge of ck2, half a period after they change,
+so the logic's tree on ck2 may be up to about 200 ps late and still leave hold to spare. The
+groups of eight shift into a 32-bit assembly register, and on every fourth ck2 cycle a 2-bit slot
+count writes the assembled word into an eight-entry FIFO with Gray pointers, through a write
+enable in the ck2 domain. No clock is generated inside the block, and no flop in the controller
+runs faster than 2 GHz. The reader on ck_word starts once it sees two words (``START_LEVEL``),
+which leaves the FIFO about half full once the pointer synchronisers are counted. It applies the
+5-bit slip across the last two words read, so the slip stays in the ck_word domain. The writer
+never stalls. If it catches up with the reader it sets a sticky overflow flag (cause 8), and a
+running reader that finds the FIFO empty sets a sticky underflow flag, which the sequencer takes
+as a lost receive clock.
+
+A code write reaches the PRBS checker only after the receive latency. The loopback unit bench
+measured 3.76 to 5.61 words from the last bit of a word at the slicer to that word at the FIFO
+output, over 64 receive clock phases spread across one word at each of rx_div's four start
+phases. The earlier deserialiser on the 8 Gb/s slicer outputs gave 4.41 to 6.05 words over the
+same 64 phases. Adding one word for the word assembly and one for the checker register gives about
+7.6 words, so training ignores the checker for 10 words after each write (the reset value of the
+ignore field). A change of transmit pattern also crosses the gearbox, the serialiser and the
+channel, so after one the sequencer waits four more words.
+
+Reset
+-----
+
+rst_n is asserted asynchronously. Its release is synchronised once, by two flops on ck_word, and
+one more ck_word flop then hands it to the phase domains through one retiming flop a hop: ck_word
+to ck0, ck0 to ck180 and ck270, and ck180 to ck90. Every hop is a timed path of at least 250 ps.
+Each domain takes its own reset from one more flop behind its hop, so no hop flop drives a reset
+tree. Every phase therefore leaves reset on a fixed edge after ck_word, whatever the instant of
+rst_n, and the streams keep their bit order after every reset. For example, ck0 leaves reset two
+of its own edges after a ck_word edge, so its slot count starts at 1, while ck180 and ck270 start
+at 2 and ck90 at 3.
+
+A two-flop synchroniser in each phase domain would not do here. When rst_n moves by a few
+picoseconds, one domain can leave reset a 2 GHz cycle before or after the others, and its two
+streams then carry bits eight places away from the other six. A copy of the RTL with its own
+synchroniser on ck0 failed the logic bench's reset_instant case at 24 of 32 reset instants.
+
+Each lane's ck2 is unrelated to these clocks, so rx_deser releases its ck2 domain through a
+two-flop synchroniser of its own. Where its slot count starts does not matter, because the slip
+absorbs it.
 
 Ports
 -----
@@ -67,9 +92,9 @@ ck_word       in     1             500 MHz controller clock, rises with every fo
 rst_n         in     1             asynchronous reset, active low
 ck_phase      in     4             2 GHz phases ck0, ck90, ck180, ck270 at bits 0 to 3
 tx_stream     out    8*LANES       stream s of lane l at [8*l+s], each flop on its launch phase
-ck_rx         in     LANES         deskewed 8 GHz receive clock of each lane
-rx_even       in     LANES         rising-edge slicer decisions (even bits)
-rx_odd        in     LANES         falling-edge slicer decisions (odd bits)
+ck2           in     LANES         2 GHz receive stream clock of each lane, from its rx_div
+rx_stream     in     8*LANES       stream s of lane l at [8*l+s] from the two rx_demux, changing
+                                   within 120 ps after a rising edge of ck2
 det           in     LANES+1       duty detector outputs, asynchronous, clock lane at [LANES]
 dcc_code      out    5*(LANES+1)   corrector codes, clock lane at [5*LANES +: 5]
 post_code     out    3*LANES       post-tap codes 0 to 7
@@ -111,8 +136,8 @@ Address    Name          Access  Fields (reset value)
                                  lane in every step (0)
 0x02       STATUS        R       [0] link_up; [7:4] step; [11:8] cause; [15:12] cause_lane;
                                  [16] cause_slicer
-0x03       FLAGS         R       [7:0] FIFO overflow per lane; [24:16] duty code pinned per
-                                 corrector
+0x03       FLAGS         R       [7:0] FIFO overflow per lane; [15:8] FIFO underflow per
+                                 lane; [24:16] duty code pinned per corrector
 0x04       OFFSET_FLAGS  R       [15:0] trim pinned, bit 2l rising and 2l+1 falling slicer
 0x05       TX_WORD       RW      word sent by pattern 4 (0)
 0x06       BIAS_WAIT     RW      [15:0] cycles from drv_en to the duty loops (256)
@@ -152,8 +177,8 @@ Step  Name                      What happens                                    
 ====  ========================  ===============================================  =================
 1     bias wait                 drv_en is asserted and BIAS_WAIT cycles pass     none
 2     duty loops                every lane sends the clock pattern, and each     1, pinned code
-                                corrector steps on a majority of 31 synchronised
-                                det samples until three reversals
+                                corrector steps on a majority of 31
+                                synchronised det samples until three reversals
 3     receive clock check       over 32 cycles every FIFO write pointer must     2, with the lane,
                                 move at least 30 times                           or 8 if all stop
 4     offset calibration        cal is asserted and each slicer's trim, from     3, with lane and
@@ -169,6 +194,9 @@ Step  Name                      What happens                                    
 7     PRBS check                the checkers re-seed, then count errors over     7, with the lane
                                 CHECK_WORDS words
 8     link up                   link_up is asserted and the error counts run     9, loss of lock
+4-8   receive clock watchdog    beside each of these steps, every FIFO write     2, with the lane,
+                                pointer must move at least once in four words,   or 8 if all stop
+                                and no FIFO may underflow
 ====  ========================  ===============================================  =================
 
 A duty or trim loop flags its code as pinned when the majority asks twice in a row for a step
@@ -177,6 +205,15 @@ walk its trims to an end. An overflow of any FIFO from step 3 on ends the sequen
 After link up, a lane that delivers no word, or an all-zero or all-one word, loses lock (cause 9).
 Note that a forced pattern or a TX_WORD of all zeros or all ones after link up is read as a loss
 of lock too.
+
+A receive clock can also stop after its check. The FIFO would then replay old words or run
+empty, and the bring-up would blame the slicers, the deskew or the PRBS check. To avoid that, a
+watchdog on ck_word runs from offset calibration to link up. A lane whose synchronised write
+pointer has not moved for four words, or whose FIFO underflowed, ends the bring-up or the link
+with cause 2, and this cause takes precedence over every other, an overflow included. cause_lane
+is 8 (the clock lane) when every lane has lost its clock, and otherwise the first lane that lost
+it. The lanes see a dead clock lane up to a word apart through their synchronisers, so a lane
+whose pointer has stopped but has not reached four words yet counts as lost too.
 
 Deskew training passes a code when every dwell word arrives with no checker error and no stuck
 word. The checker seeds itself from the received bits during the ignore interval and then
@@ -192,26 +229,52 @@ Verification
 
 Every bench keeps the RTL's assertions on. They check that no code steps past an end, that the
 FIFO is never read empty, that the write pointer moves one Gray bit at a time, that the sequencer
-state and cause agree, and that no output is unknown once reset has been released.
+state and cause agree, and that no output is unknown once reset has been released. Lint and the
+generic synthesis were run as follows, the second with ``tee`` because ``-q`` hides the
+statistics.
+
+.. code-block:: sh
+
+   verilator --lint-only -Wall -Wno-DECLFILENAME --top-module ctrl_top rtl/*.sv
+   yosys -q -p "read_slang rtl/*.sv --top ctrl_top -D SYNTHESIS; synth -top ctrl_top; tee -o stat.txt stat"
 
 =============================================  ==============================================
 Check                                          Result
 =============================================  ==============================================
-``verilator --lint-only -Wall`` on ctrl_top    clean, no waivers
+Verilator 5.046 lint, first command above      clean
 ``iverilog -g2012`` on ctrl_top                compiles
-Yosys read_slang and ``synth -top ctrl_top``   34691 generic cells, no latches
+Yosys 0.69 generic synthesis, second command   34378 generic cells, no latches
 ``make logic-reset`` (Icarus)                  unknown_outputs = 0 of 328 output bits
 prbs_tb                                        PRBS7 and PRBS15 equal a bit-serial register;
                                                the checker counts one error a flipped bit and
                                                about half the bits of a stuck lane
-loopback_tb, 64 receive clock phases           bit 0 first on the serial line, every word back
-                                               with its slip, no overflow, no read gap
+loopback_tb, 16 receive clock phases over one  bit 0 first on the serial line, every word back
+word, four on each rx_div start phase, and     with its slip, no overflow, no underflow, no
+ck_word 1 fs either side of its ck0 edge       read gap, latency between 3 and 7 words
+loopback_tb, 64 receive clock phases at each   the same in all 256 runs, latency 3.76 to
+of rx_div's four start phases                  5.61 words
 bringup_tb, LANES = 2, behavioural lane        link up with the expected codes; faults give
-                                               causes 2, 3, 4 and 9 with the right lane
-bringup_tb in Verilator (``--assert``,         the same codes and causes in all seven cases,
-random initial values)                         no assertion failed
+                                               cause 2 (no receive clock, and a clock that
+                                               stops in offset calibration), 3, 4 and 9 with
+                                               the right lane
+bringup_tb in Verilator (``--assert``          the same codes and causes in all eight cases,
+``--timing``), every flop starting at zero     no assertion failed
+the same with random initial values            seven cases as above; case 4 (noise after each
+(Verilator's default seed)                     deskew write) ends with cause 5 on lane 0, a
+                                               miss
 =============================================  ==============================================
 
-The unit benches run under pytest in ``tests/test_logic_units.py`` (16 of the 64 phases, and
-seven bring-up cases). The closed loop on the C++ lane model is the logic bench's job and is
-not covered here.
+The unit benches run under pytest in ``tests/test_logic_units.py``, which holds the figure
+reader's tests, the reset and PRBS benches, the first loopback row's 18 runs and the eight
+bring-up cases (35 tests, all passed). The 64-phase sweep and the Verilator runs are not part of
+it. The closed loop on the C++ lane model is the logic bench's job and is not covered here.
+
+The miss with random initial values comes from the simulation, as far as we can tell. The ck2
+domain's reset (``rx_run``) is taken from a flop, and when that flop starts low the simulator
+sees no falling edge, so the FIFO's write pointer keeps its random value until ck2 runs while the
+reader on ck_word already reads. Lane 0's pointers start out of step, its words reach the
+checker four words later than with zeros, and the bench's noise after each deskew write then
+falls inside the dwell. Silicon clears the same flops on the level of ``rx_run``. The run stays a
+miss until the bench gives every derived reset a falling edge. At other seeds, random initial
+values also trip the Gray pointer assertion at the first ck2 edges or the sequencer's assertions
+at time zero, before reset has reached the flops.

@@ -234,16 +234,18 @@ drives them with the codes of lane l, as the last column gives.
    * - dout_even, dout_odd
      - out
      - decisions of the rising-edge slicer (even bits) and the falling-edge slicer (odd bits)
-     - rx_even[l], rx_odd[l]
+     -
    * - vdd_ser, vdd_drv, vdd_rxd, vdd_rxc, vss
      - supply
      - serialisers and correctors, both drivers, data receiver, receive clock path, ground
      -
 
-Note that three of the controller's inputs have no port on the lane netlist. The deskewed receive
-clock (ck_rx[l]) is the net ck inside the lane, and the duty detector outputs (det[l] and det[8])
-are the nets det inside tx_data and tx_clock. The transistor lane does not need them, because its
-codes come from training on the model, but an integration must bring them out.
+The lane netlist still ends at the slicers. The controller now takes ck2 and rx_stream from rx_div
+and rx_demux, which are not built yet, so until they are the transistor lane bench compares the
+bits at dout_even and dout_odd, and only the logic bench models the two blocks. The duty detector
+outputs (det[l] and det[8]) have no port either. They are the nets det inside tx_data and tx_clock.
+The transistor lane does not need them, because its codes come from training on the model, but an
+integration must bring them out.
 
 Controller
 ~~~~~~~~~~
@@ -275,14 +277,14 @@ above.
      - out
      - 64
      - stream s of lane l at [8l+s], each flop on its launch phase
-   * - ck_rx
+   * - ck2
      - in
      - 8
-     - deskewed 8 GHz receive clock of each lane
-   * - rx_even, rx_odd
+     - 2 GHz receive stream clock of each lane, from its rx_div
+   * - rx_stream
      - in
-     - 8 each
-     - slicer decisions of each lane
+     - 64
+     - stream s of lane l at [8l+s], from the lane's two rx_demux
    * - det
      - in
      - 9
@@ -324,10 +326,18 @@ above.
      - 4, 4, 1
      - cause code of the first failure (0 while busy or linked), its lane (8 for the clock lane), and its slicer (0 rising, 1 falling)
 
-Each stream is launched on the phase that rises half a period after its tx_mux4 window opens
-(ck180 for d0 and d4, ck270 for d1 and d5, ck0 for d2 and d6, ck90 for d3 and d7). Bit 0 of a word
-is sent first, and stream s carries word bits 2(s mod 4) + floor(s/4) + 8k for k = 0 to 3. Each det
-bit passes a two-flop synchroniser.
+ck_word and the four phases are related, because ck_word is ck0 divided by four outside the block.
+Each lane's ck2 comes from its own rx_div and is unrelated to them and to the other lanes. No clock
+is generated inside the controller, and none of its flops runs faster than 2 GHz.
+
+Bit 0 of a word is sent first, and stream s carries word bits 2(s mod 4) + floor(s/4) + 8k for
+k = 0 to 3. Each stream is launched on the phase that closes its tx_mux4 window (ck90 for d0 and d4,
+ck180 for d1 and d5, ck270 for d2 and d6, ck0 for d3 and d7), so it changes only while the window is
+shut. On the receive side, stream s of a lane carries serial bit 2(s mod 4) + floor(s/4) of each
+group of eight, d0 to d3 from the rising-edge slicer's demux and d4 to d7 from the falling-edge
+one. The eight streams must change within 120 ps after a rising edge of ck2 and hold for the rest
+of the 500 ps, because the controller takes them on the falling edge. Each det bit passes a
+two-flop synchroniser.
 
 Registers
 ---------
@@ -359,7 +369,7 @@ as zero.
    * - 0x03
      - FLAGS
      - R
-     - [7:0] FIFO overflow of each lane; [24:16] duty code pinned, one bit a corrector, clock lane at bit 24
+     - [7:0] FIFO overflow of each lane; [15:8] FIFO underflow of each lane; [24:16] duty code pinned, one bit a corrector, clock lane at bit 24
    * - 0x04
      - OFFSET_FLAGS
      - R
@@ -467,7 +477,7 @@ holds them until the next restart.
      - a duty corrector's code is pinned at an end
      - lane, 8 for the clock lane's corrector
    * - 2
-     - a receive clock is missing: a FIFO write pointer moved fewer than 30 times in 32 cycles
+     - a receive clock is missing: a FIFO write pointer moved fewer than 30 times in 32 cycles in step 3, or from step 4 to link up it stood still for four words or its FIFO underflowed. This cause takes precedence over every other.
      - lane, or 8 when every lane stopped, which names the forwarded clock
    * - 3
      - a slicer trim is pinned at an end
@@ -496,9 +506,10 @@ holds them until the next restart.
 
 A loop flags its code as pinned when the majority asks twice in a row for a step past an end. A lane
 with no receive clock is named in step 3, before offset calibration would walk its trims to an end,
-so a dead clock lane is reported as such and not blamed on the slicers. Because the deskew range is
-wider than one UI, a neighbouring eye can pass at one end of the sweep. That run is shorter, so it
-is not kept and not flagged. For example, passes at codes 20 to 40 and 58 to 63 give code 30 and no
+so a dead clock lane is reported as such and not blamed on the slicers. A receive clock watchdog
+runs from step 4 to link up, so a clock that stops later is named in the same way. Because the
+deskew range is wider than one UI, a neighbouring eye can pass at one end of the sweep. That run is
+shorter, so it is not kept and not flagged. For example, passes at codes 20 to 40 and 58 to 63 give code 30 and no
 flag, while passes at codes 0 to 13 alone give cause 4. A forced pattern or a TX_WORD of all zeros
 or all ones after link up reads as a loss of lock too.
 
@@ -1243,9 +1254,9 @@ The controller (``ctrl_top``) is synthesised and laid out by the kit's stock Ope
 cells, with the slow Liberty corner (0.63 V, 100 °C) and the fast one (0.77 V, 25 °C) and a 5%
 derate, and judged one corner at a time on the routed design with its extracted parasitics. The
 constraints are in flow/ctrl_top.sdc. An integrator should note three of them: the gearbox streams
-must settle 20 ps before their tx_mux4 window opens and hold 10 ps after it closes, the slicer
-decisions are taken to arrive 24 to 50 ps after their clock edge, and ck_word is taken to lag ck0
-by 60 ps of divider delay.
+must settle 20 ps before their tx_mux4 window opens and hold 10 ps after it closes, the receive
+streams are taken to change within 120 ps after a rising edge of their ck2, and ck_word is taken to
+lag ck0 by 60 ps of divider delay.
 
 .. list-table:: Controller through the flow (CI 31db81d, flow bench, routed layout)
    :header-rows: 1

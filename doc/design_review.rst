@@ -4,9 +4,12 @@ Design review
 The plan was reviewed twice before design work. The first review found nine faults (R1 to R9),
 each of which changed the plan. The second review worked six more cases through the plan and
 the specification by hand (S1 to S6). After the first transistor lane, the clocking, logic and
-model parts of the plan were reviewed once more (L1 to L5). When the controller first went through the flow, its timing plan was given with the specification to one more reviewer who had no part in it (T1 to T7). The table keeps each case, how bad
-it is, what was done and which test or run covers it. A row marked *open* is not covered yet
-and stands in signoff/pending.
+model parts of the plan were reviewed once more (L1 to L5). When the controller first went
+through the flow, its timing plan was given with the specification to one more reviewer who had
+no part in it (T1 to T7). The flow then showed that the receive first stage belongs in
+transistors, and the plan's move onto the 2 GHz receive streams and its CI budget were reviewed
+in the same way (M1 to M4). Each table keeps each case, how bad it is, what was done and which
+test or run covers it. A row marked *open* is not covered yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +127,8 @@ Review of the controller's timing plan
 The reviewer worked by reading the RTL, the constraints and the flow's stage reports, with delays
 interpolated from the kit's slow and fast Liberty tables and the 5% derate. The deserialiser under
 review had its even half's hold register selected by a one-hot ring (third design in the failure
-notes under Controller layout), and the gearbox took its toggle from ck270.
+notes under Controller layout), and the gearbox took its toggle from ck270. T1 to T5 were closed
+by the move onto the 2 GHz receive streams, which the next review covers.
 
 .. list-table::
    :header-rows: 1
@@ -138,28 +142,28 @@ notes under Controller layout), and the gearbox took its toggle from ck270.
    * - T1
      - The word clock reaches the word register about 344 ps after the receive clock's port edge at the slow corner, behind the counter flop, its gate and its tree, and the next falling-edge shift arrives at about 328 ps, so the odd bits are taken one shift late. RTL simulation gives the word clock no delay and passes. The flow's two-corner session also mixes the generated clock's latency across corners by about 163 ps.
      - high
-     - None in this design. The odd half needs its own hold register in the falling-edge domain, which cannot take slot information from the rising-edge counters within 62.5 ps. The remedy is a custom 1:2 demux ahead of the logic (open).
-     - flow bench, hold_slack_ps judged one corner at a time (row hold_slack, open).
+     - Closed by moving the 8 GHz stage into transistors. rx_div makes ck2, and the two rx_demux hand the logic eight 2 Gb/s streams, which rx_deser captures on the falling edge of ck2. No clock is generated inside the logic, so no word clock trails a receive edge. rx_div and rx_demux are not built yet.
+     - flow bench, setup_slack_ps and hold_slack_ps judged one corner at a time (rows setup_slack and hold_slack, open until the flow has run on this design).
    * - T2
      - The ring flop's select reaches the hold flop through a buffer, an inverter and two gates, 44 to 58 ps short at the slow corner.
      - high
-     - None that synthesis keeps. Separate select and complement flops into one AOI22 gate were estimated at +21 ps, but the odd half (T1) still fails. Left open with T1.
-     - flow bench, setup_slack_ps (row setup_slack, open).
+     - Closed with T1. The ring and its select are gone, and the ck2 domain runs at 2 GHz with a 2-bit slot count and a FIFO write enable.
+     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack, open until the flow has run on this design).
    * - T3
      - A runt receive clock edge, as at a deskew carry, can leave the one-hot ring with two tokens or none, and only the reset clears it.
      - medium
-     - Open with T1. A select decoded from the Johnson counter, which stays legal under any partial clocking, replaces the ring in the next design.
-     - not covered
+     - Closed with T1. There is no ring any more, and the 2-bit slot count that replaced it has no illegal state, so a runt edge can't leave it stuck.
+     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack, open until the flow has run on this design).
    * - T4
      - Nothing checks the minimum pulse width at 8 GHz. The low phase at the falling-edge flops was estimated at about 48 ps against 41 ps needed.
      - medium
-     - Open. The timer's own pulse-width report leaves out every clock that an exception starts from, and each receive clock starts the FIFO crossings' bounds, so on the routed controller it named a 2 GHz flop as the worst (209 ps of slack) and no receive flop at all.
+     - Closed by the move onto the 2 GHz streams. No flop in the logic runs above 2 GHz any more, so the 8 GHz pulse width no longer arises. Note that the timer's pulse-width report still leaves out every clock that an exception starts from, which includes each ck2 through the FIFO crossings' bounds, and it was not used on this design.
      - not covered
    * - T5
      - The gearbox streams miss their 20 ps setup before the tx_mux4 window by 9 to 17 ps after the clock tree, because the phase trees delay the launch flops by about 110 ps.
      - medium
-     - The clock ports are now driven by a clock buffer in the constraints. A complement stored in the launch flop and the tx_mux4's own clock arrival were not modelled.
-     - flow bench, setup_slack_ps
+     - The gearbox now launches each stream on the phase that closes its tx_mux4 window (ck90 for d0 and d4, ck180 for d1 and d5, ck270 for d2 and d6, ck0 for d3 and d7), so the change lands inside the 375 ps when the window is shut even with the phase tree's latency. The clock ports are driven by a clock buffer in the constraints.
+     - flow bench, setup_slack_ps through the window's output delays (20 ps of setup before it opens, 10 ps of hold after it closes)
    * - T6
      - ck_word is ck0 divided by four outside the block, and its divider's delay of about 60 ps is not in the constraints, which takes it from the 375 ps toggle hop.
      - low
@@ -171,3 +175,43 @@ notes under Controller layout), and the gearbox took its toggle from ck270.
      - The receive clocks' hold uncertainty is now 4 ps.
      - flow bench, hold_slack_ps
 
+Review of the receive demux and the CI budget
+---------------------------------------------
+
+The controller went through the stock flow and missed setup by 75 ps and hold by 172 ps at the
+slow corner, in the receive deserialiser's 8 GHz stage and its generated word clock. The plan
+therefore moved the receive first stage into transistors (rx_div and two rx_demux), so that the
+logic captures eight 2 Gb/s streams on the falling edge of their 2 GHz clock, and it set a CI
+budget. This change was given with the specification to one more reviewer who had no part in
+it, who worked by reading, hand calculation and the kit's LVT Liberty. Each finding was checked
+against the plan and the last CI run's figures, and the plan was fixed. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The 45-minute CI budget could not hold. The benches took about 215 CPU minutes and the flow 67 minutes of wall time, and the layout fault reruns the whole flow, so CI needs at least 430 CPU minutes, over 53 minutes on 8 cores even with perfect packing.
+     - high
+     - The budget is about 300 CPU minutes: the flow about 20 minutes on four threads, the benches about 150 CPU minutes, faults that rerun only short benches, and the long benches first in the configuration. No bench takes results from another.
+     - A CI run on 8 cores, with the wall and CPU minutes of every bench and fault in the README's table of CPU minutes under Results, and the flow's minutes from the flow bench.
+   * - M2
+     - A two-flop reset synchroniser in each related transmit domain lets ck0 leave reset one 2 GHz cycle apart from the other phases when reset moves by 20 ps. The two streams launched on ck0 then carry bits eight places away from the other six, and the serial pattern is not PRBS at any slip. A bench with one fixed reset instant can land on either outcome.
+     - high
+     - Reset is released once in ck_word and carried into the phase domains through one retiming flop a hop (ck_word to ck0, ck0 to ck180 and ck270, ck180 to ck90) on timed paths of at least 250 ps, and each domain's reset comes from one more flop behind its hop. Only each lane's ck2, which is unrelated, gets a synchroniser of its own, because the slip absorbs where it starts.
+     - logic bench case reset_instant: 32 reset instants across one word, the serial stream rebuilt from the gearbox outputs and checked bit for bit, with the same word boundary every time. A copy of the RTL with its own synchroniser on ck0 failed it at 24 of the 32 instants.
+   * - M3
+     - The deskew range has about 3.8 ps to spare at ss (CI 31db81d), and rx_div and the two rx_demux add at least 1 fF to each receive clock net, about 5 ps at the slow corner. Code 0 then moves past 93.75 ps, the passing run reaches code 0, and training flags ss as cut off. The crossed passive corners already miss by 1.7 and 2.4 ps.
+     - medium
+     - Open. The code range must hold 93.75 to 156.25 ps with at least 8 ps to spare at each end at every corner, with the receive clock loaded as in the lane, and hold it at the crossed corners. The deskew is reworked for this apart from the controller's change.
+     - not covered yet. The rxclk bench loaded as in the lane (rxclk_window with 8 ps of margin at every corner) and ``make crossed`` will cover it.
+   * - M4
+     - The receive clock check runs once, so a clock lane that stops during offset calibration leaves the FIFO replaying old words or empty, and the cause names offset calibration, deskew training or the PRBS check instead of the clock lane.
+     - low
+     - A receive clock watchdog on ck_word from offset calibration to link up. A lane whose synchronised write pointer has not moved for four words, or whose FIFO underflowed, ends the bring-up with cause 2, ahead of every other cause, and cause_lane is 8 when every lane has lost its clock. The FIFO reader sets a sticky underflow flag.
+     - logic bench cases clock_stop_offset, clock_stop_training, clock_stop_alignment, clock_stop_prbs_check and clock_stop_link_up (forwarded clock stopped in steps 4 to 8, cause 2 on lane 8 within 8 words of the stop) and lane_clock_stop (only lane 5's ck2 stops, cause 2 on lane 5).
