@@ -501,3 +501,41 @@ Flow bench read the wrong antenna file
    8 GHz path (-50.15 ps). It now takes the lowest slack of the section. Both mends came after
    that run and were checked on its own logs, not in a new CI run.
 
+
+Phase reset hops on the reset tree
+   The first flow run on the 2 GHz receive design (the working tree just before commit dbcb7dc)
+   gave -733.6 ps at the floorplan on the release from ck_word into ck0 and -227.7 ps from ck0
+   into ck180, with wire-load models at the slow corner. Each hop flop took its D from a reset
+   net that also drove its whole domain (3,521 loads on ck_word's net, 82 on ck0's), so the hop
+   waited for the slowest branch of that tree. The hops are now flops of their own that drive
+   only the next hop, ck0's hop takes a further ck_word flop behind the reset synchroniser, and
+   each domain's reset comes from one more flop behind its hop. The gearbox's slot counts start
+   one count later to match.
+
+Slip shifter in the ck2 domain
+   In the same run the worst ck2 path after the clock tree was the slip's 64-to-32 shifter
+   between the slip synchroniser and the FIFO memory, with 0.18 ps of setup slack at the slow
+   corner on placement parasitics (flow bench timing of the clock tree step, read by hand). The
+   FIFO now stores the assembled word as it is, and the ck_word reader applies the slip across
+   the last two words it read, where it has a whole 2 ns cycle and needs no synchroniser
+   (commit 3106b46). That also removed 42 flops a lane.
+
+Watchdog naming a data lane
+   With the forwarded clock stopped, the lanes see it through their own synchronisers up to a
+   cycle apart, so the first lane to underflow tripped the watchdog before the others had
+   stopped counting as advancing. In a sweep of 16 receive phases and 8 stop instants on the
+   logic bench's model, the cause named lane 0, 1 or 2 in 22 of 128 runs instead of the clock
+   lane. A lane that has stopped advancing but not tripped yet now counts as lost when the
+   clock lane is named, and all 128 runs name lane 8. A single lane's stopped ck2 still names
+   that lane (case lane_clock_stop).
+
+Area-oriented mapping
+   Synthesis with the flow's area script (ABC_AREA = 1) gave 45,166 cells against 44,342 with
+   its speed script on the same RTL, so it was not taken.
+
+Layout fault in global routing
+   The planted routing adjustment first ran with the flow's default of 30 congestion passes.
+   Each pass took about half a minute, and later ones over a minute, so global routing alone
+   ran past 15 minutes before it stopped. The flow now gives up after ten passes. The clean
+   design routes with no overflow on its first pass (no extra pass in any run here), so the
+   setting changes nothing for it.

@@ -2,7 +2,7 @@
 
 Lugvane is a die-to-die transmit and receive slice for chiplets on an organic package. One data lane carries 16 Gb/s NRZ (UI 62.5 ps) beside a forwarded 8 GHz clock, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -40 to 125 °C. The transmitter is a current-mode driver in the style of LVDS drivers, with a single current source per leg and a charge absorber on its bias node: a current comparator on the bias buffer's first stage drives two ping-pong capacitors that take turns soaking up the switch and gate charge, and an auxiliary-NMOS common-mode feedback holds the output at 350 mV. The receiver is a 100 ohm termination, a CML-to-CMOS clock buffer with a 6-bit deskew, and two trimmed StrongARM slicers, one on each clock edge.
 
-Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller goes through the kit's stock OpenROAD flow, where it routes clean but misses setup and hold in the deserialiser's 8 GHz stage at the slow corner, and doc/datasheet.rst is the lane's datasheet.
+Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller takes each lane's receive data as eight 2 Gb/s streams with their 2 GHz clock ck2, so nothing in the logic runs above 2 GHz, and it goes through the kit's stock OpenROAD flow with no negative slack at the slow and fast corners and no routing violation. The two analog blocks that will deliver those streams (rx_div and rx_demux) are not built yet, so the transistor lane still compares its bits at the two slicer outputs. doc/datasheet.rst is the lane's datasheet.
 
 ## Block diagram
 
@@ -18,6 +18,7 @@ Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt device
                                      |                                 rx_term -> cml2cmos -> deskew
                                      v                                                      | ck, ckb
                                   rx_term -> sa_slicer (ck), sa_slicer (ckb) -> dout_even, dout_odd
+                                                (rx_div and two rx_demux, not built yet) -> ck2, rx_d0..rx_d7 -> controller
 ```
 
 ## Results
@@ -43,7 +44,7 @@ Rows of the specification. The model and AMI columns give their own figures for 
 | duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 31db81d, dcc bench |
 | slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 31db81d, slicer bench |
 | controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 14, 1, 0 | | | on the tt model | | CI 31db81d, logic bench |
-| controller through the flow: setup, hold, routing | | not built | | | | | |
+| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 74.39 ps, 11.30 ps, 0 | | | | | flow run at commit 3106b46, flow bench, routed and extracted |
 
 Rows of the project's own design review
 
@@ -95,19 +96,37 @@ The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI eef7d54,
 
 ## Controller layout
 
-`make flow`, and the sign-off's flow bench (benches/flow.py), take ctrl_top through the kit's stock OpenROAD flow on LVT cells: synthesis at the slow corner, a floorplan at 45% utilisation, placement, clock trees, routing on M2 to M7 and extraction, with the slow and fast Liberty corners loaded together. flow/config.mk holds the flow's settings and flow/ctrl_top.sdc the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's 8 GHz receive clock with its divide-by-16 word clock, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, the slicer decisions against their clock edges, bounds on the FIFO crossings and on the reset release, and the asynchronous detector inputs. The flow's own session mixes a generated clock's latency across corners, so the bench then opens the routed design once for each corner with that corner's Liberty alone and the extracted parasitics (flow/report.tcl), and reads the slacks from OpenROAD's reports, the router's markers and the antenna check.
+`make flow`, and the sign-off's flow bench (benches/flow.py), take ctrl_top through the kit's stock OpenROAD flow on LVT cells and four threads: synthesis at the slow corner, a floorplan at 40% utilisation, timing-driven placement, clock trees, routing on M2 to M7 and extraction, with the slow and fast Liberty corners loaded together. flow/config.mk holds the flow's settings and flow/ctrl_top.sdc the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. No clock is generated inside the block. The bench then opens the routed design once for each corner with that corner's Liberty alone and the extracted parasitics (flow/report.tcl), and reads the slacks from OpenROAD's reports, and the routing violations from the router's markers, the antenna check and global routing's overflow. Where the flow itself stops in global routing with overflow left, the bench counts that overflow as route violations and times the clock tree step's layout with placement parasitics. Any other stop is a crash of the bench.
 
 | Figure | Value | Run |
 |---|---|---|
-| setup slack, worst of slow and fast | -75.39 ps (slow -75.39, fast 29.38) | CI 31db81d, flow bench |
-| hold slack, worst of slow and fast | -172.34 ps (slow -172.34, fast -76.57) | CI 31db81d, flow bench |
-| routing violations | 0 (0 router markers, 0 antenna nets) | CI 31db81d, flow bench |
-| worst setup path of the 8 GHz stage, slow corner | -50.15 ps, from ring[2] to even_hold[0] of lane 0 | CI 31db81d, flow bench |
-| cells, without fill and taps | 50,384 | CI 31db81d, flow bench |
-| die area | 13,618 (about 117 µm square) µm² | CI 31db81d, flow bench |
-| wall time of the flow bench | 67 min (12:16 to 13:23 UTC), which took CI from 54 to about 96 minutes | CI 31db81d, flow bench |
+| setup slack, worst of slow and fast | 74.39 ps (slow 74.39, fast 149.68) | flow run at commit 3106b46, flow bench |
+| hold slack, worst of slow and fast | 11.30 ps (slow 31.72, fast 11.30) | flow run at commit 3106b46, flow bench |
+| routing violations | 0 (0 router markers, 0 antenna nets, 0 global routing overflow) | flow run at commit 3106b46, flow bench |
+| worst setup path of the ck2 domains, either corner | 74.39 ps | flow run at commit 3106b46, flow bench |
+| cells, without fill and taps | 47,947 | flow run at commit 3106b46, flow bench |
+| die area | 15,629 µm² (about 125 µm square) | flow run at commit 3106b46, flow bench |
+| wall time of the flow bench | 75.7 min | flow run at commit 3106b46, flow bench |
 
-The flow bench in CI 31db81d stopped on its own antenna count after the flow had routed and both corners had been timed, because the router writes the count to its log and not to the report that the bench read, so signoff saw no flow figures at all. The figures above were read afterwards from that run's own timing logs and reports, by the bench's parser once it was mended to read the route log (benches/flow.py after the run, with its tests). Routing is clean, and the register block and the FIFO crossings meet their constraints, but five kinds of path miss at the slow corner (worst of each, slow corner unless named). The deserialiser's 8 GHz stage misses setup into its hold register by 50.2 ps, because a flop's clock-to-output and setup take about 90 of the 125 ps. Its word clock reaches the word register 250 to 340 ps after the receive clock edge, so the odd bits are taken after later shifts, which gives the hold misses of -172.3 ps (and -76.6 ps at fast). The reset release into the word clock domains misses its 1000 ps bound by 75.4 ps, and the receive counters' reset recovery misses by 4.4 ps. In the gearbox the hop from ck180 to ck0 misses by 14.3 ps, and the streams launched on ck270 reach the port 10.2 ps after their 20 ps setup budget for the tx_mux4 window (review row T5). The reset bound and the ck0 hop were met in the flow's own report after global routing in an earlier run with full timing repair, and without the 60 ps of divider latency on ck_word, and the repair now stops at the worst 5% of the failing endpoints to save run time. The failure notes (Controller layout) give the three designs of the 8 GHz stage, and the design review's rows T1 to T7 the review of the timing plan. The remedy is a custom 1:2 demux on each slicer output ahead of the logic, so that the synthesised stage starts at 4 GHz.
+The flow's stages took these minutes of wall time, from the flow's own logs (flow run at commit 3106b46, on four threads beside a second flow run on four more): synthesis 2.0, floorplan 2.0, placement 8.6, clock trees 2.3, global routing with its repair 7.8, detailed routing 47.4, fill 0.2, final reports and extraction 4.2. Detailed routing's first two passes over the whole die took about 16 and 17 minutes, its pin access 4.3 minutes, and global routing's own pin access 4.5 minutes. The plan's 20 minutes for the whole flow is not met, and the row stands in signoff/pending.
+
+Cells by module, as Yosys maps the RTL to generic gates (`read_slang`, `synth` with each module as top, at commit 3106b46). The flow's own count is larger, because the kit's only asynchronous-reset flop needs a tie cell on its unused set pin (4,261 of them) and the flow adds buffers.
+
+| Module | Instances | Generic cells each | Flops each |
+|---|---|---|---|
+| rx_deser | 8 | 1,220 | 404 |
+| tx_gearbox | 8 | 338 | 87 |
+| prbs_gen | 8 | 128 | 15 |
+| prbs_chk | 8 | 401 | 22 |
+| offset_cal | 16 | 415 | 45 |
+| deskew_train | 8 | 332 | 48 |
+| post_train | 8 | 97 | 24 |
+| duty_loop | 9 | 242 | 40 |
+| ctrl_regs | 1 | 4,021 | 661 |
+| ctrl_seq | 1 | 2,677 | 187 |
+| ctrl_top, whole | 1 | 34,378 | 6,619 |
+
+The deserialiser's 8 GHz stage that missed setup and hold in CI 31db81d is gone. The failure notes (Controller layout) keep its three designs and the faults met on the way to this layout, and the design review's rows T1 to T7 and M1 to M4 what closed them.
 
 ## Training
 
@@ -140,7 +159,7 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
 
 `make lane` takes about 24 minutes on one core (the tt lane bench used 22.8 CPU minutes in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
 
-Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (67 minutes on six threads in CI 31db81d), and `make plots` redraws the plots.
+Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (76 minutes on four threads in the flow run at commit 3106b46), and `make plots` redraws the plots.
 
 The sign-off tool `signoff` must be on PATH. The project needs it and does not ship it. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/lane.toml` ends in SIGNOFF OPEN while any row stands in signoff/pending, which lists every unmet row and every part of the specification not built yet, each with its reason.
 
