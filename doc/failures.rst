@@ -515,7 +515,7 @@ Phase reset hops on the reset tree
 Slip shifter in the ck2 domain
    In the same run the worst ck2 path after the clock tree was the slip's 64-to-32 shifter
    between the slip synchroniser and the FIFO memory, with 0.18 ps of setup slack at the slow
-   corner on placement parasitics (flow bench timing of the clock tree step, read by hand). The
+   corner on placement parasitics (the flow bench's report script on the clock tree step). The
    FIFO now stores the assembled word as it is, and the ck_word reader applies the slip across
    the last two words it read, where it has a whole 2 ns cycle and needs no synchroniser
    (commit 3106b46). That also removed 42 flops a lane.
@@ -535,7 +535,8 @@ Area-oriented mapping
 
 Layout fault in global routing
    The planted routing adjustment first ran with the flow's default of 30 congestion passes.
-   Each pass took about half a minute, and later ones over a minute, so global routing alone
-   ran past 15 minutes before it stopped. The flow now gives up after ten passes. The clean
-   design routes with no overflow on its first pass (no extra pass in any run here), so the
+   The first passes took about half a minute each and later ones over a minute, so global
+   routing alone ran past 15 minutes before that run was stopped. With ten passes the fifth
+   one alone took over four minutes. The flow now gives up after two passes. The clean design
+   routes with no overflow on its first pass and needed no extra pass in any run here, so the
    setting changes nothing for it.

@@ -18,6 +18,6 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.50
 export HOLD_SLACK_MARGIN = 5
 
-# Global routing gives up after ten rip-up passes instead of thirty. The controller routes with no
+# Global routing gives up after two rip-up passes instead of thirty. The controller routes with no
 # overflow on its first pass, and a layout that needs more passes wants a look, not a wait.
-export GLOBAL_ROUTE_ARGS = -congestion_iterations 10 -congestion_report_iter_step 5 -verbose
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 2 -congestion_report_iter_step 5 -verbose
