@@ -213,7 +213,9 @@ def main():
         raise BenchError("FLOW_HOME does not name the stock flow")
     work = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build/flow"))
     os.makedirs(work, exist_ok=True)
-    cores = os.environ.get("FLOW_CORES") or "4"
+    # Detailed routing takes about four fifths of the flow's CPU time and scales with threads, so
+    # the flow takes every core unless FLOW_CORES says otherwise.
+    cores = os.environ.get("FLOW_CORES") or str(os.cpu_count() or 1)
     start = time.time()
 
     status = run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/{CONFIG}", f"LUGVANE_ROOT={ROOT}",

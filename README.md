@@ -29,40 +29,40 @@ Rows of the specification. The model and AMI columns give their own figures for 
 
 | Row | Limit | tt | ss | ff | Model tt, ss, ff | AMI tt, ss, ff | Run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s through pads and channel, trained codes | 0 | 0 | 0 | 0 | | | CI 31db81d, lane bench |
-| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | | | CI 31db81d, lane bench |
-| eye height at the slicer input | at least 60 mV at ss | 142.4 | 90.7 | 176.5 | 137.5, 91.2, 174.0 | 130.7, 82.3, 164.8 | CI 31db81d, lane bench |
-| eye width at the slicer input | at least 0.5 UI at ss | 0.922 | 0.891 | 0.953 | 0.953, 0.953, 0.953 | 0.922, 0.953, 0.938 | CI 31db81d, lane bench |
-| model eye against the transistor eye, height and width | within 20% | 3.45%, 3.36% | 0.60%, 6.96% | 1.43%, 0.0% | | | CI 31db81d, lane bench |
-| AMI eye against the transistor eye, height and width | within 20% | 8.18%, 0.0% | 9.21%, 6.96% | 6.66%, 1.57% | | | CI 31db81d, lane bench |
-| estimated error ratio, 0.5 mV rms noise and 1 ps rms jitter | at most 1e-12 | | | | below 1e-40 (the estimate's floor) at every corner | | CI 31db81d, model bench |
-| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.365 | 0.307 | 0.429 | | | CI 31db81d, lane bench |
-| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 5.998 | | | 5.987 | | CI 31db81d, channel deck and model bench |
-| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | | | CI 31db81d, channel deck |
-| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI 31db81d, driver bench |
-| output common mode from its tt value | at most 30 mV | 0 | 9.0 | 4.9 | | | CI 31db81d, driver bench |
-| duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 31db81d, dcc bench |
-| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 31db81d, slicer bench |
-| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 14, 1, 0 | | | on the tt model | | CI 31db81d, logic bench |
+| PRBS7 errors at 16 Gb/s through pads and channel, trained codes | 0 | 0 | 0 | 0 | | | CI d8e722f, lane bench |
+| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | | | CI d8e722f, lane bench |
+| eye height at the slicer input | at least 60 mV at ss | 142.4 | 88.4 | 166.3 | 137.5, 92.3, 164.8 | 130.7, 81.2, 155.6 | CI d8e722f, lane bench |
+| eye width at the slicer input | at least 0.5 UI at ss | 0.922 | 0.859 | 0.969 | 0.953, 0.953, 0.953 | 0.922, 0.953, 0.938 | CI d8e722f, lane bench |
+| model eye against the transistor eye, height and width | within 20% | 3.46%, 3.36% | 4.45%, 10.94% | 0.92%, 1.65% | | | CI d8e722f, lane bench |
+| AMI eye against the transistor eye, height and width | within 20% | 8.18%, 0.0% | 8.19%, 10.94% | 6.42%, 3.20% | | | CI d8e722f, lane bench |
+| estimated error ratio, 0.5 mV rms noise and 1 ps rms jitter | at most 1e-12 | | | | below 1e-40 (the estimate's floor) at every corner | | CI d8e722f, model bench |
+| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.365 | 0.303 | 0.439 | | | CI d8e722f, lane bench |
+| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 5.997 | | | 5.987 | | CI d8e722f, channel deck and model bench |
+| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | | | CI d8e722f, channel deck |
+| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI d8e722f, driver bench |
+| output common mode from its tt value | at most 30 mV | 0 | 9.0 | 4.9 | | | CI d8e722f, driver bench |
+| duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI d8e722f, dcc bench |
+| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI d8e722f, slicer bench |
+| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 | | | on the tt model | | CI d8e722f, logic bench |
 | controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 74.39 ps, 11.30 ps, 0 | | | | | flow run at commit 3106b46, flow bench, routed and extracted |
 
 Rows of the project's own design review
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| serialiser main and post errors over 128 bits, streams from kit flops | 0 | 0, 0 | 0, 0 | 0, 0 | CI 31db81d, mux bench |
-| retiming margin, main and post captures | at least 25 ps at ss | 26.3, 31.5 | 26.8, 28.2 | 25.2, 33.4 | CI 31db81d, mux bench |
-| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.67 | 6.77 | CI 31db81d, slicer_cal bench |
-| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | 0 of 32 | CI 31db81d, slicer_cal bench |
-| PMOS leg headroom | at least 200 mV at ss | 257.9 | 235.8 | 280.3 | CI 31db81d, driver bench |
-| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | 276.9 | 305.7 | 254.8 | CI 31db81d, driver bench |
-| absorber against a frozen capacitor, frozen ratio less toggling ratio | above 0 | 0.024 | -0.038 (open) | 0.018 | CI 31db81d, driver bench |
-| deskew range holds 93.75 to 156.25 ps, margin | at least 0 ps | 14.15 | 3.77 | 10.41 | CI 31db81d, rxclk bench |
-| largest deskew step | at most 3 ps | 2.39 | 2.74 | 2.79 | CI 31db81d, rxclk bench |
-| smallest deskew step | at least 0 ps | 0.60 | -0.011 (open) | 0.67 | CI 31db81d, rxclk bench |
-| slicer clock duty error, worst code | at most 3.75 ps | 0.99 | 3.27 | 2.70 | CI 31db81d, rxclk bench |
+| serialiser main and post errors over 128 bits, streams from kit flops | 0 | 0, 0 | 0, 0 | 0, 0 | CI d8e722f, mux bench |
+| retiming margin, main and post captures | at least 25 ps at ss | 26.3, 31.5 | 26.8, 28.2 | 25.2, 33.4 | CI d8e722f, mux bench |
+| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.67 | 6.77 | CI d8e722f, slicer_cal bench |
+| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | 0 of 32 | CI d8e722f, slicer_cal bench |
+| PMOS leg headroom | at least 200 mV at ss | 257.9 | 235.8 | 280.3 | CI d8e722f, driver bench |
+| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | 276.9 | 305.7 | 254.8 | CI d8e722f, driver bench |
+| absorber against a frozen capacitor, frozen ratio less toggling ratio | above 0 | 0.024 | -0.038 (open) | 0.018 | CI d8e722f, driver bench |
+| deskew range holds 93.75 to 156.25 ps, margin | at least 0 ps | 14.15 | 3.77 | 10.41 | CI d8e722f, rxclk bench |
+| largest deskew step | at most 3 ps | 2.39 | 2.74 | 2.79 | CI d8e722f, rxclk bench |
+| smallest deskew step | at least 0 ps | 0.60 | -0.011 (open) | 0.67 | CI d8e722f, rxclk bench |
+| slicer clock duty error, worst code | at most 3.75 ps | 0.99 | 3.27 | 2.70 | CI d8e722f, rxclk bench |
 
-At the instant where the trained slicers sample, the transistor eye is 126.2 mV high at tt, 81.0 mV at ss and 170.8 mV at ff, with 28.5 and 27.7 ps of timing margin before and after it at tt, 24.8 and 29.3 ps at ss, and 30.7 and 28.3 ps at ff (CI 31db81d, lane bench). The model samples 3.5 to 4.4 ps later than the transistor lane (model sample_offset_ps 4.39, 2.46 and 5.47 against the lane's 0.93, -1.50 and 1.07).
+At the instant where the trained slicers sample, the transistor eye is 126.2 mV high at tt, 76.4 mV at ss and 164.7 mV at ff, with 28.5 and 27.7 ps of timing margin before and after it at tt, 24.1 and 29.0 ps at ss, and 30.3 and 29.6 ps at ff (CI d8e722f, lane bench). The model samples 3.5 to 4.2 ps later than the transistor lane (model sample_offset_ps 4.39, 2.46 and 3.73 against the lane's 0.93, -1.75 and -0.17).
 
 The absorber now has slow select edges that overlap and a stiffer replica for its reset level, and every driver bench run settles in its own transient, because the earlier start left a step on vb2 that decayed into the pattern (failure notes, Transmit driver). Toggling beats a frozen capacitor at tt and ff and loses at ss, where PRBS7 leaves nothing for a refresh to restore. The frozen ratios are 0.219, 0.136 and 0.218 (CI eef7d54, driver bench), and the twelve attempts are in doc/absorber.rst.
 
@@ -70,25 +70,25 @@ Driver wire loads. With cw_drv doubled to 0.3 fF on every net of the driver and 
 
 The transmitter's IBIS file gives a swing of 224.7, 156.1 and 272.2 mV into 50 ohm to 0.35 V at typ, min and max, with 20-80% edges of 7.75, 10.65 and 5.98 ps and a full post tap of 0.243, 0.227 and 0.250 of the main tap (`make ibis` at commit 2e67685, doc/ibis.rst). `make ibis-check` held them against CI eef7d54's own driver bench runs.
 
-Block power in the lane at tt (CI 31db81d, lane bench): serialisers, correctors, final muxes and duty detectors of both lanes 0.33 mW, both drivers with bias and absorbers 5.16 mW, slicers 0.04 mW, receive clock path 0.30 mW. The driver launches 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI 31db81d, driver bench); the ss shortfall is under Launch swing under plan in the failure notes.
+Block power in the lane at tt (CI d8e722f, lane bench): serialisers, correctors, final muxes and duty detectors of both lanes 0.33 mW, both drivers with bias and absorbers 5.16 mW, slicers 0.04 mW, receive clock path 0.30 mW. The driver launches 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI d8e722f, driver bench); the ss shortfall is under Launch swing under plan in the failure notes.
 
 Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are tabled in doc/crossed_corners.rst from `make crossed`, outside CI, which was not run again after the absorber's rework. The five crossings that missed stand in signoff/pending.
 
-Each bench prints its own CPU minutes, its ngspice runs included. In CI 31db81d they were these, besides the channel deck, which prints none, the flow bench and the planted faults' reruns. Signoff spreads the benches over the cores, and the tests before it took 123 s.
+Each bench prints its own CPU minutes, its ngspice runs included. In CI d8e722f they were these, besides the channel deck, which prints none, and the flow bench, whose minutes are under Controller layout. Signoff spreads the benches over the cores, and the tests before it took 90 s.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane | 22.8 | 21.6 | 24.5 |
-| rxclk | 12.5 | 12.3 | 13.2 |
-| driver | 11.9 | 13.5 | 15.4 |
-| mux | 9.7 | 9.5 | 10.1 |
-| dcc | 5.4 | 5.1 | 5.2 |
-| slicer_cal | 4.2 | 3.2 | 3.1 |
-| model | 2.2 | 2.0 | 2.7 |
-| slicer | 3.7 | | |
-| logic | 2.9 | | |
+| lane | 12.1 | 11.4 | 12.8 |
+| rxclk | 5.9 | 5.6 | 6.2 |
+| driver | 6.5 | 7.2 | 7.2 |
+| mux | 4.0 | 3.8 | 4.2 |
+| dcc | 2.8 | 2.6 | 3.0 |
+| slicer_cal | 1.8 | 1.8 | 1.7 |
+| model | 1.9 | 2.0 | 2.3 |
+| slicer | 1.9 | | |
+| logic | 2.3 | | |
 
-They add up to about 215 CPU minutes. The flow bench's wall time is under Controller layout.
+They add up to about 111 CPU minutes, against about 215 for the same benches in CI 31db81d. The decks are unchanged between the two runs, and the cause of the fall was not traced.
 
 ![Eye at the slicer input at tt](doc/img/eye_tt.png)
 
@@ -96,7 +96,7 @@ The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI eef7d54,
 
 ## Controller layout
 
-`make flow`, and the sign-off's flow bench (benches/flow.py), take ctrl_top through the kit's stock OpenROAD flow on LVT cells and four threads: synthesis at the slow corner, a floorplan at 40% utilisation, timing-driven placement, clock trees, routing on M2 to M7 and extraction, with the slow and fast Liberty corners loaded together. flow/config.mk holds the flow's settings and flow/ctrl_top.sdc the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. No clock is generated inside the block. The bench then opens the routed design once for each corner with that corner's Liberty alone and the extracted parasitics (flow/report.tcl), and reads the slacks from OpenROAD's reports, and the routing violations from the router's markers, the antenna check and global routing's overflow. Where the flow itself stops in global routing with overflow left, the bench counts that overflow as route violations and times the clock tree step's layout with placement parasitics. Any other stop is a crash of the bench.
+`make flow`, and the sign-off's flow bench (benches/flow.py), take ctrl_top through the kit's stock OpenROAD flow on LVT cells with a thread on every core of the machine (FLOW_CORES sets fewer): synthesis at the slow corner, a floorplan at 40% utilisation, timing-driven placement, clock trees, routing on M2 to M7 and extraction, with the slow and fast Liberty corners loaded together. flow/config.mk holds the flow's settings and flow/ctrl_top.sdc the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. No clock is generated inside the block. The bench then opens the routed design once for each corner with that corner's Liberty alone and the extracted parasitics (flow/report.tcl), and reads the slacks from OpenROAD's reports, and the routing violations from the router's markers, the antenna check and global routing's overflow. Where the flow itself stops in global routing with overflow left, the bench counts that overflow as route violations and times the clock tree step's layout with placement parasitics. Any other stop is a crash of the bench.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -132,18 +132,18 @@ The deserialiser's 8 GHz stage that missed setup and hold in CI 31db81d is gone.
 
 Every trim code of the lane comes from the controller running on the model at the lane bench's own corner, so no code is typed in. The lane bench first measures the blocks briefly (driver step, duty at three corrector codes, deskew delay at five codes, slicer offset at three trim codes) and writes them to model.params in its run folder, then runs `build/logic/ctrl_bench train` on that file, and builds the transistor lane with lane 0's codes. Lane 0 of the model carries no mismatch, as the transistor lane has none. The bring-up steps, registers and cause codes are in doc/controller.rst, the testbench in doc/logic_bench.rst, the model's equations in doc/model.rst and its parameter runs in doc/model_params.rst.
 
-Codes that the controller chose on the model in CI 31db81d (lane bench), which the transistor lane then ran on:
+Codes that the controller chose on the model in CI d8e722f (lane bench), which the transistor lane then ran on:
 
 | Code | tt | ss | ff |
 |---|---|---|---|
 | duty corrector, data lane (0 to 31) | 15 | 16 | 13 |
 | duty corrector, clock lane (0 to 31) | 15 | 16 | 13 |
-| post tap (0 to 7) | 4 | 5 | 5 |
-| deskew (0 to 63) | 26 | 19 | 29 |
-| slicer trim, rising-edge slicer (0 to 63) | 30 | 32 | 32 |
-| slicer trim, falling-edge slicer (0 to 63) | 32 | 34 | 33 |
+| post tap (0 to 7) | 4 | 4 | 7 |
+| deskew (0 to 63) | 26 | 19 | 28 |
+| slicer trim, rising-edge slicer (0 to 63) | 31 | 31 | 33 |
+| slicer trim, falling-edge slicer (0 to 63) | 34 | 34 | 32 |
 
-The post codes came out one or two higher than in CI eef7d54 (3, 4 and 3). Between the two runs the gearbox's first launches moved 500 ps later within the word, and the clock lane gained its duty detector. Which of them moved the codes was not traced, and the logic bench's post_choice case passed (every lane's trained post code within one code of the widest window, on the tt model).
+Against CI 31db81d the post code moved from 5 to 4 at ss and from 5 to 7 at ff, and the trims by one or two codes. Between the two runs the controller moved onto the 2 GHz streams, so the receive latency, the reset release and the order of the words that training sees all changed. The ff eye fell from 176.5 to 166.3 mV with the full post tap, and the ss eye from 90.7 to 88.4 mV. Which change moved the codes was not traced. The logic bench's post_choice case passed (every lane's trained post code within one code of the widest window, on the tt model).
 
 benches/lane_trims.toml keeps only the source timing. The 2 GHz phases start 48 ps after the 8 GHz clocks, which puts the final mux's capture 60 ps after the ck0 phase at tt, where the serialiser is centred.
 
@@ -157,7 +157,7 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
     make lane     # the whole lane at tt: model steps, training, transistor lane, comparison
     make test     # everything CI runs: unit tests, the whole sign-off and the IBIS check
 
-`make lane` takes about 24 minutes on one core (the tt lane bench used 22.8 CPU minutes in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
+`make lane` takes about 12 to 24 minutes on one core, depending on the machine (the tt lane bench used 12.1 CPU minutes in CI d8e722f and 22.8 in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
 
 Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (76 minutes on four threads in the flow run at commit 3106b46), and `make plots` redraws the plots.
 
