@@ -555,6 +555,11 @@ run folder. The lane bench first measures the blocks briefly, writes the model's
 the Verilated controller train on the model, and then runs the transistor lane on the codes that it
 chose. The sign-off ended open, with every unmet row in the last section.
 
+The last sign-off, CI 5ee7ca6 (``.ci/run`` in a fresh clone of commit 5ee7ca6 with an empty HOME,
+59.4 minutes on 8 cores), ended in SIGNOFF OPEN with exit code 0: 38 of its 40 rows met, the two
+open rows (rxclk_monotonic and absorber_toggling, both at ss) stand in the last section, and all
+four planted faults were caught. Its figures are in the README's tables.
+
 The Source column says where each figure comes from: the schematic (transistor netlists of the leaf
 cells in ngspice), the model (the C++ lane model with its parameters from the same run's block
 benches at that corner), the AMI library (the transmitter's FFE driven by the committed IBIS file on
@@ -698,7 +703,7 @@ Rows of the specification
      - 74.39 ps, 11.30 ps, 0
      -
      -
-     - routed and extracted layout, flow run at commit 3106b46
+     - routed and extracted layout, CI 5ee7ca6
 
 The eye is taken over the whole bits after the 50 bits of settling, without noise, and its height at
 the phase where it is tallest. Its width is counted on a grid of 64 phases a UI. The eye of the model and the AMI library is measured
@@ -1258,7 +1263,7 @@ must settle 20 ps before their tx_mux4 window opens and hold 10 ps after it clos
 streams are taken to change within 120 ps after a rising edge of their ck2, and ck_word is taken to
 lag ck0 by 60 ps of divider delay.
 
-.. list-table:: Controller through the flow (flow run at commit 3106b46, flow bench, routed and extracted layout)
+.. list-table:: Controller through the flow (CI 5ee7ca6, flow bench, routed and extracted layout)
    :header-rows: 1
 
    * - Figure
@@ -1275,592 +1280,9 @@ lag ck0 by 60 ps of divider delay.
      - 15,629 µm² (about 125 µm square)
 
 Nothing in the controller runs above 2 GHz. The worst setup path at the slow corner lies in a ck2
-domain, and the worst hold path at the fast corner has 11.30 ps to spare. The flow takes about 76
-minutes on four threads, most of it in detailed routing (README, Controller layout).
-
-Limits not met
-
-The eye is taken over the whole bits after the 50 bits of settling, without noise, and its height at
-the phase where it is tallest. Its width is counted on a grid of 64 phases a UI. The eye of the model and the AMI library is measured
-in the same way on the same bits. The logic bench also ran 1048559 PRBS15 bits a lane through the
-controller and the model with 0 errors.
-
-Where the trained slicers sample, the transistor eye is smaller than at its tallest phase. The
-model samples 2.5 to 5.5 ps later than the eye centre, while the transistor lane samples within 2 ps
-of it.
-
-.. list-table:: Sampling at the trained codes
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Source
-   * - eye height at the sampling instant (mV)
-     - 118.4
-     - 76.0
-     - 151.3
-     - schematic
-   * - timing margin before and after the sampling instant (ps)
-     - 27.6, 28.2
-     - 23.8, 29.2
-     - 28.9, 28.4
-     - schematic
-   * - sampling instant from the eye centre, transistor lane (ps)
-     - 0.22
-     - -1.99
-     - 0.01
-     - schematic
-   * - sampling instant from the eye centre, model (ps)
-     - 4.39
-     - 2.46
-     - 5.47
-     - model
-
-Block figures
-~~~~~~~~~~~~~
-
-These rows are the project's own, set in its design review. Every figure comes from the schematic.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 14 10 10 10 16
-
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-     - Bench
-   * - serialiser main and post errors over 128 bits
-     - 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - mux
-   * - retiming margin, main and post captures (ps)
-     - at least 25 at ss
-     - 26.3, 31.5
-     - 26.8, 28.2
-     - 25.2, 33.4
-     - mux
-   * - residual at the slicer's inner inputs during calibration, driver running (mV)
-     - at most 10
-     - 5.75
-     - 4.67
-     - 6.77
-     - slicer_cal
-   * - decisions on a 10 mV input after calibration
-     - 0 errors
-     - 0 of 32
-     - 0 of 32
-     - 0 of 32
-     - slicer_cal
-   * - PMOS leg headroom (mV)
-     - at least 200 at ss
-     - 257.9
-     - 235.8
-     - 280.3
-     - driver
-   * - NMOS switch and tail headroom, full post tap (mV)
-     - at least 250 at ff
-     - 276.9
-     - 305.7
-     - 254.8
-     - driver
-   * - absorber against a frozen capacitor, frozen ratio less toggling ratio
-     - above 0
-     - 0.024
-     - -0.038 (missed)
-     - 0.018
-     - driver
-   * - deskew range holds 93.75 to 156.25 ps, margin (ps)
-     - at least 0
-     - 14.15
-     - 3.77
-     - 10.41
-     - rxclk
-   * - largest deskew step (ps)
-     - at most 3
-     - 2.39
-     - 2.74
-     - 2.79
-     - rxclk
-   * - smallest deskew step (ps)
-     - at least 0
-     - 0.60
-     - -0.011 (missed)
-     - 0.67
-     - rxclk
-   * - slicer clock duty error, worst code (ps)
-     - at most 3.75
-     - 0.99
-     - 3.27
-     - 2.70
-     - rxclk
-
-.. list-table:: Transmitter and receive clock
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Bench
-   * - launch swing on the channel, differential peak to peak (mV)
-     - 249.1
-     - 177.3
-     - 309.8
-     - driver
-   * - output common mode (mV)
-     - 358.4
-     - 367.4
-     - 353.5
-     - driver
-   * - 20-80% edge of the driver current (ps)
-     - 8.87
-     - 10.49
-     - 8.05
-     - model bench characterisation
-   * - deskew delay from the pads to the slicer clock, code 0 and code 63 (ps)
-     - 76.8, 170.4
-     - 90.0, 177.8
-     - 71.6, 166.7
-     - rxclk
-
-The launch swing is 4% under the planned 260 mV at tt and 15% under the planned 208 mV at ss.
-The bias replica in drv_bias runs at a higher source-drain voltage than the leg it copies, and its
-mirror from iref loses another part of the current at ss. A fix lowers vb2 by 13 to 27 mV, which
-also moves the absorber's comparator thresholds, so the cell was left as it is. The ss eye still
-meets its limit by 28 mV.
-
-Eyes
-~~~~
-
-.. figure:: img/eye_tt.png
-   :alt: Differential eye at the slicer input at tt
-
-   Transistor lane at tt, differential slicer input over two UI, centred on the tallest phase.
-   Drawn by scripts/plot_eye.py from the lane bench's tt run folder of CI eef7d54 (schematic).
-
-.. figure:: img/eye_ss.png
-   :alt: Differential eye at the slicer input at ss
-
-   The same at ss, from the lane bench's ss run folder of CI eef7d54 (schematic).
-
-.. figure:: img/eye_ff.png
-   :alt: Differential eye at the slicer input at ff
-
-   The same at ff, from the lane bench's ff run folder of CI eef7d54 (schematic).
-
-Trained codes
-~~~~~~~~~~~~~
-
-Every trim code of the transistor lane came from the controller trained on the model at the lane
-bench's own corner. Lane 0 of the model, whose codes are used, carries no mismatch, as the
-transistor lane has none.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - tt
-     - ss
-     - ff
-   * - duty corrector, data lane (0 to 31)
-     - 15
-     - 16
-     - 13
-   * - duty corrector, clock lane (0 to 31)
-     - 15
-     - 16
-     - 13
-   * - post tap (0 to 7)
-     - 3
-     - 4
-     - 3
-   * - deskew (0 to 63)
-     - 26
-     - 19
-     - 29
-   * - slicer trim, rising edge (0 to 63)
-     - 32
-     - 31
-     - 33
-   * - slicer trim, falling edge (0 to 63)
-     - 32
-     - 34
-     - 33
-
-Energy per bit
---------------
-
-Energy per bit is the mean power of the lane's four supplies after settling, divided by
-16 Gb/s. It covers one data lane and its clock lane, transmit and receive. The bench's clock
-buffers and stream flops, the two 20 µA references and the controller are outside it. The block
-columns below are each supply's power divided by 16 Gb/s, and the totals are the bench's own
-(CI eef7d54, lane bench, schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Supply and blocks
-     - tt (mW)
-     - tt (pJ/bit)
-     - ss (mW)
-     - ss (pJ/bit)
-     - ff (mW)
-     - ff (pJ/bit)
-   * - vdd_ser: serialisers, correctors and final muxes of both lanes
-     - 0.319
-     - 0.020
-     - 0.286
-     - 0.018
-     - 0.377
-     - 0.024
-   * - vdd_drv: both drivers with their bias, absorbers and terminations
-     - 5.079
-     - 0.317
-     - 4.273
-     - 0.267
-     - 5.892
-     - 0.368
-   * - vdd_rxd: the two slicers
-     - 0.041
-     - 0.003
-     - 0.040
-     - 0.003
-     - 0.044
-     - 0.003
-   * - vdd_rxc: cml2cmos and deskew
-     - 0.303
-     - 0.019
-     - 0.246
-     - 0.015
-     - 0.374
-     - 0.023
-   * - Total
-     - 5.742
-     - 0.359
-     - 4.845
-     - 0.303
-     - 6.687
-     - 0.418
-
-The drivers take 88% of the total at tt. The specification's limit is 1.2 pJ per bit at tt, with a
-stretch goal of 0.8 pJ, and both are met.
-
-Training
---------
-
-The deskew sweep is the step that sets the sampling instant. The controller writes each deskew code
-in turn, ignores the checker for the receive latency, and passes the code when its dwell words arrive
-with no error. It then keeps the longest run of passing codes and sets the deskew to its centre (the
-lower middle for an even run).
-
-No run output holds the sweep itself, because the training run prints only the codes it chose. The
-trace below was therefore made by scripts/plot_training.py, which runs the lane model's command line
-(``build/model/lugvane_model``, built from this tree, whose model sources are unchanged since
-eef7d54) at every deskew code on the model.params and trained codes of CI eef7d54's model bench run
-folders. It checks first that the model gives the run's own sampling instant at the trained code.
-The blue trace is the model's estimated error ratio with the assumed noise and jitter. The shaded
-codes are those at which the model without noise or jitter puts every bit of the pattern outside the
-slicer's ±5 mV decision zone, which is how a code passes on the model. The centre of the longest
-shaded run is the code the controller chose at every corner.
-
-.. figure:: img/training.png
-   :alt: Estimated error ratio against deskew code at tt, ss and ff
-
-   Deskew sweep on the model at the trained post code, tt, ss and ff (model). Drawn by
-   scripts/plot_training.py from the model bench's run folders of CI eef7d54.
-
-.. list-table:: Deskew sweep on the model
-   :header-rows: 1
-
-   * - Corner
-     - Post code
-     - Passing codes without noise
-     - Centre
-     - Code the controller chose
-   * - tt
-     - 3
-     - 10 to 43 (34)
-     - 26
-     - 26
-   * - ss
-     - 4
-     - 5 to 34 (30)
-     - 19
-     - 19
-   * - ff
-     - 3
-     - 12 to 47 (36)
-     - 29
-     - 29
-
-Note that the trace judges each code against its own bit, so the codes at either end, which sample a
-neighbouring bit, show a ratio of one half. The controller's checker seeds itself from the received
-bits, so it can pass such codes as a run at a code end, which it does not keep because it is
-shorter. The controller
-also trained with noise and jitter at every post code, while the trace shows the trained post code
-alone.
-
-Estimated error ratio
----------------------
-
-The transistor lane proves only what it simulates: 127 compared bits per corner, all correct, with
-no noise, since ngspice's devices are silent in transient. It proves no error ratio. The error ratio
-is an estimate from the model, which assumes 0.5 mV rms of noise at the slicer input and 1 ps rms
-of jitter on the sampling instant. For each bit of two PRBS7 periods it reads the settled waveform
-at the sampling instant and treats noise and jitter as one Gaussian,
-σ² = σn² + (slope σj)², with the waveform's slope at that instant. A bit with margin m counts
-½ [Q((m + h)/σ) + Q((m − h)/σ)] errors, where h is half of the slicer's 10 mV minimum input. The mean
-is reported as log10 and floored at -40.
-
-At the trained codes the estimate is at that floor at every corner (CI eef7d54, model bench). The
-bathtub below moves the sampling instant over the whole deskew range with the other codes as
-trained. The model's sampling instant is its deskew delay less two UI, so the horizontal axis is
-the instant from the eye centre in picoseconds. Each wall at 1e-12 is interpolated between two
-codes, which lie 0.8 to 2.2 ps apart.
-
-.. figure:: img/bathtub.png
-   :alt: Estimated error ratio against sampling instant at tt, ss and ff
-
-   Bathtub of the model at tt, ss and ff, with the trained instants marked (model). Drawn by
-   scripts/plot_bathtub.py from the model bench's run folders of CI eef7d54.
-
-.. list-table:: Opening at an estimated error ratio of 1e-12 (model)
-   :header-rows: 1
-
-   * - Corner
-     - Open from, to (ps)
-     - Width
-     - Trained instant (ps)
-     - Margin before, after the trained instant (ps)
-   * - tt
-     - -21.1, 22.7
-     - 43.8 ps (0.701 UI)
-     - 4.39
-     - 25.4, 18.3
-   * - ss
-     - -19.7, 21.8
-     - 41.5 ps (0.664 UI)
-     - 2.46
-     - 22.1, 19.4
-   * - ff
-     - -21.0, 22.7
-     - 43.7 ps (0.700 UI)
-     - 5.47
-     - 26.5, 17.2
-
-The noise-free model eye is 0.92 to 0.95 UI wide, so the assumed noise and jitter close 14 to 18 ps
-of it at 1e-12. The model's trained instant lies 4.2 to 5.5 ps later than the transistor lane's
-(the sampling table above), which is why its late margin is the smaller one here.
-
-Channel
--------
-
-The package channel is two uncoupled 50 ohm RLGC striplines with skin and dielectric loss, 6 mm
-long, with 120 fF of pad and ESD capacitance at each end of each line. The clock travels an
-identical copy. The lane bench uses the fitted SPICE ladder, and the model uses the telegrapher
-equations of the same line. The line alone loses 5.998 dB at 8 GHz in the channel deck and 5.987 dB
-in the model (CI eef7d54, channel deck and model bench).
-
-.. figure:: img/channel_loss.png
-   :alt: Insertion loss of one channel line against frequency
-
-   Insertion loss of one line between 50 ohm ports, alone and with its pads (channel deck). Drawn by
-   scripts/plot_channel.py from its own ngspice AC run of the fitted ladder in spice/channel.sp, not
-   from a CI run.
-
-Driver wire loads
------------------
-
-Every bench was also run with the wire load on every net of the driver and its bias network
-(cw_drv) doubled from 0.15 to 0.3 fF, by ``make wire-loads`` at commit 2e67685 (schematic). Its
-figures at 0.15 fF equal those of CI eef7d54 in every row below. The lane still carries PRBS7 with
-no error at every corner, on the codes trained at those loads, and the eye loses 4.7 to 6.5 mV. The
-full tables are in doc/wire_loads.rst.
-
-.. list-table:: Figures at 0.15 fF and at 0.3 fF
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - PRBS7 errors
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - eye height (mV)
-     - 136.3, 129.8
-     - 88.4, 83.7
-     - 177.3, 172.3
-   * - eye width (UI)
-     - 0.906, 0.891
-     - 0.859, 0.844
-     - 0.922, 0.922
-   * - energy per bit (pJ)
-     - 0.359, 0.362
-     - 0.303, 0.315
-     - 0.418, 0.412
-   * - absorber ratio (limit 0.25 at ss)
-     - 0.195, 0.183
-     - 0.174, 0.258 (missed)
-     - 0.200, 0.136
-   * - frozen ratio less toggling ratio (limit above 0)
-     - 0.024, 0.007
-     - -0.038 (missed), 0.067
-     - 0.018, -0.00001 (missed)
-   * - output common mode from tt (mV)
-     - 0, 0
-     - 9.0, 9.4
-     - 4.9, 0.5
-   * - PMOS and NMOS headroom (mV)
-     - 257.9 and 276.9, 262.7 and 274.4
-     - 235.8 and 305.7, 240.2 and 298.3
-     - 280.3 and 254.8, 287.7 and 255.6
-   * - model eye against transistors, height and width (%)
-     - 3.68 and 1.77, 2.74 and 6.96
-     - 4.45 and 10.94, 8.23 and 12.91
-     - 3.25 and 0.0, 1.03 and 3.36
-   * - AMI eye against transistors, height and width (%)
-     - 8.55 and 1.77, 0.75 and 3.48
-     - 8.19 and 10.94, 1.62 and 12.91
-     - 9.39 and 1.74, 2.22 and 0
-   * - trained post code
-     - 3, 4
-     - 4, 5
-     - 3, 4
-
-At 0.3 fF three rows miss. The absorber ratio at ss rises to 0.258 because vb2 then carries more
-capacitance of its own, so the reference excursion with the absorber's switches held off falls from
-47.5 to 32.5 mV while the excursion with the absorber on stays at 8.4 mV. At ff the absorber's
-comparator never fired, so toggling tied the frozen capacitor. The smallest deskew step at ss stays
-at -0.011 ps, because no driver net reaches the receive clock path. The locked corners keep cw_drv
-at 0.15 fF.
-
-IBIS-AMI views
---------------
-
-The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its
-two-tap FFE. ``make ami`` collects the three files in ``build/ibis/``, and a package team loads that
-folder.
-
-.. list-table::
-   :header-rows: 1
-
-   * - File
-     - Contents
-   * - lugvane.ibs
-     - component lugvane_tx, pins outp, outn, vdd and vss, the [Diff Pin] pair outp and outn, model lugvane_tx_out (Output) with V-I tables, rising and falling V-t waveforms into 50 ohm to 0.35 V, C_comp, C_pkg of 120 fF with its ±10% spread, and an [Algorithmic Model] that names the library and the .ami file; typ, min and max are tt, ss and ff
-   * - lugvane_tx.ami
-     - root lugvane_tx, AMI_Version 7.0, Init_Returns_Impulse and GetWave_Exists, and two parameters: post_code (0 to 7, default 0) and post_weight (full post current over main current, one value a corner)
-   * - lugvane_tx.so
-     - the FFE, y(t) = x(t) − (post_code / 7) · post_weight · x(t − UI), built for 64-bit Linux (Linux_gcc_64) from ami/lugvane_tx.cpp with -O2 and -fPIC
-
-In a channel simulator the package team selects component lugvane_tx and the pin pair outp and
-outn. The corner they pick (typ, min or max) chooses the IBIS columns and the post_weight value
-together, and they set post_code to the code that the controller trained (3, 4 and 3 at tt, ss and ff
-in CI eef7d54, or 0 for no post tap). The IBIS file holds the pad as C_pkg with zero R_pkg and
-L_pkg, so a package team replaces [Package] with its own package model and keeps the pad
-capacitance.
-
-In Python the files open through pyibis-ami. Note that ``AMIModel.initialize()`` and ``getWave()``
-of pyibis-ami discard what the library returns, so ``lugvane/ami.py`` wraps them and raises on any
-refusal. The following reads the ss view and applies the FFE to a one-UI pulse of 125 samples:
-
-.. code-block:: python
-
-   from pyibisami.ibis.file import IBISModel
-   from lugvane import ami, ibis
-
-   model = IBISModel("build/ibis/lugvane.ibs")
-   print(model.dll_path, model.ami_path)
-   view = ibis.corner_view("build/ibis/lugvane.ibs", "ss")
-   weight = ibis.ami_parameters("build/ibis/lugvane_tx.ami", "ss")["post_weight"]
-
-   transmitter = ami.Transmitter("build/ibis/lugvane_tx.so")
-   pulse = [1.0] * 125 + [0.0] * 375
-   equalised = transmitter.init(pulse, 0.5e-12, 62.5e-12, ami.ffe_parameters(4, weight))
-   # equalised[125:250] now holds -4/7 * 0.2268 = -0.1296
-
-The committed files were written by ``make ibis`` at commit 2e67685 from driver bench runs at tt, ss
-and ff (schematic), and ``make ibis-check`` held them against CI eef7d54's own driver bench runs.
-The figures below are read back from the files.
-
-.. list-table:: Transmitter into 50 ohm a pin to 0.35 V
-   :header-rows: 1
-
-   * - Corner
-     - Swing (mV)
-     - Rise, fall 20-80% (ps)
-     - post_weight
-     - r_out (ohm)
-     - C_comp (fF)
-   * - typ (tt)
-     - 224.7
-     - 7.75, 7.76
-     - 0.2425
-     - 118.4
-     - 17.4
-   * - min (ss)
-     - 156.1
-     - 10.65, 10.66
-     - 0.2268
-     - 104.8
-     - 16.3
-   * - max (ff)
-     - 272.2
-     - 5.98, 5.94
-     - 0.2501
-     - 131.4
-     - 20.8
-
-Through the library, the IBIS driver and the model's channel, the eye is within 9.4% of the
-transistor eye in height and 10.9% in width at every corner (the AMI rows of the results). The swing
-into the IBIS fixture is smaller than on the channel, because the common-mode loop sits at another
-operating point on each load. r_out is the single-ended slope with the other pin on the fixture, so
-it includes the other pin's back termination. The post tap is in the AMI model only, not in the
-tables. doc/ibis.rst and doc/ami.rst give the bench runs, the tables' limits and the library's
-parameter checks.
-
-Controller layout
------------------
-
-The controller (``ctrl_top``) is synthesised and laid out by the kit's stock OpenROAD flow on LVT
-cells, with the slow Liberty corner (0.63 V, 100 °C) and the fast one (0.77 V, 25 °C) and a 5%
-derate, and judged one corner at a time on the routed design with its extracted parasitics. The
-constraints are in flow/ctrl_top.sdc. An integrator should note three of them: the gearbox streams
-must settle 20 ps before their tx_mux4 window opens and hold 10 ps after it closes, the receive
-streams are taken to change within 120 ps after a rising edge of their ck2, and ck_word is taken to
-lag ck0 by 60 ps of divider delay.
-
-.. list-table:: Controller through the flow (CI 31db81d, flow bench, routed layout)
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - setup slack, worst of slow and fast
-     - -75.39 ps (slow -75.39, fast 29.38)
-   * - hold slack, worst of slow and fast
-     - -172.34 ps (slow -172.34, fast -76.57)
-   * - routing violations
-     - 0 (0 router markers, 0 antenna nets)
-   * - cells, without fill and taps
-     - 50,384
-   * - die area
-     - 13,618 (about 117 µm square) µm²
-
-The worst setup path is the reset release into the word clock domains (-75.39 ps against its
-1000 ps bound), and the deserialiser's 8 GHz stage misses setup by 50.15 ps and hold by up to
-172.34 ps. The gearbox's ck180 to ck0 hop and the streams launched on ck270 miss by 14.31 and
-10.16 ps. The figures were read from the run's timing logs after its flow bench stopped on its
-antenna count (README, Controller layout). The silicon would take the odd bits of each word after
-later shifts than the RTL does, so this controller must not be taped out with the synthesised
-first stage.
+domain, and the worst hold path at the fast corner has 11.30 ps to spare. The flow took 35.7
+minutes on eight threads in CI 5ee7ca6, 17.2 of them in detailed routing (README, Controller
+layout).
 
 Limits not met
 --------------
@@ -1904,3 +1326,23 @@ does. Each row with a figure is still run and printed by the sign-off.
      - At ss with rscale 1.2 and cscale 0.9 the deskew's code 0 sits at 95.4 ps, so the range misses 93.75 ps by 1.7 ps, because the RC sections' delay follows rscale times cscale.
    * - ff_passives, rxclk
      - At ff with rscale 0.8 and cscale 1.1 the deskew range misses 156.25 ps at its top by 2.4 ps, because the RC sections' delay follows rscale times cscale.
+
+.. list-table:: Blocks of the plan not built yet
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Block
+     - Reason
+   * - rx_div
+     - The receive divide-by-4 to ck2 is not built. The controller takes ck2 from it, and until it exists the transistor lane compares its bits at the slicer outputs while only the logic bench models it.
+   * - rx_demux
+     - The two 1:4 receive demuxes are not built. The controller takes its eight 2 Gb/s streams from them, and until they exist the transistor lane compares its bits at the slicer outputs while only the logic bench models them.
+
+.. list-table:: Budgets of the plan not met yet
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Budget
+     - Reason
+   * - flow minutes
+     - The flow bench took 35.7 minutes on eight threads in CI 5ee7ca6 (32.6 alone at commit d8e722f) against about 20 in the plan's budget and at most 30 for CI. Detailed routing's first two passes over the whole die take about 41 and 44 CPU minutes on 49,605 nets. The time needs a smaller controller or a layout split by lane (failure notes, Controller layout, Flow time).

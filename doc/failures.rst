@@ -540,3 +540,27 @@ Layout fault in global routing
    one alone took over four minutes. The flow now gives up after two passes. The clean design
    routes with no overflow on its first pass and needed no extra pass in any run here, so the
    setting changes nothing for it.
+
+Flow time
+   The plan gives the flow bench about 20 minutes, and the layout fault reruns it, so its time
+   counts twice in CI. Three runs of the same layout (the same slacks, cells and die area in
+   each) came before CI 5ee7ca6:
+
+   1. On four threads beside a second flow run on four more (flow run at commit 3106b46), the
+      bench took 75.7 minutes, 47.4 of them in detailed routing.
+   2. On four threads in CI d8e722f, beside the other benches, the flow's stages took 49.3
+      minutes, 31.3 of them in detailed routing. That run was cut off by the machine during its
+      faults, so it gave no verdict.
+   3. On eight threads alone (``FLOW_CORES=8`` at commit d8e722f), the bench took 32.6 minutes.
+      Detailed routing took 16.8 of them and 121 of the flow's 155 CPU minutes: about 41 and 44
+      CPU minutes for its first two passes over the whole die, which left 11,447 and 1,036
+      violations, then 18, 6 and under 1 for the passes that left 722, 19 and 0. Global routing
+      used 14.6% of the routing resources (33.5% of M2), so congestion does not explain the
+      time. The layout has 49,605 nets, 4,261 of them from a tie cell to one flop's set pin.
+
+   The bench now takes a thread on every core. The planted layout fault's rerun took 12.3
+   minutes on eight threads alone, to its stop in global routing. In CI 5ee7ca6 the flow bench
+   took 35.7 minutes on eight threads, beside the other benches for its first 15 minutes, with
+   17.2 in detailed routing, and the fault's rerun 14.5 minutes. Even alone on eight threads the
+   flow misses the 30 minutes that CI allows it, and the plan's 20 minutes need a smaller
+   controller or a layout split by lane, which this change does not attempt.
