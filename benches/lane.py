@@ -226,8 +226,11 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
         lines.append(f"v{phase} {phase}_src 0 {stimulus.pwl_clock(PHASE_PERIOD, 0.48, EDGE, low, high, start, stop)}")
         lines.append(f"xinv_{phase} 0 vb {phase}_src {phase} INVx4_ASAP7_75t_L")
 
-    # Each stream leaves a kit flop on the phase opposite its tx_mux4 window, as the gearbox
-    # launches it. The flop's QN undoes the inverter, so these sources are written true.
+    # Each stream leaves a kit flop on the phase opposite its tx_mux4 window, with no clock tree.
+    # The gearbox launches one phase earlier, on the phase that shuts the window, behind the
+    # logic's own tree (about 110 ps at the flow's slow corner), so this bench does not simulate
+    # the earliest change that the product makes (signoff/pending, review:tx_stream_launch).
+    # The flop's QN undoes the inverter, so these sources are written true.
     lines += ["", "* eight 2 Gb/s streams from kit flops"]
     for stream in range(8):
         phase = LAUNCH_PHASES[stream % 4]

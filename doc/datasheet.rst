@@ -1338,6 +1338,15 @@ does. Each row with a figure is still run and printed by the sign-off.
    * - rx_demux
      - The two 1:4 receive demuxes are not built. The controller takes its eight 2 Gb/s streams from them, and until they exist the transistor lane compares its bits at the slicer outputs while only the logic bench models them.
 
+.. list-table:: Checks of the design review not covered yet
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Check
+     - Reason
+   * - transmit stream launch
+     - The gearbox launches each stream on the phase that shuts its tx_mux4 window (phase s + 1, behind the logic's clock tree), while the lane and mux benches launch it from a kit flop on phase s + 2 with no tree. The tx_mux4's hold against the earliest change is therefore simulated in no transistor bench. Only the flow's constraint (10 ps of hold after the window shuts) covers it, and that figure is not measured on tx_mux4.
+
 .. list-table:: Budgets of the plan not met yet
    :header-rows: 1
    :widths: 25 75

@@ -163,7 +163,7 @@ by the move onto the 2 GHz receive streams, which the next review covers.
      - The gearbox streams miss their 20 ps setup before the tx_mux4 window by 9 to 17 ps after the clock tree, because the phase trees delay the launch flops by about 110 ps.
      - medium
      - The gearbox now launches each stream on the phase that closes its tx_mux4 window (ck90 for d0 and d4, ck180 for d1 and d5, ck270 for d2 and d6, ck0 for d3 and d7), so the change lands inside the 375 ps when the window is shut even with the phase tree's latency. The clock ports are driven by a clock buffer in the constraints.
-     - flow bench, setup_slack_ps through the window's output delays (20 ps of setup before it opens, 10 ps of hold after it closes)
+     - flow bench, setup_slack_ps through the window's output delays (20 ps of setup before it opens, 10 ps of hold after it closes). The lane and mux benches still launch each stream from a kit flop on phase s + 2 with no tree, so the tx_mux4's hold against the gearbox's earliest change is not simulated in transistors (signoff/pending, review:tx_stream_launch).
    * - T6
      - ck_word is ck0 divided by four outside the block, and its divider's delay of about 60 ps is not in the constraints, which takes it from the 375 ps toggle hop.
      - low
