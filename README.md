@@ -160,7 +160,7 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
     make lane     # the whole lane at tt: model steps, training, transistor lane, comparison
     make test     # everything CI runs: unit tests, the whole sign-off and the IBIS check
 
-`make lane` takes about 12 to 24 minutes on one core, depending on the machine (the tt lane bench used 12.1 CPU minutes in CI 5ee7ca6 and 22.8 in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
+`make lane` takes about 12 to 24 minutes on one core, depending on the machine (the tt lane bench used 12.3 CPU minutes in CI 5ee7ca6 and 22.8 in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
 
 Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (32.6 minutes alone on eight threads at commit d8e722f), and `make plots` redraws the plots.
 
