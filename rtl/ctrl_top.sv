@@ -1,6 +1,7 @@
 // Lane controller: eight data lanes, the clock lane, the register block and the sequencer.
-// Each data lane has its gearbox, deserialiser, PRBS checker, duty loop, two offset loops and
-// its post and deskew training. Codes from a register write replace the trained ones.
+// Each data lane (ctrl_lane) has its gearbox, deserialiser, PRBS checker, two offset loops and
+// its post and deskew training; the duty loops stay here with the clock lane's. Codes from a
+// register write replace the trained ones.
 module ctrl_top #(
     parameter int LANES = 8,
     // det = 1 steps the corrector code up, because the final mux duty falls as the code rises
@@ -279,130 +280,51 @@ module ctrl_top #(
     end
 
     for (genvar l = 0; l < LANES; l++) begin : lane
-        logic [31:0] word;
-        logic [15:0] rise_decisions;
-        logic [15:0] fall_decisions;
-        logic [5:0]  rise_code;
-        logic [5:0]  fall_code;
-        logic        train_seed;
-        logic        sweep_start;
-        logic        sweep_done;
-        logic [5:0]  sweep_centre;
-        logic [6:0]  sweep_width;
-        logic        sweep_cut;
-        logic        deskew_preset;
-        logic [5:0]  deskew_best;
-        logic [5:0]  deskew_trained;
-        logic [2:0]  post_trained;
+        logic [5:0] rise_code;
+        logic [5:0] fall_code;
+        logic [5:0] deskew_trained;
+        logic [2:0] post_trained;
 
-        tx_gearbox #(
-            .SEED(15'h7fff - 15'(1021 * l)),
-            .ALIGN_WORD(ALIGN_WORD)
-        ) gearbox (
-            .ck_word    (ck_word),
-            .rst_n      (rst_word_n),
-            .ck_phase   (ck_phase),
-            .rst_phase_n({rst_ck270_n, rst_ck180_n, rst_ck90_n, rst_ck0_n}),
-            .pattern    (pattern),
-            .reg_word   (tx_word),
-            .stream     (tx_stream[8 * l +: 8])
-        );
-
-        rx_deser deser (
-            .rst_n    (rst_word_n),
-            .ck2      (ck2[l]),
-            .stream   (rx_stream[8 * l +: 8]),
-            .slip     (slip[5 * l +: 5]),
-            .ck_word  (ck_word),
-            .word     (word),
-            .valid    (rx_valid[l]),
-            .advance  (rx_advance[l]),
-            .overflow (rx_overflow[l]),
-            .underflow(rx_underflow[l])
-        );
-
-        assign rx_word[32 * l +: 32] = word;
         assign slip[5 * l +: 5] = rx_override[l] ? slip_forced[5 * l +: 5] : seq_slip[5 * l +: 5];
 
-        prbs_chk prbs_check (
-            .clk   (ck_word),
-            .rst_n (rst_word_n),
-            .prbs15(prbs15),
-            .seed  (train_seed || check_seed),
-            .valid (rx_valid[l]),
-            .word  (word),
-            .errors(check_errors[6 * l +: 6]),
-            .stuck (check_stuck[l])
-        );
-
-        // An odd slip moves the rising slicer's bits to the odd word positions.
-        for (genvar i = 0; i < 16; i++) begin : decision
-            assign rise_decisions[i] = word[2 * i + int'(slip[5 * l])];
-            assign fall_decisions[i] = word[2 * i + 1 - int'(slip[5 * l])];
-        end
-
-        offset_cal rise_loop (
-            .clk          (ck_word),
-            .rst_n        (rst_word_n),
-            .start        (offset_start),
-            .valid        (rx_valid[l]),
-            .decisions    (rise_decisions),
-            .ignore_words (ignore_words),
-            .average_words(average_words),
-            .code         (rise_code),
-            .done         (offset_done[2 * l]),
-            .pinned       (offset_pinned[2 * l]),
-            .stalled      (offset_stalled[2 * l])
-        );
-
-        offset_cal fall_loop (
-            .clk          (ck_word),
-            .rst_n        (rst_word_n),
-            .start        (offset_start),
-            .valid        (rx_valid[l]),
-            .decisions    (fall_decisions),
-            .ignore_words (ignore_words),
-            .average_words(average_words),
-            .code         (fall_code),
-            .done         (offset_done[2 * l + 1]),
-            .pinned       (offset_pinned[2 * l + 1]),
-            .stalled      (offset_stalled[2 * l + 1])
-        );
-
-        deskew_train deskew (
-            .clk         (ck_word),
-            .rst_n       (rst_word_n),
-            .start       (sweep_start),
-            .preset      (deskew_preset),
-            .preset_code (deskew_best),
-            .ignore_words(ignore_words),
-            .dwell_words (dwell_words),
-            .valid       (rx_valid[l]),
-            .errors      (check_errors[6 * l +: 6]),
-            .stuck       (check_stuck[l]),
-            .seed        (train_seed),
-            .code        (deskew_trained),
-            .done        (sweep_done),
-            .centre      (sweep_centre),
-            .width       (sweep_width),
-            .cut_off     (sweep_cut)
-        );
-
-        post_train post (
-            .clk          (ck_word),
-            .rst_n        (rst_word_n),
-            .start        (train_start),
-            .sweep_done   (sweep_done),
-            .sweep_centre (sweep_centre),
-            .sweep_width  (sweep_width),
-            .sweep_cut    (sweep_cut),
-            .sweep_start  (sweep_start),
-            .deskew_preset(deskew_preset),
-            .deskew_code  (deskew_best),
-            .post_code    (post_trained),
-            .done         (train_done[l]),
-            .width        (train_width[7 * l +: 7]),
-            .cut_off      (train_cut[l])
+        // Each lane's seed is its own, so neighbouring lanes never send the same bits. The lane
+        // is one hardened block, so it takes no parameter and holds the align word itself.
+        ctrl_lane slice (
+            .ck_word       (ck_word),
+            .rst_n         (rst_word_n),
+            .ck_phase      (ck_phase),
+            .rst_phase_n   ({rst_ck270_n, rst_ck180_n, rst_ck90_n, rst_ck0_n}),
+            .seed          (15'h7fff - 15'(1021 * l)),
+            .pattern       (pattern),
+            .tx_word       (tx_word),
+            .tx_stream     (tx_stream[8 * l +: 8]),
+            .ck2           (ck2[l]),
+            .rx_stream     (rx_stream[8 * l +: 8]),
+            .slip          (slip[5 * l +: 5]),
+            .rx_word       (rx_word[32 * l +: 32]),
+            .rx_valid      (rx_valid[l]),
+            .rx_advance    (rx_advance[l]),
+            .rx_overflow   (rx_overflow[l]),
+            .rx_underflow  (rx_underflow[l]),
+            .prbs15        (prbs15),
+            .check_seed    (check_seed),
+            .offset_start  (offset_start),
+            .train_start   (train_start),
+            .ignore_words  (ignore_words),
+            .average_words (average_words),
+            .dwell_words   (dwell_words),
+            .check_errors  (check_errors[6 * l +: 6]),
+            .check_stuck   (check_stuck[l]),
+            .offset_done   (offset_done[2 * l +: 2]),
+            .offset_pinned (offset_pinned[2 * l +: 2]),
+            .offset_stalled(offset_stalled[2 * l +: 2]),
+            .rise_code     (rise_code),
+            .fall_code     (fall_code),
+            .deskew_code   (deskew_trained),
+            .post_code     (post_trained),
+            .train_done    (train_done[l]),
+            .train_width   (train_width[7 * l +: 7]),
+            .train_cut     (train_cut[l])
         );
 
         assign cal[l] = seq_cal;
@@ -413,6 +335,9 @@ module ctrl_top #(
     end
 
 `ifndef SYNTHESIS
+    // the lanes send the align word that the sequencer looks for
+    initial assert (lane[0].slice.ALIGN_WORD == ALIGN_WORD) else $error("ctrl_top: lanes' align word differs");
+
     // outputs known once reset has been released
     logic settled;
 

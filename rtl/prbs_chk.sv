@@ -25,6 +25,7 @@ module prbs_chk (
     prbs_gen predictor (
         .clk       (clk),
         .rst_n     (rst_n),
+        .seed      (15'h7fff),
         .prbs15    (prbs15),
         .advance   (valid && !seed),
         .load      (valid && seed),

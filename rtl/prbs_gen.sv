@@ -1,9 +1,9 @@
 // PRBS7 and PRBS15 generator, 32 bits a cycle, bit 0 first
-module prbs_gen #(
-    parameter logic [14:0] SEED = 15'h7fff
-) (
+module prbs_gen (
     input  logic        clk,
     input  logic        rst_n,
+    // register value at reset, a constant of the instance
+    input  logic [14:0] seed,
     input  logic        prbs15,
     input  logic        advance,
     input  logic        load,
@@ -28,13 +28,19 @@ module prbs_gen #(
 
     assign word = sequence_bits[46:15];
 
+    // The flops hold the register XOR the seed, so an ordinary clear leaves the register at the
+    // seed, which is a constant of the instance.
+    logic [14:0] state;
+
+    assign history = state ^ seed;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            history <= SEED;
+            state <= '0;
         else if (load)
-            history <= load_value;
+            state <= load_value ^ seed;
         else if (advance)
-            history <= sequence_bits[46:32];
+            state <= sequence_bits[46:32] ^ seed;
     end
 
 `ifndef SYNTHESIS

@@ -4,11 +4,12 @@
 // tx_mux4 window, so it never changes while that window is open, and each phase domain counts
 // its own edges from its reset release to find the first of its four launches in a word.
 module tx_gearbox #(
-    parameter logic [14:0] SEED = 15'h7fff,
     parameter logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5
 ) (
     input  logic        ck_word,
     input  logic        rst_n,
+    // PRBS register at reset, a constant of the lane
+    input  logic [14:0] seed,
     input  logic [3:0]  ck_phase,
     input  logic [3:0]  rst_phase_n,
     input  logic [2:0]  pattern,
@@ -25,9 +26,10 @@ module tx_gearbox #(
     logic [31:0] next_word;
     logic [31:0] word;
 
-    prbs_gen #(.SEED(SEED)) generator (
+    prbs_gen generator (
         .clk       (ck_word),
         .rst_n     (rst_n),
+        .seed      (seed),
         .prbs15    (pattern == PATTERN_PRBS15),
         .advance   (1'b1),
         .load      (1'b0),

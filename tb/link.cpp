@@ -57,7 +57,12 @@ Link::Link(const LinkSetup& setup) : setup_(setup), context_(std::make_unique<Ve
         lanes_.back().set_codes(applied_[lane]);
     }
 
+    // Reset falls before the clocks settle low, so no flop or assertion sees a clock edge while
+    // the flops still hold their starting ones.
     top_->rst_n = 1;
+    top_->eval();
+    top_->rst_n = 0;
+    top_->eval();
     top_->ck_word = 0;
     top_->ck_phase = 0;
     top_->ck2 = 0;
@@ -66,8 +71,6 @@ Link::Link(const LinkSetup& setup) : setup_(setup), context_(std::make_unique<Ve
     top_->reg_wdata = 0;
     top_->reg_write = 0;
     top_->det = 0;
-    top_->eval();
-    top_->rst_n = 0;
     top_->eval();
 }
 

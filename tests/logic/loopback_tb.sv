@@ -67,7 +67,7 @@ module loopback_tb;
     end
 
     tx_gearbox gearbox (
-        .ck_word(ck_word), .rst_n(rst_word_n), .ck_phase(ck_phase), .rst_phase_n(rst_phase_n),
+        .ck_word(ck_word), .rst_n(rst_word_n), .seed(15'h7fff), .ck_phase(ck_phase), .rst_phase_n(rst_phase_n),
         .pattern(3'd4), .reg_word(reg_word), .stream(stream)
     );
 

@@ -21,8 +21,8 @@ module prbs_tb;
 
     always #1 clk = !clk;
 
-    prbs_gen #(.SEED(15'h7fff)) generator (
-        .clk(clk), .rst_n(rst_n), .prbs15(prbs15), .advance(1'b1), .load(1'b0), .load_value('0),
+    prbs_gen generator (
+        .clk(clk), .rst_n(rst_n), .seed(15'h7fff), .prbs15(prbs15), .advance(1'b1), .load(1'b0), .load_value('0),
         .word(word)
     );
 

@@ -1,0 +1,174 @@
+// One data lane of the controller: gearbox, deserialiser, PRBS checker, two offset loops and the
+// post and deskew training. The layout hardens it once and places it eight times, so nothing in
+// it depends on the lane's number: the lane's PRBS seed comes in on a port that the top ties.
+module ctrl_lane (
+    // word clock and its reset, released on ck_word
+    input  logic        ck_word,
+    input  logic        rst_n,
+
+    // transmit: the four phases, their resets, and the streams to the tx_mux4s
+    input  logic [3:0]  ck_phase,
+    input  logic [3:0]  rst_phase_n,
+    input  logic [14:0] seed,
+    input  logic [2:0]  pattern,
+    input  logic [31:0] tx_word,
+    output logic [7:0]  tx_stream,
+
+    // receive: the streams from rx_demux on this lane's ck2
+    input  logic        ck2,
+    input  logic [7:0]  rx_stream,
+    input  logic [4:0]  slip,
+    output logic [31:0] rx_word,
+    output logic        rx_valid,
+    output logic        rx_advance,
+    output logic        rx_overflow,
+    output logic        rx_underflow,
+
+    // sequencer steps and settings
+    input  logic        prbs15,
+    input  logic        check_seed,
+    input  logic        offset_start,
+    input  logic        train_start,
+    input  logic [7:0]  ignore_words,
+    input  logic [7:0]  average_words,
+    input  logic [7:0]  dwell_words,
+
+    // results: rising then falling slicer for the offset loops
+    output logic [5:0]  check_errors,
+    output logic        check_stuck,
+    output logic [1:0]  offset_done,
+    output logic [1:0]  offset_pinned,
+    output logic [1:0]  offset_stalled,
+    output logic [5:0]  rise_code,
+    output logic [5:0]  fall_code,
+    output logic [5:0]  deskew_code,
+    output logic [2:0]  post_code,
+    output logic        train_done,
+    output logic [6:0]  train_width,
+    output logic        train_cut
+);
+
+    // the word that the sequencer looks for in word alignment, as ctrl_top's
+    localparam logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5;
+
+    logic [15:0] rise_decisions;
+    logic [15:0] fall_decisions;
+    logic        train_seed;
+    logic        sweep_start;
+    logic        sweep_done;
+    logic [5:0]  sweep_centre;
+    logic [6:0]  sweep_width;
+    logic        sweep_cut;
+    logic        deskew_preset;
+    logic [5:0]  deskew_best;
+
+    tx_gearbox #(
+        .ALIGN_WORD(ALIGN_WORD)
+    ) gearbox (
+        .ck_word    (ck_word),
+        .rst_n      (rst_n),
+        .seed       (seed),
+        .ck_phase   (ck_phase),
+        .rst_phase_n(rst_phase_n),
+        .pattern    (pattern),
+        .reg_word   (tx_word),
+        .stream     (tx_stream)
+    );
+
+    rx_deser deser (
+        .rst_n    (rst_n),
+        .ck2      (ck2),
+        .stream   (rx_stream),
+        .slip     (slip),
+        .ck_word  (ck_word),
+        .word     (rx_word),
+        .valid    (rx_valid),
+        .advance  (rx_advance),
+        .overflow (rx_overflow),
+        .underflow(rx_underflow)
+    );
+
+    prbs_chk prbs_check (
+        .clk   (ck_word),
+        .rst_n (rst_n),
+        .prbs15(prbs15),
+        .seed  (train_seed || check_seed),
+        .valid (rx_valid),
+        .word  (rx_word),
+        .errors(check_errors),
+        .stuck (check_stuck)
+    );
+
+    // An odd slip moves the rising slicer's bits to the odd word positions.
+    always_comb begin
+        for (int i = 0; i < 16; i++) begin
+            rise_decisions[i] = rx_word[2 * i + int'(slip[0])];
+            fall_decisions[i] = rx_word[2 * i + 1 - int'(slip[0])];
+        end
+    end
+
+    offset_cal rise_loop (
+        .clk          (ck_word),
+        .rst_n        (rst_n),
+        .start        (offset_start),
+        .valid        (rx_valid),
+        .decisions    (rise_decisions),
+        .ignore_words (ignore_words),
+        .average_words(average_words),
+        .code         (rise_code),
+        .done         (offset_done[0]),
+        .pinned       (offset_pinned[0]),
+        .stalled      (offset_stalled[0])
+    );
+
+    offset_cal fall_loop (
+        .clk          (ck_word),
+        .rst_n        (rst_n),
+        .start        (offset_start),
+        .valid        (rx_valid),
+        .decisions    (fall_decisions),
+        .ignore_words (ignore_words),
+        .average_words(average_words),
+        .code         (fall_code),
+        .done         (offset_done[1]),
+        .pinned       (offset_pinned[1]),
+        .stalled      (offset_stalled[1])
+    );
+
+    deskew_train deskew (
+        .clk         (ck_word),
+        .rst_n       (rst_n),
+        .start       (sweep_start),
+        .preset      (deskew_preset),
+        .preset_code (deskew_best),
+        .ignore_words(ignore_words),
+        .dwell_words (dwell_words),
+        .valid       (rx_valid),
+        .errors      (check_errors),
+        .stuck       (check_stuck),
+        .seed        (train_seed),
+        .code        (deskew_code),
+        .done        (sweep_done),
+        .centre      (sweep_centre),
+        .width       (sweep_width),
+        .cut_off     (sweep_cut)
+    );
+
+    post_train post (
+        .clk          (ck_word),
+        .rst_n        (rst_n),
+        .start        (train_start),
+        .sweep_done   (sweep_done),
+        .sweep_centre (sweep_centre),
+        .sweep_width  (sweep_width),
+        .sweep_cut    (sweep_cut),
+        .sweep_start  (sweep_start),
+        .deskew_preset(deskew_preset),
+        .deskew_code  (deskew_best),
+        .post_code    (post_code),
+        .done         (train_done),
+        .width        (train_width),
+        .cut_off      (train_cut)
+    );
+
+endmodule
