@@ -48,9 +48,6 @@ module ctrl_lane (
     output logic        train_cut
 );
 
-    // the word that the sequencer looks for in word alignment, as ctrl_top's
-    localparam logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5;
-
     logic [15:0] rise_decisions;
     logic [15:0] fall_decisions;
     logic        train_seed;
@@ -62,9 +59,8 @@ module ctrl_lane (
     logic        deskew_preset;
     logic [5:0]  deskew_best;
 
-    tx_gearbox #(
-        .ALIGN_WORD(ALIGN_WORD)
-    ) gearbox (
+    // The gearbox's own align word is the one that the sequencer looks for (ctrl_top checks it).
+    tx_gearbox gearbox (
         .ck_word    (ck_word),
         .rst_n      (rst_n),
         .seed       (seed),

@@ -288,7 +288,7 @@ module ctrl_top #(
         assign slip[5 * l +: 5] = rx_override[l] ? slip_forced[5 * l +: 5] : seq_slip[5 * l +: 5];
 
         // Each lane's seed is its own, so neighbouring lanes never send the same bits. The lane
-        // is one hardened block, so it takes no parameter and holds the align word itself.
+        // is one hardened block, so it takes no parameter.
         ctrl_lane slice (
             .ck_word       (ck_word),
             .rst_n         (rst_word_n),
@@ -336,7 +336,7 @@ module ctrl_top #(
 
 `ifndef SYNTHESIS
     // the lanes send the align word that the sequencer looks for
-    initial assert (lane[0].slice.ALIGN_WORD == ALIGN_WORD) else $error("ctrl_top: lanes' align word differs");
+    initial assert (lane[0].slice.gearbox.ALIGN_WORD == ALIGN_WORD) else $error("ctrl_top: lanes' align word differs");
 
     // outputs known once reset has been released
     logic settled;
