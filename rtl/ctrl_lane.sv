@@ -18,7 +18,7 @@ module ctrl_lane (
     input  logic        ck2,
     input  logic [7:0]  rx_stream,
     input  logic [4:0]  slip,
-    output logic [31:0] rx_word,
+    output logic        rx_aligned,
     output logic        rx_valid,
     output logic        rx_advance,
     output logic        rx_overflow,
@@ -48,6 +48,7 @@ module ctrl_lane (
     output logic        train_cut
 );
 
+    logic [31:0] rx_word;
     logic [15:0] rise_decisions;
     logic [15:0] fall_decisions;
     logic        train_seed;
@@ -95,13 +96,18 @@ module ctrl_lane (
         .stuck (check_stuck)
     );
 
+    // The word is the one that the gearbox sends in its align pattern. The sequencer takes this
+    // flag and not the word, so no word crosses the top.
+    assign rx_aligned = rx_word == gearbox.ALIGN_WORD;
+
     // An odd slip moves the rising slicer's bits to the odd word positions.
-    always_comb begin
-        for (int i = 0; i < 16; i++) begin
-            rise_decisions[i] = rx_word[2 * i + int'(slip[0])];
-            fall_decisions[i] = rx_word[2 * i + 1 - int'(slip[0])];
-        end
-    end
+    function automatic logic [15:0] every_other(input logic [31:0] word, input logic odd);
+        for (int i = 0; i < 16; i++)
+            every_other[i] = word[2 * i + int'(odd)];
+    endfunction
+
+    assign rise_decisions = every_other(rx_word, slip[0]);
+    assign fall_decisions = every_other(rx_word, !slip[0]);
 
     offset_cal rise_loop (
         .clk          (ck_word),

@@ -6,8 +6,7 @@
 // clock, ahead of the step's own cause. Once the link is up, a missing word, an all-zero or an
 // all-one word is a loss of lock.
 module ctrl_seq #(
-    parameter int LANES = 8,
-    parameter logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5
+    parameter int LANES = 8
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
@@ -30,7 +29,8 @@ module ctrl_seq #(
     input  logic [LANES-1:0]      rx_overflow,
     input  logic [LANES-1:0]      rx_underflow,
     input  logic [LANES-1:0]      rx_valid,
-    input  logic [32*LANES-1:0]   rx_word,
+    // each lane's received word is the align word
+    input  logic [LANES-1:0]      rx_aligned,
     input  logic [2*LANES-1:0]    offset_done,
     input  logic [2*LANES-1:0]    offset_pinned,
     input  logic [2*LANES-1:0]    offset_stalled,
@@ -145,7 +145,7 @@ module ctrl_seq #(
             lock_lost[l] = check_stuck[l] || !rx_valid[l];
             clock_dead[l] = advances[l] < 6'(CLOCK_WINDOW - 2);
             clock_lost[l] = quiet[l] == 3'(QUIET_WORDS) || rx_underflow[l];
-            matching[l] = rx_valid[l] && rx_word[32 * l +: 32] == ALIGN_WORD;
+            matching[l] = rx_valid[l] && rx_aligned[l];
         end
 
         // lowest failing lane's slicer and training result

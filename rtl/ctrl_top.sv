@@ -31,8 +31,6 @@ module ctrl_top #(
     output logic                   cause_slicer
 );
 
-    localparam logic [31:0] ALIGN_WORD = 32'h0ff1_a4e5;
-
     // reset release on ck_word
     logic [1:0] reset_pipe;
     logic       rst_word_n;
@@ -153,7 +151,7 @@ module ctrl_top #(
     logic [LANES-1:0]       rx_overflow;
     logic [LANES-1:0]       rx_underflow;
     logic [LANES-1:0]       rx_valid;
-    logic [32*LANES-1:0]    rx_word;
+    logic [LANES-1:0]       rx_aligned;
     logic [2*LANES-1:0]     offset_done;
     logic [2*LANES-1:0]     offset_pinned;
     logic [2*LANES-1:0]     offset_stalled;
@@ -216,8 +214,7 @@ module ctrl_top #(
     );
 
     ctrl_seq #(
-        .LANES(LANES),
-        .ALIGN_WORD(ALIGN_WORD)
+        .LANES(LANES)
     ) seq (
         .clk           (ck_word),
         .rst_n         (rst_word_n),
@@ -236,7 +233,7 @@ module ctrl_top #(
         .rx_overflow   (rx_overflow),
         .rx_underflow  (rx_underflow),
         .rx_valid      (rx_valid),
-        .rx_word       (rx_word),
+        .rx_aligned    (rx_aligned),
         .offset_done   (offset_done),
         .offset_pinned (offset_pinned),
         .offset_stalled(offset_stalled),
@@ -301,7 +298,7 @@ module ctrl_top #(
             .ck2           (ck2[l]),
             .rx_stream     (rx_stream[8 * l +: 8]),
             .slip          (slip[5 * l +: 5]),
-            .rx_word       (rx_word[32 * l +: 32]),
+            .rx_aligned    (rx_aligned[l]),
             .rx_valid      (rx_valid[l]),
             .rx_advance    (rx_advance[l]),
             .rx_overflow   (rx_overflow[l]),
@@ -335,9 +332,6 @@ module ctrl_top #(
     end
 
 `ifndef SYNTHESIS
-    // the lanes send the align word that the sequencer looks for
-    initial assert (lane[0].slice.gearbox.ALIGN_WORD == ALIGN_WORD) else $error("ctrl_top: lanes' align word differs");
-
     // outputs known once reset has been released
     logic settled;
 
