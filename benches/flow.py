@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Flow bench: the controller through the kit's stock OpenROAD flow, then its timing one corner at a time."""
+"""Flow bench: the controller through the kit's stock OpenROAD flow, then its timing one corner at a time.
+
+The lane block is hardened first and its abstract placed eight times in the top. Each design is
+timed in a session of its own at each corner, the lane with its own constraints and the top with
+the lane's timing model, and every figure is the worse of the two or their sum.
+"""
 
 import os
 import re
@@ -9,9 +14,26 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-CONFIG = "flow/config.mk"
 REPORT_SCRIPT = "flow/report.tcl"
-DESIGN_PATH = "asap7/ctrl_top/base"
+LANES = 8
+
+
+class Design:
+    """One run of the stock flow: its config, where it writes, and what its timing report holds."""
+
+    def __init__(self, name, config, target, clocks, receive):
+        self.name = name
+        self.config = config
+        self.target = target
+        self.path = f"asap7/{name}/base"
+        # the clocks read from its SDC, and the pattern of its receive stream clocks
+        self.clocks = clocks
+        self.receive = receive
+
+
+# The lane has ck_word, the four phases and its ck2; the top has those with eight ck2.
+LANE = Design("ctrl_lane", "flow/lane/config.mk", "generate_abstract", 6, "ck2")
+TOP = Design("ctrl_top", "flow/config.mk", "all", 13, "ck2_*")
 
 # Liberty of each corner, as the platform names them for LVT cells
 LIBRARY = "platforms/asap7/lib/NLDM"
@@ -34,10 +56,8 @@ ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:
 
 # flow steps by the prefix of their logs, in flow order
 STAGES = (("synthesis", "1_"), ("floorplan", "2_"), ("placement", "3_"), ("clock_tree", "4_"),
-          ("global_route", "5_1_"), ("detailed_route", "5_2_"), ("fill", "5_3_"), ("final", "6_"))
-
-# 4 phases, ck_word, and ck2 of each of eight lanes
-CLOCKS = 13
+          ("global_route", "5_1_"), ("detailed_route", "5_2_"), ("fill", "5_3_"), ("final", "6_"),
+          ("abstract", "generate_abstract"))
 
 
 class BenchError(RuntimeError):
@@ -51,7 +71,7 @@ def number(text, what):
         raise BenchError(f"{what} is not a number: {text!r}") from None
 
 
-def parse_timing(text):
+def parse_timing(text, clocks):
     """Worst setup and hold slack, the ck2 domains' worst setup slack, and the clock count.
 
     The receive section starts at the line 'receive clock paths' and holds the worst path of each
@@ -78,8 +98,8 @@ def parse_timing(text):
     for key in ("setup", "hold", "receive", "clocks"):
         if key not in found:
             raise BenchError(f"timing report has no {key} figure")
-    if found["clocks"] != CLOCKS:
-        raise BenchError(f"{found['clocks']} clocks read from the SDC, {CLOCKS} expected")
+    if found["clocks"] != clocks:
+        raise BenchError(f"{found['clocks']} clocks read from the SDC, {clocks} expected")
     return found
 
 
@@ -207,58 +227,88 @@ def run(command, log, env=None, may_fail=False):
     return result.returncode
 
 
+def run_flow(design, flow_home, work, cores):
+    """One design through the flow; its exit status and its step logs."""
+    status = run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/{design.config}", f"LUGVANE_ROOT={ROOT}",
+                  f"WORK_HOME={work}", f"NUM_CORES={cores}", design.target],
+                 os.path.join(work, f"flow_{design.name}.log"), may_fail=True)
+    return status, read_logs(os.path.join(work, "logs", design.path))
+
+
+def time_design(design, flow_home, work, stopped, extra_libs):
+    """Timing of one design at each corner, in a session of its own."""
+    results = os.path.join(work, "results", design.path)
+    timing = {}
+    for corner, names in CORNER_LIBS.items():
+        libs = [os.path.join(flow_home, LIBRARY, f"asap7sc7p5t_{name}") for name in names] + extra_libs(corner)
+        env = dict(os.environ, RESULTS_DIR=results, PLATFORM_DIR=os.path.join(flow_home, "platforms/asap7"),
+                   REPORT_STAGE="4_cts" if stopped else "6_final", REPORT_LIBS=" ".join(libs),
+                   RECEIVE_CLOCKS=design.receive)
+        log = os.path.join(work, f"timing_{design.name}_{corner}.log")
+        run(["openroad", "-no_init", "-exit", "-threads", "1", os.path.join(ROOT, REPORT_SCRIPT)], log, env)
+        timing[corner] = parse_timing(read(log), design.clocks)
+    # both sessions read the same layout
+    return timing, parse_size(read(os.path.join(work, f"timing_{design.name}_slow.log")))
+
+
+def violations_of(design, work, logs, overflow, stopped):
+    """Route violations of one design: overflow, and where it routed, markers and antennas."""
+    found = {"global_route_overflow": overflow}
+    if not stopped:
+        reports = os.path.join(work, "reports", design.path)
+        found["drc_markers"] = count_drc(read(os.path.join(reports, "5_route_drc.rpt")))
+        found["antenna_nets"] = count_antennas(logs["5_2_route.log"])
+    return found
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isdir(flow_home):
         raise BenchError("FLOW_HOME does not name the stock flow")
     work = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build/flow"))
     os.makedirs(work, exist_ok=True)
-    # Detailed routing takes about four fifths of the flow's CPU time and scales with threads, so
-    # the flow takes every core unless FLOW_CORES says otherwise.
+    # Detailed routing takes most of the flow's CPU time and scales with threads, so the flow
+    # takes every core unless FLOW_CORES says otherwise.
     cores = os.environ.get("FLOW_CORES") or str(os.cpu_count() or 1)
     start = time.time()
 
-    status = run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/{CONFIG}", f"LUGVANE_ROOT={ROOT}",
-                  f"WORK_HOME={work}", f"NUM_CORES={cores}"], os.path.join(work, "flow.log"), may_fail=True)
+    # The lane must finish, because the top places its abstract. A run that stopped in global
+    # routing is timed as the clock tree step left it, with placement parasitics.
+    lane_status, lane_logs = run_flow(LANE, flow_home, work, cores)
+    lane_overflow, lane_stopped = route_outcome(lane_status, lane_logs)
+    if lane_stopped:
+        raise BenchError(f"the lane block stopped in global routing with {lane_overflow} overflow, so no top ran")
+    top_status, top_logs = run_flow(TOP, flow_home, work, cores)
+    top_overflow, top_stopped = route_outcome(top_status, top_logs)
 
-    results = os.path.join(work, "results", DESIGN_PATH)
-    reports = os.path.join(work, "reports", DESIGN_PATH)
-    logs = read_logs(os.path.join(work, "logs", DESIGN_PATH))
+    lane_results = os.path.join(work, "results", LANE.path)
+    lane_timing, lane_size = time_design(LANE, flow_home, work, False, lambda corner: [])
+    top_timing, top_size = time_design(TOP, flow_home, work, top_stopped,
+                                       lambda corner: [os.path.join(lane_results, f"ctrl_lane_{corner}.lib")])
 
-    # A layout that stopped in global routing is timed as the clock tree step left it, with
-    # placement parasitics.
-    overflow, stopped = route_outcome(status, logs)
+    violations = {}
+    for prefix, found in (("lane", violations_of(LANE, work, lane_logs, lane_overflow, False)),
+                          ("top", violations_of(TOP, work, top_logs, top_overflow, top_stopped))):
+        violations.update({f"{prefix}_{key}": value for key, value in found.items()})
 
-    timing = {}
-    for corner, names in CORNER_LIBS.items():
-        env = dict(os.environ, RESULTS_DIR=results, PLATFORM_DIR=os.path.join(flow_home, "platforms/asap7"),
-                   REPORT_STAGE="4_cts" if stopped else "6_final",
-                   REPORT_LIBS=" ".join(os.path.join(flow_home, LIBRARY, f"asap7sc7p5t_{name}") for name in names))
-        log = os.path.join(work, f"timing_{corner}.log")
-        run(["openroad", "-no_init", "-exit", "-threads", "1", os.path.join(ROOT, REPORT_SCRIPT)], log, env)
-        timing[corner] = parse_timing(read(log))
-
-    # both sessions read the same layout
-    size = parse_size(read(os.path.join(work, "timing_slow.log")))
-    violations = {"global_route_overflow": overflow}
-    if not stopped:
-        violations["drc_markers"] = count_drc(read(os.path.join(reports, "5_route_drc.rpt")))
-        violations["antenna_nets"] = count_antennas(logs["5_2_route.log"])
-
+    timing = list(lane_timing.values()) + list(top_timing.values())
     figures = {
-        "setup_slack_ps": worst(t["setup"] for t in timing.values()),
-        "hold_slack_ps": worst(t["hold"] for t in timing.values()),
+        "setup_slack_ps": worst(t["setup"] for t in timing),
+        "hold_slack_ps": worst(t["hold"] for t in timing),
         "route_violations": sum(violations.values()),
-        "setup_slack_slow_ps": timing["slow"]["setup"],
-        "setup_slack_fast_ps": timing["fast"]["setup"],
-        "hold_slack_slow_ps": timing["slow"]["hold"],
-        "hold_slack_fast_ps": timing["fast"]["hold"],
-        "receive_setup_slack_ps": worst(t["receive"] for t in timing.values()),
+        **{f"{prefix}_{kind}_slack_{corner}_ps": found[corner][kind]
+           for prefix, found in (("lane", lane_timing), ("top", top_timing))
+           for kind in ("setup", "hold") for corner in CORNER_LIBS},
+        "receive_setup_slack_ps": worst(t["receive"] for t in timing),
         **violations,
-        "timed_after_step": 4 if stopped else 6,
-        "cells": size["cells"],
-        "die_area_um2": size["die_area_um2"],
-        **{f"minutes_{stage}": round(minutes, 1) for stage, minutes in stage_minutes(logs).items()},
+        "timed_after_step": 4 if top_stopped else 6,
+        # the top counts each lane block as one cell
+        "cells": top_size["cells"] - LANES + LANES * lane_size["cells"],
+        "lane_cells": lane_size["cells"],
+        "die_area_um2": top_size["die_area_um2"],
+        "lane_area_um2": lane_size["die_area_um2"],
+        **{f"minutes_lane_{stage}": round(minutes, 1) for stage, minutes in stage_minutes(lane_logs).items()},
+        **{f"minutes_{stage}": round(minutes, 1) for stage, minutes in stage_minutes(top_logs).items()},
         "wall_minutes": round((time.time() - start) / 60, 1),
     }
     for name, value in figures.items():

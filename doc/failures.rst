@@ -362,6 +362,15 @@ Derived reset without a falling edge
    PRBS registers stayed at zero and their assertions fired. The bench now starts every flop at
    all ones (``--x-initial unique`` with ``randReset(1)``) and raises rst_n before it falls.
 
+Clock edges before the first reset
+   Once the data lane became a module of its own (``ctrl_lane``), every one of the 21 cases
+   failed with eight RTL assertion failures, one a lane: rx_deser's Gray pointer check fired at
+   time zero. The bench set its clocks low in the same step as the other inputs, before rst_n
+   fell, so each ck2 fell while the flops still held their starting ones, rx_run among them, and
+   the write pointer's starting value failed the check. Why the same step passed before the split
+   was not found. The bench now drops rst_n first and sets the clocks low after it, and all 21
+   cases pass with the same figures as before.
+
 Lane model
 ----------
 
@@ -540,6 +549,24 @@ Layout fault in global routing
    one alone took over four minutes. The flow now gives up after two passes. The clean design
    routes with no overflow on its first pass and needed no extra pass in any run here, so the
    setting changes nothing for it.
+
+Budgets on a path through the lane block
+   The lane block's first run missed setup by 556 ps at the slow corner, from the slip port
+   through the word selection to the received word's port. Its constraints gave each port half a
+   word, 1000 ps in and 1000 ps out, which leaves nothing for a path that only passes through.
+   The inputs now keep 400 ps for the top's flops and override mux, the outputs 800 ps for the
+   top's sequencer, and the path keeps 800 ps in the block. The top times the same ports again
+   with the block's timing model in place.
+
+Parameters on a hardened block
+   The top's synthesis reads the lane block from its timing model, which has no parameters, and
+   the slang front end hands every parameter, local parameter and generate variable of the
+   blackboxed module to the instance, so the top's elaboration stopped on ``i`` and then on
+   ``ALIGN_WORD``. ctrl_lane now has none: its decision split is a function, its align word is
+   the gearbox's own, and the lane's PRBS seed comes in on a port. A register that leaves reset at
+   a port's value needs a flop with both set and clear, which the slang front end refuses, so
+   the generator's flops hold the register XOR the seed and an ordinary clear starts it at the
+   seed.
 
 Flow time
    The plan gives the flow bench about 20 minutes, and the layout fault reruns it, so its time

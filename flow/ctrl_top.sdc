@@ -101,10 +101,5 @@ set_false_path -hold -from [get_clocks ck_word] -to $receive
 set reset_release [get_cells {reset_pipe[1]$_DFF_PN0_}]
 set_max_delay 1000 -ignore_clock_latency -from $reset_release -to $receive
 
-# words into the launches
-# Each phase takes a new word only on its first launch, 625, 750, 875 and 1000 ps after the
-# ck_word edge for ck90, ck180, ck270 and ck0, and the word holds until the next edge, so the
-# word register's setup counts from the second phase edge after ck_word and its hold from the first.
-set word_registers [get_cells {lane*.gearbox.word[*}]
-set_multicycle_path 2 -setup -from $word_registers -to [get_clocks {ck0 ck90 ck180 ck270}]
-set_multicycle_path 1 -hold -from $word_registers -to [get_clocks {ck0 ck90 ck180 ck270}]
+# Paths inside a lane, among them the word register's launches on the phases, are timed in the
+# lane block's own constraints (flow/lane/ctrl_lane.sdc); here the lanes are their timing models.

@@ -1,4 +1,5 @@
-# Timing of the routed controller with one library corner loaded
+# Timing of the routed lane block or top with one library corner loaded (the top's with the lane
+# block's timing model of that corner)
 # The flow's own session holds both corners, and a generated clock's latency then mixes them, so
 # each corner is judged in a session of its own.
 foreach lib $::env(REPORT_LIBS) {
@@ -28,8 +29,8 @@ report_tns -digits 2
 report_checks -path_delay max -format full_clock_expanded -digits 2
 report_checks -path_delay min -format full_clock_expanded -digits 2
 
-# receive stream domains
-set receive [get_clocks {ck2_*}]
+# receive stream domains: the lane's ck2, or every lane's at the top
+set receive [get_clocks $::env(RECEIVE_CLOCKS)]
 puts "receive clock paths"
 report_checks -path_delay max -from $receive -to $receive -format full_clock_expanded -digits 2
 

@@ -17,20 +17,20 @@ def case(name):
 
 
 def test_reads_worst_slacks_and_the_receive_section():
-    timing = flow.parse_timing(case("timing.log"))
+    timing = flow.parse_timing(case("timing.log"), 13)
     assert timing["setup"] == -12.34
     assert timing["hold"] == 5.07
     assert timing["clocks"] == 13
 
 
 def test_receive_slack_is_the_worst_path_after_its_marker():
-    assert flow.parse_timing(case("timing.log"))["receive"] == -1.5
+    assert flow.parse_timing(case("timing.log"), 13)["receive"] == -1.5
 
 
 def test_receive_slack_is_the_worst_in_either_order():
     text = case("timing.log").replace("8.25   slack (MET)", "X").replace("-1.50   slack (VIOLATED)", "8.25   slack (MET)")
     text = text.replace("X", "-1.50   slack (VIOLATED)")
-    assert flow.parse_timing(text)["receive"] == -1.5
+    assert flow.parse_timing(text, 13)["receive"] == -1.5
 
 
 def test_reads_die_area_and_cells():
@@ -62,13 +62,13 @@ def test_takes_the_last_antenna_summary_in_either_order(first, last):
 @pytest.mark.parametrize("name", ["timing_no_receive.log", "timing_garbled.log", "timing_clocks_missing.log"])
 def test_refuses_a_bad_timing_report(name):
     with pytest.raises(flow.BenchError):
-        flow.parse_timing(case(name))
+        flow.parse_timing(case(name), 13)
 
 
 def test_refuses_a_worst_slack_printed_twice():
     text = case("timing.log").replace("worst slack max -12.34\n", "worst slack max -12.34\nworst slack max 3.00\n")
     with pytest.raises(flow.BenchError):
-        flow.parse_timing(text)
+        flow.parse_timing(text, 13)
 
 
 def test_refuses_a_report_without_size():
@@ -165,3 +165,15 @@ def test_a_run_stopped_on_overflow_counts_it():
 def test_any_other_stop_is_a_crash(status, logs):
     with pytest.raises(flow.BenchError):
         flow.route_outcome(status, logs)
+
+
+# the lane block and the top read their own clock counts
+
+def test_refuses_the_top_clock_count_for_the_lane_block():
+    with pytest.raises(flow.BenchError):
+        flow.parse_timing(case("timing.log"), flow.LANE.clocks)
+
+
+def test_lane_and_top_expect_their_own_clocks():
+    assert (flow.LANE.clocks, flow.TOP.clocks) == (6, 13)
+    assert flow.parse_timing(case("timing.log"), flow.TOP.clocks)["clocks"] == 13

@@ -98,7 +98,7 @@ The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI eef7d54,
 
 ## Controller layout
 
-`make flow`, and the sign-off's flow bench (benches/flow.py), take ctrl_top through the kit's stock OpenROAD flow on LVT cells with a thread on every core of the machine (FLOW_CORES sets fewer): synthesis at the slow corner, a floorplan at 40% utilisation, timing-driven placement, clock trees, routing on M2 to M7 and extraction, with the slow and fast Liberty corners loaded together. flow/config.mk holds the flow's settings and flow/ctrl_top.sdc the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. No clock is generated inside the block. The bench then opens the routed design once for each corner with that corner's Liberty alone and the extracted parasitics (flow/report.tcl), and reads the slacks from OpenROAD's reports, and the routing violations from the router's markers, the antenna check and global routing's overflow. Where the flow itself stops in global routing with overflow left, the bench counts that overflow as route violations and times the clock tree step's layout with placement parasitics. Any other stop is a crash of the bench.
+`make flow`, and the sign-off's flow bench (benches/flow.py), take the controller through the kit's stock OpenROAD flow on LVT cells with a thread on every core of the machine (FLOW_CORES sets fewer), in two runs. The first hardens one data lane (ctrl_lane, flow/lane/config.mk) as a 46 µm square block: synthesis at the slow corner, a floorplan at about a third utilisation, timing-driven placement with the 2 GHz streams and ck2 on the block's left edge and every other port on its right edge, clock trees, routing on M2 to M5 under the block's own M4 and M5 grid, extraction, and an abstract (its outline and pins, and a timing model at the slow and at the fast corner). The second takes ctrl_top (flow/config.mk) with the abstract placed eight times, lanes 0 to 3 up the left side and lanes 4 to 7 mirrored up the right side with their streams facing the die's edges (flow/lanes.tcl), and the register block, the sequencer and the duty loops between them, routed on M2 to M7 with its M6 grid landing on the lanes' M5 straps. flow/lane/ctrl_lane.sdc and flow/ctrl_top.sdc hold the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. The lane's constraints add budgets at its other ports (400 ps for the top's logic before an input, 800 ps after an output) and the word register's multicycle paths into the launches. No clock is generated inside either design. The bench then opens each routed design once for each corner with that corner's Liberty alone (the top's with the lane's model of that corner) and the extracted parasitics (flow/report.tcl), so the lane's own paths are timed in the lane and the paths between lanes and top in the top. It reads the slacks from OpenROAD's reports, and the routing violations of both designs from the router's markers, the antenna check and global routing's overflow. Where the top's flow stops in global routing with overflow left, the bench counts that overflow as route violations and times the clock tree step's layout with placement parasitics. Any other stop, and any stop of the lane's run, is a crash of the bench.
 
 | Figure | Value | Run |
 |---|---|---|
