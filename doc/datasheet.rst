@@ -555,8 +555,8 @@ run folder. The lane bench first measures the blocks briefly, writes the model's
 the Verilated controller train on the model, and then runs the transistor lane on the codes that it
 chose. The sign-off ended open, with every unmet row in the last section.
 
-The last sign-off, CI 5ee7ca6 (``.ci/run`` in a fresh clone of commit 5ee7ca6 with an empty HOME,
-59.4 minutes on 8 cores), ended in SIGNOFF OPEN with exit code 0: 38 of its 40 rows met, the two
+The last sign-off, CI 84f8ee9 (``.ci/run`` in a fresh clone of commit 84f8ee9 with an empty HOME,
+53.8 minutes on 8 cores), ended in SIGNOFF OPEN with exit code 0: 38 of its 40 rows met, the two
 open rows (rxclk_monotonic and absorber_toggling, both at ss) stand in the last section, and all
 four planted faults were caught. Its figures are in the README's tables.
 
@@ -700,10 +700,10 @@ Rows of the specification
      - RTL on the tt model, logic
    * - controller through the flow: setup and hold slack, routing violations
      - 0 or more, 0 or more, 0
-     - 74.39 ps, 11.30 ps, 0
+     - 77.24 ps, 9.35 ps, 0
      -
      -
-     - routed and extracted layout, CI 5ee7ca6
+     - lane block and top routed and extracted, CI 84f8ee9
 
 The eye is taken over the whole bits after the 50 bits of settling, without noise, and its height at
 the phase where it is tallest. Its width is counted on a grid of 64 phases a UI. The eye of the model and the AMI library is measured
@@ -1257,32 +1257,36 @@ Controller layout
 
 The controller (``ctrl_top``) is synthesised and laid out by the kit's stock OpenROAD flow on LVT
 cells, with the slow Liberty corner (0.63 V, 100 °C) and the fast one (0.77 V, 25 °C) and a 5%
-derate, and judged one corner at a time on the routed design with its extracted parasitics. The
-constraints are in flow/ctrl_top.sdc. An integrator should note three of them: the gearbox streams
-must settle 20 ps before their tx_mux4 window opens and hold 10 ps after it closes, the receive
-streams are taken to change within 120 ps after a rising edge of their ck2, and ck_word is taken to
-lag ck0 by 60 ps of divider delay.
+derate, and judged one corner at a time on the routed designs with their extracted parasitics.
+One data lane (``ctrl_lane``) is hardened once as a 46 µm square block and placed eight times, in
+two columns with the 2 GHz streams and ck2 at the die's edges and the register block, sequencer
+and duty loops between them. The lane's own paths are judged in the lane with its constraints,
+and the paths between lanes and top in the top with the lane's timing model. The constraints are
+in flow/ctrl_top.sdc and flow/lane/ctrl_lane.sdc. An integrator should note three of them: the
+gearbox streams must settle 20 ps before their tx_mux4 window opens and hold 10 ps after it
+closes, the receive streams are taken to change within 120 ps after a rising edge of their ck2,
+and ck_word is taken to lag ck0 by 60 ps of divider delay.
 
-.. list-table:: Controller through the flow (CI 5ee7ca6, flow bench, routed and extracted layout)
+.. list-table:: Controller through the flow (CI 84f8ee9, flow bench, routed and extracted layouts)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - setup slack, worst of slow and fast
-     - 74.39 ps (slow 74.39, fast 149.68)
-   * - hold slack, worst of slow and fast
-     - 11.30 ps (slow 31.72, fast 11.30)
-   * - routing violations
-     - 0 (0 router markers, 0 antenna nets, 0 global routing overflow)
-   * - cells, without fill and taps
-     - 47,947
+   * - setup slack, worst of lane and top, slow and fast
+     - 77.24 ps (lane: slow 77.24, fast 155.56; top: slow 80.77, fast 115.21)
+   * - hold slack, worst of lane and top, slow and fast
+     - 9.35 ps (lane: slow 9.35, fast 14.23; top: slow 41.60, fast 20.53)
+   * - routing violations, lane and top
+     - 0 (0 router markers, 0 antenna nets and 0 global routing overflow in each)
+   * - cells, without fill and taps, the eight lanes counted
+     - 51,729 (5,059 in each lane block, 11,257 in the top)
    * - die area
-     - 15,629 µm² (about 125 µm square)
+     - 30,660 µm² (146 by 210 µm), the lane block 2,116 µm² (46 µm square)
 
-Nothing in the controller runs above 2 GHz. The worst setup path at the slow corner lies in a ck2
-domain, and the worst hold path at the fast corner has 11.30 ps to spare. The flow took 35.7
-minutes on eight threads in CI 5ee7ca6, 17.2 of them in detailed routing (README, Controller
-layout).
+Nothing in the controller runs above 2 GHz. The worst setup path at the slow corner lies in a
+lane's ck2 domain, and the worst hold path, in a lane at the slow corner, has 9.35 ps to spare.
+The flow took 29.1 minutes on eight threads in CI 84f8ee9, 4.4 of them in the lane's detailed
+routing and 12.7 in the top's (README, Controller layout).
 
 Limits not met
 --------------
@@ -1354,4 +1358,4 @@ does. Each row with a figure is still run and printed by the sign-off.
    * - Budget
      - Reason
    * - flow minutes
-     - The flow bench took 35.7 minutes on eight threads in CI 5ee7ca6 (32.6 alone at commit d8e722f) against about 20 in the plan's budget and at most 30 for CI. Detailed routing's first two passes over the whole die take about 41 and 44 CPU minutes on 49,605 nets. The time needs a smaller controller or a layout split by lane (failure notes, Controller layout, Flow time).
+     - The flow bench took 29.1 minutes on eight threads in CI 84f8ee9, under the 30 that CI allows it, against about 20 on four threads in the plan's budget. One lane is hardened as a block and placed eight times, which saves the lanes' routing, but the top's detailed routing still takes about 12 minutes on eight threads and 72 to 90 CPU minutes (failure notes, Controller layout, Flow time).

@@ -143,17 +143,17 @@ by the move onto the 2 GHz receive streams, which the next review covers.
      - The word clock reaches the word register about 344 ps after the receive clock's port edge at the slow corner, behind the counter flop, its gate and its tree, and the next falling-edge shift arrives at about 328 ps, so the odd bits are taken one shift late. RTL simulation gives the word clock no delay and passes. The flow's two-corner session also mixes the generated clock's latency across corners by about 163 ps.
      - high
      - Closed by moving the 8 GHz stage into transistors. rx_div makes ck2, and the two rx_demux hand the logic eight 2 Gb/s streams, which rx_deser captures on the falling edge of ck2. No clock is generated inside the logic, so no word clock trails a receive edge. rx_div and rx_demux are not built yet.
-     - flow bench, setup_slack_ps and hold_slack_ps judged one corner at a time (rows setup_slack and hold_slack: 74.39 ps and 11.30 ps in CI 5ee7ca6).
+     - flow bench, setup_slack_ps and hold_slack_ps judged one corner at a time (rows setup_slack and hold_slack: 77.24 ps and 9.35 ps in CI 84f8ee9, worst of the lane block and the top).
    * - T2
      - The ring flop's select reaches the hold flop through a buffer, an inverter and two gates, 44 to 58 ps short at the slow corner.
      - high
      - Closed with T1. The ring and its select are gone, and the ck2 domain runs at 2 GHz with a 2-bit slot count and a FIFO write enable.
-     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack: 74.39 ps and 11.30 ps in CI 5ee7ca6).
+     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack: 77.24 ps and 9.35 ps in CI 84f8ee9, worst of the lane block and the top).
    * - T3
      - A runt receive clock edge, as at a deskew carry, can leave the one-hot ring with two tokens or none, and only the reset clears it.
      - medium
      - Closed with T1. There is no ring any more, and the 2-bit slot count that replaced it has no illegal state, so a runt edge can't leave it stuck.
-     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack: 74.39 ps and 11.30 ps in CI 5ee7ca6).
+     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack: 77.24 ps and 9.35 ps in CI 84f8ee9, worst of the lane block and the top).
    * - T4
      - Nothing checks the minimum pulse width at 8 GHz. The low phase at the falling-edge flops was estimated at about 48 ps against 41 ps needed.
      - medium
@@ -199,7 +199,7 @@ against the plan and the last CI run's figures, and the plan was fixed. No requi
      - The 45-minute CI budget could not hold. The benches took about 215 CPU minutes and the flow 67 minutes of wall time, and the layout fault reruns the whole flow, so CI needs at least 430 CPU minutes, over 53 minutes on 8 cores even with perfect packing.
      - high
      - The budget is about 300 CPU minutes: the flow about 20 minutes on four threads, the benches about 150 CPU minutes, faults that rerun only short benches, and the long benches first in the configuration. No bench takes results from another.
-     - CI 5ee7ca6: 59.4 minutes of wall time on 8 cores, about 117 CPU minutes of benches besides the flow, the flow bench 35.7 minutes on eight threads and the layout fault's rerun 14.5 minutes, each bench's and fault's minutes in the README under Results. The flow's minutes are not met (about 20 planned, 30 allowed in CI, 32.6 alone on eight threads) and stand in signoff/pending as budget:flow_minutes.
+     - CI 84f8ee9: 53.8 minutes of wall time on 8 cores, about 142 CPU minutes of benches besides the flow, the flow bench 29.1 minutes on eight threads with one lane hardened as a block and placed eight times, and the layout fault's rerun 13.8 minutes, each bench's and fault's minutes in the README under Results. The flow is under the 30 minutes that CI allows it; the plan's 20 minutes on four threads are not met and stand in signoff/pending as budget:flow_minutes. Signoff starts the benches in an order of its own, so the configuration's order does not put the long ones first (signoff/pending, budget:bench_order).
    * - M2
      - A two-flop reset synchroniser in each related transmit domain lets ck0 leave reset one 2 GHz cycle apart from the other phases when reset moves by 20 ps. The two streams launched on ck0 then carry bits eight places away from the other six, and the serial pattern is not PRBS at any slip. A bench with one fixed reset instant can land on either outcome.
      - high

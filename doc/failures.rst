@@ -548,7 +548,9 @@ Layout fault in global routing
    routing alone ran past 15 minutes before that run was stopped. With ten passes the fifth
    one alone took over four minutes. The flow now gives up after two passes. The clean design
    routes with no overflow on its first pass and needed no extra pass in any run here, so the
-   setting changes nothing for it.
+   setting changes nothing for it. With the layout split by lane the patch goes into the top's
+   configuration, so the lane block routes as it does without it. A run of the patched top on
+   run 6's lane block (Flow time) stopped in global routing with 106,953 overflow.
 
 Budgets on a path through the lane block
    The lane block's first run missed setup by 556 ps at the slow corner, from the slip port
@@ -590,4 +592,41 @@ Flow time
    took 35.7 minutes on eight threads, beside the other benches for its first 15 minutes, with
    17.2 in detailed routing, and the fault's rerun 14.5 minutes. Even alone on eight threads the
    flow misses the 30 minutes that CI allows it, and the plan's 20 minutes need a smaller
-   controller or a layout split by lane, which this change does not attempt.
+   controller or a layout split by lane.
+
+   The layout is now split by lane: one data lane (ctrl_lane) is hardened once as a block, and
+   the top places its abstract eight times. These runs followed, all on eight threads, with the
+   split's configuration as commit 84f8ee9 holds it except where a run says otherwise:
+
+   4. On the tree of commit 83c3d22, with the lane's first port budgets (Budgets on a path
+      through the lane block): lane block 46 um square with every port facing the middle, top
+      162 by 210 um, the received words still crossing to the sequencer. The lane took 6.8
+      minutes and 24 CPU minutes, and the top's detailed routing 17.8 minutes and 87 CPU
+      minutes beside a second flow run. The top met setup by 88.24 ps (slow) and hold by
+      18.74 ps (fast). Its first pass of detailed routing took 34 CPU minutes on 12,589 nets,
+      against 41 on the whole flat controller, so the split saves the lanes' routing but not
+      the top's.
+   5. On the tree of commit 3fb2a4c, as runs 6 to 8: the flat controller at 60% utilisation
+      instead of 40% (the flow's own steps). The first pass of detailed routing took 45 CPU
+      minutes against 41, so a smaller die does not route faster, and the run was stopped there.
+   6. The lanes' streams and ck2 at the die's edges and their other ports facing the middle, the
+      align compare inside each lane so that no received word crosses the top, and a top of 146
+      by 210 um: the lane took 8.2 minutes and the top 24.1 beside run 5, the top's detailed
+      routing 72 CPU minutes. Top setup 80.77 ps (slow), hold 20.53 ps (fast), lane setup
+      77.24 ps and hold 9.35 ps at slow.
+   7. The same through the flow bench under ``signoff sim`` (beside a low-priority rerun of the
+      top with the layout fault): 28.9 minutes and about 125 CPU minutes, the lane 8.8 and the
+      top's detailed routing 12.0 of them (79 CPU minutes). Every flow row met.
+   8. A 42 um lane block and a 121 by 190 um top, alone: 25.0 minutes and 126 CPU minutes, the
+      lane 5.6 and the top's detailed routing 13.0 of them (90 CPU minutes, with 344 violations
+      left after its third pass against 219 in run 6). Every flow row met.
+
+   Detailed routing's time follows neither the net count nor the die area here; over these runs
+   it came closer to the routed wire length (195 mm flat, 107 to 115 mm in the top, 17 mm in a
+   lane). The bench keeps run 6's sizes, whose top routed in 72 to 79 CPU minutes against 90 for
+   run 8's. In CI 84f8ee9 the flow bench took 29.1 minutes on eight threads, beside the other
+   benches for its first 20, with the same figures as run 7, and the layout fault's rerun 13.8
+   minutes. That is under CI's 30 minutes by 0.9 minutes. On four threads alone
+   (``FLOW_CORES=4`` at commit 84f8ee9) the bench took 36.7 minutes and 117 CPU minutes, 22.2 of
+   them in the top's detailed routing, with the same figures, so the plan's 20 minutes on four
+   threads are still not met.

@@ -12,9 +12,13 @@ Patch                                  Row that must fail      Bench
 drv_slice_leg_weight.patch             model_eye_height        model (block characterisation)
 absorber_interlock_missing.patch       absorber                driver
 prbs_chk_zero_word.patch               logic_failures          logic
+routing_adjustment_inverted.patch      route_violations        flow
 =====================================  ======================  ==================================
 
-The layout fault is not planted yet. Its two attempts are at the end of this page.
+In CI 84f8ee9 signoff's faults check reported all four caught: model_eye_height 52.87 mV at ss
+(at least 60), the absorber ratio 0.372 at ss (at most 0.25), logic_failures 1 (at most 0) and
+route_violations 106,953 (at most 0). Two earlier slips on the layout that were no catch are at
+the end of this page.
 
 Driver leg sized for the wrong weight
 -------------------------------------
@@ -60,10 +64,24 @@ logic_failures, so the fault needs only ``make logic``. In CI 31db81d signoff's 
 reported it caught by logic_failures (1 failure against at most 0), and in the same run the
 leg-weight fault gave 50.3 mV at ss and the interlock fault 0.372 at ss, both caught.
 
-Layout fault, not planted
--------------------------
+Routing adjustment inverted
+---------------------------
 
-Two slips were tried on the flow and neither is a catch.
+The controller's top gets a global routing script of its own (flow/fastroute.tcl, named by
+FASTROUTE_TCL in flow/config.mk) that was meant to keep 15% of every routing layer free for late
+buffers, but writes the share to keep, 0.85, where the router takes the share to remove. Only 15%
+of each layer is left, and the top's global routing stops with overflow, which the flow bench
+counts as route violations. The lane block's configuration is untouched, so the block routes as it
+does without the slip, and the top's flow stops on a count of its own: the bench then times the
+clock tree step's layout, and the clean design goes through the same code. The flow gives up
+after two congestion passes (failure notes, Layout fault in global routing), so the rerun ends
+in minutes. In CI 84f8ee9 the rerun took 13.8 minutes and gave 106,953 route violations, all of
+them the top's global routing overflow, where the clean layout has 0.
+
+Earlier layout slips
+--------------------
+
+Two slips were tried on the flow before this one, and neither is a catch.
 
 1. The word clock created on the output pin of its counter flop, instead of on the gate behind
    it. The flow's notes say that this stops the tree builder, but here the clock tree was built
@@ -74,8 +92,8 @@ Two slips were tried on the flow and neither is a catch.
    Signoff counts a crashed bench as no catch. In CI 31db81d its faults check failed on this
    entry before that question arose, because route_violations also failed without the fault
    (the flow bench stopped on its antenna count, failure notes under Controller layout). The
-   entry was then taken out, and fault_layout stands in signoff/pending.
+   entry was then taken out, and fault_layout stood in signoff/pending until the routing
+   adjustment above replaced it.
 
-A slip that routes and leaves violations or negative slack on a row that passes without it is
-still to be found. The setup and hold rows are open, so only route_violations can catch one now.
+These two were tried while the setup and hold rows were still open.
 

@@ -2,7 +2,7 @@
 
 Lugvane is a die-to-die transmit and receive slice for chiplets on an organic package. One data lane carries 16 Gb/s NRZ (UI 62.5 ps) beside a forwarded 8 GHz clock, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -40 to 125 °C. The transmitter is a current-mode driver in the style of LVDS drivers, with a single current source per leg and a charge absorber on its bias node: a current comparator on the bias buffer's first stage drives two ping-pong capacitors that take turns soaking up the switch and gate charge, and an auxiliary-NMOS common-mode feedback holds the output at 350 mV. The receiver is a 100 ohm termination, a CML-to-CMOS clock buffer with a 6-bit deskew, and two trimmed StrongARM slicers, one on each clock edge.
 
-Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller takes each lane's receive data as eight 2 Gb/s streams with their 2 GHz clock ck2, so nothing in the logic runs above 2 GHz, and it goes through the kit's stock OpenROAD flow with no negative slack at the slow and fast corners and no routing violation. The two analog blocks that will deliver those streams (rx_div and rx_demux) are not built yet, so the transistor lane still compares its bits at the two slicer outputs. doc/datasheet.rst is the lane's datasheet.
+Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller takes each lane's receive data as eight 2 Gb/s streams with their 2 GHz clock ck2, so nothing in the logic runs above 2 GHz, and it goes through the kit's stock OpenROAD flow, with one lane hardened as a block and placed eight times, with no negative slack at the slow and fast corners and no routing violation. The two analog blocks that will deliver those streams (rx_div and rx_demux) are not built yet, so the transistor lane still compares its bits at the two slicer outputs. doc/datasheet.rst is the lane's datasheet.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt device
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` in a fresh clone of commit 5ee7ca6 with an empty HOME, called *CI 5ee7ca6* below, unless it names another. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. The sign-off ended in SIGNOFF OPEN and `.ci/run` exited 0 after 59.4 minutes of wall time on 8 cores (23:27 to 00:27 UTC, 21 to 22 December 2026). The tests before the sign-off took 89 s. Every row of the lane, the blocks, the logic and the flow met, with rxclk_monotonic and absorber_toggling open at ss as listed in signoff/pending. All four planted faults were caught (the driver leg weight by the model's eye height at ss, the absorber interlock by the absorber ratio at ss, the PRBS checker's all-zero check by the logic bench, and the routing adjustment by 96,577 route violations), and the faults check took 875 s. An earlier run of `.ci/run` at commit d8e722f, with the flow on four threads, gave the same figures for every bench that finished, but the machine was shut down during its faults, so it has no verdict.
+Every figure below comes from a run of `.ci/run` in a fresh clone with an empty HOME, and names it: *CI 84f8ee9* (commit 84f8ee9, the last) for the verdict, the controller's rows, the minutes and the faults, and *CI 5ee7ca6* (commit 5ee7ca6) for the rows of the lane and the blocks. Every figure of those rows in CI 84f8ee9's report (the worst corner of each row, as the sign-off prints it) equals the table's figure from CI 5ee7ca6, and their benches and decks did not change between the two commits. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. In CI 84f8ee9 the sign-off ended in SIGNOFF OPEN and `.ci/run` exited 0 after 53.8 minutes of wall time on 8 cores (04:27 to 05:21 UTC, 22 December 2026). The 855 tests before the sign-off took 118.5 s. Every row of the lane, the blocks, the logic and the flow met, with rxclk_monotonic and absorber_toggling open at ss as listed in signoff/pending. All four planted faults were caught (the driver leg weight by the model's eye height, 52.87 mV at ss; the absorber interlock by the absorber ratio, 0.372 at ss; the PRBS checker's all-zero check by one failed logic case; and the routing adjustment by 106,953 route violations), and the faults check took 832 s.
 
 Rows of the specification. The model and AMI columns give their own figures for the rows that they compute, at tt, ss and ff.
 
@@ -43,8 +43,8 @@ Rows of the specification. The model and AMI columns give their own figures for 
 | output common mode from its tt value | at most 30 mV | 0 | 9.0 | 4.9 | | | CI 5ee7ca6, driver bench |
 | duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 5ee7ca6, dcc bench |
 | slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 5ee7ca6, slicer bench |
-| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 | | | on the tt model | | CI 5ee7ca6, logic bench |
-| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 74.39 ps, 11.30 ps, 0 | | | | | CI 5ee7ca6, flow bench, routed and extracted |
+| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 | | | on the tt model | | CI 84f8ee9, logic bench |
+| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 77.24 ps, 9.35 ps, 0 | | | | | CI 84f8ee9, flow bench, lane block and top routed and extracted |
 
 Rows of the project's own design review
 
@@ -74,23 +74,23 @@ Block power in the lane at tt (CI 5ee7ca6, lane bench): serialisers, correctors,
 
 Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are tabled in doc/crossed_corners.rst from `make crossed`, outside CI, which was not run again after the absorber's rework. The five crossings that missed stand in signoff/pending.
 
-Each bench prints its own CPU minutes, its ngspice runs included. In CI 5ee7ca6 they were these, besides the channel deck, which prints none, and the flow bench, whose minutes are under Controller layout. Signoff spreads the benches over the cores. The first bench started 9.1 minutes after `.ci/run` (Python packages, the build and 89 s of tests), every bench but the flow had ended 14.5 minutes later, and the flow 35.7 minutes after it started.
+Each bench prints its own CPU minutes, its ngspice runs included. In CI 84f8ee9 they were these, besides the channel deck, which prints none, and the flow bench, whose minutes are under Controller layout. Signoff spreads the benches over the cores in an order of its own, not the configuration's: the first to start were the channel deck, the model bench, the driver bench at tt and ss and the lane bench, together 3.3 minutes after `.ci/run` began (Python packages, the build and 118.5 s of tests). The flow bench started 7.5 minutes after them and rxclk 17.3 minutes after them (signoff/pending, budget:bench_order). Every bench but the flow had ended 27.5 minutes after the first started, and the flow 29.1 minutes after its own start.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane | 12.3 | 11.9 | 12.9 |
-| rxclk | 6.4 | 6.1 | 7.0 |
-| driver | 6.3 | 6.8 | 7.3 |
-| mux | 4.6 | 4.5 | 4.6 |
-| dcc | 2.7 | 2.6 | 2.9 |
-| slicer_cal | 2.0 | 1.7 | 1.6 |
-| model | 1.6 | 1.6 | 1.7 |
+| lane | 15.3 | 14.7 | 16.0 |
+| rxclk | 8.3 | 8.0 | 8.6 |
+| driver | 7.0 | 8.4 | 9.4 |
+| mux | 6.9 | 6.6 | 6.9 |
+| dcc | 3.3 | 3.0 | 3.0 |
+| slicer_cal | 2.4 | 2.1 | 2.0 |
+| model | 2.0 | 1.8 | 2.1 |
 | slicer | 2.1 | | |
-| logic | 2.3 | | |
+| logic | 2.5 | | |
 
-They add up to about 117 CPU minutes, against about 215 for the same benches in CI 31db81d. The decks are unchanged between the two runs, and the cause of the fall was not traced.
+They add up to about 142 CPU minutes, against about 117 for the same decks in CI 5ee7ca6 and 215 in CI 31db81d. The figures did not change, and the cause of the rise was not traced; in CI 84f8ee9 the flow's eight threads ran beside most of these benches.
 
-The faults check reruns each fault's bench at its row's corners, side by side, after every bench. In CI 5ee7ca6 the reruns took these CPU minutes, as their benches printed them: the driver leg weight, the model bench at tt, ss and ff, 1.3, 1.3 and 1.6; the absorber interlock, the driver bench at ss, 6.4; the PRBS checker's all-zero check, the logic bench, 2.2. The layout fault's rerun of the flow bench took 14.5 minutes of wall time on eight threads and prints no CPU minutes; the flow bench alone on eight threads used 155 CPU minutes in all (measured with `/usr/bin/time` at commit d8e722f). The faults check took 875 s in all.
+The faults check reruns each fault's bench at its row's corners, side by side, after every bench. In CI 84f8ee9 the reruns took these CPU minutes, as their benches printed them: the driver leg weight, the model bench at tt, ss and ff, 1.7, 1.8 and 2.3; the absorber interlock, the driver bench at ss, 8.3; the PRBS checker's all-zero check, the logic bench, 2.8. The layout fault's rerun of the flow bench took 13.8 minutes of wall time on eight threads, the lane block's run 7.0 of them and the top's, to its stop in global routing, 6.1, and prints no CPU minutes. The faults check took 832 s in all. By the flow's own step logs, the flow bench's steps used 121.0 CPU minutes in CI 84f8ee9 (the lane block's 24.9, the top's 96.1) and the layout fault's rerun 41.5 (the lane block's 26.8, the top's to its stop 14.6); the timing sessions after them print no CPU time. With the benches' 142 and the other reruns' 17, CI 84f8ee9 used about 320 CPU minutes, against about 300 in the plan's budget.
 
 ![Eye at the slicer input at tt](doc/img/eye_tt.png)
 
@@ -102,32 +102,32 @@ The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI eef7d54,
 
 | Figure | Value | Run |
 |---|---|---|
-| setup slack, worst of slow and fast | 74.39 ps (slow 74.39, fast 149.68) | CI 5ee7ca6, flow bench |
-| hold slack, worst of slow and fast | 11.30 ps (slow 31.72, fast 11.30) | CI 5ee7ca6, flow bench |
-| routing violations | 0 (0 router markers, 0 antenna nets, 0 global routing overflow) | CI 5ee7ca6, flow bench |
-| worst setup path of the ck2 domains, either corner | 74.39 ps | CI 5ee7ca6, flow bench |
-| cells, without fill and taps | 47,947 | CI 5ee7ca6, flow bench |
-| die area | 15,629 µm² (about 125 µm square) | CI 5ee7ca6, flow bench |
-| wall time of the flow bench, beside the other benches | 35.7 min | CI 5ee7ca6, flow bench |
-| wall time of the layout fault's rerun, to its stop in global routing | 14.5 min | CI 5ee7ca6, faults check |
+| setup slack, worst of lane and top, slow and fast | 77.24 ps (lane: slow 77.24, fast 155.56; top: slow 80.77, fast 115.21) | CI 84f8ee9, flow bench |
+| hold slack, worst of lane and top, slow and fast | 9.35 ps (lane: slow 9.35, fast 14.23; top: slow 41.60, fast 20.53) | CI 84f8ee9, flow bench |
+| routing violations | 0 (0 router markers, 0 antenna nets and 0 global routing overflow in each of lane and top) | CI 84f8ee9, flow bench |
+| worst setup path of the ck2 domains, either corner | 77.24 ps, in the lane | CI 84f8ee9, flow bench |
+| cells, without fill and taps | 51,729: 5,059 in each lane block and 11,257 in the top | CI 84f8ee9, flow bench |
+| die area | 30,660 µm² (146 by 210 µm), the lane block 2,116 µm² | CI 84f8ee9, flow bench |
+| wall time of the flow bench, beside the other benches for its first 20 minutes | 29.1 min | CI 84f8ee9, flow bench |
+| wall time of the layout fault's rerun, to the top's stop in global routing | 13.8 min | CI 84f8ee9, faults check |
 
-The flow's stages took these minutes of wall time, from the flow's own logs (CI 5ee7ca6, on eight threads, beside the other benches for its first 15 minutes): synthesis 1.3, floorplan 1.3, placement 7.0, clock trees 1.6, global routing with its repair 4.1, detailed routing 17.2, fill 0.1, final reports and extraction 2.4. Run alone on eight threads at commit d8e722f, the same layout took 32.6 minutes, detailed routing 16.8 of them and 121 of the flow's 155 CPU minutes, about 41 and 44 CPU minutes for its first two passes over the whole die. The layout fault's rerun stopped in global routing after 14.5 minutes (synthesis 1.2, floorplan 1.3, placement 6.9, clock trees 1.6, global routing 2.9). The plan's 20 minutes for the flow, and the 30 that its issue allows, are not met, and the row stands in signoff/pending with the attempts in the failure notes (Flow time).
+The flow's stages took these minutes of wall time, from the flow's own logs (CI 84f8ee9, on eight threads). The lane block: synthesis 0.2, floorplan 0.3, placement 2.0, clock trees 0.4, global routing with its repair 0.7, detailed routing 4.4, fill 0.1, final reports and extraction 0.5, abstract 0.2. The top: synthesis 0.4, floorplan 0.6, placement 2.7, clock trees 0.6, global routing 1.1, detailed routing 12.7, fill 0.1, final reports and extraction 1.1. The four timing sessions took the rest. The flow bench is now under the 30 minutes that CI allows it, by 0.9 minutes, and the layout fault's rerun by 16.2. The plan's budget of about 20 minutes on four threads is not met (36.7 minutes on four threads alone at commit 84f8ee9, 22.2 of them in the top's detailed routing, with the same figures), and stands in signoff/pending (budget:flow_minutes) with the runs in the failure notes (Controller layout, Flow time): the split by lane saves the lanes' own routing, but the top's detailed routing still takes about 12 minutes on eight threads.
 
-Cells by module, as Yosys maps the RTL to generic gates (`read_slang`, `synth` with each module as top, at commit 3106b46). The flow's own count is larger, because the kit's only asynchronous-reset flop needs a tie cell on its unused set pin (4,261 of them) and the flow adds buffers.
+Cells by module, as Yosys maps the RTL to generic gates (`read_slang`, `synth` with each module as top, at commit 3fb2a4c). The flow's own count is larger, because the kit's only asynchronous-reset flop needs a tie cell on its unused set pin and the flow adds buffers.
 
 | Module | Instances | Generic cells each | Flops each |
 |---|---|---|---|
-| rx_deser | 8 | 1,220 | 404 |
-| tx_gearbox | 8 | 338 | 87 |
-| prbs_gen | 8 | 128 | 15 |
-| prbs_chk | 8 | 401 | 22 |
-| offset_cal | 16 | 415 | 45 |
-| deskew_train | 8 | 332 | 48 |
-| post_train | 8 | 97 | 24 |
+| ctrl_lane, the lane block, whole | 8 | 3,297 | 675 |
+| rx_deser, in ctrl_lane | 8 | 1,220 | 404 |
+| tx_gearbox with its prbs_gen, in ctrl_lane | 8 | 360 | 87 |
+| prbs_chk with its prbs_gen, in ctrl_lane | 8 | 412 | 22 |
+| offset_cal, two in ctrl_lane | 16 | 415 | 45 |
+| deskew_train, in ctrl_lane | 8 | 332 | 48 |
+| post_train, in ctrl_lane | 8 | 97 | 24 |
 | duty_loop | 9 | 242 | 40 |
 | ctrl_regs | 1 | 4,021 | 661 |
-| ctrl_seq | 1 | 2,677 | 187 |
-| ctrl_top, whole | 1 | 34,378 | 6,619 |
+| ctrl_seq | 1 | 2,359 | 187 |
+| ctrl_top, whole | 1 | 34,412 | 6,619 |
 
 The deserialiser's 8 GHz stage that missed setup and hold in CI 31db81d is gone. The failure notes (Controller layout) keep its three designs and the faults met on the way to this layout, and the design review's rows T1 to T7 and M1 to M4 what closed them.
 
@@ -162,7 +162,7 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
 
 `make lane` takes about 12 to 24 minutes on one core, depending on the machine (the tt lane bench used 12.3 CPU minutes in CI 5ee7ca6 and 22.8 in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
 
-Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (32.6 minutes alone on eight threads at commit d8e722f), and `make plots` redraws the plots.
+Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (29.1 minutes on eight threads in CI 84f8ee9, 36.7 minutes on four threads alone at commit 84f8ee9 with `FLOW_CORES=4`), and `make plots` redraws the plots.
 
 The sign-off tool `signoff` must be on PATH. The project needs it and does not ship it. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/lane.toml` ends in SIGNOFF OPEN while any row stands in signoff/pending, which lists every unmet row and every part of the specification not built yet, each with its reason.
 
@@ -177,6 +177,7 @@ Other tools used: the stock OpenROAD flow under $FLOW_HOME with its yosys and op
 | benches/ | ngspice decks and command benches |
 | lugvane/ | measurement and stimulus code used by the benches |
 | rtl/ | controller logic, SystemVerilog |
+| flow/ | the controller's layout on the stock OpenROAD flow: the top's settings, constraints and lane placement, the lane block's in flow/lane/, and the timing report script |
 | tb/ | the controller's Verilator testbench around the model |
 | model/ | C++ lane model and its command line |
 | ibis/ | the transmitter's IBIS file (lugvane.ibs) and AMI parameter file (lugvane_tx.ami), written by scripts/ibis.py from driver bench runs (`make ibis`) |
