@@ -60,7 +60,7 @@ module ctrl_lane (
     logic        deskew_preset;
     logic [5:0]  deskew_best;
 
-    // The gearbox's own align word is the one that the sequencer looks for (ctrl_top checks it).
+    // The gearbox's own align word is the one that rx_aligned compares against below.
     tx_gearbox gearbox (
         .ck_word    (ck_word),
         .rst_n      (rst_n),

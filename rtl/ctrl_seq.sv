@@ -29,7 +29,7 @@ module ctrl_seq #(
     input  logic [LANES-1:0]      rx_overflow,
     input  logic [LANES-1:0]      rx_underflow,
     input  logic [LANES-1:0]      rx_valid,
-    // each lane's received word is the align word
+    // whether each lane's received word is the align word
     input  logic [LANES-1:0]      rx_aligned,
     input  logic [2*LANES-1:0]    offset_done,
     input  logic [2*LANES-1:0]    offset_pinned,
