@@ -30,10 +30,23 @@ WAVE_ROWS = 100
 # run on past the last bit by the launch flops and the path to the slicers
 LAUNCH_TAIL = 250e-12
 
+# receive streams and their capture
+CK2_PERIOD = 8 * UI
+STREAMS = 8
+# The demux holds a group for up to two ck2 periods before its bits reach the capture flops,
+# so the run and the latency search both reach that much further.
+DEMUX_TAIL = 2 * CK2_PERIOD
+DEMUX_LATENCY_BITS = 16
+# capture flop outputs between these fractions of vdd are no bit at all
+LOW_LEVEL = 0.2
+HIGH_LEVEL = 0.8
+
 IBIS_FILE = os.path.join(ROOT, "ibis", "lugvane.ibs")
 AMI_FILE = os.path.join(ROOT, "ibis", "lugvane_tx.ami")
 
 PHASES = ("ck0", "ck90", "ck180", "ck270")
+RX_STREAMS = tuple(f"rx_d{stream}" for stream in range(STREAMS))
+CAPTURED = tuple(f"rx_qn{stream}" for stream in range(STREAMS))
 LAUNCH_PHASES = ("ck180", "ck270", "ck0", "ck90")
 
 SUPPLIES = {
@@ -251,17 +264,18 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
     lines.append("rtie_cal cal 0 1")
     lines += [
         "",
-        "* lane, channels and the deserialiser's inputs",
+        "* lane and channels",
         "xlane d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck90 ck180 ck270 cki ckq",
         "+ dccd4 dccd3 dccd2 dccd1 dccd0 dccc4 dccc3 dccc2 dccc1 dccc0 post2 post1 post0",
         "+ dsk5 dsk4 dsk3 dsk2 dsk1 dsk0 rise5 rise4 rise3 rise2 rise1 rise0 fall5 fall4 fall3 fall2 fall1 fall0",
         "+ cal en iref_data iref_clock vref",
-        "+ txdp txdn txcp txcn rxdp rxdn rxcp rxcn dout_even dout_odd",
+        "+ txdp txdn txcp txcn rxdp rxdn rxcp rxcn " + " ".join(RX_STREAMS) + " ck2",
         "+ vdd_ser vdd_drv vdd_rxd vdd_rxc 0 lane",
         "xchd txdp txdn rxdp rxdn channel",
         "xchc txcp txcn rxcp rxcn channel",
-        "xload_even 0 vb dout_even load_even INVx2_ASAP7_75t_L",
-        "xload_odd 0 vb dout_odd load_odd INVx2_ASAP7_75t_L",
+        "",
+        "* rx_deser's input flops, on the bench supply so the IP's energy leaves them out",
+        *[f"xcap{stream} 0 vb ck2 rx_d{stream} rx_qn{stream} DFFLQNx1_ASAP7_75t_L" for stream in range(STREAMS)],
         "",
         "* bias and channel start from the driver's power-up",
         *conditions,
@@ -271,22 +285,86 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata lane_waves.txt v(rxdp) v(rxdn) v(dout_even) v(dout_odd) v(xlane.ck) v(xlane.ckb)"
-        " i(vser) i(vdrv) i(vrxd) i(vrxc)",
+        "wrdata lane_waves.txt v(rxdp) v(rxdn) v(xlane.ck) v(xlane.ckb) v(ck2) "
+        + " ".join(f"v({name})" for name in CAPTURED) + " i(vser) i(vdrv) i(vrxd) i(vrxc)",
         "wrdata lane_nodes.txt v(ck0) v(xlane.xtxd.ck) v(xlane.xtxd.even) v(xlane.xtxd.q) v(xlane.xtxd.pq)"
         " v(txdp) v(txdn) v(txcp) v(txcn) v(rxcp) v(rxcn) v(xlane.xtxd.vb2) v(xlane.xtxd.vcm)"
-        " v(xlane.xtxc.vcm) v(xlane.xrxc.cmos)",
+        " v(xlane.xtxc.vcm) v(xlane.xrxc.cmos) " + " ".join(f"v({name})" for name in RX_STREAMS),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def decisions(time, vdd, clock, output, delay):
-    """Slicer decisions read a fixed time after each rising clock edge."""
-    edges = measure.crossings(time, clock, vdd / 2, +1)
-    edges = edges[edges + delay < time[-1]]
-    return edges, measure.sample(time, output, edges + delay, vdd / 2)
+def stop_time(total_bits):
+    return START + LAUNCH_TAIL + total_bits * UI + DEMUX_TAIL
+
+
+def serial_position(stream):
+    """Place of a stream's bit in its group of eight, as rx_deser orders the streams."""
+    return 2 * (stream % 4) + stream // 4
+
+
+def assemble(groups):
+    """Serial bits from the groups that ck2 captured, one row a group and one column a stream."""
+    groups = np.asarray(groups)
+    if groups.ndim != 2 or groups.shape[0] == 0 or groups.shape[1] != STREAMS:
+        raise ValueError(f"groups must be a non-empty array of {STREAMS} streams, got shape {groups.shape}")
+    serial = np.empty_like(groups)
+    for stream in range(STREAMS):
+        serial[:, serial_position(stream)] = groups[:, stream]
+    return serial.ravel()
+
+
+def captured_groups(time, vdd, ck2, outputs, read_delay, after):
+    """Falling ck2 edges after `after` and the group that the capture flops took at each, read
+    from QN `read_delay` later."""
+    if len(outputs) != STREAMS:
+        raise ValueError(f"{len(outputs)} capture flop outputs, expected {STREAMS}")
+    falls = measure.crossings(time, ck2, vdd / 2, -1)
+    falls = falls[(falls > after) & (falls + read_delay < time[-1])]
+    if falls.size < 3:
+        raise ValueError("ck2 has fewer than three falling edges after settling")
+    periods = np.diff(falls)
+    if np.any(np.abs(periods - CK2_PERIOD) > measure.PERIOD_TOLERANCE * CK2_PERIOD):
+        raise ValueError(f"ck2 periods run from {periods.min():.4g} to {periods.max():.4g} s, "
+                         f"not {CK2_PERIOD:.4g} s")
+    levels = np.column_stack([np.interp(falls + read_delay, time, measure._trace(time, wave, name)[1])
+                              for name, wave in zip(CAPTURED, outputs)])
+    between = (levels > LOW_LEVEL * vdd) & (levels < HIGH_LEVEL * vdd)
+    if between.any():
+        group, stream = np.argwhere(between)[0]
+        raise ValueError(f"rx_qn{stream} sits at {levels[group, stream]:.3f} V "
+                         f"{read_delay * 1e12:.0f} ps after the ck2 edge at {falls[group]:.4g} s")
+    return falls, (levels < vdd / 2).astype(np.int8)
+
+
+def start_phase(first_bit):
+    """rx_div's start phase from the sent bit that opens a received group, in two-bit steps.
+
+    An odd bit means the rising-edge slicer took the odd bits, which the slip also absorbs, so it
+    counts with the even bit before it.
+    """
+    return (int(first_bit) % 8) // 2
+
+
+def compare_streams(sequence, falls, groups, max_shift):
+    """Errors of the captured streams against the bits sent, as the word slip would align them.
+
+    Each group's bits are taken to be one UI apart, ending one UI before the capture edge. The
+    latency search runs over every bit position, so it tries each of rx_div's four start phases
+    and the parity of the slicers, and its best count stands even when no position matches.
+    """
+    received = assemble(groups)
+    first = int(round((falls[0] - STREAMS * UI - START) / UI))
+    window = received[: PATTERN_BITS + max_shift]
+    if len(window) < PATTERN_BITS + max_shift:
+        raise spice.SimulationError(f"only {len(window)} captured bits after settling")
+    result = measure.compare_bits(sequence[first:], window, max_shift)
+    if result["compared"] < PATTERN_BITS:
+        raise spice.SimulationError(f"only {result['compared']} bits compared")
+    result["phase"] = start_phase(first - result["shift"])
+    return result
 
 
 def main():
@@ -303,7 +381,7 @@ def main():
 
     sequence = eye.lane_sequence()
     total_bits = sequence.size
-    stop = START + LAUNCH_TAIL + total_bits * UI
+    stop = stop_time(total_bits)
 
     main_tap = os.path.join(work, "drv_slice_x4.sp")
     with open(netlist) as handle:
@@ -340,29 +418,19 @@ def analyse(waves, sequence, vdd, timing):
     time = waves["time"]
     figures = {}
 
-    # bits compared after settling
-    read_delay = float(timing.get("read_delay_ps", 90.0)) * 1e-12
-    even_edges, even_bits = decisions(time, vdd, waves["v(xlane.ck)"], waves["v(dout_even)"], read_delay)
-    odd_edges, odd_bits = decisions(time, vdd, waves["v(xlane.ckb)"], waves["v(dout_odd)"], read_delay)
-    edges = np.concatenate([even_edges, odd_edges])
-    order = np.argsort(edges, kind="stable")
-    received = np.concatenate([even_bits, odd_bits])[order]
-    edges = edges[order]
+    # bits captured on ck2 after settling
+    missing = [name for name in ("v(ck2)", *(f"v({name})" for name in CAPTURED)) if name not in waves]
+    if missing:
+        raise spice.SimulationError(f"no wave of {', '.join(missing)}")
+    read_delay = float(timing.get("capture_read_ps", 250.0)) * 1e-12
     settle_time = START + SETTLE_BITS * UI
-    late = edges > settle_time
-    if not late.any():
-        raise spice.SimulationError("no slicer decision after settling")
-    settled = received[late]
-    first = int(round((edges[late][0] - START) / UI))
-    window = settled[: PATTERN_BITS + LATENCY_BITS]
-    if len(window) < PATTERN_BITS + LATENCY_BITS:
-        raise spice.SimulationError(f"only {len(window)} decisions after settling")
-    result = measure.compare_bits(sequence[first:], window, LATENCY_BITS)
-    if result["compared"] < PATTERN_BITS:
-        raise spice.SimulationError(f"only {result['compared']} bits compared")
+    falls, groups = captured_groups(time, vdd, waves["v(ck2)"], [waves[f"v({name})"] for name in CAPTURED],
+                                    read_delay, settle_time + STREAMS * UI)
+    result = compare_streams(sequence, falls, groups, LATENCY_BITS + DEMUX_LATENCY_BITS)
     figures["prbs_errors"] = result["errors"]
     figures["prbs_bits"] = result["compared"]
     figures["latency_bits"] = result["shift"]
+    figures["rx_div_phase"] = result["phase"]
 
     # eye at the slicer input
     vdiff = waves["v(rxdp)"] - waves["v(rxdn)"]
@@ -386,8 +454,9 @@ def analyse(waves, sequence, vdd, timing):
     # the rising-edge slicer's instant from the middle of its open window, later is positive
     figures["sample_offset_ps"] = round((samples[0][1] - samples[0][2]) / 2 * 1e12, 2)
 
-    # energy and block power over the compared stretch
-    t_start, t_stop = settle_time, time[-1]
+    # Energy and block power from settling to the last bit's launch, so the demux tail with its
+    # idle line is left out and the figures keep their old window.
+    t_start, t_stop = settle_time, START + LAUNCH_TAIL + sequence.size * UI
     currents = [waves[f"i({source})"] for source in SUPPLIES.values()]
     energy = measure.energy_pj_per_bit(time, [vdd] * len(currents), currents, t_start, t_stop, 1 / UI)
     figures["energy_pj"] = round(energy, 4)

@@ -19,13 +19,19 @@ ISI = 0.25
 EDGE = 16e-12
 # the worst eye stays shut this long after each bit boundary, and only at the boundary before it
 SHUT = ISI * EDGE / 2
+RETIME = 80e-12
+CLOCK_TO_Q = 50e-12
+# capture edge less the group's first bit: 9.5 UI to the slicer, then mid-eye, seven bits, RETIME
+# and half a ck2 period, less the eight UI by which a group's bits are dated back
+LATENCY_BITS = round(9.5 + 0.5 + 7 + RETIME / UI + 4 - 8)
 
 
-def synthetic(bits=216, flip=None, shift=0.0):
+def synthetic(bits=216, flip=None, shift=0.0, phase=0, parity=0):
     """Waves of a clean lane: NRZ with one post-cursor at the slicer, slicers reading mid-eye
-    (or `shift` later), 1 mA on each supply."""
+    (or `shift` later), the demux's groups of eight opening on bit 2 * phase + parity, captured by
+    the flops on ck2, and 1 mA on each supply."""
     sequence = prbs.prbs7(bits)
-    time = np.arange(0.0, lane.START + bits * UI + 0.3e-9, 0.5e-12)
+    time = np.arange(0.0, lane.START + bits * UI + lane.LAUNCH_TAIL + lane.DEMUX_TAIL, 0.5e-12)
     symbols = 2.0 * sequence - 1.0
     levels = AMPLITUDE * (symbols + ISI * np.concatenate(([-1.0], symbols[:-1])))
     boundaries = lane.START + LATENCY + np.arange(bits) * UI
@@ -37,30 +43,54 @@ def synthetic(bits=216, flip=None, shift=0.0):
     vdiff = np.interp(time, points_t, points_v)
 
     # clock edges at eye centres, rising ck on even UIs
-    phase = np.mod(time - lane.START - LATENCY - UI / 2 - shift, 2 * UI)
-    ck = np.where(phase < UI, VDD, 0.0)
+    clock_phase = np.mod(time - lane.START - LATENCY - UI / 2 - shift, 2 * UI)
+    ck = np.where(clock_phase < UI, VDD, 0.0)
     ckb = VDD - ck
-    edges = lane.START + LATENCY + UI / 2 + np.arange(bits) * UI
     decisions = sequence.copy()
     if flip is not None:
         decisions[flip] ^= 1
-    even = np.zeros_like(time)
-    odd = np.zeros_like(time)
-    for bit, edge in enumerate(edges):
-        target = even if bit % 2 == 0 else odd
-        target[time >= edge + 30e-12] = VDD * decisions[bit]
+
+    # ck2 rises RETIME after the edge that decides a group's last bit, and the flops' QN follow
+    # its falling edge
+    edges = lane.START + LATENCY + UI / 2 + np.arange(bits) * UI
+    opens = np.arange(2 * phase + parity, bits - 7, 8)
+    rises = edges[opens + 7] + RETIME
+    ck2 = np.zeros_like(time)
+    for rise in rises:
+        ck2[(time >= rise) & (time < rise + lane.CK2_PERIOD / 2)] = VDD
+    captured = {name: np.full_like(time, VDD) for name in lane.CAPTURED}
+    for bit, rise in zip(opens, rises):
+        for stream, name in enumerate(lane.CAPTURED):
+            later = time >= rise + lane.CK2_PERIOD / 2 + CLOCK_TO_Q
+            captured[name][later] = VDD * (1 - decisions[bit + lane.serial_position(stream)])
     waves = {
         "time": time,
         "v(rxdp)": 0.35 + vdiff / 2,
         "v(rxdn)": 0.35 - vdiff / 2,
-        "v(dout_even)": even,
-        "v(dout_odd)": odd,
         "v(xlane.ck)": ck,
         "v(xlane.ckb)": ckb,
+        "v(ck2)": ck2,
     }
+    waves.update({f"v({name})": wave for name, wave in captured.items()})
     for source in lane.SUPPLIES.values():
         waves[f"i({source})"] = np.full_like(time, -CURRENT)
     return waves, sequence
+
+
+def delayed(wave, time, delay):
+    return np.interp(time - delay, time, wave)
+
+
+def expected_errors(sequence, phase, wrong):
+    """Errors over the compared bits where `wrong(bit, position)` marks a bit received wrong.
+
+    The first group compared is the first that the flops take a group after settling.
+    """
+    opens = np.arange(2 * phase, sequence.size - 7, 8)
+    falls = lane.START + LATENCY + UI / 2 + (opens + 7) * UI + RETIME + lane.CK2_PERIOD / 2
+    first_open = opens[falls > lane.START + (lane.SETTLE_BITS + 8) * UI][0]
+    bits = first_open + LATENCY_BITS + np.arange(127)
+    return int(np.count_nonzero(wrong(bits, (bits - first_open) % 8)))
 
 
 def test_clean_lane_has_no_errors_and_known_figures():
@@ -76,6 +106,18 @@ def test_clean_lane_has_no_errors_and_known_figures():
     expected = len(lane.SUPPLIES) * VDD * CURRENT * UI * 1e12
     assert figures["energy_pj"] == pytest.approx(expected, rel=0.01)
     assert figures["power_driver_mw"] == pytest.approx(VDD * CURRENT * 1e3, rel=0.01)
+
+
+def test_energy_leaves_out_the_demux_tail():
+    waves, sequence = synthetic()
+    tail = waves["time"] > lane.START + lane.LAUNCH_TAIL + sequence.size * UI
+    assert tail.any()
+    waves["i(vrxd)"] = np.where(tail, -10 * CURRENT, -CURRENT)
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["power_receiver_mw"] == pytest.approx(VDD * CURRENT * 1e3, rel=0.01)
+    waves["i(vrxd)"] = np.where(tail, -CURRENT, -2 * CURRENT)
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["power_receiver_mw"] == pytest.approx(2 * VDD * CURRENT * 1e3, rel=0.01)
 
 
 def test_late_clocks_move_the_sampling_margins():
@@ -189,11 +231,47 @@ def test_trained_codes_reach_the_deck_names():
 
 
 def test_trim_file_holds_timing_only(tmp_path):
-    assert lane.load_timing()["read_delay_ps"] > 0
+    assert lane.load_timing()["capture_read_ps"] > 0
     stale = tmp_path / "trims.toml"
-    stale.write_text("[codes]\npost = 2\n\n[timing]\nread_delay_ps = 90.0\n")
+    stale.write_text("[codes]\npost = 2\n\n[timing]\ncapture_read_ps = 250.0\n")
     with pytest.raises(spice.SimulationError):
         lane.load_timing(str(stale))
+
+
+# streams to serial bits
+
+def test_streams_take_their_places_in_the_group():
+    assert [lane.serial_position(stream) for stream in range(8)] == [0, 2, 4, 6, 1, 3, 5, 7]
+    groups = np.array([[0, 2, 4, 6, 1, 3, 5, 7], [8, 10, 12, 14, 9, 11, 13, 15]])
+    assert list(lane.assemble(groups)) == list(range(16))
+
+
+def test_assembly_refuses_a_wrong_stream_count():
+    with pytest.raises(ValueError):
+        lane.assemble(np.zeros((4, 7), dtype=np.int8))
+    with pytest.raises(ValueError):
+        lane.assemble(np.zeros((0, 8), dtype=np.int8))
+
+
+@pytest.mark.parametrize("phase", [0, 1, 2, 3])
+def test_each_start_phase_is_found(phase):
+    waves, sequence = synthetic(phase=phase)
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["prbs_errors"] == 0
+    assert figures["prbs_bits"] >= 127
+    assert figures["rx_div_phase"] == phase
+    assert figures["latency_bits"] == LATENCY_BITS
+
+
+def test_groups_opening_on_an_odd_bit_still_match():
+    waves, sequence = synthetic(phase=1, parity=1)
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["prbs_errors"] == 0
+    assert figures["rx_div_phase"] == 1
+
+
+def test_start_phase_from_the_first_bit():
+    assert [lane.start_phase(bit) for bit in (48, 50, 52, 54, 56, 51, 55)] == [0, 1, 2, 3, 0, 1, 3]
 
 
 def test_one_wrong_decision_is_counted():
@@ -202,19 +280,106 @@ def test_one_wrong_decision_is_counted():
     assert figures["prbs_errors"] == 1
 
 
-def test_reading_before_the_slicer_settles_reads_the_previous_decision():
+@pytest.mark.parametrize("phase", [0, 3])
+def test_swapped_streams_are_caught(phase):
+    # streams 1 and 2 carry serial positions 2 and 4
+    waves, sequence = synthetic(phase=phase)
+    waves["v(rx_qn1)"], waves["v(rx_qn2)"] = waves["v(rx_qn2)"], waves["v(rx_qn1)"]
+    figures = lane.analyse(waves, sequence, VDD, {})
+
+    def wrong(bits, positions):
+        return (((positions == 2) & (sequence[bits] != sequence[bits + 2]))
+                | ((positions == 4) & (sequence[bits] != sequence[bits - 2])))
+
+    assert figures["prbs_errors"] == expected_errors(sequence, phase, wrong) > 4
+
+
+def test_even_and_odd_demux_swapped_are_caught():
+    waves, sequence = synthetic()
+    for stream in range(4):
+        even, odd = f"v(rx_qn{stream})", f"v(rx_qn{stream + 4})"
+        waves[even], waves[odd] = waves[odd], waves[even]
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert figures["prbs_errors"] >= 30
+
+
+@pytest.mark.parametrize("stream", [0, 5])
+def test_one_stream_a_ck2_period_late_is_caught(stream):
+    waves, sequence = synthetic(phase=2)
+    name = f"v(rx_qn{stream})"
+    waves[name] = delayed(waves[name], waves["time"], lane.CK2_PERIOD)
+    figures = lane.analyse(waves, sequence, VDD, {})
+
+    def wrong(bits, positions):
+        return (positions == lane.serial_position(stream)) & (sequence[bits] != sequence[bits - 8])
+
+    assert figures["prbs_errors"] == expected_errors(sequence, 2, wrong) > 3
+
+
+def test_bits_that_match_at_no_phase_give_the_best_count():
+    waves, sequence = synthetic()
+    noise = np.random.default_rng(7)
+    falls = lane.measure.crossings(waves["time"], waves["v(ck2)"], VDD / 2, -1)
+    for name in lane.CAPTURED:
+        wave = waves[f"v({name})"]
+        for fall in falls:
+            wave[(waves["time"] > fall) & (waves["time"] < fall + lane.CK2_PERIOD)] = VDD * noise.integers(0, 2)
+    figures = lane.analyse(waves, sequence, VDD, {})
+    assert 30 <= figures["prbs_errors"] <= 64
+
+
+def test_reading_the_flops_too_early_reads_the_group_before():
     waves, sequence = synthetic()
     settled = lane.analyse(waves, sequence, VDD, {})
-    early = lane.analyse(waves, sequence, VDD, {"read_delay_ps": 10.0})
+    early = lane.analyse(waves, sequence, VDD, {"capture_read_ps": 20.0})
     assert early["prbs_errors"] == 0
-    assert early["latency_bits"] == settled["latency_bits"] + 2
+    assert early["latency_bits"] == settled["latency_bits"] + 8
+    assert early["rx_div_phase"] == settled["rx_div_phase"]
 
 
-def test_one_slicer_stuck_fails():
+def test_one_stream_stuck_fails():
     waves, sequence = synthetic()
-    waves["v(dout_odd)"] = np.zeros_like(waves["time"])
+    waves["v(rx_qn6)"] = np.zeros_like(waves["time"])
     figures = lane.analyse(waves, sequence, VDD, {})
-    assert figures["prbs_errors"] > 20
+
+    def wrong(bits, positions):
+        return (positions == lane.serial_position(6)) & (sequence[bits] == 0)
+
+    assert figures["prbs_errors"] == expected_errors(sequence, 0, wrong) > 3
+
+
+def test_a_flop_between_the_rails_fails():
+    waves, sequence = synthetic()
+    waves["v(rx_qn3)"] = np.full_like(waves["time"], VDD / 2)
+    with pytest.raises(ValueError, match="rx_qn3"):
+        lane.analyse(waves, sequence, VDD, {})
+
+
+@pytest.mark.parametrize("divide", [2, 3, 5])
+def test_ck2_at_another_division_fails(divide):
+    waves, sequence = synthetic()
+    time = waves["time"]
+    waves["v(ck2)"] = np.where(np.mod(time, divide * 2 * UI) < divide * UI, VDD, 0.0)
+    with pytest.raises(ValueError, match="ck2 periods"):
+        lane.analyse(waves, sequence, VDD, {})
+
+
+def test_ck2_without_edges_fails():
+    waves, sequence = synthetic()
+    waves["v(ck2)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError, match="ck2"):
+        lane.analyse(waves, sequence, VDD, {})
+
+
+def test_garbled_capture_wave_fails():
+    waves, sequence = synthetic()
+    waves["v(rx_qn0)"] = waves["v(rx_qn0)"][:-10]
+    with pytest.raises(ValueError):
+        lane.analyse(waves, sequence, VDD, {})
+    waves, sequence = synthetic()
+    waves["v(rx_qn0)"][5000] = np.nan
+    with pytest.raises(ValueError):
+        lane.analyse(waves, sequence, VDD, {})
 
 
 def test_inverted_data_fails():
@@ -224,15 +389,16 @@ def test_inverted_data_fails():
         lane.analyse(waves, sequence, VDD, {})
 
 
-def test_missing_vector_fails():
+@pytest.mark.parametrize("name", ["v(rx_qn7)", "v(ck2)"])
+def test_missing_vector_fails(name):
     waves, sequence = synthetic()
-    del waves["v(dout_odd)"]
-    with pytest.raises(KeyError):
+    del waves[name]
+    with pytest.raises(spice.SimulationError, match=name.replace("(", "\\(").replace(")", "\\)")):
         lane.analyse(waves, sequence, VDD, {})
 
 
 def test_short_run_fails():
-    waves, sequence = synthetic(bits=120)
+    waves, sequence = synthetic(bits=160)
     with pytest.raises(spice.SimulationError):
         lane.analyse(waves, sequence, VDD, {})
 
@@ -285,6 +451,26 @@ def test_each_window_gets_the_bit_launched_half_a_period_before_it():
             for offset in (-0.25, 0.0, 0.25):
                 value = pwl_value(sources[f"vd{stream}"], launch + offset * lane.PHASE_PERIOD)
                 assert value == pytest.approx(VDD * bits[k]), (stream, k, offset)
+
+
+def test_streams_and_ck2_leave_the_lane_into_falling_edge_flops():
+    lines, _, _ = flop_deck()
+    text = "\n".join(lines)
+    ports = text[text.index("xlane "):text.index(" lane\n")].replace("\n+", "").split()
+    after = ports.index("rxcn") + 1
+    assert ports[after:after + 9] == [f"rx_d{stream}" for stream in range(8)] + ["ck2"]
+    assert ports[after + 9] == "vdd_ser"
+    flops = sorted(line.split() for line in lines if line.startswith("xcap"))
+    assert flops == [[f"xcap{stream}", "0", "vb", "ck2", f"rx_d{stream}", f"rx_qn{stream}",
+                      "DFFLQNx1_ASAP7_75t_L"] for stream in range(8)]
+    assert "dout_even" not in text and "dout_odd" not in text
+    waves = next(line for line in lines if line.startswith("wrdata lane_waves.txt"))
+    for name in ("v(ck2)", "v(xlane.ck)", "v(xlane.ckb)", *(f"v(rx_qn{stream})" for stream in range(8))):
+        assert name in waves.split()
+
+
+def test_run_reaches_two_ck2_periods_past_the_launch_tail():
+    assert lane.stop_time(216) == pytest.approx(lane.START + lane.LAUNCH_TAIL + 216 * UI + 1e-9)
 
 
 def test_code_bits():
