@@ -308,6 +308,33 @@ Flat step at the carry into code 48 at ss (open)
    at 0.0 ps at ss while the carry from 15 to 16 was 2.8 ps at ff, and the two depend on the same
    weights. The weights alone cannot open both, so the fix needs less swing loss at the top codes.
 
+Deskew range with the divider's load (open)
+   rx_div puts 12 gate fins (6 nmos_lvt, 6 pmos_lvt) on each of ck and ckb, and with them the
+   deskew as it stands puts code 0 at about 91 ps at ss, where 85.75 ps is needed for 8 ps to spare.
+   Without the load the full rxclk bench read 89.98, 76.83 and 71.63 ps at code 0 (ss, tt, ff)
+   and 177.8, 170.4 and 166.7 ps at code 63. The deskew itself spreads little over corners,
+   because its RC sections follow rscale times cscale, while cml2cmos takes 38.9 ps at ss and
+   21.9 ps at ff, so a shift of the whole table cannot meet both ends. These attempts ran on a
+   study deck (characterise's deskew deck at 16 codes, 1 ps step, within 0.1 ps of the bench
+   at ss) with 12 gate fins standing in for rx_div, and none was kept:
+
+   * cross-coupled pair of 2 fins: code 0 at 88.3 ps at ss, code 63 at 161.2 ps at ff
+   * cross pair of 1 fin: the ss chain stops at the top codes (code 62 below code 55)
+   * cross pair of 4 or 5 fins: code 0 at 94.1 or 97.3 ps at ss
+   * section resistors at 3.4 to 3.6 kohm with loads scaled up by 1.10 to 1.17: code 0 at
+     86.6 to 87.5 ps at ss, ck and ckb 8 to 11 ps apart, and a 3.3 ps step from code 7 to 8
+   * section inverters of 12 fins: code 0 4 ps later at ff and the ff range 10 ps shorter
+   * smaller switches with the capacitors grown to match: ck and ckb 23 ps apart at ss
+   * cml2cmos coupling capacitors doubled to 16 fF: code 0 at 88.6 ps at ss, no gain
+   * all three cml2cmos stages at 6, 6 and 9 fins: code 0 at 84.2 ps at ss (9.55 ps to spare),
+     but code 63 at ff falls to 159.3 ps, and with a 3-fin cross pair it is back at 166.4 ps
+     while ss's code 0 returns to 87.0 ps
+
+   The faster cml2cmos fixes the low end at ss, and the top codes, which saturate at ss (the
+   step from 47 to 48 stays near 0 ps), are what must widen next. The rxclk bench now loads
+   the clock with rx_div, both rx_demux and their capture flops, and rxclk_window asks for
+   8 ps, so the row stays open in signoff/pending.
+
 Lane
 ----
 
