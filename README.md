@@ -2,7 +2,7 @@
 
 Lugvane is a die-to-die transmit and receive slice for chiplets on an organic package. One data lane carries 16 Gb/s NRZ (UI 62.5 ps) beside a forwarded 8 GHz clock, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -40 to 125 °C. The transmitter is a current-mode driver in the style of LVDS drivers, with a single current source per leg and a charge absorber on its bias node: a current comparator on the bias buffer's first stage drives two ping-pong capacitors that take turns soaking up the switch and gate charge, and an auxiliary-NMOS common-mode feedback holds the output at 350 mV. The receiver is a 100 ohm termination, a CML-to-CMOS clock buffer with a 6-bit deskew, and two trimmed StrongARM slicers, one on each clock edge.
 
-Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller takes each lane's receive data as eight 2 Gb/s streams with their 2 GHz clock ck2, so nothing in the logic runs above 2 GHz, and it goes through the kit's stock OpenROAD flow, with one lane hardened as a block and placed eight times, with no negative slack at the slow and fast corners and no routing violation. Those streams come from two transistor blocks of the receiver, rx_div (a divide-by-4 of the deskewed clock to ck2, with no reset) and two rx_demux (one per slicer, retimed on one ck2 edge), and the transistor lane compares its bits where eight falling-edge kit flops take them from the demux outputs. At commit a448840's successor a lane bench run at tt (signoff sim, not CI) gave 0 errors over 127 bits with rx_div in start phase 0, in 20.2 CPU minutes on a shared machine against 15.3 in CI 84f8ee9. The blocks' own bench (benches/rxdemux.py) is not in the configuration yet, and with the divider's load the deskew range misses the project's 8 ps to spare at ss (signoff/pending). doc/datasheet.rst is the lane's datasheet.
+Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller takes each lane's receive data as eight 2 Gb/s streams with their 2 GHz clock ck2, so nothing in the logic runs above 2 GHz, and it goes through the kit's stock OpenROAD flow, with one lane hardened as a block and placed eight times, with no negative slack at the slow and fast corners and no routing violation. Those streams come from two transistor blocks of the receiver, rx_div (a divide-by-4 of the deskewed clock to ck2, with no reset) and two rx_demux (one per slicer, retimed on one ck2 edge), and the transistor lane compares its bits where eight falling-edge kit flops take them from the demux outputs. A lane bench run at tt on the levels of commit 2b9ae45 (`signoff sim`, not CI) gave 0 errors over 127 bits with rx_div in start phase 0, in 20.2 CPU minutes on a shared machine, against 15.3 in CI 84f8ee9. The blocks' own bench is not in the tree yet, and with the divider's load the deskew range misses the project's 8 ps to spare at ss (signoff/pending). No CI has run on these blocks, so the tables below still come from the runs they name. doc/datasheet.rst is the lane's datasheet.
 
 ## Block diagram
 
