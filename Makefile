@@ -120,6 +120,7 @@ review: netlists venv
 	$(SIGNOFF) sim signoff/lane.toml mux --corner tt
 	$(SIGNOFF) sim signoff/lane.toml slicer_cal --corner tt
 	$(SIGNOFF) sim signoff/lane.toml rxclk --corner tt
+	$(SIGNOFF) sim signoff/lane.toml rxdemux --corner tt
 	$(SIGNOFF) sim signoff/lane.toml driver --corner tt
 
 # every configuration in signoff/, whole

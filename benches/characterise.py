@@ -226,6 +226,8 @@ def deskew_deck(header, netlist, vdd, codes, ports, data):
     lines += [
         "xrise vref vref vref ck 0 0 0 0 0 0 0 qrise qriseb vdd 0 sa_slicer",
         "xfall vref vref vref ckb 0 0 0 0 0 0 0 qfall qfallb vdd 0 sa_slicer",
+        "* the divider on the slicer clocks as in the lane, without the demuxes behind it",
+        "xdiv ck ckb ck2 ck2b even0 even0b even1 even1b odd0 odd0b odd1 odd1b vdd_rx 0 rx_div",
         ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)={vdd} v(xbuf.zn)=0",
         # At ss the operating point's first iteration leaves the loads' input nodes floating and
         # needs gmin stepping, which the log check refuses, so they start at the reference.

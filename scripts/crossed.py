@@ -27,6 +27,7 @@ BENCHES = [
     ("driver", "drv_slice, drv_bias, absorber, drv_term"),
     ("slicer_cal", "rx_term, sa_slicer"),
     ("rxclk", "cml2cmos, deskew"),
+    ("rxdemux", "rx_div, rx_demux"),
 ]
 
 

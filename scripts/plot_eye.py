@@ -17,7 +17,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import lane  # noqa: E402
-from lugvane import measure, prbs, spice  # noqa: E402
+from lugvane import measure, spice  # noqa: E402
 from lugvane import model_params as mp  # noqa: E402
 
 # The translucent traces give thousands of shades, so the image is cut to a palette to stay small.
@@ -33,8 +33,7 @@ def main():
     waves = spice.read_named(os.path.join(folder, "lane_waves.txt"), lane.WAVE_ROWS)
     time = waves["time"]
     vdiff = waves["v(rxdp)"] - waves["v(rxdn)"]
-    bits = int((time[-1] - lane.START) / lane.UI)
-    sequence = prbs.prbs7(bits)
+    sequence = lane.eye.lane_sequence()
     t_first = measure.align(time, vdiff, sequence, lane.UI, lane.START, lane.START + lane.LATENCY_BITS * lane.UI)
     start = t_first + lane.SETTLE_BITS * lane.UI
     eye = measure.eye(time, vdiff, sequence[lane.SETTLE_BITS:], lane.UI, start)

@@ -1,0 +1,546 @@
+#!/usr/bin/env python3
+"""Receive demux testbench: rx_div and both rx_demux on the 8 GHz receive clock."""
+
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lugvane import measure, spice, stimulus  # noqa: E402
+from lugvane.prbs import prbs7  # noqa: E402
+
+PERIOD = 125e-12
+FRAME = 4 * PERIOD
+SOURCE_EDGE = 10e-12
+FIRST_EDGE = 200e-12
+
+# With KLU and a 2 ps step the decks at 30 and 31 ps of setup (tt) passed and failed as with
+# 1 ps, and no edge of the clocks, data or outputs moved by more than 0.52 ps.
+MAX_STEP = "2p"
+
+# slicer clock-to-output, at the cell pins
+EARLY = 25e-12
+LATE = 50e-12
+NOMINAL = (EARLY + LATE) / 2
+
+SETTLE_FRAMES = 3
+ERROR_FRAMES = 128
+TAIL_FRAMES = 2
+SEARCH_SETTLE_FRAMES = 2
+SEARCH_TAIL_FRAMES = 1
+SEGMENT_FRAMES = 4
+CALIBRATION_FRAMES = 4
+SEED = 11
+
+# margin search: 7 halvings of 128 ps give 1 ps
+SEARCH_LOW = -32e-12
+SEARCH_HIGH = 96e-12
+SEARCH_STEPS = 7
+
+# a data edge must land this close to where it was placed
+PLACEMENT_TOLERANCE = 15e-12
+
+SIDES = ("even", "odd")
+OUTPUTS = [f"q{index}" for index in range(8)]
+PROBES = ["ck", "ckb", "ck2", "d_even", "d_odd"] + OUTPUTS
+SUPPLIES = ["vdiv", "vdemux"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# measurements
+
+def interleave(even_words, odd_words):
+    """Serial bits from the two demuxes' words, in the order the slicers decided them.
+
+    Each word holds q0..q3 of one ck2 cycle. The odd bit after each even bit is its own
+    demux's output of the same index.
+    """
+    even_words = np.asarray(even_words)
+    odd_words = np.asarray(odd_words)
+    if even_words.ndim != 2 or even_words.shape[1] != 4 or even_words.shape != odd_words.shape:
+        raise BenchError("each demux needs one word of four bits per ck2 cycle, and as many as the other")
+    if even_words.shape[0] == 0:
+        raise BenchError("no word to compare")
+    if not np.all(np.isin(even_words, (0, 1))) or not np.all(np.isin(odd_words, (0, 1))):
+        raise BenchError("a word holds a value other than 0 and 1")
+    serial = np.empty((even_words.shape[0], 8), dtype=np.int8)
+    serial[:, 0::2] = even_words
+    serial[:, 1::2] = odd_words
+    return serial.ravel()
+
+
+def align(received, sent, shifts, trusted=None):
+    """Shift (serial bits, even only) at which `received` best matches `sent[shift:]`, and its errors.
+
+    Only even shifts are tried because the rising-edge slicer always carries the even bits. When
+    `trusted` marks bits of `sent`, only those are scored, so that bits failing on purpose cannot
+    pull the match. Ties go to the smaller shift.
+    """
+    received = np.asarray(received)
+    sent = np.asarray(sent)
+    if received.ndim != 1 or received.size == 0:
+        raise BenchError("no received bits")
+    if trusted is None:
+        trusted = np.ones(sent.size, dtype=bool)
+    trusted = np.asarray(trusted, dtype=bool)
+    if trusted.shape != sent.shape:
+        raise BenchError("the trusted bits do not cover the bits sent")
+    best = None
+    for shift in shifts:
+        if shift % 2 or shift < 0:
+            continue
+        if shift + received.size > sent.size:
+            raise BenchError(f"a shift of {shift} runs past the bits sent")
+        scored = trusted[shift:shift + received.size]
+        if not scored.any():
+            raise BenchError(f"a shift of {shift} leaves no trusted bit to compare")
+        errors = int(np.count_nonzero((received != sent[shift:shift + received.size]) & scored))
+        if best is None or errors < best[1]:
+            best = (int(shift), errors)
+    if best is None:
+        raise BenchError("no even shift to try")
+    return best
+
+
+def start_phase(shift):
+    """Even bit, modulo four, that the first compared q0 carries."""
+    if shift % 2:
+        raise BenchError("an odd shift puts odd bits on the even demux")
+    return (shift // 2) % 4
+
+
+def output_skew(ck2_rises, changes):
+    """Latest change of any output after the last rising ck2 edge before it, in seconds."""
+    ck2_rises = np.sort(np.asarray(ck2_rises, dtype=float))
+    latest = None
+    for edges in changes:
+        edges = np.asarray(edges, dtype=float)
+        if edges.size == 0:
+            continue
+        before = np.searchsorted(ck2_rises, edges, side="right") - 1
+        if np.any(before < 0):
+            raise BenchError("an output changes before the first ck2 edge")
+        worst = float(np.max(edges - ck2_rises[before]))
+        latest = worst if latest is None else max(latest, worst)
+    if latest is None:
+        raise BenchError("no output changes")
+    return latest
+
+
+def placed_offsets(crossings, intended, clock_edges, tolerance=PLACEMENT_TOLERANCE):
+    """Measured offset of each placed data edge after its launching clock edge.
+
+    intended holds (bit index, intended crossing time); each is matched to the nearest measured
+    crossing, which must lie within `tolerance`, and to clock edge number `bit index`.
+    """
+    crossings = np.sort(np.asarray(crossings, dtype=float))
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if crossings.size == 0:
+        raise BenchError("the data never changes")
+    offsets = []
+    for bit, instant in intended:
+        if bit < 0 or bit >= clock_edges.size:
+            raise BenchError(f"bit {bit} has no launching clock edge")
+        nearest = crossings[np.argmin(np.abs(crossings - instant))]
+        if abs(nearest - instant) > tolerance:
+            raise BenchError(f"no data edge within {tolerance * 1e12:.0f} ps of {instant * 1e12:.1f} ps")
+        offsets.append(nearest - clock_edges[bit])
+    return np.array(offsets)
+
+
+class Search:
+    """Bisection for the largest margin that still passes, over a fixed number of steps."""
+
+    def __init__(self, low, high, steps):
+        if not high > low or steps < 1:
+            raise BenchError("the search needs a range and at least one step")
+        self.low, self.high, self.left = low, high, steps
+        self.measured = None
+        self.failed = False
+
+    def trial(self):
+        return (self.low + self.high) / 2
+
+    def update(self, trial, passed, measured):
+        if self.left <= 0:
+            raise BenchError("the search has no step left")
+        self.left -= 1
+        if passed:
+            self.low = trial
+            self.measured = measured
+        else:
+            self.high = trial
+            self.failed = True
+
+    def saturated(self):
+        """True when no trial failed, so the margin lies beyond the range searched."""
+        return not self.failed
+
+    def result(self):
+        """Measured margin of the last passing trial, or the low end if none passed."""
+        if self.left:
+            raise BenchError("the search is not finished")
+        return self.low if self.measured is None else self.measured
+
+
+def worst(values):
+    if not values:
+        raise BenchError("nothing to take the worst of")
+    return min(values)
+
+
+# stimulus
+
+def pwl_edges(levels, times, low, high, edge=SOURCE_EDGE):
+    """Data as a PWL value, bit k from the edge centred at times[k] (times[0] is not used)."""
+    levels = np.asarray(levels)
+    times = np.asarray(times, dtype=float)
+    if levels.size != times.size or levels.size == 0:
+        raise BenchError("every bit needs its edge time")
+    points = [(0.0, high if levels[0] else low)]
+    for index in range(1, levels.size):
+        if levels[index] == levels[index - 1]:
+            continue
+        start = times[index] - edge / 2
+        if start <= points[-1][0]:
+            raise BenchError(f"the edge of bit {index} overlaps the one before")
+        points.append((start, high if levels[index - 1] else low))
+        points.append((times[index] + edge / 2, high if levels[index] else low))
+    return "PWL(" + " ".join(f"{time:.12g} {value:.12g}" for time, value in points) + ")"
+
+
+def launch_edges(side, count):
+    """Source instants of the clock edges that launch each slicer's bits."""
+    lag = 0.0 if side == "even" else PERIOD / 2
+    return FIRST_EDGE + lag + PERIOD * np.arange(count)
+
+
+def deck(header, netlist, streams, vdd, stop):
+    """streams[side] = (bits, source edge times); both pass INVx4 and INVx1, so they are written true."""
+    lines = ["* receive demux testbench", f".include {header}", f".include {netlist}", "",
+             "* supplies",
+             "vbench vbench 0 {vdd}",
+             "vdiv vdd_div 0 {vdd}",
+             "vdemux vdd_demux 0 {vdd}",
+             "vss vss 0 0", ""]
+
+    # An INVx3 at the end stands in for the deskew's 8-fin output stage, and another INVx3's
+    # input for the 20 fins of slicer clock gates on the same net.
+    lines.append("* 8 GHz clock")
+    for name, lag in (("ck", 0.0), ("ckb", PERIOD / 2)):
+        wave = stimulus.pwl_clock(PERIOD, 0.5, SOURCE_EDGE, 0, vdd, FIRST_EDGE + lag, stop)
+        lines.append(f"v{name} {name}_src 0 {wave}")
+        lines.append(f"xdrive1_{name} vss vbench {name}_src {name}_n INVx4_ASAP7_75t_L")
+        lines.append(f"xdrive2_{name} vss vbench {name}_n {name} INVx3_ASAP7_75t_L")
+        lines.append(f"xslicer_{name} vss vbench {name} {name}_slicer INVx3_ASAP7_75t_L")
+    lines.append("")
+
+    # slicer outputs: INVx1 is about as strong as the slicer's own output stage
+    lines.append("* slicer decisions")
+    for side in SIDES:
+        bits, times = streams[side]
+        lines.append(f"vd_{side} d_{side}_src 0 {pwl_edges(bits, times, 0, vdd)}")
+        lines.append(f"xdata1_{side} vss vbench d_{side}_src d_{side}_n INVx4_ASAP7_75t_L")
+        lines.append(f"xdata2_{side} vss vbench d_{side}_n d_{side} INVx1_ASAP7_75t_L")
+    lines.append("")
+
+    lines.append("* divider and demuxes")
+    lines.append("xdiv ck ckb ck2 ck2b even0 even0b even1 even1b odd0 odd0b odd1 odd1b vdd_div vss rx_div")
+    lines.append("xeven d_even ck2 ck2b even0 even0b even1 even1b q0 q1 q2 q3 vdd_demux vss rx_demux")
+    lines.append("xodd d_odd ck2 ck2b odd0 odd0b odd1 odd1b q4 q5 q6 q7 vdd_demux vss rx_demux")
+    lines.append("")
+
+    # The lane's logic takes each stream into a DFFLQNx1, whose D pin is 3+3 gate fins like an
+    # INVx1 and whose clock pin is 2+2 like an INVxp67, so these inputs stand in for the flops.
+    lines.append("* deserialiser inputs")
+    for index, output in enumerate(OUTPUTS):
+        lines.append(f"xload_{output} vss vbench {output} {output}_n INVx1_ASAP7_75t_L")
+        lines.append(f"xclock_{index} vss vbench ck2 ck2_n{index} INVxp67_ASAP7_75t_L")
+    lines.append("")
+
+    probes = " ".join(f"v({net})" for net in PROBES)
+    currents = " ".join(f"i({name})" for name in SUPPLIES)
+    lines += [
+        ".option method=gear klu",
+        f".tran 0.5p {stop:.6g} 0 {MAX_STEP} uic",
+        ".control",
+        "run",
+        f"wrdata rxdemux.dat {probes} {currents}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Run:
+    """One transient: serial bits, even ones to the rising slicer, with an offset for every data edge."""
+
+    def __init__(self, name, serial, offsets, correction):
+        serial = np.asarray(serial, dtype=np.int8)
+        if serial.size % 8:
+            raise BenchError("a run carries whole frames of eight serial bits")
+        self.name = name
+        self.frames = serial.size // 8
+        self.serial = serial
+        self.offsets = offsets
+        self.stop = FIRST_EDGE + self.frames * FRAME + PERIOD
+        self.streams = {}
+        self.intended = {}
+        for parity, side in enumerate(SIDES):
+            bits = self.serial[parity::2]
+            launch = launch_edges(side, bits.size)
+            rising = np.concatenate(([False], bits[1:] > bits[:-1]))
+            shift = np.where(rising, correction[side]["rise"], correction[side]["fall"])
+            times = launch + offsets[side] + shift
+            self.streams[side] = (bits, times)
+            changed = np.flatnonzero(np.concatenate(([False], bits[1:] != bits[:-1])))
+            self.intended[side] = changed
+
+    def simulate(self, header, netlist, vdd, directory):
+        spice.run(deck(header, netlist, self.streams, vdd, self.stop), self.name, directory)
+        columns = PROBES + ["i_" + name for name in SUPPLIES]
+        wave = spice.read_wrdata(os.path.join(directory, "rxdemux.dat"), columns)
+        os.replace(os.path.join(directory, "rxdemux.dat"), os.path.join(directory, self.name + ".dat"))
+        return spice.drop_repeated_times(wave)
+
+
+def clock_rises(wave, net, vdd, count):
+    rises = measure.crossings(wave["time"], wave[net], vdd / 2, 1)
+    rises = rises[rises > FIRST_EDGE - PERIOD / 2]
+    if rises.size < count:
+        raise BenchError(f"{net} rises {rises.size} times, expected {count}")
+    return rises[:count]
+
+
+def data_offsets(wave, run, vdd, delay):
+    """Measured offset of every data edge after its launching clock edge, for each side."""
+    found = {}
+    for side in SIDES:
+        bits, times = run.streams[side]
+        clock = clock_rises(wave, "ck" if side == "even" else "ckb", vdd, bits.size)
+        crossings = measure.crossings(wave["time"], wave[f"d_{side}"], vdd / 2, 0)
+        indices = run.intended[side]
+        pins = launch_edges(side, bits.size) + run.offsets[side] + delay[side]
+        intended = [(int(index), pins[index]) for index in indices]
+        found[side] = (indices, placed_offsets(crossings, intended, clock))
+    return found
+
+
+def words(wave, vdd, first_frame, frames):
+    """q0..q3 of each demux at the falling edges of ck2, from the first frame on."""
+    time = wave["time"]
+    falls = measure.crossings(time, wave["ck2"], vdd / 2, -1)
+    start = FIRST_EDGE + first_frame * FRAME
+    falls = falls[falls > start]
+    if falls.size < frames:
+        raise BenchError(f"ck2 falls {falls.size} times after {start * 1e12:.0f} ps, expected {frames}")
+    falls = falls[:frames]
+    sampled = np.column_stack([measure.sample(time, wave[output], falls, vdd / 2) for output in OUTPUTS])
+    return sampled[:, :4], sampled[:, 4:], falls
+
+
+def compare(wave, run, vdd, first_frame, frames, trusted=None):
+    """Wrong bits among the compared serial bits, the shift found, and the ck2 instants read."""
+    even, odd, falls = words(wave, vdd, first_frame, frames)
+    received = interleave(even, odd)
+    # PRBS7 repeats after 127 bits, so a longer search could lock onto a copy
+    last = min(run.serial.size - received.size, 120)
+    if last < 0:
+        raise BenchError("fewer bits sent than compared")
+    shift, _ = align(received, run.serial, range(0, last + 1, 2), trusted)
+    wrong = received != run.serial[shift:shift + received.size]
+    return shift, int(np.count_nonzero(wrong)), wrong, falls
+
+
+def unstressed(offsets_by_side):
+    """Serial bits whose own edge and the next one sit at mid window, on both slicers."""
+    trusted = []
+    for side in SIDES:
+        offsets = np.asarray(offsets_by_side[side])
+        nominal = np.isclose(offsets, NOMINAL, rtol=0, atol=1e-15)
+        trusted.append(nominal & np.concatenate((nominal[1:], [True])))
+    serial = np.empty(2 * trusted[0].size, dtype=bool)
+    serial[0::2], serial[1::2] = trusted
+    return serial
+
+
+def calibrate(header, netlist, vdd, directory, bits):
+    """Source-to-pin lag of each data edge kind against the clock, from a run at mid window."""
+    zero = {side: {"rise": 0.0, "fall": 0.0} for side in SIDES}
+    offsets = {side: np.full(4 * CALIBRATION_FRAMES, NOMINAL) for side in SIDES}
+    run = Run("calibrate", bits[:8 * CALIBRATION_FRAMES], offsets, zero)
+    wave = run.simulate(header, netlist, vdd, directory)
+
+    correction = {}
+    delay = {}
+    for side in SIDES:
+        bits_side, times = run.streams[side]
+        count = bits_side.size
+        clock = clock_rises(wave, "ck" if side == "even" else "ckb", vdd, count)
+        delay_clock = float(np.median(clock - launch_edges(side, count)))
+        crossings = measure.crossings(wave["time"], wave[f"d_{side}"], vdd / 2, 0)
+        lags = {"rise": [], "fall": []}
+        for index in run.intended[side]:
+            nearest = crossings[np.argmin(np.abs(crossings - times[index]))]
+            kind = "rise" if bits_side[index] > bits_side[index - 1] else "fall"
+            lags[kind].append(nearest - times[index])
+        if not lags["rise"] or not lags["fall"]:
+            raise BenchError(f"the {side} calibration pattern lacks a rising or a falling edge")
+        correction[side] = {kind: delay_clock - float(np.median(lags[kind])) for kind in lags}
+        delay[side] = delay_clock
+    return correction, delay
+
+
+def segment_bits(frames):
+    """Slicer bits that toggle at every edge, each slot taking both directions in four frames."""
+    if frames % 4:
+        raise BenchError("a searched segment holds a multiple of four frames")
+    half = np.tile([1, 0], 4 * frames // 4)
+    return np.concatenate([half, 1 - half] * (frames // 4))
+
+
+def search_pattern(prbs):
+    """Serial bits and per-slicer slices of a margin run: settle, late segment, one frame, early segment."""
+    sides = {}
+    for parity, side in enumerate(SIDES):
+        own = prbs[parity::2]
+        start = 4 * SEARCH_SETTLE_FRAMES
+        pieces = [own[:start], segment_bits(SEGMENT_FRAMES),
+                  own[start:start + 4], segment_bits(SEGMENT_FRAMES),
+                  own[start + 4:start + 4 + 4 * SEARCH_TAIL_FRAMES]]
+        sides[side] = np.concatenate(pieces)
+    serial = np.empty(2 * sides["even"].size, dtype=np.int8)
+    serial[0::2] = sides["even"]
+    serial[1::2] = sides["odd"]
+    return serial
+
+
+def margin_offsets(setup_trial, hold_trial, frames):
+    """Data offsets of a search run and the launch indices whose bits each search judges.
+
+    The setup segment's edges come late, then one frame at mid window, then the hold segment's
+    edges early. A bit fails setup when its own edge is late and hold when the next one is early.
+    """
+    offsets = np.full(4 * frames, NOMINAL)
+    late = slice(4 * SEARCH_SETTLE_FRAMES, 4 * (SEARCH_SETTLE_FRAMES + SEGMENT_FRAMES))
+    early = slice(late.stop + 4, late.stop + 4 + 4 * SEGMENT_FRAMES)
+    offsets[late] = LATE + setup_trial
+    offsets[early] = EARLY - hold_trial
+    return offsets, late, early, slice(early.start - 1, early.stop - 1)
+
+
+def launch_indices(wrong, shift):
+    """Launch indices (per slicer) of the wrong serial bits."""
+    return (shift + np.flatnonzero(wrong)) // 2
+
+
+def extreme(measured, segment, latest):
+    indices, offsets = measured
+    inside = offsets[(indices >= segment.start) & (indices < segment.stop)]
+    if inside.size == 0:
+        raise BenchError("a searched segment has no data edge")
+    return float(inside.max() if latest else inside.min())
+
+
+def search_margins(header, netlist, vdd, directory, bits, correction, delay):
+    frames = SEARCH_SETTLE_FRAMES + 2 * SEGMENT_FRAMES + 1 + SEARCH_TAIL_FRAMES
+    serial = search_pattern(bits)
+    if serial.size != 8 * frames:
+        raise BenchError("the search pattern does not fill its frames")
+    setup_search = Search(SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
+    hold_search = Search(SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
+    for step in range(SEARCH_STEPS):
+        setup_trial, hold_trial = setup_search.trial(), hold_search.trial()
+        offsets, late, early, hold_bits = margin_offsets(setup_trial, hold_trial, frames)
+        run = Run(f"search{step}", serial, {side: offsets for side in SIDES}, correction)
+        wave = run.simulate(header, netlist, vdd, directory)
+        shift, _, wrong, _ = compare(wave, run, vdd, SEARCH_SETTLE_FRAMES - 1,
+                                   frames - SEARCH_SETTLE_FRAMES, unstressed(run.offsets))
+        failed = launch_indices(wrong, shift)
+        setup_failed = bool(np.any((failed >= late.start) & (failed < late.stop)))
+        hold_failed = bool(np.any((failed >= hold_bits.start) & (failed < hold_bits.stop)))
+        stray = failed[~(((failed >= late.start) & (failed < late.stop))
+                         | ((failed >= hold_bits.start) & (failed < hold_bits.stop)))]
+        if stray.size:
+            raise BenchError(f"search step {step}: slicer bits {stray.tolist()} fail outside the searched segments")
+        measured = data_offsets(wave, run, vdd, delay)
+        latest = max(extreme(measured[side], late, True) for side in SIDES)
+        earliest = min(extreme(measured[side], early, False) for side in SIDES)
+        print(f"search step {step}: setup {setup_trial * 1e12:.1f} ps {'fails' if setup_failed else 'passes'}, "
+              f"hold {hold_trial * 1e12:.1f} ps {'fails' if hold_failed else 'passes'}", file=sys.stderr)
+        setup_search.update(setup_trial, not setup_failed, latest - LATE)
+        hold_search.update(hold_trial, not hold_failed, EARLY - earliest)
+    for name, search in (("setup", setup_search), ("hold", hold_search)):
+        if search.saturated():
+            raise BenchError(f"no {name} trial failed, so the {name} margin lies beyond "
+                             f"{SEARCH_HIGH * 1e12:.0f} ps and is not measured")
+        if search.measured is None:
+            raise BenchError(f"every {name} trial failed, so the {name} margin lies below "
+                             f"{SEARCH_LOW * 1e12:.0f} ps and is not measured")
+    return setup_search.result(), hold_search.result()
+
+
+def error_run(header, netlist, vdd, directory, bits, correction, delay):
+    frames = SETTLE_FRAMES + ERROR_FRAMES + TAIL_FRAMES
+    generator = np.random.default_rng(SEED)
+    offsets = {side: generator.choice([EARLY, LATE], size=4 * frames) for side in SIDES}
+    run = Run("errors", bits[:8 * frames], offsets, correction)
+    wave = run.simulate(header, netlist, vdd, directory)
+    shift, errors, _, falls = compare(wave, run, vdd, SETTLE_FRAMES, ERROR_FRAMES)
+
+    measured = data_offsets(wave, run, vdd, delay)
+    placed = np.concatenate([offsets for _, offsets in measured.values()])
+
+    time = wave["time"]
+    rises = measure.crossings(time, wave["ck2"], vdd / 2, 1)
+    start, stop = falls[0] - FRAME, falls[-1]
+    changes = []
+    for output in OUTPUTS:
+        edges = measure.crossings(time, wave[output], vdd / 2, 0)
+        changes.append(edges[(edges > start) & (edges < stop)])
+    skew = output_skew(rises[rises < stop], changes)
+
+    figures = {
+        "errors": errors,
+        "bits": ERROR_FRAMES,
+        "start_phase": start_phase(shift),
+        "placed_min_ps": float(placed.min()) * 1e12,
+        "placed_max_ps": float(placed.max()) * 1e12,
+        "skew_ps": skew * 1e12,
+    }
+    powers = {}
+    for name, supply in (("rx_div_power_mw", "vdiv"), ("rx_demux_power_mw", "vdemux")):
+        powers[name] = measure.power_mw(time, [vdd], [wave["i_" + supply]], start, stop)
+    figures.update(powers)
+    figures["power_mw"] = sum(powers.values())
+    return figures
+
+
+def main():
+    header, netlist = spice.corner_files()
+    vdd = float(spice.corner_param("vdd"))
+    directory = spice.work_dir()
+    frames = SETTLE_FRAMES + ERROR_FRAMES + TAIL_FRAMES
+    bits = prbs7(8 * frames + 8)
+
+    correction, delay = calibrate(header, netlist, vdd, directory, bits)
+    figures = error_run(header, netlist, vdd, directory, bits, correction, delay)
+    setup, hold = search_margins(header, netlist, vdd, directory, bits, correction, delay)
+    figures["setup_margin_ps"] = setup * 1e12
+    figures["hold_margin_ps"] = hold * 1e12
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+        spice.print_cpu()
+    except (BenchError, spice.SimulationError, ValueError) as error:
+        sys.exit(f"rxdemux bench: {error}")
