@@ -18,42 +18,42 @@ C {res.sym} 240 0 0 0 {name=Rfp value="\{500k*rscale\}" m=1}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=yp}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=xp}
 T {500 kohm, high-pass corner far below 8 GHz} 200 50 0 0 0.2 0.2 {}
-C {pmos4.sym} 480 0 0 0 {name=Mapp model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {pmos4.sym} 480 0 0 0 {name=Mapp model=pmos_lvt w=0 l=20n extra="nfin=10" m=1}
 C {lab_pin.sym} 500 30 0 0 {name=l5 lab=yp}
 C {lab_pin.sym} 500 -30 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 460 0 0 0 {name=l7 lab=xp}
 C {lab_pin.sym} 500 0 0 0 {name=l8 lab=vdd}
-T {4 fins, gain near 5 at 8 GHz} 440 50 0 0 0.2 0.2 {}
-C {nmos4.sym} 720 0 0 0 {name=Mapn model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+T {10 fins, large against the wire loads for a short ss delay} 440 50 0 0 0.2 0.2 {}
+C {nmos4.sym} 720 0 0 0 {name=Mapn model=nmos_lvt w=0 l=20n extra="nfin=10" m=1}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=yp}
 C {lab_pin.sym} 740 30 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 700 0 0 0 {name=l11 lab=xp}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {4 fins, gain near 5 at 8 GHz} 680 50 0 0 0.2 0.2 {}
-C {pmos4.sym} 960 0 0 0 {name=Mbpp model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+T {10 fins, large against the wire loads for a short ss delay} 680 50 0 0 0.2 0.2 {}
+C {pmos4.sym} 960 0 0 0 {name=Mbpp model=pmos_lvt w=0 l=20n extra="nfin=10" m=1}
 C {lab_pin.sym} 980 30 0 0 {name=l13 lab=zp}
 C {lab_pin.sym} 980 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 940 0 0 0 {name=l15 lab=yp}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd}
-T {4 fins, same ratio keeps the trip point} 920 50 0 0 0.2 0.2 {}
-C {nmos4.sym} 1200 0 0 0 {name=Mbpn model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+T {10 fins, same ratio keeps the trip point} 920 50 0 0 0.2 0.2 {}
+C {nmos4.sym} 1200 0 0 0 {name=Mbpn model=nmos_lvt w=0 l=20n extra="nfin=10" m=1}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=zp}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=yp}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
-T {4 fins, same ratio keeps the trip point} 1160 50 0 0 0.2 0.2 {}
-C {pmos4.sym} 1440 0 0 0 {name=Mcpp model=pmos_lvt w=0 l=20n extra="nfin=6" m=1}
+T {10 fins, same ratio keeps the trip point} 1160 50 0 0 0.2 0.2 {}
+C {pmos4.sym} 1440 0 0 0 {name=Mcpp model=pmos_lvt w=0 l=20n extra="nfin=15" m=1}
 C {lab_pin.sym} 1460 30 0 0 {name=l21 lab=ckb}
 C {lab_pin.sym} 1460 -30 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l23 lab=zp}
 C {lab_pin.sym} 1460 0 0 0 {name=l24 lab=vdd}
-T {6 fins, drives a 6-fin deskew input} 1400 50 0 0 0.2 0.2 {}
-C {nmos4.sym} 1680 0 0 0 {name=Mcpn model=nmos_lvt w=0 l=20n extra="nfin=6" m=1}
+T {15 fins, drives the 8-fin deskew input} 1400 50 0 0 0.2 0.2 {}
+C {nmos4.sym} 1680 0 0 0 {name=Mcpn model=nmos_lvt w=0 l=20n extra="nfin=15" m=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l25 lab=ckb}
 C {lab_pin.sym} 1700 30 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1660 0 0 0 {name=l27 lab=zp}
 C {lab_pin.sym} 1700 0 0 0 {name=l28 lab=vss}
-T {6 fins, drives a 6-fin deskew input} 1640 50 0 0 0.2 0.2 {}
+T {15 fins, drives the 8-fin deskew input} 1640 50 0 0 0.2 0.2 {}
 C {capa.sym} 1920 0 0 0 {name=Ccn value="\{8f*cscale\}" m=1}
 C {lab_pin.sym} 1920 -30 0 0 {name=l29 lab=inn}
 C {lab_pin.sym} 1920 30 0 0 {name=l30 lab=xn}
@@ -62,42 +62,42 @@ C {res.sym} 2160 0 0 0 {name=Rfn value="\{500k*rscale\}" m=1}
 C {lab_pin.sym} 2160 -30 0 0 {name=l31 lab=yn}
 C {lab_pin.sym} 2160 30 0 0 {name=l32 lab=xn}
 T {500 kohm, high-pass corner far below 8 GHz} 2120 50 0 0 0.2 0.2 {}
-C {pmos4.sym} 2400 0 0 0 {name=Manp model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+C {pmos4.sym} 2400 0 0 0 {name=Manp model=pmos_lvt w=0 l=20n extra="nfin=10" m=1}
 C {lab_pin.sym} 2420 30 0 0 {name=l33 lab=yn}
 C {lab_pin.sym} 2420 -30 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l35 lab=xn}
 C {lab_pin.sym} 2420 0 0 0 {name=l36 lab=vdd}
-T {4 fins, gain near 5 at 8 GHz} 2360 50 0 0 0.2 0.2 {}
-C {nmos4.sym} 2640 0 0 0 {name=Mann model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+T {10 fins, large against the wire loads for a short ss delay} 2360 50 0 0 0.2 0.2 {}
+C {nmos4.sym} 2640 0 0 0 {name=Mann model=nmos_lvt w=0 l=20n extra="nfin=10" m=1}
 C {lab_pin.sym} 2660 -30 0 0 {name=l37 lab=yn}
 C {lab_pin.sym} 2660 30 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 2620 0 0 0 {name=l39 lab=xn}
 C {lab_pin.sym} 2660 0 0 0 {name=l40 lab=vss}
-T {4 fins, gain near 5 at 8 GHz} 2600 50 0 0 0.2 0.2 {}
-C {pmos4.sym} 0 200 0 0 {name=Mbnp model=pmos_lvt w=0 l=20n extra="nfin=4" m=1}
+T {10 fins, large against the wire loads for a short ss delay} 2600 50 0 0 0.2 0.2 {}
+C {pmos4.sym} 0 200 0 0 {name=Mbnp model=pmos_lvt w=0 l=20n extra="nfin=10" m=1}
 C {lab_pin.sym} 20 230 0 0 {name=l41 lab=zn}
 C {lab_pin.sym} 20 170 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l43 lab=yn}
 C {lab_pin.sym} 20 200 0 0 {name=l44 lab=vdd}
-T {4 fins, same ratio keeps the trip point} -40 250 0 0 0.2 0.2 {}
-C {nmos4.sym} 240 200 0 0 {name=Mbnn model=nmos_lvt w=0 l=20n extra="nfin=4" m=1}
+T {10 fins, same ratio keeps the trip point} -40 250 0 0 0.2 0.2 {}
+C {nmos4.sym} 240 200 0 0 {name=Mbnn model=nmos_lvt w=0 l=20n extra="nfin=10" m=1}
 C {lab_pin.sym} 260 170 0 0 {name=l45 lab=zn}
 C {lab_pin.sym} 260 230 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l47 lab=yn}
 C {lab_pin.sym} 260 200 0 0 {name=l48 lab=vss}
-T {4 fins, same ratio keeps the trip point} 200 250 0 0 0.2 0.2 {}
-C {pmos4.sym} 480 200 0 0 {name=Mcnp model=pmos_lvt w=0 l=20n extra="nfin=6" m=1}
+T {10 fins, same ratio keeps the trip point} 200 250 0 0 0.2 0.2 {}
+C {pmos4.sym} 480 200 0 0 {name=Mcnp model=pmos_lvt w=0 l=20n extra="nfin=15" m=1}
 C {lab_pin.sym} 500 230 0 0 {name=l49 lab=ck}
 C {lab_pin.sym} 500 170 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 460 200 0 0 {name=l51 lab=zn}
 C {lab_pin.sym} 500 200 0 0 {name=l52 lab=vdd}
-T {6 fins, drives a 6-fin deskew input} 440 250 0 0 0.2 0.2 {}
-C {nmos4.sym} 720 200 0 0 {name=Mcnn model=nmos_lvt w=0 l=20n extra="nfin=6" m=1}
+T {15 fins, drives the 8-fin deskew input} 440 250 0 0 0.2 0.2 {}
+C {nmos4.sym} 720 200 0 0 {name=Mcnn model=nmos_lvt w=0 l=20n extra="nfin=15" m=1}
 C {lab_pin.sym} 740 170 0 0 {name=l53 lab=ck}
 C {lab_pin.sym} 740 230 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 700 200 0 0 {name=l55 lab=zn}
 C {lab_pin.sym} 740 200 0 0 {name=l56 lab=vss}
-T {6 fins, drives a 6-fin deskew input} 680 250 0 0 0.2 0.2 {}
+T {15 fins, drives the 8-fin deskew input} 680 250 0 0 0.2 0.2 {}
 C {pmos4.sym} 960 200 0 0 {name=Mlpp model=pmos_lvt w=0 l=20n extra="nfin=1" m=1}
 C {lab_pin.sym} 980 230 0 0 {name=l57 lab=zn}
 C {lab_pin.sym} 980 170 0 0 {name=l58 lab=vdd}

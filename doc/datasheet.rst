@@ -49,7 +49,9 @@ the corrected 8 GHz clock makes the 16 Gb/s main stream. A second 2:1 mux sends 
 inverted, to the post-cursor slice. The clock lane is a replica that sends 1010 on the quadrature
 clock, so the forwarded clock leaves with its edges at the data eye centres. At the receiver the
 clock passes cml2cmos and the deskew, which delays it by two UI after training, and the two slicers
-sample the even and odd bits on its two edges.
+sample the even and odd bits on its two edges. rx_div divides the deskewed clock by four to ck2,
+and one rx_demux behind each slicer splits its 8 Gb/s decisions into four 2 Gb/s streams, retimed
+on the rising edge of ck2, which the controller takes on the falling edge.
 
 ::
 
@@ -67,9 +69,10 @@ sample the even and odd bits on its two edges.
      pads, data channel, pads                                           pads, clock channel, pads
             | rxdp, rxdn                                                                | rxcp, rxcn
             v                                                                           v
-         rx_term --> sa_slicer on ck  --> dout_even                     rx_term --> cml2cmos --> deskew
-                 --> sa_slicer on ckb --> dout_odd                                                 |
-                           ^                                                                       |
+         rx_term --> sa_slicer on ck  --> rx_demux --> rx_d0..rx_d3     rx_term --> cml2cmos --> deskew
+                 --> sa_slicer on ckb --> rx_demux --> rx_d4..rx_d7                                |
+                           ^                  ^                                                    |
+                           |                  +------ ck2, phases ------ rx_div <--- ck, ckb -------+
                            +------------------------------ ck, ckb --------------------------------+
 
 Every leaf cell is an xschem schematic, and the levels above them (tx_data, tx_clock, rx_data,
@@ -98,6 +101,10 @@ rx_clock, lane) are SPICE.
      - CML-to-CMOS clock buffer, and a 6-bit switched-load delay on the receive clock
    * - sa_slicer
      - StrongARM slicer with a 6-bit offset trim and SR latch; cal ties both inputs to the common mode
+   * - rx_div
+     - divide-by-4 of ck and ckb to ck2, a two-flop Johnson counter of static latches with no reset, and the four sampling phases of each demux
+   * - rx_demux
+     - 1:4 demux of one slicer's decisions, sampled on four divider edges 125 ps apart and retimed on the rising edge of ck2
 
 Operating conditions
 --------------------
@@ -231,19 +238,22 @@ drives them with the codes of lane l, as the last column gives.
      - in
      - data and clock receiver inputs from the pads
      -
-   * - dout_even, dout_odd
+   * - rx_d0 .. rx_d7
      - out
-     - decisions of the rising-edge slicer (even bits) and the falling-edge slicer (odd bits)
-     -
+     - eight 2 Gb/s streams, rx_d0 to rx_d3 from the rising-edge slicer (even bits) and rx_d4 to rx_d7 from the falling-edge one
+     - rx_stream[8l+s]
+   * - ck2
+     - out
+     - 2 GHz receive word clock from rx_div; the streams change within 120 ps after its rising edge
+     - ck2[l]
    * - vdd_ser, vdd_drv, vdd_rxd, vdd_rxc, vss
      - supply
      - serialisers and correctors, both drivers, data receiver, receive clock path, ground
      -
 
-The lane netlist still ends at the slicers. The controller now takes ck2 and rx_stream from rx_div
-and rx_demux, which are not built yet, so until they are the transistor lane bench compares the
-bits at dout_even and dout_odd, and only the logic bench models the two blocks. The duty detector
-outputs (det[l] and det[8]) have no port either. They are the nets det inside tx_data and tx_clock.
+rx_div has no reset, so each lane's ck2 starts in one of four phases, and the controller's word
+slip finds the word boundary whichever it is. The duty detector outputs (det[l] and det[8]) have
+no port. They are the nets det inside tx_data and tx_clock.
 The transistor lane does not need them, because its codes come from training on the model, but an
 integration must bring them out.
 

@@ -302,21 +302,23 @@ Singular first iteration at ss
    the bench rejects. The deck now starts both deskew chains from the clock state that its
    ``.ic`` line gives cml2cmos.
 
-Flat step at the carry into code 48 at ss (open)
+Flat step at the carry into code 48 at ss
    At ss the end nodes swing only about half the rail at the top codes, so a load added there
    delays the clock about half as much as at the low codes. The carry from 47 to 48 then came out
    at 0.0 ps at ss while the carry from 15 to 16 was 2.8 ps at ff, and the two depend on the same
-   weights. The weights alone cannot open both, so the fix needs less swing loss at the top codes.
+   weights. A switch fin, unlike a capacitor, weighs more at ss than at ff, so in section 1 bits 4
+   and 5 now take one switch fin more (4 and 7) and a smaller capacitor. The carry into 48 at ss
+   rose from -0.052 to 0.085 ps and the carry into 16 at ff fell from 3.013 to 2.813 ps (rxclk
+   bench with ``signoff sim`` on the tree of the next commit after 234023f, not CI).
 
-Deskew range with the divider's load (open)
-   rx_div puts 12 gate fins (6 nmos_lvt, 6 pmos_lvt) on each of ck and ckb, and with them the
-   deskew as it stands puts code 0 at about 91 ps at ss, where 85.75 ps is needed for 8 ps to spare.
-   Without the load the full rxclk bench read 89.98, 76.83 and 71.63 ps at code 0 (ss, tt, ff)
-   and 177.8, 170.4 and 166.7 ps at code 63. The deskew itself spreads little over corners,
-   because its RC sections follow rscale times cscale, while cml2cmos takes 38.9 ps at ss and
-   21.9 ps at ff, so a shift of the whole table cannot meet both ends. These attempts ran on a
-   study deck (characterise's deskew deck at 16 codes, 1 ps step, within 0.1 ps of the bench
-   at ss) with 12 gate fins standing in for rx_div, and none was kept:
+Deskew range with the divider's load
+   rx_div put 12 gate fins (6 nmos_lvt, 6 pmos_lvt) on each of ck and ckb, and with them the
+   deskew put code 0 at 91.41 ps at ss, where 85.75 ps is needed for 8 ps to spare. Without the
+   load the rxclk bench read 89.98, 76.83 and 71.63 ps at code 0 (ss, tt, ff) and 177.8, 170.4
+   and 166.7 ps at code 63. The deskew itself spreads little over corners, because its RC
+   sections follow rscale times cscale, while cml2cmos took 38.9 ps at ss and 21.9 ps at ff, so a
+   shift of the whole table could not meet both ends. A first round ran on a study deck
+   (characterise's deskew deck at 16 codes, 1 ps step) with 12 gate fins standing in for rx_div:
 
    * cross-coupled pair of 2 fins: code 0 at 88.3 ps at ss, code 63 at 161.2 ps at ff
    * cross pair of 1 fin: the ss chain stops at the top codes (code 62 below code 55)
@@ -326,14 +328,69 @@ Deskew range with the divider's load (open)
    * section inverters of 12 fins: code 0 4 ps later at ff and the ff range 10 ps shorter
    * smaller switches with the capacitors grown to match: ck and ckb 23 ps apart at ss
    * cml2cmos coupling capacitors doubled to 16 fF: code 0 at 88.6 ps at ss, no gain
-   * all three cml2cmos stages at 6, 6 and 9 fins: code 0 at 84.2 ps at ss (9.55 ps to spare),
-     but code 63 at ff falls to 159.3 ps, and with a 3-fin cross pair it is back at 166.4 ps
-     while ss's code 0 returns to 87.0 ps
+   * all three cml2cmos stages at 6, 6 and 9 fins: code 0 at 84.2 ps at ss, but code 63 at ff
+     fell to 159.3 ps
 
-   The faster cml2cmos fixes the low end at ss, and the top codes, which saturate at ss (the
-   step from 47 to 48 stays near 0 ps), are what must widen next. The rxclk bench now loads
-   the clock with rx_div, both rx_demux and their capture flops, and rxclk_window asks for
-   8 ps, so the row stays open in signoff/pending.
+   A second round ran on a deck built like the rxclk bench (both slicers, rx_div with its
+   12-fin inputs, 20 to 22 codes read by the bench's rule, 1 ps step), which read code 0 at ss
+   as the bench did. Figures are code 0 at ss and code 63 at ff:
+
+   * cml2cmos at 6, 6 and 9 fins: 87.31 and 166.18 ps, a 3.12 ps step from 15 to 16 at ff (the
+     drop at ff of the first round did not come back)
+   * the same with 16 fF coupling capacitors: 87.79 ps at ss
+   * cml2cmos at 8, 8 and 12 fins: 85.22 and 165.16 ps, with steps of 3.07 and 3.14 ps
+   * cml2cmos at 8, 10 and 16 fins: 87.18 ps at ss, because the larger last stage loads the
+     second
+   * cml2cmos at 10, 10 and 15 fins: 83.90 ps at ss, and 12, 12 and 18 fins only 0.9 ps less
+   * section resistors of 3.3 kohm with every load 17% up: 85.22 and 163.45 ps, a 3.6 ps carry
+     into 16 at ff and 5.0 ps of duty error at code 63 at ss
+   * output inverter of 12 fins: code 0 unchanged at ss and 2.4 ps less range
+   * bits 4 and 5 on larger switches in every section: the carry into 16 at ff fell from 3.28 to
+     2.30 ps, but the one at ss rose to 3.66 ps and the one at tt to 3.04 ps
+
+   The deskew keeps cml2cmos at 10, 10 and 15 fins (32.1, 23.9 and 18.4 ps at ss, tt and ff),
+   every switched capacitor 3% larger, and the larger switches in section 1 only (the carry
+   into 48 above), and rx_div now loads each clock with 2 gate fins (Samplers early in the
+   slicer's window, below). The rxclk bench then read code 0 at 83.26, 72.27 and 68.40 ps and
+   code 63 at 172.3, 166.8 and 164.4 ps at ss, tt and ff, a margin of 10.49, 10.52 and 8.141 ps,
+   a largest step of 2.865, 2.475 and 2.813 ps and a duty error of 3.547, 1.142 and 2.857 ps
+   (``signoff sim`` on the tree of the next commit after 234023f, not CI). The margin at ff has
+   0.14 ps in hand, because the top codes saturate and 3% more capacitance gave only about 1 ps
+   of range there.
+
+Receive divider and demux
+-------------------------
+
+Samplers early in the slicer's window
+   In the first rxdemux run (tt, rx_div with its latches clocked straight from ck and ckb) the
+   divider's phases moved 88 ps after the slicer clock, against a decision window that runs from
+   50 to 150 ps. The samplers kept 18.2 ps of setup and 68.1 ps of hold margin, and at ff the
+   phases come about 6 ps earlier still. The divider now takes ck and ckb through a buffer of a
+   1-fin and a 2-fin inverter, which delays its phases and ck2 alike by 12 ps at tt (9.5 ps at
+   ff, 16 ps at ss). The margins became 30.0, 36.0 and 26.0 ps of setup and 56.1, 45.0 and
+   64.1 ps of hold at tt, ss and ff, and each deskew output carries 2 gate fins of the divider
+   instead of 12.
+
+Demuxes with no operating point at ff
+   CI on commit 234023f stopped the rxclk bench at ff, where ngspice found no operating point.
+   Without the demuxes it converged, and one rx_demux alone with its clocks held at DC failed in
+   the same way at ff and converged at tt. Their clocked inverters put two off devices in series
+   with a node between, which at -40 C has almost no leakage to fix its voltage. The rxclk bench
+   now sets rshunt to 10 Gohm, which converged at ff. The characterisation deck keeps rx_div,
+   the only load on ck and ckb, and leaves the demuxes behind it out.
+
+Kit flops as the demux bench's loads
+   With the eight DFFLQNx1 that stand for the logic's inputs, the bench's 2.3 ns calibration run
+   took 28 s with KLU and a 2 ps step, and 10.5 s without them, so the 128-bit run would have
+   taken about 12 CPU minutes a corner. The loads are now what those flops put on the nets, an
+   INVx1 on each output (the D pin's 3+3 gate fins) and an INVxp67 for each clock pin on ck2.
+   The lane bench keeps the flops, because it reads its bits through them.
+
+Margin search aligned on failing bits
+   At ss the second search step failed on bits outside the searched segments. Each slicer's bits
+   alternate in those segments, so a segment that fails throughout matches the pattern two serial
+   bits off, and the alignment took that shift. The search now aligns on the bits whose edges sit
+   at mid window, and counts failures on all of them.
 
 Lane
 ----

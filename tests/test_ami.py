@@ -280,11 +280,11 @@ def test_script_prints_both_eyes(tmp_path):
     assert proc.returncode == 0, proc.stderr
     figures = lanemodel.parse_figures(proc.stdout, ["model_eye_height_mv", "model_eye_width_ui", "ami_eye_height_mv",
                                                     "ami_eye_width_ui", "ami_post_weight"])
-    assert figures["model_eye_height_mv"] == pytest.approx(137.51, abs=0.01)
+    assert figures["model_eye_height_mv"] == pytest.approx(137.45, abs=0.01)
     assert figures["model_eye_width_ui"] == pytest.approx(0.953, abs=0.001)
     assert figures["ami_eye_height_mv"] == pytest.approx(figures["model_eye_height_mv"], abs=0.3)
     assert figures["ami_eye_width_ui"] == pytest.approx(figures["model_eye_width_ui"], abs=0.002)
-    assert figures["ami_post_weight"] == pytest.approx((246.423 - 187.028) / 246.423, abs=1e-4)
+    assert figures["ami_post_weight"] == pytest.approx((246.315 - 186.935) / 246.315, abs=1e-4)
 
 
 @pytest.mark.parametrize("codes", ["15,15,4,26,32", "15,15,9,26,32,32", "15,15,x,26,32,32"])
