@@ -40,9 +40,9 @@ TRIP_HALVINGS = 3
 # receive clock delay against deskew code, each code held and read as in the receive clock bench
 # At tt linear interpolation between these five codes stays within 1.2 ps of a nine-code run.
 DSK_FRACTIONS = [index / 4 for index in range(5)]
-# On the first, five-bit deskew a 2 ps step read the delay within 1.1 ps of a 1 ps step, at
-# 60% of the cost.
-DSK_MAX_STEP = "2p"
+# The rxclk bench's step. With rx_div on the clock a 2 ps step stopped on a time step too small
+# at ff (CI 605ea45), where 1 ps ran through.
+DSK_MAX_STEP = "1p"
 # On the first deskew at tt the path delay settled to 0.3 ps of its final value 2 ns after the
 # clock started, where the receive clock bench waits 3.5 ns.
 DSK_SETTLE = 2.0e-9

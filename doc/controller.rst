@@ -32,14 +32,13 @@ two-cycle setup paths. Each phase domain finds the first of its four launches
 with a 2-bit slot count of its own. The count's reset value follows from where the domain sits in
 the reset chain below, so no signal crosses from one phase domain to another.
 
-The receive side mirrors this. In the finished lane, rx_div divides the deskewed 8 GHz clock by
-four into ck2, and each slicer's decisions pass their own rx_demux, so every lane delivers eight
-2 Gb/s streams (``rx_stream``) with their 2 GHz clock (``ck2``). Stream s carries serial bit
-2(s mod 4) + floor(s/4) of each group of eight, so d0 to d3 come from the rising-edge slicer's
-demux and d4 to d7 from the falling-edge one. The eight streams of a lane change within 120 ps
-after a rising edge of ck2 and hold for the rest of the 500 ps. Note that rx_div and rx_demux are
-not built yet. Until they are, the transistor lane bench compares the bits at the two slicer
-outputs, and only the logic bench models the two blocks.
+The receive side mirrors this. rx_div divides the deskewed 8 GHz clock by four into ck2, and
+each slicer's decisions pass their own rx_demux, so every lane delivers eight 2 Gb/s streams
+(``rx_stream``) with their 2 GHz clock (``ck2``). Stream s carries serial bit 2(s mod 4) +
+floor(s/4) of each group of eight, so d0 to d3 come from the rising-edge slicer's demux and d4 to
+d7 from the falling-edge one. The eight streams of a lane change within 120 ps after a rising edge
+of ck2 and hold for the rest of the 500 ps. The transistor lane bench takes them in eight
+DFFLQNx1 on the falling edge of ck2, and the logic bench models the two blocks.
 
 ``rx_deser`` registers the streams on the falling edge of ck2, half a period after they change,
 so the logic's tree on ck2 may be up to about 200 ps late and still leave hold to spare. The

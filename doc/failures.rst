@@ -309,7 +309,7 @@ Flat step at the carry into code 48 at ss
    weights. A switch fin, unlike a capacitor, weighs more at ss than at ff, so in section 1 bits 4
    and 5 now take one switch fin more (4 and 7) and a smaller capacitor. The carry into 48 at ss
    rose from -0.052 to 0.085 ps and the carry into 16 at ff fell from 3.013 to 2.813 ps (rxclk
-   bench with ``signoff sim`` on the tree of the next commit after 234023f, not CI).
+   bench with ``signoff sim`` at commit 605ea45, not CI).
 
 Deskew range with the divider's load
    rx_div put 12 gate fins (6 nmos_lvt, 6 pmos_lvt) on each of ck and ckb, and with them the
@@ -354,7 +354,7 @@ Deskew range with the divider's load
    slicer's window, below). The rxclk bench then read code 0 at 83.26, 72.27 and 68.40 ps and
    code 63 at 172.3, 166.8 and 164.4 ps at ss, tt and ff, a margin of 10.49, 10.52 and 8.141 ps,
    a largest step of 2.865, 2.475 and 2.813 ps and a duty error of 3.547, 1.142 and 2.857 ps
-   (``signoff sim`` on the tree of the next commit after 234023f, not CI). The margin at ff has
+   (``signoff sim`` at commit 605ea45, not CI). The margin at ff has
    0.14 ps in hand, because the top codes saturate and 3% more capacitance gave only about 1 ps
    of range there.
 
@@ -378,6 +378,13 @@ Demuxes with no operating point at ff
    with a node between, which at -40 C has almost no leakage to fix its voltage. The rxclk bench
    now sets rshunt to 10 Gohm, which converged at ff. The characterisation deck keeps rx_div,
    the only load on ck and ckb, and leaves the demuxes behind it out.
+
+Time step at ff in the characterisation deck
+   CI 605ea45 stopped the model and lane benches at ff, where the characterisation's deskew deck
+   with rx_div on the clock ended on a time step too small at the far-end clock input 4.3 ns into
+   the run. The same deck without rx_div, and with it at a 1 ps step, ran through, and rshunt did
+   not help. The deck now takes the rxclk bench's 1 ps step, which also ran through at tt and ss.
+   The delay table at tt moved by at most 0.9 ps (code 0, 73.19 to 72.31 ps).
 
 Kit flops as the demux bench's loads
    With the eight DFFLQNx1 that stand for the logic's inputs, the bench's 2.3 ns calibration run
