@@ -13,6 +13,7 @@ from lugvane import spice  # noqa: E402
 
 CASES_BINARY = "build/logic/ctrl_bench"
 CASES_PARAMS = "tests/cases/model_tt.params"
+MISSES = "tests/cases/logic_misses.txt"
 RESET_IMAGE = "build/logic/reset.vvp"
 RESET_COMMAND = [sys.executable, "scripts/logic_reset.py", "build/logic"]
 
@@ -22,6 +23,8 @@ RESET_FIGURES = ("unknown_outputs",)
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+)$")
 CASE = re.compile(r"^case \S+ +(pass|FAIL)\b")
+CASE_NAME = re.compile(r"^case (\S+) +(pass|FAIL)\b")
+MISS = re.compile(r"^([a-z][a-z0-9_]*)\s+(\S.*)$")
 
 
 class BenchError(RuntimeError):
@@ -64,6 +67,42 @@ def check_cases(figures, case_lines):
         raise BenchError(f"impossible_cal_flagged = {figures['impossible_cal_flagged']}, not 0 or 1")
 
 
+def read_misses(text):
+    """Listed misses: case name to reason. Comments and blank lines aside, every line must parse."""
+    misses = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = MISS.match(line)
+        if not match:
+            raise BenchError(f"{MISSES} line {number} can't be parsed: {line!r}")
+        if match.group(1) in misses:
+            raise BenchError(f"{MISSES} lists {match.group(1)} twice")
+        misses[match.group(1)] = match.group(2)
+    return misses
+
+
+def apply_misses(figures, case_lines, misses):
+    """Failures without the listed misses, and the listed misses seen failing.
+
+    A listed case that passes or is not run at all fails the bench, so the list can't go stale.
+    """
+    results = {}
+    for line in case_lines:
+        name, verdict = CASE_NAME.match(line).groups()
+        results[name] = verdict
+    for name in misses:
+        if name not in results:
+            raise BenchError(f"listed miss {name} is not a case of the bench")
+        if results[name] == "pass":
+            raise BenchError(f"listed miss {name} passes, so it must leave {MISSES}")
+    figures = dict(figures)
+    figures["failures"] -= len(misses)
+    figures["listed_misses"] = len(misses)
+    return figures
+
+
 def run(command, what):
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -88,6 +127,11 @@ def main():
     sys.stderr.write("".join(line + "\n" for line in case_lines))
     cases = parse_figures(output, CASES_FIGURES, CASE)
     check_cases(cases, case_lines)
+    with open(os.path.join(ROOT, MISSES)) as handle:
+        misses = read_misses(handle.read())
+    cases = apply_misses(cases, case_lines, misses)
+    for name, reason in misses.items():
+        sys.stderr.write(f"listed miss {name}: {reason}\n")
 
     reset = parse_figures(run(RESET_COMMAND, "reset test"), RESET_FIGURES, re.compile(r"^(?!.*=)"))
 

@@ -31,6 +31,40 @@ def test_known_output():
     bench.check_cases(figures, case_lines(text))
 
 
+def test_listed_miss_leaves_failures():
+    text = read("logic_cases.txt")
+    figures = bench.parse_figures(text, bench.CASES_FIGURES, bench.CASE)
+    failed = [bench.CASE_NAME.match(line).group(1) for line in case_lines(text)
+              if bench.CASE_NAME.match(line).group(2) == "FAIL"]
+    misses = bench.read_misses(f"# comment\n\n{failed[0]}   fails for a reason\n")
+    counted = bench.apply_misses(figures, case_lines(text), misses)
+    assert counted["failures"] == figures["failures"] - 1
+    assert counted["listed_misses"] == 1
+    assert bench.apply_misses(figures, case_lines(text), {})["failures"] == figures["failures"]
+
+
+def test_listed_miss_that_passes_or_is_absent_fails():
+    text = read("logic_cases.txt")
+    figures = bench.parse_figures(text, bench.CASES_FIGURES, bench.CASE)
+    passed = [bench.CASE_NAME.match(line).group(1) for line in case_lines(text)
+              if bench.CASE_NAME.match(line).group(2) == "pass"]
+    with pytest.raises(bench.BenchError, match="passes"):
+        bench.apply_misses(figures, case_lines(text), {passed[0]: "reason"})
+    with pytest.raises(bench.BenchError, match="not a case"):
+        bench.apply_misses(figures, case_lines(text), {"no_such_case": "reason"})
+
+
+@pytest.mark.parametrize("text", ["post_choice\n", "Post_choice reason\n", "post_choice a\npost_choice b\n"])
+def test_garbled_miss_list_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.read_misses(text)
+
+
+def test_committed_miss_list_parses():
+    misses = bench.read_misses((ROOT / bench.MISSES).read_text())
+    assert all(reason for reason in misses.values())
+
+
 def test_garbled_figure_fails():
     with pytest.raises(bench.BenchError, match="can't be parsed"):
         bench.parse_figures(read("logic_cases_garbled.txt"), bench.CASES_FIGURES, bench.CASE)
