@@ -98,7 +98,7 @@ test or run covers it. A row marked *open* is not covered yet and stands in sign
    * - L1
      - The first deskew's codes span 101 to 181 ps at ss and 76 to 150 ps at ff, so the transistor eye's window reaches a code end at both corners, and a neighbouring eye passes at the other end of a range wider than one UI.
      - high
-     - A six-bit deskew of five RC sections with cross-coupled drivers spans 72 to 167 ps at tt, 83 to 172 ps at ss and 68 to 164 ps at ff (CI 605ea45), in steps under 3 ps. Training re-seeds the checker after each write, centres in the longest contiguous passing run and flags only a run cut off by a code end. The carry into code 48 at ss, flat before, now rises by 0.085 ps (row rxclk_monotonic).
+     - A six-bit deskew of five RC sections with cross-coupled drivers spans 72 to 167 ps at tt, 83 to 172 ps at ss and 68 to 164 ps at ff (CI 0c0b8a6), in steps under 3 ps. Training re-seeds the checker after each write, centres in the longest contiguous passing run and flags only a run cut off by a code end. The carry into code 48 at ss, flat before, now rises by 0.085 ps (row rxclk_monotonic).
      - rxclk bench at every corner: the range holds 93.75 to 156.25 ps (row rxclk_window), the largest step (row rxclk_step), the smallest step (row rxclk_monotonic). Logic bench cases deskew_centre (neighbouring eye at code 63, trained instant within 2 ps of the centre) and deskew_cut_off (cause 4). Lane bench at every corner: sample_margin_early_ps and sample_margin_late_ps at the trained code.
    * - L2
      - A model eye with noise and jitter reads about 35% narrow against a silent transistor eye at ss, so the agreement rows fail on a correct model.
@@ -209,7 +209,7 @@ against the plan and the last CI run's figures, and the plan was fixed. No requi
      - The deskew range has about 3.8 ps to spare at ss (CI 31db81d), and rx_div and the two rx_demux add at least 1 fF to each receive clock net, about 5 ps at the slow corner. Code 0 then moves past 93.75 ps, the passing run reaches code 0, and training flags ss as cut off. The crossed passive corners already miss by 1.7 and 2.4 ps.
      - medium
      - The code range holds 93.75 to 156.25 ps with at least 8 ps to spare at each end at every corner, with the receive clock loaded as in the lane. rx_div takes ck and ckb through a 1-fin and 2-fin buffer, so each deskew output carries 2 gate fins of it instead of 12, cml2cmos is larger (10, 10 and 15 fins, 32.1 ps at ss against 38.9), every switched capacitor of the deskew is 3% larger, and bits 4 and 5 take one switch fin more in its first section (failure notes, Deskew range with the divider's load).
-     - CI 605ea45, rxclk bench with both slicers, rx_div, both rx_demux and the logic's input gates on the receive clock: rxclk_window 10.52, 10.49 and 8.141 ps at tt, ss and ff, the largest step 2.475, 2.865 and 2.813 ps, and the smallest 0.611, 0.085 and 0.653 ps. The crossed corners were not run again (signoff/pending, crossed rows), so the fix's last part is not covered yet.
+     - CI 0c0b8a6, rxclk bench with both slicers, rx_div, both rx_demux and the logic's input gates on the receive clock: rxclk_window 10.52, 10.49 and 8.141 ps at tt, ss and ff, the largest step 2.475, 2.865 and 2.813 ps, and the smallest 0.611, 0.085 and 0.653 ps. The crossed corners were not run again (signoff/pending, crossed rows), so the fix's last part is not covered yet.
    * - M4
      - The receive clock check runs once, so a clock lane that stops during offset calibration leaves the FIFO replaying old words or empty, and the cause names offset calibration, deskew training or the PRBS check instead of the clock lane.
      - low

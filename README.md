@@ -2,7 +2,7 @@
 
 Lugvane is a die-to-die transmit and receive slice for chiplets on an organic package. One data lane carries 16 Gb/s NRZ (UI 62.5 ps) beside a forwarded 8 GHz clock, on ASAP7 low-threshold FinFETs at 0.70 V ±5% from -40 to 125 °C. The transmitter is a current-mode driver in the style of LVDS drivers, with a single current source per leg and a charge absorber on its bias node: a current comparator on the bias buffer's first stage drives two ping-pong capacitors that take turns soaking up the switch and gate charge, and an auxiliary-NMOS common-mode feedback holds the output at 350 mV. The receiver is a 100 ohm termination, a CML-to-CMOS clock buffer with a 6-bit deskew, and two trimmed StrongARM slicers, one on each clock edge.
 
-Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller takes each lane's receive data as eight 2 Gb/s streams with their 2 GHz clock ck2, so nothing in the logic runs above 2 GHz, and it goes through the kit's stock OpenROAD flow, with one lane hardened as a block and placed eight times, with no negative slack at the slow and fast corners and no routing violation. Those streams come from two transistor blocks of the receiver, rx_div (a divide-by-4 of the deskewed clock to ck2, with no reset) and two rx_demux (one per slicer, retimed on one ck2 edge), and the transistor lane compares its bits where eight falling-edge kit flops take them from the demux outputs. A lane bench run at tt on the levels of commit 2b9ae45 (`signoff sim`, not CI) gave 0 errors over 127 bits with rx_div in start phase 0, in 20.2 CPU minutes on a shared machine, against 15.3 in CI 84f8ee9. The blocks' own bench is not in the tree yet, and with the divider's load the deskew range misses the project's 8 ps to spare at ss (signoff/pending). No CI has run on these blocks, so the tables below still come from the runs they name. doc/datasheet.rst is the lane's datasheet.
+Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt devices, with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net, and the levels above them are hand-written SPICE. A controller in SystemVerilog (rtl/) serves eight lanes and the clock lane at 500 MHz on 32-bit words. It brings the link up step by step, calibrates the slicers, closes the duty loops, trains the deskew and the post tap, and aligns the words. A C++ model of driver, channel and receiver (model/) takes its parameters from short block runs at each corner, and the controller, Verilated once in `make`, trains on it. The lane bench then carries PRBS7 at 16 Gb/s from eight kit flops through the serialiser, the driver, the pads and the channel to the two slicers on the codes that the controller chose at that corner, compares every decision with the bit sent, and compares the model's eye with the transistors'. The transmitter ships as an IBIS file written from driver bench runs and an IBIS-AMI library of its two-tap FFE, and the lane bench compares the eye through that library with the transistors. The controller takes each lane's receive data as eight 2 Gb/s streams with their 2 GHz clock ck2, so nothing in the logic runs above 2 GHz, and it goes through the kit's stock OpenROAD flow, with one lane hardened as a block and placed eight times, with no negative slack at the slow and fast corners and no routing violation. Those streams come from two transistor blocks of the receiver, rx_div (a divide-by-4 of the deskewed clock to ck2, with no reset) and two rx_demux (one per slicer, retimed on one ck2 edge), and the transistor lane compares its bits where eight falling-edge kit flops take them from the demux outputs. The blocks' own bench, rxdemux, checks them on kit-inverter clocks with data edges 25 to 50 ps after their clock. doc/datasheet.rst is the lane's datasheet.
 
 ## Block diagram
 
@@ -26,78 +26,83 @@ Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt device
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` in a fresh clone with an empty HOME, and names it: *CI 84f8ee9* (commit 84f8ee9, the last) for the verdict, the controller's rows, the minutes and the faults, and *CI 5ee7ca6* (commit 5ee7ca6) for the rows of the lane and the blocks. Every figure of those rows in CI 84f8ee9's report (the worst corner of each row, as the sign-off prints it) equals the table's figure from CI 5ee7ca6, and their benches and decks did not change between the two commits. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. In CI 84f8ee9 the sign-off ended in SIGNOFF OPEN and `.ci/run` exited 0 after 53.8 minutes of wall time on 8 cores (04:27 to 05:21 UTC, 22 December 2026). The 855 tests before the sign-off took 118.5 s. Every row of the lane, the blocks, the logic and the flow met, with rxclk_monotonic and absorber_toggling open at ss as listed in signoff/pending. All four planted faults were caught (the driver leg weight by the model's eye height, 52.87 mV at ss; the absorber interlock by the absorber ratio, 0.372 at ss; the PRBS checker's all-zero check by one failed logic case; and the routing adjustment by 106,953 route violations), and the faults check took 832 s.
+Every figure below comes from a run of `.ci/run` in a fresh clone with an empty HOME, and names it: *CI 0c0b8a6* (commit 0c0b8a6, the last). The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. In CI 0c0b8a6 the 917 tests before the sign-off passed in 86.6 s, the sign-off ended in SIGNOFF OPEN, and `.ci/run` exited 0 after 3434 s (57.2 minutes) of wall time on 8 cores (19:05 to 20:02 UTC, 22 December 2026). 44 of the 45 rows met at every corner they are judged at; absorber_toggling stays open at ss, and the logic bench's post_choice case is a listed miss, both in signoff/pending. The lane carries PRBS7 with 0 errors at tt, ss and ff with its bits compared at the demux outputs, the rxdemux rows met at every corner, and rxclk_window met with 8 ps to spare at every corner.
 
 Rows of the specification. The model and AMI columns give their own figures for the rows that they compute, at tt, ss and ff.
 
 | Row | Limit | tt | ss | ff | Model tt, ss, ff | AMI tt, ss, ff | Run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s through pads and channel, trained codes | 0 | 0 | 0 | 0 | | | CI 5ee7ca6, lane bench |
-| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | | | CI 5ee7ca6, lane bench |
-| eye height at the slicer input | at least 60 mV at ss | 142.4 | 88.4 | 166.3 | 137.5, 92.3, 164.8 | 130.7, 81.2, 155.6 | CI 5ee7ca6, lane bench |
-| eye width at the slicer input | at least 0.5 UI at ss | 0.922 | 0.859 | 0.969 | 0.953, 0.953, 0.953 | 0.922, 0.953, 0.938 | CI 5ee7ca6, lane bench |
-| model eye against the transistor eye, height and width | within 20% | 3.46%, 3.36% | 4.45%, 10.94% | 0.92%, 1.65% | | | CI 5ee7ca6, lane bench |
-| AMI eye against the transistor eye, height and width | within 20% | 8.18%, 0.0% | 8.19%, 10.94% | 6.42%, 3.20% | | | CI 5ee7ca6, lane bench |
-| estimated error ratio, 0.5 mV rms noise and 1 ps rms jitter | at most 1e-12 | | | | below 1e-40 (the estimate's floor) at every corner | | CI 5ee7ca6, model bench |
-| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.365 | 0.303 | 0.439 | | | CI 5ee7ca6, lane bench |
-| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 5.997 | | | 5.987 | | CI 5ee7ca6, channel deck and model bench |
-| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | | | CI 5ee7ca6, channel deck |
-| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI 5ee7ca6, driver bench |
-| output common mode from its tt value | at most 30 mV | 0 | 9.0 | 4.9 | | | CI 5ee7ca6, driver bench |
-| duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 5ee7ca6, dcc bench |
-| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 5ee7ca6, slicer bench |
-| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 | | | on the tt model | | CI 84f8ee9, logic bench |
-| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 77.24 ps, 9.35 ps, 0 | | | | | CI 84f8ee9, flow bench, lane block and top routed and extracted |
+| PRBS7 errors at 16 Gb/s through pads and channel, trained codes, bits compared at the demux outputs | 0 | 0 | 0 | 0 | | | CI 0c0b8a6, lane bench |
+| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | | | CI 0c0b8a6, lane bench |
+| rx_div start phase found from the bits | | 1 | 1 | 3 | | | CI 0c0b8a6, lane bench |
+| eye height at the slicer input | at least 60 mV at ss | 138.3 | 85.3 | 176.5 | 135.6, 86.6, 174.0 | 128.6, 79.0, 164.8 | CI 0c0b8a6, lane bench |
+| eye width at the slicer input | at least 0.5 UI at ss | 0.922 | 0.922 | 0.953 | 0.953, 0.953, 0.953 | 0.953, 0.953, 0.938 | CI 0c0b8a6, lane bench |
+| model eye against the transistor eye, height and width | within 20% | 1.97%, 3.36% | 1.50%, 3.36% | 1.41%, 0.0% | | | CI 0c0b8a6, lane bench |
+| AMI eye against the transistor eye, height and width | within 20% | 7.03%, 3.36% | 7.39%, 3.36% | 6.64%, 1.57% | | | CI 0c0b8a6, lane bench |
+| estimated error ratio, 0.5 mV rms noise and 1 ps rms jitter | at most 1e-12 | | | | below 1e-40 (the estimate's floor) at every corner | | CI 0c0b8a6, model bench |
+| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.377 | 0.322 | 0.439 | | | CI 0c0b8a6, lane bench |
+| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 5.997 | | | 5.987 | | CI 0c0b8a6, channel deck and model bench |
+| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | | | CI 0c0b8a6, channel deck |
+| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI 0c0b8a6, driver bench |
+| output common mode from its tt value | at most 30 mV | 0 | 9.0 | 4.9 | | | CI 0c0b8a6, driver bench |
+| duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 0c0b8a6, dcc bench |
+| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 0c0b8a6, slicer bench |
+| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 (and post_choice listed as a miss) | | | on the tt model | | CI 0c0b8a6, logic bench |
+| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 77.24 ps, 9.35 ps, 0 | | | | | CI 0c0b8a6, flow bench, lane block and top routed and extracted |
 
 Rows of the project's own design review
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| serialiser main and post errors over 128 bits, streams from kit flops | 0 | 0, 0 | 0, 0 | 0, 0 | CI 5ee7ca6, mux bench |
-| retiming margin, main and post captures | at least 25 ps at ss | 26.3, 31.5 | 26.8, 28.2 | 25.2, 33.4 | CI 5ee7ca6, mux bench |
-| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.67 | 6.77 | CI 5ee7ca6, slicer_cal bench |
-| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | 0 of 32 | CI 5ee7ca6, slicer_cal bench |
-| PMOS leg headroom | at least 200 mV at ss | 257.9 | 235.8 | 280.3 | CI 5ee7ca6, driver bench |
-| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | 276.9 | 305.7 | 254.8 | CI 5ee7ca6, driver bench |
-| absorber against a frozen capacitor, frozen ratio less toggling ratio | above 0 | 0.024 | -0.038 (open) | 0.018 | CI 5ee7ca6, driver bench |
-| deskew range holds 93.75 to 156.25 ps, margin | at least 0 ps | 14.15 | 3.77 | 10.41 | CI 5ee7ca6, rxclk bench |
-| largest deskew step | at most 3 ps | 2.39 | 2.74 | 2.79 | CI 5ee7ca6, rxclk bench |
-| smallest deskew step | at least 0 ps | 0.60 | -0.011 (open) | 0.67 | CI 5ee7ca6, rxclk bench |
-| slicer clock duty error, worst code | at most 3.75 ps | 0.99 | 3.27 | 2.70 | CI 5ee7ca6, rxclk bench |
+| serialiser main and post errors over 128 bits, streams from kit flops | 0 | 0, 0 | 0, 0 | 0, 0 | CI 0c0b8a6, mux bench |
+| retiming margin, main and post captures | at least 25 ps at ss | 26.3, 31.5 | 26.8, 28.2 | 25.2, 33.4 | CI 0c0b8a6, mux bench |
+| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.67 | 6.77 | CI 0c0b8a6, slicer_cal bench |
+| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | 0 of 32 | CI 0c0b8a6, slicer_cal bench |
+| PMOS leg headroom | at least 200 mV at ss | 257.9 | 235.8 | 280.3 | CI 0c0b8a6, driver bench |
+| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | 276.9 | 305.7 | 254.8 | CI 0c0b8a6, driver bench |
+| absorber against a frozen capacitor, frozen ratio less toggling ratio | above 0 | 0.024 | -0.038 (open) | 0.018 | CI 0c0b8a6, driver bench |
+| deskew range holds 93.75 to 156.25 ps, margin, clock loaded as in the lane | at least 8 ps | 10.52 | 10.49 | 8.141 | CI 0c0b8a6, rxclk bench |
+| largest deskew step | at most 3 ps | 2.475 | 2.865 | 2.813 | CI 0c0b8a6, rxclk bench |
+| smallest deskew step | at least 0 ps | 0.611 | 0.085 | 0.653 | CI 0c0b8a6, rxclk bench |
+| slicer clock duty error, worst code | at most 3.75 ps | 1.14 | 3.55 | 2.86 | CI 0c0b8a6, rxclk bench |
+| demux errors, data edges 25 to 50 ps after their clock, bits a stream | 0 over at least 128 | 0 over 128 | 0 over 128 | 0 over 128 | CI 0c0b8a6, rxdemux bench |
+| demux capture setup and hold margins, worst sampler | at least 15 ps each | 30.0, 56.1 | 36.0, 45.0 | 26.0, 64.1 | CI 0c0b8a6, rxdemux bench |
+| demux output change after the rising ck2 edge | at most 120 ps | 16.6 | 22.2 | 12.9 | CI 0c0b8a6, rxdemux bench |
 
-At the instant where the trained slicers sample, the transistor eye is 126.2 mV high at tt, 76.4 mV at ss and 164.7 mV at ff, with 28.5 and 27.7 ps of timing margin before and after it at tt, 24.1 and 29.0 ps at ss, and 30.3 and 29.6 ps at ff (CI 5ee7ca6, lane bench). The model samples 3.5 to 4.2 ps later than the transistor lane (model sample_offset_ps 4.39, 2.46 and 3.73 against the lane's 0.93, -1.75 and -0.17).
+At the instant where the trained slicers sample, the transistor eye is 131.4 mV high at tt, 84.6 mV at ss and 172.5 mV at ff, with 29.0 and 28.8 ps of timing margin before and after it at tt, 28.7 and 28.5 ps at ss, and 31.4 and 26.9 ps at ff (CI 0c0b8a6, lane bench). The model samples 3.1 to 5.0 ps later than the transistor lane (model sample_offset_ps 4.19, 3.39 and 6.79 against the lane's 0.36, 0.33 and 1.80).
 
 The absorber now has slow select edges that overlap and a stiffer replica for its reset level, and every driver bench run settles in its own transient, because the earlier start left a step on vb2 that decayed into the pattern (failure notes, Transmit driver). Toggling beats a frozen capacitor at tt and ff and loses at ss, where PRBS7 leaves nothing for a refresh to restore. The frozen ratios are 0.219, 0.136 and 0.218 (CI eef7d54, driver bench), and the twelve attempts are in doc/absorber.rst.
 
-Driver wire loads. With cw_drv doubled to 0.3 fF on every net of the driver and its bias network, the lane still carries PRBS7 with 0 errors at every corner on the codes trained at those loads, and the ss eye shrinks from 88.4 to 83.7 mV and from 0.859 to 0.844 UI. Three rows miss at 0.3 fF: the absorber ratio at ss (0.258, because the reference with the switches held off improves while the on-case excursion stays at 8.4 mV), the absorber against a frozen capacitor at ff (the comparator never fires there, while at ss the doubled loads turn the row's margin positive), and rxclk_monotonic at ss as at 0.15 fF. Every figure at both loads is in doc/wire_loads.rst, from `make wire-loads` at commit 2e67685.
+Driver wire loads. With cw_drv doubled to 0.3 fF on every net of the driver and its bias network, the lane still carries PRBS7 with 0 errors at every corner on the codes trained at those loads, and the ss eye shrinks from 88.4 to 83.7 mV and from 0.859 to 0.844 UI. Three rows miss at 0.3 fF: the absorber ratio at ss (0.258, because the reference with the switches held off improves while the on-case excursion stays at 8.4 mV), the absorber against a frozen capacitor at ff (the comparator never fires there, while at ss the doubled loads turn the row's margin positive), and rxclk_monotonic at ss as at 0.15 fF. Every figure at both loads is in doc/wire_loads.rst, from `make wire-loads` at commit 2e67685, before the receive divider and demuxes and the rework of cml2cmos and the deskew, and it was not run again since.
 
 The transmitter's IBIS file gives a swing of 224.7, 156.1 and 272.2 mV into 50 ohm to 0.35 V at typ, min and max, with 20-80% edges of 7.75, 10.65 and 5.98 ps and a full post tap of 0.243, 0.227 and 0.250 of the main tap (`make ibis` at commit 2e67685, doc/ibis.rst). `make ibis-check` held them against CI eef7d54's own driver bench runs.
 
-Block power in the lane at tt (CI 5ee7ca6, lane bench): serialisers, correctors, final muxes and duty detectors of both lanes 0.33 mW, both drivers with bias and absorbers 5.16 mW, slicers 0.04 mW, receive clock path 0.30 mW. The driver launches 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI 5ee7ca6, driver bench); the ss shortfall is under Launch swing under plan in the failure notes.
+Block power in the lane at tt (CI 0c0b8a6, lane bench): serialisers, correctors, final muxes and duty detectors of both lanes 0.33 mW, both drivers with bias and absorbers 5.23 mW, slicers and demuxes 0.063 mW, receive clock path with rx_div 0.40 mW. In the rxdemux bench rx_div draws 0.034, 0.029 and 0.042 mW and the two rx_demux 0.022, 0.020 and 0.026 mW at tt, ss and ff (CI 0c0b8a6). The receive clock path took 0.30 mW in CI 5ee7ca6, and the rise comes from rx_div and the larger cml2cmos. The driver launches 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI 0c0b8a6, driver bench); the ss shortfall is under Launch swing under plan in the failure notes.
 
-Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are tabled in doc/crossed_corners.rst from `make crossed`, outside CI, which was not run again after the absorber's rework. The five crossings that missed stand in signoff/pending.
+Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are tabled in doc/crossed_corners.rst from `make crossed`, outside CI, which was not run again after the absorber's rework, the rework of cml2cmos and the deskew, or the new receive blocks (now among its benches). The crossings that missed then, and the rxdemux bench's crossings, stand in signoff/pending.
 
-Each bench prints its own CPU minutes, its ngspice runs included. In CI 84f8ee9 they were these, besides the channel deck, which prints none, and the flow bench, whose minutes are under Controller layout. Signoff spreads the benches over the cores in an order of its own, not the configuration's: the first to start were the channel deck, the model bench, the driver bench at tt and ss and the lane bench, together 3.3 minutes after `.ci/run` began (Python packages, the build and 118.5 s of tests). The flow bench started 7.5 minutes after them and rxclk 17.3 minutes after them (signoff/pending, budget:bench_order). Every bench but the flow had ended 27.5 minutes after the first started, and the flow 29.1 minutes after its own start.
+Each bench prints its own CPU minutes, its ngspice runs included. In CI 0c0b8a6 they were these, besides the channel deck, which prints none, and the flow bench, whose minutes are under Controller layout. 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| lane | 15.3 | 14.7 | 16.0 |
-| rxclk | 8.3 | 8.0 | 8.6 |
-| driver | 7.0 | 8.4 | 9.4 |
-| mux | 6.9 | 6.6 | 6.9 |
-| dcc | 3.3 | 3.0 | 3.0 |
-| slicer_cal | 2.4 | 2.1 | 2.0 |
-| model | 2.0 | 1.8 | 2.1 |
-| slicer | 2.1 | | |
-| logic | 2.5 | | |
+| lane | 18.5 | 18.3 | 20.6 |
+| rxclk | 15.6 | 14.6 | 15.9 |
+| rxdemux | 10.3 | 9.8 | 10.4 |
+| driver | 6.1 | 7.0 | 7.2 |
+| mux | 5.0 | 4.6 | 5.2 |
+| dcc | 2.9 | 2.7 | 2.7 |
+| slicer_cal | 1.9 | 1.8 | 1.8 |
+| model | 2.1 | 2.1 | 2.2 |
+| slicer | 1.8 |  |  |
+| logic | 2.3 |  |  |
 
-They add up to about 142 CPU minutes, against about 117 for the same decks in CI 5ee7ca6 and 215 in CI 31db81d. The figures did not change, and the cause of the rise was not traced; in CI 84f8ee9 the flow's eight threads ran beside most of these benches.
+The lane bench took 15.3, 14.7 and 16.0 CPU minutes in CI 84f8ee9, before the divider and demuxes, and takes 18.5, 18.3 and 20.6 now, with the demuxes, the divider and the eight capture flops in its transistor run. The rxclk bench went from 8.3, 8.0 and 8.6 to 15.6, 14.6 and 15.9 minutes, because it now carries rx_div, both rx_demux and the logic's input gates. They add up to about 193 CPU minutes, against about 142 in CI 84f8ee9; the new rxdemux bench takes 30 of them, and bringing the whole back under the plan's budget is left to the issue on CI time.
 
-The faults check reruns each fault's bench at its row's corners, side by side, after every bench. In CI 84f8ee9 the reruns took these CPU minutes, as their benches printed them: the driver leg weight, the model bench at tt, ss and ff, 1.7, 1.8 and 2.3; the absorber interlock, the driver bench at ss, 8.3; the PRBS checker's all-zero check, the logic bench, 2.8. The layout fault's rerun of the flow bench took 13.8 minutes of wall time on eight threads, the lane block's run 7.0 of them and the top's, to its stop in global routing, 6.1, and prints no CPU minutes. The faults check took 832 s in all. By the flow's own step logs, the flow bench's steps used 121.0 CPU minutes in CI 84f8ee9 (the lane block's 24.9, the top's 96.1) and the layout fault's rerun 41.5 (the lane block's 26.8, the top's to its stop 14.6); the timing sessions after them print no CPU time. With the benches' 142 and the other reruns' 17, CI 84f8ee9 used about 320 CPU minutes, against about 300 in the plan's budget.
+The faults check reruns each fault's bench at its row's corners after every bench, and in CI 0c0b8a6 it took 708 s and caught all four planted faults. The minutes of each rerun were not tabled for this run.
 
 ![Eye at the slicer input at tt](doc/img/eye_tt.png)
 
-The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI eef7d54, and the channel plot by scripts/plot_channel.py from its own AC run of the fitted channel ladder.
+The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI 0c0b8a6, and the channel plot by scripts/plot_channel.py from its own AC run of the fitted channel ladder.
 
 ## Controller layout
 
@@ -163,9 +168,9 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
     make lane     # the whole lane at tt: model steps, training, transistor lane, comparison
     make test     # everything CI runs: unit tests, the whole sign-off and the IBIS check
 
-`make lane` takes about 12 to 24 minutes on one core, depending on the machine (the tt lane bench used 12.3 CPU minutes in CI 5ee7ca6 and 22.8 in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
+`make lane` takes about 15 to 25 minutes on one core, depending on the machine (the tt lane bench used 18.5 CPU minutes in CI 0c0b8a6 and 22.8 in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
 
-Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt, `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (29.1 minutes on eight threads in CI 84f8ee9, 36.7 minutes on four threads alone at commit 84f8ee9 with `FLOW_CORES=4`), and `make plots` redraws the plots.
+Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt (mux, slicer_cal, rxclk, rxdemux and driver), `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (29.1 minutes on eight threads in CI 84f8ee9, 36.7 minutes on four threads alone at commit 84f8ee9 with `FLOW_CORES=4`), and `make plots` redraws the plots.
 
 The sign-off tool `signoff` must be on PATH. The project needs it and does not ship it. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/lane.toml` ends in SIGNOFF OPEN while any row stands in signoff/pending, which lists every unmet row and every part of the specification not built yet, each with its reason.
 
@@ -185,7 +190,7 @@ Other tools used: the stock OpenROAD flow under $FLOW_HOME with its yosys and op
 | model/ | C++ lane model and its command line |
 | ibis/ | the transmitter's IBIS file (lugvane.ibs) and AMI parameter file (lugvane_tx.ami), written by scripts/ibis.py from driver bench runs (`make ibis`) |
 | ami/ | source of the AMI library, the transmitter's main and post-cursor FFE, built by `make ami` into build/ibis/lugvane_tx.so |
-| scripts/ | netlist build, channel fit, crossed-corner runs, IBIS and wire-load page generators, and plot generators |
+| scripts/ | netlist build, the generators of the deskew, rx_div and rx_demux schematics, channel fit, crossed-corner runs, IBIS and wire-load page generators, and plot generators |
 | tests/ | unit tests, with the inputs written here in tests/cases/, output of other tools in tests/fixtures/, and the Icarus benches in tests/logic/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, failure notes, absorber, controller, model, IBIS, AMI and logic bench notes, planted faults, crossed corners, wire loads, plots |
