@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import time
 
 import numpy as np
 
@@ -60,18 +61,84 @@ def check_log(text):
             raise SimulationError("ngspice: " + text[line_start:line_end if line_end > 0 else None].strip())
 
 
+def with_usage(deck_text):
+    """The deck with ngspice's run statistics printed at the end of its control block.
+
+    A deck with no control block is returned as it is, and its run records CPU time alone.
+    """
+    ends = [match.start() for match in re.finditer(r"^\.endc\b", deck_text, re.IGNORECASE | re.MULTILINE)]
+    if not ends:
+        return deck_text
+    return deck_text[:ends[-1]] + "rusage all\n" + deck_text[ends[-1]:]
+
+
+STOP = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+USAGE = {
+    "accepted_points": re.compile(r"^Accepted timepoints\s*=\s*(\d+)", re.MULTILINE),
+    "rejected_points": re.compile(r"^Rejected timepoints\s*=\s*(\d+)", re.MULTILINE),
+    "analysis_s": re.compile(r"^Transient analysis time\s*=\s*([-+0-9.eE]+)", re.MULTILINE),
+}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([a-z]*)", text.lower())
+    if not match:
+        raise SimulationError(f"not a number: {text}")
+    unit = match.group(2)
+    if unit.startswith("meg"):
+        return float(match.group(1)) * 1e6
+    return float(match.group(1)) * SUFFIX.get(unit[:1], 1.0)
+
+
+def stop_time(deck_text):
+    """Simulated time of every transient in a deck, added up."""
+    return sum(spice_number(match.group(2)) for match in STOP.finditer(deck_text))
+
+
+def usage(log_text):
+    """Run statistics that 'rusage all' printed, added up over the deck's analyses."""
+    found = {}
+    for name, pattern in USAGE.items():
+        values = [float(value) for value in pattern.findall(log_text)]
+        if values:
+            found[name] = sum(values)
+    return found
+
+
+def write_cost(path, deck_text, log_text, cpu, wall):
+    """One run's cost beside its log: CPU and wall seconds, simulated time, time points."""
+    figures = {"cpu_s": cpu, "wall_s": wall, "stop_s": stop_time(deck_text)}
+    figures.update(usage(log_text))
+    with open(path, "w") as handle:
+        for name, value in figures.items():
+            handle.write(f"{name} = {value:.6g}\n")
+
+
+def child_cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return children.ru_utime + children.ru_stime
+
+
 def run(deck_text, name, directory=None, timeout=3600):
-    """Write the deck, run ngspice in batch on one thread and return its log."""
+    """Write the deck, run ngspice in batch on one thread and return its log.
+
+    The run's cost goes to NAME.cost beside the log.
+    """
     directory = directory or work_dir()
     deck = os.path.join(directory, name + ".sp")
     log = os.path.join(directory, name + ".log")
+    deck_text = with_usage(deck_text)
     with open(deck, "w") as handle:
         handle.write(deck_text)
+    cpu_before, wall_before = child_cpu(), time.monotonic()
     proc = subprocess.run(["ngspice", "-b", deck], cwd=directory, capture_output=True,
                           text=True, timeout=timeout)
+    cpu, wall = child_cpu() - cpu_before, time.monotonic() - wall_before
     text = proc.stdout + proc.stderr
     with open(log, "w") as handle:
         handle.write(text)
+    write_cost(os.path.join(directory, name + ".cost"), deck_text, text, cpu, wall)
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode}; see {log}")
     check_log(text)
