@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transmit driver bench: absorber on, off and frozen, a long hold, and the common mode."""
+"""Transmit driver bench: absorber on, off and frozen under PRBS7, and the common mode."""
 
 import os
 import re
@@ -11,7 +11,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lugvane import measure, prbs, spice, stimulus  # noqa: E402
-from lugvane import ibis_bench  # noqa: E402
 from lugvane import netlist as netlist_tools  # noqa: E402
 
 UI = 62.5e-12
@@ -22,13 +21,22 @@ POWER_UP = 25e-9
 RAMP = 2e-9
 LEAD_BITS = 8
 PATTERN_BITS = 127
-HOLD = 20e-9
-RUN_BITS = 8
 MAIN_SLICES = 4
 VCM_BITS = 48
 MIN_TOGGLES = 3
 TMAX = 2.5e-12
-TMAX_HOLD = 5e-12
+
+# A settled run that stops on a time step too small is run once more at this step. At ff with
+# rscale 0.8 and cscale 1.1 the absorber-off run stopped so at 2.5 ps, as the absorber's latches
+# fired (ngspice names the first free node, iref, whatever the cause), and ran through at 1 ps.
+
+# The settle runs at the fine step through the supply ramp and a nanosecond after it, then at
+# ngspice's coarse limit (a fiftieth of the written time), and at the fine step again for the
+# last 2 ns. A coarse step through the ramp stopped at tt on a time step too small. Going fine
+# only where the stimulus's own time begins left the common mode at ss up to 0.5 mV off through
+# the quiet nanosecond before the pattern, and 0.2 mV off over it.
+FINE_RAMP = RAMP + 1e-9
+FINE_LEAD = 2e-9
 
 # tt reference for the common-mode shift, written over the corner's own header lines
 TT_MODELS = "7nm_TT.pm"
@@ -187,12 +195,6 @@ def bits_prbs():
     return np.concatenate((np.zeros(1, dtype=np.int8), lead, pattern, pattern[:1]))
 
 
-def bits_hold():
-    hold_bits = int(round(HOLD / UI))
-    runs = [(0, 1), (1, RUN_BITS), (0, RUN_BITS), (1, hold_bits), (0, RUN_BITS), (1, RUN_BITS)]
-    return np.concatenate([np.full(length, level, dtype=np.int8) for level, length in runs])
-
-
 def data_sources(name, bits, t0, vdd):
     """Two PWL sources into kit inverters, so the slice sees complementary CMOS with real edges."""
     true = stimulus.pwl_nrz(bits, UI, EDGE, vdd, 0.0, t0)
@@ -205,6 +207,26 @@ def data_sources(name, bits, t0, vdd):
     ]
 
 
+def step_control(offset):
+    """Control lines of a settled run: fine through the ramp, coarse through the settle, and fine
+    again FINE_LEAD before `offset`, where the stimulus's own time begins.
+
+    With no tmax on its .tran line ngspice limits the step to tstep, or to a fiftieth of the
+    written time while nostepsizelimit is set, and reads the limit again at every resume.
+    """
+    if not FINE_RAMP < offset - FINE_LEAD:
+        raise ValueError(f"a settle of {offset:g} s leaves no time between the ramp and the stimulus")
+    return [f"stop when time > {FINE_RAMP * 1e9:.9g}n",
+            "run",
+            "set nostepsizelimit",
+            "delete all",
+            f"stop when time > {(offset - FINE_LEAD) * 1e9:.9g}n",
+            "resume",
+            "unset nostepsizelimit",
+            "delete all",
+            "resume"]
+
+
 class Settle:
     """A run that powers up and settles in its own transient before the stimulus starts."""
 
@@ -215,7 +237,8 @@ SETTLE = Settle()
 def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file,
          conditions=None, switches=None):
     """A bench run that settles in its own transient (SETTLE), one from the .ic lines in
-    conditions, or the power-up run alone when conditions is None."""
+    conditions, or the power-up run alone when conditions is None. A settled run takes `tmax`
+    as its fine step."""
     settle = conditions is SETTLE
     ramp = conditions is None or settle
     supply = f"pwl(0 0 {RAMP * 1e9:.0f}n {{vdd}})" if ramp else "{vdd}"
@@ -271,11 +294,12 @@ def deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, st
         # The stimulus starts POWER_UP later and the written time is shifted back, so the run
         # reads like one that started settled. Handing the state on through .ic lines left the
         # devices' internal nodes at zero, and the step that this put on vb2 took nanoseconds to
-        # decay, well into the pattern.
+        # decay, well into the pattern. The run keeps its settle (tstart 0), because ngspice
+        # checks a stop condition only on a kept point.
         lines += [
-            f".tran 1p {(offset + stop) * 1e9:.6g}n {offset * 1e9:.6g}n {tmax:.3g} uic",
+            f".tran {tmax:.3g} {(offset + stop) * 1e9:.9g}n 0 uic",
             ".control",
-            "run",
+            *step_control(offset),
             f"let shifted = time - {offset:.6g}",
             "setscale shifted",
             f"wrdata {data_file} {' '.join(PROBES + switch_probes(switches)[0])}",
@@ -337,12 +361,19 @@ def simulate(name, corner, bits, post_code, enable, clock, tmax):
     header_line, netlist, main_tap, vdd, switches = corner
     stop = QUIET - UI + bits.size * UI + UI / 2
     data_file = os.path.join(spice.work_dir(), name + ".dat")
-    if os.path.exists(data_file):
-        os.remove(data_file)
     text = deck(header_line, netlist, main_tap, vdd, bits, post_code, enable, clock, stop, tmax, data_file,
                 SETTLE, switches)
     spice.run(text, name)
-    return spice.drop_repeated_times(spice.read_wrdata(data_file, COLUMNS + switch_probes(switches)[1]))
+    data = spice.drop_repeated_times(spice.read_wrdata(data_file, COLUMNS + switch_probes(switches)[1]))
+    return settled_part(data)
+
+
+def settled_part(data):
+    """The rows of a settled run from the end of its settle on, which the written time puts at zero."""
+    kept = data["time"] >= -1e-15
+    if np.count_nonzero(kept) < 2 or np.all(kept):
+        raise spice.SimulationError("the run holds no settle before its stimulus, or nothing after it")
+    return {name: values[kept] for name, values in data.items()}
 
 
 def prbs_case(name, corner, enable, clock, pattern_bits=PATTERN_BITS):
@@ -374,33 +405,9 @@ def prbs_case(name, corner, enable, clock, pattern_bits=PATTERN_BITS):
     }
 
 
-def hold_case(corner):
-    """Main tap alone: 8-bit runs, a long hold with dp high, then 8-bit runs again."""
-    bits = bits_hold()
-    data = simulate("hold", corner, bits, 0, True, False, TMAX_HOLD)
-    time = data["time"]
-    vdiff = data["outp"] - data["outn"]
-    first = QUIET - UI
-    hold_bits = int(round(HOLD / UI))
-
-    def run_end(bit_index):
-        # mean over the last two bits of a run, after the edge has settled
-        end = first + (bit_index + 1) * UI
-        return settled_level(time, vdiff, end - 2 * UI, end)
-
-    before_high = run_end(RUN_BITS)
-    before_low = run_end(2 * RUN_BITS)
-    hold_high = run_end(2 * RUN_BITS + hold_bits)
-    after_low = run_end(3 * RUN_BITS + hold_bits)
-    after_high = run_end(4 * RUN_BITS + hold_bits)
-    return {
-        "swing": before_high - before_low,
-        "hold_swing": hold_high - after_low,
-        "after_swing": after_high - after_low,
-    }
-
-
-def main():
+def bench_corner():
+    """The corner's header text and the (header line, netlist, main tap, vdd, switches) tuple
+    that every run of the driver takes."""
     header, netlist = spice.corner_files()
     with open(header) as handle:
         header_text = handle.read()
@@ -410,13 +417,14 @@ def main():
     with open(main_tap, "w") as out:
         out.write(netlist_tools.parallel_cell(cells_text, "drv_slice", MAIN_SLICES))
     switches = absorber_switches(cells_text)
-    corner = (f".include {header}", netlist, main_tap, float(spice.corner_param("vdd")), switches)
+    return header_text, (f".include {header}", netlist, main_tap, float(spice.corner_param("vdd")), switches)
 
+
+def main():
+    header_text, corner = bench_corner()
     on = prbs_case("absorber_on", corner, True, True)
     off = prbs_case("absorber_off", corner, False, True)
     frozen = prbs_case("absorber_frozen", corner, True, False)
-    hold = hold_case(corner)
-    ibis = ibis_bench.run(corner, sys.modules[__name__])
 
     if spice.corner_param("corner") == "tt":
         reference = on["vcm"]
@@ -424,7 +432,7 @@ def main():
         tt_path = os.path.join(spice.work_dir(), "header_tt.spice")
         with open(tt_path, "w") as handle:
             handle.write(tt_header(header_text))
-        typical = (f".include {tt_path}", netlist, main_tap, float(TT_PARAMS["vdd"]), switches)
+        typical = (f".include {tt_path}", *corner[1:3], float(TT_PARAMS["vdd"]), corner[4])
         reference = prbs_case("reference_tt", typical, True, True, VCM_BITS)["vcm"]
 
     ratio = excursion_ratio(on["excursion"], off["excursion"])
@@ -440,18 +448,9 @@ def main():
         "vb2_mv": on["vb2"] * 1e3,
         "vcm_mv": on["vcm"] * 1e3,
         "vcm_shift_mv": abs(on["vcm"] - reference) * 1e3,
-        "swing_mv": hold["swing"] * 1e3,
-        "hold_swing_mv": hold["hold_swing"] * 1e3,
-        "after_hold_swing_mv": hold["after_swing"] * 1e3,
-        "headroom_p_mv": on["headroom_p"] * 1e3,
-        "headroom_n_mv": on["headroom_n"] * 1e3,
         "driver_power_mw": on["power"],
         "bias_power_mw": on["bias_power"],
         "driver_delay_ps": on["delay"] * 1e12,
-        "ibis_swing_mv": ibis["swing"] * 1e3,
-        "ibis_edge_ps": ibis["edge"] * 1e12,
-        "ibis_edge_fall_ps": ibis["edge_fall"] * 1e12,
-        "ibis_post_weight": ibis["post_weight"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

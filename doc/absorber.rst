@@ -47,6 +47,9 @@ Results
 The driver bench runs PRBS7 with the full post tap three times: absorber on, absorber off (en low)
 and frozen (no clock, so capacitor 1 stays joined and is never reset). absorber_ratio is the peak
 vb2 excursion, either way from the settled vb2, with the absorber on over the same with it off.
+Besides these runs the bench holds only a shorter one on typical models at ss and ff, the common
+mode's reference, so the interlock fault reruns little more than the absorber. Leg headroom, the
+swing around a long hold and the IBIS tables come from the drvlevels bench.
 The specification's row is at most 0.25 at the slow corner. Our own row absorber_toggling asks that
 the toggling absorber beat the frozen one, so absorber_gain (frozen ratio less toggling ratio) must
 be above zero at every corner.

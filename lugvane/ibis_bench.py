@@ -33,6 +33,7 @@ SWEEP = (-1.25, 2.25)
 TABLE = (-1.2, 2.2)
 TABLE_STEP = 0.01
 TMAX_IV = 2.5e-12
+POWER_UP_STEP = 20e-12
 
 # absorber clock and its ping-pong half rate, which ride on the pin current
 RIPPLE = (1 / CLOCK, 1 / (2 * CLOCK))
@@ -206,7 +207,8 @@ def power_up(corner, bench, data_high, post_code):
     lines.
 
     We hand the state on through .ic lines, because a run that also settled in its own transient
-    would spend the whole ramp at these runs' fine time steps.
+    would spend the whole ramp at these runs' fine time steps. The step is held to 20 ps through the
+    ramp and lifted after it, as in the driver bench's settle.
     """
     header_line, netlist, main_tap, vdd, _ = corner
     name = f"ibis_power_up_{'high' if data_high else 'low'}_post{post_code}"
@@ -218,8 +220,11 @@ def power_up(corner, bench, data_high, post_code):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1n {bench.POWER_UP * 1e9:.6g}n 0 20p uic",
-        "linearize",
+        f"stop when time > {bench.FINE_RAMP * 1e9:.6g}n",
+        f"tran {POWER_UP_STEP * 1e12:g}p {bench.POWER_UP * 1e9:.6g}n 0 uic",
+        "set nostepsizelimit",
+        "delete all",
+        "resume",
         f"wrdata {data_file} all",
         ".endc",
         ".end",

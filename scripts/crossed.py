@@ -25,6 +25,7 @@ BENCHES = [
     ("mux", "tx_mux4, tx_mux2"),
     ("dcc", "dcc, duty_det"),
     ("driver", "drv_slice, drv_bias, absorber, drv_term"),
+    ("drvlevels", "drv_slice, drv_bias, absorber, drv_term"),
     ("slicer_cal", "rx_term, sa_slicer"),
     ("rxclk", "cml2cmos, deskew"),
     ("rxdemux", "rx_div, rx_demux"),

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 
 import numpy as np
 import pytest
@@ -122,14 +123,6 @@ def test_output_delay_and_bit_levels():
     assert centres == pytest.approx(first + 30e-12 + (np.arange(3) + 0.5) * driver.UI)
 
 
-def test_hold_pattern_holds_dp_high_for_the_whole_stretch():
-    bits = driver.bits_hold()
-    hold_bits = int(round(driver.HOLD / driver.UI))
-    start = 1 + 2 * driver.RUN_BITS
-    assert np.all(bits[start:start + hold_bits] == 1)
-    assert bits[start - 1] == 0 and bits[start + hold_bits] == 0
-
-
 def test_first_edge_finds_the_first_change():
     assert driver.first_edge([0, 0, 1, 1, 0]) == 2
     assert driver.first_edge([1, 0, 0]) == 1
@@ -198,3 +191,85 @@ def test_switch_counts_need_every_wave():
     switches = {"c1": {"join": "a", "reset": "b"}}
     with pytest.raises(KeyError):
         driver.switch_counts(time, {"join_c1": np.zeros(101)}, switches, 0.35, 0.0, 1e-9)
+
+
+# settle and step control
+
+def test_step_control_settles_coarsely_between_ramp_and_stimulus():
+    lines = driver.step_control(25e-9)
+    assert lines == ["stop when time > 3n", "run", "set nostepsizelimit", "delete all",
+                     "stop when time > 23n", "resume", "unset nostepsizelimit", "delete all", "resume"]
+    assert driver.step_control(40e-9)[4] == "stop when time > 38n"
+
+
+@pytest.mark.parametrize("offset", [5e-9, 3e-9, 0.0])
+def test_step_control_refuses_a_settle_too_short(offset):
+    with pytest.raises(ValueError):
+        driver.step_control(offset)
+
+
+def deck_text(conditions):
+    bits = np.array([0, 1, 1, 0, 1], dtype=np.int8)
+    return driver.deck(".include header.spice", "cells.spice", "main.spice", 0.7, bits, 7, True, True,
+                       1.5e-9, 2.5e-12, "run.dat", conditions, {})
+
+
+def test_settled_deck_leaves_tmax_to_the_step_control():
+    text = deck_text(driver.SETTLE)
+    tran = [line for line in text.splitlines() if line.startswith(".tran")]
+    assert tran == [".tran 2.5e-12 26.5n 0 uic"]
+    assert "set nostepsizelimit" in text and text.count("resume") == 2
+    assert "iref vdd_bias iref pwl(0 0 2n 20u)" in text
+
+
+def test_started_deck_is_unchanged():
+    text = deck_text([".ic v(vb2)=0.3"])
+    assert "iref vdd_bias iref 20u" in text and "nostepsizelimit" not in text
+    assert ".tran 1p 1.5e-09 0 2.5e-12 uic" in text
+
+
+def test_settled_part_starts_at_the_stimulus():
+    data = {"time": np.array([-2e-9, -1e-9, 0.0, 1e-12, 2e-12]), "vb2": np.arange(5.0)}
+    kept = driver.settled_part(data)
+    assert list(kept["time"]) == [0.0, 1e-12, 2e-12] and list(kept["vb2"]) == [2.0, 3.0, 4.0]
+    with pytest.raises(driver.spice.SimulationError):
+        driver.settled_part({"time": np.array([0.0, 1e-12]), "vb2": np.zeros(2)})
+    with pytest.raises(driver.spice.SimulationError):
+        driver.settled_part({"time": np.array([-2e-9, -1e-9]), "vb2": np.zeros(2)})
+
+
+def fake_runs(tmp_path, failure):
+    """A spice.run that fails the first run with `failure` in its log and writes data for the rest."""
+    steps = []
+
+    def run(text, name):
+        steps.append((name, float(re.search(r"^\.tran (\S+)", text, re.MULTILINE).group(1))))
+        if len(steps) == 1:
+            (tmp_path / f"{name}.log").write_text(failure)
+            raise driver.spice.SimulationError("ngspice exited 1")
+        time = np.linspace(-1e-9, 2e-9, 31)
+        columns = [np.full(time.size, 0.3)] * len(driver.COLUMNS)
+        rows = np.column_stack([value for column in columns for value in (time, column)])
+        np.savetxt(re.search(r"wrdata (\S+)", text).group(1), rows)
+
+    return run, steps
+
+
+def test_simulate_stops_on_a_time_step_too_small(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run, steps = fake_runs(tmp_path, 'Timestep too small; trouble with node "iref"\n')
+    monkeypatch.setattr(driver.spice, "run", run)
+    corner = (".include header.spice", "cells.spice", "main.spice", 0.7, {})
+    with pytest.raises(driver.spice.SimulationError):
+        driver.simulate("absorber_off", corner, np.array([0, 1, 0], dtype=np.int8), 7, False, True, 2.5e-12)
+    assert steps == [("absorber_off", 2.5e-12)]
+
+
+def test_simulate_stops_on_any_other_failure(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run, steps = fake_runs(tmp_path, "Error on line 12: unknown model nmos_lvt\n")
+    monkeypatch.setattr(driver.spice, "run", run)
+    corner = (".include header.spice", "cells.spice", "main.spice", 0.7, {})
+    with pytest.raises(driver.spice.SimulationError):
+        driver.simulate("absorber_on", corner, np.array([0, 1, 0], dtype=np.int8), 7, True, True, 2.5e-12)
+    assert len(steps) == 1
