@@ -79,6 +79,12 @@ does for the model (rows ami_height and ami_width). It proceeds as follows:
    both pads from the model's parameters. We use r_out because the package team's tool will see
    the IBIS driver's own resistance, not the model's, and the AMI eye should test what they get.
    The IBIS edge is taken as the current's own edge, as ``drv_edge_ps`` is in the model.
+   The near pad stands for the pad in the IBIS C_comp, so before the step ``near_end()`` takes the
+   model's pad (``pad_cap_f`` times ``cscale``) out of the corner's C_comp. What is left is the
+   driver's own capacitance, which the IBIS edge already carries because the tables were taken
+   with it on the pins, so it is not added again. The eye stops with a message when that rest is
+   negative (C_comp without the pad) or half a pad or more (the pad twice), or when any row of
+   ``[Package]`` is not zero, because the AMI eye has no package of its own.
 4. The step times 2I (one stimulus unit is the whole transition from −I to +I) is differentiated
    on a 0.5 ps grid into the impulse handed to ``AMI_Init``, with the trained post code.
 5. The lane's PRBS7 sequence runs through ``AMI_GetWave`` in blocks of 64 bits and is convolved
@@ -100,10 +106,10 @@ Results
 
 ``scripts/ami_eye.py`` prints the model eye and the AMI eye of one parameter file and its trained
 codes without the transistor lane. With ``--model-driver`` the IBIS figures are replaced by the
-model's own driver (its swing scaled to the fixture, its edge, and the back termination as r_out),
-so the two eyes differ only by the library and the duty error. With ``--corner`` it reads the
-IBIS and ``.ami`` files as the lane bench does. The following figures come from
-``--model-driver``, at tt with ``tests/cases/model_tt.params`` and at ss and ff with the
+model's own driver (its swing scaled to the fixture, its edge, the back termination as r_out and
+the model's pad as C_comp), so the two eyes differ only by the library and the duty error. With
+``--corner`` it reads the IBIS and ``.ami`` files as the lane bench does. The following figures
+come from ``--model-driver``, at tt with ``tests/cases/model_tt.params`` and at ss and ff with the
 ``model.params`` of the model bench's run folders from a CI run, each with the codes the
 controller trained on it:
 
@@ -125,3 +131,10 @@ With the duty table set flat at 50%, ``tests/test_ami.py`` holds the AMI wave to
 within 0.05 mV at every sample, for post codes 0 and 7. The eyes from the IBIS file's own figures
 and the comparison with the transistor eye come from the lane bench, which was not run for these
 figures.
+
+The lane bench's AMI steps alone, run on the ``model.params`` of the lane bench runs of commit
+af91f6d at tt and ss with the codes that the controller trained on them (post code 5 at tt and
+7 at ss), give 128.58 mV and 0.953 UI at tt and 78.97 mV and 0.953 UI at ss. The eye is the same
+with the IBIS file that holds the pad in C_comp as with the earlier one that held it in C_pkg,
+because the model's near pad was the one counted before and is the one counted now, and the
+swing, edge and r_out did not change.

@@ -57,7 +57,8 @@ its operating point, and the capacitive current C_comp dV/dt is taken out of the
 tone gives C_comp as the quadrature part of the pin admittance, fitted together with the
 absorber clock's ripple at 8 and 4 GHz.
 
-The IBIS runs add about three CPU minutes to the driver bench at each corner.
+The IBIS runs took 1.46, 1.45 and 1.56 of the driver bench's 6.27, 7.31 and 7.65 CPU minutes at
+tt, ss and ff in the runs that wrote the committed files.
 
 Run-folder files
 ----------------
@@ -99,11 +100,19 @@ every IBIS run has passed. The keywords are filled as follows:
   the first 200 ps and at 2 ps after. The first rising and first falling tables are outp and
   outn on the rising edge, and the second ones are outn and outp on the falling edge, so each
   pair shares its time base and its difference is the differential edge.
-* ``C_comp`` is the mean of the four tone fits.
-* ``[Package]`` holds the pad and ESD capacitance, 120 fF with the capacitors' ±10% spread, as
-  C_pkg, and zero R_pkg and L_pkg. The waveforms were taken at the driver's own pins, so the pad
-  must not be in C_comp. A package team replaces this with its own package model and keeps the
-  pad capacitance.
+* ``C_comp`` is the die's capacitance on each pin: the driver's own output capacitance (the mean
+  of the four tone fits) and the pad and ESD capacitance. The pad is the 120 fF of the channel
+  deck's pad subckt times the run's cscale, which ``scripts/ibis.py`` reads from the
+  ``header.spice`` that signoff wrote into each run folder (1.0 at tt, 1.1 at ss and 0.9 at ff).
+  IBIS asks for the smallest and the largest value in C_comp's min and max columns, so C_comp
+  holds the tt value, then the smallest and the largest of the three corners, and
+  ``[C Comp Corner]`` holds each corner's own value in the typ, min and max columns as the other
+  keywords do (tt, ss, ff). The generator refuses a run whose own C_comp is half the pad or more,
+  because such a run already had the pad on its pins and the pad would be counted twice.
+* ``[Package]`` has R_pkg, L_pkg and C_pkg at zero in every column, with a comment above it
+  saying that the pad is in C_comp and that the user's package model goes there. IBIS requires
+  the keyword in every component with typ values for all three, and pyibis-ami's parser fails
+  without it and needs at least one entry in it, so the zeros stay in the file.
 * ``[Diff Pin]`` pairs outp with outn, with vdiff 0 V as IBIS asks for an output-only pair and
   no delay between the pins.
 * ``[Algorithmic Model]`` names ``Executable Linux_gcc_64 lugvane_tx.so lugvane_tx.ami``. IBIS
@@ -137,11 +146,13 @@ Python the same files open as follows:
    weight = ibis.ami_parameters("build/ibis/lugvane_tx.ami", "ss")["post_weight"]
 
 ``corner_view()`` parses the file with pyibis-ami and returns the swing, both edges, r_out
-(the mean of the pull-down and pull-up slopes between 0.30 and 0.40 V), the fixture and C_comp
-at one corner. Note that pyibis-ami skips the waveform tables and ``[Diff Pin]``, so
-``lugvane/ibis.py`` reads the waveforms itself and refuses any row it can't read. It also
-references every column of ``[Pullup]`` to the typical vdd, so ``corner_view()`` does that
-reference itself with the corner's own ``[Voltage Range]`` value.
+(the mean of the pull-down and pull-up slopes between 0.30 and 0.40 V), the fixture, the
+corner's C_comp and the largest magnitude in each row of ``[Package]`` at one corner. Note that
+pyibis-ami skips the waveform tables, ``[C Comp Corner]`` and ``[Diff Pin]``, so
+``lugvane/ibis.py`` reads the waveforms and ``[C Comp Corner]`` itself and refuses any row it
+can't read, or a corner value outside C_comp's range. pyibis-ami also references every column of
+``[Pullup]`` to the typical vdd, so ``corner_view()`` does that reference itself with the
+corner's own ``[Voltage Range]`` value.
 
 Checks
 ------
@@ -150,10 +161,14 @@ Checks
 holds ``corner_view()`` to known answers on ``tests/cases/ibis_small.ibs``. ``make test`` runs
 ``make ibis-check`` after the sign-off. ``scripts/ibis_check.py`` reads ``ibis_swing_mv``,
 ``ibis_edge_ps`` and ``ibis_post_weight`` from the driver bench's ``command.log`` under
-``build/signoff/lane/spec/driver/`` at each corner and holds the committed files to them:
-swing within 2%, rising edge within 1 ps and post_weight within 2%. A missing run folder or
-figure fails the check, as does a miss, which names its corner. A failure means that the
-driver changed since the files were written, and ``make ibis`` must be run again.
+``build/signoff/lane/spec/driver/`` at each corner, and the driver's C_comp from
+``ibis_figures.txt`` and cscale from ``header.spice`` in the same folder. It holds the committed
+files to them: swing within 2%, rising edge within 1 ps, post_weight within 2%, and C_comp within
+2% of the driver's C_comp plus the pad at the corner's cscale. Every row of ``[Package]`` must be
+zero, so that the pad is counted once. A missing run folder, file or figure fails the check, as
+does a miss, which names its corner. A failure means that the driver changed since the files
+were written, and ``make ibis`` must be run again. ``--bench`` names another bench folder for
+runs that write the same files.
 
 Limits
 ------
@@ -169,6 +184,11 @@ Limits
   the hold case's settled swing). The fixture holds the common mode at 0.35 V, and the
   common-mode loop sets the tail current, so the loop sits at another operating point on each
   load. The tail current itself was not probed.
+* The V-t tables were taken at the driver's pins without the pad, while C_comp holds the pad. A
+  tool that derives its switching coefficients from these tables with the whole C_comp drives
+  the pad harder during the edge than the transistors do, so its edge into a load comes out
+  faster than the transistor driver's. Tables taken with the pad on each pin would remove
+  this, and the tone fit would then hold the pad itself.
 * The tables start from .ic lines, which leave the devices' internal nodes at zero, so vb2
   starts with a small step that decays over nanoseconds. The V-t edges fall at 1.06 and
   2.06 ns and the V-I ramps start at 1.25 ns, so some of that step is in the tables. Its size
@@ -177,21 +197,24 @@ Limits
 Results
 -------
 
-The committed files were written by ``make ibis IBIS_JOBS=3`` at commit 2e67685, from the
-driver bench runs in ``build/ibis_runs`` at tt, ss and ff (the files' first lines name them).
-The IBIS runs took about 3 of the bench's 11.8, 13.4 and 14.2 CPU minutes at tt, ss and ff. The
-figures below are read back from the committed files with ``corner_view()`` and
-``ami_parameters()``.
+The committed files were written by ``scripts/ibis.py`` from driver bench runs of commit af91f6d
+at tt, ss and ff (``signoff sim signoff/lane.toml driver --corner tt,ss,ff -j 2`` in a worktree of
+that commit), whose folders the files' first lines name. Their V-I, V-t and ramp tables are the
+same, digit for digit, as those that ``make ibis`` wrote at commit 2e67685, so only the die
+capacitance and the package changed. The figures below are read back from the committed files
+with ``corner_view()`` and ``ami_parameters()``, and C_comp is each corner's own value.
 
-======  ==========  ==========  ==========  ===========  =========  ========
+======  ==========  ==========  ==========  ===========  =========  =========
 Corner  Swing (mV)  Rise (ps)   Fall (ps)   post_weight  r_out (Ω)  C_comp
-======  ==========  ==========  ==========  ===========  =========  ========
-tt      224.7       7.75        7.76        0.2425       118.4      17.4 fF
-ss      156.1       10.65       10.66       0.2268       104.8      16.3 fF
-ff      272.2       5.98        5.94        0.2501       131.4      20.8 fF
-======  ==========  ==========  ==========  ===========  =========  ========
+======  ==========  ==========  ==========  ===========  =========  =========
+tt      224.7       7.75        7.76        0.2425       118.4      137.4 fF
+ss      156.1       10.65       10.66       0.2268       104.8      148.3 fF
+ff      272.2       5.98        5.94        0.2501       131.4      128.8 fF
+======  ==========  ==========  ==========  ===========  =========  =========
 
+Of each C_comp, 17.4, 16.3 and 20.8 fF are the driver's own and 120, 132 and 108 fF the pad.
 The two pins' V-I tables agree to within 0.1 µA between the rails at every corner. Where the
 fixture's load line crosses them, the tables give the settled V-t levels to within 3% at tt and
 ss and 6% at ff. ``make ibis-check`` holds them against the sign-off's own driver bench runs at
-the end of every ``make test``.
+the end of every ``make test``. Against the runs that wrote them it passed at every corner, and
+it failed at every corner on the earlier files, whose C_comp lacked the pad and whose C_pkg held it.

@@ -19,6 +19,7 @@ SAMPLE = 0.5e-12
 BITS_PER_CALL = 64
 
 VIEW_KEYS = ("swing_mv", "edge_ps", "r_out_ohm", "r_fixture_ohm")
+PACKAGE_KEYS = ("r_pkg_max", "l_pkg_max", "c_pkg_max")
 
 
 class AmiError(RuntimeError):
@@ -105,19 +106,25 @@ def checked_view(view):
     return view
 
 
+def read_params(params):
+    with open(params) as handle:
+        return model_params.parse_params(handle.read())
+
+
 def model_driver_view(params, fixture_ohm=50.0):
     """IBIS figures of the lane model's own driver, and its post weight, from a parameter file.
 
-    The model's swing is taken on the channel, so it is scaled to the fixture's load.
+    The model's swing is taken on the channel, so it is scaled to the fixture's load. Its pins
+    carry the model's pad and no package.
     """
-    with open(params) as handle:
-        values = model_params.parse_params(handle.read())
+    values = read_params(params)
     termination = values["term_ohm"] * values["rscale"]
     far_path = termination + values["line_dc_resistance_ohm"]
     on_channel = termination * far_path / (termination + far_path)
     on_fixture = termination * fixture_ohm / (termination + fixture_ohm)
     view = {"swing_mv": values["drv_swing_post0_mv"] * on_fixture / on_channel, "edge_ps": values["drv_edge_ps"],
-            "r_out_ohm": termination, "r_fixture_ohm": fixture_ohm}
+            "r_out_ohm": termination, "r_fixture_ohm": fixture_ohm,
+            "c_comp_f": values["pad_cap_f"] * values["cscale"], **dict.fromkeys(PACKAGE_KEYS, 0.0)}
     weight = (values["drv_swing_post0_mv"] - values["drv_swing_post7_mv"]) / values["drv_swing_post0_mv"]
     return checked_view(view), weight
 
@@ -133,12 +140,36 @@ def driver_current(view):
     return view["swing_mv"] * 1e-3 / (4 * load)
 
 
+def near_end(params, view):
+    """The driver's own share of C_comp, once the model's near pad is taken out of it.
+
+    The model's channel puts its pad beside r_out at the near end, and that pad stands for the one
+    in the IBIS C_comp, so C_comp must hold exactly one pad and the package must be empty. The
+    driver's own share is left out of the channel, because the IBIS edge was taken with it on the pins.
+    """
+    values = read_params(params)
+    pad = values["pad_cap_f"] * values["cscale"]
+    for key in PACKAGE_KEYS:
+        value = view.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != 0:
+            raise AmiError(f"the IBIS view's {key} is {value!r}; the AMI eye has no package, so it must be 0")
+    c_comp = view.get("c_comp_f")
+    if isinstance(c_comp, bool) or not isinstance(c_comp, (int, float)) or not math.isfinite(c_comp):
+        raise AmiError(f"the IBIS view's c_comp_f is {c_comp!r}, not a number")
+    driver = c_comp - pad
+    if not -1e-3 * pad <= driver < pad / 2:
+        raise AmiError(f"C_comp of {c_comp * 1e15:.2f} fF does not hold the model's {pad * 1e15:.2f} fF pad "
+                       "exactly once")
+    return max(driver, 0.0)
+
+
 def channel_impulse(params, view, work):
     """Impulse (V/s) of the IBIS driver's whole transition on the model's channel, and its first time.
 
     The stimulus steps by one unit for a transition from -I to +I, so the step is scaled by 2 I.
     """
     view = checked_view(view)
+    near_end(params, view)
     work = os.path.abspath(work)
     out = os.path.join(work, "ami_step.txt")
     time, step = lanemodel.step_response(os.path.abspath(params), view["edge_ps"], view["r_out_ohm"], SAMPLE, out,

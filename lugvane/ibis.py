@@ -1,5 +1,6 @@
 """Corner views of the transmitter's IBIS and AMI files, read through pyibis-ami."""
 
+import os
 import re
 
 import numpy as np
@@ -8,6 +9,10 @@ from pyibisami.ibis.file import IBISModel
 from pyibisami.ibis.parser import ParseError, number
 
 from . import ibis_measure
+from . import model_params as mp
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHANNEL_DECK = os.path.join(ROOT, "spice", "channel.sp")
 
 # IBIS columns: tt is typ, ss is min and ff is max
 COLUMNS = {"tt": 0, "ss": 1, "ff": 2}
@@ -16,6 +21,7 @@ CORNER_NAMES = {"tt": "typ", "ss": "min", "ff": "max"}
 WAVEFORM_KEYWORDS = {"rising waveform": "rising", "falling waveform": "falling"}
 KEYWORD = re.compile(r"^\[([^\]]+)\](.*)$")
 SUBPARAMETER = re.compile(r"^([A-Za-z_]+)\s*=\s*(\S+)\s*$")
+CSCALE = re.compile(r"^\.param\s+cscale\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def _column(corner):
@@ -31,13 +37,58 @@ def _number(text, where):
         raise ValueError(f"{where}: {text!r} is not an IBIS number") from None
 
 
-def _model(ibs_path):
-    """The file's one [Model], parsed by pyibis-ami, which raises on any syntax error."""
+def _parsed(ibs_path):
+    """The file's one [Component] and one [Model], parsed by pyibis-ami, which raises on any syntax error."""
     ibis = IBISModel(ibs_path)
-    models = ibis.model_dict["models"]
-    if len(models) != 1:
-        raise ValueError(f"{ibs_path} holds {len(models)} models, expected one")
-    return next(iter(models.values()))
+    found = {}
+    for kind in ("components", "models"):
+        items = ibis.model_dict[kind]
+        if len(items) != 1:
+            raise ValueError(f"{ibs_path} holds {len(items)} {kind}, expected one")
+        found[kind] = next(iter(items.values()))
+    return found["components"], found["models"]
+
+
+def c_comp_corner(ibs_path):
+    """C_comp of [C Comp Corner] (typ, min, max), or None when the file has none.
+
+    pyibis-ami skips this keyword, so it is read here.
+    """
+    values = None
+    inside = False
+    with open(ibs_path) as handle:
+        for line_number, raw in enumerate(handle, 1):
+            match = KEYWORD.match(raw)
+            if match:
+                inside = " ".join(match.group(1).replace("_", " ").split()).lower() == "c comp corner"
+                if inside and values is not None:
+                    raise ValueError(f"{ibs_path}:{line_number}: a second [C Comp Corner]")
+                continue
+            text = raw.split("|", 1)[0].strip()
+            if not inside or not text:
+                continue
+            fields = text.split()
+            where = f"{ibs_path}:{line_number}"
+            if fields[0].lower() != "c_comp" or len(fields) != 4 or values is not None:
+                raise ValueError(f"{where}: [C Comp Corner] takes one C_comp row of typ, min and max, got {text!r}")
+            values = [_number(field, where) for field in fields[1:]]
+    return values
+
+
+def package(ibs_path):
+    """R_pkg, L_pkg and C_pkg of the component's [Package], each the largest magnitude of its columns."""
+    component, _ = _parsed(ibs_path)
+    return _package(component, ibs_path)
+
+
+def _package(component, ibs_path):
+    values = {}
+    for name in ("r_pkg", "l_pkg", "c_pkg"):
+        columns = component._pkg.get(name)
+        if not isinstance(columns, (list, tuple)) or not columns:
+            raise ValueError(f"{ibs_path}: [Package] has no {name.upper()}")
+        values[name] = max(abs(float(value)) for value in columns)
+    return values
 
 
 def waveforms(ibs_path):
@@ -129,7 +180,7 @@ def corner_view(ibs_path, corner):
     against outn and the second the falling one.
     """
     column = _column(corner)
-    model = _model(ibs_path)
+    component, model = _parsed(ibs_path)
     tables = waveforms(ibs_path)
     if len(tables["rising"]) != 2 or len(tables["falling"]) != 2:
         raise ValueError(f"{ibs_path} holds {len(tables['rising'])} rising and {len(tables['falling'])} "
@@ -168,9 +219,23 @@ def corner_view(ibs_path, corner):
         "r_out_pullup_ohm": resistances["pullup"],
         "r_fixture_ohm": r_fixture,
         "v_fixture_v": v_fixture,
-        "c_comp_f": _corner_value(model.c_comp, column, "C_comp"),
+        "c_comp_f": _c_comp(ibs_path, model, column),
         "vdd_v": voltage_range[column],
+        **{f"{name}_max": value for name, value in _package(component, ibs_path).items()},
     }
+
+
+def _c_comp(ibs_path, model, column):
+    """The corner's C_comp: its [C Comp Corner] value, which C_comp's range must hold, or C_comp's column."""
+    corner_values = c_comp_corner(ibs_path)
+    if corner_values is None:
+        return _corner_value(model.c_comp, column, "C_comp")
+    span = [_corner_value(model.c_comp, index, "C_comp") for index in (1, 2)]
+    for value in corner_values:
+        if not span[0] * (1 - 1e-6) <= value <= span[1] * (1 + 1e-6):
+            raise ValueError(f"{ibs_path}: [C Comp Corner] holds {value:.4g} F, outside C_comp's "
+                             f"{span[0]:.4g} to {span[1]:.4g} F")
+    return corner_values[column]
 
 
 def _corner_value(value, column, name):
@@ -208,3 +273,42 @@ def ami_parameters(ami_path, corner):
         "post_code": int(code.pdefault if code.pdefault is not None else code.pvalue),
         "post_code_max": int(code.pmax),
     }
+
+
+# die capacitance
+# The pad and ESD capacitance sits on every pin of the die, so it belongs in C_comp. The driver
+# bench's fixture runs leave it off, and their tone gives the driver's own capacitance alone.
+
+def pad_capacitance(channel_deck=CHANNEL_DECK):
+    """Nominal pad and ESD capacitance of one pin, from the channel deck's pad subckt."""
+    with open(channel_deck) as handle:
+        return mp.pad_capacitance(handle.read())
+
+
+def run_cscale(folder):
+    """Capacitor scale of a bench run, from the corner header that signoff wrote into its folder."""
+    path = os.path.join(folder, "header.spice")
+    if not os.path.isfile(path):
+        raise ValueError(f"{folder} holds no header.spice")
+    with open(path) as handle:
+        found = CSCALE.findall(handle.read())
+    if len(found) != 1:
+        raise ValueError(f"{path} sets cscale {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"{path}: cscale = {found[0]!r} is not a number") from None
+    if not value > 0:
+        raise ValueError(f"{path}: cscale = {value:g}")
+    return value
+
+
+def die_capacitance(driver_f, cscale, pad_f):
+    """C_comp of one corner: the driver's own output capacitance and the pad at the corner's cscale.
+
+    A driver capacitance of half the pad or more means that the runs already held the pad.
+    """
+    if not 0 < driver_f < pad_f / 2:
+        raise ValueError(f"a driver C_comp of {driver_f * 1e15:.2f} fF is not the driver's own capacitance, "
+                         f"which must lie between 0 and half the {pad_f * 1e15:.0f} fF pad")
+    return driver_f + pad_f * cscale

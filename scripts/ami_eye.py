@@ -59,6 +59,7 @@ def main():
         "ami_swing_mv": round(view["swing_mv"], 3),
         "ami_edge_ps": round(view["edge_ps"], 3),
         "ami_r_out_ohm": round(view["r_out_ohm"], 3),
+        "ami_c_comp_ff": round(view["c_comp_f"] * 1e15, 3),
         "ami_post_weight": round(weight, 4),
     }
     for name, value in figures.items():

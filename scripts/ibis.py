@@ -9,7 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lugvane import ibis_bench, ibis_measure  # noqa: E402
+from lugvane import ibis, ibis_bench, ibis_measure  # noqa: E402
 
 # IBIS columns typ, min and max
 CORNERS = ("tt", "ss", "ff")
@@ -19,10 +19,6 @@ MODEL = "lugvane_tx_out"
 IBS_NAME = "lugvane.ibs"
 AMI_NAME = "lugvane_tx.ami"
 LIBRARY_NAME = "lugvane_tx.so"
-
-# pad and ESD capacitance of each pin, with the spread of the kit's capacitors
-PAD_CAP = 120e-15
-CAP_SPREAD = (0.9, 1.1)
 
 IV_STEP = 0.05
 
@@ -54,10 +50,22 @@ def load_run(folder, corner):
             raise GeneratorError(f"{folder}: {name} = {value!r} is not a number") from None
     return {
         "figures": numbers,
+        "cscale": ibis.run_cscale(folder),
         "rising": ibis_measure.read_table(os.path.join(folder, files["rising"]), ibis_bench.WAVE_COLUMNS),
         "falling": ibis_measure.read_table(os.path.join(folder, files["falling"]), ibis_bench.WAVE_COLUMNS),
         "iv": ibis_measure.read_table(os.path.join(folder, files["iv"]), ibis_bench.IV_COLUMNS),
     }
+
+
+def die_capacitance(runs, pad):
+    """C_comp at tt, ss and ff."""
+    values = []
+    for corner, run in zip(CORNERS, runs):
+        try:
+            values.append(ibis.die_capacitance(run["figures"]["c_comp_f"], run["cscale"], pad))
+        except ValueError as error:
+            raise GeneratorError(f"the {corner} run: {error}") from None
+    return values
 
 
 def same_everywhere(runs, name):
@@ -143,6 +151,8 @@ def ibs_text(runs, folders):
     volts, pulldown, pullup = iv_tables(runs)
     grid, rising, falling = waveform_tables(runs)
     ramps = {edge: [ramp(run, edge) for run in runs] for edge in ("rising", "falling")}
+    pad = ibis.pad_capacitance()
+    c_comp = die_capacitance(runs, pad)
 
     lines = header(folders) + [
         "[IBIS Ver]       7.0",
@@ -152,18 +162,22 @@ def ibs_text(runs, folders):
         "                 ASAP7 predictive PDK, schematic netlists, at tt (typ),",
         "                 ss (min) and ff (max).",
         "[Notes]          Each pin was loaded by R_fixture to V_fixture, not by",
-        "                 the channel. The pad and ESD capacitance is C_pkg,",
-        "                 because the waveforms were taken at the driver's own",
-        "                 pins. The n-th rising and n-th falling waveforms come",
-        "                 from one edge, one from each pin. The post-cursor tap",
-        "                 is in the AMI model.",
+        "                 the channel. C_comp holds the driver's own output",
+        f"                 capacitance and the {pad * 1e15:.0f} fF pad and ESD capacitance of",
+        "                 each pin, scaled by each corner's capacitor spread.",
+        "                 The waveforms were taken at the driver's pins without",
+        "                 the pad. The n-th rising and n-th falling waveforms",
+        "                 come from one edge, one from each pin. The post-cursor",
+        "                 tap is in the AMI model.",
         f"[Component]      {COMPONENT}",
         "[Manufacturer]   Lugvane",
+        "| The die's pad is in C_comp. The package values are zero, and a package",
+        "| model of the user's own goes here.",
         "[Package]",
         "| variable       typ          min          max",
         "R_pkg            0.0          0.0          0.0",
         "L_pkg            0.0          0.0          0.0",
-        row("C_pkg", [PAD_CAP, PAD_CAP * CAP_SPREAD[0], PAD_CAP * CAP_SPREAD[1]], "<16", "<12.4e"),
+        "C_pkg            0.0          0.0          0.0",
         "[Pin]  signal_name  model_name",
         f"outp   outp         {MODEL}",
         f"outn   outn         {MODEL}",
@@ -175,7 +189,13 @@ def ibs_text(runs, folders):
         f"[Model]          {MODEL}",
         "Model_type       Output",
         "Polarity         Non-Inverting",
-        row("C_comp", [figure["c_comp_f"] for figure in figures], "<16", "<12.4e"),
+        row("C_comp", [c_comp[0], min(c_comp), max(c_comp)], "<16", "<12.4e"),
+        "|",
+        "| C_comp gives its smallest and largest values as min and max, as IBIS asks.",
+        "| [C Comp Corner] gives the value of each corner, tt (typ), ss (min) and ff (max).",
+        "[C Comp Corner]",
+        "| variable       typ          min          max",
+        row("C_comp", c_comp, "<16", "<12.4e"),
         "|",
         row("[Voltage Range]", [figure["vdd"] for figure in figures], "<20", "<12.4g"),
         row("[Temperature Range]", [figure["temp"] for figure in figures], "<20", "<12.4g"),
@@ -256,7 +276,7 @@ def main(argv=None):
     try:
         runs = [load_run(folder, corner) for folder, corner in zip(folders, CORNERS)]
         texts = {IBS_NAME: ibs_text(runs, folders), AMI_NAME: ami_text(runs, folders)}
-    except (GeneratorError, ValueError) as error:
+    except (GeneratorError, ValueError, OSError) as error:
         print(f"ibis: {error}", file=sys.stderr)
         return 1
     os.makedirs(args.out, exist_ok=True)

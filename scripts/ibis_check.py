@@ -1,4 +1,4 @@
-"""Holds the committed IBIS and AMI files to the driver bench's figures of a signoff run, corner by corner."""
+"""Holds the committed IBIS and AMI files to the drvlevels bench's figures of a signoff run, corner by corner."""
 
 import argparse
 import math
@@ -9,13 +9,14 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from lugvane import ibis  # noqa: E402
+from lugvane import ibis, ibis_bench, ibis_measure  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 FIGURES = ("ibis_swing_mv", "ibis_edge_ps", "ibis_post_weight")
 SWING_TOLERANCE = 0.02
 EDGE_TOLERANCE_PS = 1.0
 WEIGHT_TOLERANCE = 0.02
+C_COMP_TOLERANCE = 0.02
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
@@ -24,11 +25,12 @@ class CheckError(RuntimeError):
     pass
 
 
-def bench_figures(run_folder, corner):
-    """The driver bench's IBIS figures from its log in a signoff run folder."""
-    log = os.path.join(run_folder, "spec", "driver", corner, "command.log")
+def bench_figures(run_folder, corner, bench="drvlevels"):
+    """The bench's IBIS figures from its log in a signoff run folder, and the C_comp that its runs give."""
+    folder = os.path.join(run_folder, "spec", bench, corner)
+    log = os.path.join(folder, "command.log")
     if not os.path.isfile(log):
-        raise CheckError(f"no driver bench log {log}")
+        raise CheckError(f"no {bench} bench log {log}")
     found = {}
     with open(log) as handle:
         for line in handle:
@@ -48,6 +50,12 @@ def bench_figures(run_folder, corner):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise CheckError(f"{log} lacks {', '.join(missing)}")
+
+    tables = ibis_measure.read_figures(os.path.join(folder, ibis_bench.FILES["figures"]), ibis_bench.FIGURES)
+    if tables["corner"] != corner:
+        raise CheckError(f"{folder} holds IBIS tables of the {tables['corner']} corner")
+    driver = float(tables["c_comp_f"])
+    found["c_comp_f"] = ibis.die_capacitance(driver, ibis.run_cscale(folder), ibis.pad_capacitance())
     return found
 
 
@@ -65,6 +73,13 @@ def compare(bench, view, weight):
     if abs(weight - bench["ibis_post_weight"]) > WEIGHT_TOLERANCE * abs(bench["ibis_post_weight"]):
         misses.append(f"post_weight {weight:.4f} in the AMI file against {bench['ibis_post_weight']:.4f} "
                       f"from the bench, beyond {WEIGHT_TOLERANCE:.0%}")
+    c_comp = bench["c_comp_f"]
+    if abs(view["c_comp_f"] - c_comp) > C_COMP_TOLERANCE * c_comp:
+        misses.append(f"C_comp {view['c_comp_f'] * 1e15:.2f} fF in the IBIS file against {c_comp * 1e15:.2f} fF "
+                      f"from the bench's driver and the pad, beyond {C_COMP_TOLERANCE:.0%}")
+    for key, name in (("r_pkg_max", "R_pkg"), ("l_pkg_max", "L_pkg"), ("c_pkg_max", "C_pkg")):
+        if view[key] != 0:
+            misses.append(f"[Package] {name} is {view[key]:g}, not 0; the pad belongs in C_comp")
     return misses
 
 
@@ -73,12 +88,13 @@ def main(argv=None):
     parser.add_argument("run", help="signoff run folder, such as build/signoff/lane")
     parser.add_argument("ibs", help="IBIS file")
     parser.add_argument("ami", help="AMI parameter file")
+    parser.add_argument("--bench", default="drvlevels", help="bench whose runs wrote the IBIS tables")
     args = parser.parse_args(argv)
 
     failed = []
     for corner in CORNERS:
         try:
-            bench = bench_figures(args.run, corner)
+            bench = bench_figures(args.run, corner, args.bench)
             view = ibis.corner_view(args.ibs, corner)
             weight = ibis.ami_parameters(args.ami, corner)["post_weight"]
         except (CheckError, ValueError, OSError) as error:
@@ -93,7 +109,8 @@ def main(argv=None):
         else:
             print(f"ibis-check: {corner}: swing {view['swing_mv']:.1f} mV (bench {bench['ibis_swing_mv']:.1f}), "
                   f"edge {view['edge_ps']:.2f} ps (bench {bench['ibis_edge_ps']:.2f}), "
-                  f"post_weight {weight:.4f} (bench {bench['ibis_post_weight']:.4f})")
+                  f"post_weight {weight:.4f} (bench {bench['ibis_post_weight']:.4f}), "
+                  f"C_comp {view['c_comp_f'] * 1e15:.2f} fF (bench and pad {bench['c_comp_f'] * 1e15:.2f})")
     if failed:
         print(f"ibis-check: failed at {', '.join(failed)}", file=sys.stderr)
         return 1

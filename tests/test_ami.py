@@ -214,6 +214,44 @@ def test_model_driver_view():
     assert view["edge_ps"] == 20 and view["r_out_ohm"] == 50 and view["r_fixture_ohm"] == 50
     assert weight == pytest.approx(55 / 240, rel=1e-9)
     assert ami.driver_current(view) == pytest.approx(0.240 / (4 * 50 * 56 / 106), rel=1e-9)
+    assert view["c_comp_f"] == pytest.approx(120e-15) and ami.near_end(EXAMPLE_PARAMS, view) == 0.0
+
+
+def scaled_pad(tmp_path, cscale):
+    with open(EXAMPLE_PARAMS) as handle:
+        text = handle.read()
+    path = tmp_path / "scaled.params"
+    path.write_text(text.replace("cscale = 1.0", f"cscale = {cscale}"))
+    return str(path)
+
+
+@pytest.mark.parametrize("cscale, c_comp, driver", [(1.0, 137e-15, 17e-15), (1.1, 149e-15, 17e-15),
+                                                    (0.9, 128e-15, 20e-15)])
+def test_near_end_takes_the_models_pad_out_of_c_comp(tmp_path, cscale, c_comp, driver):
+    view = {"c_comp_f": c_comp, "r_pkg_max": 0.0, "l_pkg_max": 0.0, "c_pkg_max": 0.0}
+    assert ami.near_end(scaled_pad(tmp_path, cscale), view) == pytest.approx(driver, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"c_comp_f": 17e-15}, "exactly once"),
+    ({"c_comp_f": 257e-15}, "exactly once"),
+    ({"c_comp_f": None}, "c_comp_f"),
+    ({"c_pkg_max": 120e-15}, "c_pkg_max"),
+    ({"l_pkg_max": 1e-9}, "l_pkg_max"),
+    ({"r_pkg_max": None}, "r_pkg_max"),
+])
+def test_near_end_refuses_a_pad_missing_twice_or_in_the_package(change, words):
+    view = {"c_comp_f": 137e-15, "r_pkg_max": 0.0, "l_pkg_max": 0.0, "c_pkg_max": 0.0}
+    view.update(change)
+    with pytest.raises(ami.AmiError, match=words):
+        ami.near_end(EXAMPLE_PARAMS, view)
+
+
+def test_eye_refuses_an_ibis_view_without_the_pad(tmp_path):
+    view, weight = ami.model_driver_view(TT_PARAMS)
+    view["c_comp_f"] = 17e-15
+    with pytest.raises(ami.AmiError, match="exactly once"):
+        ami.lane_eye(TT_PARAMS, view, 4, weight, eye.lane_sequence(), str(tmp_path))
 
 
 @pytest.mark.parametrize("post_code", [0, 7])
@@ -285,6 +323,7 @@ def test_script_prints_both_eyes(tmp_path):
     assert figures["ami_eye_height_mv"] == pytest.approx(figures["model_eye_height_mv"], abs=0.3)
     assert figures["ami_eye_width_ui"] == pytest.approx(figures["model_eye_width_ui"], abs=0.002)
     assert figures["ami_post_weight"] == pytest.approx((246.315 - 186.935) / 246.315, abs=1e-4)
+    assert lanemodel.parse_figures(proc.stdout, ["ami_c_comp_ff"])["ami_c_comp_ff"] == pytest.approx(120.0)
 
 
 @pytest.mark.parametrize("codes", ["15,15,4,26,32", "15,15,9,26,32,32", "15,15,x,26,32,32"])

@@ -19,6 +19,19 @@ generator = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(generator)
 
 
+@pytest.fixture
+def ibs_copy(tmp_path):
+    """Writes a text into a fresh IBIS file and returns its path."""
+    paths = iter(tmp_path / f"copy{number}.ibs" for number in range(100))
+
+    def write(text):
+        path = next(paths)
+        path.write_text(text)
+        return str(path)
+
+    return write
+
+
 def ramp_wave(t_start, duration, low, high, stop=400e-12, step=0.25e-12):
     time = np.arange(0.0, stop + step / 2, step)
     return time, np.interp(time, [t_start, t_start + duration], [low, high])
@@ -43,6 +56,16 @@ def test_committed_ibis_corners():
         assert (view["r_fixture_ohm"], view["v_fixture_v"]) == (50.0, 0.35)
     # terminations follow rscale, so ss launches the smallest swing and ff the largest
     assert views["ss"]["swing_mv"] < views["tt"]["swing_mv"] < views["ff"]["swing_mv"]
+
+
+def test_committed_ibis_holds_the_pad_in_c_comp_and_no_package():
+    pad = ibis.pad_capacitance()
+    cscale = {"tt": 1.0, "ss": 1.1, "ff": 0.9}
+    for corner in ibis.COLUMNS:
+        view = ibis.corner_view(IBS, corner)
+        driver = view["c_comp_f"] - pad * cscale[corner]
+        assert 5e-15 < driver < 50e-15, corner
+        assert (view["r_pkg_max"], view["l_pkg_max"], view["c_pkg_max"]) == (0.0, 0.0, 0.0)
 
 
 def test_committed_ami_weights():
@@ -96,6 +119,43 @@ def test_corner_view_known_answers(corner, swing, edge, edge_fall, pulldown, pul
     assert view["r_out_pullup_ohm"] == pytest.approx(pullup, rel=1e-3)
     assert view["r_out_ohm"] == pytest.approx((pulldown + pullup) / 2, rel=1e-3)
     assert (view["r_fixture_ohm"], view["v_fixture_v"]) == (50.0, 0.35)
+    assert view["c_comp_f"] == pytest.approx({"tt": 140e-15, "ss": 150e-15, "ff": 130e-15}[corner], rel=1e-9)
+    assert (view["r_pkg_max"], view["l_pkg_max"], view["c_pkg_max"]) == (0.0, 0.0, 0.0)
+
+
+def test_c_comp_without_corner_values_is_the_column(ibs_copy):
+    text = open(SMALL_IBS).read()
+    start = text.index("[C Comp Corner]")
+    path = ibs_copy(text[:start] + text[text.index("[Voltage Range]"):])
+    assert ibis.corner_view(path, "ss")["c_comp_f"] == pytest.approx(130e-15)
+
+
+CORNER_ROW = "C_comp           140f         150f         130f"
+
+
+@pytest.mark.parametrize("new, message", [
+    ("C_comp  140f  160f  130f", "outside"),
+    ("C_comp  140f  150f  125f", "outside"),
+    ("C_comp  140f  150f", "one C_comp row"),
+    ("C_comp  140f  15x0f  130f", "IBIS number"),
+    ("C_comp  140f  150f  130f\nC_comp  1p  1p  1p", "one C_comp row"),
+])
+def test_corner_view_refuses_a_garbled_c_comp_corner(ibs_copy, new, message):
+    text = open(SMALL_IBS).read()
+    assert CORNER_ROW in text
+    with pytest.raises(ValueError, match=message):
+        ibis.corner_view(ibs_copy(text.replace(CORNER_ROW, new)), "tt")
+
+
+def test_package_is_read_as_the_largest_magnitude(ibs_copy):
+    text = open(SMALL_IBS).read().replace("C_pkg            0.0          0.0          0.0",
+                                          "C_pkg            120f         108f         132f")
+    assert ibis.package(ibs_copy(text)) == pytest.approx({"r_pkg": 0.0, "l_pkg": 0.0, "c_pkg": 132e-15})
+    reordered = text.replace("C_pkg            120f         108f         132f", "C_pkg            132f  108f  -140f")
+    assert ibis.package(ibs_copy(reordered))["c_pkg"] == pytest.approx(140e-15)
+    text = text.replace("C_pkg            120f         108f         132f\n", "")
+    with pytest.raises(ValueError, match="C_PKG"):
+        ibis.package(ibs_copy(text))
 
 
 def test_corner_view_refuses_a_flipped_current(tmp_path):
@@ -347,8 +407,10 @@ def test_ramps_cover_the_table(vdd):
 
 # generator, end to end on synthetic runs
 
-def synthetic_run(folder, corner, vdd, temp, amplitude, edge, resistance):
+def synthetic_run(folder, corner, vdd, temp, amplitude, edge, resistance, c_comp, cscale):
     os.makedirs(folder)
+    with open(os.path.join(folder, "header.spice"), "w") as handle:
+        handle.write(f"* {corner}\n.temp {temp}\n.param vdd={vdd}\n.param cscale={cscale}\n.param cw=0.15f\n")
     time = np.arange(0.0, RUN + 0.25e-12, 0.5e-12)
     ramp = np.clip((time - 60e-12) / edge, 0.0, 1.0)
     rising = {"time": time, "outp": 0.35 - amplitude + 2 * amplitude * ramp,
@@ -363,13 +425,13 @@ def synthetic_run(folder, corner, vdd, temp, amplitude, edge, resistance):
         ibis_measure.write_table(os.path.join(folder, ibis_bench.FILES[name]), table, "synthetic")
     figures = {"corner": corner, "vdd": vdd, "temp": temp, "swing_mv": 4 * amplitude * 1e3,
                "edge_ps": 0.6 * edge * 1e12, "edge_fall_ps": 0.6 * edge * 1e12, "post_weight": 0.25,
-               "c_comp_f": 2e-14, "r_out_ohm": resistance, "r_fixture_ohm": 50.0, "v_fixture_v": 0.35}
+               "c_comp_f": c_comp, "r_out_ohm": resistance, "r_fixture_ohm": 50.0, "v_fixture_v": 0.35}
     ibis_measure.write_figures(os.path.join(folder, ibis_bench.FILES["figures"]), figures, "synthetic")
 
 
 RUN = 16 * UI
-CORNERS = {"tt": (0.7, 25, 0.05, 15e-12, 120.0), "ss": (0.665, 125, 0.04, 20e-12, 150.0),
-           "ff": (0.735, -40, 0.06, 10e-12, 100.0)}
+CORNERS = {"tt": (0.7, 25, 0.05, 15e-12, 120.0, 20e-15, 1.0), "ss": (0.665, 125, 0.04, 20e-12, 150.0, 16e-15, 1.1),
+           "ff": (0.735, -40, 0.06, 10e-12, 100.0, 24e-15, 0.9)}
 
 
 @pytest.fixture
@@ -388,13 +450,64 @@ def test_generator_round_trip(runs, tmp_path, caplog):
     with caplog.at_level(logging.WARNING):
         views = {corner: ibis.corner_view(os.path.join(out, "lugvane.ibs"), corner) for corner in CORNERS}
     assert not caplog.records
-    for corner, (_, _, amplitude, edge, resistance) in CORNERS.items():
+    for corner, (_, _, amplitude, edge, resistance, _, _) in CORNERS.items():
         assert views[corner]["swing_mv"] == pytest.approx(4 * amplitude * 1e3, rel=1e-4)
         assert views[corner]["edge_ps"] == pytest.approx(0.6 * edge * 1e12, abs=0.05)
         assert views[corner]["r_out_ohm"] == pytest.approx(resistance, rel=1e-3)
+        assert (views[corner]["r_pkg_max"], views[corner]["l_pkg_max"], views[corner]["c_pkg_max"]) == (0, 0, 0)
     first = open(os.path.join(out, "lugvane.ibs")).readline()
     assert first.startswith("| Generated by scripts/ibis.py")
     assert ibis.ami_parameters(os.path.join(out, "lugvane_tx.ami"), "ss")["post_weight"] == pytest.approx(0.25)
+
+
+def test_generator_puts_the_pad_in_c_comp(runs, tmp_path):
+    # 20, 16 and 24 fF of driver and 120 fF of pad at cscale 1.0, 1.1 and 0.9
+    out = str(tmp_path / "ibis")
+    assert generator.main(runs + [out]) == 0
+    path = os.path.join(out, "lugvane.ibs")
+    assert ibis.c_comp_corner(path) == pytest.approx([140e-15, 148e-15, 132e-15], rel=1e-4)
+    assert {corner: ibis.corner_view(path, corner)["c_comp_f"] for corner in CORNERS} == \
+        pytest.approx({"tt": 140e-15, "ss": 148e-15, "ff": 132e-15}, rel=1e-4)
+    from pyibisami.ibis.file import IBISModel
+    model = IBISModel(path)
+    assert model.model_dict["models"]["lugvane_tx_out"].c_comp == pytest.approx([140e-15, 132e-15, 148e-15], rel=1e-4)
+    assert model.model_dict["components"]["lugvane_tx"]._pkg == {"r_pkg": [0.0] * 3, "l_pkg": [0.0] * 3,
+                                                                 "c_pkg": [0.0] * 3}
+
+
+@pytest.mark.parametrize("corner, c_comp, header, words", [
+    ("ss", 140e-15, None, "ss run: a driver C_comp of 140.00 fF"),
+    ("ff", 0.0, None, "ff run: a driver C_comp of 0.00 fF"),
+    ("tt", 20e-15, "", "sets cscale 0 times"),
+    ("tt", 20e-15, ".param cscale=1.0\n.param cscale=1.1\n", "sets cscale 2 times"),
+    ("ss", 20e-15, ".param cscale=big\n", "not a number"),
+])
+def test_generator_refuses_a_pad_in_the_runs_or_an_unknown_cscale(runs, tmp_path, capsys, corner, c_comp, header,
+                                                                   words):
+    folder = runs[list(CORNERS).index(corner)]
+    path = os.path.join(folder, ibis_bench.FILES["figures"])
+    figures = ibis_measure.read_figures(path, ibis_bench.FIGURES)
+    figures["c_comp_f"] = c_comp
+    ibis_measure.write_figures(path, figures, "edited")
+    if header is not None:
+        with open(os.path.join(folder, "header.spice"), "w") as handle:
+            handle.write(header)
+    out = str(tmp_path / "ibis")
+    assert generator.main(runs + [out]) == 1
+    assert not os.path.exists(out)
+    assert words in capsys.readouterr().err
+
+
+def test_die_capacitance_known_answer_and_refusals():
+    assert ibis.die_capacitance(20e-15, 1.1, 120e-15) == pytest.approx(152e-15)
+    assert ibis.die_capacitance(20e-15, 0.9, 120e-15) == pytest.approx(128e-15)
+    for driver in (0.0, -20e-15, 60e-15, 140e-15):
+        with pytest.raises(ValueError, match="driver's own"):
+            ibis.die_capacitance(driver, 1.0, 120e-15)
+
+
+def test_pad_capacitance_is_the_channel_decks():
+    assert ibis.pad_capacitance() == pytest.approx(120e-15)
 
 
 def test_generator_refuses_a_swapped_or_missing_run(runs, tmp_path):

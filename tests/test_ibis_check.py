@@ -26,7 +26,7 @@ def copy_of_agree(tmp_path):
 
 
 def edit_log(folder, corner, old, new):
-    path = os.path.join(folder, "spec", "driver", corner, "command.log")
+    path = os.path.join(folder, "spec", "drvlevels", corner, "command.log")
     text = open(path).read()
     assert old in text
     with open(path, "w") as handle:
@@ -55,7 +55,7 @@ def test_bounds_hold_either_way(tmp_path, capsys):
     folder = copy_of_agree(tmp_path)
     for swing, edge, status in [("147.1", "18.9", 0), ("147.0", "18.9", 1), ("153.0", "17.1", 0),
                                 ("153.0", "16.9", 1), ("153.1", "17.1", 1)]:
-        log = os.path.join(folder, "spec", "driver", "ss", "command.log")
+        log = os.path.join(folder, "spec", "drvlevels", "ss", "command.log")
         lines = [line for line in open(log) if not line.startswith(("ibis_swing_mv", "ibis_edge_ps"))]
         with open(log, "w") as handle:
             handle.writelines(lines + [f"ibis_swing_mv = {swing}\n", f"ibis_edge_ps = {edge}\n"])
@@ -83,9 +83,73 @@ def test_a_garbled_figure_fails(tmp_path, capsys, old, new, words):
 
 def test_a_missing_run_folder_fails(tmp_path, capsys):
     folder = copy_of_agree(tmp_path)
-    shutil.rmtree(os.path.join(folder, "spec", "driver", "ff"))
+    shutil.rmtree(os.path.join(folder, "spec", "drvlevels", "ff"))
     status, errors = check(folder, capsys)
-    assert status == 1 and "ff: no driver bench log" in errors
+    assert status == 1 and "ff: no drvlevels bench log" in errors
+
+
+def edit_tables(folder, corner, c_comp):
+    path = os.path.join(folder, "spec", "drvlevels", corner, "ibis_figures.txt")
+    text = open(path).read()
+    lines = [line for line in text.splitlines() if not line.startswith("c_comp_f")]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines + [f"c_comp_f = {c_comp}"]) + "\n")
+
+
+def test_c_comp_bounds_hold_either_way(tmp_path, capsys):
+    # ss reads 150 fF in the IBIS file; the bench's 18 fF driver and the 132 fF pad agree, within 2% of theirs
+    folder = copy_of_agree(tmp_path)
+    for driver, status in [("20.9e-15", 0), ("21.1e-15", 1), ("15.1e-15", 0), ("14.9e-15", 1)]:
+        edit_tables(folder, "ss", driver)
+        status_found, errors = check(folder, capsys)
+        assert status_found == status, driver
+        assert status == 0 or ("ss: C_comp 150.00 fF" in errors and errors.strip().endswith("failed at ss"))
+
+
+def test_c_comp_follows_the_corners_cscale(tmp_path, capsys):
+    # with tt's cscale at ss the pad is 120 fF, so the bench gives 138 fF against the file's 150 fF
+    folder = copy_of_agree(tmp_path)
+    path = os.path.join(folder, "spec", "drvlevels", "ss", "header.spice")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace("cscale=1.1", "cscale=1.0"))
+    status, errors = check(folder, capsys)
+    assert status == 1 and "ss: C_comp 150.00 fF in the IBIS file against 138.00 fF" in errors
+
+
+def test_a_pad_in_the_package_fails(tmp_path, capsys):
+    text = open(IBS).read()
+    assert "C_pkg            0.0          0.0          0.0" in text
+    ibs = tmp_path / "package.ibs"
+    ibs.write_text(text.replace("C_pkg            0.0          0.0          0.0", "C_pkg            120f  108f  132f"))
+    status = ibis_check.main([os.path.join(CASES, "agree"), str(ibs), AMI])
+    errors = capsys.readouterr().err
+    assert status == 1 and "[Package] C_pkg is 1.32e-13, not 0" in errors and "failed at tt, ss, ff" in errors
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("ibis_figures.txt", "c_comp_f = 22e-15\n", "", "lacks c_comp_f"),
+    ("ibis_figures.txt", "corner = ff", "corner = ss", "IBIS tables of the ss corner"),
+    ("header.spice", ".param cscale=0.9\n", "", "sets cscale 0 times"),
+])
+def test_garbled_tables_or_header_fail(tmp_path, capsys, name, old, new, words):
+    folder = copy_of_agree(tmp_path)
+    path = os.path.join(folder, "spec", "drvlevels", "ff", name)
+    text = open(path).read()
+    assert old in text
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new))
+    status, errors = check(folder, capsys)
+    assert status == 1 and "ff: " in errors and words in errors and errors.strip().endswith("failed at ff")
+
+
+def test_another_bench_folder(tmp_path, capsys):
+    folder = str(tmp_path / "run")
+    shutil.copytree(os.path.join(CASES, "agree", "spec", "drvlevels"), os.path.join(folder, "spec", "ibis"))
+    assert ibis_check.main([folder, IBS, AMI, "--bench", "ibis"]) == 0
+    assert ibis_check.main([folder, IBS, AMI]) == 1
+    assert "no drvlevels bench log" in capsys.readouterr().err
 
 
 def test_a_missing_ibis_file_fails(tmp_path, capsys):

@@ -1,6 +1,7 @@
 | Small hand-written IBIS file with known answers for lugvane.ibis.corner_view
 | Differential rising edge 12, 18 and 8.4 ps (typ, min, max), falling edge 15, 24 and 12 ps,
-| swing 190, 150 and 230 mV, pull-down 100, 125 and 80 ohm, pull-up 110, 140 and 90 ohm.
+| swing 190, 150 and 230 mV, pull-down 100, 125 and 80 ohm, pull-up 110, 140 and 90 ohm,
+| C_comp 140, 150 and 130 fF (a 20, 18 and 22 fF driver and a 120 fF pad at cscale 1, 1.1 and 0.9).
 [IBIS Ver]       7.0
 [File Name]      ibis_small.ibs
 [File Rev]       1
@@ -10,7 +11,7 @@
 | variable       typ          min          max
 R_pkg            0.0          0.0          0.0
 L_pkg            0.0          0.0          0.0
-C_pkg            120f         108f         132f
+C_pkg            0.0          0.0          0.0
 [Pin]  signal_name  model_name
 outp   outp         lugvane_tx_out
 outn   outn         lugvane_tx_out
@@ -21,7 +22,10 @@ outp        outn     0V     0ns         0ns         0ns
 [Model]          lugvane_tx_out
 Model_type       Output
 Polarity         Non-Inverting
-C_comp           20f          18f          22f
+C_comp           140f         130f         150f
+[C Comp Corner]
+| variable       typ          min          max
+C_comp           140f         150f         130f
 [Voltage Range]      0.70     0.665    0.735
 [Temperature Range]  25       125      -40
 [Pulldown]

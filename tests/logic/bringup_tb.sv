@@ -33,15 +33,34 @@ module bringup_tb;
 
     // lane behaviour
     int fault = 0;
-    int duty_trip [LANES + 1] = '{12, 19, 15};
-    int rise_target [LANES] = '{27, 36};
-    int fall_target [LANES] = '{33, 30};
-    int window_centre [LANES] = '{30, 24};
-    int post_gain [8] = '{0, 2, 4, 3, 2, 1, 0, 0};
+    int duty_trip [LANES + 1];
+    int rise_target [LANES];
+    int fall_target [LANES];
+    int window_centre [LANES];
+    int post_gain [8];
     bit lock_lost = 1'b0;
     bit clock_stopped = 1'b0;
 
+    // Icarus 12 takes no whole-array initialiser, so the tables are filled here. Nothing reads
+    // them before the duty detectors' first sample at 337 ps.
     initial begin
+        duty_trip[0] = 12;
+        duty_trip[1] = 19;
+        duty_trip[2] = 15;
+        rise_target[0] = 27;
+        rise_target[1] = 36;
+        fall_target[0] = 33;
+        fall_target[1] = 30;
+        window_centre[0] = 30;
+        window_centre[1] = 24;
+        post_gain[0] = 0;
+        post_gain[1] = 2;
+        post_gain[2] = 4;
+        post_gain[3] = 3;
+        post_gain[4] = 2;
+        post_gain[5] = 1;
+        post_gain[6] = 0;
+        post_gain[7] = 0;
         if (!$value$plusargs("case=%d", fault))
             fault = 0;
         if (fault == 1)

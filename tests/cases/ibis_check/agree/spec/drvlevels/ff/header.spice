@@ -1,0 +1,5 @@
+* ff
+.temp -40
+.param vdd=0.735
+.param rscale=1.2
+.param cscale=0.9
