@@ -35,6 +35,10 @@ DCC_CODES = [0, 16, 31]
 # At tt the duty at code 0 comes within 0.1% of its value at 1.5 ns (the dcc bench's start)
 # by 0.75 ns.
 DCC_START = 0.75e-9
+# This deck and the deskew deck keep gear at 1 ps. At ss a 0.1 ps change in the deskew delays, or
+# 0.05% in these duties, moves the post code that training picks, as a trapezoidal step of 1.5 ps
+# does, so a cheaper step would change the model's codes.
+DCC_MAX_STEP = "1p"
 TRIP_HALVINGS = 3
 
 # receive clock delay against deskew code, each code held and read as in the receive clock bench
@@ -162,7 +166,7 @@ def dcc_deck(header, netlist, vdd, codes, ports, data):
     lines += dcc.mux_stage()
     lines += dcc.detector_stage()
     lines += [".option method=gear",
-              f".tran 0.2p {stop:.6g} 0 {dcc.MAX_STEP}",
+              f".tran 0.2p {stop:.6g} 0 {DCC_MAX_STEP}",
               ".control", "run",
               f"wrdata {data} v(q) v(qb)",
               ".endc", ".end"]

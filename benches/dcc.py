@@ -17,7 +17,16 @@ INPUT_DUTY = 0.45
 COMPARE_PERIOD = 500e-12
 COMPARE_DUTY = 0.48
 SOURCE_EDGE = 10e-12
-MAX_STEP = "1p"
+TIME_STEP = "0.2p"
+
+# The loop and trip runs keep gear at 1 ps. The loop's detector is still drifting at its last
+# decisions, and near the flip a finer or trapezoidal step moves the code that it picks. The code
+# sweep reads duty alone, and trapezoidal steps of 1.5 ps put every code's duty within 0.08% of
+# a gear run at 0.25 ps, where gear at 1 ps comes within 0.1%, with 30% fewer time points.
+LOOP_METHOD = "gear"
+LOOP_MAX_STEP = "1p"
+SWEEP_METHOD = "trap"
+SWEEP_MAX_STEP = "1.5p"
 CODES = 32
 BITS = 5
 
@@ -226,8 +235,8 @@ def sweep_deck(header, netlist, vdd, data):
     lines.append("xdcc ckin code4 code3 code2 code1 code0 ck ckb vdd_dcc 0 dcc")
     lines += mux_stage()
     lines += detector_stage()
-    lines += [".option method=gear",
-              f".tran 0.2p {stop:.6g} 0 {MAX_STEP} uic",
+    lines += [f".option method={SWEEP_METHOD}",
+              f".tran {TIME_STEP} {stop:.6g} 0 {SWEEP_MAX_STEP} uic",
               ".control", "run",
               f"wrdata {data} v(ckin) v(ck) v(ckb) v(q) v(qb)",
               ".endc", ".end"]
@@ -243,8 +252,8 @@ def loop_deck(header, netlist, vdd, code, data):
     lines += mux_stage()
     lines += detector_stage()
     lines += [detector_start(vdd, "xdet"),
-              ".option method=gear",
-              f".tran 0.2p {LOOP_STOP:.6g} 0 {MAX_STEP} uic",
+              f".option method={LOOP_METHOD}",
+              f".tran {TIME_STEP} {LOOP_STOP:.6g} 0 {LOOP_MAX_STEP} uic",
               ".control", "run",
               f"wrdata {data} v(ckin) v(ck) v(ckb) v(q) v(qb) v(det) v(ckcmp) i(vdd_dcc)",
               ".endc", ".end"]
@@ -263,8 +272,8 @@ def trip_deck(header, netlist, vdd, duty, data):
               "xdet inp inn ckcmp det vdd 0 duty_det",
               "xsync 0 vdd det det_load INVx1_ASAP7_75t_L",
               detector_start(vdd, "xdet"),
-              ".option method=gear",
-              f".tran 0.2p {LOOP_STOP:.6g} 0 {MAX_STEP} uic",
+              f".option method={LOOP_METHOD}",
+              f".tran {TIME_STEP} {LOOP_STOP:.6g} 0 {LOOP_MAX_STEP} uic",
               ".control", "run",
               f"wrdata {data} v(inp) v(inn) v(det) v(ckcmp)",
               ".endc", ".end"]

@@ -61,3 +61,21 @@ def test_driver_figures_on_a_synthetic_output():
     data["outp"], data["outn"] = data["outn"], data["outp"]
     with pytest.raises(ValueError):
         characterise.driver_figures(data)
+
+
+def analysis_settings(text):
+    lines = text.splitlines()
+    options = [line for line in lines if line.startswith(".option ")]
+    analysis = [line.split() for line in lines if line.startswith(".tran ")]
+    assert len(options) == 1 and len(analysis) == 1
+    return options[0], analysis[0][4]
+
+
+def test_deskew_and_duty_decks_keep_gear_at_one_picosecond():
+    ports = [f"code{bit}" for bit in range(5, -1, -1)]
+    text = characterise.deskew_deck("h.spice", "c.spice", 0.7, [0, 63], ports, "dsk.txt")
+    assert analysis_settings(text) == (".option method=gear", characterise.DSK_MAX_STEP)
+    ports = [f"code{bit}" for bit in range(4, -1, -1)]
+    text = characterise.dcc_deck("h.spice", "c.spice", 0.7, [0, 16, 31], ports, "dcc.txt")
+    assert analysis_settings(text) == (".option method=gear", characterise.DCC_MAX_STEP)
+    assert characterise.DSK_MAX_STEP == characterise.DCC_MAX_STEP == "1p"

@@ -171,3 +171,25 @@ def test_code_levels_msb_first():
     assert bench.code_levels(19) == [1, 0, 0, 1, 1]
     with pytest.raises(bench.BenchError):
         bench.code_levels(32)
+
+
+def analysis_lines(text):
+    lines = text.splitlines()
+    options = [line for line in lines if line.startswith(".option ")]
+    analysis = [line.split() for line in lines if line.startswith(".tran ")]
+    assert len(options) == 1 and len(analysis) == 1
+    return options[0], analysis[0]
+
+
+def test_loop_and_trip_runs_keep_the_loop_step():
+    for text in (bench.loop_deck("h.spice", "c.spice", VDD, 18, "loop.txt"),
+                 bench.trip_deck("h.spice", "c.spice", VDD, 0.5, "trip.txt")):
+        option, analysis = analysis_lines(text)
+        assert option == f".option method={bench.LOOP_METHOD}"
+        assert analysis[4] == bench.LOOP_MAX_STEP
+
+
+def test_sweep_runs_on_the_sweep_step():
+    option, analysis = analysis_lines(bench.sweep_deck("h.spice", "c.spice", VDD, "sweep.txt"))
+    assert option == f".option method={bench.SWEEP_METHOD}"
+    assert analysis[4] == bench.SWEEP_MAX_STEP

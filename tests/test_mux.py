@@ -283,3 +283,13 @@ def test_analysis_fails_on_a_dead_output():
     wave["even_q"] = np.zeros(wave["time"].size)
     with pytest.raises(mux.BenchError):
         mux.analyse(wave, bits, VDD)
+
+
+# analysis settings
+
+def test_deck_runs_on_the_bench_step():
+    lines, _, _ = flop_deck()
+    assert f".option method={mux.METHOD} {mux.SOLVER}" in lines
+    analysis = [line.split() for line in lines if line.startswith(".tran ")]
+    assert len(analysis) == 1
+    assert analysis[0][1] == mux.TIME_STEP and analysis[0][4] == mux.MAX_STEP and analysis[0][5] == "uic"
