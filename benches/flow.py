@@ -3,11 +3,13 @@
 
 The lane block is hardened first and its abstract placed eight times in the top. Each design is
 timed in a session of its own at each corner, the lane with its own constraints and the top with
-the lane's timing model, and every figure is the worse of the two or their sum.
+the lane's timing model, and every figure is the worse of the two or their sum. Where the lane
+stops in global routing, no top is run and the controller's slacks are not printed.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -53,6 +55,7 @@ DRC = re.compile(r"^\s*violation type:", re.MULTILINE)
 OVERFLOW = re.compile(r"^Total\s+\d+\s+\d+\s+[\d.]+%\s+\d+\s*/\s*\d+\s*/\s*(\d+)\s*$")
 CONGESTED = "[ERROR GRT-0116]"
 ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\.")
+CPU = re.compile(r"\. CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ")
 
 # flow steps by the prefix of their logs, in flow order
 STAGES = (("synthesis", "1_"), ("floorplan", "2_"), ("placement", "3_"), ("clock_tree", "4_"),
@@ -159,22 +162,38 @@ def stopped_on_congestion(text):
     return CONGESTED in text
 
 
+def time_line(text, name):
+    """The time line that the flow writes at the end of a step's log."""
+    times = [line for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if len(times) != 1:
+        raise BenchError(f"{name} has {len(times)} time lines")
+    return times[0]
+
+
 def elapsed_minutes(text, name):
-    """Minutes of one flow step from the time line that the flow writes at the end of its log."""
-    times = [ELAPSED.match(line) for line in text.splitlines() if line.startswith("Elapsed time:")]
-    if len(times) != 1 or not times[0]:
-        raise BenchError(f"{name} has {len(times)} time lines, or one that can't be parsed")
-    hours, minutes, seconds = times[0].groups()
+    """Wall minutes of one flow step."""
+    match = ELAPSED.match(time_line(text, name))
+    if not match:
+        raise BenchError(f"{name} has a wall time that can't be parsed")
+    hours, minutes, seconds = match.groups()
     return (int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)) / 60
 
 
-def stage_minutes(logs):
-    """Wall minutes of each stage that ran, summed over its steps' logs (name to text)."""
+def cpu_minutes(text, name):
+    """CPU minutes of one flow step, user and system."""
+    match = CPU.search(time_line(text, name))
+    if not match:
+        raise BenchError(f"{name} has a CPU time that can't be parsed")
+    return (float(match.group(1)) + float(match.group(2))) / 60
+
+
+def stage_minutes(logs, measure=elapsed_minutes):
+    """Minutes of each stage that ran, wall or CPU, summed over its steps' logs (name to text)."""
     minutes = {}
     for stage, prefix in STAGES:
         steps = [name for name in logs if name.startswith(prefix)]
         if steps:
-            minutes[stage] = sum(elapsed_minutes(logs[name], name) for name in steps)
+            minutes[stage] = sum(measure(logs[name], name) for name in steps)
     if "synthesis" not in minutes:
         raise BenchError("no synthesis log")
     return minutes
@@ -207,6 +226,20 @@ def route_outcome(status, logs):
 
 def worst(values):
     return min(values)
+
+
+def bench_cpu_minutes():
+    """CPU minutes of the bench and of every process it has waited for, the flow's included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def stage_figures(prefix, logs):
+    """Wall and CPU minutes of each stage, as printed figures."""
+    return {**{f"minutes_{prefix}{stage}": round(minutes, 1) for stage, minutes in stage_minutes(logs).items()},
+            **{f"cpu_minutes_{prefix}{stage}": round(minutes, 1)
+               for stage, minutes in stage_minutes(logs, cpu_minutes).items()}}
 
 
 def read(path):
@@ -261,6 +294,33 @@ def violations_of(design, work, logs, overflow, stopped):
     return found
 
 
+def lane_stop_figures(overflow, timing, size, logs, start):
+    """Figures of a run whose lane block stopped in global routing, so no top was run.
+
+    The overflow is the only routing count. The lane is timed as its clock tree step left it,
+    and the controller's own setup and hold slacks are left out, because the top was never
+    timed and a slack of the lane alone would read as the whole controller's.
+    """
+    return {
+        "route_violations": overflow,
+        "lane_global_route_overflow": overflow,
+        **{f"lane_{kind}_slack_{corner}_ps": timing[corner][kind] for kind in ("setup", "hold") for corner in CORNER_LIBS},
+        "lane_receive_setup_slack_ps": worst(t["receive"] for t in timing.values()),
+        "timed_after_step": 4,
+        "top_flow_ran": 0,
+        "lane_cells": size["cells"],
+        "lane_area_um2": size["die_area_um2"],
+        **stage_figures("lane_", logs),
+        "wall_minutes": round((time.time() - start) / 60, 1),
+        "cpu_minutes": round(bench_cpu_minutes(), 1),
+    }
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isdir(flow_home):
@@ -272,12 +332,17 @@ def main():
     cores = os.environ.get("FLOW_CORES") or str(os.cpu_count() or 1)
     start = time.time()
 
-    # The lane must finish, because the top places its abstract. A run that stopped in global
-    # routing is timed as the clock tree step left it, with placement parasitics.
+    # A run that stopped in global routing is timed as the clock tree step left it, with
+    # placement parasitics.
     lane_status, lane_logs = run_flow(LANE, flow_home, work, cores)
     lane_overflow, lane_stopped = route_outcome(lane_status, lane_logs)
     if lane_stopped:
-        raise BenchError(f"the lane block stopped in global routing with {lane_overflow} overflow, so no top ran")
+        figures = lane_stop_figures(lane_overflow, *time_design(LANE, flow_home, work, True, lambda corner: []),
+                                    lane_logs, start)
+        print_figures(figures)
+        print(f"flow: the lane block stopped in global routing with {lane_overflow} overflow, so the top was not run "
+              "and the controller's setup and hold slacks are not printed", file=sys.stderr)
+        return
     top_status, top_logs = run_flow(TOP, flow_home, work, cores)
     top_overflow, top_stopped = route_outcome(top_status, top_logs)
 
@@ -307,12 +372,12 @@ def main():
         "lane_cells": lane_size["cells"],
         "die_area_um2": top_size["die_area_um2"],
         "lane_area_um2": lane_size["die_area_um2"],
-        **{f"minutes_lane_{stage}": round(minutes, 1) for stage, minutes in stage_minutes(lane_logs).items()},
-        **{f"minutes_{stage}": round(minutes, 1) for stage, minutes in stage_minutes(top_logs).items()},
+        **stage_figures("lane_", lane_logs),
+        **stage_figures("", top_logs),
         "wall_minutes": round((time.time() - start) / 60, 1),
+        "cpu_minutes": round(bench_cpu_minutes(), 1),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -129,6 +129,25 @@ def test_adds_the_steps_of_a_stage_and_skips_stages_not_reached():
     assert flow.stage_minutes(logs) == {"synthesis": 2.0, "floorplan": 2.0, "global_route": 62.0}
 
 
+def test_reads_cpu_minutes_as_user_and_system():
+    assert flow.cpu_minutes(case("grt_congested.log"), "grt") == pytest.approx((1602.10 + 31.95) / 60)
+
+
+def test_adds_cpu_minutes_of_a_stage_apart_from_its_wall_minutes():
+    line = "Elapsed time: {}[h:]min:sec. CPU time: user {} sys {} (99%). Peak memory: 1KB.\n"
+    logs = {"1_2_yosys.log": line.format("1:00.00", "90.0", "30.0"),
+            "5_2_route.log": line.format("10:00.00", "2340.0", "60.0"), "5_3_fillcell.log": line.format("0:06.00", "3.0", "3.0")}
+    assert flow.stage_minutes(logs, flow.cpu_minutes) == {"synthesis": 2.0, "detailed_route": 40.0, "fill": 0.1}
+    assert flow.stage_minutes(logs) == {"synthesis": 1.0, "detailed_route": 10.0, "fill": 0.1}
+
+
+@pytest.mark.parametrize("text", ["Elapsed time: 0:30.00[h:]min:sec.\n",
+                                  "Elapsed time: 0:30.00[h:]min:sec. CPU time: user lots sys 0.1 (9%).\n"])
+def test_refuses_a_log_without_a_readable_cpu_time(text):
+    with pytest.raises(flow.BenchError):
+        flow.cpu_minutes(text, "step")
+
+
 @pytest.mark.parametrize("text", ["", "Elapsed time: soon[h:]min:sec.\n",
                                   "Elapsed time: 0:30.00[h:]min:sec.\nElapsed time: 0:31.00[h:]min:sec.\n"])
 def test_refuses_a_log_without_exactly_one_readable_time(text):
@@ -177,3 +196,89 @@ def test_refuses_the_top_clock_count_for_the_lane_block():
 def test_lane_and_top_expect_their_own_clocks():
     assert (flow.LANE.clocks, flow.TOP.clocks) == (6, 13)
     assert flow.parse_timing(case("timing.log"), flow.TOP.clocks)["clocks"] == 13
+
+
+# a lane block that stops in global routing
+
+LANE_TIMING = {"slow": {"setup": 12.5, "hold": 3.0, "receive": 20.0, "clocks": 6},
+               "fast": {"setup": 40.0, "hold": 1.5, "receive": 30.0, "clocks": 6}}
+ELAPSED_LINE = "Elapsed time: 0:30.00[h:]min:sec. CPU time: user 54.0 sys 6.0 (200%). Peak memory: 1KB.\n"
+
+
+def stopped_lane_logs():
+    return {"1_2_yosys.log": ELAPSED_LINE, "5_1_grt.log": case("grt_congested.log")}
+
+
+def run_bench(monkeypatch, tmp_path, lane_status, lane_logs):
+    """The bench's main with the flow and the timing sessions replaced; the designs it ran and its figures."""
+    ran, timed = [], []
+
+    def run_flow(design, flow_home, work, cores):
+        ran.append(design.name)
+        return (lane_status, lane_logs) if design is flow.LANE else (0, {})
+
+    def time_design(design, flow_home, work, stopped, extra_libs):
+        timed.append((design.name, stopped))
+        return LANE_TIMING, {"die_area_um2": 2116.0, "cells": 5059}
+
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(flow, "run_flow", run_flow)
+    monkeypatch.setattr(flow, "time_design", time_design)
+    flow.main()
+    return ran, timed
+
+
+def printed(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def test_a_lane_stopped_on_overflow_counts_it_and_runs_no_top(monkeypatch, tmp_path, capsys):
+    ran, timed = run_bench(monkeypatch, tmp_path, 2, stopped_lane_logs())
+    figures = printed(capsys.readouterr().out)
+    assert ran == ["ctrl_lane"]
+    assert timed == [("ctrl_lane", True)]
+    assert figures["route_violations"] == "336"
+    assert figures["lane_global_route_overflow"] == "336"
+    assert figures["top_flow_ran"] == "0"
+    assert figures["timed_after_step"] == "4"
+    assert (figures["minutes_lane_synthesis"], figures["cpu_minutes_lane_synthesis"]) == ("0.5", "1")
+    assert float(figures["minutes_lane_global_route"]) == pytest.approx(9.1)
+    assert "cpu_minutes" in figures
+
+
+def test_a_lane_stop_prints_no_slack_of_the_whole_controller(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, 2, stopped_lane_logs())
+    figures = printed(capsys.readouterr().out)
+    for name in ("setup_slack_ps", "hold_slack_ps", "receive_setup_slack_ps", "cells", "die_area_um2"):
+        assert name not in figures
+
+
+def test_a_lane_stop_prints_the_lane_slacks_by_corner(monkeypatch, tmp_path, capsys):
+    run_bench(monkeypatch, tmp_path, 2, stopped_lane_logs())
+    figures = printed(capsys.readouterr().out)
+    assert (figures["lane_setup_slack_slow_ps"], figures["lane_setup_slack_fast_ps"]) == ("12.5", "40")
+    assert (figures["lane_hold_slack_slow_ps"], figures["lane_hold_slack_fast_ps"]) == ("3", "1.5")
+    assert figures["lane_receive_setup_slack_ps"] == "20"
+
+
+@pytest.mark.parametrize("slow, fast", [(20.0, 30.0), (30.0, 20.0)])
+def test_a_lane_stop_takes_the_worse_receive_slack_in_either_order(slow, fast):
+    timing = {"slow": dict(LANE_TIMING["slow"], receive=slow), "fast": dict(LANE_TIMING["fast"], receive=fast)}
+    figures = flow.lane_stop_figures(336, timing, {"die_area_um2": 2116.0, "cells": 5059}, stopped_lane_logs(), 0)
+    assert figures["lane_receive_setup_slack_ps"] == 20.0
+
+
+def test_a_lane_stop_without_a_synthesis_log_is_refused():
+    logs = {"5_1_grt.log": case("grt_congested.log")}
+    with pytest.raises(flow.BenchError):
+        flow.lane_stop_figures(336, LANE_TIMING, {"die_area_um2": 2116.0, "cells": 5059}, logs, 0)
+
+
+@pytest.mark.parametrize("status, logs", [
+    (2, {"1_2_yosys.log": ELAPSED_LINE, "4_1_cts.log": ELAPSED_LINE}),
+    (2, {"1_2_yosys.log": ELAPSED_LINE, "5_1_grt.log": case("grt_clean.log")}),
+])
+def test_any_other_stop_of_the_lane_is_a_crash(monkeypatch, tmp_path, status, logs):
+    with pytest.raises(flow.BenchError):
+        run_bench(monkeypatch, tmp_path, status, logs)
