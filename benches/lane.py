@@ -3,6 +3,7 @@
 
 import os
 import sys
+import time
 import tomllib
 
 import numpy as np
@@ -41,6 +42,9 @@ DEMUX_LATENCY_BITS = 16
 LOW_LEVEL = 0.2
 HIGH_LEVEL = 0.8
 
+# steps as they start, for a user who follows the run
+PROGRESS_FILE = "progress.txt"
+
 IBIS_FILE = os.path.join(ROOT, "ibis", "lugvane.ibs")
 AMI_FILE = os.path.join(ROOT, "ibis", "lugvane_tx.ami")
 
@@ -56,6 +60,13 @@ SUPPLIES = {
     "receive_clock": "vrxc",
 }
 
+# vectors that the analysis reads, and nodes kept for inspection
+WAVES = ("v(rxdp)", "v(rxdn)", "v(xlane.ck)", "v(xlane.ckb)", "v(ck2)", *(f"v({name})" for name in CAPTURED),
+         *(f"i({source})" for source in SUPPLIES.values()))
+NODES = ("v(ck0)", "v(xlane.xtxd.ck)", "v(xlane.xtxd.even)", "v(xlane.xtxd.q)", "v(xlane.xtxd.pq)", "v(txdp)",
+         "v(txdn)", "v(txcp)", "v(txcn)", "v(rxcp)", "v(rxcn)", "v(xlane.xtxd.vb2)", "v(xlane.xtxd.vcm)",
+         "v(xlane.xtxc.vcm)", "v(xlane.xrxc.cmos)", *(f"v({name})" for name in RX_STREAMS))
+
 
 # model figures under the names that the lane prints beside its own
 MODEL_NAMES = {
@@ -69,6 +80,24 @@ MODEL_NAMES = {
     "sample_offset_ps": "model_sample_offset_ps",
     "duty_pct": "model_duty_pct",
 }
+
+
+class Progress:
+    """Each step as it starts, with the time since the bench began, on stderr and in the run folder."""
+
+    def __init__(self, work, clock=time.monotonic):
+        self.path = os.path.join(work, PROGRESS_FILE)
+        self.clock = clock
+        self.started = clock()
+        with open(self.path, "w"):
+            pass
+
+    def __call__(self, step):
+        minutes, seconds = divmod(int(self.clock() - self.started), 60)
+        line = f"lane {minutes:3d}:{seconds:02d}  {step}"
+        with open(self.path, "a") as handle:
+            handle.write(line + "\n")
+        print(line, file=sys.stderr, flush=True)
 
 
 def ami_steps(params, trained, corner, work):
@@ -160,7 +189,7 @@ def bias_deck(header, cells, main_tap, post_code, settle):
         "xline outp outn farp farn channel",
         "xfar farp farn farcm 0 rx_term",
         "xbuf vref vref buf_ck buf_ckb vdd 0 cml2cmos",
-        ".option method=gear",
+        ".option method=gear klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -279,17 +308,17 @@ def build_deck(header, cells, main_tap, vdd, codes, timing, sequence, stop, cond
         "",
         "* bias and channel start from the driver's power-up",
         *conditions,
-        f".tran 1p {stop * 1e12:.1f}p 0 {timing.get('max_step_ps', 2.0)}p uic",
-        ".option method=gear",
+        # We keep only the vectors that are written, because all 14,000 unknowns of the lane at every
+        # time point come to over a gigabyte. KLU factors the lane's matrix in under a third of Sparse's time.
+        ".save " + " ".join(WAVES + NODES),
+        f".tran 1p {stop * 1e12:.1f}p 0 {timing['max_step_ps']}p uic",
+        ".option method=gear klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata lane_waves.txt v(rxdp) v(rxdn) v(xlane.ck) v(xlane.ckb) v(ck2) "
-        + " ".join(f"v({name})" for name in CAPTURED) + " i(vser) i(vdrv) i(vrxd) i(vrxc)",
-        "wrdata lane_nodes.txt v(ck0) v(xlane.xtxd.ck) v(xlane.xtxd.even) v(xlane.xtxd.q) v(xlane.xtxd.pq)"
-        " v(txdp) v(txdn) v(txcp) v(txcn) v(rxcp) v(rxcn) v(xlane.xtxd.vb2) v(xlane.xtxd.vcm)"
-        " v(xlane.xtxc.vcm) v(xlane.xrxc.cmos) " + " ".join(f"v({name})" for name in RX_STREAMS),
+        "wrdata lane_waves.txt " + " ".join(WAVES),
+        "wrdata lane_nodes.txt " + " ".join(NODES),
         ".endc",
         ".end",
     ]
@@ -372,11 +401,13 @@ def main():
     vdd = float(spice.corner_param("vdd"))
     timing = load_timing()
     work = spice.work_dir()
+    progress = Progress(work)
 
-    model_figures, trained, params = model.model_steps(work)
+    model_figures, trained, params = model.model_steps(work, progress)
     if trained is None:
         raise lanemodel.ModelError("the model steps stopped before training")
     codes = lane_codes(trained)
+    progress("AMI eye")
     ami_figures = ami_steps(params, trained, spice.corner_param("corner"), work)
 
     sequence = eye.lane_sequence()
@@ -388,14 +419,18 @@ def main():
         cells_text = handle.read()
     with open(main_tap, "w") as handle:
         handle.write(netlist_tools.parallel_cell(cells_text, "drv_slice", 4))
+    progress("driver power-up on transistors")
     spice.run(bias_deck(header, netlist, main_tap, codes["post"], POWER_UP), "bias")
     point = spice.final_state(os.path.join(work, "bias_point.txt"))
     deck = build_deck(header, netlist, main_tap, vdd, codes, timing, sequence, stop, initial_conditions(point))
+    progress(f"transistor lane, {total_bits} bits of PRBS7")
     spice.run(deck, "lane")
     waves = spice.read_named(os.path.join(work, "lane_waves.txt"), WAVE_ROWS)
 
+    progress("bits, eyes and energy")
     figures = analyse(waves, sequence, vdd, timing)
     figures.update(compare(model_figures, figures, ami_figures))
+    progress("done")
     for name, value in figures.items():
         print(f"{name} = {value}")
 

@@ -32,8 +32,13 @@ def parameters(work):
     return path, params, cpu
 
 
-def model_steps(work):
-    """Characterisation, training and the model's eye; figures named as the model bench prints them."""
+def model_steps(work, progress=None):
+    """Characterisation, training and the model's eye; figures named as the model bench prints them.
+
+    `progress`, where given, is called with the name of each step as it starts.
+    """
+    progress = progress or (lambda step: None)
+    progress("block characterisation")
     path, params, cpu = parameters(work)
     figures = {"characterisation_cpu_s": round(cpu, 1)}
     for name in ("drv_swing_post0_mv", "drv_swing_post7_mv", "drv_edge_ps", "drv_vcm_mv", "det_trip_pct",
@@ -42,7 +47,9 @@ def model_steps(work):
     if os.environ.get(PARAMS_ONLY) == "1":
         return figures, None, path
 
+    progress("training on the model")
     codes = lanemodel.train(path, work)
+    progress("model eye")
     sequence = eye.lane_sequence()
     bits_file = lanemodel.write_bits(sequence, os.path.join(work, "model_bits.txt"))
     time, vdiff = lanemodel.wave(path, codes, bits_file, WAVE_STEP, os.path.join(work, "model_wave.txt"), work)

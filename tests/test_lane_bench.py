@@ -165,7 +165,9 @@ def test_model_comparison_and_names():
 
 # the AMI eye from the IBIS figures of one corner
 
-AMI_VIEW = {"swing_mv": 230.0, "edge_ps": 9.0, "r_out_ohm": 48.0, "r_fixture_ohm": 50.0, "v_fixture_v": 0.35}
+# C_comp holds the 120 fF pad of TT_PARAMS and 17 fF of the driver's own, with no package
+AMI_VIEW = {"swing_mv": 230.0, "edge_ps": 9.0, "r_out_ohm": 48.0, "r_fixture_ohm": 50.0, "v_fixture_v": 0.35,
+            "c_comp_f": 137e-15, "r_pkg_max": 0.0, "l_pkg_max": 0.0, "c_pkg_max": 0.0}
 TT_PARAMS = os.path.join(ROOT, "tests", "cases", "model_tt.params")
 TRAINED = {"code_dcc_data": 15, "code_dcc_clock": 15, "code_post": 4, "code_deskew": 26, "code_trim_rise": 32,
            "code_trim_fall": 32}
@@ -467,6 +469,48 @@ def test_streams_and_ck2_leave_the_lane_into_falling_edge_flops():
     waves = next(line for line in lines if line.startswith("wrdata lane_waves.txt"))
     for name in ("v(ck2)", "v(xlane.ck)", "v(xlane.ckb)", *(f"v(rx_qn{stream})" for stream in range(8))):
         assert name in waves.split()
+
+
+def test_run_keeps_what_it_writes_and_steps_as_the_table_says():
+    lines, _, _ = flop_deck()
+    saved = next(line for line in lines if line.startswith(".save ")).split()[1:]
+    written = [name for line in lines if line.startswith("wrdata ") for name in line.split()[2:]]
+    assert sorted(saved) == sorted(written)
+    assert "i(vdrv)" in saved and "v(rx_qn7)" in saved
+    tran = next(line for line in lines if line.startswith(".tran ")).split()
+    assert tran[4] == f"{lane.load_timing()['max_step_ps']}p"
+    assert next(line for line in lines if line.startswith(".option ")).split()[1:] == ["method=gear", "klu"]
+
+
+def test_deck_needs_a_max_step():
+    timing = lane.load_timing()
+    del timing["max_step_ps"]
+    with pytest.raises(KeyError):
+        lane.build_deck("header.spice", "cells.spice", "main_tap.spice", VDD, {"dcc_data": 17, "dcc_clock": 17,
+                        "post": 4, "deskew": 26, "slicer_rise": 32, "slicer_fall": 32}, timing, prbs.prbs7(216),
+                        lane.START + 216 * UI, [])
+
+
+def test_progress_gives_each_step_with_its_time(tmp_path, capsys):
+    ticks = iter([100.0, 100.0, 225.5, 3700.0])
+    progress = lane.Progress(str(tmp_path), clock=lambda: next(ticks))
+    progress("characterisation")
+    progress("AMI eye")
+    progress("transistor lane")
+    expected = ["lane   0:00  characterisation", "lane   2:05  AMI eye", "lane  60:00  transistor lane"]
+    assert (tmp_path / lane.PROGRESS_FILE).read_text().splitlines() == expected
+    assert capsys.readouterr().err.splitlines() == expected
+
+
+def test_progress_starts_a_fresh_file(tmp_path):
+    (tmp_path / lane.PROGRESS_FILE).write_text("lane   9:59  an earlier run\n")
+    lane.Progress(str(tmp_path))("first")
+    assert (tmp_path / lane.PROGRESS_FILE).read_text().splitlines() == ["lane   0:00  first"]
+
+
+def test_progress_without_its_folder_fails(tmp_path):
+    with pytest.raises(OSError):
+        lane.Progress(str(tmp_path / "absent"))
 
 
 def test_run_reaches_two_ck2_periods_past_the_launch_tail():
