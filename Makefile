@@ -49,8 +49,19 @@ build/model/model_test: tests/model_test.cpp build/model/liblane_model.a $(MODEL
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel $< build/model/liblane_model.a -o $@
 
 # the whole lane at the typical corner
+# signoff sim prints nothing until the bench has ended, so we follow the bench's own steps in its
+# run folder while it runs, and show signoff's report after them with its verdict last
+LANE_STEPS := build/signoff/lane/spec/lane/tt/progress.txt
+LANE_LOG := build/lane.log
 lane: netlists venv lane_model logic ami
-	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
+	rm -f $(LANE_STEPS)
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt > $(LANE_LOG) 2>&1 & \
+	signoff=$$!; \
+	tail -n +1 -F --pid=$$signoff $(LANE_STEPS) 2>/dev/null || true; \
+	status=0; \
+	wait $$signoff || status=$$?; \
+	cat $(LANE_LOG); \
+	exit $$status
 
 # channel ladder, fitted to the line's definition
 # Nothing that CI builds depends on this file, so a line changed without
@@ -74,20 +85,20 @@ model-params: netlists venv
 	  grep -v '^#' $(MODEL_PARAMS_RUN)/spec/model/tt/model.params; } > $(MODEL_PARAMS).new
 	mv $(MODEL_PARAMS).new $(MODEL_PARAMS)
 
-# transmitter IBIS and AMI files from whole driver bench runs at tt, ss and ff
-# The driver bench's IBIS tables are complete once ibis_figures.txt exists, so a bench that exits 1 on
+# transmitter IBIS and AMI files from whole drvlevels bench runs at tt, ss and ff
+# The bench's IBIS tables are complete once ibis_figures.txt exists, so a bench that exits 1 on
 # one of its own rows still leaves usable tables; we ignore its status and require that file.
 IBIS_RUNS := build/ibis_runs
 IBIS_JOBS ?= 2
-IBIS_FOLDERS := $(foreach corner,tt ss ff,$(IBIS_RUNS)/spec/driver/$(corner))
+IBIS_FOLDERS := $(foreach corner,tt ss ff,$(IBIS_RUNS)/spec/drvlevels/$(corner))
 .PHONY: ibis ibis-check
 ibis: netlists venv
 	rm -rf $(IBIS_RUNS)
-	-$(SIGNOFF) sim signoff/lane.toml driver --corner tt,ss,ff -j $(IBIS_JOBS) --out $(IBIS_RUNS)
+	-$(SIGNOFF) sim signoff/lane.toml drvlevels --corner tt,ss,ff -j $(IBIS_JOBS) --out $(IBIS_RUNS)
 	for folder in $(IBIS_FOLDERS); do test -s $$folder/ibis_figures.txt; done
 	$(VPY) scripts/ibis.py $(IBIS_FOLDERS) ibis
 
-# the committed IBIS file against the driver bench's figures in the last signoff run
+# the committed IBIS file against the drvlevels bench's figures in the last signoff run
 ibis-check: venv
 	$(VPY) scripts/ibis_check.py build/signoff/lane ibis/lugvane.ibs ibis/lugvane_tx.ami
 
@@ -122,6 +133,7 @@ review: netlists venv
 	$(SIGNOFF) sim signoff/lane.toml rxclk --corner tt
 	$(SIGNOFF) sim signoff/lane.toml rxdemux --corner tt
 	$(SIGNOFF) sim signoff/lane.toml driver --corner tt
+	$(SIGNOFF) sim signoff/lane.toml drvlevels --corner tt
 
 # every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -143,7 +155,7 @@ crossed: netlists venv
 # A sim with missed rows exits 1 and must not stop the page, so each status goes to the end of its log;
 # the page fails on any missing run or figure instead.
 WIRE_LOADS := build/wire_loads
-WIRE_LOAD_BENCHES := lane model driver dcc slicer slicer_cal mux rxclk logic
+WIRE_LOAD_BENCHES := lane model driver drvlevels dcc slicer slicer_cal mux rxclk logic
 WIRE_LOADS_LOCKED := $(SIGNOFF) sim signoff/lane.toml channel $(WIRE_LOAD_BENCHES) --corner tt,ss,ff -j 4 --out $(WIRE_LOADS)/cw_drv_0.15f
 WIRE_LOADS_RAISED := $(SIGNOFF) sim signoff/lane.toml $(WIRE_LOAD_BENCHES) --corner tt,ss,ff -j 4 --at cw_drv=0.3f --out $(WIRE_LOADS)/cw_drv_0.3f
 .PHONY: wire-loads
@@ -208,3 +220,38 @@ logic-units: venv
 .PHONY: flow
 flow: venv
 	$(VPY) benches/flow.py
+
+# The cut benches at tt and ss on the tree before the cuts and on this one, and doc/reference.rst with
+# every figure side by side; outside CI, about 170 CPU minutes.
+# A sim with missed rows exits 1, so its status is ignored and reference.py fails on any missing figure.
+REFERENCE := build/reference
+REFERENCE_BASE ?= af91f6d
+REFERENCE_BENCHES := lane rxclk rxdemux driver mux dcc slicer_cal model
+# the driver bench's headroom, hold and IBIS runs now make a bench of their own
+REFERENCE_SPLIT := drvlevels
+REFERENCE_JOBS ?= 6
+.PHONY: reference reference-old reference-new reference-table
+reference: reference-old reference-new reference-table
+
+# The old tree runs in a worktree of its own, with this tree's run cost records (lugvane/spice.py),
+# which change no figure.
+reference-old: venv
+	rm -rf $(REFERENCE)/base $(REFERENCE)/old
+	git worktree prune
+	git worktree add -f --detach $(REFERENCE)/base $(REFERENCE_BASE)
+	mkdir -p $(REFERENCE)/base/build
+	ln -s $(CURDIR)/$(VENV) $(REFERENCE)/base/$(VENV)
+	cp lugvane/spice.py $(REFERENCE)/base/lugvane/spice.py
+	$(MAKE) -C $(REFERENCE)/base netlists lane_model logic ami
+	-cd $(REFERENCE)/base && $(SIGNOFF) sim signoff/lane.toml $(REFERENCE_BENCHES) --corner tt,ss \
+		-j $(REFERENCE_JOBS) --out $(CURDIR)/$(REFERENCE)/old
+
+reference-new: netlists venv lane_model logic ami
+	rm -rf $(REFERENCE)/new
+	-$(SIGNOFF) sim signoff/lane.toml $(REFERENCE_BENCHES) $(REFERENCE_SPLIT) --corner tt,ss -j $(REFERENCE_JOBS) --out $(REFERENCE)/new
+
+reference-table: venv
+	$(VPY) scripts/reference.py $(REFERENCE)/old $(REFERENCE)/new --moved drvlevels=driver --out doc/reference.rst \
+		--note "Generated by scripts/reference.py (make reference): every figure that the cut benches printed at tt and ss \
+	on commit $(REFERENCE_BASE) against commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), \
+	$$(date -u '+%Y-%m-%d'). Held figures that moved or went missing make the target fail."
