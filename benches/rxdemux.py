@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Receive demux testbench: rx_div and both rx_demux on the 8 GHz receive clock."""
 
+import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -17,9 +19,26 @@ FRAME = 4 * PERIOD
 SOURCE_EDGE = 10e-12
 FIRST_EDGE = 200e-12
 
-# With KLU and a 2 ps step the decks at 30 and 31 ps of setup (tt) passed and failed as with
-# 1 ps, and no edge of the clocks, data or outputs moved by more than 0.52 ps.
-MAX_STEP = "2p"
+
+class Setting:
+    """Step limit and solver tolerances of a run."""
+
+    def __init__(self, tmax, options=""):
+        self.tmax = tmax
+        self.options = options
+
+
+# Step settings. Here ngspice holds its step at tmax except just after a corner of a PWL source,
+# so tmax sets both the cost and the accuracy of a run. The looser tolerances save about one
+# Newton iteration in eight. The search takes the trapezoidal rule at 2 ps, because at 3 ps its
+# probe at 27 ps of setup passed at ff where a 1 ps run failed. The error run's figures need no
+# such edge, and its 3 ps step stays within 0.1 ps (skew, placed edges) and 0.7% (power) of the
+# whole bench at tt with --fine (1 ps, default tolerances). At 4 ps the error run stopped on a
+# time step too small at ff, with these tolerances and with the defaults.
+LOOSE = "reltol=1e-2 abstol=1e-9 vntol=1e-4 chgtol=1e-12"
+FINE = Setting("1p")
+SEARCH_SETTING = Setting("2p", LOOSE)
+ERROR_SETTING = Setting("3p", LOOSE)
 
 # slicer clock-to-output, at the cell pins
 EARLY = 25e-12
@@ -47,6 +66,7 @@ SIDES = ("even", "odd")
 OUTPUTS = [f"q{index}" for index in range(8)]
 PROBES = ["ck", "ckb", "ck2", "d_even", "d_odd"] + OUTPUTS
 SUPPLIES = ["vdiv", "vdemux"]
+DECK = os.path.join(ROOT, "benches", "rxdemux.sp")
 
 
 class BenchError(RuntimeError):
@@ -221,61 +241,45 @@ def launch_edges(side, count):
     return FIRST_EDGE + lag + PERIOD * np.arange(count)
 
 
-def deck(header, netlist, streams, vdd, stop):
-    """streams[side] = (bits, source edge times); both pass INVx4 and INVx1, so they are written true."""
-    lines = ["* receive demux testbench", f".include {header}", f".include {netlist}", "",
-             "* supplies",
-             "vbench vbench 0 {vdd}",
-             "vdiv vdd_div 0 {vdd}",
-             "vdemux vdd_demux 0 {vdd}",
-             "vss vss 0 0", ""]
+def sources(streams, vdd, stop, setting):
+    """The run's own lines for the deck: stop time, step settings, clock and data sources.
 
-    # An INVx3 at the end stands in for the deskew's 8-fin output stage, and another INVx3's
-    # input for the 20 fins of slicer clock gates on the same net.
-    lines.append("* 8 GHz clock")
+    streams[side] = (bits, source edge times); both pass INVx4 and INVx1, so they are written true.
+    """
+    lines = [f".param stop={stop:.9g} tmax={setting.tmax}"]
+    if setting.options:
+        lines.append(".option " + setting.options)
     for name, lag in (("ck", 0.0), ("ckb", PERIOD / 2)):
         wave = stimulus.pwl_clock(PERIOD, 0.5, SOURCE_EDGE, 0, vdd, FIRST_EDGE + lag, stop)
         lines.append(f"v{name} {name}_src 0 {wave}")
-        lines.append(f"xdrive1_{name} vss vbench {name}_src {name}_n INVx4_ASAP7_75t_L")
-        lines.append(f"xdrive2_{name} vss vbench {name}_n {name} INVx3_ASAP7_75t_L")
-        lines.append(f"xslicer_{name} vss vbench {name} {name}_slicer INVx3_ASAP7_75t_L")
-    lines.append("")
-
-    # slicer outputs: INVx1 is about as strong as the slicer's own output stage
-    lines.append("* slicer decisions")
     for side in SIDES:
         bits, times = streams[side]
         lines.append(f"vd_{side} d_{side}_src 0 {pwl_edges(bits, times, 0, vdd)}")
-        lines.append(f"xdata1_{side} vss vbench d_{side}_src d_{side}_n INVx4_ASAP7_75t_L")
-        lines.append(f"xdata2_{side} vss vbench d_{side}_n d_{side} INVx1_ASAP7_75t_L")
-    lines.append("")
-
-    lines.append("* divider and demuxes")
-    lines.append("xdiv ck ckb ck2 ck2b even0 even0b even1 even1b odd0 odd0b odd1 odd1b vdd_div vss rx_div")
-    lines.append("xeven d_even ck2 ck2b even0 even0b even1 even1b q0 q1 q2 q3 vdd_demux vss rx_demux")
-    lines.append("xodd d_odd ck2 ck2b odd0 odd0b odd1 odd1b q4 q5 q6 q7 vdd_demux vss rx_demux")
-    lines.append("")
-
-    # The lane's logic takes each stream into a DFFLQNx1, whose D pin is 3+3 gate fins like an
-    # INVx1 and whose clock pin is 2+2 like an INVxp67, so these inputs stand in for the flops.
-    lines.append("* deserialiser inputs")
-    for index, output in enumerate(OUTPUTS):
-        lines.append(f"xload_{output} vss vbench {output} {output}_n INVx1_ASAP7_75t_L")
-        lines.append(f"xclock_{index} vss vbench ck2 ck2_n{index} INVxp67_ASAP7_75t_L")
-    lines.append("")
-
-    probes = " ".join(f"v({net})" for net in PROBES)
-    currents = " ".join(f"i({name})" for name in SUPPLIES)
-    lines += [
-        ".option method=gear klu",
-        f".tran 0.5p {stop:.6g} 0 {MAX_STEP} uic",
-        ".control",
-        "run",
-        f"wrdata rxdemux.dat {probes} {currents}",
-        ".endc",
-        ".end",
-    ]
     return "\n".join(lines) + "\n"
+
+
+def deck_text(path=DECK):
+    """The bench deck, refused unless it writes exactly the waves that the bench reads."""
+    with open(path) as handle:
+        text = handle.read()
+    written = re.findall(r"^wrdata\s+rxdemux\.dat\s+(.*)$", text, re.MULTILINE)
+    wanted = [f"v({net})" for net in PROBES] + [f"i({name})" for name in SUPPLIES]
+    if len(written) != 1 or written[0].split() != wanted:
+        raise BenchError(f"{path} does not write {' '.join(wanted)} to rxdemux.dat")
+    if len(re.findall(r"^\.tran\s+\S+\s+\{stop\}\s", text, re.MULTILINE)) != 1:
+        raise BenchError(f"{path} needs one .tran line that stops at {{stop}}")
+    return text
+
+
+def run_folder():
+    """Work folder, which must hold the corner's header and cells under the names the deck includes."""
+    header, netlist = spice.corner_files()
+    directory = spice.work_dir()
+    for path, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        here = os.path.join(directory, name)
+        if not os.path.isfile(here) or not os.path.samefile(path, here):
+            raise BenchError(f"{path} is not {name} in the work folder {directory}")
+    return directory
 
 
 class Run:
@@ -302,11 +306,19 @@ class Run:
             changed = np.flatnonzero(np.concatenate(([False], bits[1:] != bits[:-1])))
             self.intended[side] = changed
 
-    def simulate(self, header, netlist, vdd, directory):
-        spice.run(deck(header, netlist, self.streams, vdd, self.stop), self.name, directory)
+    def simulate(self, vdd, directory, setting):
+        included = os.path.join(directory, "stimulus.spice")
+        with open(included, "w") as handle:
+            handle.write(sources(self.streams, vdd, self.stop, setting))
+        data = os.path.join(directory, "rxdemux.dat")
+        if os.path.exists(data):
+            os.remove(data)
+        # The run's cost record reads the stop time from the .tran line, so it is written in.
+        spice.run(deck_text().replace("{stop}", f"{self.stop:.9g}"), self.name, directory)
         columns = PROBES + ["i_" + name for name in SUPPLIES]
-        wave = spice.read_wrdata(os.path.join(directory, "rxdemux.dat"), columns)
-        os.replace(os.path.join(directory, "rxdemux.dat"), os.path.join(directory, self.name + ".dat"))
+        wave = spice.read_wrdata(data, columns)
+        os.replace(data, os.path.join(directory, self.name + ".dat"))
+        os.replace(included, os.path.join(directory, self.name + ".stimulus.spice"))
         return spice.drop_repeated_times(wave)
 
 
@@ -370,12 +382,12 @@ def unstressed(offsets_by_side):
     return serial
 
 
-def calibrate(header, netlist, vdd, directory, bits):
+def calibrate(vdd, directory, bits, setting):
     """Source-to-pin lag of each data edge kind against the clock, from a run at mid window."""
     zero = {side: {"rise": 0.0, "fall": 0.0} for side in SIDES}
     offsets = {side: np.full(4 * CALIBRATION_FRAMES, NOMINAL) for side in SIDES}
     run = Run("calibrate", bits[:8 * CALIBRATION_FRAMES], offsets, zero)
-    wave = run.simulate(header, netlist, vdd, directory)
+    wave = run.simulate(vdd, directory, setting)
 
     correction = {}
     delay = {}
@@ -448,7 +460,7 @@ def extreme(measured, segment, latest):
     return float(inside.max() if latest else inside.min())
 
 
-def search_margins(header, netlist, vdd, directory, bits, correction, delay):
+def search_margins(vdd, directory, bits, correction, delay, setting):
     frames = SEARCH_SETTLE_FRAMES + 2 * SEGMENT_FRAMES + 1 + SEARCH_TAIL_FRAMES
     serial = search_pattern(bits)
     if serial.size != 8 * frames:
@@ -459,7 +471,7 @@ def search_margins(header, netlist, vdd, directory, bits, correction, delay):
         setup_trial, hold_trial = setup_search.trial(), hold_search.trial()
         offsets, late, early, hold_bits = margin_offsets(setup_trial, hold_trial, frames)
         run = Run(f"search{step}", serial, {side: offsets for side in SIDES}, correction)
-        wave = run.simulate(header, netlist, vdd, directory)
+        wave = run.simulate(vdd, directory, setting)
         shift, _, wrong, _ = compare(wave, run, vdd, SEARCH_SETTLE_FRAMES - 1,
                                    frames - SEARCH_SETTLE_FRAMES, unstressed(run.offsets))
         failed = launch_indices(wrong, shift)
@@ -486,12 +498,12 @@ def search_margins(header, netlist, vdd, directory, bits, correction, delay):
     return setup_search.result(), hold_search.result()
 
 
-def error_run(header, netlist, vdd, directory, bits, correction, delay):
+def error_run(vdd, directory, bits, correction, delay, setting):
     frames = SETTLE_FRAMES + ERROR_FRAMES + TAIL_FRAMES
     generator = np.random.default_rng(SEED)
     offsets = {side: generator.choice([EARLY, LATE], size=4 * frames) for side in SIDES}
     run = Run("errors", bits[:8 * frames], offsets, correction)
-    wave = run.simulate(header, netlist, vdd, directory)
+    wave = run.simulate(vdd, directory, setting)
     shift, errors, _, falls = compare(wave, run, vdd, SETTLE_FRAMES, ERROR_FRAMES)
 
     measured = data_offsets(wave, run, vdd, delay)
@@ -522,16 +534,22 @@ def error_run(header, netlist, vdd, directory, bits, correction, delay):
     return figures
 
 
-def main():
-    header, netlist = spice.corner_files()
+def main(arguments):
+    parser = argparse.ArgumentParser(description="rx_div and both rx_demux: errors, margins, skew and power")
+    parser.add_argument("--fine", action="store_true",
+                        help="run every transient at a 1 ps step and ngspice's default tolerances")
+    options = parser.parse_args(arguments)
+    search_setting = FINE if options.fine else SEARCH_SETTING
+    error_setting = FINE if options.fine else ERROR_SETTING
+
     vdd = float(spice.corner_param("vdd"))
-    directory = spice.work_dir()
+    directory = run_folder()
     frames = SETTLE_FRAMES + ERROR_FRAMES + TAIL_FRAMES
     bits = prbs7(8 * frames + 8)
 
-    correction, delay = calibrate(header, netlist, vdd, directory, bits)
-    figures = error_run(header, netlist, vdd, directory, bits, correction, delay)
-    setup, hold = search_margins(header, netlist, vdd, directory, bits, correction, delay)
+    correction, delay = calibrate(vdd, directory, bits, search_setting)
+    figures = error_run(vdd, directory, bits, correction, delay, error_setting)
+    setup, hold = search_margins(vdd, directory, bits, correction, delay, search_setting)
     figures["setup_margin_ps"] = setup * 1e12
     figures["hold_margin_ps"] = hold * 1e12
     for name, value in figures.items():
@@ -540,7 +558,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
         spice.print_cpu()
     except (BenchError, spice.SimulationError, ValueError) as error:
         sys.exit(f"rxdemux bench: {error}")

@@ -273,3 +273,47 @@ def test_compare_refuses_a_missing_output():
     waves, _ = synthetic(serial, 0)
     with pytest.raises(rxdemux.BenchError):
         rxdemux.compare(waves, run_of(serial), VDD, 0, 40)
+
+
+# deck and run files
+
+def test_sources_give_the_run_its_stop_step_and_sources():
+    serial = prbs7(8 * 4)
+    run = run_of(serial)
+    text = rxdemux.sources(run.streams, VDD, run.stop, rxdemux.Setting("3p", "reltol=1e-2"))
+    lines = text.splitlines()
+    assert lines[0] == f".param stop={run.stop:.9g} tmax=3p"
+    assert lines[1] == ".option reltol=1e-2"
+    assert [line.split()[0] for line in lines[2:]] == ["vck", "vckb", "vd_even", "vd_odd"]
+    assert all(line.split()[2] == "0" for line in lines[2:])
+    plain = rxdemux.sources(run.streams, VDD, run.stop, rxdemux.Setting("1p"))
+    assert not any(line.startswith(".option") for line in plain.splitlines())
+
+
+def test_deck_writes_the_waves_that_the_bench_reads(tmp_path):
+    text = rxdemux.deck_text()
+    assert ".include stimulus.spice" in text and ".include cells.spice" in text
+    swapped = text.replace("v(q0) v(q1)", "v(q1) v(q0)")
+    short = text.replace(" i(vdemux)", "")
+    fixed = text.replace("{stop}", "66n")
+    for garbled in (swapped, short, fixed, text.replace("wrdata rxdemux.dat", "wrdata other.dat")):
+        path = tmp_path / "garbled.sp"
+        path.write_text(garbled)
+        with pytest.raises(rxdemux.BenchError):
+            rxdemux.deck_text(str(path))
+
+
+def test_run_folder_refuses_a_header_outside_it(tmp_path, monkeypatch):
+    work = tmp_path / "work"
+    work.mkdir()
+    for name in ("header.spice", "cells.spice"):
+        (work / name).write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(work))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(work / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(work / "cells.spice"))
+    assert rxdemux.run_folder() == str(work)
+    elsewhere = tmp_path / "header.spice"
+    elsewhere.write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(elsewhere))
+    with pytest.raises(rxdemux.BenchError):
+        rxdemux.run_folder()
