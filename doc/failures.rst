@@ -650,9 +650,13 @@ Layout fault in global routing
    routing alone ran past 15 minutes before that run was stopped. With ten passes the fifth
    one alone took over four minutes. The flow now gives up after two passes. The clean design
    routes with no overflow on its first pass and needed no extra pass in any run here, so the
-   setting changes nothing for it. With the layout split by lane the patch goes into the top's
-   configuration, so the lane block routes as it does without it. A run of the patched top on
-   run 6's lane block (Flow time) stopped in global routing with 106,953 overflow.
+   setting changes nothing for it. With the layout split by lane the patch first went into the
+   top's configuration, so its rerun hardened, routed and extracted the whole lane block and took
+   the top through placement, clock trees and global routing before the first count (106,953
+   overflow, about 69 CPU minutes in CI af91f6d's clone). The patch now goes into the lane block's
+   configuration, so the rerun stops at the lane's own global routing with 10,738 overflow and no
+   top is run. On a patched copy at commit 766f503 that rerun took 9.8 CPU minutes and 7.2
+   minutes of wall time on four threads, under a load of 12 to 15.
 
 Budgets on a path through the lane block
    The lane block's first run missed setup by 556 ps at the slow corner, from the slip port
@@ -732,3 +736,132 @@ Flow time
    (``FLOW_CORES=4`` at commit 84f8ee9) the bench took 36.7 minutes and 117 CPU minutes, 22.2 of
    them in the top's detailed routing, with the same figures, so the plan's 20 minutes on four
    threads are still not met.
+
+   9. The flow bench of commit 766f503 on four threads (``FLOW_CORES=4``) under a load of 15 to
+      22: the lane 28.9 CPU minutes and about 31 minutes of wall time, the top with the four
+      timing sessions 97.7 CPU minutes and 72.8 minutes, so about 127 CPU minutes in all, with
+      every figure equal to CI 84f8ee9's. That run was stopped under ``signoff sim`` after the
+      lane and finished with the bench's own code on the lane's logs. The top's detailed routing
+      took 85.9 of its CPU minutes: two passes over the whole top of 31.1 and 31.2 CPU minutes,
+      which left 3,164 and 431 violations, then 13.9, 6.4 and 0.4. On the placed top 54 of the 94
+      mm of estimated wire are in 1,256 long nets: 682 between a lane and the middle, 131 that
+      reach several lanes, and 443 port nets, almost 300 of them trim-code and register ports
+      that the pin placer put on the die's left and right edges about 50 um from their drivers in
+      the middle. Moving the per-lane duty loops, code registers and override muxes into ctrl_lane
+      would route them once and put their ports on the lane's outer edge. That change was not
+      made.
+
+Simulation cost
+---------------
+
+Every ngspice run now leaves a cost record beside its log (CPU and wall seconds, simulated time,
+accepted and rejected points), and ``scripts/bench_cost.py`` tables them by bench, corner and fault
+rerun. These notes cover the waste that those records showed. The CPU times come from runs made
+side by side on a loaded machine, so each cut is given as a ratio or as time points, which do not
+depend on load.
+
+Sparse on the whole lane
+   The lane's 13,926-equation matrix was factored with ngspice's default Sparse 1.3 solver,
+   which took 31% of the transient's analysis time. KLU takes 12% of it and gives the same
+   figures (within 0.01 mV), so the lane and its bias deck now run on KLU and the lane bench
+   takes about a third less CPU time. The remaining cost is evaluating about 2,300 BSIM-CMG
+   devices at 12,238 accepted points, 5,194 of them at the 2 ps cap.
+
+Every lane vector kept
+   With no ``.save`` line, ngspice kept every node of the lane at every time point and peaked at
+   1.39 GB, though the bench writes only 40 vectors. The deck now saves those alone and peaks at
+   about 65 MB.
+
+Lane step not loosened
+   A 4 ps maximum step cut the lane's points from 12,238 to 8,757, but moved the deskewed clock
+   by about 0.9 ps and the sampled eye by 1.2 mV against a 1 ps run, past the 1 ps and 1 mV that a
+   cut may move a figure. The 2 ps step stays. Trapezoidal integration at 2 ps saved only 2% of
+   the Newton iterations, so it was not taken either.
+
+Driver settle at the pattern's step
+   Every driver run settled for 25 ns at the pattern's 2.5 ps step (5 ps for the hold), so about
+   10,000 of a PRBS run's 14,600 points went to a settle in which nothing switches. Each run now
+   settles in its own transient at a fine step through the ramp and 1 ns after it, coarse after
+   that, and fine again for the last 2 ns before the stimulus, by setting and clearing
+   ``nostepsizelimit`` between ``stop`` and ``resume``. A coarse step through the ramp stopped on a
+   time step too small at tt, and a fine step only where the stimulus begins left the common mode
+   0.2 mV off at ss, which is why both fine parts stay. A PRBS run now takes about 6,740 points.
+
+Stop hidden behind tstart
+   ngspice tests ``stop when time > T`` only on points it keeps, so with the settle hidden behind
+   the transient's start time every stop fired at the first kept point and the run stayed fine
+   throughout, looking unchanged. The settled runs now start writing at zero and the bench drops
+   the settle itself.
+
+IBIS power-ups at a fine step
+   The three IBIS power-ups stepped 20 ps for 25 ns (1,262 points each), though nothing moves
+   after the ramp. They now step 20 ps to 3 ns and coarse after it (216 points), and the IBIS
+   figures moved by at most 0.03 mV and 0.0002 ps.
+
+Interlock fault rerunning the whole driver bench
+   The planted interlock fault reran the whole driver bench at ss, with its long hold and 13 IBIS
+   runs, to read one ratio. The absorber runs and the common mode are now the driver bench, and
+   headroom, swing around the hold and the IBIS tables are the drvlevels bench, so the fault reruns
+   four runs (2.49 CPU minutes at ss on the loaded machine).
+
+Mux solver and step
+   The serialiser bench ran the default solver at 1 ps on 7,095 equations from the kit cells'
+   parasitics, so about a third of each run went to factoring and solving. KLU gives the same
+   waves, and a 2 ps gear step keeps every margin within 0.6 ps of a 0.5 ps run, so the bench
+   now runs KLU at 2 ps with 43% fewer points and 57% less CPU time.
+
+Trapezoidal steps at ff
+   Trapezoidal integration at 2 ps was closer to the fine run at tt in the dcc bench, but at ff it
+   stops on a time step too small at ``xdrive_ph0`` with either solver, and in the
+   characterisation's deskew deck at ``rxp``. The dcc code sweep runs trapezoidal at 1.5 ps, which
+   reads every code's duty within 0.075% of a 0.25 ps run (gear at 1 ps was within 0.100%) with
+   29% fewer points.
+
+KLU on decks with an operating point
+   With KLU, the characterisation's deskew deck printed singular-matrix warnings during gmin
+   stepping of its operating point, which the log check refuses. KLU is used only in decks that
+   start from ``uic``.
+
+Characterisation noise deciding the post code
+   With trapezoidal steps at 1.5 ps in the characterisation's deskew and duty decks, the delays
+   moved by at most 0.12 ps and the duties by 0.07%, yet training at ss then chose post code 4
+   instead of 7 and the model eye went from 86.55 to 92.3 mV. The characterisation keeps its
+   steps. Training's post choice needs a margin or a tie-break so that such noise can't decide
+   it (signoff/pending, review:post_choice_noise).
+
+dcc loop still drifting at its last decisions
+   At tt the duty detector on code 17 is still drifting over its last three decisions (0, 1, 1,
+   1, 1, 1, 0 at 1 ps). At 0.5 ps and 0.25 ps gear and at 1.5 ps trapezoidal, code 17 decides 0
+   while code 16 still decides 1, so a fine-step bench would choose code 17 with 0.90% duty error
+   instead of code 18 with 1.39%. The loop runs keep their 1 ps step, and the loops should run
+   until the detector settles (signoff/pending, review:dcc_loop_settling).
+
+rxdemux step pinned at its limit
+   In the rxdemux runs ngspice held its step at the limit except after PWL corners (68% of steps
+   at exactly 2 ps), so the limit alone set cost and accuracy, and gear at 2 ps was no closer to
+   a 1 ps run than the trapezoidal rule at 3 ps. The 128-frame error run took 58% of the Newton
+   iterations and the seven margin searches 40%, so the cost was not in the bisection, whose
+   setup and hold probes already share one transient a step. Probing two bisection levels in one
+   transient needs three probes a side (about 16.3 frames a step against 12.65), so it costs more
+   than it saves. The bench now runs the trapezoidal rule with looser tolerances, 3 ps for the
+   error run and 2 ps for the search, and ``--fine`` reruns it at 1 ps with the default
+   tolerances. The Newton iterations at tt fell from 281,487 to 210,473.
+
+rxdemux steps that stop the run
+   A 4 ps trapezoidal step stopped the error run at ff, and 6 ps at tt, on a time step too small
+   at the internal node of the clock driver's INVx4 after singular-matrix warnings at an INVxp67
+   gate. At 3 ps the search's setup probe at 27 ps passed at ff where a 1 ps run fails, so the
+   search keeps 2 ps. Sine clocks into the kit inverters removed the clock's PWL corners and gave
+   12 to 18% fewer points, but moved the tt decisions, so the PWL clocks stay.
+
+rxdemux hold margin at ff from the old step
+   At ff the old gear 2 ps search passed the hold probe at 64 ps, which fails at 1 ps and at the
+   new setting (64.01 ps measured), so the ff hold margin moves from 64.1 to 63.0 ps. The old
+   figure came from the old step, not the circuit.
+
+Reference runs stopped by their time-outs
+   The first runs of the old tree for ``make reference`` shared the machine with seven other
+   studies, under a load of about 20 on 8 cores, and the driver and mux benches passed their
+   30-minute limits and the lane bench its 60 minutes, with empty logs. ``make reference`` now
+   runs both trees through a configuration that includes signoff/lane.toml with ``patience = 4``,
+   outside CI, which changes no figure and no limit.

@@ -67,16 +67,18 @@ leg-weight fault gave 50.3 mV at ss and the interlock fault 0.372 at ss, both ca
 Routing adjustment inverted
 ---------------------------
 
-The controller's top gets a global routing script of its own (flow/fastroute.tcl, named by
-FASTROUTE_TCL in flow/config.mk) that was meant to keep 15% of every routing layer free for late
-buffers, but writes the share to keep, 0.85, where the router takes the share to remove. Only 15%
-of each layer is left, and the top's global routing stops with overflow, which the flow bench
-counts as route violations. The lane block's configuration is untouched, so the block routes as it
-does without the slip, and the top's flow stops on a count of its own: the bench then times the
-clock tree step's layout, and the clean design goes through the same code. The flow gives up
-after two congestion passes (failure notes, Layout fault in global routing), so the rerun ends
-in minutes. In CI 84f8ee9 the rerun took 13.8 minutes and gave 106,953 route violations, all of
-them the top's global routing overflow, where the clean layout has 0.
+The lane block gets a global routing script of its own (flow/lane/fastroute.tcl, named by
+FASTROUTE_TCL in flow/lane/config.mk) that was meant to keep 15% of every routing layer free for
+late buffers, but writes the share to keep, 0.85, where the router takes the share to remove.
+Only 15% of each layer is left, and the lane block's global routing stops with overflow, which
+the flow bench counts as route violations. The bench then runs no top, prints the lane's slacks
+from its clock tree step with placement parasitics, and prints no controller setup or hold slack,
+so those rows fail for want of a figure as well. The flow gives up after two congestion passes
+(failure notes, Layout fault in global routing), so the rerun ends in minutes. On a patched copy
+at commit 766f503 the rerun gave 10,738 route violations (M2 3,986, M3 3,044, M4 2,540, M5
+1,168), all of them the lane's global routing overflow, in 9.8 CPU minutes and 7.2 minutes of
+wall time on four threads under load. The patch first went into the top's configuration, and in
+CI 84f8ee9 that rerun took 13.8 minutes and gave 106,953 route violations.
 
 Earlier layout slips
 --------------------
