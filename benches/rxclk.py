@@ -2,6 +2,7 @@
 """Receive clock testbench: forwarded clock through the channel, cml2cmos and deskew at every code."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -20,14 +21,14 @@ BITS = 6
 
 SOURCE_EDGE = 15e-12
 CODE_EDGE = 10e-12
-MAX_STEP = "1p"
 FIRST_EDGE = 100e-12
 
 # The loaded chains take two periods to settle after a one-bit change and up to five periods
 # after a carry, mostly in duty. A code is held five periods, and two more for every bit beyond
 # two that changes with it. One rising and one falling input edge are read three periods before
 # the next change, so that the edges after them, which the duty figures use, still reach the
-# slicer clocks first at the longest delay.
+# slicer clocks first at the longest delay. The duty is still settling at some codes when it is
+# read (0.8 ps a period at code 62 at tt), so a shorter hold would read a larger duty error.
 SETTLE = 3.5e-9
 HOLD = 5 * PERIOD
 CARRY_HOLD = 2 * PERIOD
@@ -46,6 +47,9 @@ def start_of(code):
 
 
 STOP = start_of(CODES) + PERIOD / 2
+DECK = os.path.join(ROOT, "benches", "rxclk.sp")
+STIMULUS = "rxclk_stimulus.sp"
+DATA = "rxclk.dat"
 
 # far-end source per side: two kit inverters in parallel, series resistor, pull to vref
 VREF = 0.35
@@ -54,8 +58,6 @@ SOURCE_TO_VREF = 240
 
 # A segment may not take longer than this, or its edges could pair with the wrong clock cycle.
 SEGMENT_LIMIT = 0.8 * PERIOD
-
-DESKEW_SECTIONS = 5
 
 # edge chains from the receive pads to each slicer clock: (net, rising)
 CHAINS = {
@@ -184,18 +186,6 @@ def clock_from_middle(low, high, vdd, stop=STOP):
     return "PWL(0 " + f"{vdd / 2:.6g} " + " ".join(numbers) + ")"
 
 
-def deskew_state():
-    """Initial node voltages of both deskew chains while cmos is high."""
-    state = []
-    for section in range(1, DESKEW_SECTIONS + 1):
-        ck, ckb = ("0", "{vdd}") if section % 2 else ("{vdd}", "0")
-        for net in (f"ck_d{section}", f"ck_{section}"):
-            state.append(f"v(xdly.{net})={ck}")
-        for net in (f"ckb_d{section}", f"ckb_{section}"):
-            state.append(f"v(xdly.{net})={ckb}")
-    return state + ["v(ck)={vdd}", "v(ckb)=0"]
-
-
 def far_end_clock(vdd, stop=STOP):
     """The clock's source at the far end of its line: kit inverters, series and reference resistors."""
     lines = [f"vclkp clkp_src 0 {clock_from_middle(0.0, vdd, vdd, stop)}",
@@ -210,67 +200,37 @@ def far_end_clock(vdd, stop=STOP):
     return lines
 
 
-def deck(header, netlist, vdd, data_file):
-    lines = [
-        "* receive clock bench",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {os.path.join(ROOT, 'spice', 'channel.sp')}",
-        "",
-        "* supplies and reference",
-        "vbench vdd 0 {vdd}",
-        "vrx vdd_rx 0 {vdd}",
-        f"vref vref 0 {VREF}",
-        "",
-        "* far-end clock source",
-    ]
-    lines += far_end_clock(vdd)
-    lines += [
-        "",
-        "* channel, receive termination, clock path",
-        "xline txp txn rxp rxn channel",
-        "xterm rxp rxn rxcm 0 rx_term",
-        "xbuf rxp rxn cmos cmosb vdd_rx 0 cml2cmos",
-        "xdly cmos cmosb " + " ".join(f"code{bit}" for bit in range(BITS - 1, -1, -1))
-        + " ck ckb vdd_rx 0 deskew",
-        "",
-        "* code inputs",
-    ]
+def stimulus_text(vdd):
+    """The far-end clock source and the code inputs, which the deck includes."""
+    lines = ["* far-end clock source", *far_end_clock(vdd), "", "* code inputs"]
     for bit in range(BITS - 1, -1, -1):
         lines += [f"vcode{bit} code{bit}_src 0 {code_pwl(bit, vdd)}",
                   f"xcode{bit} 0 vdd code{bit}_src code{bit} INVx4_ASAP7_75t_L"]
-    lines += [
-        "",
-        "* one slicer on each clock, inputs parked at the reference",
-        "xrise vref vref vref ck 0 0 0 0 0 0 0 qrise qriseb vdd 0 sa_slicer",
-        "xfall vref vref vref ckb 0 0 0 0 0 0 0 qfall qfallb vdd 0 sa_slicer",
-        "",
-        "* divider and demuxes as in the lane, the divider on the receive clock's supply",
-        "xdiv ck ckb ck2 ck2b even0 even0b even1 even1b odd0 odd0b odd1 odd1b vdd_rx 0 rx_div",
-        "xeven qrise ck2 ck2b even0 even0b even1 even1b q0 q1 q2 q3 vdd 0 rx_demux",
-        "xodd qfall ck2 ck2b odd0 odd0b odd1 odd1b q4 q5 q6 q7 vdd 0 rx_demux",
-        "* the logic's DFFLQNx1 inputs as their gate fins, 3+3 on D and 2+2 on the clock",
-        *[f"xload{stream} 0 vdd q{stream} qn{stream} INVx1_ASAP7_75t_L" for stream in range(8)],
-        *[f"xclock{stream} 0 vdd ck2 ck2n{stream} INVxp67_ASAP7_75t_L" for stream in range(8)],
-        "",
-        "* The AC-coupled front end sits at its trip point at DC, so the operating point",
-        "* starts from one clock state to keep the deskew chains off their trip points.",
-        ".ic v(cmos)={vdd} v(cmosb)=0 v(xbuf.zp)={vdd} v(xbuf.zn)=0",
-        "* The deskew chains start from the same state, which keeps the operating point at ss",
-        "* free of a singular first iteration.",
-        ".ic " + " ".join(deskew_state()),
-        "* At ff and -40 C the demuxes' stacked clocked inverters leave nodes with almost no",
-        "* leakage, and the operating point fails even with gmin stepping. 10 Gohm from every",
-        "* node to ground, 70 pA at the rail, lets it converge.",
-        ".option method=gear rshunt=1e10",
-        f".tran 0.5p {STOP:.6g} 0 {MAX_STEP}",
-        ".control",
-        "run",
-        f"wrdata {data_file} " + " ".join(f"v({probe})" for probe in PROBES) + f" {CURRENT}",
-        ".endc",
-        ".end",
-    ]
     return "\n".join(lines) + "\n"
+
+
+TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+WRDATA = re.compile(r"^\s*wrdata\s+(\S+)\s+(.*?)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def check_deck(text):
+    """Refuse a deck that would not run the codes as scheduled here or write what is read here."""
+    for name in ("header.spice", "cells.spice", STIMULUS):
+        if not re.search(rf"^\.include\s+{re.escape(name)}\s*$", text, re.IGNORECASE | re.MULTILINE):
+            raise BenchError(f"the deck does not include {name}")
+    runs = TRAN.findall(text)
+    if len(runs) != 1:
+        raise BenchError(f"the deck has {len(runs)} transients, not one")
+    try:
+        stop = spice.spice_number(runs[0][1])
+    except spice.SimulationError as error:
+        raise BenchError(f"the deck's stop time: {error}") from None
+    if abs(stop - STOP) > 1e-15:
+        raise BenchError(f"the deck stops at {stop * 1e9:.4f} ns, where the codes need {STOP * 1e9:.4f} ns")
+    vectors = [f"v({probe})" for probe in PROBES] + [CURRENT]
+    writes = WRDATA.findall(text)
+    if len(writes) != 1 or writes[0][0] != DATA or writes[0][1].lower().split() != vectors:
+        raise BenchError(f"the deck does not write {DATA} with " + " ".join(vectors))
 
 
 # analysis
@@ -327,10 +287,16 @@ def main():
     header, netlist = spice.corner_files()
     vdd = float(spice.corner_param("vdd"))
     directory = spice.work_dir()
-    data_file = os.path.join(directory, "rxclk.dat")
-    spice.run(deck(header, netlist, vdd, data_file), "rxclk", directory)
-    columns = PROBES + [CURRENT]
-    data = spice.read_wrdata(data_file, columns)
+    for path, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if not os.path.isfile(os.path.join(directory, name)) or not os.path.samefile(path, os.path.join(directory, name)):
+            raise BenchError(f"{path} is not the run folder's {name}, which the deck includes")
+    with open(DECK) as handle:
+        text = handle.read()
+    check_deck(text)
+    with open(os.path.join(directory, STIMULUS), "w") as handle:
+        handle.write(stimulus_text(vdd))
+    spice.run(text, "rxclk", directory)
+    data = spice.read_wrdata(os.path.join(directory, DATA), PROBES + [CURRENT])
     result = analyse(data, vdd)
 
     delays = result["delays"]

@@ -190,12 +190,58 @@ def test_analyse_refuses_a_missing_waveform():
         rxclk.analyse(data, VDD)
 
 
-def test_deskew_state_alternates_and_matches_the_outputs():
-    state = dict(item[2:].split(")=") for item in rxclk.deskew_state())
-    assert state["xdly.ck_d1"] == "0" and state["xdly.ck_1"] == "0"
-    assert state["xdly.ckb_d1"] == "{vdd}"
-    assert state["xdly.ck_2"] == "{vdd}" and state["xdly.ckb_2"] == "0"
-    last = rxclk.DESKEW_SECTIONS
-    assert state[f"xdly.ck_{last}"] != state[f"xdly.ckb_{last}"]
-    assert state["ck"] == "{vdd}" and state["ckb"] == "0"
-    assert len(state) == 4 * last + 2
+# deck and stimulus
+
+def deck_text():
+    with open(rxclk.DECK) as handle:
+        return handle.read()
+
+
+def test_deck_matches_the_schedule_and_the_probes():
+    rxclk.check_deck(deck_text())
+
+
+@pytest.mark.parametrize("old, new", [
+    (".tran 0.5p 50.0625n", ".tran 0.5p 27.5625n"),
+    (".tran 0.5p 50.0625n", ".tran 0.5p 50.0625"),
+    (".tran 0.5p 50.0625n", ".tran 0.5p stop"),
+    (".include cells.spice", "* no cells"),
+    (".include rxclk_stimulus.sp", "* no stimulus"),
+    ("v(xdly.ck_4) v(xdly.ckb_2)", "v(xdly.ckb_2) v(xdly.ck_4)"),
+    (" i(vrx)", ""),
+    ("wrdata rxclk.dat", "wrdata other.dat"),
+    (".control", ".tran 1p 1n\n.control"),
+    ("run\n", "tran 1p 1n\nrun\n"),
+])
+def test_deck_check_refuses_a_garbled_deck(old, new):
+    text = deck_text()
+    assert old in text
+    with pytest.raises(rxclk.BenchError):
+        rxclk.check_deck(text.replace(old, new))
+
+
+def test_deck_starts_both_deskew_chains_in_one_clock_state():
+    state = {}
+    for line in deck_text().splitlines():
+        if line.startswith(".ic"):
+            for item in line.split()[1:]:
+                node, value = item.split("=")
+                state[node] = value
+    for section in range(1, 6):
+        ck, ckb = ("0", "{vdd}") if section % 2 else ("{vdd}", "0")
+        for net in (f"ck_d{section}", f"ck_{section}"):
+            assert state[f"v(xdly.{net})"] == ck
+        for net in (f"ckb_d{section}", f"ckb_{section}"):
+            assert state[f"v(xdly.{net})"] == ckb
+    assert state["v(ck)"] == "{vdd}" and state["v(ckb)"] == "0"
+    assert state["v(cmos)"] == "{vdd}" and state["v(cmosb)"] == "0"
+
+
+def test_stimulus_drives_every_code_bit_and_both_clock_sides():
+    text = rxclk.stimulus_text(VDD)
+    for bit in range(rxclk.BITS):
+        assert f"vcode{bit} code{bit}_src 0 PWL(" in text
+        assert f"xcode{bit} 0 vdd code{bit}_src code{bit} INVx4_ASAP7_75t_L" in text
+    assert "vclkp clkp_src 0 PWL(" in text and "vclkn clkn_src 0 PWL(" in text
+    last = max(float(field) for field in text.split("vclkp clkp_src 0 PWL(")[1].split(")")[0].split()[0::2])
+    assert last > rxclk.STOP - T
