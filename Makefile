@@ -51,11 +51,12 @@ build/model/model_test: tests/model_test.cpp build/model/liblane_model.a $(MODEL
 # the whole lane at the typical corner
 # signoff sim prints nothing until the bench has ended, so we follow the bench's own steps in its
 # run folder while it runs, and show signoff's report after them with its verdict last
-LANE_STEPS := build/signoff/lane/spec/lane/tt/progress.txt
+LANE_RUN := build/signoff/lane_tt
+LANE_STEPS := $(LANE_RUN)/spec/lane/tt/progress.txt
 LANE_LOG := build/lane.log
 lane: netlists venv lane_model logic ami
-	rm -f $(LANE_STEPS)
-	$(SIGNOFF) sim signoff/lane.toml lane --corner tt > $(LANE_LOG) 2>&1 & \
+	rm -rf $(LANE_RUN)
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt --out $(LANE_RUN) > $(LANE_LOG) 2>&1 & \
 	signoff=$$!; \
 	tail -n +1 -F --pid=$$signoff $(LANE_STEPS) 2>/dev/null || true; \
 	status=0; \

@@ -44,7 +44,7 @@ test or run covers it. A row marked *open* is not covered yet and stands in sign
      - The swing budget ignored the resistor spread, so ss launches 208 mV and ff leaves 254 mV for the NMOS stack.
      - medium
      - Swing is budgeted at each corner's rscale and the tail stack is checked at ff. The model scales its terminations by rscale and its pads by cscale, and takes the swing from the driver at the same corner.
-     - driver bench: swing_mv at every corner, headroom_p_mv at ss and headroom_n_mv at ff (rows headroom_p, headroom_n). lane bench at every corner: model_height_err_pct and model_width_err_pct (rows model_height, model_width), and ami_height_err_pct and ami_width_err_pct from the AMI library driven by the IBIS file at the same corner (rows ami_height, ami_width).
+     - drvlevels bench: swing_mv, headroom_p_mv and headroom_n_mv at every corner (rows headroom_p and headroom_n, tightest at ss and ff). lane bench at every corner: model_height_err_pct and model_width_err_pct (rows model_height, model_width), and ami_height_err_pct and ami_width_err_pct from the AMI library driven by the IBIS file at the same corner (rows ami_height, ami_width).
    * - R6
      - A deskew range that reaches one UI only if cml2cmos alone is slow leaves ff 8 ps short.
      - medium
@@ -79,7 +79,7 @@ test or run covers it. A row marked *open* is not covered yet and stands in sign
      - A PMOS gate driven only through a coupling capacitor drifts when data stays constant, so the off leg conducts.
      - high
      - Both gate levels are held by data-controlled switches to vb2 and to vdd, and the capacitor only speeds the edge. A disabled leg has its gates held at vdd.
-     - driver bench: 20 ns of constant data, then a transition, hold_swing_mv against the normal swing.
+     - drvlevels bench: 20 ns of constant data, then a transition, hold_swing_mv against the normal swing.
    * - S4
      - The duty row never uses the transistor detector, so a swapped or shifted detector passes.
      - high

@@ -28,14 +28,14 @@ def tolerance(name):
     """(limit, unit) that a figure is held to, or None for a figure that is only shown."""
     if name in COST:
         return None
-    if EXACT.search(name):
-        return 0.0, "exact"
     if name.endswith("_ps"):
         return 1.0, "ps"
     if name.endswith("_ui"):
         return 1.0 / UI_PS, "UI (1 ps)"
     if name.endswith("_mv") and ("height" in name or "eye" in name):
         return 1.0, "mV"
+    if EXACT.search(name):
+        return 0.0, "exact"
     return None
 
 
@@ -61,8 +61,12 @@ def runs(root):
         raise ReferenceError(f"no folder {spec}")
     found = {}
     for bench in sorted(os.listdir(spec)):
+        if not os.path.isdir(os.path.join(spec, bench)):
+            continue
         for corner in sorted(os.listdir(os.path.join(spec, bench))):
             found[(bench, corner)] = read_figures(os.path.join(spec, bench, corner, "command.log"))
+    if not found:
+        raise ReferenceError(f"no bench run in {spec}")
     return found
 
 
@@ -118,7 +122,7 @@ def main(argv=None):
     try:
         moved = dict(item.split("=", 1) for item in args.moved)
         rows = compare(runs(args.old), runs(args.new), moved)
-    except (ReferenceError, ValueError) as error:
+    except (ReferenceError, ValueError, OSError) as error:
         print(f"reference: {error}", file=sys.stderr)
         return 1
     text = table(rows)

@@ -22,6 +22,8 @@ def test_tolerances_by_name():
     assert reference.tolerance("prbs_errors") == (0.0, "exact")
     assert reference.tolerance("code_post") == (0.0, "exact")
     assert reference.tolerance("rx_div_phase") == (0.0, "exact")
+    # a time that carries a code in its name is still a time
+    assert reference.tolerance("delay_code_05_ps") == (1.0, "ps")
     assert reference.tolerance("duty_error_pct") is None
     assert reference.tolerance("cpu_minutes") is None
 
@@ -82,3 +84,16 @@ def test_main_exits_one_on_a_moved_figure(tmp_path, capsys):
     write(new, "mux", "tt", "margin_main_ps = 24.0\n")
     assert reference.main([str(old), str(new)]) == 1
     assert '"mux", "tt", "margin_main_ps", "26.3", "24", "-2.3", "1 ps", "moved"' in capsys.readouterr().out
+
+
+def test_files_beside_the_benches_are_passed_over(tmp_path):
+    write(tmp_path, "mux", "tt", "margin_main_ps = 26.3\n")
+    (tmp_path / "spec" / "table.md").write_text("| row |\n")
+    assert list(reference.runs(str(tmp_path))) == [("mux", "tt")]
+
+
+def test_a_run_with_no_bench_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("| row |\n")
+    with pytest.raises(reference.ReferenceError, match="no bench run"):
+        reference.runs(str(tmp_path))
