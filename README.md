@@ -75,7 +75,7 @@ The absorber now has slow select edges that overlap and a stiffer replica for it
 
 Driver wire loads. With cw_drv doubled to 0.3 fF on every net of the driver and its bias network, the lane still carries PRBS7 with 0 errors at every corner on the codes trained at those loads, and the ss eye shrinks from 88.4 to 83.7 mV and from 0.859 to 0.844 UI. Three rows miss at 0.3 fF: the absorber ratio at ss (0.258, because the reference with the switches held off improves while the on-case excursion stays at 8.4 mV), the absorber against a frozen capacitor at ff (the comparator never fires there, while at ss the doubled loads turn the row's margin positive), and rxclk_monotonic at ss as at 0.15 fF. Every figure at both loads is in doc/wire_loads.rst, from `make wire-loads` at commit 2e67685, before the receive divider and demuxes and the rework of cml2cmos and the deskew, and it was not run again since.
 
-The transmitter's IBIS file gives a swing of 224.7, 156.1 and 272.2 mV into 50 ohm to 0.35 V at typ, min and max, with 20-80% edges of 7.75, 10.65 and 5.98 ps and a full post tap of 0.243, 0.227 and 0.250 of the main tap (`make ibis` at commit 2e67685, doc/ibis.rst). `make ibis-check` held them against CI eef7d54's own driver bench runs.
+The transmitter's IBIS file gives a swing of 224.7, 156.1 and 272.2 mV into 50 ohm to 0.35 V at typ, min and max, with 20-80% edges of 7.75, 10.65 and 5.98 ps and a full post tap of 0.243, 0.227 and 0.250 of the main tap. The pad and ESD capacitance of each pin (120 fF with the capacitor spread) is the die's, so it stands in C_comp with the driver's own 17 to 21 fF (137.4, 148.3 and 128.8 fF at typ, min and max, per corner in [C Comp Corner]), and [Package] holds zeros for the package team's own model. The file was written by scripts/ibis.py from commit af91f6d's driver bench runs at tt, ss and ff, whose tables equal those of `make ibis` at commit 2e67685 (doc/ibis.rst). The V-t tables were taken at the driver's pins without the pad, which stands in signoff/pending (review:ibis_vt_pad).
 
 Block power in the lane at tt (CI 0c0b8a6, lane bench): serialisers, correctors, final muxes and duty detectors of both lanes 0.33 mW, both drivers with bias and absorbers 5.23 mW, slicers and demuxes 0.063 mW, receive clock path with rx_div 0.40 mW. In the rxdemux bench rx_div draws 0.034, 0.029 and 0.042 mW and the two rx_demux 0.022, 0.020 and 0.026 mW at tt, ss and ff (CI 0c0b8a6). The receive clock path took 0.30 mW in CI 5ee7ca6, and the rise comes from rx_div and the larger cml2cmos. The driver launches 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI 0c0b8a6, driver bench); the ss shortfall is under Launch swing under plan in the failure notes.
 
@@ -106,7 +106,7 @@ The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI 0c0b8a6,
 
 ## Controller layout
 
-`make flow`, and the sign-off's flow bench (benches/flow.py), take the controller through the kit's stock OpenROAD flow on LVT cells with a thread on every core of the machine (FLOW_CORES sets fewer), in two runs. The first hardens one data lane (ctrl_lane, flow/lane/config.mk) as a 46 µm square block: synthesis at the slow corner, a floorplan at about a third utilisation, timing-driven placement with the 2 GHz streams and ck2 on the block's left edge and every other port on its right edge, clock trees, routing on M2 to M5 under the block's own M4 and M5 grid, extraction, and an abstract (its outline and pins, and a timing model at the slow and at the fast corner). The second takes ctrl_top (flow/config.mk) with the abstract placed eight times, lanes 0 to 3 up the left side and lanes 4 to 7 mirrored up the right side with their streams facing the die's edges (flow/lanes.tcl), and the register block, the sequencer and the duty loops between them, routed on M2 to M7 with its M6 grid landing on the lanes' M5 straps. flow/lane/ctrl_lane.sdc and flow/ctrl_top.sdc hold the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. The lane's constraints add budgets at its other ports (400 ps for the top's logic before an input, 800 ps after an output) and the word register's multicycle paths into the launches. No clock is generated inside either design. The bench then opens each routed design once for each corner with that corner's Liberty alone (the top's with the lane's model of that corner) and the extracted parasitics (flow/report.tcl), so the lane's own paths are timed in the lane and the paths between lanes and top in the top. It reads the slacks from OpenROAD's reports, and the routing violations of both designs from the router's markers, the antenna check and global routing's overflow. Where the top's flow stops in global routing with overflow left, the bench counts that overflow as route violations and times the clock tree step's layout with placement parasitics. Any other stop, and any stop of the lane's run, is a crash of the bench.
+`make flow`, and the sign-off's flow bench (benches/flow.py), take the controller through the kit's stock OpenROAD flow on LVT cells with a thread on every core of the machine (FLOW_CORES sets fewer), in two runs. The first hardens one data lane (ctrl_lane, flow/lane/config.mk) as a 46 µm square block: synthesis at the slow corner, a floorplan at about a third utilisation, timing-driven placement with the 2 GHz streams and ck2 on the block's left edge and every other port on its right edge, clock trees, routing on M2 to M5 under the block's own M4 and M5 grid, extraction, and an abstract (its outline and pins, and a timing model at the slow and at the fast corner). The second takes ctrl_top (flow/config.mk) with the abstract placed eight times, lanes 0 to 3 up the left side and lanes 4 to 7 mirrored up the right side with their streams facing the die's edges (flow/lanes.tcl), and the register block, the sequencer and the duty loops between them, routed on M2 to M7 with its M6 grid landing on the lanes' M5 straps. flow/lane/ctrl_lane.sdc and flow/ctrl_top.sdc hold the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. The lane's constraints add budgets at its other ports (400 ps for the top's logic before an input, 800 ps after an output) and the word register's multicycle paths into the launches. No clock is generated inside either design. The bench then opens each routed design once for each corner with that corner's Liberty alone (the top's with the lane's model of that corner) and the extracted parasitics (flow/report.tcl), so the lane's own paths are timed in the lane and the paths between lanes and top in the top. It reads the slacks from OpenROAD's reports, and the routing violations of both designs from the router's markers, the antenna check and global routing's overflow. Where the lane block's flow stops in global routing with overflow left, the bench counts that overflow as route violations and runs no top. It then prints the lane's slacks from its clock tree step with placement parasitics, but not the controller's setup and hold slacks, so those two rows fail for want of a figure. Where the top's flow stops there, the bench counts the top's overflow the same way and times the top's clock tree step with placement parasitics. Any other stop of either run is a crash of the bench.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -160,7 +160,7 @@ benches/lane_trims.toml keeps only the source timing. The 2 GHz phases start 48 
 
 ## IBIS-AMI views
 
-A package team loads the transmitter from build/ibis/, which `make ami` fills with the AMI library (lugvane_tx.so, 64-bit Linux, built from ami/lugvane_tx.cpp with -O2 and -fPIC) beside copies of ibis/lugvane.ibs and ibis/lugvane_tx.ami. The IBIS file's component lugvane_tx has the differential pair outp and outn ([Diff Pin]), with typ, min and max taken from the driver bench at tt, ss and ff, V-I tables, rising and falling V-t waveforms into 50 ohm to 0.35 V, and an [Algorithmic Model] that names the library and the .ami file. The .ami file has two model-specific parameters: post_code (0 to 7, the code that training chose) and post_weight (the full post tap's current over the main tap's, per corner). The channel simulator reads the IBIS file for the analog driver, the .ami file for the parameters, and calls AMI_Init and AMI_GetWave in the library. doc/ibis.rst tells how the tables are made and what they leave out (the single-ended V-I slope includes the other pin's back termination), and doc/ami.rst gives the FFE and a pyibis-ami example.
+A package team loads the transmitter from build/ibis/, which `make ami` fills with the AMI library (lugvane_tx.so, 64-bit Linux, built from ami/lugvane_tx.cpp with -O2 and -fPIC) beside copies of ibis/lugvane.ibs and ibis/lugvane_tx.ami. The IBIS file's component lugvane_tx has the differential pair outp and outn ([Diff Pin]), with typ, min and max taken from the drvlevels bench at tt, ss and ff, the pad and ESD capacitance in C_comp, V-I tables, rising and falling V-t waveforms into 50 ohm to 0.35 V, and an [Algorithmic Model] that names the library and the .ami file. The .ami file has two model-specific parameters: post_code (0 to 7, the code that training chose) and post_weight (the full post tap's current over the main tap's, per corner). The channel simulator reads the IBIS file for the analog driver, the .ami file for the parameters, and calls AMI_Init and AMI_GetWave in the library. doc/ibis.rst tells how the tables are made and what they leave out (the single-ended V-I slope includes the other pin's back termination), and doc/ami.rst gives the FFE and a pyibis-ami example.
 
 ## Use
 
@@ -168,9 +168,9 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
     make lane     # the whole lane at tt: model steps, training, transistor lane, comparison
     make test     # everything CI runs: unit tests, the whole sign-off and the IBIS check
 
-`make lane` takes about 15 to 25 minutes on one core, depending on the machine (the tt lane bench used 18.5 CPU minutes in CI 0c0b8a6 and 22.8 in CI 31db81d): about 2 minutes of block characterisation, under a minute of training, the model eye and the AMI eye, and the rest in the transistor lane. It builds the AMI library first, and exits non-zero if any of the lane's rows misses at tt.
+`make lane` builds the AMI library first and runs the lane bench at tt into build/signoff/lane_tt. `signoff sim` prints nothing until the bench has ended, so the target follows the bench's own steps in build/signoff/lane_tt/spec/lane/tt/progress.txt and prints each as it starts, with the minutes and seconds since the bench began: block characterisation, training on the model, the model eye, the AMI eye, the driver's power-up on transistors and the transistor lane. signoff's report follows them, with the bench's figures, each of the lane's rows against its limit and the verdict last, and the target exits non-zero if any of the lane's rows misses at tt. On a machine with every core busy (commit 82212f0, load about 10 on 8 cores) the steps began at 0:00, 4:03, 4:12, 4:12, 4:13 and 5:09, and the transistor lane took most of the rest.
 
-Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from driver bench runs at tt, ss and ff (about 15 minutes on three cores), `make ibis-check` holds the committed IBIS file against the last sign-off's driver bench, `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt (mux, slicer_cal, rxclk, rxdemux and driver), `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (29.1 minutes on eight threads in CI 84f8ee9, 36.7 minutes on four threads alone at commit 84f8ee9 with `FLOW_CORES=4`), and `make plots` redraws the plots.
+Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from drvlevels bench runs at tt, ss and ff, `make ibis-check` holds the committed IBIS file against the last sign-off's drvlevels bench, `make reference` runs the cut benches at tt and ss on commit af91f6d (in a worktree) and on this tree and writes doc/reference.rst (about 170 CPU minutes, outside CI), `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt (mux, slicer_cal, rxclk, rxdemux, driver and drvlevels), `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (29.1 minutes on eight threads in CI 84f8ee9, 36.7 minutes on four threads alone at commit 84f8ee9 with `FLOW_CORES=4`), and `make plots` redraws the plots.
 
 The sign-off tool `signoff` must be on PATH. The project needs it and does not ship it. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/lane.toml` ends in SIGNOFF OPEN while any row stands in signoff/pending, which lists every unmet row and every part of the specification not built yet, each with its reason.
 
@@ -188,9 +188,9 @@ Other tools used: the stock OpenROAD flow under $FLOW_HOME with its yosys and op
 | flow/ | the controller's layout on the stock OpenROAD flow: the top's settings, constraints and lane placement, the lane block's in flow/lane/, and the timing report script |
 | tb/ | the controller's Verilator testbench around the model |
 | model/ | C++ lane model and its command line |
-| ibis/ | the transmitter's IBIS file (lugvane.ibs) and AMI parameter file (lugvane_tx.ami), written by scripts/ibis.py from driver bench runs (`make ibis`) |
+| ibis/ | the transmitter's IBIS file (lugvane.ibs) and AMI parameter file (lugvane_tx.ami), written by scripts/ibis.py from drvlevels bench runs (`make ibis`) |
 | ami/ | source of the AMI library, the transmitter's main and post-cursor FFE, built by `make ami` into build/ibis/lugvane_tx.so |
-| scripts/ | netlist build, the generators of the deskew, rx_div and rx_demux schematics, channel fit, crossed-corner runs, IBIS and wire-load page generators, and plot generators |
+| scripts/ | netlist build, the generators of the deskew, rx_div and rx_demux schematics, channel fit, crossed-corner runs, IBIS and wire-load page generators, the cost table of a sign-off's runs (bench_cost.py), the figures before and after the cuts (reference.py), and plot generators |
 | tests/ | unit tests, with the inputs written here in tests/cases/, output of other tools in tests/fixtures/, and the Icarus benches in tests/logic/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, failure notes, absorber, controller, model, IBIS, AMI and logic bench notes, planted faults, crossed corners, wire loads, plots |
