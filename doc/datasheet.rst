@@ -569,6 +569,12 @@ CI 0c0b8a6 ran with an empty HOME and took 57.2 minutes on 8 cores. Its sign-off
 OPEN, with absorber_toggling open at ss and the logic bench's post_choice case listed as a miss
 (last section), and all four planted faults were caught.
 
+The benches were then cut for CI time, and CI 20e19fa (46.8 minutes on 8 cores) gave the same
+figures within the tolerances that doc/reference.rst holds them to, except the retiming margins
+of the mux bench (26.6 and 31.1 ps at tt, 27.2 and 28.1 at ss, 25.8 and 33.0 at ff) and the
+rxdemux hold margins (56.0 ps at tt, 63.0 at ff, where the old step passed a probe that a 1 ps run
+fails). Those cells give CI 20e19fa's figures.
+
 The Source column says where each figure comes from: the schematic (transistor netlists of the leaf
 cells in ngspice), the model (the C++ lane model with its parameters from the same run's block
 benches at that corner), the AMI library (the transmitter's FFE driven by the committed IBIS file on
@@ -776,9 +782,9 @@ in CI 0c0b8a6 unless the Bench column names another run. Every rxclk figure has 
      - mux
    * - retiming margin, main and post captures (ps)
      - at least 25 at ss
-     - 26.3, 31.5
-     - 26.8, 28.2
-     - 25.2, 33.4
+     - 26.6, 31.1
+     - 27.2, 28.1
+     - 25.8, 33.0
      - mux
    * - residual at the slicer's inner inputs during calibration, driver running (mV)
      - at most 10
@@ -854,9 +860,9 @@ in CI 0c0b8a6 unless the Bench column names another run. Every rxclk figure has 
      - rxdemux
    * - demux hold margin, worst sampler (ps)
      - at least 15
-     - 56.1
+     - 56.0
      - 45.0
-     - 64.1
+     - 63.0
      - rxdemux
    * - latest stream change after the rising ck2 edge (ps)
      - at most 120
@@ -1234,7 +1240,7 @@ folder.
    * - File
      - Contents
    * - lugvane.ibs
-     - component lugvane_tx, pins outp, outn, vdd and vss, the [Diff Pin] pair outp and outn, model lugvane_tx_out (Output) with V-I tables, rising and falling V-t waveforms into 50 ohm to 0.35 V, C_comp, C_pkg of 120 fF with its ±10% spread, and an [Algorithmic Model] that names the library and the .ami file; typ, min and max are tt, ss and ff
+     - component lugvane_tx, pins outp, outn, vdd and vss, the [Diff Pin] pair outp and outn, model lugvane_tx_out (Output) with V-I tables, rising and falling V-t waveforms into 50 ohm to 0.35 V, C_comp with the 120 fF pad and ESD capacitance and its ±10% spread, [Package] at zero, and an [Algorithmic Model] that names the library and the .ami file; typ, min and max are tt, ss and ff
    * - lugvane_tx.ami
      - root lugvane_tx, AMI_Version 7.0, Init_Returns_Impulse and GetWave_Exists, and two parameters: post_code (0 to 7, default 0) and post_weight (full post current over main current, one value a corner)
    * - lugvane_tx.so
@@ -1243,9 +1249,9 @@ folder.
 In a channel simulator the package team selects component lugvane_tx and the pin pair outp and
 outn. The corner they pick (typ, min or max) chooses the IBIS columns and the post_weight value
 together, and they set post_code to the code that the controller trained (5, 7 and 5 at tt, ss and ff
-in CI 0c0b8a6, or 0 for no post tap). The IBIS file holds the pad as C_pkg with zero R_pkg and
-L_pkg, so a package team replaces [Package] with its own package model and keeps the pad
-capacitance.
+in CI 0c0b8a6, or 0 for no post tap). The IBIS file holds the pad in C_comp, as part of the die, and
+leaves [Package] at zero, so a package team puts its own package model there and the pad is
+counted once.
 
 In Python the files open through pyibis-ami. Note that ``AMIModel.initialize()`` and ``getWave()``
 of pyibis-ami discard what the library returns, so ``lugvane/ami.py`` wraps them and raises on any
@@ -1285,19 +1291,19 @@ edges and post_weight of the table below at every corner. The figures below are 
      - 7.75, 7.76
      - 0.2425
      - 118.4
-     - 17.4
+     - 137.4
    * - min (ss)
      - 156.1
      - 10.65, 10.66
      - 0.2268
      - 104.8
-     - 16.3
+     - 148.3
    * - max (ff)
      - 272.2
      - 5.98, 5.94
      - 0.2501
      - 131.4
-     - 20.8
+     - 128.8
 
 Through the library, the IBIS driver and the model's channel, the eye is within 7.4% of the
 transistor eye in height and 3.4% in width at every corner (CI 0c0b8a6, the AMI rows of the
@@ -1372,24 +1378,22 @@ does. Each row with a figure is still run and printed by the sign-off.
    * - logic bench, post_choice
      - The case fails on the tt parameters of the new deskew table. On lane 3 training picks post code 2, whose window is 34 codes against 36 at the widest, where the case allows one code for training noise. With ties going to the lower code, two noisy sweeps can put the choice two codes off, so either the case's allowance or the controller's choice must change. In CI 0c0b8a6 it was counted as a failure. From commit 0c0b8a6 on it is listed in tests/cases/logic_misses.txt, so the bench prints it as listed_misses and leaves it out of failures (failure notes, Post choice two codes off).
 
-.. list-table:: Crossed corners that fail, from make crossed (outside CI)
+.. list-table:: Crossed corners that fail, from make crossed at commits 82212f0 and 20e19fa (outside CI)
    :header-rows: 1
    :widths: 25 75
 
    * - Case and bench
      - Reason
+   * - ss_cold, absorber_toggling
+     - At ss and -40 °C the toggling absorber loses to a frozen capacitor (absorber_gain -0.0063), as at ss.
    * - ss_passives, absorber
-     - At ss with rscale 1.2 and cscale 0.9 the absorber ratio was 0.328 against 0.25 (0.358 frozen), before the absorber's rework and the driver bench's settled start, and make crossed has not been run since.
+     - At ss with rscale 1.2 and cscale 0.9 the absorber ratio is 0.331 against 0.25 (0.477 frozen).
    * - ff_passives, driver
-     - At ff with rscale 0.8 and cscale 1.1 the driver bench's absorber-off run stops on a time step too small at iref, the node fed by the ideal bench current, so the driver rows are not measured there.
-   * - ff_hot_low, retime_main
-     - At ff with 125 °C and 0.665 V the main capture's retiming margin is 24.97 ps against the 25 ps budgeted at ss, because the faster serialiser moves the capture off the centre that the bench phases set at tt.
+     - At ff with rscale 0.8 and cscale 1.1 the absorber-off run stops on a time step too small at 29.26 ns, so the driver rows are not measured there. iref is only the first free node that ngspice names; the nodes moving at that step are the absorber's clocked latch and the post slice's buffers.
    * - ss_passives, rxclk
-     - At ss with rscale 1.2 and cscale 0.9 the deskew's code 0 sat at 95.4 ps, so the range missed 93.75 ps by 1.7 ps, because the RC sections' delay follows rscale times cscale. This was before cml2cmos and the deskew were reworked for the divider's load, and make crossed has not been run since.
+     - At ss with rscale 1.2 and cscale 0.9 the deskew window has 4.52 ps to spare against 8, because the RC sections' delay follows rscale times cscale.
    * - ff_passives, rxclk
-     - At ff with rscale 0.8 and cscale 1.1 the deskew range missed 156.25 ps at its top by 2.4 ps, because the RC sections' delay follows rscale times cscale. This was before cml2cmos and the deskew were reworked for the divider's load, and make crossed has not been run since.
-   * - every case, rxdemux
-     - rx_div and rx_demux are among make crossed's benches, which has not been run since they were built, so the rxdemux rows are not measured at the crossed corners.
+     - At ff with rscale 0.8 and cscale 1.1 the deskew window misses by 5.0 ps and the largest step is 3.149 ps against 3, for the same reason.
 
 .. list-table:: Checks of the design review not covered yet
    :header-rows: 1
@@ -1397,6 +1401,12 @@ does. Each row with a figure is still run and printed by the sign-off.
 
    * - Check
      - Reason
+   * - post choice and characterisation noise
+     - At ss a 0.12 ps move of the characterised delays moved training's post code from 7 to 4, so the characterisation keeps its steps until the choice has a margin or tie-break.
+   * - dcc loop settling
+     - The loop runs end while the detector on code 17 still drifts, so a fine-step bench would choose code 17 (0.90% duty error) where the bench chooses code 18 (1.39%).
+   * - IBIS V-t tables and the pad
+     - The V-t tables were taken at the driver's pins without the pad, which C_comp now holds.
    * - transmit stream launch
      - The gearbox launches each stream on the phase that shuts its tx_mux4 window (phase s + 1, behind the logic's clock tree), while the lane and mux benches launch it from a kit flop on phase s + 2 with no tree. The tx_mux4's hold against the earliest change is therefore simulated in no transistor bench. Only the flow's constraint (10 ps of hold after the window shuts) covers it, and that figure is not measured on tx_mux4.
 
@@ -1406,7 +1416,9 @@ does. Each row with a figure is still run and printed by the sign-off.
 
    * - Budget
      - Reason
+   * - CI minutes
+     - CI 20e19fa took 46.8 minutes of wall time on 8 cores and 286 CPU minutes, against 45 minutes and about 200 CPU minutes. The benches took about 143 CPU minutes against 120 and the flow bench 118.7 against 60. The run on two cores has not been made.
    * - flow minutes
-     - The flow bench took 29.1 minutes of wall time on eight threads in CI 84f8ee9, under the 30 that CI allows it, against about 20 on four threads in the plan's budget. On four threads alone it took 36.7 minutes at commit 84f8ee9 (best figure, with the same slacks). One lane is hardened as a block and placed eight times, which saves the lanes' routing, but the top's detailed routing still takes about 12 minutes on eight threads and 72 to 90 CPU minutes (failure notes, Controller layout, Flow time).
+     - The flow bench's step logs give 117.7 CPU minutes in CI 20e19fa, 86% of the top's in detailed routing, against about 60 in the plan's budget.
    * - bench order
      - The sign-off tool starts the benches in an order of its own and not the configuration's, and no key of a bench in its settings sets one, so listing the long benches first does not start them at once. In CI 84f8ee9 the channel deck, the model bench, the driver bench at tt and ss and the lane bench started first, the flow bench 7.5 minutes after them and rxclk 17.3 minutes after them.

@@ -199,7 +199,7 @@ against the plan and the last CI run's figures, and the plan was fixed. No requi
      - The 45-minute CI budget could not hold. The benches took about 215 CPU minutes and the flow 67 minutes of wall time, and the layout fault reruns the whole flow, so CI needs at least 430 CPU minutes, over 53 minutes on 8 cores even with perfect packing.
      - high
      - The budget is about 300 CPU minutes: the flow about 20 minutes on four threads, the benches about 150 CPU minutes, faults that rerun only short benches, and the long benches first in the configuration. No bench takes results from another.
-     - CI 84f8ee9: 53.8 minutes of wall time on 8 cores, about 142 CPU minutes of benches besides the flow, the flow bench 29.1 minutes on eight threads with one lane hardened as a block and placed eight times, and the layout fault's rerun 13.8 minutes, each bench's and fault's minutes in the README under Results. The flow is under the 30 minutes that CI allows it; the plan's 20 minutes on four threads are not met and stand in signoff/pending as budget:flow_minutes. Signoff starts the benches in an order of its own, so the configuration's order does not put the long ones first (signoff/pending, budget:bench_order).
+     - CI 20e19fa: 46.8 minutes of wall time on 8 cores (open against 45, signoff/pending budget:ci_minutes), 286 CPU minutes, the benches about 143 CPU minutes, the flow bench 118.7, the fault reruns 21.6 with the layout fault stopping at the lane block, each bench's and fault's minutes in the README's Simulation cost table; doc/reference.rst (make reference) holds every cut bench's figures at tt and ss against commit af91f6d.
    * - M2
      - A two-flop reset synchroniser in each related transmit domain lets ck0 leave reset one 2 GHz cycle apart from the other phases when reset moves by 20 ps. The two streams launched on ck0 then carry bits eight places away from the other six, and the serial pattern is not PRBS at any slip. A bench with one fixed reset instant can land on either outcome.
      - high

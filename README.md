@@ -26,48 +26,48 @@ Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt device
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` in a fresh clone with an empty HOME, and names it: *CI 0c0b8a6* (commit 0c0b8a6, the last). The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. In CI 0c0b8a6 the 917 tests before the sign-off passed in 86.6 s, the sign-off ended in SIGNOFF OPEN, and `.ci/run` exited 0 after 3434 s (57.2 minutes) of wall time on 8 cores (19:05 to 20:02 UTC, 22 December 2026). 44 of the 45 rows met at every corner they are judged at; absorber_toggling stays open at ss, and the logic bench's post_choice case is a listed miss, both in signoff/pending. The lane carries PRBS7 with 0 errors at tt, ss and ff with its bits compared at the demux outputs, the rxdemux rows met at every corner, and rxclk_window met with 8 ps to spare at every corner.
+Every figure below comes from a run of `.ci/run` in a fresh clone with an empty HOME, and names it: *CI 20e19fa* (commit 20e19fa, the last that changed code) or an earlier run where a figure was not measured again. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. In CI 20e19fa the 1023 tests before the sign-off passed in 83.5 s, the sign-off ended in SIGNOFF OPEN, and `.ci/run` exited 0 after 2809 s (46.8 minutes) of wall time on 8 cores (01:40 to 02:27 UTC, 23 December 2026), with `make crossed` running at nice 19 beside its first part. 44 of the 45 rows met at every corner they are judged at; absorber_toggling stays open at ss, and the logic bench's post_choice case is a listed miss, both in signoff/pending. The lane carries PRBS7 with 0 errors at tt, ss and ff with its bits compared at the demux outputs, the rxdemux rows met at every corner, and rxclk_window met with 8 ps to spare at every corner. The benches were cut for CI time in this run, and doc/reference.rst holds every figure of the cut benches at tt and ss before (commit af91f6d) and after: all 270 held figures are within their tolerances (eye height 1 mV, widths and margins 1 ps, errors and codes exactly).
 
 Rows of the specification. The model and AMI columns give their own figures for the rows that they compute, at tt, ss and ff.
 
 | Row | Limit | tt | ss | ff | Model tt, ss, ff | AMI tt, ss, ff | Run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s through pads and channel, trained codes, bits compared at the demux outputs | 0 | 0 | 0 | 0 | | | CI 0c0b8a6, lane bench |
-| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | | | CI 0c0b8a6, lane bench |
-| rx_div start phase found from the bits | | 1 | 1 | 3 | | | CI 0c0b8a6, lane bench |
-| eye height at the slicer input | at least 60 mV at ss | 138.3 | 85.3 | 176.5 | 135.6, 86.6, 174.0 | 128.6, 79.0, 164.8 | CI 0c0b8a6, lane bench |
-| eye width at the slicer input | at least 0.5 UI at ss | 0.922 | 0.922 | 0.953 | 0.953, 0.953, 0.953 | 0.953, 0.953, 0.938 | CI 0c0b8a6, lane bench |
-| model eye against the transistor eye, height and width | within 20% | 1.97%, 3.36% | 1.50%, 3.36% | 1.41%, 0.0% | | | CI 0c0b8a6, lane bench |
-| AMI eye against the transistor eye, height and width | within 20% | 7.03%, 3.36% | 7.39%, 3.36% | 6.64%, 1.57% | | | CI 0c0b8a6, lane bench |
-| estimated error ratio, 0.5 mV rms noise and 1 ps rms jitter | at most 1e-12 | | | | below 1e-40 (the estimate's floor) at every corner | | CI 0c0b8a6, model bench |
-| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.377 | 0.322 | 0.439 | | | CI 0c0b8a6, lane bench |
-| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 5.997 | | | 5.987 | | CI 0c0b8a6, channel deck and model bench |
-| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | | | CI 0c0b8a6, channel deck |
-| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI 0c0b8a6, driver bench |
-| output common mode from its tt value | at most 30 mV | 0 | 9.0 | 4.9 | | | CI 0c0b8a6, driver bench |
-| duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 0c0b8a6, dcc bench |
-| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 0c0b8a6, slicer bench |
-| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 (and post_choice listed as a miss) | | | on the tt model | | CI 0c0b8a6, logic bench |
-| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 77.24 ps, 9.35 ps, 0 | | | | | CI 0c0b8a6, flow bench, lane block and top routed and extracted |
+| PRBS7 errors at 16 Gb/s through pads and channel, trained codes, bits compared at the demux outputs | 0 | 0 | 0 | 0 | | | CI 20e19fa, lane bench |
+| bits compared after 50 bits of settling | at least 127 | 127 | 127 | 127 | | | CI 20e19fa, lane bench |
+| rx_div start phase found from the bits | | 1 | 1 | 3 | | | CI 20e19fa, lane bench |
+| eye height at the slicer input | at least 60 mV at ss | 138.3 | 85.3 | 176.5 | 135.6, 86.6, 174.0 | 128.6, 79.0, 164.8 | CI 20e19fa, lane bench |
+| eye width at the slicer input | at least 0.5 UI at ss | 0.922 | 0.922 | 0.953 | 0.953, 0.953, 0.953 | 0.953, 0.953, 0.938 | CI 20e19fa, lane bench |
+| model eye against the transistor eye, height and width | within 20% | 1.97%, 3.36% | 1.50%, 3.36% | 1.41%, 0.0% | | | CI 20e19fa, lane bench |
+| AMI eye against the transistor eye, height and width | within 20% | 7.03%, 3.36% | 7.39%, 3.36% | 6.64%, 1.57% | | | CI 20e19fa, lane bench |
+| estimated error ratio, 0.5 mV rms noise and 1 ps rms jitter | at most 1e-12 | | | | below 1e-40 (the estimate's floor) at every corner | | CI 20e19fa, model bench |
+| energy per bit, both lanes, transmit and receive | at most 1.2 pJ (0.8 stretch) at tt | 0.377 | 0.322 | 0.439 | | | CI 20e19fa, lane bench |
+| channel loss at 8 GHz, line alone | 5.8 to 6.2 dB | 5.997 | | | 5.987 | | CI 20e19fa, channel deck and model bench |
+| pad and ESD capacitance | 118 to 122 fF | 120.0 | | | | | CI 20e19fa, channel deck |
+| absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI 20e19fa, driver bench |
+| output common mode from its tt value | at most 30 mV | 0 | 8.9 | 4.9 | | | CI 20e19fa, driver bench |
+| duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 20e19fa, dcc bench |
+| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 20e19fa, slicer bench |
+| controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 (and post_choice listed as a miss) | | | on the tt model | | CI 20e19fa, logic bench |
+| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 77.24 ps, 9.35 ps, 0 | | | | | CI 20e19fa, flow bench, lane block and top routed and extracted |
 
 Rows of the project's own design review
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| serialiser main and post errors over 128 bits, streams from kit flops | 0 | 0, 0 | 0, 0 | 0, 0 | CI 0c0b8a6, mux bench |
-| retiming margin, main and post captures | at least 25 ps at ss | 26.3, 31.5 | 26.8, 28.2 | 25.2, 33.4 | CI 0c0b8a6, mux bench |
-| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.67 | 6.77 | CI 0c0b8a6, slicer_cal bench |
-| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | 0 of 32 | CI 0c0b8a6, slicer_cal bench |
-| PMOS leg headroom | at least 200 mV at ss | 257.9 | 235.8 | 280.3 | CI 0c0b8a6, driver bench |
-| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | 276.9 | 305.7 | 254.8 | CI 0c0b8a6, driver bench |
-| absorber against a frozen capacitor, frozen ratio less toggling ratio | above 0 | 0.024 | -0.038 (open) | 0.018 | CI 0c0b8a6, driver bench |
-| deskew range holds 93.75 to 156.25 ps, margin, clock loaded as in the lane | at least 8 ps | 10.52 | 10.49 | 8.141 | CI 0c0b8a6, rxclk bench |
-| largest deskew step | at most 3 ps | 2.475 | 2.865 | 2.813 | CI 0c0b8a6, rxclk bench |
-| smallest deskew step | at least 0 ps | 0.611 | 0.085 | 0.653 | CI 0c0b8a6, rxclk bench |
-| slicer clock duty error, worst code | at most 3.75 ps | 1.14 | 3.55 | 2.86 | CI 0c0b8a6, rxclk bench |
-| demux errors, data edges 25 to 50 ps after their clock, bits a stream | 0 over at least 128 | 0 over 128 | 0 over 128 | 0 over 128 | CI 0c0b8a6, rxdemux bench |
-| demux capture setup and hold margins, worst sampler | at least 15 ps each | 30.0, 56.1 | 36.0, 45.0 | 26.0, 64.1 | CI 0c0b8a6, rxdemux bench |
-| demux output change after the rising ck2 edge | at most 120 ps | 16.6 | 22.2 | 12.9 | CI 0c0b8a6, rxdemux bench |
+| serialiser main and post errors over 128 bits, streams from kit flops | 0 | 0, 0 | 0, 0 | 0, 0 | CI 20e19fa, mux bench |
+| retiming margin, main and post captures | at least 25 ps at ss | 26.6, 31.1 | 27.2, 28.1 | 25.8, 33.0 | CI 20e19fa, mux bench |
+| residual at the slicer's inner inputs during calibration, real driver on the line | at most 10 mV | 5.75 | 4.67 | 6.77 | CI 20e19fa, slicer_cal bench |
+| decisions on a 10 mV input after calibration | 0 errors | 0 of 32 | 0 of 32 | 0 of 32 | CI 20e19fa, slicer_cal bench |
+| PMOS leg headroom | at least 200 mV at ss | 257.9 | 235.8 | 280.3 | CI 20e19fa, drvlevels bench |
+| NMOS switch and tail headroom, full post tap | at least 250 mV at ff | 276.9 | 305.7 | 254.8 | CI 20e19fa, drvlevels bench |
+| absorber against a frozen capacitor, frozen ratio less toggling ratio | above 0 | 0.024 | -0.038 (open) | 0.018 | CI 20e19fa, driver bench |
+| deskew range holds 93.75 to 156.25 ps, margin, clock loaded as in the lane | at least 8 ps | 10.52 | 10.49 | 8.141 | CI 20e19fa, rxclk bench |
+| largest deskew step | at most 3 ps | 2.475 | 2.865 | 2.812 | CI 20e19fa, rxclk bench |
+| smallest deskew step | at least 0 ps | 0.611 | 0.085 | 0.653 | CI 20e19fa, rxclk bench |
+| slicer clock duty error, worst code | at most 3.75 ps | 1.14 | 3.55 | 2.86 | CI 20e19fa, rxclk bench |
+| demux errors, data edges 25 to 50 ps after their clock, bits a stream | 0 over at least 128 | 0 over 128 | 0 over 128 | 0 over 128 | CI 20e19fa, rxdemux bench |
+| demux capture setup and hold margins, worst sampler | at least 15 ps each | 30.0, 56.0 | 36.0, 45.0 | 26.0, 63.0 | CI 20e19fa, rxdemux bench |
+| demux output change after the rising ck2 edge | at most 120 ps | 16.7 | 22.3 | 13.0 | CI 20e19fa, rxdemux bench |
 
 At the instant where the trained slicers sample, the transistor eye is 131.4 mV high at tt, 84.6 mV at ss and 172.5 mV at ff, with 29.0 and 28.8 ps of timing margin before and after it at tt, 28.7 and 28.5 ps at ss, and 31.4 and 26.9 ps at ff (CI 0c0b8a6, lane bench). The model samples 3.1 to 5.0 ps later than the transistor lane (model sample_offset_ps 4.19, 3.39 and 6.79 against the lane's 0.36, 0.33 and 1.80).
 
@@ -79,30 +79,31 @@ The transmitter's IBIS file gives a swing of 224.7, 156.1 and 272.2 mV into 50 o
 
 Block power in the lane at tt (CI 0c0b8a6, lane bench): serialisers, correctors, final muxes and duty detectors of both lanes 0.33 mW, both drivers with bias and absorbers 5.23 mW, slicers and demuxes 0.063 mW, receive clock path with rx_div 0.40 mW. In the rxdemux bench rx_div draws 0.034, 0.029 and 0.042 mW and the two rx_demux 0.022, 0.020 and 0.026 mW at tt, ss and ff (CI 0c0b8a6). The receive clock path took 0.30 mW in CI 5ee7ca6, and the rise comes from rx_div and the larger cml2cmos. The driver launches 249 mV at tt against 260 mV planned and 177 mV at ss against 208 mV (CI 0c0b8a6, driver bench); the ss shortfall is under Launch swing under plan in the failure notes.
 
-Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are tabled in doc/crossed_corners.rst from `make crossed`, outside CI, which was not run again after the absorber's rework, the rework of cml2cmos and the deskew, or the new receive blocks (now among its benches). The crossings that missed then, and the rxdemux bench's crossings, stand in signoff/pending.
-
-Each bench prints its own CPU minutes, its ngspice runs included. In CI 0c0b8a6 they were these, besides the channel deck, which prints none, and the flow bench, whose minutes are under Controller layout. 
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| lane | 18.5 | 18.3 | 20.6 |
-| rxclk | 15.6 | 14.6 | 15.9 |
-| rxdemux | 10.3 | 9.8 | 10.4 |
-| driver | 6.1 | 7.0 | 7.2 |
-| mux | 5.0 | 4.6 | 5.2 |
-| dcc | 2.9 | 2.7 | 2.7 |
-| slicer_cal | 1.9 | 1.8 | 1.8 |
-| model | 2.1 | 2.1 | 2.2 |
-| slicer | 1.8 |  |  |
-| logic | 2.3 |  |  |
-
-The lane bench took 15.3, 14.7 and 16.0 CPU minutes in CI 84f8ee9, before the divider and demuxes, and takes 18.5, 18.3 and 20.6 now, with the demuxes, the divider and the eight capture flops in its transistor run. The rxclk bench went from 8.3, 8.0 and 8.6 to 15.6, 14.6 and 15.9 minutes, because it now carries rx_div, both rx_demux and the logic's input gates. They add up to about 193 CPU minutes, against about 142 in CI 84f8ee9; the new rxdemux bench takes 30 of them, and bringing the whole back under the plan's budget is left to the issue on CI time.
-
-The faults check reruns each fault's bench at its row's corners after every bench, and in CI 0c0b8a6 it took 708 s and caught all four planted faults. The minutes of each rerun were not tabled for this run.
+Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are tabled in doc/crossed_corners.rst from `make crossed` at commits 82212f0 and 20e19fa, outside CI, with every block's shortest bench (mux, dcc, driver, drvlevels, slicer_cal, rxclk and rxdemux). The rxdemux rows and the main capture's retiming margin (25.37 ps at ff, 125 °C and 0.665 V) now meet at every crossing. Five crossings miss and stand in signoff/pending with their figures: absorber_toggling at ss and -40 °C (-0.0063), the absorber ratio at ss with the passives crossed (0.331), the driver bench at ff with the passives crossed (its absorber-off run stops on a time step too small, so its rows are not measured), and the deskew window with the passives crossed (4.52 ps to spare at ss, -5.0 ps and a 3.149 ps step at ff).
 
 ![Eye at the slicer input at tt](doc/img/eye_tt.png)
 
 The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI 0c0b8a6, and the channel plot by scripts/plot_channel.py from its own AC run of the fitted channel ladder.
+
+## Simulation cost
+
+Every ngspice run leaves a cost record beside its log, and `scripts/bench_cost.py`, which `.ci/run` calls after the sign-off, tables each bench run and fault rerun: its ngspice runs, simulated time, accepted time points, CPU minutes and largest run. The benches print their own CPU minutes too. In CI 20e19fa they were these (CI 0c0b8a6, before the cuts, in brackets):
+
+| Bench | tt | ss | ff | Largest run, its share at tt | What was cut |
+|---|---|---|---|---|---|
+| lane | 15.0 (18.5) | 14.3 (18.3) | 15.9 (20.6) | the transistor lane, 81% | KLU and only the written vectors saved |
+| rxclk | 7.9 (15.6) | 7.7 (14.6) | 8.8 (15.9) | the code sweep, 100% | the sweep carries rx_div without the demuxes, which its clock buffers keep off ck and ckb |
+| rxdemux | 8.3 (10.3) | 8.0 (9.8) | 8.6 (10.4) | the error run, 52% | trapezoidal steps of 3 ps (errors) and 2 ps (search) with looser tolerances |
+| driver | 2.7 (6.1) | 3.2 (7.0) | 3.2 (7.2) | absorber off, 36% | absorber runs and common mode alone, coarse settle |
+| drvlevels | 2.4 | 2.5 | 2.6 | headroom, 30% | headroom, hold and IBIS runs split from the driver bench |
+| mux | 2.4 (5.0) | 2.3 (4.6) | 2.4 (5.2) | the one run | KLU at a 2 ps gear step |
+| dcc | 2.6 (2.9) | 2.5 (2.7) | 2.7 (2.7) | the code sweep, 32% | sweep trapezoidal at 1.5 ps |
+| model | 2.3 (2.1) | 2.2 (2.1) | 2.4 (2.2) | the deskew characterisation, 58% | none |
+| slicer_cal | 2.0 (1.9) | 1.8 (1.8) | 1.8 (1.8) | the sense run, 28% | none |
+| slicer | 2.1 (1.8) | | | | none |
+| logic | 2.2 (2.3) | | | | none |
+
+The benches took about 143 CPU minutes in all, against about 193 in CI 0c0b8a6 and about 120 in the plan's budget. The flow bench printed 118.7 CPU minutes (lane block 24.1 and top 93.6 from the flow's step logs, 86% of the top's in detailed routing) against about 60 in the plan. The faults check took 225 s and caught all four planted faults; its reruns took 21.6 CPU minutes (the model bench at three corners 5.1, the driver bench at ss 2.3, the logic bench 2.0, and the layout fault 12.2, which now stops at the lane block's global routing with 10,738 overflow and runs no top), against about 20 in the plan and about 84 in the fresh clone of af91f6d. By the shell's own count `.ci/run` used 286 CPU minutes, against 358 for the fresh clone of af91f6d and about 200 in the plan, and its 46.8 minutes of wall time miss the 45 that the plan allows on 8 cores. These misses stand in signoff/pending (budget:ci_minutes, budget:flow_minutes), and the failure notes (Simulation cost) keep what each cut found. The lane bench's 2 ps step, the rxclk bench's hold of five periods a code and 1 ps gear step, and the characterisation's steps were each held against finer or coarser runs and kept, because the cheaper setting moved a figure past its tolerance. The run on a machine of two cores (`taskset -c 0,1`) has not been made.
 
 ## Controller layout
 
@@ -118,6 +119,8 @@ The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI 0c0b8a6,
 | die area | 30,660 µm² (146 by 210 µm), the lane block 2,116 µm² | CI 84f8ee9, flow bench |
 | wall time of the flow bench, beside the other benches for its first 20 minutes | 29.1 min | CI 84f8ee9, flow bench |
 | wall time of the layout fault's rerun, to the top's stop in global routing | 13.8 min | CI 84f8ee9, faults check |
+| CPU time of the layout fault's rerun, to the lane block's stop in global routing (10,738 overflow) | 12.2 min | CI 20e19fa, faults check |
+| CPU time of the flow bench | 118.7 min (lane 24.1, top 93.6) | CI 20e19fa, flow bench |
 
 The flow's stages took these minutes of wall time, from the flow's own logs (CI 84f8ee9, on eight threads). The lane block: synthesis 0.2, floorplan 0.3, placement 2.0, clock trees 0.4, global routing with its repair 0.7, detailed routing 4.4, fill 0.1, final reports and extraction 0.5, abstract 0.2. The top: synthesis 0.4, floorplan 0.6, placement 2.7, clock trees 0.6, global routing 1.1, detailed routing 12.7, fill 0.1, final reports and extraction 1.1. The four timing sessions took the rest. The flow bench is now under the 30 minutes that CI allows it, by 0.9 minutes, and the layout fault's rerun by 16.2. The plan's budget of about 20 minutes on four threads is not met (36.7 minutes on four threads alone at commit 84f8ee9, 22.2 of them in the top's detailed routing, with the same figures), and stands in signoff/pending (budget:flow_minutes) with the runs in the failure notes (Controller layout, Flow time): the split by lane saves the lanes' own routing, but the top's detailed routing still takes about 12 minutes on eight threads.
 
