@@ -836,6 +836,21 @@ dcc loop still drifting at its last decisions
    instead of code 18 with 1.39%. The loop runs keep their 1 ps step, and the loops should run
    until the detector settles (signoff/pending, review:dcc_loop_settling).
 
+Demuxes in the deskew sweep
+   The rxclk bench carried both rx_demux and the logic's input gates through its whole 50 ns
+   sweep, 332 of its 816 transistors, though nothing behind rx_div's clock buffers reaches ck or
+   ckb. The sweep now carries rx_div alone, which took 44% off an eight-code pair of runs made side
+   by side, and every code's delay at tt and ss moved by at most 0.002 ps.
+
+Shorter deskew holds read an unsettled duty
+   Holding every code for three periods (a 27.5 ns run) ran the delay backwards at codes 33, 48 and
+   56 and read a 22 ps duty error at tt, because after carries of four bits or more the duty takes
+   several periods to settle. Even the five-period hold reads code 62 while its duty still moves
+   0.8 ps a period at tt, so the holds stay. Trapezoidal integration at 2 ps took about 45% less
+   CPU time but read a duty error of 4.23 ps at ss against 3.55 ps, past the 3.75 ps row, and gear
+   at 2 ps moved the first eight delays by up to 0.9 ps, so the sweep keeps gear at 1 ps. KLU
+   stopped on a singular matrix at an rx_div node during the operating point.
+
 rxdemux step pinned at its limit
    In the rxdemux runs ngspice held its step at the limit except after PWL corners (68% of steps
    at exactly 2 ps), so the limit alone set cost and accuracy, and gear at 2 ps was no closer to
