@@ -26,10 +26,6 @@ VCM_BITS = 48
 MIN_TOGGLES = 3
 TMAX = 2.5e-12
 
-# A settled run that stops on a time step too small is run once more at this step. At ff with
-# rscale 0.8 and cscale 1.1 the absorber-off run stopped so at 2.5 ps, as the absorber's latches
-# fired (ngspice names the first free node, iref, whatever the cause), and ran through at 1 ps.
-
 # The settle runs at the fine step through the supply ramp and a nanosecond after it, then at
 # ngspice's coarse limit (a fiftieth of the written time), and at the fine step again for the
 # last 2 ns. A coarse step through the ramp stopped at tt on a time step too small. Going fine
