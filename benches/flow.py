@@ -262,9 +262,13 @@ def run(command, log, env=None, may_fail=False):
 
 def run_flow(design, flow_home, work, cores):
     """One design through the flow; its exit status and its step logs."""
+    # OpenROAD's threads wait at every barrier of a parallel loop, and by default they spin there.
+    # Beside the benches they outnumber the cores, so a descheduled thread kept the others
+    # spinning: global placement took 25 times the CPU time under load. Waiting threads sleep.
+    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
     status = run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT}/{design.config}", f"LUGVANE_ROOT={ROOT}",
                   f"WORK_HOME={work}", f"NUM_CORES={cores}", design.target],
-                 os.path.join(work, f"flow_{design.name}.log"), may_fail=True)
+                 os.path.join(work, f"flow_{design.name}.log"), env=env, may_fail=True)
     return status, read_logs(os.path.join(work, "logs", design.path))
 
 
@@ -328,8 +332,9 @@ def main():
     work = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build/flow"))
     os.makedirs(work, exist_ok=True)
     # Detailed routing takes most of the flow's CPU time and scales with threads, so the flow
-    # takes every core unless FLOW_CORES says otherwise.
-    cores = os.environ.get("FLOW_CORES") or str(os.cpu_count() or 1)
+    # takes every core that it may run on unless FLOW_CORES says otherwise. A run pinned with
+    # taskset sees its own cores here, where os.cpu_count() would give the machine's.
+    cores = os.environ.get("FLOW_CORES") or str(len(os.sched_getaffinity(0)) or 1)
     start = time.time()
 
     # A run that stopped in global routing is timed as the clock tree step left it, with

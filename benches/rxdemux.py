@@ -59,6 +59,14 @@ SEARCH_LOW = -32e-12
 SEARCH_HIGH = 96e-12
 SEARCH_STEPS = 7
 
+# Each search starts in a 32 ps window on the same 1 ps grid, so 5 halvings end on the trial that
+# the whole range would reach. Every margin at the corners and their crossings lies 5 ps or more
+# inside its window. A search that never fails or never passes in its window goes on over the
+# whole range.
+SETUP_WINDOW = (16e-12, 48e-12)
+HOLD_WINDOW = (40e-12, 72e-12)
+WINDOW_STEPS = 5
+
 # a data edge must land this close to where it was placed
 PLACEMENT_TOLERANCE = 15e-12
 
@@ -202,6 +210,10 @@ class Search:
         """True when no trial failed, so the margin lies beyond the range searched."""
         return not self.failed
 
+    def bracketed(self):
+        """True when a trial passed and another failed, so the margin lies inside the range searched."""
+        return self.failed and self.measured is not None
+
     def result(self):
         """Measured margin of the last passing trial, or the low end if none passed."""
         if self.left:
@@ -283,9 +295,14 @@ def run_folder():
 
 
 class Run:
-    """One transient: serial bits, even ones to the rising slicer, with an offset for every data edge."""
+    """One transient: serial bits, even ones to the rising slicer, with an offset for every data edge.
 
-    def __init__(self, name, serial, offsets, correction):
+    ck2 falls once a frame, so n words read from the start of frame f on are all taken by the end of
+    frame f + n - 1. A run given read = f + n stops one period after that frame, and only the data
+    edges launched before it are measured.
+    """
+
+    def __init__(self, name, serial, offsets, correction, read=None):
         serial = np.asarray(serial, dtype=np.int8)
         if serial.size % 8:
             raise BenchError("a run carries whole frames of eight serial bits")
@@ -293,7 +310,11 @@ class Run:
         self.frames = serial.size // 8
         self.serial = serial
         self.offsets = offsets
-        self.stop = FIRST_EDGE + self.frames * FRAME + PERIOD
+        held = self.frames if read is None else read
+        if not 0 < held <= self.frames:
+            raise BenchError(f"a run of {self.frames} frames cannot be read over {held}")
+        self.stop = FIRST_EDGE + held * FRAME + PERIOD
+        self.edges = 4 * held
         self.streams = {}
         self.intended = {}
         for parity, side in enumerate(SIDES):
@@ -331,14 +352,14 @@ def clock_rises(wave, net, vdd, count):
 
 
 def data_offsets(wave, run, vdd, delay):
-    """Measured offset of every data edge after its launching clock edge, for each side."""
+    """Measured offset of every data edge that the run holds after its launching clock edge, by side."""
     found = {}
     for side in SIDES:
-        bits, times = run.streams[side]
-        clock = clock_rises(wave, "ck" if side == "even" else "ckb", vdd, bits.size)
+        clock = clock_rises(wave, "ck" if side == "even" else "ckb", vdd, run.edges)
         crossings = measure.crossings(wave["time"], wave[f"d_{side}"], vdd / 2, 0)
         indices = run.intended[side]
-        pins = launch_edges(side, bits.size) + run.offsets[side] + delay[side]
+        indices = indices[indices < run.edges]
+        pins = launch_edges(side, run.edges) + run.offsets[side][:run.edges] + delay[side]
         intended = [(int(index), pins[index]) for index in indices]
         found[side] = (indices, placed_offsets(crossings, intended, clock))
     return found
@@ -438,12 +459,15 @@ def margin_offsets(setup_trial, hold_trial, frames):
 
     The setup segment's edges come late, then one frame at mid window, then the hold segment's
     edges early. A bit fails setup when its own edge is late and hold when the next one is early.
+    A segment whose trial is None stays at mid window.
     """
     offsets = np.full(4 * frames, NOMINAL)
     late = slice(4 * SEARCH_SETTLE_FRAMES, 4 * (SEARCH_SETTLE_FRAMES + SEGMENT_FRAMES))
     early = slice(late.stop + 4, late.stop + 4 + 4 * SEGMENT_FRAMES)
-    offsets[late] = LATE + setup_trial
-    offsets[early] = EARLY - hold_trial
+    if setup_trial is not None:
+        offsets[late] = LATE + setup_trial
+    if hold_trial is not None:
+        offsets[early] = EARLY - hold_trial
     return offsets, late, early, slice(early.start - 1, early.stop - 1)
 
 
@@ -465,44 +489,66 @@ def search_margins(vdd, directory, bits, correction, delay, setting):
     serial = search_pattern(bits)
     if serial.size != 8 * frames:
         raise BenchError("the search pattern does not fill its frames")
-    setup_search = Search(SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
-    hold_search = Search(SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
-    for step in range(SEARCH_STEPS):
-        setup_trial, hold_trial = setup_search.trial(), hold_search.trial()
-        offsets, late, early, hold_bits = margin_offsets(setup_trial, hold_trial, frames)
-        run = Run(f"search{step}", serial, {side: offsets for side in SIDES}, correction)
+    first_frame = SEARCH_SETTLE_FRAMES - 1
+    words = frames - SEARCH_SETTLE_FRAMES
+    searches = {"setup": Search(*SETUP_WINDOW, WINDOW_STEPS), "hold": Search(*HOLD_WINDOW, WINDOW_STEPS)}
+    widened = set()
+
+    step = 0
+    while any(search.left for search in searches.values()):
+        trials = {name: search.trial() if search.left else None for name, search in searches.items()}
+        offsets, late, early, hold_bits = margin_offsets(trials["setup"], trials["hold"], frames)
+        run = Run(f"search{step}", serial, {side: offsets for side in SIDES}, correction,
+                  read=first_frame + words)
         wave = run.simulate(vdd, directory, setting)
-        shift, _, wrong, _ = compare(wave, run, vdd, SEARCH_SETTLE_FRAMES - 1,
-                                   frames - SEARCH_SETTLE_FRAMES, unstressed(run.offsets))
+        shift, _, wrong, _ = compare(wave, run, vdd, first_frame, words, unstressed(run.offsets))
+
+        # judged bits of each segment
         failed = launch_indices(wrong, shift)
-        setup_failed = bool(np.any((failed >= late.start) & (failed < late.stop)))
-        hold_failed = bool(np.any((failed >= hold_bits.start) & (failed < hold_bits.stop)))
-        stray = failed[~(((failed >= late.start) & (failed < late.stop))
-                         | ((failed >= hold_bits.start) & (failed < hold_bits.stop)))]
+        in_late = (failed >= late.start) & (failed < late.stop)
+        in_hold = (failed >= hold_bits.start) & (failed < hold_bits.stop)
+        stray = failed[~(in_late | in_hold)]
         if stray.size:
             raise BenchError(f"search step {step}: slicer bits {stray.tolist()} fail outside the searched segments")
+        outcome = {"setup": bool(in_late.any()), "hold": bool(in_hold.any())}
         measured = data_offsets(wave, run, vdd, delay)
         latest = max(extreme(measured[side], late, True) for side in SIDES)
         earliest = min(extreme(measured[side], early, False) for side in SIDES)
-        print(f"search step {step}: setup {setup_trial * 1e12:.1f} ps {'fails' if setup_failed else 'passes'}, "
-              f"hold {hold_trial * 1e12:.1f} ps {'fails' if hold_failed else 'passes'}", file=sys.stderr)
-        setup_search.update(setup_trial, not setup_failed, latest - LATE)
-        hold_search.update(hold_trial, not hold_failed, EARLY - earliest)
-    for name, search in (("setup", setup_search), ("hold", hold_search)):
+        margins = {"setup": latest - LATE, "hold": EARLY - earliest}
+
+        report = []
+        for name, search in searches.items():
+            if trials[name] is None:
+                if outcome[name]:
+                    raise BenchError(f"search step {step}: the {name} segment fails at mid window")
+                continue
+            report.append(f"{name} {trials[name] * 1e12:.1f} ps {'fails' if outcome[name] else 'passes'}")
+            search.update(trials[name], not outcome[name], margins[name])
+        print(f"search step {step}: " + ", ".join(report), file=sys.stderr)
+
+        for name, search in searches.items():
+            if not search.left and not search.bracketed() and name not in widened:
+                searches[name] = Search(SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS)
+                widened.add(name)
+        step += 1
+
+    for name, search in searches.items():
         if search.saturated():
             raise BenchError(f"no {name} trial failed, so the {name} margin lies beyond "
                              f"{SEARCH_HIGH * 1e12:.0f} ps and is not measured")
         if search.measured is None:
             raise BenchError(f"every {name} trial failed, so the {name} margin lies below "
                              f"{SEARCH_LOW * 1e12:.0f} ps and is not measured")
-    return setup_search.result(), hold_search.result()
+    return searches["setup"].result(), searches["hold"].result()
 
 
 def error_run(vdd, directory, bits, correction, delay, setting):
     frames = SETTLE_FRAMES + ERROR_FRAMES + TAIL_FRAMES
     generator = np.random.default_rng(SEED)
     offsets = {side: generator.choice([EARLY, LATE], size=4 * frames) for side in SIDES}
-    run = Run("errors", bits[:8 * frames], offsets, correction)
+    # The tail frames keep their draws, so the seed places every edge as before, but the run stops
+    # once the last word is read.
+    run = Run("errors", bits[:8 * frames], offsets, correction, read=SETTLE_FRAMES + ERROR_FRAMES)
     wave = run.simulate(vdd, directory, setting)
     shift, errors, _, falls = compare(wave, run, vdd, SETTLE_FRAMES, ERROR_FRAMES)
 

@@ -8,14 +8,17 @@ receiver returns, so every loop is closed inside the logic. The RTL is in ``rtl/
 file, with ``ctrl_top`` at the top.
 
 Each data lane has a transmit gearbox with its own PRBS generator, a receive deserialiser with a
-word FIFO, a PRBS checker, a duty loop, two offset loops (one a slicer) and the post and deskew
-training. All of these but the duty loop form one module, ``ctrl_lane``, which the layout hardens
-once and places eight times, so it takes no parameter: its generator's starting value comes in on
-the ``seed`` port, which ``ctrl_top`` ties to 7fff (hex) minus 1021 times the lane's number, and
-the generator's flops hold the register XOR that seed so that an ordinary clear starts it there.
-The clock lane has only its duty loop. A sequencer (``ctrl_seq``) starts every loop in
-turn, and the register block (``ctrl_regs``) holds the settings, the code overrides, the status
-and the error counts.
+word FIFO, a PRBS checker, a duty loop, two offset loops (one a slicer), the post and deskew
+training, its code overrides and its error count. All of these form one module, ``ctrl_lane``,
+which the layout hardens once and places eight times beside the lane's analog blocks, so its trim
+codes leave from the block's outer edge and never cross the controller. The block takes no
+parameter: its generator's starting value comes in on the ``seed`` port, which ``ctrl_top`` ties
+to 7fff (hex) minus 1021 times the lane's number, and the generator's flops hold the register XOR
+that seed so that an ordinary clear starts it there. The clock lane has only its duty loop, which
+stays in ``ctrl_top``. A sequencer (``ctrl_seq``) starts every loop in turn, and the register
+block (``ctrl_regs``) holds the settings, the clock lane's override and the status. For a data
+lane's code or error address it only decodes the bus into that lane's write strobe or read
+select, and ORs the lanes' read words, each of which is zero unless its lane is selected.
 
 Words and streams
 -----------------

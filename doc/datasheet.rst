@@ -1320,8 +1320,10 @@ The controller (``ctrl_top``) is synthesised and laid out by the kit's stock Ope
 cells, with the slow Liberty corner (0.63 V, 100 °C) and the fast one (0.77 V, 25 °C) and a 5%
 derate, and judged one corner at a time on the routed designs with their extracted parasitics.
 One data lane (``ctrl_lane``) is hardened once as a 46 µm square block and placed eight times, in
-two columns with the 2 GHz streams and ck2 at the die's edges and the register block, sequencer
-and duty loops between them. The lane's own paths are judged in the lane with its constraints,
+two columns with the 2 GHz streams, ck2, the duty detector input and the trim codes at the die's
+edges, and the register block, the sequencer and the clock lane's duty loop in a 20 µm column
+between them. Each lane block holds its own duty loop, code overrides and error count, so its
+trim codes leave from its outer edge beside the lane's analog blocks. The lane's own paths are judged in the lane with its constraints,
 and the paths between lanes and top in the top with the lane's timing model. The constraints are
 in flow/ctrl_top.sdc and flow/lane/ctrl_lane.sdc. An integrator should note three of them: the
 gearbox streams must settle 20 ps before their tx_mux4 window opens and hold 10 ps after it

@@ -748,8 +748,34 @@ Flow time
       reach several lanes, and 443 port nets, almost 300 of them trim-code and register ports
       that the pin placer put on the die's left and right edges about 50 um from their drivers in
       the middle. Moving the per-lane duty loops, code registers and override muxes into ctrl_lane
-      would route them once and put their ports on the lane's outer edge. That change was not
-      made.
+      would route them once and put their ports on the lane's outer edge. That change was made
+      for run 10.
+
+   10. Each lane's duty loop, code overrides, override muxes and error count now sit in
+       ctrl_lane, whose trim codes and detector input use its outer edge, and the top keeps only
+       the clock lane's loop, the settings, the sequencer and the bus decode (3,301 cells against
+       9,274). On four threads beside two bench workers, the lane (4,985 cells against 4,554)
+       took 19.8 CPU minutes in detailed routing against 13.7, and the top's first pass 22.6
+       against 26.2. The top's middle column was then 10% full, and was cut from 40 to 20 um
+       wide for run 11.
+   11. The same on a 126 by 210 um top: 77 mm of routed wire, 34 mm of it on M3 in the broadcast
+       settings and the lanes' read words running up the middle, and detailed routing in 54.0
+       CPU minutes (passes of 17.4, 24.2 and 8.4 CPU minutes leaving 1,533, 250 and 4
+       violations). A second run of the top gave 62.8 CPU minutes in detailed routing with the
+       same passes. The flow bench met every row there: setup 39.42 ps (the lane's read word
+       against its port budgets, 73.51 ps in the top), hold 11.06 ps and no violation. By the
+       step logs the lane took 28.8 CPU minutes and the top 68.0, both on four threads beside
+       bench workers, so the flow still misses the plan's 60 CPU minutes. The lane's detailed
+       routing grew by more than its cells did (passes of 7.7, 8.2 and 3.0 CPU minutes against
+       4.9, 5.6 and 1.7), and its right edge now holds about 200 pins on M4.
+
+Spinning flow threads
+   In CI 20e19fa the lane's two global placements took 143 and 251 CPU seconds, while a try of
+   run 10, on a larger lane beside two bench workers, took 13 and 33 for the same iterations. OpenROAD's threads meet at a barrier after
+   every parallel loop, and by default OpenMP threads spin there. With the flow's threads and the
+   benches outnumbering the cores, one descheduled thread kept the others spinning. The lane's
+   final placement beside eight busy processes took 63.8 CPU seconds (44.7 s of wall time) with
+   the default and 2.5 (4.1 s) with ``OMP_WAIT_POLICY=PASSIVE``, which the flow bench now sets.
 
 Simulation cost
 ---------------

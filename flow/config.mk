@@ -21,10 +21,12 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) $(LANE_RESULTS)/ctrl_lane_slow.lib
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(LANE_RESULTS)/ctrl_lane_fast.lib
 
-# Two columns of four lanes at the die's sides, the register block, sequencer and duty loops in
-# a 40 um column between them.
-export DIE_AREA = 0 0 146 210
-export CORE_AREA = 2.16 2.16 143.802 207.36
+# Two columns of four lanes at the die's sides, and the register block, the sequencer and the
+# clock lane's duty loop in a 20 um column between them. Detailed routing works through every
+# standard cell row and its supply vias whether cells sit there or not, so the column is no
+# wider than its logic and the lanes' crossing nets need.
+export DIE_AREA = 0 0 126 210
+export CORE_AREA = 2.16 2.16 123.822 207.36
 export MACRO_PLACEMENT_TCL = $(LUGVANE_ROOT)/flow/lanes.tcl
 export MACRO_PLACE_HALO = 2 2
 export PLACE_DENSITY = 0.50

@@ -1,7 +1,7 @@
 # Places the eight lane blocks: lanes 0 to 3 up the left side, with their streams facing the die's
 # left edge and their other ports the logic in the middle, and lanes 4 to 7 up the right side,
 # mirrored. The block is 46 um square, 4.22 um apart in a column for the halos and the rails,
-# and the middle is 40 um wide.
+# and the middle is 20 um wide.
 set placed 0
 foreach inst [[ord::get_db_block] getInsts] {
     if {[[$inst getMaster] getName] ne "ctrl_lane"} {
@@ -15,7 +15,7 @@ foreach inst [[ord::get_db_block] getInsts] {
     if {$lane < 4} {
         place_macro -macro_name [$inst getName] -location [list 6.48 $y] -orientation R0
     } else {
-        place_macro -macro_name [$inst getName] -location [list 92.502 $y] -orientation MY
+        place_macro -macro_name [$inst getName] -location [list 72.502 $y] -orientation MY
     }
     incr placed
 }

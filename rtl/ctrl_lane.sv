@@ -1,6 +1,8 @@
-// One data lane of the controller: gearbox, deserialiser, PRBS checker, two offset loops and the
-// post and deskew training. The layout hardens it once and places it eight times, so nothing in
-// it depends on the lane's number: the lane's PRBS seed comes in on a port that the top ties.
+// One data lane of the controller: gearbox, deserialiser, PRBS checker, duty loop, two offset
+// loops, the post and deskew training, and the lane's code overrides and error count. The layout
+// hardens it once and places it eight times beside the lane's analog blocks, so nothing in it
+// depends on the lane's number: the PRBS seed comes in on a port that the top ties, and the top
+// decodes the register bus into this lane's strobes.
 module ctrl_lane (
     // word clock and its reset, released on ck_word
     input  logic        ck_word,
@@ -17,12 +19,21 @@ module ctrl_lane (
     // receive: the streams from rx_demux on this lane's ck2
     input  logic        ck2,
     input  logic [7:0]  rx_stream,
-    input  logic [4:0]  slip,
+    input  logic [4:0]  sequencer_slip,
     output logic        rx_aligned,
     output logic        rx_valid,
     output logic        rx_advance,
     output logic        rx_overflow,
     output logic        rx_underflow,
+
+    // duty loop on the lane's detector, asynchronous to ck_word
+    input  logic        det,
+    input  logic        duty_start,
+    input  logic        duty_steps_up,
+    input  logic [7:0]  settle_cycles,
+    output logic        duty_done,
+    output logic        duty_pinned,
+    output logic        duty_stalled,
 
     // sequencer steps and settings
     input  logic        prbs15,
@@ -39,13 +50,31 @@ module ctrl_lane (
     output logic [1:0]  offset_done,
     output logic [1:0]  offset_pinned,
     output logic [1:0]  offset_stalled,
-    output logic [5:0]  rise_code,
-    output logic [5:0]  fall_code,
-    output logic [5:0]  deskew_code,
-    output logic [2:0]  post_code,
     output logic        train_done,
     output logic [6:0]  train_width,
-    output logic        train_cut
+    output logic        train_cut,
+
+    // register writes and reads, decoded by the top
+    input  logic        tx_write,
+    input  logic        rx_write,
+    input  logic        override_write,
+    input  logic        tx_override_value,
+    input  logic        rx_override_value,
+    input  logic [22:0] write_data,
+    input  logic        errors_clear,
+    input  logic        counting,
+    input  logic        read_select,
+    input  logic [1:0]  read_page,
+    output logic [31:0] read_word,
+    output logic        tx_override,
+    output logic        rx_override,
+
+    // codes as applied, to the lane's analog blocks
+    output logic [4:0]  dcc_code,
+    output logic [2:0]  post_code,
+    output logic [5:0]  deskew_code,
+    output logic [5:0]  trim_rise,
+    output logic [5:0]  trim_fall
 );
 
     logic [31:0] rx_word;
@@ -59,6 +88,12 @@ module ctrl_lane (
     logic        sweep_cut;
     logic        deskew_preset;
     logic [5:0]  deskew_best;
+    logic [4:0]  slip;
+    logic [4:0]  duty_code;
+    logic [5:0]  rise_code;
+    logic [5:0]  fall_code;
+    logic [5:0]  deskew_trained;
+    logic [2:0]  post_trained;
 
     // The gearbox's own align word is the one that rx_aligned compares against below.
     tx_gearbox gearbox (
@@ -149,7 +184,7 @@ module ctrl_lane (
         .errors      (check_errors),
         .stuck       (check_stuck),
         .seed        (train_seed),
-        .code        (deskew_code),
+        .code        (deskew_trained),
         .done        (sweep_done),
         .centre      (sweep_centre),
         .width       (sweep_width),
@@ -167,10 +202,55 @@ module ctrl_lane (
         .sweep_start  (sweep_start),
         .deskew_preset(deskew_preset),
         .deskew_code  (deskew_best),
-        .post_code    (post_code),
+        .post_code    (post_trained),
         .done         (train_done),
         .width        (train_width),
         .cut_off      (train_cut)
+    );
+
+    duty_loop corrector (
+        .clk          (ck_word),
+        .rst_n        (rst_n),
+        .start        (duty_start),
+        .det          (det),
+        .det_steps_up (duty_steps_up),
+        .settle_cycles(settle_cycles),
+        .code         (duty_code),
+        .done         (duty_done),
+        .pinned       (duty_pinned),
+        .stalled      (duty_stalled)
+    );
+
+    lane_regs registers (
+        .clk              (ck_word),
+        .rst_n            (rst_n),
+        .tx_write         (tx_write),
+        .rx_write         (rx_write),
+        .override_write   (override_write),
+        .tx_override_value(tx_override_value),
+        .rx_override_value(rx_override_value),
+        .write_data       (write_data),
+        .errors_clear     (errors_clear),
+        .counting         (counting),
+        .read_select      (read_select),
+        .read_page        (read_page),
+        .read_word        (read_word),
+        .duty_code        (duty_code),
+        .post_trained     (post_trained),
+        .deskew_trained   (deskew_trained),
+        .rise_trained     (rise_code),
+        .fall_trained     (fall_code),
+        .sequencer_slip   (sequencer_slip),
+        .window_width     (train_width),
+        .check_errors     (check_errors),
+        .tx_override      (tx_override),
+        .rx_override      (rx_override),
+        .dcc_code         (dcc_code),
+        .post_code        (post_code),
+        .deskew_code      (deskew_code),
+        .trim_rise        (trim_rise),
+        .trim_fall        (trim_fall),
+        .slip             (slip)
     );
 
 endmodule

@@ -1,4 +1,6 @@
-// Register block on a 32-bit word bus: settings, code overrides, status and PRBS error counts
+// Register block on a 32-bit word bus: settings, the clock lane's code override and status. Each
+// data lane keeps its own code overrides and error count in its block, so here a lane's code or
+// error address only becomes that lane's write strobe or read select.
 module ctrl_regs #(
     parameter int LANES = 8,
     parameter bit DUTY_DET_STEPS_UP = 1'b0,
@@ -27,23 +29,22 @@ module ctrl_regs #(
     output logic [7:0]             settle_cycles,
     output logic [15:0]            check_words,
 
-    // overrides
-    output logic [LANES:0]         tx_override,
-    output logic [LANES-1:0]       rx_override,
-    output logic [5*(LANES+1)-1:0] dcc_forced,
-    output logic [3*LANES-1:0]     post_forced,
-    output logic [6*LANES-1:0]     deskew_forced,
-    output logic [6*LANES-1:0]     trim_rise_forced,
-    output logic [6*LANES-1:0]     trim_fall_forced,
-    output logic [5*LANES-1:0]     slip_forced,
+    // the clock lane's override, which has only its dcc code
+    output logic                   clock_override,
+    output logic [4:0]             clock_dcc_forced,
+    input  logic [4:0]             clock_dcc_code,
 
-    // codes as applied
-    input  logic [5*(LANES+1)-1:0] dcc_code,
-    input  logic [3*LANES-1:0]     post_code,
-    input  logic [6*LANES-1:0]     deskew_code,
-    input  logic [6*LANES-1:0]     trim_rise,
-    input  logic [6*LANES-1:0]     trim_fall,
-    input  logic [5*LANES-1:0]     slip,
+    // the data lanes' writes and reads, which their own blocks carry out
+    output logic [LANES-1:0]       tx_write,
+    output logic [LANES-1:0]       rx_write,
+    output logic                   override_write,
+    output logic [22:0]            write_data,
+    output logic [LANES-1:0]       errors_clear,
+    output logic [LANES-1:0]       read_select,
+    output logic [1:0]             read_page,
+    input  logic [32*LANES-1:0]    lane_words,
+    input  logic [LANES-1:0]       tx_override,
+    input  logic [LANES-1:0]       rx_override,
 
     // status
     input  logic                   link_up,
@@ -54,10 +55,7 @@ module ctrl_regs #(
     input  logic [LANES-1:0]       overflow,
     input  logic [LANES-1:0]       underflow,
     input  logic [LANES:0]         duty_pinned,
-    input  logic [2*LANES-1:0]     offset_pinned,
-    input  logic [7*LANES-1:0]     window_width,
-    input  logic                   counting,
-    input  logic [6*LANES-1:0]     check_errors
+    input  logic [2*LANES-1:0]     offset_pinned
 );
 
     localparam logic [31:0] IDENTITY = 32'h4c56_0001;
@@ -79,14 +77,13 @@ module ctrl_regs #(
 
     logic [3:0]  page;
     logic [3:0]  index;
-    logic [31:0] errors [LANES];
     logic [31:0] read_value;
-    logic [31:0] error_count;
+    logic [31:0] lane_read;
 
     assign page = reg_addr[7:4];
     assign index = reg_addr[3:0];
 
-    // settings and overrides
+    // settings and the clock lane's override
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             restart <= 1'b0;
@@ -101,14 +98,8 @@ module ctrl_regs #(
             average_words <= 8'd4;
             settle_cycles <= 8'd32;
             check_words <= 16'd256;
-            tx_override <= '0;
-            rx_override <= '0;
-            dcc_forced <= {(LANES + 1) {5'd16}};
-            post_forced <= '0;
-            deskew_forced <= {LANES {6'd32}};
-            trim_rise_forced <= {LANES {6'd32}};
-            trim_fall_forced <= {LANES {6'd32}};
-            slip_forced <= '0;
+            clock_override <= 1'b0;
+            clock_dcc_forced <= 5'd16;
         end else begin
             restart <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[0];
             if (reg_write) begin
@@ -128,49 +119,42 @@ module ctrl_regs #(
                         settle_cycles <= reg_wdata[31:24];
                     end
                     ADDR_CHECK_WORDS: check_words <= reg_wdata[15:0];
-                    ADDR_OVERRIDE: begin
-                        tx_override <= reg_wdata[LANES:0];
-                        rx_override <= reg_wdata[16 +: LANES];
-                    end
+                    ADDR_OVERRIDE: clock_override <= reg_wdata[LANES];
                     default: ;
                 endcase
 
-                // a code write takes over that lane's codes from training
-                if (page == PAGE_TX_CODES && int'(index) <= LANES) begin
-                    tx_override[index] <= 1'b1;
-                    dcc_forced[5 * index +: 5] <= reg_wdata[4:0];
-                    if (int'(index) < LANES)
-                        post_forced[3 * index +: 3] <= reg_wdata[10:8];
-                end
-                if (page == PAGE_RX_CODES && int'(index) < LANES) begin
-                    rx_override[index[2:0]] <= 1'b1;
-                    deskew_forced[6 * index +: 6] <= reg_wdata[5:0];
-                    trim_rise_forced[6 * index +: 6] <= reg_wdata[13:8];
-                    trim_fall_forced[6 * index +: 6] <= reg_wdata[21:16];
-                    slip_forced[5 * index +: 5] <= reg_wdata[28:24];
+                // a code write takes over the clock lane's code from its loop
+                if (page == PAGE_TX_CODES && int'(index) == LANES) begin
+                    clock_override <= 1'b1;
+                    clock_dcc_forced <= reg_wdata[4:0];
                 end
             end
         end
     end
 
-    // error counts, saturating, cleared by a write or a restart
-    for (genvar l = 0; l < LANES; l++) begin : lane_errors
-        logic [32:0] sum;
+    // lane strobes
+    assign override_write = reg_write && reg_addr == ADDR_OVERRIDE;
+    assign write_data = {reg_wdata[28:24], reg_wdata[21:16], reg_wdata[13:8], reg_wdata[5:0]};
 
-        assign sum = {1'b0, errors[l]} + {27'd0, check_errors[6 * l +: 6]};
+    for (genvar l = 0; l < LANES; l++) begin : lane_strobes
+        logic addressed;
 
-        always_ff @(posedge clk or negedge rst_n) begin
-            if (!rst_n)
-                errors[l] <= '0;
-            else if (restart || (reg_write && page == PAGE_ERRORS && int'(index) == l))
-                errors[l] <= '0;
-            else if (counting)
-                errors[l] <= sum[32] ? '1 : sum[31:0];
-        end
+        assign addressed = int'(index) == l;
+        assign tx_write[l] = reg_write && page == PAGE_TX_CODES && addressed;
+        assign rx_write[l] = reg_write && page == PAGE_RX_CODES && addressed;
+        assign errors_clear[l] = restart || (reg_write && page == PAGE_ERRORS && addressed);
+        assign read_select[l] = addressed && page >= PAGE_TX_CODES && page <= PAGE_WINDOW;
     end
 
+    assign read_page = 2'(page - PAGE_TX_CODES);
+
     // read data, one cycle after the address
-    assign error_count = errors[index[2:0]];
+    // Every lane's word is zero unless it is selected.
+    always_comb begin
+        lane_read = '0;
+        for (int l = 0; l < LANES; l++)
+            lane_read = lane_read | lane_words[32 * l +: 32];
+    end
 
     always_comb begin
         read_value = '0;
@@ -184,24 +168,11 @@ module ctrl_regs #(
             ADDR_BIAS_WAIT: read_value = {16'd0, bias_wait};
             ADDR_TIMING: read_value = {settle_cycles, average_words, dwell_words, ignore_words};
             ADDR_CHECK_WORDS: read_value = {16'd0, check_words};
-            ADDR_OVERRIDE: read_value = 32'(rx_override) << 16 | 32'(tx_override);
-            default: ;
+            ADDR_OVERRIDE: read_value = 32'(rx_override) << 16 | 32'({clock_override, tx_override});
+            default: read_value = lane_read;
         endcase
-        if (page == PAGE_TX_CODES && int'(index) <= LANES) begin
-            read_value[4:0] = dcc_code[5 * index +: 5];
-            if (int'(index) < LANES)
-                read_value[10:8] = post_code[3 * index +: 3];
-        end
-        if (page == PAGE_RX_CODES && int'(index) < LANES) begin
-            read_value[5:0] = deskew_code[6 * index +: 6];
-            read_value[13:8] = trim_rise[6 * index +: 6];
-            read_value[21:16] = trim_fall[6 * index +: 6];
-            read_value[28:24] = slip[5 * index +: 5];
-        end
-        if (page == PAGE_ERRORS && int'(index) < LANES)
-            read_value = error_count;
-        if (page == PAGE_WINDOW && int'(index) < LANES)
-            read_value[6:0] = window_width[7 * index +: 7];
+        if (page == PAGE_TX_CODES && int'(index) == LANES)
+            read_value[4:0] = clock_dcc_code;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

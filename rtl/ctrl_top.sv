@@ -1,7 +1,8 @@
 // Lane controller: eight data lanes, the clock lane, the register block and the sequencer.
-// Each data lane (ctrl_lane) has its gearbox, deserialiser, PRBS checker, two offset loops and
-// its post and deskew training; the duty loops stay here with the clock lane's. Codes from a
-// register write replace the trained ones.
+// Each data lane (ctrl_lane) has its gearbox, deserialiser, PRBS checker, duty loop, two offset
+// loops, post and deskew training, code overrides and error count, so its codes leave from its
+// own block. Only the clock lane's duty loop and override stay here. Codes from a register write
+// replace the trained ones.
 module ctrl_top #(
     parameter int LANES = 8,
     // det = 1 steps the corrector code up, because the final mux duty falls as the code rises
@@ -120,14 +121,21 @@ module ctrl_top #(
     logic [7:0]             average_words;
     logic [7:0]             settle_cycles;
     logic [15:0]            check_words;
-    logic [LANES:0]         tx_override;
+    logic                   clock_override;
+    logic [4:0]             clock_dcc_forced;
+    logic [4:0]             clock_duty_code;
+
+    // lane register strobes and reads
+    logic [LANES-1:0]       tx_write;
+    logic [LANES-1:0]       rx_write;
+    logic                   override_write;
+    logic [22:0]            write_data;
+    logic [LANES-1:0]       errors_clear;
+    logic [LANES-1:0]       read_select;
+    logic [1:0]             read_page;
+    logic [32*LANES-1:0]    lane_words;
+    logic [LANES-1:0]       tx_override;
     logic [LANES-1:0]       rx_override;
-    logic [5*(LANES+1)-1:0] dcc_forced;
-    logic [3*LANES-1:0]     post_forced;
-    logic [6*LANES-1:0]     deskew_forced;
-    logic [6*LANES-1:0]     trim_rise_forced;
-    logic [6*LANES-1:0]     trim_fall_forced;
-    logic [5*LANES-1:0]     slip_forced;
 
     // sequencer
     logic                   seq_cal;
@@ -139,14 +147,12 @@ module ctrl_top #(
     logic                   check_seed;
     logic                   counting;
     logic [5*LANES-1:0]     seq_slip;
-    logic [5*LANES-1:0]     slip;
     logic [3:0]             step;
 
     // lane results
     logic [LANES:0]         duty_done;
     logic [LANES:0]         duty_pinned;
     logic [LANES:0]         duty_stalled;
-    logic [5*(LANES+1)-1:0] duty_code;
     logic [LANES-1:0]       rx_advance;
     logic [LANES-1:0]       rx_overflow;
     logic [LANES-1:0]       rx_underflow;
@@ -185,20 +191,19 @@ module ctrl_top #(
         .average_words   (average_words),
         .settle_cycles   (settle_cycles),
         .check_words     (check_words),
+        .clock_override  (clock_override),
+        .clock_dcc_forced(clock_dcc_forced),
+        .clock_dcc_code  (dcc_code[5 * LANES +: 5]),
+        .tx_write        (tx_write),
+        .rx_write        (rx_write),
+        .override_write  (override_write),
+        .write_data      (write_data),
+        .errors_clear    (errors_clear),
+        .read_select     (read_select),
+        .read_page       (read_page),
+        .lane_words      (lane_words),
         .tx_override     (tx_override),
         .rx_override     (rx_override),
-        .dcc_forced      (dcc_forced),
-        .post_forced     (post_forced),
-        .deskew_forced   (deskew_forced),
-        .trim_rise_forced(trim_rise_forced),
-        .trim_fall_forced(trim_fall_forced),
-        .slip_forced     (slip_forced),
-        .dcc_code        (dcc_code),
-        .post_code       (post_code),
-        .deskew_code     (deskew_code),
-        .trim_rise       (trim_rise),
-        .trim_fall       (trim_fall),
-        .slip            (slip),
         .link_up         (link_up),
         .step            (step),
         .cause           (cause),
@@ -207,10 +212,7 @@ module ctrl_top #(
         .overflow        (rx_overflow),
         .underflow       (rx_underflow),
         .duty_pinned     (duty_pinned),
-        .offset_pinned   (offset_pinned),
-        .window_width    (train_width),
-        .counting        (counting),
-        .check_errors    (check_errors)
+        .offset_pinned   (offset_pinned)
     );
 
     ctrl_seq #(
@@ -258,77 +260,85 @@ module ctrl_top #(
         .cause_slicer  (cause_slicer)
     );
 
-    // duty loops, clock lane last
-    for (genvar l = 0; l <= LANES; l++) begin : corrector
-        duty_loop loop (
-            .clk          (ck_word),
-            .rst_n        (rst_word_n),
-            .start        (duty_start),
-            .det          (det[l]),
-            .det_steps_up (duty_steps_up),
-            .settle_cycles(settle_cycles),
-            .code         (duty_code[5 * l +: 5]),
-            .done         (duty_done[l]),
-            .pinned       (duty_pinned[l]),
-            .stalled      (duty_stalled[l])
-        );
+    // the clock lane's duty loop
+    duty_loop clock_corrector (
+        .clk          (ck_word),
+        .rst_n        (rst_word_n),
+        .start        (duty_start),
+        .det          (det[LANES]),
+        .det_steps_up (duty_steps_up),
+        .settle_cycles(settle_cycles),
+        .code         (clock_duty_code),
+        .done         (duty_done[LANES]),
+        .pinned       (duty_pinned[LANES]),
+        .stalled      (duty_stalled[LANES])
+    );
 
-        assign dcc_code[5 * l +: 5] = tx_override[l] ? dcc_forced[5 * l +: 5] : duty_code[5 * l +: 5];
-    end
+    assign dcc_code[5 * LANES +: 5] = clock_override ? clock_dcc_forced : clock_duty_code;
 
     for (genvar l = 0; l < LANES; l++) begin : lane
-        logic [5:0] rise_code;
-        logic [5:0] fall_code;
-        logic [5:0] deskew_trained;
-        logic [2:0] post_trained;
-
-        assign slip[5 * l +: 5] = rx_override[l] ? slip_forced[5 * l +: 5] : seq_slip[5 * l +: 5];
-
         // Each lane's seed is its own, so neighbouring lanes never send the same bits. The lane
         // is one hardened block, so it takes no parameter.
         ctrl_lane slice (
-            .ck_word       (ck_word),
-            .rst_n         (rst_word_n),
-            .ck_phase      (ck_phase),
-            .rst_phase_n   ({rst_ck270_n, rst_ck180_n, rst_ck90_n, rst_ck0_n}),
-            .seed          (15'h7fff - 15'(1021 * l)),
-            .pattern       (pattern),
-            .tx_word       (tx_word),
-            .tx_stream     (tx_stream[8 * l +: 8]),
-            .ck2           (ck2[l]),
-            .rx_stream     (rx_stream[8 * l +: 8]),
-            .slip          (slip[5 * l +: 5]),
-            .rx_aligned    (rx_aligned[l]),
-            .rx_valid      (rx_valid[l]),
-            .rx_advance    (rx_advance[l]),
-            .rx_overflow   (rx_overflow[l]),
-            .rx_underflow  (rx_underflow[l]),
-            .prbs15        (prbs15),
-            .check_seed    (check_seed),
-            .offset_start  (offset_start),
-            .train_start   (train_start),
-            .ignore_words  (ignore_words),
-            .average_words (average_words),
-            .dwell_words   (dwell_words),
-            .check_errors  (check_errors[6 * l +: 6]),
-            .check_stuck   (check_stuck[l]),
-            .offset_done   (offset_done[2 * l +: 2]),
-            .offset_pinned (offset_pinned[2 * l +: 2]),
-            .offset_stalled(offset_stalled[2 * l +: 2]),
-            .rise_code     (rise_code),
-            .fall_code     (fall_code),
-            .deskew_code   (deskew_trained),
-            .post_code     (post_trained),
-            .train_done    (train_done[l]),
-            .train_width   (train_width[7 * l +: 7]),
-            .train_cut     (train_cut[l])
+            .ck_word          (ck_word),
+            .rst_n            (rst_word_n),
+            .ck_phase         (ck_phase),
+            .rst_phase_n      ({rst_ck270_n, rst_ck180_n, rst_ck90_n, rst_ck0_n}),
+            .seed             (15'h7fff - 15'(1021 * l)),
+            .pattern          (pattern),
+            .tx_word          (tx_word),
+            .tx_stream        (tx_stream[8 * l +: 8]),
+            .ck2              (ck2[l]),
+            .rx_stream        (rx_stream[8 * l +: 8]),
+            .sequencer_slip   (seq_slip[5 * l +: 5]),
+            .rx_aligned       (rx_aligned[l]),
+            .rx_valid         (rx_valid[l]),
+            .rx_advance       (rx_advance[l]),
+            .rx_overflow      (rx_overflow[l]),
+            .rx_underflow     (rx_underflow[l]),
+            .det              (det[l]),
+            .duty_start       (duty_start),
+            .duty_steps_up    (duty_steps_up),
+            .settle_cycles    (settle_cycles),
+            .duty_done        (duty_done[l]),
+            .duty_pinned      (duty_pinned[l]),
+            .duty_stalled     (duty_stalled[l]),
+            .prbs15           (prbs15),
+            .check_seed       (check_seed),
+            .offset_start     (offset_start),
+            .train_start      (train_start),
+            .ignore_words     (ignore_words),
+            .average_words    (average_words),
+            .dwell_words      (dwell_words),
+            .check_errors     (check_errors[6 * l +: 6]),
+            .check_stuck      (check_stuck[l]),
+            .offset_done      (offset_done[2 * l +: 2]),
+            .offset_pinned    (offset_pinned[2 * l +: 2]),
+            .offset_stalled   (offset_stalled[2 * l +: 2]),
+            .train_done       (train_done[l]),
+            .train_width      (train_width[7 * l +: 7]),
+            .train_cut        (train_cut[l]),
+            .tx_write         (tx_write[l]),
+            .rx_write         (rx_write[l]),
+            .override_write   (override_write),
+            .tx_override_value(reg_wdata[l]),
+            .rx_override_value(reg_wdata[16 + l]),
+            .write_data       (write_data),
+            .errors_clear     (errors_clear[l]),
+            .counting         (counting),
+            .read_select      (read_select[l]),
+            .read_page        (read_page),
+            .read_word        (lane_words[32 * l +: 32]),
+            .tx_override      (tx_override[l]),
+            .rx_override      (rx_override[l]),
+            .dcc_code         (dcc_code[5 * l +: 5]),
+            .post_code        (post_code[3 * l +: 3]),
+            .deskew_code      (deskew_code[6 * l +: 6]),
+            .trim_rise        (trim_rise[6 * l +: 6]),
+            .trim_fall        (trim_fall[6 * l +: 6])
         );
 
         assign cal[l] = seq_cal;
-        assign post_code[3 * l +: 3] = tx_override[l] ? post_forced[3 * l +: 3] : post_trained;
-        assign deskew_code[6 * l +: 6] = rx_override[l] ? deskew_forced[6 * l +: 6] : deskew_trained;
-        assign trim_rise[6 * l +: 6] = rx_override[l] ? trim_rise_forced[6 * l +: 6] : rise_code;
-        assign trim_fall[6 * l +: 6] = rx_override[l] ? trim_fall_forced[6 * l +: 6] : fall_code;
     end
 
 `ifndef SYNTHESIS

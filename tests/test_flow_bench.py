@@ -282,3 +282,36 @@ def test_a_lane_stop_without_a_synthesis_log_is_refused():
 def test_any_other_stop_of_the_lane_is_a_crash(monkeypatch, tmp_path, status, logs):
     with pytest.raises(flow.BenchError):
         run_bench(monkeypatch, tmp_path, status, logs)
+
+
+# threads of the flow
+
+def test_the_flow_threads_sleep_at_their_barriers(monkeypatch, tmp_path):
+    seen = {}
+
+    def run(command, log, env=None, may_fail=False):
+        seen["env"], seen["command"] = env, command
+        return 0
+
+    monkeypatch.setattr(flow, "run", run)
+    monkeypatch.setattr(flow, "read_logs", lambda folder: {})
+    flow.run_flow(flow.LANE, str(tmp_path), str(tmp_path), "3")
+    assert seen["env"]["OMP_WAIT_POLICY"] == "PASSIVE"
+    assert "NUM_CORES=3" in seen["command"]
+
+
+def test_a_pinned_run_takes_only_its_own_cores(monkeypatch, tmp_path):
+    cores = []
+
+    def run_flow(design, flow_home, work, count):
+        cores.append(count)
+        return 2, stopped_lane_logs()
+
+    monkeypatch.delenv("FLOW_CORES", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(flow, "run_flow", run_flow)
+    monkeypatch.setattr(flow, "time_design", lambda *arguments: (LANE_TIMING, {"die_area_um2": 2116.0, "cells": 5059}))
+    flow.main()
+    assert cores == ["2"]

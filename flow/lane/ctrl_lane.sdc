@@ -34,19 +34,42 @@ set_input_delay -clock ck2 -max 120 [get_ports {rx_stream[*]}]
 set_input_delay -clock ck2 -min 0 [get_ports {rx_stream[*]}]
 
 # ports on ck_word to and from the top's register block and sequencer
-# The inputs come from the top's flops through an override mux at most (400 ps), and the outputs
-# feed its sequencer and flags (800 ps left to the top), so the slip's path through the word
-# selection and the align compare to rx_aligned keeps 800 ps in the block.
-set word_inputs [get_ports {pattern[*] tx_word[*] slip[*] prbs15 check_seed offset_start train_start
-                            ignore_words[*] average_words[*] dwell_words[*]}]
+# The inputs come from the top's flops (400 ps), and the outputs feed its sequencer and flags
+# (800 ps left to the top), so the slip's path through the override mux, the word selection and
+# the align compare to rx_aligned keeps 800 ps in the block.
+set word_inputs [get_ports {pattern[*] tx_word[*] sequencer_slip[*] prbs15 check_seed offset_start
+                            train_start ignore_words[*] average_words[*] dwell_words[*] duty_start
+                            duty_steps_up settle_cycles[*] counting}]
 set_input_delay -clock ck_word -max 400 $word_inputs
 set_input_delay -clock ck_word -min 50 $word_inputs
 set word_outputs [get_ports {rx_aligned rx_valid rx_advance rx_overflow rx_underflow check_errors[*]
                              check_stuck offset_done[*] offset_pinned[*] offset_stalled[*]
-                             rise_code[*] fall_code[*] deskew_code[*] post_code[*] train_done
-                             train_width[*] train_cut}]
+                             duty_done duty_pinned duty_stalled train_done train_width[*] train_cut
+                             tx_override rx_override}]
 set_output_delay -clock ck_word -max 800 $word_outputs
 set_output_delay -clock ck_word -min 0 $word_outputs
+
+# register bus through the top's decode
+# The strobes, the write data and the read select come from the bus ports through a few gates
+# (1000 ps), and the read word goes through the top's OR of the lanes into its read data flop
+# (700 ps left to the top), so the select's path to the read word keeps about 300 ps here.
+set bus_inputs [get_ports {tx_write rx_write override_write tx_override_value rx_override_value
+                           write_data[*] errors_clear read_select read_page[*]}]
+set_input_delay -clock ck_word -max 1000 $bus_inputs
+set_input_delay -clock ck_word -min 100 $bus_inputs
+set_output_delay -clock ck_word -max 700 [get_ports {read_word[*]}]
+set_output_delay -clock ck_word -min 0 [get_ports {read_word[*]}]
+
+# trim codes to the lane's analog blocks, settled within half a word as at the top
+set codes [get_ports {dcc_code[*] post_code[*] deskew_code[*] trim_rise[*] trim_fall[*]}]
+set_output_delay -clock ck_word -max 1000 $codes
+set_output_delay -clock ck_word -min 0 $codes
+
+# The duty detector's decision passes the loop's two-flop synchroniser, so its path keeps a bound
+# of a quarter word and no hold check.
+set_input_delay -clock ck_word 0 [get_ports det]
+set_max_delay 500 -from [get_ports det]
+set_false_path -hold -from [get_ports det]
 
 # resets: rst_n from the top's ck_word release flop, each phase's from its own retiming flop
 set_input_delay -clock ck_word -max 400 [get_ports rst_n]

@@ -107,7 +107,7 @@ The benches took about 143 CPU minutes in all, against about 193 in CI 0c0b8a6 a
 
 ## Controller layout
 
-`make flow`, and the sign-off's flow bench (benches/flow.py), take the controller through the kit's stock OpenROAD flow on LVT cells with a thread on every core of the machine (FLOW_CORES sets fewer), in two runs. The first hardens one data lane (ctrl_lane, flow/lane/config.mk) as a 46 µm square block: synthesis at the slow corner, a floorplan at about a third utilisation, timing-driven placement with the 2 GHz streams and ck2 on the block's left edge and every other port on its right edge, clock trees, routing on M2 to M5 under the block's own M4 and M5 grid, extraction, and an abstract (its outline and pins, and a timing model at the slow and at the fast corner). The second takes ctrl_top (flow/config.mk) with the abstract placed eight times, lanes 0 to 3 up the left side and lanes 4 to 7 mirrored up the right side with their streams facing the die's edges (flow/lanes.tcl), and the register block, the sequencer and the duty loops between them, routed on M2 to M7 with its M6 grid landing on the lanes' M5 straps. flow/lane/ctrl_lane.sdc and flow/ctrl_top.sdc hold the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. The lane's constraints add budgets at its other ports (400 ps for the top's logic before an input, 800 ps after an output) and the word register's multicycle paths into the launches. No clock is generated inside either design. The bench then opens each routed design once for each corner with that corner's Liberty alone (the top's with the lane's model of that corner) and the extracted parasitics (flow/report.tcl), so the lane's own paths are timed in the lane and the paths between lanes and top in the top. It reads the slacks from OpenROAD's reports, and the routing violations of both designs from the router's markers, the antenna check and global routing's overflow. Where the lane block's flow stops in global routing with overflow left, the bench counts that overflow as route violations and runs no top. It then prints the lane's slacks from its clock tree step with placement parasitics, but not the controller's setup and hold slacks, so those two rows fail for want of a figure. Where the top's flow stops there, the bench counts the top's overflow the same way and times the top's clock tree step with placement parasitics. Any other stop of either run is a crash of the bench.
+`make flow`, and the sign-off's flow bench (benches/flow.py), take the controller through the kit's stock OpenROAD flow on LVT cells with a thread on every core of the machine (FLOW_CORES sets fewer), in two runs. The first hardens one data lane (ctrl_lane, flow/lane/config.mk) as a 46 µm square block: synthesis at the slow corner, a floorplan at about a third utilisation, timing-driven placement with the 2 GHz streams, ck2, the duty detector's input and the lane's trim codes on the block's left edge and every other port on its right edge, clock trees, routing on M2 to M5 under the block's own M4 and M5 grid, extraction, and an abstract (its outline and pins, and a timing model at the slow and at the fast corner). The second takes ctrl_top (flow/config.mk) with the abstract placed eight times, lanes 0 to 3 up the left side and lanes 4 to 7 mirrored up the right side with their streams facing the die's edges (flow/lanes.tcl), and the register block, the sequencer and the clock lane's duty loop in a 20 µm column between them, routed on M2 to M7 with its M6 grid landing on the lanes' M5 straps. flow/lane/ctrl_lane.sdc and flow/ctrl_top.sdc hold the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. The lane's constraints add budgets at its other ports (400 ps for the top's logic before an input, 800 ps after an output, and 1000 ps before and 700 ps after the register bus's strobes and read word) and the word register's multicycle paths into the launches. No clock is generated inside either design. The bench then opens each routed design once for each corner with that corner's Liberty alone (the top's with the lane's model of that corner) and the extracted parasitics (flow/report.tcl), so the lane's own paths are timed in the lane and the paths between lanes and top in the top. It reads the slacks from OpenROAD's reports, and the routing violations of both designs from the router's markers, the antenna check and global routing's overflow. Where the lane block's flow stops in global routing with overflow left, the bench counts that overflow as route violations and runs no top. It then prints the lane's slacks from its clock tree step with placement parasitics, but not the controller's setup and hold slacks, so those two rows fail for want of a figure. Where the top's flow stops there, the bench counts the top's overflow the same way and times the top's clock tree step with placement parasitics. Any other stop of either run is a crash of the bench.
 
 | Figure | Value | Run |
 |---|---|---|
