@@ -715,10 +715,10 @@ Rows of the specification
      - RTL on the tt model, logic
    * - controller through the flow: setup and hold slack, routing violations
      - 0 or more, 0 or more, 0
-     - 77.24 ps, 9.35 ps, 0
+     - 39.42 ps, 11.06 ps, 0
      -
      -
-     - lane block and top routed and extracted, CI 84f8ee9
+     - lane block and top routed and extracted, CI 467f156
 
 The eye is taken over the whole bits after the 50 bits of settling, without noise, and its height at
 the phase where it is tallest. Its width is counted on a grid of 64 phases a UI. The eye of the model and the AMI library is measured
@@ -1330,29 +1330,28 @@ gearbox streams must settle 20 ps before their tx_mux4 window opens and hold 10 
 closes, the receive streams are taken to change within 120 ps after a rising edge of their ck2,
 and ck_word is taken to lag ck0 by 60 ps of divider delay.
 
-CI 0c0b8a6's flow bench gave the same slacks as CI 84f8ee9, 77.24 ps of setup and 9.35 ps of hold
-with no routing violation; the table below keeps CI 84f8ee9's fuller figures.
-
-.. list-table:: Controller through the flow (CI 84f8ee9, flow bench, routed and extracted layouts)
+.. list-table:: Controller through the flow (CI 467f156 on six cores, flow bench, routed and extracted layouts)
    :header-rows: 1
 
    * - Figure
      - Value
    * - setup slack, worst of lane and top, slow and fast
-     - 77.24 ps (lane: slow 77.24, fast 155.56; top: slow 80.77, fast 115.21)
+     - 39.42 ps (lane: slow 39.42, fast 151.92; top: slow 73.51, fast 107.92)
    * - hold slack, worst of lane and top, slow and fast
-     - 9.35 ps (lane: slow 9.35, fast 14.23; top: slow 41.60, fast 20.53)
+     - 11.06 ps (lane: slow 11.06, fast 15.09; top: slow 21.78, fast 20.19)
    * - routing violations, lane and top
      - 0 (0 router markers, 0 antenna nets and 0 global routing overflow in each)
    * - cells, without fill and taps, the eight lanes counted
-     - 51,729 (5,059 in each lane block, 11,257 in the top)
+     - 49,787 (5,654 in each lane block, 4,563 in the top)
    * - die area
-     - 30,660 µm² (146 by 210 µm), the lane block 2,116 µm² (46 µm square)
+     - 26,460 µm² (126 by 210 µm), the lane block 2,116 µm² (46 µm square)
 
-Nothing in the controller runs above 2 GHz. The worst setup path at the slow corner lies in a
-lane's ck2 domain, and the worst hold path, in a lane at the slow corner, has 9.35 ps to spare.
-The flow took 29.1 minutes on eight threads in CI 84f8ee9, 4.4 of them in the lane's detailed
-routing and 12.7 in the top's (README, Controller layout).
+Nothing in the controller runs above 2 GHz. The worst setup path lies in the lane block at the
+slow corner, from the read select to the read word, and is judged against the block's own port
+budgets (1000 ps before and 700 ps after it); the same path through the top, with the lane's
+timing model, has 73.51 ps to spare. The worst hold path, a phase reset in a lane at the slow
+corner, has 11.06 ps. The flow took 43.6 minutes of wall time and 124.3 CPU minutes in CI 467f156,
+on six threads beside a second CI run (README, Controller layout).
 
 Limits not met
 --------------
@@ -1419,8 +1418,8 @@ does. Each row with a figure is still run and printed by the sign-off.
    * - Budget
      - Reason
    * - CI minutes
-     - CI 20e19fa took 46.8 minutes of wall time on 8 cores and 286 CPU minutes, against 45 minutes and about 200 CPU minutes. The benches took about 143 CPU minutes against 120 and the flow bench 118.7 against 60. The run on two cores has not been made.
+     - CI 467f156 pinned to two cores took 146.7 minutes of wall time and 281.6 CPU minutes, against 110 minutes and about 200 CPU minutes. The benches took 168.0 CPU minutes against 120, the flow bench 95.5 against 60 and the fault reruns 13.3 against 20. No run on all eight cores was made at that commit, and CI 20e19fa took 46.8 minutes on eight cores against 45.
    * - flow minutes
-     - The flow bench's step logs give 117.7 CPU minutes in CI 20e19fa, 86% of the top's in detailed routing, against about 60 in the plan's budget.
+     - The flow bench printed 95.5 CPU minutes in CI 467f156 on two cores and 124.3 on six cores beside the two-core run, most of it in the top's detailed routing, against about 60 in the plan's budget.
    * - bench order
      - The sign-off tool starts the benches in an order of its own and not the configuration's, and no key of a bench in its settings sets one, so listing the long benches first does not start them at once. In CI 84f8ee9 the channel deck, the model bench, the driver bench at tt and ss and the lane bench started first, the flow bench 7.5 minutes after them and rxclk 17.3 minutes after them.

@@ -768,6 +768,10 @@ Flow time
        bench workers, so the flow still misses the plan's 60 CPU minutes. The lane's detailed
        routing grew by more than its cells did (passes of 7.7, 8.2 and 3.0 CPU minutes against
        4.9, 5.6 and 1.7), and its right edge now holds about 200 pins on M4.
+   12. The same layout in CI 467f156. Pinned to two cores, the flow bench took 74.3 minutes and
+       95.5 CPU minutes, 60.4 of them in the top's detailed routing and 24 in the lane's. Pinned to
+       six cores beside that run, it took 43.6 minutes and 124.3 CPU minutes (lane 24.8, top
+       98.2), with the same figures.
 
 Spinning flow threads
    In CI 20e19fa the lane's two global placements took 143 and 251 CPU seconds, while a try of
@@ -906,3 +910,35 @@ Reference runs stopped by their time-outs
    30-minute limits and the lane bench its 60 minutes, with empty logs. ``make reference`` now
    runs both trees through a configuration that includes signoff/lane.toml with ``patience = 4``,
    outside CI, which changes no figure and no limit.
+
+rxdemux runs past their last read word
+   The error run went on for about 1 ns after the last ck2 fall that the bench reads, and each
+   search run for 0.5 ns, though nothing after that fall is judged. Every run now stops one period
+   after its last read frame, with the same stimulus and seeded draws, and measures only the data
+   edges launched before it. The margin searches start in a 32 ps window on the same 1 ps grid
+   (setup 16 to 48 ps, hold 40 to 72 ps), so five halvings end on the trial that the whole range
+   would reach, and a search that never fails or never passes in its window goes on over the whole
+   range. Together they took 16% of the Newton iterations off each corner (210,473 to 176,430 at
+   tt) and left every printed figure equal at tt, ss and ff. A try with three-frame segments and
+   no mid frame saved another 24% a search run, but at ss it moved the setup margin from 36.03 to
+   35.01 ps, because one bit's history shifted the pass and fail grid, so the four-frame pattern
+   stays.
+
+Clock corners setting the lane's step
+   The lane's transient takes 396 points in every 0.5 ns, and only 5,194 of its 12,238 points are
+   at the 2 ps limit, because ngspice cuts the step and drops to first order at every corner of a
+   PWL source and the clocks put one about every 10 ps. With the clocks as B sources (which set no
+   breakpoints) and the trapezoidal rule at 2 ps, the lane took 8,341 points and 27% fewer Newton
+   iterations, and every figure at tt and ss held within its tolerance. At ff the sampled height
+   moved from 172.47 to 174.39 mV, past the 1 mV that a cut may move a figure, though a 1 ps run of
+   the old deck gives 173.64 mV, nearer the new figure than the old. The cut was not taken. With
+   gear at 2 ps, the same sources moved the ss latency from 18 to 19 bits (the first capture edge
+   sat 0.1 ps from a half-UI boundary), and at 1.5 ps they saved only 10% of the iterations.
+
+CPU time that follows the load
+   The same runs cost more CPU time on a full machine. In CI 467f156 on six cores, beside a
+   two-core CI run on the other two, the rxclk bench took 13.9 CPU minutes at tt against 7.9 in CI
+   20e19fa, with the same 54,787 accepted points, and drvlevels 4.5 against 2.4 with the same
+   23,574. The machine's eight processors are virtual, so a busy neighbour slows each of them.
+   A cut is therefore judged by its points and Newton iterations, and a budget by a run whose
+   load is stated.
