@@ -209,12 +209,17 @@ def stopped_lane_logs():
     return {"1_2_yosys.log": ELAPSED_LINE, "5_1_grt.log": case("grt_congested.log")}
 
 
-def run_bench(monkeypatch, tmp_path, lane_status, lane_logs):
-    """The bench's main with the flow and the timing sessions replaced; the designs it ran and its figures."""
+def run_bench(monkeypatch, tmp_path, lane_status, lane_logs, cores=None):
+    """The bench's main with the flow and the timing sessions replaced; the designs it ran and its figures.
+
+    The thread counts that the flow was given go into cores when it is a list.
+    """
     ran, timed = [], []
 
-    def run_flow(design, flow_home, work, cores):
+    def run_flow(design, flow_home, work, count):
         ran.append(design.name)
+        if cores is not None:
+            cores.append(count)
         return (lane_status, lane_logs) if design is flow.LANE else (0, {})
 
     def time_design(design, flow_home, work, stopped, extra_libs):
@@ -302,16 +307,7 @@ def test_the_flow_threads_sleep_at_their_barriers(monkeypatch, tmp_path):
 
 def test_a_pinned_run_takes_only_its_own_cores(monkeypatch, tmp_path):
     cores = []
-
-    def run_flow(design, flow_home, work, count):
-        cores.append(count)
-        return 2, stopped_lane_logs()
-
     monkeypatch.delenv("FLOW_CORES", raising=False)
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setattr(flow, "run_flow", run_flow)
-    monkeypatch.setattr(flow, "time_design", lambda *arguments: (LANE_TIMING, {"die_area_um2": 2116.0, "cells": 5059}))
-    flow.main()
+    run_bench(monkeypatch, tmp_path, 2, stopped_lane_logs(), cores)
     assert cores == ["2"]
