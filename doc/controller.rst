@@ -18,7 +18,11 @@ that seed so that an ordinary clear starts it there. The clock lane has only its
 stays in ``ctrl_top``. A sequencer (``ctrl_seq``) starts every loop in turn, and the register
 block (``ctrl_regs``) holds the settings, the clock lane's override and the status. For a data
 lane's code or error address it only decodes the bus into that lane's write strobe or read
-select, and ORs the lanes' read words, each of which is zero unless its lane is selected.
+select, and ORs the lanes' read words, each of which is zero unless its lane is selected. Each
+lane block keeps its own copy of TX_WORD and TIMING, written from the bus's write data on the
+same strobe as the register block's copy and reset to the same values (``ctrl_defaults``), so
+that 64 settings bits don't run to every lane across the die; the register block's copy serves
+the sequencer, the clock lane's loop and the read data.
 
 Words and streams
 -----------------

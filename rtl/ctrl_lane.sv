@@ -13,7 +13,6 @@ module ctrl_lane (
     input  logic [3:0]  rst_phase_n,
     input  logic [14:0] seed,
     input  logic [2:0]  pattern,
-    input  logic [31:0] tx_word,
     output logic [7:0]  tx_stream,
 
     // receive: the streams from rx_demux on this lane's ck2
@@ -30,7 +29,6 @@ module ctrl_lane (
     input  logic        det,
     input  logic        duty_start,
     input  logic        duty_steps_up,
-    input  logic [7:0]  settle_cycles,
     output logic        duty_done,
     output logic        duty_pinned,
     output logic        duty_stalled,
@@ -40,9 +38,6 @@ module ctrl_lane (
     input  logic        check_seed,
     input  logic        offset_start,
     input  logic        train_start,
-    input  logic [7:0]  ignore_words,
-    input  logic [7:0]  average_words,
-    input  logic [7:0]  dwell_words,
 
     // results: rising then falling slicer for the offset loops
     output logic [5:0]  check_errors,
@@ -54,13 +49,15 @@ module ctrl_lane (
     output logic [6:0]  train_width,
     output logic        train_cut,
 
-    // register writes and reads, decoded by the top
+    // register writes and reads, decoded by the top, with the bus's write data
     input  logic        tx_write,
     input  logic        rx_write,
     input  logic        override_write,
     input  logic        tx_override_value,
     input  logic        rx_override_value,
-    input  logic [22:0] write_data,
+    input  logic        tx_word_write,
+    input  logic        timing_write,
+    input  logic [31:0] write_data,
     input  logic        errors_clear,
     input  logic        counting,
     input  logic        read_select,
@@ -77,6 +74,11 @@ module ctrl_lane (
     output logic [5:0]  trim_fall
 );
 
+    logic [31:0] tx_word;
+    logic [7:0]  ignore_words;
+    logic [7:0]  dwell_words;
+    logic [7:0]  average_words;
+    logic [7:0]  settle_cycles;
     logic [31:0] rx_word;
     logic [15:0] rise_decisions;
     logic [15:0] fall_decisions;
@@ -229,6 +231,8 @@ module ctrl_lane (
         .override_write   (override_write),
         .tx_override_value(tx_override_value),
         .rx_override_value(rx_override_value),
+        .tx_word_write    (tx_word_write),
+        .timing_write     (timing_write),
         .write_data       (write_data),
         .errors_clear     (errors_clear),
         .counting         (counting),
@@ -243,6 +247,11 @@ module ctrl_lane (
         .sequencer_slip   (sequencer_slip),
         .window_width     (train_width),
         .check_errors     (check_errors),
+        .tx_word          (tx_word),
+        .ignore_words     (ignore_words),
+        .dwell_words      (dwell_words),
+        .average_words    (average_words),
+        .settle_cycles    (settle_cycles),
         .tx_override      (tx_override),
         .rx_override      (rx_override),
         .dcc_code         (dcc_code),

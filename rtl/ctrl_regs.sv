@@ -1,10 +1,12 @@
 // Register block on a 32-bit word bus: settings, the clock lane's code override and status. Each
 // data lane keeps its own code overrides and error count in its block, so here a lane's code or
-// error address only becomes that lane's write strobe or read select.
+// error address only becomes that lane's write strobe or read select. Each lane block also keeps
+// its own copy of the transmit word and the timing settings, written on the same strobe as the
+// copy here, so that no wide settings bus crosses the die; this copy serves the sequencer, the
+// clock lane and the read data.
 module ctrl_regs #(
     parameter int LANES = 8,
-    parameter bit DUTY_DET_STEPS_UP = 1'b0,
-    parameter logic [7:0] IGNORE_WORDS = 8'd10
+    parameter bit DUTY_DET_STEPS_UP = 1'b0
 ) (
     input  logic                   clk,
     input  logic                   rst_n,
@@ -21,7 +23,6 @@ module ctrl_regs #(
     output logic                   duty_steps_up,
     output logic                   pattern_force,
     output logic [2:0]             forced_pattern,
-    output logic [31:0]            tx_word,
     output logic [15:0]            bias_wait,
     output logic [7:0]             ignore_words,
     output logic [7:0]             dwell_words,
@@ -38,7 +39,8 @@ module ctrl_regs #(
     output logic [LANES-1:0]       tx_write,
     output logic [LANES-1:0]       rx_write,
     output logic                   override_write,
-    output logic [22:0]            write_data,
+    output logic                   tx_word_write,
+    output logic                   timing_write,
     output logic [LANES-1:0]       errors_clear,
     output logic [LANES-1:0]       read_select,
     output logic [1:0]             read_page,
@@ -75,6 +77,7 @@ module ctrl_regs #(
     localparam logic [3:0] PAGE_ERRORS = 4'h3;
     localparam logic [3:0] PAGE_WINDOW = 4'h4;
 
+    logic [31:0] tx_word;
     logic [3:0]  page;
     logic [3:0]  index;
     logic [31:0] read_value;
@@ -93,10 +96,10 @@ module ctrl_regs #(
             forced_pattern <= '0;
             tx_word <= '0;
             bias_wait <= 16'd256;
-            ignore_words <= IGNORE_WORDS;
-            dwell_words <= 8'd16;
-            average_words <= 8'd4;
-            settle_cycles <= 8'd32;
+            ignore_words <= ctrl_defaults::IGNORE_WORDS;
+            dwell_words <= ctrl_defaults::DWELL_WORDS;
+            average_words <= ctrl_defaults::AVERAGE_WORDS;
+            settle_cycles <= ctrl_defaults::SETTLE_CYCLES;
             check_words <= 16'd256;
             clock_override <= 1'b0;
             clock_dcc_forced <= 5'd16;
@@ -133,8 +136,10 @@ module ctrl_regs #(
     end
 
     // lane strobes
+    // The lanes take the bus's write data as it is.
     assign override_write = reg_write && reg_addr == ADDR_OVERRIDE;
-    assign write_data = {reg_wdata[28:24], reg_wdata[21:16], reg_wdata[13:8], reg_wdata[5:0]};
+    assign tx_word_write = reg_write && reg_addr == ADDR_TX_WORD;
+    assign timing_write = reg_write && reg_addr == ADDR_TIMING;
 
     for (genvar l = 0; l < LANES; l++) begin : lane_strobes
         logic addressed;

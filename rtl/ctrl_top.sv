@@ -114,7 +114,6 @@ module ctrl_top #(
     logic                   duty_steps_up;
     logic                   pattern_force;
     logic [2:0]             forced_pattern;
-    logic [31:0]            tx_word;
     logic [15:0]            bias_wait;
     logic [7:0]             ignore_words;
     logic [7:0]             dwell_words;
@@ -129,7 +128,8 @@ module ctrl_top #(
     logic [LANES-1:0]       tx_write;
     logic [LANES-1:0]       rx_write;
     logic                   override_write;
-    logic [22:0]            write_data;
+    logic                   tx_word_write;
+    logic                   timing_write;
     logic [LANES-1:0]       errors_clear;
     logic [LANES-1:0]       read_select;
     logic [1:0]             read_page;
@@ -184,7 +184,6 @@ module ctrl_top #(
         .duty_steps_up   (duty_steps_up),
         .pattern_force   (pattern_force),
         .forced_pattern  (forced_pattern),
-        .tx_word         (tx_word),
         .bias_wait       (bias_wait),
         .ignore_words    (ignore_words),
         .dwell_words     (dwell_words),
@@ -197,7 +196,8 @@ module ctrl_top #(
         .tx_write        (tx_write),
         .rx_write        (rx_write),
         .override_write  (override_write),
-        .write_data      (write_data),
+        .tx_word_write   (tx_word_write),
+        .timing_write    (timing_write),
         .errors_clear    (errors_clear),
         .read_select     (read_select),
         .read_page       (read_page),
@@ -286,7 +286,6 @@ module ctrl_top #(
             .rst_phase_n      ({rst_ck270_n, rst_ck180_n, rst_ck90_n, rst_ck0_n}),
             .seed             (15'h7fff - 15'(1021 * l)),
             .pattern          (pattern),
-            .tx_word          (tx_word),
             .tx_stream        (tx_stream[8 * l +: 8]),
             .ck2              (ck2[l]),
             .rx_stream        (rx_stream[8 * l +: 8]),
@@ -299,7 +298,6 @@ module ctrl_top #(
             .det              (det[l]),
             .duty_start       (duty_start),
             .duty_steps_up    (duty_steps_up),
-            .settle_cycles    (settle_cycles),
             .duty_done        (duty_done[l]),
             .duty_pinned      (duty_pinned[l]),
             .duty_stalled     (duty_stalled[l]),
@@ -307,9 +305,6 @@ module ctrl_top #(
             .check_seed       (check_seed),
             .offset_start     (offset_start),
             .train_start      (train_start),
-            .ignore_words     (ignore_words),
-            .average_words    (average_words),
-            .dwell_words      (dwell_words),
             .check_errors     (check_errors[6 * l +: 6]),
             .check_stuck      (check_stuck[l]),
             .offset_done      (offset_done[2 * l +: 2]),
@@ -323,7 +318,9 @@ module ctrl_top #(
             .override_write   (override_write),
             .tx_override_value(reg_wdata[l]),
             .rx_override_value(reg_wdata[16 + l]),
-            .write_data       (write_data),
+            .tx_word_write    (tx_word_write),
+            .timing_write     (timing_write),
+            .write_data       (reg_wdata),
             .errors_clear     (errors_clear[l]),
             .counting         (counting),
             .read_select      (read_select[l]),

@@ -1,7 +1,9 @@
-// One data lane's share of the register block: its code overrides, its error count and its part
-// of the read data. The top decodes the bus into this lane's write strobes and read select, so
-// the block holds no lane number. The read word is zero unless the lane is selected, and the top
-// ORs the lanes' words together.
+// One data lane's share of the register block: its code overrides, its error count, its copy of
+// the transmit word and the timing settings, and its part of the read data. The top decodes the
+// bus into this lane's write strobes and read select, so the block holds no lane number. The top
+// keeps a copy of the settings too, written on the same strobes, for its sequencer and the read
+// data. The read word is zero unless the lane is selected, and the top ORs the lanes' words
+// together.
 module lane_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -12,7 +14,9 @@ module lane_regs (
     input  logic        override_write,
     input  logic        tx_override_value,
     input  logic        rx_override_value,
-    input  logic [22:0] write_data,
+    input  logic        tx_word_write,
+    input  logic        timing_write,
+    input  logic [31:0] write_data,
     input  logic        errors_clear,
     input  logic        counting,
 
@@ -30,6 +34,13 @@ module lane_regs (
     input  logic [4:0]  sequencer_slip,
     input  logic [6:0]  window_width,
     input  logic [5:0]  check_errors,
+
+    // settings
+    output logic [31:0] tx_word,
+    output logic [7:0]  ignore_words,
+    output logic [7:0]  dwell_words,
+    output logic [7:0]  average_words,
+    output logic [7:0]  settle_cycles,
 
     // codes as applied
     output logic        tx_override,
@@ -55,9 +66,27 @@ module lane_regs (
     logic [31:0] errors;
     logic [32:0] sum;
 
-    // overrides
-    // write_data carries bus bits 28:24, 21:16, 13:8 and 5:0, so the post code (bus bits 10:8)
-    // sits at 8:6 and the dcc code (bus bits 4:0) at 4:0.
+    // settings, as the top's register block holds them
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tx_word <= '0;
+            ignore_words <= ctrl_defaults::IGNORE_WORDS;
+            dwell_words <= ctrl_defaults::DWELL_WORDS;
+            average_words <= ctrl_defaults::AVERAGE_WORDS;
+            settle_cycles <= ctrl_defaults::SETTLE_CYCLES;
+        end else begin
+            if (tx_word_write)
+                tx_word <= write_data;
+            if (timing_write) begin
+                ignore_words <= write_data[7:0];
+                dwell_words <= write_data[15:8];
+                average_words <= write_data[23:16];
+                settle_cycles <= write_data[31:24];
+            end
+        end
+    end
+
+    // overrides, with the fields where the bus word has them
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tx_override <= 1'b0;
@@ -76,14 +105,14 @@ module lane_regs (
             if (tx_write) begin
                 tx_override <= 1'b1;
                 dcc_forced <= write_data[4:0];
-                post_forced <= write_data[8:6];
+                post_forced <= write_data[10:8];
             end
             if (rx_write) begin
                 rx_override <= 1'b1;
                 deskew_forced <= write_data[5:0];
-                rise_forced <= write_data[11:6];
-                fall_forced <= write_data[17:12];
-                slip_forced <= write_data[22:18];
+                rise_forced <= write_data[13:8];
+                fall_forced <= write_data[21:16];
+                slip_forced <= write_data[28:24];
             end
         end
     end

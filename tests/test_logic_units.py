@@ -1,6 +1,8 @@
 """Controller unit benches in Icarus, and the reader of the figures they print."""
 
 import os
+import shutil
+import subprocess
 
 import pytest
 
@@ -51,7 +53,7 @@ def test_refuses_a_missing_figure_or_output():
 
 @pytest.fixture(scope="module")
 def images():
-    return {bench: logic.build(bench, BUILD) for bench in ("prbs", "loopback", "bringup", "reset")}
+    return {bench: logic.build(bench, BUILD) for bench in ("prbs", "loopback", "bringup", "reset", "settings")}
 
 
 def test_reset_leaves_no_unknown_output(images):
@@ -131,3 +133,31 @@ def test_bring_up(images, fault, expected):
         assert abs(result["dcc_0"] - 12) <= 1 and abs(result["dcc_2"] - 15) <= 1
         assert abs(result["trim_rise_0"] - 27) <= 1 and abs(result["trim_fall_1"] - 30) <= 1
         assert result["errors_0"] == 0 and result["errors_1"] == 0
+
+
+SETTINGS = ["settings_checks", "settings_timing_writes", "settings_word_writes", "settings_mismatches",
+            "settings_read_mismatches"]
+
+
+def test_every_lane_copy_of_the_settings_follows_the_register_block(images):
+    result = logic.figures(logic.run(images["settings"]), SETTINGS)
+    assert result["settings_timing_writes"] == 20 and result["settings_word_writes"] == 20
+    assert result["settings_checks"] > 200
+    assert result["settings_mismatches"] == 0
+    assert result["settings_read_mismatches"] == 0
+
+
+def test_settings_bench_finds_a_lane_copy_with_swapped_fields(tmp_path):
+    """The deliberate test bug in tests/cases, applied to a copy of the RTL."""
+    rtl = tmp_path / "rtl"
+    shutil.copytree(os.path.join(ROOT, "rtl"), rtl)
+    patch = os.path.join(CASES, "settings_fields_swapped.patch")
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", patch], check=True)
+    image = str(tmp_path / "settings.vvp")
+    sources = sorted(str(path) for path in rtl.glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "settings_tb",
+                    os.path.join(ROOT, "tests", "logic", "settings_tb.sv"), *sources], check=True)
+    result = logic.figures(logic.run(image), SETTINGS)
+    # every lane differs from the first timing write with unequal fields until the end
+    assert result["settings_mismatches"] >= 8 * 100
+    assert result["settings_read_mismatches"] == 0

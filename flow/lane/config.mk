@@ -40,3 +40,6 @@ export GND_NETS_VOLTAGES =
 
 # Global routing gives up after two rip-up passes instead of thirty, as the top's does.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 2 -congestion_report_iter_step 5 -verbose
+
+# global routing layers and their adjustment, with half of M2 kept from global routing
+export FASTROUTE_TCL = $(LUGVANE_ROOT)/flow/lane/fastroute.tcl

@@ -37,9 +37,8 @@ set_input_delay -clock ck2 -min 0 [get_ports {rx_stream[*]}]
 # The inputs come from the top's flops (400 ps), and the outputs feed its sequencer and flags
 # (800 ps left to the top), so the slip's path through the override mux, the word selection and
 # the align compare to rx_aligned keeps 800 ps in the block.
-set word_inputs [get_ports {pattern[*] tx_word[*] sequencer_slip[*] prbs15 check_seed offset_start
-                            train_start ignore_words[*] average_words[*] dwell_words[*] duty_start
-                            duty_steps_up settle_cycles[*] counting}]
+set word_inputs [get_ports {pattern[*] sequencer_slip[*] prbs15 check_seed offset_start train_start
+                            duty_start duty_steps_up counting}]
 set_input_delay -clock ck_word -max 400 $word_inputs
 set_input_delay -clock ck_word -min 50 $word_inputs
 set word_outputs [get_ports {rx_aligned rx_valid rx_advance rx_overflow rx_underflow check_errors[*]
@@ -54,7 +53,8 @@ set_output_delay -clock ck_word -min 0 $word_outputs
 # (1000 ps), and the read word goes through the top's OR of the lanes into its read data flop
 # (700 ps left to the top), so the select's path to the read word keeps about 300 ps here.
 set bus_inputs [get_ports {tx_write rx_write override_write tx_override_value rx_override_value
-                           write_data[*] errors_clear read_select read_page[*]}]
+                           tx_word_write timing_write write_data[*] errors_clear read_select
+                           read_page[*]}]
 set_input_delay -clock ck_word -max 1000 $bus_inputs
 set_input_delay -clock ck_word -min 100 $bus_inputs
 set_output_delay -clock ck_word -max 700 [get_ports {read_word[*]}]
