@@ -715,10 +715,10 @@ Rows of the specification
      - RTL on the tt model, logic
    * - controller through the flow: setup and hold slack, routing violations
      - 0 or more, 0 or more, 0
-     - 39.42 ps, 11.06 ps, 0
+     - 35.24 ps, 9.87 ps, 0
      -
      -
-     - lane block and top routed and extracted, CI 467f156
+     - lane block and top routed and extracted, CI 3a27871
 
 The eye is taken over the whole bits after the 50 bits of settling, without noise, and its height at
 the phase where it is tallest. Its width is counted on a grid of 64 phases a UI. The eye of the model and the AMI library is measured
@@ -1330,28 +1330,28 @@ gearbox streams must settle 20 ps before their tx_mux4 window opens and hold 10 
 closes, the receive streams are taken to change within 120 ps after a rising edge of their ck2,
 and ck_word is taken to lag ck0 by 60 ps of divider delay.
 
-.. list-table:: Controller through the flow (CI 467f156 on six cores, flow bench, routed and extracted layouts)
+.. list-table:: Controller through the flow (CI 3a27871, flow bench, routed and extracted layouts)
    :header-rows: 1
 
    * - Figure
      - Value
    * - setup slack, worst of lane and top, slow and fast
-     - 39.42 ps (lane: slow 39.42, fast 151.92; top: slow 73.51, fast 107.92)
+     - 35.24 ps (lane: slow 35.24, fast 150.29; top: slow 80.37, fast 115.72)
    * - hold slack, worst of lane and top, slow and fast
-     - 11.06 ps (lane: slow 11.06, fast 15.09; top: slow 21.78, fast 20.19)
+     - 9.87 ps (lane: slow 9.87, fast 12.12; top: slow 20.96, fast 17.80)
    * - routing violations, lane and top
      - 0 (0 router markers, 0 antenna nets and 0 global routing overflow in each)
    * - cells, without fill and taps, the eight lanes counted
-     - 49,787 (5,654 in each lane block, 4,563 in the top)
+     - 51,903 (5,938 in each lane block, 4,399 in the top)
    * - die area
      - 26,460 µm² (126 by 210 µm), the lane block 2,116 µm² (46 µm square)
 
 Nothing in the controller runs above 2 GHz. The worst setup path lies in the lane block at the
-slow corner, from the read select to the read word, and is judged against the block's own port
-budgets (1000 ps before and 700 ps after it); the same path through the top, with the lane's
-timing model, has 73.51 ps to spare. The worst hold path, a phase reset in a lane at the slow
-corner, has 11.06 ps. The flow took 43.6 minutes of wall time and 124.3 CPU minutes in CI 467f156,
-on six threads beside a second CI run (README, Controller layout).
+slow corner, from the read page to the read word, and is judged against the block's own port
+budgets (1000 ps before and 700 ps after it); the top's worst setup path, with the lane's timing
+model, has 80.37 ps to spare. The worst hold path, a phase reset in a lane at the slow corner, has
+9.87 ps. The flow took 24.0 minutes of wall time and 82.2 CPU minutes in CI 3a27871, on eight
+threads beside the other benches (README, Controller layout).
 
 Limits not met
 --------------
@@ -1418,8 +1418,8 @@ does. Each row with a figure is still run and printed by the sign-off.
    * - Budget
      - Reason
    * - CI minutes
-     - CI 467f156 pinned to two cores took 146.7 minutes of wall time and 281.6 CPU minutes, against 110 minutes and about 200 CPU minutes. The benches took 168.0 CPU minutes against 120, the flow bench 95.5 against 60 and the fault reruns 13.3 against 20. No run on all eight cores was made at that commit, and CI 20e19fa took 46.8 minutes on eight cores against 45.
+     - CI 3a27871 took 36.7 minutes on eight cores, against 45 (aim 30), and 242.4 CPU minutes, against about 200, so a machine of two cores would need at least about 121 minutes against 110. The benches took 143.5 CPU minutes against 120, the flow bench 82.2 against 60 and the fault reruns 13.2 against 20. The last run pinned to two cores, CI 467f156, took 146.7 minutes and 281.6 CPU minutes.
    * - flow minutes
-     - The flow bench printed 95.5 CPU minutes in CI 467f156 on two cores and 124.3 on six cores beside the two-core run, most of it in the top's detailed routing, against about 60 in the plan's budget.
+     - The flow bench printed 82.2 CPU minutes in CI 3a27871 on eight threads, 53.2 of them in the top's detailed routing, against about 60 in the plan's budget.
    * - bench order
      - The sign-off tool starts the benches in an order of its own and not the configuration's, and no key of a bench in its settings sets one, so listing the long benches first does not start them at once. In CI 84f8ee9 the channel deck, the model bench, the driver bench at tt and ss and the lane bench started first, the flow bench 7.5 minutes after them and rxclk 17.3 minutes after them.

@@ -143,17 +143,17 @@ by the move onto the 2 GHz receive streams, which the next review covers.
      - The word clock reaches the word register about 344 ps after the receive clock's port edge at the slow corner, behind the counter flop, its gate and its tree, and the next falling-edge shift arrives at about 328 ps, so the odd bits are taken one shift late. RTL simulation gives the word clock no delay and passes. The flow's two-corner session also mixes the generated clock's latency across corners by about 163 ps.
      - high
      - Closed by moving the 8 GHz stage into transistors. rx_div makes ck2, and the two rx_demux hand the logic eight 2 Gb/s streams, which rx_deser captures on the falling edge of ck2. No clock is generated inside the logic, so no word clock trails a receive edge. rx_div and rx_demux are not built yet.
-     - flow bench, setup_slack_ps and hold_slack_ps judged one corner at a time (rows setup_slack and hold_slack: 39.42 ps and 11.06 ps in CI 467f156, worst of the lane block and the top).
+     - flow bench, setup_slack_ps and hold_slack_ps judged one corner at a time (rows setup_slack and hold_slack: 35.24 ps and 9.87 ps in CI 3a27871, worst of the lane block and the top).
    * - T2
      - The ring flop's select reaches the hold flop through a buffer, an inverter and two gates, 44 to 58 ps short at the slow corner.
      - high
      - Closed with T1. The ring and its select are gone, and the ck2 domain runs at 2 GHz with a 2-bit slot count and a FIFO write enable.
-     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack: 39.42 ps and 11.06 ps in CI 467f156, worst of the lane block and the top).
+     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack: 35.24 ps and 9.87 ps in CI 3a27871, worst of the lane block and the top).
    * - T3
      - A runt receive clock edge, as at a deskew carry, can leave the one-hot ring with two tokens or none, and only the reset clears it.
      - medium
      - Closed with T1. There is no ring any more, and the 2-bit slot count that replaced it has no illegal state, so a runt edge can't leave it stuck.
-     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack: 39.42 ps and 11.06 ps in CI 467f156, worst of the lane block and the top).
+     - flow bench, setup_slack_ps and hold_slack_ps (rows setup_slack and hold_slack: 35.24 ps and 9.87 ps in CI 3a27871, worst of the lane block and the top).
    * - T4
      - Nothing checks the minimum pulse width at 8 GHz. The low phase at the falling-edge flops was estimated at about 48 ps against 41 ps needed.
      - medium

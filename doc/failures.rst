@@ -772,6 +772,31 @@ Flow time
        95.5 CPU minutes, 60.4 of them in the top's detailed routing and 24 in the lane's. Pinned to
        six cores beside that run, it took 43.6 minutes and 124.3 CPU minutes (lane 24.8, top
        98.2), with the same figures.
+   13. Each lane block now keeps its own copy of TX_WORD and TIMING, written on the register
+       block's strobes from the bus's whole write word, so 64 settings bits no longer run from the
+       middle column to all eight lanes (the register block keeps its copy for the sequencer, the
+       clock lane's loop and the read data). On the routed top of run 12 those settings and their
+       buffer trees had taken about 17 mm of the 77 mm. The flow bench of commit 4477b24 and of the
+       new RTL (as in commit 3a27871, with the platform's global routing) ran side by side, each on
+       three threads pinned to its own cores, outside CI: the top's routed wire fell from 77.5 to 63.5 mm
+       and its detailed routing from 58.1 to 53.6 CPU minutes, while the lane's, with 284 more
+       cells and 54 fewer ports, rose from 17.5 to 18.9. The whole bench took 81.2 CPU minutes
+       against 84.3. Every flow row met there (setup 36.98 ps, hold 9.42 ps, no violation), and
+       the old tree's run gave CI 467f156's figures again. The cut is about 4%, so the top's
+       routing time follows its wire length less than runs 6 to 8 suggested.
+   14. Global routing at the platform's 25% on every layer left 8.6 mm of the lane's 21 mm on M2,
+       where the cells' rails and pin stubs are and where detailed routing found most of its
+       end-of-line faults (about 500 of the 1,355 after its first pass). The lane alone, to
+       detailed routing on two threads beside other flow runs, took 1,266.6 CPU seconds there with
+       the platform's adjustment, 910.3 with half of M2 removed and 952.5 with 60% of M2, 40% of M3
+       and 10% of M4 and M5 removed. The first pass left 1,252 and 1,158 faults against 1,355, and
+       M2 held 7.7 and 6.7 mm. flow/lane/fastroute.tcl now removes half of M2. The same on the top
+       gave 35.6 against 36.1 CPU minutes for its first two passes, so the top keeps the platform's
+       setting. The layout fault now edits that script, and stops the lane's global routing with
+       2,949 overflow. In CI 3a27871, on eight threads beside the other benches, the flow bench
+       took 24.0 minutes and 82.2 CPU minutes (lane 24.5, its detailed routing 19.4; top 57.0, its
+       detailed routing 53.2), and met every row: setup 35.24 ps, hold 9.87 ps, no violation. The
+       plan's 60 CPU minutes are still missed, and the top's detailed routing is most of the gap.
 
 Spinning flow threads
    In CI 20e19fa the lane's two global placements took 143 and 251 CPU seconds, while a try of

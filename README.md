@@ -26,7 +26,7 @@ Every leaf cell is an xschem schematic on the kit's nmos_lvt and pmos_lvt device
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` in a fresh clone with an empty HOME, and names it: *CI 20e19fa* (commit 20e19fa, the last that changed a bench's circuit or its figures before the cut of the rxdemux bench), *CI 467f156* (commit 467f156, the last that changed code, run on two and on six cores, see Simulation cost) for the controller's layout, or an earlier run where a figure was not measured again. Commit 467f156 moved logic between the controller's blocks and cut the rxdemux bench's runs, and both of its CI runs exited 0 with SIGNOFF OPEN, the same 44 of 45 rows and every rxdemux figure equal to CI 20e19fa's. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. In CI 20e19fa the 1023 tests before the sign-off passed in 83.5 s, the sign-off ended in SIGNOFF OPEN, and `.ci/run` exited 0 after 2809 s (46.8 minutes) of wall time on 8 cores (01:40 to 02:27 UTC, 23 December 2026), with `make crossed` running at nice 19 beside its first part. 44 of the 45 rows met at every corner they are judged at; absorber_toggling stays open at ss, and the logic bench's post_choice case is a listed miss, both in signoff/pending. The lane carries PRBS7 with 0 errors at tt, ss and ff with its bits compared at the demux outputs, the rxdemux rows met at every corner, and rxclk_window met with 8 ps to spare at every corner. The benches were cut for CI time in this run, and doc/reference.rst holds every figure of the cut benches at tt and ss before (commit af91f6d) and after: all 270 held figures are within their tolerances (eye height 1 mV, widths and margins 1 ps, errors and codes exactly).
+Every figure below comes from a run of `.ci/run` in a fresh clone with an empty HOME, and names it: *CI 20e19fa* (commit 20e19fa, the last that changed a bench's circuit or its figures before the cut of the rxdemux bench), *CI 3a27871* (commit 3a27871, the last that changed code, run once on all eight cores, see Simulation cost) for the controller's layout and the cost of CI, *CI 467f156* (run on two and on six cores) for the two-core figures, or an earlier run where a figure was not measured again. Commit 3a27871 gave each lane block its own copy of the transmit word and the timing settings and changed the lane block's global routing, and its CI run exited 0 after 2202 s (36.7 minutes) on 8 cores, with SIGNOFF OPEN, the same 44 of 45 rows, all four faults caught and ibis-check passing at every corner. Commit 467f156 moved logic between the controller's blocks and cut the rxdemux bench's runs, and both of its CI runs exited 0 with SIGNOFF OPEN, the same 44 of 45 rows and every rxdemux figure equal to CI 20e19fa's. The transistor figures come from the schematic netlists (no layout exists on ASAP7 here), the model figures from the C++ model with its parameters from that run's own characterisation at each corner, and the AMI figures from the AMI library driven by the committed IBIS file on the model's channel. In CI 20e19fa the 1023 tests before the sign-off passed in 83.5 s, the sign-off ended in SIGNOFF OPEN, and `.ci/run` exited 0 after 2809 s (46.8 minutes) of wall time on 8 cores (01:40 to 02:27 UTC, 23 December 2026), with `make crossed` running at nice 19 beside its first part. 44 of the 45 rows met at every corner they are judged at; absorber_toggling stays open at ss, and the logic bench's post_choice case is a listed miss, both in signoff/pending. The lane carries PRBS7 with 0 errors at tt, ss and ff with its bits compared at the demux outputs, the rxdemux rows met at every corner, and rxclk_window met with 8 ps to spare at every corner. The benches were cut for CI time in this run, and doc/reference.rst holds every figure of the cut benches at tt and ss before (commit af91f6d) and after: all 270 held figures are within their tolerances (eye height 1 mV, widths and margins 1 ps, errors and codes exactly).
 
 Rows of the specification. The model and AMI columns give their own figures for the rows that they compute, at tt, ss and ff.
 
@@ -48,7 +48,7 @@ Rows of the specification. The model and AMI columns give their own figures for 
 | duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 20e19fa, dcc bench |
 | slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 20e19fa, slicer bench |
 | controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 (and post_choice listed as a miss) | | | on the tt model | | CI 20e19fa, logic bench |
-| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 39.42 ps, 11.06 ps, 0 | | | | | CI 467f156, flow bench, lane block and top routed and extracted |
+| controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 35.24 ps, 9.87 ps, 0 | | | | | CI 3a27871, flow bench, lane block and top routed and extracted |
 
 Rows of the project's own design review
 
@@ -87,61 +87,61 @@ The eye plot is drawn by scripts/plot_eye.py from the tt lane run of CI 0c0b8a6,
 
 ## Simulation cost
 
-Every ngspice run leaves a cost record beside its log, and `scripts/bench_cost.py`, which `.ci/run` calls after the sign-off, tables each bench run and fault rerun: its ngspice runs, simulated time, accepted time points, CPU minutes and largest run. The benches print their own CPU minutes too. Commit 467f156 ran `.ci/run` twice at once, each in its own fresh clone with an empty HOME: pinned to two cores (`taskset -c 0,1`, CI 467f156 on two cores) and pinned to the other six (`taskset -c 2-7`, CI 467f156 on six cores). No run on all eight cores was made at this commit. The CPU minutes of each bench, tt/ss/ff, were these:
+Every ngspice run leaves a cost record beside its log, and `scripts/bench_cost.py`, which `.ci/run` calls after the sign-off, tables each bench run and fault rerun: its ngspice runs, simulated time, accepted time points, CPU minutes and largest run. The benches print their own CPU minutes too. Commit 3a27871 ran `.ci/run` once, alone on all eight cores in a fresh clone with an empty HOME (CI 3a27871). Commit 467f156 ran it twice at once: pinned to two cores (`taskset -c 0,1`, CI 467f156 on two cores) and pinned to the other six (`taskset -c 2-7`, CI 467f156 on six cores). No two-core run was made at commit 3a27871. The CPU minutes of each bench, tt/ss/ff, were these:
 
-| Bench | two cores | six cores | CI 20e19fa, eight cores | Plan | What was cut |
-|---|---|---|---|---|---|
-| lane | 15.5/15.4/23.9 | 15.7/15.7/17.3 | 15.0/14.3/15.9 | | KLU and only the written vectors saved |
-| rxclk | 8.6/9.0/9.0 | 13.9/12.8/13.8 | 7.9/7.7/8.8 | | the sweep carries rx_div without the demuxes |
-| rxdemux | 8.9/7.4/8.6 | 10.7/10.9/11.8 | 8.3/8.0/8.6 | | runs stop at their last read word, searches start in 32 ps windows (16% fewer Newton iterations) |
-| driver | 3.5/5.0/4.4 | 2.5/2.9/3.1 | 2.7/3.2/3.2 | | absorber runs and common mode alone, coarse settle |
-| drvlevels | 2.2/2.1/2.2 | 4.5/4.3/4.4 | 2.4/2.5/2.6 | | split from the driver bench |
-| mux | 3.6/3.5/2.9 | 2.6/2.5/3.0 | 2.4/2.3/2.4 | | KLU at a 2 ps gear step |
-| dcc | 3.4/3.2/3.7 | 2.6/2.4/2.6 | 2.6/2.5/2.7 | | sweep trapezoidal at 1.5 ps |
-| model | 2.7/2.7/3.9 | 2.1/2.0/2.3 | 2.3/2.2/2.4 | | none |
-| slicer_cal | 2.4/2.4/1.9 | 2.4/3.1/3.3 | 2.0/1.8/1.8 | | none |
-| slicer, logic (tt) | 2.5, 3.6 | 2.3, 2.8 | 2.1, 2.2 | | none |
-| all benches | 168.0 | 180.3 | about 143 | about 120 | |
-| flow bench | 95.5 | 124.3 | 118.7 | about 60 | lane blocks hold their own loops, overrides and error counts, a 20 µm middle column, flow threads sleep at barriers |
-| fault reruns | 13.3 | 24.7 | 21.6 | about 20 | the layout fault stops at the lane block |
-| `.ci/run`, by the shell | 281.6 | 334.6 | 286 | about 200 | |
-| wall time | 146.7 min | 65.6 min | 46.8 min | 110 on two cores, 45 on eight | |
+| Bench | CI 3a27871, eight cores | CI 467f156, two cores | CI 467f156, six cores | CI 20e19fa, eight cores | Plan | What was cut |
+|---|---|---|---|---|---|---|
+| lane | 15.5/14.8/16.4 | 15.5/15.4/23.9 | 15.7/15.7/17.3 | 15.0/14.3/15.9 | | KLU and only the written vectors saved |
+| rxclk | 8.4/7.8/8.7 | 8.6/9.0/9.0 | 13.9/12.8/13.8 | 7.9/7.7/8.8 | | the sweep carries rx_div without the demuxes |
+| rxdemux | 7.7/7.2/7.9 | 8.9/7.4/8.6 | 10.7/10.9/11.8 | 8.3/8.0/8.6 | | runs stop at their last read word, searches start in 32 ps windows (16% fewer Newton iterations) |
+| driver | 2.6/3.3/3.0 | 3.5/5.0/4.4 | 2.5/2.9/3.1 | 2.7/3.2/3.2 | | absorber runs and common mode alone, coarse settle |
+| drvlevels | 2.5/2.4/2.6 | 2.2/2.1/2.2 | 4.5/4.3/4.4 | 2.4/2.5/2.6 | | split from the driver bench |
+| mux | 2.6/2.6/2.6 | 3.6/3.5/2.9 | 2.6/2.5/3.0 | 2.4/2.3/2.4 | | KLU at a 2 ps gear step |
+| dcc | 2.5/2.4/2.5 | 3.4/3.2/3.7 | 2.6/2.4/2.6 | 2.6/2.5/2.7 | | sweep trapezoidal at 1.5 ps |
+| model | 2.3/2.3/2.4 | 2.7/2.7/3.9 | 2.1/2.0/2.3 | 2.3/2.2/2.4 | | none |
+| slicer_cal | 2.4/1.9/1.8 | 2.4/2.4/1.9 | 2.4/3.1/3.3 | 2.0/1.8/1.8 | | none |
+| slicer, logic (tt) | 1.9, 2.5 | 2.5, 3.6 | 2.3, 2.8 | 2.1, 2.2 | | none |
+| all benches | 143.5 | 168.0 | 180.3 | about 143 | about 120 | |
+| flow bench | 82.2 | 95.5 | 124.3 | 118.7 | about 60 | lane blocks hold their own loops, overrides, error counts and settings copies, a 20 µm middle column, half of M2 kept from the lane's global routing, flow threads sleep at barriers |
+| fault reruns | 13.2 (model 5.2, driver 2.4, logic 2.0, layout 3.6) | 13.3 | 24.7 | 21.6 | about 20 | the layout fault stops at the lane block |
+| `.ci/run`, by the shell | 242.4 | 281.6 | 334.6 | 286 | about 200 | |
+| wall time | 36.7 min | 146.7 min | 65.6 min | 46.8 min | 110 on two cores, 45 on eight | |
 
-The two runs shared the machine for the six-core run's 65.6 minutes, and the same runs cost more CPU time on a full machine (failure notes, CPU time that follows the load): the rxclk bench took 13.9 CPU minutes at tt on six cores against 8.6 on two with the same 54,787 points, and the two-core run's lane bench at ff, which ran beside the six-core run's flow, 23.9 against 15.5 at tt. On two cores the sign-off took 136 minutes, its faults check 463 s, and `.ci/run` 146.7 minutes, over the 110 that the plan allows and over CI's two hours, so a machine of two cores can't land a change yet. On six cores `.ci/run` took 65.6 minutes, and the flow bench, on six threads beside five bench runs and the other CI run, 43.6 of them. In both runs the sign-off ended in SIGNOFF OPEN with 44 of the 45 rows met, all four faults were caught, and ibis-check passed at every corner. The fault reruns met their budget in the two-core run (the model bench at three corners 5.2, the driver bench at ss 2.5, the logic bench 2.2, the layout fault 3.5, stopped at the lane block's global routing with 14,608 overflow). The benches, the flow and the whole run miss theirs, and stand in signoff/pending (budget:ci_minutes, budget:flow_minutes). The failure notes (Simulation cost, and Controller layout under Flow time) keep what each cut found, and doc/reference.rst holds every figure of the cut benches at tt and ss against commit af91f6d, the rxdemux bench's from CI 467f156 on six cores. The lane bench's clocks as B sources with the trapezoidal rule cut its Newton iterations by 27%, but moved the sampled height at ff by 1.92 mV, so that cut was not taken.
+In CI 3a27871 the 1041 tests before the sign-off passed in 87.5 s, the sign-off's rows took 1841 s and its faults check 213 s, and `.ci/run` exited 0 after 2202 s (36.7 minutes, 11:55 to 12:32 UTC, 23 December 2026), inside the 45 minutes on eight cores but not the aim of 30. By the shell's count it used 242.4 CPU minutes against about 200 in the plan's budget. A machine of two cores would need at least half of that, about 121 minutes, against the 110 that the plan allows, so the two-core limit is still missed; the run pinned to two cores was not repeated at this commit, because it takes over two hours. The benches (143.5 against about 120) and the flow (82.2 against about 60) miss their budgets, and the fault reruns meet theirs. All three stand in signoff/pending (budget:ci_minutes, budget:flow_minutes). In CI 467f156 the two runs shared the machine for the six-core run's 65.6 minutes, and the same runs cost more CPU time on a full machine (failure notes, CPU time that follows the load): the rxclk bench took 13.9 CPU minutes at tt on six cores against 8.6 on two with the same 54,787 points. The failure notes (Simulation cost, and Controller layout under Flow time) keep what each cut found, and doc/reference.rst holds every figure of the cut benches at tt and ss against commit af91f6d, the rxdemux bench's from CI 467f156 on six cores. The lane bench's clocks as B sources with the trapezoidal rule cut its Newton iterations by 27%, but moved the sampled height at ff by 1.92 mV, so that cut was not taken.
 
 ## Controller layout
 
-`make flow`, and the sign-off's flow bench (benches/flow.py), take the controller through the kit's stock OpenROAD flow on LVT cells with a thread on every core that it may run on (FLOW_CORES sets fewer), in two runs. The first hardens one data lane (ctrl_lane, flow/lane/config.mk) as a 46 µm square block: synthesis at the slow corner, a floorplan at about a third utilisation, timing-driven placement with the 2 GHz streams, ck2, the duty detector's input and the lane's trim codes on the block's left edge and every other port on its right edge, clock trees, routing on M2 to M5 under the block's own M4 and M5 grid, extraction, and an abstract (its outline and pins, and a timing model at the slow and at the fast corner). The second takes ctrl_top (flow/config.mk) with the abstract placed eight times, lanes 0 to 3 up the left side and lanes 4 to 7 mirrored up the right side with their streams facing the die's edges (flow/lanes.tcl), and the register block, the sequencer and the clock lane's duty loop in a 20 µm column between them, routed on M2 to M7 with its M6 grid landing on the lanes' M5 straps. flow/lane/ctrl_lane.sdc and flow/ctrl_top.sdc hold the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. The lane's constraints add budgets at its other ports (400 ps for the top's logic before an input, 800 ps after an output, and 1000 ps before and 700 ps after the register bus's strobes and read word) and the word register's multicycle paths into the launches. No clock is generated inside either design. The bench then opens each routed design once for each corner with that corner's Liberty alone (the top's with the lane's model of that corner) and the extracted parasitics (flow/report.tcl), so the lane's own paths are timed in the lane and the paths between lanes and top in the top. It reads the slacks from OpenROAD's reports, and the routing violations of both designs from the router's markers, the antenna check and global routing's overflow. Where the lane block's flow stops in global routing with overflow left, the bench counts that overflow as route violations and runs no top. It then prints the lane's slacks from its clock tree step with placement parasitics, but not the controller's setup and hold slacks, so those two rows fail for want of a figure. Where the top's flow stops there, the bench counts the top's overflow the same way and times the top's clock tree step with placement parasitics. Any other stop of either run is a crash of the bench.
+`make flow`, and the sign-off's flow bench (benches/flow.py), take the controller through the kit's stock OpenROAD flow on LVT cells with a thread on every core that it may run on (FLOW_CORES sets fewer), in two runs. The first hardens one data lane (ctrl_lane, flow/lane/config.mk) as a 46 µm square block: synthesis at the slow corner, a floorplan at about a third utilisation, timing-driven placement with the 2 GHz streams, ck2, the duty detector's input and the lane's trim codes on the block's left edge and every other port on its right edge, clock trees, routing on M2 to M5 under the block's own M4 and M5 grid with half of M2 kept from global routing (flow/lane/fastroute.tcl), extraction, and an abstract (its outline and pins, and a timing model at the slow and at the fast corner). The second takes ctrl_top (flow/config.mk) with the abstract placed eight times, lanes 0 to 3 up the left side and lanes 4 to 7 mirrored up the right side with their streams facing the die's edges (flow/lanes.tcl), and the register block, the sequencer and the clock lane's duty loop in a 20 µm column between them (each lane block keeps its own copy of TX_WORD and TIMING, so no settings bus runs to the lanes), routed on M2 to M7 with its M6 grid landing on the lanes' M5 straps. flow/lane/ctrl_lane.sdc and flow/ctrl_top.sdc hold the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. The lane's constraints add budgets at its other ports (400 ps for the top's logic before an input, 800 ps after an output, and 1000 ps before and 700 ps after the register bus's strobes and read word) and the word register's multicycle paths into the launches. No clock is generated inside either design. The bench then opens each routed design once for each corner with that corner's Liberty alone (the top's with the lane's model of that corner) and the extracted parasitics (flow/report.tcl), so the lane's own paths are timed in the lane and the paths between lanes and top in the top. It reads the slacks from OpenROAD's reports, and the routing violations of both designs from the router's markers, the antenna check and global routing's overflow. Where the lane block's flow stops in global routing with overflow left, the bench counts that overflow as route violations and runs no top. It then prints the lane's slacks from its clock tree step with placement parasitics, but not the controller's setup and hold slacks, so those two rows fail for want of a figure. Where the top's flow stops there, the bench counts the top's overflow the same way and times the top's clock tree step with placement parasitics. Any other stop of either run is a crash of the bench.
 
 | Figure | Value | Run |
 |---|---|---|
-| setup slack, worst of lane and top, slow and fast | 39.42 ps (lane: slow 39.42, fast 151.92; top: slow 73.51, fast 107.92) | CI 467f156, flow bench |
-| hold slack, worst of lane and top, slow and fast | 11.06 ps (lane: slow 11.06, fast 15.09; top: slow 21.78, fast 20.19) | CI 467f156, flow bench |
-| routing violations | 0 (0 router markers, 0 antenna nets and 0 global routing overflow in each of lane and top) | CI 467f156, flow bench |
-| worst setup path of the ck2 domains, either corner | 69.64 ps | CI 467f156, flow bench |
-| cells, without fill and taps | 49,787: 5,654 in each lane block and 4,563 in the top | CI 467f156, flow bench |
-| die area | 26,460 µm² (126 by 210 µm), the lane block 2,116 µm² | CI 467f156, flow bench |
-| wall time and CPU time of the flow bench, on six threads beside a second CI run | 43.6 min, 124.3 CPU min (lane 24.8, top 98.2 by the step logs) | CI 467f156 on six cores, flow bench |
-| wall time and CPU time of the layout fault's rerun, to the lane block's stop in global routing (14,608 overflow) | 4 min, 6.6 CPU min | CI 467f156 on six cores, faults check |
+| setup slack, worst of lane and top, slow and fast | 35.24 ps (lane: slow 35.24, fast 150.29; top: slow 80.37, fast 115.72) | CI 3a27871, flow bench |
+| hold slack, worst of lane and top, slow and fast | 9.87 ps (lane: slow 9.87, fast 12.12; top: slow 20.96, fast 17.80) | CI 3a27871, flow bench |
+| routing violations | 0 (0 router markers, 0 antenna nets and 0 global routing overflow in each of lane and top) | CI 3a27871, flow bench |
+| worst setup path of the ck2 domains, either corner | 91.57 ps | CI 3a27871, flow bench |
+| cells, without fill and taps | 51,903: 5,938 in each lane block and 4,399 in the top | CI 3a27871, flow bench |
+| die area | 26,460 µm² (126 by 210 µm), the lane block 2,116 µm² | CI 3a27871, flow bench |
+| wall time and CPU time of the flow bench, on eight threads beside the other benches | 24.0 min, 82.2 CPU min (lane 24.5, top 57.0 by the step logs) | CI 3a27871, flow bench |
+| wall time and CPU time of the layout fault's rerun, to the lane block's stop in global routing (2,949 overflow) | 2.1 min, 3.6 CPU min | CI 3a27871, faults check |
 
-The flow's stages took these minutes of wall time, with CPU minutes in brackets, from the flow's own logs (CI 467f156 on two cores, two threads). The lane block: synthesis 0.3 (0.3), floorplan 0.4 (0.4), placement 1.3 (1.3), clock trees 0.6 (0.6), global routing with its repair 2.2 (3.0), detailed routing 20.4 (24.0), fill 0.1, final reports and extraction 0.5, abstract 0.2. The top: synthesis 0.2, floorplan 0.3, placement 1.1, clock trees 0.3, global routing 1.3, detailed routing 43.7 (60.4), fill 0.1, final reports and extraction 0.6. The four timing sessions took the rest of the bench's 74.3 minutes. The flow threads wait at OpenROAD's barriers with `OMP_WAIT_POLICY=PASSIVE`, because spinning there beside the benches took many times the CPU time (failure notes, Spinning flow threads), and the bench takes as many threads as it has cores, counting only those it is pinned to. The plan's budget of about 60 CPU minutes is not met, and stands in signoff/pending (budget:flow_minutes) with the runs in the failure notes (Controller layout, Flow time): each lane block now holds its own duty loop, overrides and error count, so its trim codes leave from its outer edge and the top has 4,563 cells, but the top's detailed routing still takes about 60 CPU minutes on 77 mm of wire, most of it the broadcast settings and the lanes' read words along the middle column.
+The flow's stages took these minutes of wall time, with CPU minutes in brackets, from the flow's own logs (CI 3a27871, eight threads beside the other benches). The lane block: synthesis 0.2 (0.2), floorplan 0.4 (0.4), placement 1.0 (1.2), clock trees 0.3 (0.4), global routing with its repair 0.7 (2.2), detailed routing 5.4 (19.4), fill 0.1 (0.1), final reports and extraction 0.4 (0.4), abstract 0.2 (0.2). The top: synthesis 0.2 (0.2), floorplan 0.3 (0.3), placement 0.9 (1.0), clock trees 0.2 (0.3), global routing 0.5 (1.2), detailed routing 11.7 (53.2), fill 0.1 (0.1), final reports and extraction 0.6 (0.7). The four timing sessions took the rest of the bench's 24.0 minutes. The flow threads wait at OpenROAD's barriers with `OMP_WAIT_POLICY=PASSIVE`, because spinning there beside the benches took many times the CPU time (failure notes, Spinning flow threads), and the bench takes as many threads as it has cores, counting only those it is pinned to. The plan's budget of about 60 CPU minutes is not met, and stands in signoff/pending (budget:flow_minutes) with the runs in the failure notes (Controller layout, Flow time). Each lane block holds its own duty loop, overrides, error count and copy of the settings, so its trim codes leave from its outer edge and no settings bus crosses the die, and the lane's global routing keeps half of M2 free. Side by side on three threads, the settings copies cut the top's routed wire from 77.5 to 63.5 mm but the flow bench only from 84.3 to 81.2 CPU minutes, and the routing change cut the lane's detailed routing from 1,266.6 to 910.3 CPU seconds on two threads (runs 13 and 14). The top's detailed routing still takes about 53 CPU minutes.
 
-Cells by module, as Yosys maps the RTL to generic gates (`read_slang`, `synth` with each module as top; ctrl_lane, lane_regs, ctrl_regs and ctrl_top at commit 467f156, the rest at commit 3fb2a4c, unchanged since). The flow's own count is larger, because the kit's only asynchronous-reset flop needs a tie cell on its unused set pin and the flow adds buffers.
+Cells by module, as Yosys maps the RTL to generic gates (`read_slang`, `synth` with each module as top; ctrl_lane, lane_regs, ctrl_regs and ctrl_top at commit 3a27871, the rest at commit 3fb2a4c, unchanged since). The flow's own count is larger, because the kit's only asynchronous-reset flop needs a tie cell on its unused set pin and the flow adds buffers. ctrl_top's flattened count merges each lane's copy of TX_WORD and TIMING with the register block's, which the layout, with each lane a block of its own, does not.
 
 | Module | Instances | Generic cells each | Flops each |
 |---|---|---|---|
-| ctrl_lane, the lane block, whole | 8 | 3,898 | 780 |
+| ctrl_lane, the lane block, whole | 8 | 3,973 | 844 |
 | rx_deser, in ctrl_lane | 8 | 1,220 | 404 |
 | tx_gearbox with its prbs_gen, in ctrl_lane | 8 | 360 | 87 |
 | prbs_chk with its prbs_gen, in ctrl_lane | 8 | 412 | 22 |
 | offset_cal, two in ctrl_lane | 16 | 415 | 45 |
 | deskew_train, in ctrl_lane | 8 | 332 | 48 |
 | post_train, in ctrl_lane | 8 | 97 | 24 |
-| lane_regs, in ctrl_lane | 8 | 394 | 65 |
+| lane_regs, in ctrl_lane, with its copy of TX_WORD and TIMING | 8 | 458 | 129 |
 | duty_loop, one in each ctrl_lane and one for the clock lane | 9 | 242 | 40 |
-| ctrl_regs | 1 | 863 | 141 |
+| ctrl_regs | 1 | 862 | 141 |
 | ctrl_seq | 1 | 2,359 | 187 |
-| ctrl_top, whole | 1 | 34,127 | 6,619 |
+| ctrl_top, whole, flattened | 1 | 34,024 | 6,619 |
 
 The deserialiser's 8 GHz stage that missed setup and hold in CI 31db81d is gone. The failure notes (Controller layout) keep its three designs and the faults met on the way to this layout, and the design review's rows T1 to T7 and M1 to M4 what closed them.
 
@@ -176,7 +176,7 @@ A package team loads the transmitter from build/ibis/, which `make ami` fills wi
 
 `make lane` builds the AMI library first and runs the lane bench at tt into build/signoff/lane_tt. `signoff sim` prints nothing until the bench has ended, so the target follows the bench's own steps in build/signoff/lane_tt/spec/lane/tt/progress.txt and prints each as it starts, with the minutes and seconds since the bench began: block characterisation, training on the model, the model eye, the AMI eye, the driver's power-up on transistors and the transistor lane. signoff's report follows them, with the bench's figures, each of the lane's rows against its limit and the verdict last, and the target exits non-zero if any of the lane's rows misses at tt. On a machine with every core busy (commit 82212f0, load about 10 on 8 cores) the steps began at 0:00, 4:03, 4:12, 4:12, 4:13 and 5:09, and the transistor lane took most of the rest.
 
-Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from drvlevels bench runs at tt, ss and ff, `make ibis-check` holds the committed IBIS file against the last sign-off's drvlevels bench, `make reference` runs the cut benches at tt and ss on commit af91f6d (in a worktree) and on this tree and writes doc/reference.rst (about 170 CPU minutes, outside CI), `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt (mux, slicer_cal, rxclk, rxdemux, driver and drvlevels), `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (74.3 minutes and 95.5 CPU minutes in CI 467f156 on two cores), and `make plots` redraws the plots.
+Other targets: `make logic` builds the controller's testbench, `make ami` builds the AMI library into build/ibis/, `make ibis` rewrites ibis/ from drvlevels bench runs at tt, ss and ff, `make ibis-check` holds the committed IBIS file against the last sign-off's drvlevels bench, `make reference` runs the cut benches at tt and ss on commit af91f6d (in a worktree) and on this tree and writes doc/reference.rst (about 170 CPU minutes, outside CI), `make wire-loads` runs every bench at both driver wire loads and writes doc/wire_loads.rst (about an hour on 8 cores), `make model-params` writes tests/cases/model_tt.params (the logic bench's parameters) from the model bench's characterisation at tt, `make crossed` runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.rst, `make review` runs the design review benches at tt (mux, slicer_cal, rxclk, rxdemux, driver and drvlevels), `make flow` takes the controller through the stock OpenROAD flow into build/flow and prints the flow bench's figures (24.0 minutes and 82.2 CPU minutes in CI 3a27871 on eight cores beside the other benches, 74.3 minutes and 95.5 CPU minutes in CI 467f156 on two cores), and `make plots` redraws the plots.
 
 The sign-off tool `signoff` must be on PATH. The project needs it and does not ship it. Only a last line of SIGNOFF PASS is signed off. `signoff run signoff/lane.toml` ends in SIGNOFF OPEN while any row stands in signoff/pending, which lists every unmet row and every part of the specification not built yet, each with its reason.
 
