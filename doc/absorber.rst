@@ -8,10 +8,12 @@ charge/discharge circuit of "A novel 2.2 Gbps LVDS driver circuit design based o
 (isense_p, isense_n) on every rising edge of ck. Each latch compares one copy against a tapped
 fraction of the other, so it fires only when vb2 has been kicked and the stage is out of balance.
 A fire toggles a flip-flop, and the flip-flop swaps two 250 fF capacitors. One capacitor is joined
-to vb2 through a 48-fin switch while the other is reset to vb2_rep, the replica of vb2 that drv_bias
-holds on 1 pF. Because a capacitor comes back at the replica's voltage and never at ground, a join
-adds capacitance to vb2 without a step. With en low every switch is held off, and that circuit is
-the reference for absorber_ratio.
+to vb2 through a 48-fin switch while the other is reset to vb2_rep, the replica of vb2 from
+drv_bias. Because a capacitor comes back at the replica's voltage and never at ground, a join adds
+capacitance to vb2 without a step. This holds once en has been high through a swap. The first join
+after en rises steps vb2, so en is raised BIAS_WAIT ahead of traffic and must not be raised during
+traffic. With en low every switch is held off, and that circuit is the reference for
+absorber_ratio.
 
 The swap itself must not disturb vb2, and that is where most of the design effort went. Each
 select line (select1 joins capacitor 1 and resets capacitor 2, select2 the reverse) is made by an

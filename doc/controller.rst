@@ -112,7 +112,7 @@ deskew_code   out    6*LANES       deskew codes 0 to 63
 trim_rise     out    6*LANES       rising-edge slicer trim codes 0 to 63
 trim_fall     out    6*LANES       falling-edge slicer trim codes 0 to 63
 cal           out    LANES         slicer calibration, inputs tied to the common mode
-drv_en        out    1             driver and absorber enable
+drv_en        out    1             absorber enable; the driver runs with it low
 reg_addr      in     8             register word address
 reg_wdata     in     32            write data
 reg_write     in     1             write strobe, one ck_word cycle

@@ -160,7 +160,7 @@ inverters (INVx4_ASAP7_75t_L), so edges and source impedance are real.
    * - ck0, ck90, ck180, ck270
      - 2 GHz quadrature phases at 48% duty
    * - cki, ckq
-     - 8 GHz clocks in quadrature at 45% duty, locked to the phases; cki times the data lane and ckq the clock lane
+     - 8 GHz clocks in quadrature at 45% duty, locked to the phases; cki times the data lane and ckq the clock lane. cki rises 77 ps after each rising edge of ck0, as in the lane bench; with its rising edges on those of ck0 the serialiser sends wrong bits at tt, ss and ff.
    * - ck_word
      - 500 MHz controller clock, ck0 divided by four
    * - iref_data, iref_clock
@@ -225,7 +225,7 @@ drives them with the codes of lane l, as the last column gives.
      - cal[l]
    * - en
      - in
-     - driver and absorber enable
+     - absorber enable; the driver runs with it low
      - drv_en
    * - iref_data, iref_clock, vref
      - in
@@ -319,7 +319,7 @@ above.
    * - drv_en
      - out
      - 1
-     - driver and absorber enable
+     - absorber enable; the driver runs with it low
    * - reg_addr, reg_wdata, reg_write
      - in
      - 8, 32, 1
@@ -703,7 +703,7 @@ Rows of the specification
      - schematic, dcc
    * - slicer offset after trim, worst of 24 seeds (mV)
      - at most 10 at tt
-     - 5.63 (19.2 before trim)
+     - 5.63 (19.2 before trim), both taken at the first decision after a full reset; clocked at 8 GHz the untrimmed offset is larger.
      -
      -
      - schematic, slicer

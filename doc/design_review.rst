@@ -8,8 +8,9 @@ model parts of the plan were reviewed once more (L1 to L5). When the controller 
 through the flow, its timing plan was given with the specification to one more reviewer who had
 no part in it (T1 to T7). The flow then showed that the receive first stage belongs in
 transistors, and the plan's move onto the 2 GHz receive streams and its CI budget were reviewed
-in the same way (M1 to M4). Each table keeps each case, how bad it is, what was done and which
-test or run covers it. A row marked *open* is not covered yet and stands in signoff/pending.
+in the same way (M1 to M4). A later reading of the datasheet against the netlists gave D1. Each
+table keeps each case, how bad it is, what was done and which test or run covers it. A row marked
+*open* is not covered yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +216,23 @@ against the plan and the last CI run's figures, and the plan was fixed. No requi
      - low
      - A receive clock watchdog on ck_word from offset calibration to link up. A lane whose synchronised write pointer has not moved for four words, or whose FIFO underflowed, ends the bring-up with cause 2, ahead of every other cause, and cause_lane is 8 when every lane has lost its clock. The FIFO reader sets a sticky underflow flag.
      - logic bench cases clock_stop_offset, clock_stop_training, clock_stop_alignment, clock_stop_prbs_check and clock_stop_link_up (forwarded clock stopped in steps 4 to 8, cause 2 on lane 8 within 8 words of the stop) and lane_clock_stop (only lane 5's ck2 stops, cause 2 on lane 5).
+
+Review of the datasheet against the netlists
+--------------------------------------------
+
+The datasheet was read against the netlists and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The datasheet left cki's phase against ck0 open, called en a driver enable, and gave the untrimmed slicer offset and the absorber's join without their conditions.
+     - medium
+     - Each statement gives its condition.
+     - lane bench (cki phase), none for the rest

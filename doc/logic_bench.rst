@@ -50,8 +50,9 @@ stops every ck2 where it stands and holds the streams, and ``set_lane_clock_dead
 for one lane.
 
 Codes, ``cal`` and ``det`` pass between the controller and the models after every evaluation.
-While ``drv_en`` is low the models are held in ``cal``, because with the drivers off the slicer
-inputs rest at the termination's common mode.
+While ``drv_en`` is low the models are held in ``cal``. The lane's drivers run with en low, but
+``drv_en`` is low only in reset and for one cycle after reset or a restart, when the sequencer
+reads no slicer.
 
 Verilator has no X, and every flop would start at zero with no falling edge on ``rst_n``. The
 reset that ctrl_top derives on ck_word would then start low and never reset the blocks behind it,

@@ -221,8 +221,8 @@ void Link::apply_outputs() {
             applied = codes;
         }
         if (lane < kLanes) {
-            // With the driver off the slicer inputs rest at the termination's common mode,
-            // which is what cal shows the model.
+            // drv_en is low only in reset and one cycle after it or a restart, when no slicer
+            // is read, so cal stands in for the line. The lane's drivers run with en low.
             const bool cal = this->cal(lane) || !driver_on;
             if (cal != applied_cal_[lane]) {
                 lanes_[lane].set_cal(cal);

@@ -46,7 +46,7 @@ Rows of the specification. The model and AMI columns give their own figures for 
 | absorber ratio, peak vb2 excursion on over off | at most 0.25 at ss | 0.195 | 0.174 | 0.200 | | | CI 20e19fa, driver bench |
 | output common mode from its tt value | at most 30 mV | 0 | 8.9 | 4.9 | | | CI 20e19fa, driver bench |
 | duty error at the final mux after correction | at most 3% | 1.39 | 0.86 | 1.06 | | | CI 20e19fa, dcc bench |
-| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim) | | | | | CI 20e19fa, slicer bench |
+| slicer offset after trim, 24 seeds | at most 10 mV at tt | 5.63 (19.2 before trim), both taken at the first decision after a full reset; clocked at 8 GHz the untrimmed offset is larger. | | | | | CI 20e19fa, slicer bench |
 | controller: failed cases, cases, impossible calibration flagged, unknown outputs after reset | 0, at least 6, 1, 0 | 0, 21, 1, 0 (and post_choice listed as a miss) | | | on the tt model | | CI 20e19fa, logic bench |
 | controller through the flow: setup and hold slack, routing violations | at least 0 ps, 0 | 35.24 ps, 9.87 ps, 0 | | | | | CI 3a27871, flow bench, lane block and top routed and extracted |
 
