@@ -109,6 +109,8 @@ Every ngspice run leaves a cost record beside its log, and `scripts/bench_cost.p
 
 In CI 3a27871 the 1041 tests before the sign-off passed in 87.5 s, the sign-off's rows took 1841 s and its faults check 213 s, and `.ci/run` exited 0 after 2202 s (36.7 minutes, 11:55 to 12:32 UTC, 23 December 2026), inside the 45 minutes on eight cores but not the aim of 30. By the shell's count it used 242.4 CPU minutes against about 200 in the plan's budget. A machine of two cores would need at least half of that, about 121 minutes, against the 110 that the plan allows, so the two-core limit is still missed; the run pinned to two cores was not repeated at this commit, because it takes over two hours. The benches (143.5 against about 120) and the flow (82.2 against about 60) miss their budgets, and the fault reruns meet theirs. All three stand in signoff/pending (budget:ci_minutes, budget:flow_minutes). In CI 467f156 the two runs shared the machine for the six-core run's 65.6 minutes, and the same runs cost more CPU time on a full machine (failure notes, CPU time that follows the load): the rxclk bench took 13.9 CPU minutes at tt on six cores against 8.6 on two with the same 54,787 points. The failure notes (Simulation cost, and Controller layout under Flow time) keep what each cut found, and doc/reference.rst holds every figure of the cut benches at tt and ss against commit af91f6d, the rxdemux bench's from CI 467f156 on six cores. The lane bench's clocks as B sources with the trapezoidal rule cut its Newton iterations by 27%, but moved the sampled height at ff by 1.92 mV, so that cut was not taken.
 
+Commit e618cd3 changed only documents and one comment. Its `.ci/run` (CI e618cd3, alone on the eight cores of another machine, in a fresh clone with an empty HOME and shared/ beside it) exited 0 after 4327 s (72.1 minutes), with SIGNOFF OPEN on the same 44 of 45 rows, all four faults caught in 511 s, ibis-check passing at tt, ss and ff and the 1041 tests passing in 147.5 s. Its worst figures equal those in the tables above, and the rxclk bench accepted the same 54,787 points, but every bench took about 1.8 to 2.2 times the CPU time of CI 3a27871: the ngspice benches 276.1 CPU minutes (lane 85.4, rxclk 53.1, rxdemux 44.7), the flow 171.9 by its step logs (the top's 122.7), the fault reruns 25.3 and the whole run 492.9 by the shell's count. The mux deck at tt, run again alone on that machine, took 217 CPU seconds against 287 in the run, so that machine is slower and a full machine slows it further. On such a machine even eight cores miss the 45 minutes.
+
 ## Controller layout
 
 `make flow`, and the sign-off's flow bench (benches/flow.py), take the controller through the kit's stock OpenROAD flow on LVT cells with a thread on every core that it may run on (FLOW_CORES sets fewer), in two runs. The first hardens one data lane (ctrl_lane, flow/lane/config.mk) as a 46 µm square block: synthesis at the slow corner, a floorplan at about a third utilisation, timing-driven placement with the 2 GHz streams, ck2, the duty detector's input and the lane's trim codes on the block's left edge and every other port on its right edge, clock trees, routing on M2 to M5 under the block's own M4 and M5 grid with half of M2 kept from global routing (flow/lane/fastroute.tcl), extraction, and an abstract (its outline and pins, and a timing model at the slow and at the fast corner). The second takes ctrl_top (flow/config.mk) with the abstract placed eight times, lanes 0 to 3 up the left side and lanes 4 to 7 mirrored up the right side with their streams facing the die's edges (flow/lanes.tcl), and the register block, the sequencer and the clock lane's duty loop in a 20 µm column between them (each lane block keeps its own copy of TX_WORD and TIMING, so no settings bus runs to the lanes), routed on M2 to M7 with its M6 grid landing on the lanes' M5 straps. flow/lane/ctrl_lane.sdc and flow/ctrl_top.sdc hold the constraints, in ps and fF: ck_word at 500 MHz with 60 ps of divider latency, the four 2 GHz phases as related clocks, each lane's ck2 as a port clock of 500 ps with the demux's output window (0 to 120 ps after its rising edge) as input delays on the eight streams, a 5% derate early and late, the gearbox streams against the tx_mux4 windows, bounds on the FIFO crossings and on the reset release into each ck2 domain, and the asynchronous detector inputs. The lane's constraints add budgets at its other ports (400 ps for the top's logic before an input, 800 ps after an output, and 1000 ps before and 700 ps after the register bus's strobes and read word) and the word register's multicycle paths into the launches. No clock is generated inside either design. The bench then opens each routed design once for each corner with that corner's Liberty alone (the top's with the lane's model of that corner) and the extracted parasitics (flow/report.tcl), so the lane's own paths are timed in the lane and the paths between lanes and top in the top. It reads the slacks from OpenROAD's reports, and the routing violations of both designs from the router's markers, the antenna check and global routing's overflow. Where the lane block's flow stops in global routing with overflow left, the bench counts that overflow as route violations and runs no top. It then prints the lane's slacks from its clock tree step with placement parasitics, but not the controller's setup and hold slacks, so those two rows fail for want of a figure. Where the top's flow stops there, the bench counts the top's overflow the same way and times the top's clock tree step with placement parasitics. Any other stop of either run is a crash of the bench.
