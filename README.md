@@ -109,7 +109,7 @@ Every ngspice run leaves a cost record beside its log, and `scripts/bench_cost.p
 
 In CI 3a27871 the 1041 tests before the sign-off passed in 87.5 s, the sign-off's rows took 1841 s and its faults check 213 s, and `.ci/run` exited 0 after 2202 s (36.7 minutes, 11:55 to 12:32 UTC, 23 December 2026), inside the 45 minutes on eight cores but not the aim of 30. By the shell's count it used 242.4 CPU minutes against about 200 in the plan's budget. A machine of two cores would need at least half of that, about 121 minutes, against the 110 that the plan allows, so the two-core limit is still missed; the run pinned to two cores was not repeated at this commit, because it takes over two hours. The benches (143.5 against about 120) and the flow (82.2 against about 60) miss their budgets, and the fault reruns meet theirs. All three stand in signoff/pending (budget:ci_minutes, budget:flow_minutes). In CI 467f156 the two runs shared the machine for the six-core run's 65.6 minutes, and the same runs cost more CPU time on a full machine (failure notes, CPU time that follows the load): the rxclk bench took 13.9 CPU minutes at tt on six cores against 8.6 on two with the same 54,787 points. The failure notes (Simulation cost, and Controller layout under Flow time) keep what each cut found, and doc/reference.rst holds every figure of the cut benches at tt and ss against commit af91f6d, the rxdemux bench's from CI 467f156 on six cores. The lane bench's clocks as B sources with the trapezoidal rule cut its Newton iterations by 27%, but moved the sampled height at ff by 1.92 mV, so that cut was not taken.
 
-Commit e618cd3 changed only documents and one comment. Its `.ci/run` (CI e618cd3, alone on the eight cores of another machine, in a fresh clone with an empty HOME and shared/ beside it) exited 0 after 4327 s (72.1 minutes), with SIGNOFF OPEN on the same 44 of 45 rows, all four faults caught in 511 s, ibis-check passing at tt, ss and ff and the 1041 tests passing in 147.5 s. Its worst figures equal those in the tables above, and the rxclk bench accepted the same 54,787 points, but every bench took about 1.8 to 2.2 times the CPU time of CI 3a27871: the ngspice benches 276.1 CPU minutes (lane 85.4, rxclk 53.1, rxdemux 44.7), the flow 171.9 by its step logs (the top's 122.7), the fault reruns 25.3 and the whole run 492.9 by the shell's count. The mux deck at tt, run again alone on that machine, took 217 CPU seconds against 287 in the run, so that machine is slower and a full machine slows it further. On such a machine even eight cores miss the 45 minutes.
+Commit e618cd3 changed only documents and one comment. Its `.ci/run` (CI e618cd3, alone on the eight cores of another machine, in a fresh clone with an empty HOME and shared/ beside it) exited 0 after 4327 s (72.1 minutes), with SIGNOFF OPEN on the same 44 of 45 rows, all four faults caught in 511 s, ibis-check passing at tt, ss and ff and the 1041 tests passing in 147.5 s. The worst figures that were compared (slacks, energy, absorber ratio, duty error, slicer offsets, deskew margin and eye height) equal those in the tables above, and the rxclk bench accepted the same 54,787 points, but every bench took about 1.7 to 2.3 times its CPU time in CI 3a27871 (model 1.7, dcc 2.3): the ngspice benches 276.1 CPU minutes (lane 85.4, rxclk 53.1, rxdemux 44.7), the flow 171.9 by its step logs (the top's 122.7), the model, driver and layout faults' reruns 25.3 and the whole run 492.9 by the shell's count. The cost table holds no row for the logic bench or the logic fault. The mux deck at tt, run again alone on that machine, took 217 CPU seconds against 287 in the run, so that machine is slower and a full machine slows it further. On such a machine even eight cores miss the 45 minutes.
 
 ## Controller layout
 
